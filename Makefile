@@ -1,0 +1,47 @@
+PYTHON ?= python3
+COSIM := build/cosim/pucon_dlf_cosim.vvp
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all cosim rtl-test rtl-lint rtl-synth pytest loop loop-behavioural dco check signoff clean
+
+all: cosim
+
+# logic for ngspice's d_cosim, default presets; the loop bench builds its own with the corner's presets
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) benches/cosim/pucon_dlf_cosim.v
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s pucon_dlf_cosim $(RTL) benches/cosim/pucon_dlf_cosim.v
+
+rtl-test:
+	mkdir -p build/tb
+	iverilog -g2012 -o build/tb/tb_pucon_dlf.vvp -s tb_pucon_dlf $(RTL) tb/tb_pucon_dlf.sv
+	cd build/tb && vvp -n tb_pucon_dlf.vvp
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module pucon_dlf $(RTL)
+
+rtl-synth:
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang $(RTL); synth -top pucon_dlf; stat" > /dev/null
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# the closed loop at the typical corner
+loop:
+	signoff sim signoff/pucon.toml loop --corner tt
+
+loop-behavioural: cosim
+	mkdir -p build/loop_behavioural
+	$(PYTHON) benches/loop_behavioural.py
+
+dco:
+	signoff sim signoff/pucon.toml dco --corner tt --at temp=-40
+
+# the project's tests, then the whole sign-off
+check: pytest rtl-test rtl-lint rtl-synth
+	signoff run signoff/pucon.toml
+
+clean:
+	rm -rf build

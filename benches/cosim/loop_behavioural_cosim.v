@@ -1,0 +1,55 @@
+`timescale 1ps/1ps
+
+// The all-behavioural loop: an ideal bang-bang detector and the loop filter in
+// one Icarus simulation, because ngspice can hold only one. The detector
+// samples fb on the rising reference edge and passes the sample on at the
+// falling edge, as the transistor BBPD does.
+module loop_behavioural_cosim #(
+    parameter PRESET_PVT   = 40,
+    parameter PRESET_ACQ   = 32,
+    parameter PRESET_TRK   = 32,
+    parameter GEAR1_CYCLES = 512
+) (
+    input  wire [3:0]  in,
+    output reg         early,
+    output wire [7:0]  pvt,
+    output wire [31:0] acq_high,
+    output wire [31:0] acq_low,
+    output wire [31:0] trk_high,
+    output wire [31:0] trk_low
+);
+
+  wire manual  = in[3];
+  wire fb_clk  = in[2];
+  wire rst_n   = in[1];
+  wire clk_ref = in[0];
+  reg  sample;
+
+  initial begin
+    sample = 1'b0;
+    early  = 1'b0;
+  end
+
+  always @(posedge clk_ref)
+    sample <= fb_clk;
+
+  always @(negedge clk_ref)
+    early <= sample;
+
+  pucon_dlf #(
+      .GEAR1_CYCLES(GEAR1_CYCLES)
+  ) dlf (
+      .clk_ref   (clk_ref),
+      .rst_n     (rst_n),
+      .early     (early),
+      .manual    (manual),
+      .preset_pvt(PRESET_PVT[6:0]),
+      .preset_acq(PRESET_ACQ[6:0]),
+      .preset_trk(PRESET_TRK[6:0]),
+      .pvt       (pvt),
+      .acq       ({acq_high, acq_low}),
+      .trk       ({trk_high, trk_low}),
+      .gear      ()
+  );
+
+endmodule

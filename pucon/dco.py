@@ -1,0 +1,563 @@
+import math
+import re
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from pucon import measure, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+PARENT = ROOT / "spice" / "dco.spice"
+
+F_TARGET = 2.56e9
+F_AC = 2.56e9
+STEP = 1.0 / (200 * F_TARGET)
+PVT_CODES = 80
+BANK_CELLS = 64
+TEMPERATURES = (-40.0, 125.0)
+TRACKING_GROUP = 16
+TIMEOUT = 1200
+
+# transient anchors
+KICK = 40e-3
+SETTLE = 3e-9
+WINDOW = 3e-9
+MIN_PERIODS = 4
+
+# div2 clock pin gates (about 5 um of 0.15 um gate) on the tank buffer output
+DIV2_CLOCK_PIN = 9e-15
+SUPPLY_NET = "vdd_dco"
+
+
+@dataclass(frozen=True)
+class Code:
+    pvt: int
+    acq: int
+    trk: int
+
+    def __post_init__(self):
+        for name, value, top in (("pvt", self.pvt, PVT_CODES - 1), ("acq", self.acq, BANK_CELLS),
+                                 ("trk", self.trk, BANK_CELLS)):
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+                raise ValueError(f"{name} code must be an integer from 0 to {top}, got {value!r}")
+
+    def pins(self):
+        levels = {f"pvt{i}": on for i, on in enumerate(pvt_pins(self.pvt))}
+        levels.update({f"acq{i}": on for i, on in enumerate(thermometer_pins(self.acq))})
+        levels.update({f"trk{i}": on for i, on in enumerate(thermometer_pins(self.trk))})
+        return levels
+
+    def __str__(self):
+        return f"pvt {self.pvt} acq {self.acq} trk {self.trk}"
+
+
+CENTRE = Code(40, 32, 32)
+SWEEP_BASE = Code(0, 32, 32)
+ALL_OFF = Code(0, 0, 0)
+ALL_ON = Code(PVT_CODES - 1, BANK_CELLS, BANK_CELLS)
+
+
+@dataclass(frozen=True)
+class Setup:
+    header: Path
+    netlist: Path
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Transient:
+    code: Code
+    temp: float
+    frequency: float
+    amplitude: float
+    settle_ppm: float
+
+
+# code arithmetic
+
+def pvt_pins(code):
+    """Levels of pvt0..pvt7 for a PVT code: the low four bits on the binary
+    cells, then code // 16 thermometric cells."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < PVT_CODES:
+        raise ValueError(f"PVT code must be an integer from 0 to {PVT_CODES - 1}, got {code!r}")
+    binary, cells = code % 16, code // 16
+    return [bool(binary >> bit & 1) for bit in range(4)] + [cell < cells for cell in range(4)]
+
+
+def thermometer_pins(code, count=BANK_CELLS):
+    """Levels of a thermometric bank, code n driving cells 0..n-1 high."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= count:
+        raise ValueError(f"thermometric code must be an integer from 0 to {count}, got {code!r}")
+    return [cell < code for cell in range(count)]
+
+
+def pvt_capacitance(cells, base):
+    """Capacitance at each PVT code from the step of each PVT cell alone,
+    cells[i] being the added capacitance of pvt<i>."""
+    cells = np.asarray(cells, dtype=float)
+    if cells.shape != (8,) or not np.all(np.isfinite(cells)):
+        raise ValueError(f"eight finite cell steps are needed, got {cells}")
+    return np.array([base + float(np.dot(cells, pvt_pins(code))) for code in range(PVT_CODES)])
+
+
+def steps(frequencies):
+    """Frequency fall at each code step, positive when a higher code lowers
+    the frequency as it must."""
+    frequencies = _finite_array(frequencies, "frequencies", minimum=2)
+    return frequencies[:-1] - frequencies[1:]
+
+
+def worst_step(frequencies):
+    """Index and size of the largest step."""
+    sizes = steps(frequencies)
+    index = int(np.argmax(sizes))
+    return index, float(sizes[index])
+
+
+def overlap_codes(upper, lower):
+    """Codes that two neighbouring acquisition ranges share in frequency.
+    upper is the range at PVT code p, lower the range at p + 1. The count is
+    taken from both sides and the smaller is returned, 0 for a gap."""
+    upper = _finite_array(upper, "upper range", minimum=2)
+    lower = _finite_array(lower, "lower range", minimum=2)
+    inside_lower = np.count_nonzero((upper >= lower.min()) & (upper <= lower.max()))
+    inside_upper = np.count_nonzero((lower >= upper.min()) & (lower <= upper.max()))
+    return int(min(inside_lower, inside_upper))
+
+
+def worst_overlap(ranges):
+    """PVT code p and count of the PVT step p to p + 1 whose acquisition
+    ranges share the fewest codes. Ties go to the smaller margin between the
+    bottom of range p and the top of range p + 1."""
+    ranges = [_finite_array(r, "acquisition range", minimum=2) for r in ranges]
+    if len(ranges) < 2:
+        raise ValueError("at least two acquisition ranges are needed")
+    counts = [overlap_codes(upper, lower) for upper, lower in zip(ranges[:-1], ranges[1:])]
+    margins = [lower.max() - upper.min() for upper, lower in zip(ranges[:-1], ranges[1:])]
+    worst = min(range(len(counts)), key=lambda p: (counts[p], margins[p]))
+    return worst, counts[worst]
+
+
+def span_in_steps(tracking, acquisition):
+    """Tracking range in units of the largest acquisition step."""
+    tracking = _finite_array(tracking, "tracking frequencies", minimum=2)
+    _, largest = worst_step(acquisition)
+    if not largest > 0:
+        raise ValueError(f"largest acquisition step is {largest} Hz, so the span can't be expressed in steps")
+    return float((tracking[0] - tracking[-1]) / largest)
+
+
+def trap_corrected(frequency, step):
+    """Frequency of a tank whose trapezoidal simulation at a fixed step reads
+    frequency. The trapezoidal rule keeps an LC ring's amplitude and turns
+    its phase by 2 atan(w h / 2) a step, which is undone here."""
+    frequency = float(frequency)
+    step = float(step)
+    if not (frequency > 0 and step > 0 and frequency * step < 0.25):
+        raise ValueError(f"frequency {frequency} Hz at step {step} s is outside the correction")
+    return math.tan(math.pi * frequency * step) / (math.pi * step)
+
+
+@dataclass(frozen=True)
+class FrequencyMap:
+    """(F_TARGET / f)^2 as a polynomial in the tank capacitance, relative to
+    reference and in fF, through the transient anchors."""
+    reference: float
+    coefficients: tuple
+    curvature_ppm: float
+
+    @classmethod
+    def fit(cls, capacitances, frequencies):
+        x = _finite_array(capacitances, "anchor capacitances", minimum=2)
+        f = _finite_array(frequencies, "anchor frequencies", minimum=2)
+        if x.size != f.size or np.unique(x).size != x.size or np.any(f <= 0):
+            raise ValueError("anchors need distinct capacitances and positive frequencies, one each")
+        reference = float(np.median(x))
+        x = (x - reference) * 1e15
+        y = (F_TARGET / f) ** 2
+        degree = min(2, x.size - 1)
+        coefficients = tuple(float(c) for c in np.polyfit(x, y, degree))
+
+        # middle anchor against the straight line through the ends
+        curvature = 0.0
+        if x.size >= 3:
+            order = np.argsort(x)
+            ends = np.polyfit(x[order[[0, -1]]], y[order[[0, -1]]], 1)
+            middle = order[1:-1]
+            straight = F_TARGET / np.sqrt(np.polyval(ends, x[middle]))
+            curvature = float(np.max(np.abs(straight / f[middle] - 1)) * 1e6)
+        return cls(reference, coefficients, curvature)
+
+    def __call__(self, capacitance):
+        x = (np.asarray(capacitance, dtype=float) - self.reference) * 1e15
+        y = np.polyval(self.coefficients, x)
+        if np.any(y <= 0):
+            raise ValueError("capacitance lies outside the anchored map")
+        result = F_TARGET / np.sqrt(y)
+        return float(result) if result.ndim == 0 else result
+
+
+@dataclass
+class CapacitanceMap:
+    """Small-signal tank capacitance of every code, each bank along its own
+    codes with the others at the codes of base."""
+    pvt: np.ndarray
+    acq: np.ndarray
+    trk: np.ndarray
+    base: Code = SWEEP_BASE
+
+    def __call__(self, code):
+        return (self.pvt[code.pvt] + (self.acq[code.acq] - self.acq[self.base.acq])
+                + (self.trk[code.trk] - self.trk[self.base.trk]))
+
+
+def _finite_array(values, name, minimum=1):
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size < minimum:
+        raise ValueError(f"{name}: at least {minimum} values are needed, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: a value is not finite")
+    return values
+
+
+# decks
+
+def header_vdd(header):
+    """Supply voltage set by a corner header (.param vdd=...)."""
+    text = Path(header).read_text()
+    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise ValueError(f"{header}: no .param vdd line")
+    try:
+        vdd = float(found[-1])
+    except ValueError:
+        raise ValueError(f"{header}: vdd is not a number ({found[-1]})") from None
+    if not 1.0 < vdd < 2.5:
+        raise ValueError(f"{header}: vdd {vdd} V is not a 1.8 V supply")
+    return vdd
+
+
+def wrap(words, first, width=100):
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def deck_cards(setup, title, pins):
+    if not PARENT.is_file():
+        raise FileNotFoundError(f"{PARENT} does not exist")
+    cards = [
+        title,
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        f".include {PARENT}",
+        f".temp {setup.temp:g}",
+        "* source stepping straight after 30 plain iterations, because an on pvt switch",
+        "* floating near vss takes gmin stepping through about 1,200 iterations at -40 C",
+        ".options method=trap itl1=30 gminsteps=0",
+        "",
+        "* supply, bias trim 2 and enable",
+        "* the supply net is not called vdd because ngspice rewrites a node named like a .param",
+        "* once an instance line passes about 100 nodes, which would leave the DCO unpowered",
+        f"vsupply {SUPPLY_NET} 0 {setup.vdd}",
+        "vibias0 ibias0 0 0",
+        f"vibias1 ibias1 0 {setup.vdd}",
+        f"ven en 0 {setup.vdd}",
+        "",
+        "* oscillator",
+        wrap(["outp outn"] + list(pins) + ["ibias0 ibias1 en", SUPPLY_NET, "0 dco"], "xdco"),
+        "",
+        "* tank buffers, the second one balances the tank",
+        f"xbufp outp ckp {SUPPLY_NET} 0 tank_buffer",
+        f"xbufn outn ckn {SUPPLY_NET} 0 tank_buffer",
+        f"cdiv2 ckp 0 {DIV2_CLOCK_PIN}",
+        "cwckp ckp 0 {wire*7f}",
+        "cwckn ckn 0 {wire*2f}",
+        "",
+        "* ac drive across the tank, and the start-up kick",
+        "iprobe outn outp dc 0 ac 1",
+        f"ikick outn outp dc 0 pulse(0 {KICK} 10p 20p 20p 40p 1)",
+        "",
+        "* bank codes",
+    ]
+    cards += [f"v{pin} {pin} 0 dc {setup.vdd if on else 0}" for pin, on in pins.items()]
+    return cards
+
+
+def alter_cards(setup, before, after):
+    return [f"alter v{pin} dc = {setup.vdd if on else 0}"
+            for pin, on in after.items() if before[pin] != on]
+
+
+def run_session(setup, folder, title, states, transients, timeout=TIMEOUT):
+    """One ngspice session: an AC point at each pin state in states, then a
+    transient at each code in transients. Returns the AC differential
+    impedances and the transient records."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    levels = states[0] if states else transients[0].pins()
+    cards = deck_cards(setup, title, levels)
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn)"]
+
+    for index, state in enumerate(states):
+        control += alter_cards(setup, levels, state)
+        levels = state
+        control += [
+            f"ac lin 1 {F_AC} {F_AC}",
+            f"let z{index}r = real(v(outp)-v(outn))",
+            f"let z{index}i = imag(v(outp)-v(outn))",
+            f"print z{index}r z{index}i",
+            "destroy all",
+        ]
+
+    stop = SETTLE + WINDOW + 4 * STEP
+    for index, code in enumerate(transients):
+        control += alter_cards(setup, levels, code.pins())
+        levels = code.pins()
+        control += [
+            f"tran {STEP} {stop} 0 {STEP}",
+            "let vd = v(outp)-v(outn)",
+            f"wrdata tran{index}.txt vd",
+            "destroy all",
+        ]
+    control += [".endc", ".end"]
+
+    log = spice.run("\n".join(cards + [""] + control), folder, timeout_s=timeout)
+    impedances = ac_impedances(log, len(states))
+    records = [tank_transient(folder / f"tran{i}.txt", code, setup.temp) for i, code in enumerate(transients)]
+    return impedances, records
+
+
+# measurements
+
+def ac_impedances(log, count):
+    """Differential impedances printed as z<k>r and z<k>i by the AC sweep."""
+    if count == 0:
+        return np.zeros(0, dtype=complex)
+    names = [f"z{k}{part}" for k in range(count) for part in "ri"]
+    values = spice.measures(log, required=names)
+    return np.array([complex(values[f"z{k}r"], values[f"z{k}i"]) for k in range(count)])
+
+
+def capacitances(impedances):
+    """Tank capacitance from the differential impedance seen by a 1 A AC
+    current into outp and out of outn."""
+    impedances = np.asarray(impedances, dtype=complex)
+    if impedances.size == 0:
+        raise ValueError("no AC points")
+    return np.atleast_1d(measure.capacitance_from_ac(np.full(impedances.shape, F_AC), 1.0, impedances))
+
+
+def tank_frequency(t, v, step=STEP, start=SETTLE, stop=SETTLE + WINDOW):
+    """Frequency of the differential tank voltage v between start and stop,
+    corrected for the trapezoidal rule, with the settling drift in ppm
+    between the first and second half of the window. Every step in and
+    just before the window must equal step."""
+    t = _finite_array(t, "time", minimum=2)
+    v = _finite_array(v, "tank voltage", minimum=2)
+    if t.size != v.size:
+        raise ValueError("time and tank voltage differ in length")
+    if t[-1] < stop:
+        raise ValueError(f"run ends at {t[-1]:.4g} s, before the window closes at {stop:.4g} s")
+
+    # fixed steps only, so that codes are compared at identical steps
+    lead = start - 0.1 * (stop - start)
+    inside = (t[1:] >= lead) & (t[:-1] <= stop)
+    gaps = np.diff(t)[inside]
+    if gaps.size == 0 or np.max(np.abs(gaps / step - 1)) > 1e-3:
+        raise ValueError(f"steps between {lead:.4g} and {stop:.4g} s are not all {step:.4g} s")
+
+    keep = (t >= lead) & (t <= stop)
+    edges = measure.crossings(t[keep], v[keep], 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < MIN_PERIODS + 1:
+        raise ValueError(f"{edges.size} rising crossings in the window, {MIN_PERIODS + 1} are needed")
+
+    def rate(span):
+        return trap_corrected((span.size - 1) / (span[-1] - span[0]), step)
+
+    middle = edges.size // 2
+    drift = (rate(edges[middle:]) / rate(edges[:middle + 1]) - 1) * 1e6
+    window = (t >= start) & (t <= stop)
+    return rate(edges), float(np.max(np.abs(v[window]))), float(drift)
+
+
+def tank_transient(path, code, temp):
+    data = spice.read_wrdata(path)
+    if "vd" not in data:
+        raise ValueError(f"{path}: no tank voltage")
+    frequency, amplitude, drift = tank_frequency(data["time"], data["vd"])
+    return Transient(code, temp, frequency, amplitude, drift)
+
+
+# sweeps
+
+def sweep_states():
+    """Pin states of the AC sweep and the slices that pick each bank out."""
+    states, slices = [], {}
+
+    def add(name, group):
+        slices[name] = slice(len(states), len(states) + len(group))
+        states.extend(group)
+
+    # banks swept over pvt code 0, whose operating point converges at once
+    add("trk", [Code(SWEEP_BASE.pvt, SWEEP_BASE.acq, n).pins() for n in range(BANK_CELLS + 1)])
+    add("acq", [Code(SWEEP_BASE.pvt, n, SWEEP_BASE.trk).pins() for n in range(BANK_CELLS + 1)])
+
+    # pvt cells one at a time, summed afterwards
+    base = SWEEP_BASE.pins()
+    cells = []
+    for cell in range(8):
+        state = dict(base)
+        state[f"pvt{cell}"] = True
+        cells.append(state)
+    add("pvt", cells)
+    add("checks", [ALL_OFF.pins(), ALL_ON.pins(), CENTRE.pins()])
+    return states, slices
+
+
+def capacitance_map(impedances, slices):
+    """Capacitance map from the AC sweep, with the largest miss of the summed
+    map against the codes checked directly."""
+    c = capacitances(impedances)
+    acq, trk = c[slices["acq"]], c[slices["trk"]]
+    base = float(trk[SWEEP_BASE.trk])
+    cells = c[slices["pvt"]] - base
+    cap_map = CapacitanceMap(pvt_capacitance(cells, base), acq, trk)
+    checks = c[slices["checks"]]
+    superposition = max(abs(cap_map(code) - value) for code, value in zip((ALL_OFF, ALL_ON, CENTRE), checks))
+    return cap_map, float(superposition)
+
+
+def characterise(setup, folder, tracking_group=True):
+    """AC sweep of every bank plus the transient anchors (every bank off,
+    every bank on, the centre codes and, optionally, the centre codes with
+    one tracking group more) at setup.temp."""
+    states, slices = sweep_states()
+    anchors = [ALL_OFF, ALL_ON, CENTRE]
+    if tracking_group:
+        anchors.append(Code(CENTRE.pvt, CENTRE.acq, CENTRE.trk + TRACKING_GROUP))
+    impedances, records = run_session(setup, folder, f"pucon dco sweep at {setup.temp:g} C", states, anchors)
+    cap_map, superposition = capacitance_map(impedances, slices)
+    anchored = {record.code: record for record in records}
+    frequency_map = FrequencyMap.fit([cap_map(code) for code in anchors[:3]],
+                                     [anchored[code].frequency for code in anchors[:3]])
+    return {"cap_map": cap_map, "map": frequency_map, "transients": records,
+            "anchored": anchored, "superposition": superposition}
+
+
+def mapped(found, codes):
+    """Frequency of each code from the anchored capacitance map."""
+    return found["map"](np.array([found["cap_map"](code) for code in codes]))
+
+
+def bank_codes(bank, pvt=CENTRE.pvt, acq=CENTRE.acq, trk=CENTRE.trk):
+    """Every code of one bank ("pvt", "acq" or "trk") with the others fixed."""
+    top = PVT_CODES - 1 if bank == "pvt" else BANK_CELLS
+    if bank == "pvt":
+        return [Code(p, acq, trk) for p in range(top + 1)]
+    if bank == "acq":
+        return [Code(pvt, a, trk) for a in range(top + 1)]
+    if bank == "trk":
+        return [Code(pvt, acq, t) for t in range(top + 1)]
+    raise ValueError(f"no bank called {bank!r}")
+
+
+def acquisition_ranges(found):
+    return [mapped(found, bank_codes("acq", pvt=p)) for p in range(PVT_CODES)]
+
+
+def bench(setup, folder):
+    """Every figure of the DCO bench at setup.temp, drift included."""
+    start = time.monotonic()
+    folder = Path(folder)
+    found = characterise(setup, folder / f"sweep_{setup.temp:g}")
+    anchored = found["anchored"]
+    centre = anchored[CENTRE]
+
+    # tracking group against the map
+    group = Code(CENTRE.pvt, CENTRE.acq, CENTRE.trk + TRACKING_GROUP)
+    expected = float(-np.diff(mapped(found, [CENTRE, group]))[0])
+    simulated = centre.frequency - anchored[group].frequency
+    if not expected > 0:
+        raise ValueError(f"the map gives no frequency fall over a tracking group ({expected:.4g} Hz)")
+    ratio = simulated / expected
+
+    # tracking steps at the centre, scaled to the simulated group
+    tracking = mapped(found, bank_codes("trk"))
+    tracking = tracking[CENTRE.trk] + (tracking - tracking[CENTRE.trk]) * ratio
+    trk_steps = steps(tracking)
+    acquisition = mapped(found, bank_codes("acq"))
+    _, acq_largest = worst_step(acquisition)
+
+    # worst acquisition overlap, confirmed by transient at its two ends
+    ranges = acquisition_ranges(found)
+    counts = [overlap_codes(upper, lower) for upper, lower in zip(ranges[:-1], ranges[1:])]
+    worst, _ = worst_overlap(ranges)
+    ends = [Code(worst, BANK_CELLS, CENTRE.trk), Code(worst + 1, 0, CENTRE.trk)]
+    _, confirm = run_session(setup, folder / f"overlap_{setup.temp:g}",
+                             f"pucon dco overlap at {setup.temp:g} C", [], ends)
+    margin_map = ranges[worst + 1][0] - ranges[worst][-1]
+    margin = confirm[1].frequency - confirm[0].frequency
+    counts[worst] = overlap_codes(ranges[worst], ranges[worst + 1] + (margin - margin_map))
+
+    # drift over temperature at the centre codes
+    at_temp = {setup.temp: centre.frequency}
+    drift_runs = []
+    for temp in [t for t in TEMPERATURES if t != setup.temp]:
+        other = Setup(setup.header, setup.netlist, setup.vdd, temp)
+        _, records = run_session(other, folder / f"centre_{temp:g}", f"pucon dco centre codes at {temp:g} C",
+                                 [], [CENTRE])
+        at_temp[temp] = records[0].frequency
+        drift_runs += records
+
+    transients = found["transients"] + confirm + drift_runs
+    return {
+        "fmin_ghz": anchored[ALL_ON].frequency / 1e9,
+        "fmax_ghz": anchored[ALL_OFF].frequency / 1e9,
+        "acq_overlap_codes": min(counts),
+        "fine_step_khz": float(np.max(trk_steps)) / 1e3,
+        "trk_span_acq": span_in_steps(tracking, acquisition),
+        "drift_mhz": (at_temp[TEMPERATURES[1]] - at_temp[TEMPERATURES[0]]) / 1e6,
+        "f_centre_ghz": centre.frequency / 1e9,
+        "pvt_lsb_mhz": float(np.diff(mapped(found, [Code(CENTRE.pvt + 1, CENTRE.acq, CENTRE.trk), CENTRE]))[0]) / 1e6,
+        "acq_step_khz_max": acq_largest / 1e3,
+        "trk_step_khz_min": float(np.min(trk_steps)) / 1e3,
+        "trk_group_ratio": ratio,
+        "overlap_pvt_code": worst,
+        "overlap_margin_mhz": margin / 1e6,
+        "overlap_map_mhz": margin_map / 1e6,
+        "map_curvature_ppm": found["map"].curvature_ppm,
+        "superposition_af": found["superposition"] * 1e18,
+        "settle_ppm": max(abs(record.settle_ppm) for record in transients),
+        "amplitude_v": centre.amplitude,
+        "seconds": time.monotonic() - start,
+    }
+
+
+def preset_codes(header, netlist, folder, temp, vdd=None):
+    """Codes nearest F_TARGET at a corner: the PVT code whose range centre
+    (acq 32, trk 32) is nearest, then the nearest acquisition code, with trk
+    at 32. gain_hz is the mean fall in frequency a tracking code over the 32
+    codes around the centre, and f_hz the mapped frequency at the codes."""
+    vdd = header_vdd(header) if vdd is None else float(vdd)
+    setup = Setup(Path(header), Path(netlist), vdd, float(temp))
+    found = characterise(setup, Path(folder), tracking_group=False)
+
+    centres = mapped(found, bank_codes("pvt"))
+    pvt = int(np.argmin(np.abs(centres - F_TARGET)))
+    along = mapped(found, bank_codes("acq", pvt=pvt))
+    acq = int(np.argmin(np.abs(along - F_TARGET)))
+    tracking = mapped(found, bank_codes("trk", pvt=pvt, acq=acq))
+    low, high = CENTRE.trk - TRACKING_GROUP, CENTRE.trk + TRACKING_GROUP
+    gain = float((tracking[low] - tracking[high]) / (high - low))
+    return {"pvt": pvt, "acq": acq, "trk": CENTRE.trk, "gain_hz": gain,
+            "f_hz": float(tracking[CENTRE.trk])}

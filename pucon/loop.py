@@ -1,0 +1,593 @@
+"""Closed-loop runs of PUCON in ngspice with the loop filter RTL through d_cosim.
+
+The loop bench uses the two-run form of the specification: a settling run with
+a behavioural oscillator and dividers fitted at the corner, and a short run of
+the whole transistor deck started in lock.
+"""
+
+import math
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from pucon import measure, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+F_REF = 80e6
+T_REF = 1.0 / F_REF
+RATIO = 32
+F_NOM = F_REF * RATIO
+
+CELLS = {"pvt": 8, "acq": 64, "trk": 64}
+PARENTS = [ROOT / "spice" / "dco.spice", ROOT / "spice" / "pucon_analog.spice"]
+REF_EDGE = 60e-12
+REF_IMPEDANCE = 50.0
+REF_PAD = 100e-15
+CLK_LOAD = 250e-15
+DAC_EDGE = 50e-12
+LOGIC_LOAD = 1e-15
+LOGIC_DELAY = 200e-12
+
+# timeline, in reference cycles from the first reference edge
+FIRST_EDGE = 2e-9
+RESET_RELEASE = 0.5e-9
+ALIGN_CYCLE = 5
+HOLD_BEFORE_STEP = 128
+HOLD_AFTER_STEP = 128
+WINDOW = 64
+TRANSISTOR_CYCLES = 10
+
+START_ERROR = 20e-12
+REFERENCE_STEP = 20e-12
+LOCK_LIMIT = 10e-12
+MIN_SIGN_CHANGES = 8
+
+
+def bits(name, count):
+    return [f"{name}{i}" for i in range(count)]
+
+
+def bus_nodes():
+    return bits("pvt", 8) + bits("acq", 64) + bits("trk", 64)
+
+
+def wrap(words, first, width=100):
+    """SPICE card split over continuation lines."""
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+@dataclass
+class Presets:
+    pvt: int
+    acq: int
+    trk: int
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+
+
+def corner_from_env():
+    need = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in need if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("loop bench needs " + ", ".join(missing))
+    return Corner(
+        name=os.environ["SIGNOFF_CORNER"],
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        temp=float(os.environ["SIGNOFF_TEMP"]),
+        header=Path(os.environ["SIGNOFF_HEADER"]),
+        netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+    )
+
+
+# logic
+
+def build_logic(folder, presets, gear1_cycles=512, top="pucon_dlf_cosim"):
+    """Compile the loop filter for d_cosim with this run's preset codes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / f"{top}.vvp"
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise RuntimeError("no RTL found under rtl/")
+    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", top,
+               "-P", f"{top}.PRESET_PVT={presets.pvt}",
+               "-P", f"{top}.PRESET_ACQ={presets.acq}",
+               "-P", f"{top}.PRESET_TRK={presets.trk}",
+               "-P", f"{top}.GEAR1_CYCLES={gear1_cycles}",
+               *sources, str(ROOT / "benches" / "cosim" / f"{top}.v")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not vvp.exists():
+        raise RuntimeError("iverilog failed:\n" + result.stdout + result.stderr)
+    return vvp
+
+
+def logic_outputs():
+    """Bank pins in the order the cosim wrapper lists its outputs, most significant bit first."""
+    return [f"{name}{i}" for name in ("pvt", "acq", "trk") for i in reversed(range(CELLS[name]))]
+
+
+def logic_cards(vvp, vdd, manual_release):
+    """Reset, manual hold and the loop filter between adc and dac bridges.
+
+    The logic drives its pins 200 ps after the clock edge, as a bank flop would.
+    """
+    half = vdd / 2
+    outputs = logic_outputs()
+    digital_out = [f"d_{name}" for name in outputs]
+    cards = [
+        "* loop filter through d_cosim",
+        f".model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half} "
+        f"input_load={LOGIC_LOAD} t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
+        f'.model loop_filter d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY}',
+        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 100e-12} {vdd})",
+        f"vmanual manual 0 pwl(0 {vdd} {manual_release} {vdd} {manual_release + 100e-12} 0)",
+        "abridge_in [manual early rst_n ref_clk] [d_manual d_early d_rst d_clk] logic_in",
+        wrap(digital_out + ["]", "loop_filter"], "adlf [d_manual d_early d_rst d_clk] ["),
+        wrap(digital_out + ["]", "["] + outputs + ["]", "logic_out"], "abridge_out ["),
+    ]
+    return "\n".join(cards)
+
+
+# reference
+
+def reference_edges(cycles, shift_from=None, shift=0.0, step_at=None, step=0.0):
+    """Rising and falling edge times of the reference source.
+
+    Edges from the falling edge before cycle shift_from are moved by shift, and
+    edges from the falling edge before cycle step_at by step more.
+    """
+    rising, falling = [], []
+    for k in range(cycles):
+        for kind, t in (("rise", FIRST_EDGE + k * T_REF), ("fall", FIRST_EDGE + (k + 0.5) * T_REF)):
+            owner = k if kind == "rise" else k + 1
+            if shift_from is not None and owner >= shift_from:
+                t += shift
+            if step_at is not None and owner >= step_at:
+                t += step
+            (rising if kind == "rise" else falling).append(t)
+    return np.array(rising), np.array(falling)
+
+
+def reference_cards(vdd, rising, falling):
+    points = [(0.0, 0.0)]
+    for t_rise, t_fall in zip(rising, falling):
+        points += [(t_rise, 0.0), (t_rise + REF_EDGE, vdd), (t_fall, vdd), (t_fall + REF_EDGE, 0.0)]
+    words = [f"{t:.6e} {v:g}" for t, v in points]
+    return "\n".join([
+        "* reference through the source impedance into the pad net",
+        wrap(words + [")"], "vrefsrc refsrc 0 pwl("),
+        f"rrefsrc refsrc ref_in {REF_IMPEDANCE}",
+        f"cpad ref_in 0 {REF_PAD}",
+    ])
+
+
+# behavioural oscillator and dividers
+
+def behavioural_dco_cards(vdd, f_start, gain, preset_trk, phase_cycles, edge_gain=60):
+    """DCO and divide-by-32 as a phase integrator, fitted at the corner.
+
+    f = f_start - gain * (code - preset_trk), code read from the tracking pins.
+    The excess phase is integrated in DCO cycles on a 1 F node, relative to
+    the nominal 2.56 GHz, so that the node stays small and integrates exactly.
+    """
+    code_terms = "+".join(f"v(trk{i})" for i in range(64))
+    return "\n".join([
+        "* behavioural oscillator and dividers",
+        wrap([f"({code_terms})/{vdd}"], "bcode code 0 v ="),
+        f"bphase 0 excess i = {f_start - F_NOM:.6e} - {gain:.6e}*(v(code)-{preset_trk})",
+        "cphase excess 0 1",
+        "rphase excess 0 1e15",
+        f"bfb fbsrc 0 v = {vdd / 2}*(1+tanh({edge_gain}*sin(2*pi*({F_REF:.6e}*time"
+        f" + {phase_cycles:.9f} + v(excess)/{RATIO}))))",
+        "rfb fbsrc fb_clk 1k",
+        "cfb fb_clk 0 {wire*10f}",
+    ])
+
+
+# decks
+
+def deck_head(title, corner):
+    return "\n".join([
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f"vdd vdd 0 {corner.vdd}",
+        "vss vss 0 0",
+    ])
+
+
+def settling_deck(corner, vvp, rising, falling, fit, manual_release, stop, max_step, out):
+    cards = [
+        deck_head("pucon settling run, behavioural oscillator and dividers", corner),
+        reference_cards(corner.vdd, rising, falling),
+        "xref ref_in ref_clk vdd vss ref_buffer",
+        "xbbpd fb_clk ref_clk early vdd vss bbpd",
+        "cwref ref_clk vss {wire*10f}",
+        behavioural_dco_cards(corner.vdd, fit["f_start"], fit["gain"], fit["preset_trk"], fit["phase"]),
+        logic_cards(vvp, corner.vdd, manual_release),
+        ".ic v(excess)=0",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {max_step} {stop} 0 {max_step}",
+        f"wrdata {out} v(ref_clk) v(fb_clk) v(early) v(code)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(cards) + "\n"
+
+
+def transistor_deck(corner, vvp, rising, falling, manual_release, stop, max_step, out, dco_nodes):
+    outp, outn = dco_nodes
+    code_terms = "+".join(f"v(trk{i})" for i in range(64))
+    half = corner.vdd / 2
+    cards = [
+        deck_head("pucon whole loop on transistors", corner),
+        *[f".include {parent}" for parent in PARENTS],
+        reference_cards(corner.vdd, rising, falling),
+        wrap(["vdd vss ref_in clk_out ref_clk fb_clk early"] + bus_nodes() + ["ibias0 ibias1 en pucon_analog"],
+             "xana"),
+        f"cload clk_out 0 {CLK_LOAD}",
+        "* bias trim code 2 and enable, tied",
+        "vibias0 ibias0 0 0",
+        f"vibias1 ibias1 0 {corner.vdd}",
+        f"ven en 0 {corner.vdd}",
+        logic_cards(vvp, corner.vdd, manual_release),
+        wrap([f"({code_terms})/{corner.vdd}"], "bcode code 0 v ="),
+        f".ic v({outp})={half + 0.2} v({outn})={half - 0.2}",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {max_step} {stop} 0 {max_step}",
+        "rusage trantime",
+        f"wrdata {out} v(ref_clk) v(fb_clk) v(early) v(code) v({outp}) v({outn}) i(vdd)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(cards) + "\n"
+
+
+# measurements on a run
+
+def rising_times(t, v, level):
+    return measure.crossings(t, v, level, edge="rise")
+
+
+def phase_errors(t, ref, fb, level, ref_edges, offset):
+    """Phase error at the BBPD for each given reference edge, less the detector's offset."""
+    fb_edges = rising_times(t, fb, level)
+    if len(fb_edges) == 0:
+        raise RuntimeError("no feedback edge in the run")
+    errors = []
+    for t_ref in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - t_ref))]
+        errors.append(nearest - t_ref - offset)
+    return np.array(errors)
+
+
+def window_ok(errors, signs, ref_count, fb_count):
+    """Lock over a window: every phase error within the limit, enough sign
+    changes of the detector's decisions, and equal edge counts."""
+    inside = bool(np.all(np.abs(errors) <= LOCK_LIMIT))
+    changes = measure.sign_changes(signs)
+    return inside and changes >= MIN_SIGN_CHANGES and ref_count == fb_count, changes
+
+
+def transient_seconds(log):
+    match = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
+    if not match:
+        raise RuntimeError("ngspice printed no transient analysis time")
+    return float(match.group(1))
+
+
+# runs
+
+@dataclass
+class Run:
+    data: dict
+    log: str
+    seconds: float = 0.0
+
+    def __getitem__(self, name):
+        return self.data[name]
+
+
+def simulate(deck, folder, name, timeout):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / f"{name}.dat"
+    text = deck.replace("@OUT@", str(out))
+    (folder / f"{name}.sp").write_text(text)
+    start = time.monotonic()
+    log = spice.run(folder / f"{name}.sp", folder, timeout_s=timeout)
+    return Run(spice.read_wrdata(out), log, time.monotonic() - start)
+
+
+def bbpd_offset_deck(corner, offsets, rough_delay):
+    """The detector alone: reference through ref_buffer, feedback edges at set offsets."""
+    cycles = len(offsets) + 2
+    rising, falling = reference_edges(cycles)
+    points = [(0.0, 0.0)]
+    for k, offset in enumerate(offsets, start=1):
+        t_edge = rising[k] + rough_delay + offset
+        points += [(t_edge - REF_EDGE / 2, 0.0), (t_edge + REF_EDGE / 2, corner.vdd),
+                   (t_edge + T_REF / 2, corner.vdd), (t_edge + T_REF / 2 + REF_EDGE, 0.0)]
+    words = [f"{t:.6e} {v:g}" for t, v in points]
+    stop = rising[-1]
+    cards = [
+        deck_head("pucon phase detector offset", corner),
+        reference_cards(corner.vdd, rising, falling),
+        "xref ref_in ref_clk vdd vss ref_buffer",
+        "xbbpd fb_clk ref_clk early vdd vss bbpd",
+        "cwref ref_clk vss {wire*10f}",
+        wrap(words + [")"], "vfbsrc fbsrc 0 pwl("),
+        "rfb fbsrc fb_clk 1k",
+        "cfb fb_clk 0 {wire*10f}",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1e-12 {stop:.6e} 0 5e-12",
+        "wrdata @OUT@ v(ref_clk) v(fb_clk) v(early)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(cards) + "\n", rising
+
+
+def decisions(t, early, ref_edges, vdd):
+    """BBPD output for each reference edge, read three quarters of a cycle later."""
+    samples = np.interp(np.asarray(ref_edges) + 0.75 * T_REF, t, early)
+    return samples > vdd / 2
+
+
+def bbpd_offset(corner, folder, timeout):
+    """Skew (fb edge less ref_clk edge) at which the detector's decision flips.
+
+    Returns the skew and the ref_buffer delay. Each stage sweeps 25 skews and
+    narrows the sweep around the flip.
+    """
+    rough_delay = 0.0
+    centre, span, bias = 0.0, 60e-12, 0.0
+    for stage in range(4):
+        offsets = centre + bias + np.linspace(-span, span, 25)
+        deck, rising = bbpd_offset_deck(corner, offsets, rough_delay)
+        run = simulate(deck, folder, f"bbpd_offset_{stage}", timeout)
+        t = run["time"]
+        ref_clk = rising_times(t, run["v(ref_clk)"], corner.vdd / 2)
+        fb_clk = rising_times(t, run["v(fb_clk)"], corner.vdd / 2)
+        if stage == 0:
+            rough_delay = float(np.median(ref_clk[:3] - rising[:3] - REF_EDGE / 2))
+            continue
+        skews, early = [], []
+        for k in range(1, len(offsets) + 1):
+            t_ref = ref_clk[np.argmin(np.abs(ref_clk - rising[k] - rough_delay))]
+            t_fb = fb_clk[np.argmin(np.abs(fb_clk - t_ref))]
+            skews.append(t_fb - t_ref)
+            early.append(decisions(t, run["v(early)"], [t_ref], corner.vdd)[0])
+        skews, early = np.array(skews), np.array(early)
+        bias = float(np.median(offsets - skews))
+        order = np.argsort(skews)
+        skews, early = skews[order], early[order]
+        if not early[0] or early[-1]:
+            raise RuntimeError(f"phase detector never flips across {skews[0]*1e12:.1f} to {skews[-1]*1e12:.1f} ps")
+        flip = int(np.argmax(~early))
+        if np.any(~early[:flip]) or np.any(early[flip:]):
+            raise RuntimeError("phase detector decisions are not monotonic in the skew")
+        centre = 0.5 * (skews[flip - 1] + skews[flip])
+        span = 4 * (skews[flip] - skews[flip - 1]) + 1e-12
+    return centre, rough_delay
+
+
+# alignment
+
+def reference_delay(t, ref_clk, rising, vdd):
+    """ref_buffer delay from the source edge's midpoint to ref_clk."""
+    edges = rising_times(t, ref_clk, vdd / 2)
+    delays = [edges[np.argmin(np.abs(edges - r))] - r - REF_EDGE / 2 for r in rising if r < t[-1] - T_REF / 4]
+    if not delays:
+        raise RuntimeError("no reference edge reached ref_clk")
+    return float(np.median(delays))
+
+
+def alignment_shift(fb_edges, delay, offset, cycle, error=START_ERROR):
+    """Shift of the reference edges from this cycle on that starts the loop `error` late."""
+    nominal = FIRST_EDGE + cycle * T_REF
+    shifts = np.asarray(fb_edges) - offset - error - delay - REF_EDGE / 2 - nominal
+    usable = shifts[(shifts >= -T_REF / 4) & (shifts < 3 * T_REF / 4)]
+    if len(usable) == 0:
+        raise RuntimeError("no feedback edge to align the reference to")
+    return float(usable[0])
+
+
+def tank_frequency(t, outp, outn, start, stop):
+    differential = np.asarray(outp) - np.asarray(outn)
+    keep = (t >= start) & (t <= stop)
+    return measure.frequency(t[keep], differential[keep], 0.0)
+
+
+def window_figures(t, run, vdd, ref_edges, offset):
+    """Phase errors, sign changes and counts over a run of reference edges at ref_clk."""
+    level = vdd / 2
+    errors = phase_errors(t, run["v(ref_clk)"], run["v(fb_clk)"], level, ref_edges, offset)
+    lo, hi = ref_edges[0] - T_REF / 2, ref_edges[-1] + T_REF / 2
+    ref_all = rising_times(t, run["v(ref_clk)"], level)
+    fb_all = rising_times(t, run["v(fb_clk)"], level)
+    ref_count = int(np.sum((ref_all >= lo) & (ref_all < hi)))
+    fb_count = int(np.sum((fb_all >= lo) & (fb_all < hi)))
+    signs = np.where(decisions(t, run["v(early)"], ref_edges, vdd), -1, 1)
+    ok, changes = window_ok(errors, signs, ref_count, fb_count)
+    return {"ok": ok, "errors": errors, "changes": changes, "ref_count": ref_count, "fb_count": fb_count}
+
+
+# the bench
+
+def clamp(value, low, high):
+    return max(low, min(high, value))
+
+
+def transistor_runs(corner, folder, presets, gain, offset, timeout):
+    """Whole deck on transistors: an alignment run, then ten cycles started in lock."""
+    vdd = corner.vdd
+    max_step = 1.0 / F_NOM / 50
+    dco_nodes = ("xana.outp", "xana.outn")
+
+    vvp = build_logic(folder / "logic_align", presets)
+    rising, falling = reference_edges(ALIGN_CYCLE + 2)
+    stop = FIRST_EDGE + (ALIGN_CYCLE + 1) * T_REF
+    deck = transistor_deck(corner, vvp, rising, falling, stop + 1e-9, stop, max_step, "@OUT@", dco_nodes)
+    align = simulate(deck, folder, "transistor_align", timeout)
+    t = align["time"]
+    loaded = FIRST_EDGE + 3 * T_REF
+    f_align = tank_frequency(t, align[f"v({dco_nodes[0]})"], align[f"v({dco_nodes[1]})"],
+                             loaded, FIRST_EDGE + ALIGN_CYCLE * T_REF)
+    delay = reference_delay(t, align["v(ref_clk)"], rising, vdd)
+
+    # centre the tracking code on the frequency this deck runs at
+    moved = int(round((f_align - F_NOM) / gain))
+    centred = Presets(presets.pvt, presets.acq, clamp(presets.trk + moved, 8, 56))
+    f_centred = f_align - gain * (centred.trk - presets.trk)
+    fb_edges = rising_times(t, align["v(fb_clk)"], vdd / 2)
+    fb_edges = fb_edges - (f_centred - f_align) / f_align * np.clip(fb_edges - loaded, 0, None)
+    shift = alignment_shift(fb_edges, delay, offset, ALIGN_CYCLE)
+
+    vvp = build_logic(folder / "logic_lock", centred)
+    rising, falling = reference_edges(ALIGN_CYCLE + TRANSISTOR_CYCLES + 2, shift_from=ALIGN_CYCLE, shift=shift)
+    release = falling[ALIGN_CYCLE]
+    stop = rising[ALIGN_CYCLE + TRANSISTOR_CYCLES] + T_REF / 2
+    deck = transistor_deck(corner, vvp, rising, falling, release, stop, max_step, "@OUT@", dco_nodes)
+    lock = simulate(deck, folder, "transistor_lock", timeout)
+    t = lock["time"]
+
+    ref_edges = rising_times(t, lock["v(ref_clk)"], vdd / 2)
+    first = int(np.argmin(np.abs(ref_edges - rising[ALIGN_CYCLE] - delay)))
+    window = ref_edges[first:first + TRANSISTOR_CYCLES]
+    if len(window) < TRANSISTOR_CYCLES:
+        raise RuntimeError("the transistor run ended before ten reference cycles")
+    figures = window_figures(t, lock, vdd, window, offset)
+    codes = np.interp(window + 0.9 * T_REF, t, lock["v(code)"])
+    bounds = np.append(window, window[-1] + T_REF)
+    dco = [tank_frequency(t, lock[f"v({dco_nodes[0]})"], lock[f"v({dco_nodes[1]})"], a, b)
+           for a, b in zip(bounds[:-1], bounds[1:])]
+    errors = figures["errors"]
+    direction = 1 if errors[0] > 0 else -1
+    code_moved = direction * (centred.trk - codes[-1]) > 0
+    frequency_moved = direction * (np.mean(dco[-3:]) - dco[0]) > 0
+    error_shrank = abs(errors[-1]) < abs(errors[0])
+    power = measure.average_power(t, np.full_like(t, vdd), lock["i(vdd)"], window[0], window[-1] + T_REF)
+    return {
+        "count_ok": figures["ref_count"] == figures["fb_count"] == TRANSISTOR_CYCLES,
+        "sign_ok": bool(code_moved and frequency_moved and error_shrank),
+        "errors": errors,
+        "codes": codes,
+        "dco": np.array(dco),
+        "power_w": power,
+        "seconds_per_cycle": transient_seconds(lock.log) / (stop / T_REF),
+        "centred": centred,
+        "f_centred": tank_frequency(t, lock[f"v({dco_nodes[0]})"], lock[f"v({dco_nodes[1]})"],
+                                    loaded, rising[ALIGN_CYCLE]),
+        "seconds": align.seconds + lock.seconds,
+    }
+
+
+def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_step=5e-12, deck=None,
+                 top="pucon_dlf_cosim"):
+    """Settling run: behavioural oscillator and dividers, transistor ref_buffer and BBPD.
+
+    deck(vvp, rising, falling, fit, release, stop, max_step) may replace the
+    settling deck, as the all-behavioural loop does.
+    """
+    vdd = corner.vdd
+    if deck is None:
+        def deck(vvp, rising, falling, fit, release, stop, step):
+            return settling_deck(corner, vvp, rising, falling, fit, release, stop, step, "@OUT@")
+    vvp = build_logic(folder / "logic_settle", presets, top=top)
+    fit = {"f_start": f_start, "gain": gain, "preset_trk": presets.trk, "phase": 0.0}
+
+    rising, falling = reference_edges(ALIGN_CYCLE + 2)
+    stop = FIRST_EDGE + (ALIGN_CYCLE + 1) * T_REF
+    pre = simulate(deck(vvp, rising, falling, fit, stop + 1e-9, stop, max_step), folder, "settle_align", timeout)
+    delay = reference_delay(pre["time"], pre["v(ref_clk)"], rising, vdd)
+    shift = alignment_shift(rising_times(pre["time"], pre["v(fb_clk)"], vdd / 2), delay, offset, ALIGN_CYCLE)
+
+    step_cycle = ALIGN_CYCLE + HOLD_BEFORE_STEP
+    last = step_cycle + HOLD_AFTER_STEP
+    rising, falling = reference_edges(last + 1, shift_from=ALIGN_CYCLE, shift=shift,
+                                      step_at=step_cycle, step=REFERENCE_STEP)
+    stop = rising[last] + T_REF / 4
+    run = simulate(deck(vvp, rising, falling, fit, falling[ALIGN_CYCLE], stop, max_step), folder, "settle", timeout)
+    t = run["time"]
+    ref_edges = rising_times(t, run["v(ref_clk)"], vdd / 2)
+    first = int(np.argmin(np.abs(ref_edges - rising[ALIGN_CYCLE] - delay)))
+    ref_edges = ref_edges[first:]
+    if len(ref_edges) < HOLD_BEFORE_STEP + HOLD_AFTER_STEP:
+        raise RuntimeError("the settling run ended early")
+    hold = window_figures(t, run, vdd, ref_edges[HOLD_BEFORE_STEP - WINDOW:HOLD_BEFORE_STEP], offset)
+    end = window_figures(t, run, vdd, ref_edges[HOLD_BEFORE_STEP + HOLD_AFTER_STEP - WINDOW:
+                                                HOLD_BEFORE_STEP + HOLD_AFTER_STEP], offset)
+    trace = phase_errors(t, run["v(ref_clk)"], run["v(fb_clk)"], vdd / 2,
+                         ref_edges[:HOLD_BEFORE_STEP + HOLD_AFTER_STEP], offset)
+    return {"hold": hold, "end": end, "trace": trace, "seconds": pre.seconds + run.seconds,
+            "start_error": trace[0]}
+
+
+def behavioural_deck(vdd, vvp, rising, falling, fit, manual_release, stop, max_step):
+    """Every block behavioural: the detector sits with the loop filter in the logic."""
+    half = vdd / 2
+    outputs = logic_outputs()
+    digital_out = [f"d_{name}" for name in outputs]
+    cards = [
+        "pucon loop on behavioural blocks",
+        f"vdd vdd 0 {vdd}",
+        ".param wire=1",
+        reference_cards(vdd, rising, falling),
+        behavioural_dco_cards(vdd, fit["f_start"], fit["gain"], fit["preset_trk"], fit["phase"]),
+        "* ideal detector and loop filter through d_cosim",
+        f".model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half} "
+        f"input_load={LOGIC_LOAD} t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
+        f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 100e-12} {vdd})",
+        f"vmanual manual 0 pwl(0 {vdd} {manual_release} {vdd} {manual_release + 100e-12} 0)",
+        "abridge_in [manual fb_clk rst_n ref_in] [d_manual d_fb d_rst d_ref] logic_in",
+        wrap(["d_early"] + digital_out + ["]", "loop_logic"], "alogic [d_manual d_fb d_rst d_ref] ["),
+        wrap(["d_ref", "d_early"] + digital_out + ["]", "[", "ref_clk", "early"] + outputs + ["]", "logic_out"],
+             "abridge_out ["),
+        ".ic v(excess)=0",
+        ".options method=trap trtol=1",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {max_step} {stop} 0 {max_step}",
+        "wrdata @OUT@ v(ref_clk) v(fb_clk) v(early) v(code)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(cards) + "\n"

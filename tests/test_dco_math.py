@@ -1,0 +1,291 @@
+import numpy as np
+import pytest
+
+from pucon import dco, spice
+
+F0 = 2.56e9
+
+
+def linear_range(top, step, codes=dco.BANK_CELLS + 1):
+    return top - step * np.arange(codes)
+
+
+def trapezoidal_ring(frequency, step, count):
+    """Samples of an ideal LC ring integrated by the trapezoidal rule."""
+    omega = 2 * np.pi * frequency
+    system = np.array([[0.0, omega], [-omega, 0.0]])
+    identity = np.eye(2)
+    update = np.linalg.solve(identity - step * system / 2, identity + step * system / 2)
+    state = np.array([0.0, -1.0])
+    values = np.empty(count)
+    for n in range(count):
+        values[n] = state[0]
+        state = update @ state
+    return np.arange(count) * step, values
+
+
+# codes and pins
+
+def test_pvt_pins():
+    assert dco.pvt_pins(0) == [False] * 8
+    assert dco.pvt_pins(79) == [True] * 8
+    assert dco.pvt_pins(21) == [True, False, True, False, True, False, False, False]
+    assert dco.pvt_pins(48) == [False] * 4 + [True, True, True, False]
+
+
+@pytest.mark.parametrize("code", [-1, 80, 3.0, True, "7"])
+def test_pvt_code_out_of_range(code):
+    with pytest.raises(ValueError):
+        dco.pvt_pins(code)
+
+
+def test_thermometer_pins():
+    assert dco.thermometer_pins(0) == [False] * 64
+    assert dco.thermometer_pins(64) == [True] * 64
+    assert dco.thermometer_pins(3)[:4] == [True, True, True, False]
+    with pytest.raises(ValueError):
+        dco.thermometer_pins(65)
+    with pytest.raises(ValueError):
+        dco.Code(40, 32, -1)
+
+
+def test_code_pins_cover_every_bus_bit():
+    pins = dco.Code(17, 5, 60).pins()
+    assert len(pins) == 8 + 64 + 64
+    assert sum(pins[f"acq{i}"] for i in range(64)) == 5
+    assert sum(pins[f"trk{i}"] for i in range(64)) == 60
+    assert [pins[f"pvt{i}"] for i in range(8)] == dco.pvt_pins(17)
+
+
+def test_pvt_capacitance_from_cells():
+    weights = [1, 2, 4, 8, 16, 16, 16, 16]
+    np.testing.assert_allclose(dco.pvt_capacitance(weights, 0.0), np.arange(80))
+
+    # a heavy first thermometric cell shows at 16 and not at 15
+    uneven = dco.pvt_capacitance([1, 2, 4, 8, 20, 16, 16, 16], 100.0)
+    assert uneven[15] == pytest.approx(115.0)
+    assert uneven[16] == pytest.approx(120.0)
+    assert uneven[79] == pytest.approx(100.0 + 15 + 68)
+    with pytest.raises(ValueError):
+        dco.pvt_capacitance([1, 2, 4, 8, 16, 16, 16], 0.0)
+
+
+# steps, overlap and span
+
+def test_worst_step_in_both_orders():
+    assert dco.worst_step([10.0, 9.0, 7.0, 6.5]) == (1, 2.0)
+    assert dco.worst_step([10.0, 7.0, 6.5, 6.0]) == (0, 3.0)
+    assert dco.worst_step([10.0, 9.5, 9.0, 5.0]) == (2, 4.0)
+
+
+def test_rising_step_is_negative():
+    sizes = dco.steps([10.0, 9.0, 9.5, 8.0])
+    np.testing.assert_allclose(sizes, [1.0, -0.5, 1.5])
+
+
+def test_overlap_count():
+    upper = linear_range(100.0, 1.0)
+    lower = linear_range(60.0, 1.0)
+    assert dco.overlap_codes(upper, lower) == 25
+    assert dco.overlap_codes(lower, upper) == 25
+
+
+def test_overlap_takes_smaller_side():
+    # steps of 1 above and 2 below: 21 upper codes against 11 lower ones
+    upper = linear_range(100.0, 1.0)
+    lower = linear_range(56.0, 2.0)
+    assert dco.overlap_codes(upper, lower) == 11
+
+
+def test_overlap_gap_is_zero():
+    assert dco.overlap_codes(linear_range(100.0, 1.0), linear_range(30.0, 1.0)) == 0
+    assert dco.overlap_codes(linear_range(100.0, 1.0), linear_range(36.0, 1.0)) == 1
+
+
+@pytest.mark.parametrize("tops, worst, count", [
+    ([300.0, 250.0, 190.0, 150.0], 1, 5),
+    ([300.0, 260.0, 220.0, 160.0], 2, 5),
+    ([300.0, 240.0, 200.0, 160.0], 0, 5),
+])
+def test_worst_overlap_anywhere(tops, worst, count):
+    ranges = [linear_range(top, 1.0) for top in tops]
+    assert dco.worst_overlap(ranges) == (worst, count)
+
+
+@pytest.mark.parametrize("tops, worst", [([300.0, 240.9, 181.2], 1), ([300.0, 240.3, 181.2], 0)])
+def test_worst_overlap_tie_goes_to_smaller_margin(tops, worst):
+    ranges = [linear_range(top, 1.0) for top in tops]
+    assert dco.worst_overlap(ranges) == (worst, 5)
+
+
+def test_span_in_acquisition_steps():
+    tracking = linear_range(1.0e6, 20e3)
+    acquisition = 10e6 - np.cumsum(np.r_[0.0, np.full(64, 390e3)])
+    assert dco.span_in_steps(tracking, acquisition) == pytest.approx(1.28e6 / 390e3)
+
+    acquisition[1:] -= 10e3
+    assert dco.span_in_steps(tracking, acquisition) == pytest.approx(1.28e6 / 400e3)
+    acquisition[-1] -= 30e3
+    assert dco.span_in_steps(tracking, acquisition) == pytest.approx(1.28e6 / 420e3)
+
+
+def test_span_needs_falling_acquisition_steps():
+    with pytest.raises(ValueError):
+        dco.span_in_steps(linear_range(1.0e6, 20e3), np.full(65, 5e6))
+
+
+# measurements
+
+def test_trap_correction_on_an_lc_ring():
+    step = 1 / (200 * F0)
+    t, v = trapezoidal_ring(F0, step, 6000)
+    read, _, drift = dco.tank_frequency(t, v, step=step, start=1e-9, stop=10e-9)
+    assert read == pytest.approx(F0, rel=1e-7)
+    assert abs(drift) < 0.1
+
+
+def test_trap_correction_size():
+    # at 200 points a cycle the rule reads about 82 ppm low
+    step = 1 / (200 * F0)
+    assert (dco.trap_corrected(F0, step) / F0 - 1) * 1e6 == pytest.approx(82.2, abs=0.5)
+    assert dco.trap_corrected(F0, step / 2) < dco.trap_corrected(F0, step)
+    with pytest.raises(ValueError):
+        dco.trap_corrected(F0, 1 / (3 * F0))
+    with pytest.raises(ValueError):
+        dco.trap_corrected(-F0, step)
+
+
+def test_tank_frequency_amplitude_and_drift():
+    step = 1 / (200 * F0)
+    t = np.arange(8000) * step
+    chirp = F0 * (1 + 1e-4 * t / t[-1])
+    v = 1.2 * np.sin(2 * np.pi * np.cumsum(chirp) * step)
+    frequency, amplitude, drift = dco.tank_frequency(t, v, step=step, start=3e-9, stop=15e-9)
+    assert amplitude == pytest.approx(1.2, rel=1e-3)
+    assert drift == pytest.approx(1e6 * 1e-4 * 6e-9 / t[-1], rel=0.1)
+    assert frequency > F0
+
+
+def test_tank_frequency_refuses_uneven_steps():
+    step = 1 / (200 * F0)
+    t, v = trapezoidal_ring(F0, step, 3000)
+    t = t.copy()
+    t[1500:] += 0.5 * step
+    with pytest.raises(ValueError, match="steps"):
+        dco.tank_frequency(t, v, step=step, start=1e-9, stop=5e-9)
+
+
+def test_tank_frequency_refuses_short_or_flat_runs():
+    step = 1 / (200 * F0)
+    t, v = trapezoidal_ring(F0, step, 1000)
+    with pytest.raises(ValueError, match="ends"):
+        dco.tank_frequency(t, v, step=step, start=1e-9, stop=5e-9)
+    with pytest.raises(ValueError, match="crossings"):
+        dco.tank_frequency(t, np.full_like(t, 0.3), step=step, start=0.5e-9, stop=1.5e-9)
+    with pytest.raises(ValueError):
+        dco.tank_frequency(t, np.where(t > 1e-9, np.nan, v), step=step, start=0.5e-9, stop=1.5e-9)
+
+
+def test_capacitance_sign_from_impedance():
+    omega = 2 * np.pi * dco.F_AC
+    capacitor = 1 / (1j * omega * 1e-12)
+    inductor = 1j * omega * 2e-9
+    values = dco.capacitances([capacitor, inductor])
+    assert values[0] == pytest.approx(1e-12)
+    assert values[1] == pytest.approx(-1 / (omega**2 * 2e-9))
+
+
+def test_frequency_map_on_an_lc_tank():
+    inductance, fixed = 2e-9, 1.2e-12
+    banks = np.array([0.0, 0.4e-12, 0.9e-12])
+    anchors = 1 / (2 * np.pi * np.sqrt(inductance * (fixed + banks)))
+    frequency_map = dco.FrequencyMap.fit(banks - 0.5e-12, anchors)
+    assert frequency_map.curvature_ppm == pytest.approx(0.0, abs=1e-6)
+    for bank in (0.1e-12, 0.55e-12, 0.8e-12):
+        expected = 1 / (2 * np.pi * np.sqrt(inductance * (fixed + bank)))
+        assert frequency_map(bank - 0.5e-12) == pytest.approx(expected, rel=1e-9)
+
+
+def test_frequency_map_reports_curvature():
+    capacitances = np.array([0.0, 0.5e-12, 1.0e-12])
+    straight = F0 / np.sqrt(1 + capacitances / 2e-12)
+    bent = straight * np.array([1.0, 1 + 300e-6, 1.0])
+    assert dco.FrequencyMap.fit(capacitances, bent).curvature_ppm == pytest.approx(300, rel=0.01)
+    with pytest.raises(ValueError):
+        dco.FrequencyMap.fit([0.0, 0.0, 1e-12], bent)
+
+
+def synthetic_sweep(trk_cell, acq_cell, pvt_cells):
+    """Impedances of the sweep states for a tank whose banks add fixed
+    capacitances a cell, across 2 nH."""
+    states, slices = dco.sweep_states()
+    omega = 2 * np.pi * dco.F_AC
+    weights = {f"trk{i}": trk_cell for i in range(64)}
+    weights.update({f"acq{i}": acq_cell for i in range(64)})
+    weights.update({f"pvt{i}": pvt_cells[i] for i in range(8)})
+    total = np.array([1.0e-12 + sum(weights[pin] for pin, on in state.items() if on) for state in states])
+    admittance = 1j * omega * total + 1 / (1j * omega * 2e-9) - 3e-3
+    return 1 / admittance, slices
+
+
+def test_capacitance_map_bookkeeping():
+    pvt_cells = np.array([9, 18, 36, 72, 150, 144, 144, 144]) * 1e-15
+    impedances, slices = synthetic_sweep(0.03e-15, 0.6e-15, pvt_cells)
+    cap_map, superposition = dco.capacitance_map(impedances, slices)
+    assert superposition < 1e-20
+
+    def delta(a, b):
+        return cap_map(a) - cap_map(b)
+
+    assert delta(dco.Code(40, 32, 33), dco.CENTRE) == pytest.approx(0.03e-15, rel=1e-4)
+    assert delta(dco.Code(40, 0, 32), dco.CENTRE) == pytest.approx(-32 * 0.6e-15, rel=1e-6)
+    assert delta(dco.Code(16, 32, 32), dco.Code(15, 32, 32)) == pytest.approx(15e-15, rel=1e-6)
+    assert delta(dco.ALL_ON, dco.ALL_OFF) == pytest.approx(64 * 0.63e-15 + pvt_cells.sum(), rel=1e-6)
+
+
+# garbled input
+
+def test_ac_log_parsed():
+    log = "z0r = 1.5\nz0i = -2.0\nz1r = 3e-1\nz1i = 4\n"
+    np.testing.assert_allclose(dco.ac_impedances(log, 2), [1.5 - 2j, 0.3 + 4j])
+
+
+@pytest.mark.parametrize("log", [
+    "z0r = 1.5\nz0i = -2.0\nz1r = 3e-1\n",
+    "z0r = 1.5\nz0i = -2.0\nz1r = abc\nz1i = 4\n",
+    "z0r = 1.5\nz0i = nan\nz1r = 3e-1\nz1i = 4\n",
+    "",
+])
+def test_garbled_ac_log_fails(log):
+    with pytest.raises(spice.SpiceError):
+        dco.ac_impedances(log, 2)
+
+
+def test_garbled_transient_file_fails(tmp_path):
+    path = tmp_path / "tran0.txt"
+    path.write_text("time vd\n0 0.1\n1e-12 0.2 0.3\n")
+    with pytest.raises(ValueError):
+        dco.tank_transient(path, dco.CENTRE, 27.0)
+    path.write_text("time v(outp)\n0 0.1\n1e-12 0.2\n")
+    with pytest.raises(ValueError, match="tank voltage"):
+        dco.tank_transient(path, dco.CENTRE, 27.0)
+    with pytest.raises(FileNotFoundError):
+        dco.tank_transient(tmp_path / "missing.txt", dco.CENTRE, 27.0)
+
+
+@pytest.mark.parametrize("text", [
+    "* nokit\n.temp 27\n",
+    ".param vdd=one\n",
+    ".param vdd=18\n",
+])
+def test_header_without_a_good_vdd_fails(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(ValueError):
+        dco.header_vdd(header)
+
+
+def test_header_vdd(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n.param vdd=1.71\n.param wire=1.1\n")
+    assert dco.header_vdd(header) == 1.71

@@ -1,0 +1,141 @@
+import numpy as np
+import pytest
+
+from pucon import loop
+
+VDD = 1.8
+T = loop.T_REF
+
+
+def square(t, edges, width=T / 2, rise=40e-12):
+    """Clock with rising edges (50% crossings) at the given times."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        up = np.clip((t - edge) / rise + 0.5, 0, 1)
+        down = np.clip((t - edge - width) / rise + 0.5, 0, 1)
+        v += VDD * (up - down)
+    return v
+
+
+def trace(count=12, step=1e-12):
+    return np.arange(0, (count + 1) * T, step)
+
+
+# phase error
+
+def test_phase_error_is_positive_when_feedback_is_late():
+    t = trace()
+    ref_edges = 1e-9 + T * np.arange(10)
+    late = np.linspace(3e-12, 12e-12, 10)
+    ref = square(t, ref_edges)
+    fb = square(t, ref_edges + late)
+    errors = loop.phase_errors(t, ref, fb, VDD / 2, ref_edges, 0.0)
+    assert errors == pytest.approx(late, abs=0.05e-12)
+
+
+def test_phase_error_subtracts_the_detector_offset():
+    t = trace()
+    ref_edges = 1e-9 + T * np.arange(5)
+    ref = square(t, ref_edges)
+    fb = square(t, ref_edges + 25e-12)
+    errors = loop.phase_errors(t, ref, fb, VDD / 2, ref_edges, 19e-12)
+    assert errors == pytest.approx(np.full(5, 6e-12), abs=0.05e-12)
+
+
+def test_phase_error_without_feedback_fails():
+    t = trace()
+    ref_edges = 1e-9 + T * np.arange(5)
+    with pytest.raises(RuntimeError):
+        loop.phase_errors(t, square(t, ref_edges), np.zeros_like(t), VDD / 2, ref_edges, 0.0)
+
+
+# decisions and lock windows
+
+def test_decisions_read_the_latched_output_of_each_edge():
+    t = trace()
+    ref_edges = 1e-9 + T * np.arange(6)
+    pattern = [1, 0, 0, 1, 0, 1]
+    early = np.zeros_like(t)
+    for edge, value in zip(ref_edges, pattern):
+        # the latch passes each sample on at the falling edge after it
+        early[(t >= edge + T / 2) & (t < edge + 1.5 * T)] = VDD * value
+    assert list(loop.decisions(t, early, ref_edges, VDD)) == [bool(v) for v in pattern]
+
+
+def test_window_needs_errors_inside_the_limit_and_enough_sign_changes():
+    signs = np.tile([1, -1], 32)
+    errors = 2e-12 * signs
+    ok, changes = loop.window_ok(errors, signs, 64, 64)
+    assert ok and changes == 63
+
+    ok, _ = loop.window_ok(np.append(errors[:-1], 10.5e-12), signs, 64, 64)
+    assert not ok
+    ok, _ = loop.window_ok(np.append(errors[:-1], -10.5e-12), signs, 64, 64)
+    assert not ok
+
+
+def test_window_fails_on_too_few_sign_changes_or_unequal_counts():
+    few = np.array([1] * 60 + [-1, 1, -1, 1])
+    ok, changes = loop.window_ok(np.zeros(64), few, 64, 64)
+    assert changes == 4 and not ok
+    signs = np.tile([1, -1], 32)
+    assert not loop.window_ok(np.zeros(64), signs, 64, 63)[0]
+    assert not loop.window_ok(np.zeros(64), signs, 63, 64)[0]
+
+
+# reference and alignment
+
+def test_reference_edges_shift_and_step():
+    rising, falling = loop.reference_edges(10, shift_from=3, shift=100e-12, step_at=6, step=20e-12)
+    base = loop.FIRST_EDGE + T * np.arange(10)
+    assert rising[:3] == pytest.approx(base[:3])
+    assert rising[3:6] == pytest.approx(base[3:6] + 100e-12)
+    assert rising[6:] == pytest.approx(base[6:] + 120e-12)
+    # the falling edge before a moved rising edge moves with it, so no pulse is cut
+    assert falling[2] == pytest.approx(base[2] + T / 2 + 100e-12)
+    assert falling[1] == pytest.approx(base[1] + T / 2)
+    assert falling[5] == pytest.approx(base[5] + T / 2 + 120e-12)
+
+
+def test_alignment_starts_the_loop_late_by_the_wanted_error():
+    cycle = 5
+    delay, offset = 120e-12, 19e-12
+    nominal = loop.FIRST_EDGE + cycle * T
+    fb_edges = nominal + np.array([-4e-9, 1.5e-9, 1.5e-9 + T])
+    shift = loop.alignment_shift(fb_edges, delay, offset, cycle, error=20e-12)
+    ref_clk = nominal + shift + loop.REF_EDGE / 2 + delay
+    assert fb_edges[1] - ref_clk - offset == pytest.approx(20e-12, abs=1e-16)
+
+
+def test_alignment_without_a_usable_edge_fails():
+    with pytest.raises(RuntimeError):
+        loop.alignment_shift(np.array([0.0]), 0.0, 0.0, 5)
+
+
+def test_tank_frequency_reads_a_differential_sine():
+    t = np.arange(0, 20e-9, 1.0 / loop.F_NOM / 200)
+    f = 2.5612e9
+    outp = 0.9 + 0.3 * np.sin(2 * np.pi * f * t)
+    outn = 0.9 - 0.3 * np.sin(2 * np.pi * f * t)
+    assert loop.tank_frequency(t, outp, outn, 2e-9, 18e-9) == pytest.approx(f, rel=2e-6)
+
+
+def test_transient_time_is_parsed_and_its_absence_fails():
+    assert loop.transient_seconds("x\nTransient analysis time = 12.5\n") == 12.5
+    with pytest.raises(RuntimeError):
+        loop.transient_seconds("no timing here\n")
+
+
+def test_corner_needs_the_sign_off_environment(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(RuntimeError):
+        loop.corner_from_env()
+
+
+def test_logic_outputs_are_listed_most_significant_bit_first():
+    outputs = loop.logic_outputs()
+    assert outputs[:2] == ["pvt7", "pvt6"]
+    assert outputs[8] == "acq63" and outputs[71] == "acq0"
+    assert outputs[72] == "trk63" and outputs[-1] == "trk0"
+    assert len(outputs) == 136
