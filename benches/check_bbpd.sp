@@ -2,25 +2,26 @@ bbpd check, fb edge against the rising reference edge, early into one logic inpu
 
 .param skew=20p fref=80e6 tedge=50p
 
-* skew sweep up then down around centre, one fb edge a reference cycle
-* the spacing grows from 0.1 ps at centre to 1 ps at 6 ps away, so one run
-* resolves a small hysteresis and still brackets a large one
-.param sweep=0 centre=0 steps=31 fine=0.1p coarse=1.3333e-15
-.csparam steps={steps}
-.func cycle(t) {floor((t - 1n)*fref + 0.25)}
-.func place(k) {min(k - 1, 2*steps - k) - (steps - 1)/2}
-.func lead(k) {centre + fine*place(k) + coarse*place(k)**3}
-.func late_by(t) {t - 1n - cycle(t)/fref + lead(cycle(t))}
-.func ramp(u) {min(max(u, 0), 1)}
-
 * d is low at the first sample, rises skew ahead of the second and falls before the fourth
 vdd vdd 0 {vdd}
 vdd_pd vdd_pd 0 {vdd}
 vck sck 0 pulse(0 {vdd} 1n {tedge} {tedge} {0.5/fref-tedge} {1/fref})
 rck sck ck 50
 vd sp 0 dc 0 ac 1 pulse(0 {vdd*(1-sweep)} {1n+1/fref-skew} {tedge} {tedge} {1.5/fref} {4/fref})
-bsweep sd sp v = {vdd*sweep}*(ramp(late_by(time)/tedge) - ramp((late_by(time) - 0.5/fref)/tedge))*(cycle(time) > 0 && cycle(time) <= 2*steps ? 1 : 0)
 rd sd d 50
+
+* hysteresis sweep source in series with vd, silent unless sweep=1
+* the spacing grows from 0.1 ps at centre to 1 ps at 6 ps away, so one run
+* resolves a small hysteresis and still brackets a large one
+.param sweep=0 centre=0 steps=31 fine=0.1p coarse=1.3333e-15
+.csparam steps={steps}
+.csparam period={1/fref}
+.func cycle(t) {floor((t - 1n)*fref + 0.25)}
+.func place(k) {min(k - 1, 2*steps - k) - (steps - 1)/2}
+.func lead(k) {centre + fine*place(k) + coarse*place(k)**3}
+.func late_by(t) {t - 1n - cycle(t)/fref + lead(cycle(t))}
+.func ramp(u) {min(max(u, 0), 1)}
+bsweep sd sp v = {vdd*sweep}*(ramp(late_by(time)/tedge) - ramp((late_by(time) - 0.5/fref)/tedge))*(cycle(time) > 0 && cycle(time) <= 2*steps ? 1 : 0)
 
 xpd d ck early vdd_pd 0 bbpd
 
@@ -125,13 +126,17 @@ let noise_ps = onoise_total/$stage_gain/$slope_d*1e12
 print noise_ps
 
 * hysteresis, flip skews from a sweep up then down in one transient
+* up_flip less down_flip is positive when the detector holds on to its last decision
 setplot const
 let centre_s = offset_ps*1e-12
 alterparam centre = $&centre_s
 alterparam sweep = 1
 reset
 destroy all
-tran 1p {1n + (2*steps + 1)/fref}
+let cycles = 2*steps
+let stop = 1n + (cycles + 1)*period
+tran 1p $&stop
+let half = vsup/2
 let k = 1
 let previous = 0
 let last_lead = 0
@@ -140,34 +145,32 @@ let down_changes = 0
 let up_flip = 0
 let down_flip = 0
 let meas_ok = 1
-repeat $&steps
-  repeat 2
-    let k_ck = k + 1
-    set edge_d = "$&k"
-    set edge_ck = "$&k_ck"
-    let t_ck = -1
-    let t_d = -1
-    meas tran t_ck when v(ck)=half rise=$edge_ck
-    meas tran t_d when v(d)=half rise=$edge_d
-    let t_read = t_ck + 0.75/80e6
-    let level = -1
-    meas tran level find v(early) at=$&t_read
-    let meas_ok = meas_ok and (t_ck gt 0) and (t_d gt 0) and (level gt -0.5)
-    let lead = t_ck - t_d
-    let decision = level gt half
-    if decision ne previous
-      if k le steps
-        let up_changes = up_changes + 1
-        let up_flip = (lead + last_lead)/2
-      else
-        let down_changes = down_changes + 1
-        let down_flip = (lead + last_lead)/2
-      end
+repeat $&cycles
+  let k_ck = k + 1
+  set edge_d = "$&k"
+  set edge_ck = "$&k_ck"
+  let t_ck = -1
+  let t_d = -1
+  meas tran t_ck when v(ck)=half rise=$edge_ck
+  meas tran t_d when v(d)=half rise=$edge_d
+  let t_read = t_ck + 0.75*period
+  let level = -1
+  meas tran level find v(early) at=$&t_read
+  let lead = t_ck - t_d
+  let meas_ok = meas_ok and (t_ck gt 0) and (t_d gt 0) and (level gt -0.5) and (abs(lead) lt 50e-12)
+  let decision = level gt half
+  if decision ne previous
+    if k le steps
+      let up_changes = up_changes + 1
+      let up_flip = (lead + last_lead)/2
+    else
+      let down_changes = down_changes + 1
+      let down_flip = (lead + last_lead)/2
     end
-    let previous = decision
-    let last_lead = lead
-    let k = k + 1
   end
+  let previous = decision
+  let last_lead = lead
+  let k = k + 1
 end
 let sweep_ok = meas_ok and (up_changes eq 1) and (down_changes eq 1)
 let up_flip_ps = up_flip*1e12

@@ -23,8 +23,8 @@ TIMEOUT = 1200
 # transient anchors
 KICK = 40e-3
 SETTLE = 3e-9
-WINDOW = 3e-9
-MIN_PERIODS = 4
+WINDOW = 2e-9
+MIN_PERIODS = 3
 
 # div2 clock pin gates (about 5 um of 0.15 um gate) on the tank buffer output
 DIV2_CLOCK_PIN = 9e-15
@@ -54,7 +54,7 @@ class Code:
 
 
 CENTRE = Code(40, 32, 32)
-SWEEP_BASE = Code(0, 32, 32)
+SWEEP_BASE = Code(0, 0, 32)
 ALL_OFF = Code(0, 0, 0)
 ALL_ON = Code(PVT_CODES - 1, BANK_CELLS, BANK_CELLS)
 
@@ -228,7 +228,9 @@ def _finite_array(values, name, minimum=1):
 def header_vdd(header):
     """Supply voltage set by a corner header (.param vdd=...)."""
     text = Path(header).read_text()
-    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE)
+    found = []
+    for line in re.findall(r"^\s*\.param\s.*$", text, re.IGNORECASE | re.MULTILINE):
+        found += re.findall(r"\bvdd\s*=\s*([^\s{}]+)", line, re.IGNORECASE)
     if not found:
         raise ValueError(f"{header}: no .param vdd line")
     try:
@@ -251,6 +253,33 @@ def wrap(words, first, width=100):
     return "\n".join(lines)
 
 
+def subckt_ports(path, name):
+    """Port names of subcircuit name in a SPICE file, continuation lines
+    joined."""
+    lines = Path(path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise ValueError(f"{path}: no .subckt {name}")
+
+
+def dco_nodes(pins):
+    """Nodes of the dco instance in the parent's own port order."""
+    nodes = {"outp": "outp", "outn": "outn", "ibias0": "ibias0", "ibias1": "ibias1", "en": "en",
+             "vdd": SUPPLY_NET, "vss": "0"}
+    nodes.update({pin: pin for pin in pins})
+    ports = subckt_ports(PARENT, "dco")
+    unknown = [port for port in ports if port not in nodes]
+    if unknown or sorted(ports) != sorted(nodes):
+        raise ValueError(f"{PARENT}: dco ports differ from the bench's ({', '.join(unknown) or 'count'})")
+    return [nodes[port] for port in ports]
+
+
 def deck_cards(setup, title, pins):
     if not PARENT.is_file():
         raise FileNotFoundError(f"{PARENT} does not exist")
@@ -260,8 +289,8 @@ def deck_cards(setup, title, pins):
         f".include {setup.netlist}",
         f".include {PARENT}",
         f".temp {setup.temp:g}",
-        "* source stepping straight after 30 plain iterations, because an on pvt switch",
-        "* floating near vss takes gmin stepping through about 1,200 iterations at -40 C",
+        "* an on bank switch with both ends near vss stalls plain newton in the cold, where gmin",
+        "* stepping then takes about 1,200 iterations, so source stepping follows 30 plain ones",
         ".options method=trap itl1=30 gminsteps=0",
         "",
         "* supply, bias trim 2 and enable",
@@ -273,7 +302,7 @@ def deck_cards(setup, title, pins):
         f"ven en 0 {setup.vdd}",
         "",
         "* oscillator",
-        wrap(["outp outn"] + list(pins) + ["ibias0 ibias1 en", SUPPLY_NET, "0 dco"], "xdco"),
+        wrap(dco_nodes(pins) + ["dco"], "xdco"),
         "",
         "* tank buffers, the second one balances the tank",
         f"xbufp outp ckp {SUPPLY_NET} 0 tank_buffer",
@@ -303,10 +332,13 @@ def run_session(setup, folder, title, states, transients, timeout=TIMEOUT):
     impedances and the transient records."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in [folder / "ac.txt"] + list(folder.glob("tran*.txt")):
+        stale.unlink(missing_ok=True)
     levels = states[0] if states else transients[0].pins()
     cards = deck_cards(setup, title, levels)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn)"]
 
+    # ac results go to a file, because ngspice's notes on stderr can split a line of the log
     for index, state in enumerate(states):
         control += alter_cards(setup, levels, state)
         levels = state
@@ -314,7 +346,7 @@ def run_session(setup, folder, title, states, transients, timeout=TIMEOUT):
             f"ac lin 1 {F_AC} {F_AC}",
             f"let z{index}r = real(v(outp)-v(outn))",
             f"let z{index}i = imag(v(outp)-v(outn))",
-            f"print z{index}r z{index}i",
+            f"print z{index}r z{index}i >> ac.txt",
             "destroy all",
         ]
 
@@ -330,20 +362,20 @@ def run_session(setup, folder, title, states, transients, timeout=TIMEOUT):
         ]
     control += [".endc", ".end"]
 
-    log = spice.run("\n".join(cards + [""] + control), folder, timeout_s=timeout)
-    impedances = ac_impedances(log, len(states))
+    spice.run("\n".join(cards + [""] + control), folder, timeout_s=timeout)
+    impedances = ac_impedances((folder / "ac.txt").read_text() if states else "", len(states))
     records = [tank_transient(folder / f"tran{i}.txt", code, setup.temp) for i, code in enumerate(transients)]
     return impedances, records
 
 
 # measurements
 
-def ac_impedances(log, count):
+def ac_impedances(text, count):
     """Differential impedances printed as z<k>r and z<k>i by the AC sweep."""
     if count == 0:
         return np.zeros(0, dtype=complex)
     names = [f"z{k}{part}" for k in range(count) for part in "ri"]
-    values = spice.measures(log, required=names)
+    values = spice.measures(text, required=names)
     return np.array([complex(values[f"z{k}r"], values[f"z{k}i"]) for k in range(count)])
 
 
@@ -408,7 +440,7 @@ def sweep_states():
         slices[name] = slice(len(states), len(states) + len(group))
         states.extend(group)
 
-    # banks swept over pvt code 0, whose operating point converges at once
+    # pvt and acq switches that are on slow the operating point in the cold, so few are on
     add("trk", [Code(SWEEP_BASE.pvt, SWEEP_BASE.acq, n).pins() for n in range(BANK_CELLS + 1)])
     add("acq", [Code(SWEEP_BASE.pvt, n, SWEEP_BASE.trk).pins() for n in range(BANK_CELLS + 1)])
 
@@ -461,13 +493,12 @@ def mapped(found, codes):
 
 def bank_codes(bank, pvt=CENTRE.pvt, acq=CENTRE.acq, trk=CENTRE.trk):
     """Every code of one bank ("pvt", "acq" or "trk") with the others fixed."""
-    top = PVT_CODES - 1 if bank == "pvt" else BANK_CELLS
     if bank == "pvt":
-        return [Code(p, acq, trk) for p in range(top + 1)]
+        return [Code(p, acq, trk) for p in range(PVT_CODES)]
     if bank == "acq":
-        return [Code(pvt, a, trk) for a in range(top + 1)]
+        return [Code(pvt, a, trk) for a in range(BANK_CELLS + 1)]
     if bank == "trk":
-        return [Code(pvt, acq, t) for t in range(top + 1)]
+        return [Code(pvt, acq, t) for t in range(BANK_CELLS + 1)]
     raise ValueError(f"no bank called {bank!r}")
 
 
@@ -497,6 +528,7 @@ def bench(setup, folder):
     trk_steps = steps(tracking)
     acquisition = mapped(found, bank_codes("acq"))
     _, acq_largest = worst_step(acquisition)
+    lsb = mapped(found, [CENTRE, Code(CENTRE.pvt + 1, CENTRE.acq, CENTRE.trk)])
 
     # worst acquisition overlap, confirmed by transient at its two ends
     ranges = acquisition_ranges(found)
@@ -528,7 +560,7 @@ def bench(setup, folder):
         "trk_span_acq": span_in_steps(tracking, acquisition),
         "drift_mhz": (at_temp[TEMPERATURES[1]] - at_temp[TEMPERATURES[0]]) / 1e6,
         "f_centre_ghz": centre.frequency / 1e9,
-        "pvt_lsb_mhz": float(np.diff(mapped(found, [Code(CENTRE.pvt + 1, CENTRE.acq, CENTRE.trk), CENTRE]))[0]) / 1e6,
+        "pvt_lsb_mhz": float(lsb[0] - lsb[1]) / 1e6,
         "acq_step_khz_max": acq_largest / 1e3,
         "trk_step_khz_min": float(np.min(trk_steps)) / 1e3,
         "trk_group_ratio": ratio,
@@ -546,18 +578,27 @@ def bench(setup, folder):
 def preset_codes(header, netlist, folder, temp, vdd=None):
     """Codes nearest F_TARGET at a corner: the PVT code whose range centre
     (acq 32, trk 32) is nearest, then the nearest acquisition code, with trk
-    at 32. gain_hz is the mean fall in frequency a tracking code over the 32
-    codes around the centre, and f_hz the mapped frequency at the codes."""
+    at 32. A tracking group from trk 24 to 40 at these codes is simulated by
+    transient, which gives gain_hz, the fall in frequency a tracking code,
+    and f_hz, the frequency at trk 32 placed within the group by the map."""
     vdd = header_vdd(header) if vdd is None else float(vdd)
     setup = Setup(Path(header), Path(netlist), vdd, float(temp))
-    found = characterise(setup, Path(folder), tracking_group=False)
+    folder = Path(folder)
+    found = characterise(setup, folder / "sweep", tracking_group=False)
 
     centres = mapped(found, bank_codes("pvt"))
     pvt = int(np.argmin(np.abs(centres - F_TARGET)))
     along = mapped(found, bank_codes("acq", pvt=pvt))
     acq = int(np.argmin(np.abs(along - F_TARGET)))
-    tracking = mapped(found, bank_codes("trk", pvt=pvt, acq=acq))
-    low, high = CENTRE.trk - TRACKING_GROUP, CENTRE.trk + TRACKING_GROUP
-    gain = float((tracking[low] - tracking[high]) / (high - low))
-    return {"pvt": pvt, "acq": acq, "trk": CENTRE.trk, "gain_hz": gain,
-            "f_hz": float(tracking[CENTRE.trk])}
+
+    # group centred on trk 32, by transient
+    half = TRACKING_GROUP // 2
+    ends = [Code(pvt, acq, CENTRE.trk - half), Code(pvt, acq, CENTRE.trk + half)]
+    _, records = run_session(setup, folder / "group", f"pucon dco preset group at {temp:g} C", [], ends)
+    low, high = records[0].frequency, records[1].frequency
+    shape = mapped(found, [ends[0], Code(pvt, acq, CENTRE.trk), ends[1]])
+    if not shape[0] > shape[2] or not low > high:
+        raise ValueError(f"tracking group at pvt {pvt} acq {acq} does not lower the frequency")
+    f_centre = low + (high - low) * (shape[1] - shape[0]) / (shape[2] - shape[0])
+    return {"pvt": pvt, "acq": acq, "trk": CENTRE.trk, "gain_hz": float((low - high) / TRACKING_GROUP),
+            "f_hz": float(f_centre)}

@@ -37,6 +37,8 @@ LOGIC_DELAY = 200e-12
 # timeline, in reference cycles from the first reference edge
 FIRST_EDGE = 2e-9
 RESET_RELEASE = 0.5e-9
+# the loop filter holds the presets from the third reference edge on
+START_RELEASE = FIRST_EDGE + 3.5 * 12.5e-9
 ALIGN_CYCLE = 5
 HOLD_BEFORE_STEP = 128
 HOLD_AFTER_STEP = 128
@@ -101,11 +103,18 @@ def corner_from_env():
 
 # logic
 
-def build_logic(folder, presets, gear1_cycles=512, top="pucon_dlf_cosim"):
-    """Compile the loop filter for d_cosim with this run's preset codes."""
+def build_logic(folder, name, presets, gear1_cycles=512, top="pucon_dlf_cosim"):
+    """Compile the loop filter for d_cosim with this run's preset codes.
+
+    The result lands in the run folder as NAME.vvp, and the returned bare
+    file name is what a deck in that folder must give d_cosim: ngspice
+    lowercases the deck, quoted strings too, so no path may carry capitals.
+    """
+    if name != name.lower() or "/" in name:
+        raise ValueError(f"logic name {name!r} must be a lowercase file name")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vvp = folder / f"{top}.vvp"
+    vvp = folder / f"{name}.vvp"
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise RuntimeError("no RTL found under rtl/")
@@ -118,7 +127,7 @@ def build_logic(folder, presets, gear1_cycles=512, top="pucon_dlf_cosim"):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not vvp.exists():
         raise RuntimeError("iverilog failed:\n" + result.stdout + result.stderr)
-    return vvp
+    return vvp.name
 
 
 def logic_outputs():
@@ -142,8 +151,9 @@ def logic_cards(vvp, vdd, manual_release):
         f'.model loop_filter d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY}',
         f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 100e-12} {vdd})",
         f"vmanual manual 0 pwl(0 {vdd} {manual_release} {vdd} {manual_release + 100e-12} 0)",
-        "abridge_in [manual early rst_n ref_clk] [d_manual d_early d_rst d_clk] logic_in",
-        wrap(digital_out + ["]", "loop_filter"], "adlf [d_manual d_early d_rst d_clk] ["),
+        f"vstart start 0 pwl(0 {vdd} {START_RELEASE} {vdd} {START_RELEASE + 100e-12} 0)",
+        "abridge_in [start manual early rst_n ref_clk] [d_start d_manual d_early d_rst d_clk] logic_in",
+        wrap(digital_out + ["]", "loop_filter"], "adlf [d_start d_manual d_early d_rst d_clk] ["),
         wrap(digital_out + ["]", "["] + outputs + ["]", "logic_out"], "abridge_out ["),
     ]
     return "\n".join(cards)
@@ -458,7 +468,7 @@ def transistor_runs(corner, folder, presets, gain, offset, timeout):
     max_step = 1.0 / F_NOM / 50
     dco_nodes = ("xana.outp", "xana.outn")
 
-    vvp = build_logic(folder / "logic_align", presets)
+    vvp = build_logic(folder, "logic_align", presets)
     rising, falling = reference_edges(ALIGN_CYCLE + 2)
     stop = FIRST_EDGE + (ALIGN_CYCLE + 1) * T_REF
     deck = transistor_deck(corner, vvp, rising, falling, stop + 1e-9, stop, max_step, "@OUT@", dco_nodes)
@@ -477,7 +487,7 @@ def transistor_runs(corner, folder, presets, gain, offset, timeout):
     fb_edges = fb_edges - (f_centred - f_align) / f_align * np.clip(fb_edges - loaded, 0, None)
     shift = alignment_shift(fb_edges, delay, offset, ALIGN_CYCLE)
 
-    vvp = build_logic(folder / "logic_lock", centred)
+    vvp = build_logic(folder, "logic_lock", centred)
     rising, falling = reference_edges(ALIGN_CYCLE + TRANSISTOR_CYCLES + 2, shift_from=ALIGN_CYCLE, shift=shift)
     release = falling[ALIGN_CYCLE]
     stop = rising[ALIGN_CYCLE + TRANSISTOR_CYCLES] + T_REF / 2
@@ -527,7 +537,7 @@ def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_st
     if deck is None:
         def deck(vvp, rising, falling, fit, release, stop, step):
             return settling_deck(corner, vvp, rising, falling, fit, release, stop, step, "@OUT@")
-    vvp = build_logic(folder / "logic_settle", presets, top=top)
+    vvp = build_logic(folder, "logic_settle", presets, top=top)
     fit = {"f_start": f_start, "gain": gain, "preset_trk": presets.trk, "phase": 0.0}
 
     rising, falling = reference_edges(ALIGN_CYCLE + 2)

@@ -27,6 +27,8 @@ ERROR_PATTERN = re.compile(
             r"is not available or has zero length",
             r"unknown subckt",
             r"\bfailed!",
+            r"unable to open input file",
+            r"mismatched xspice/co-simulator",
         )
     ),
     re.IGNORECASE,

@@ -17,6 +17,6 @@ xtrim0 leg0 ibias0 diode vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1
 
 * mirror
 xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/20 of the tail, same finger, 150 ua
-xfilter diode tail_gate vss sky130_fd_pr__res_high_po_0p35 l=100 $ with the tail gate, a pole near 1 mhz on the reference noise
+xfilter diode tail_gate vss sky130_fd_pr__res_high_po_0p35 l=2 $ with the tail gate, a pole near 50 mhz, so the bias settles within one reference cycle
 xfiltercap tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ adds 0.2 pf to the tail gate
 .ends

@@ -289,3 +289,45 @@ def test_header_vdd(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* nokit\n.param vdd=1.71\n.param wire=1.1\n")
     assert dco.header_vdd(header) == 1.71
+
+
+# parent ports
+
+def write_parent(path, ports):
+    path.write_text(".subckt dco " + " ".join(ports[:40]) + "\n+ " + " ".join(ports[40:]) + "\nxcoil outp outn vss coil\n.ends\n")
+
+
+def contract_ports():
+    return (["outp", "outn"] + [f"pvt{i}" for i in range(8)] + [f"acq{i}" for i in range(64)]
+            + [f"trk{i}" for i in range(64)] + ["ibias0", "ibias1", "en", "vdd", "vss"])
+
+
+def test_dco_nodes_follow_the_parent(tmp_path, monkeypatch):
+    parent = tmp_path / "dco.spice"
+    monkeypatch.setattr(dco, "PARENT", parent)
+    pins = dco.CENTRE.pins()
+
+    write_parent(parent, contract_ports())
+    nodes = dco.dco_nodes(pins)
+    assert nodes[:3] == ["outp", "outn", "pvt0"]
+    assert nodes[-2:] == [dco.SUPPLY_NET, "0"]
+
+    ports = contract_ports()
+    write_parent(parent, ports[-2:] + ports[:-2])
+    assert dco.dco_nodes(pins)[:3] == [dco.SUPPLY_NET, "0", "outp"]
+
+
+def test_dco_nodes_refuse_a_strange_parent(tmp_path, monkeypatch):
+    parent = tmp_path / "dco.spice"
+    monkeypatch.setattr(dco, "PARENT", parent)
+    pins = dco.CENTRE.pins()
+
+    write_parent(parent, contract_ports()[:-1] + ["vssa"])
+    with pytest.raises(ValueError, match="vssa"):
+        dco.dco_nodes(pins)
+    write_parent(parent, contract_ports()[:-1])
+    with pytest.raises(ValueError):
+        dco.dco_nodes(pins)
+    parent.write_text(".subckt coil outp outn vss\n.ends\n")
+    with pytest.raises(ValueError, match="no .subckt dco"):
+        dco.dco_nodes(pins)

@@ -224,3 +224,10 @@ def test_run_timeout(tmp_path):
     deck = "long run\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 1m 0 1p\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError, match="timed out"):
         spice.run(deck, tmp_path, timeout_s=0.5)
+
+
+def test_missing_cosim_logic_is_an_error():
+    log = ("Circuit: loop\n/tmp/run/logic.vvp: Unable to open input file.\n"
+           "Instance: adlf   Message: Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
+    assert spice.first_error(log) is not None
+    assert "mismatched" in spice.first_error(log.splitlines()[2] + "\n")

@@ -12,10 +12,11 @@ vclk clk_ref 0 pulse(0 1.8 0 50p 50p 6.2n 12.5n)
 vrst rst_n 0 pwl(0 0 30n 0 30.05n 1.8)
 vearly early 0 pulse(0 1.8 68.75n 50p 50p 300n 1u)
 vmanual manual 0 0
+vstart start 0 0
 
-abridge [manual early rst_n clk_ref] [manual_d early_d rst_n_d clk_ref_d] to_logic
+abridge [start manual early rst_n clk_ref] [start_d manual_d early_d rst_n_d clk_ref_d] to_logic
 
-adlf [manual_d early_d rst_n_d clk_ref_d]
+adlf [start_d manual_d early_d rst_n_d clk_ref_d]
 + [
 + pvt7 pvt6 pvt5 pvt4 pvt3 pvt2 pvt1 pvt0 acq63 acq62 acq61 acq60 acq59 acq58
 + acq57 acq56 acq55 acq54 acq53 acq52 acq51 acq50 acq49 acq48 acq47 acq46

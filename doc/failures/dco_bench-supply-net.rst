@@ -25,3 +25,8 @@ The bench names its supply net ``vdd_dco`` and drives it from the ``vdd``
 parameter, so no long instance line carries a node named like a parameter.
 Any deck that instantiates ``dco`` or ``pucon_analog`` with a node called
 ``vdd`` on that line has the same fault.
+
+The parent ``pucon_analog`` names its supply port ``vdda`` for the same
+reason, because its own ``dco`` instance line carries the supply past the
+100th node. Decks put ``vdd`` first on the ``pucon_analog`` instance line,
+where it is not rewritten.
