@@ -27,7 +27,8 @@ def main():
     gain = found["gain_hz"]
 
     offset, _ = loop.bbpd_offset(corner, folder / "bbpd", TIMEOUT)
-    transistors = loop.transistor_runs(corner, folder / "transistor", presets, gain, offset, TIMEOUT)
+    transistors = loop.transistor_runs(corner, folder / "transistor", presets, gain, found["acq_gain_hz"],
+                                       offset, TIMEOUT)
     settling = loop.settling_run(corner, folder / "settle", transistors["centred"],
                                  transistors["f_centred"], gain, offset, TIMEOUT)
 
@@ -54,6 +55,7 @@ def main():
         "transistor_code_start": transistors["codes"][0],
         "transistor_code_end": transistors["codes"][-1],
         "bbpd_offset_ps": offset * 1e12,
+        "settle_decision_point_ps": settling["decision_point"] * 1e12,
         "preset_pvt": transistors["centred"].pvt,
         "preset_acq": transistors["centred"].acq,
         "preset_trk": transistors["centred"].trk,

@@ -338,6 +338,11 @@ def run_session(setup, folder, title, states, transients, timeout=TIMEOUT):
     cards = deck_cards(setup, title, levels)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn)"]
 
+    # operating points to 1 ppm, because at 1e-3 the pvt cells of a cold corner differ by
+    # 30 aF from code to code, about one tracking step
+    if states:
+        control.append("option reltol=1e-6")
+
     # ac results go to a file, because ngspice's notes on stderr can split a line of the log
     for index, state in enumerate(states):
         control += alter_cards(setup, levels, state)
@@ -351,6 +356,8 @@ def run_session(setup, folder, title, states, transients, timeout=TIMEOUT):
         ]
 
     stop = SETTLE + WINDOW + 4 * STEP
+    if transients:
+        control.append("option reltol=1e-3")
     for index, code in enumerate(transients):
         control += alter_cards(setup, levels, code.pins())
         levels = code.pins()
@@ -600,5 +607,7 @@ def preset_codes(header, netlist, folder, temp, vdd=None):
     if not shape[0] > shape[2] or not low > high:
         raise ValueError(f"tracking group at pvt {pvt} acq {acq} does not lower the frequency")
     f_centre = low + (high - low) * (shape[1] - shape[0]) / (shape[2] - shape[0])
+    lower, upper = max(acq - 4, 0), min(acq + 4, len(along) - 1)
     return {"pvt": pvt, "acq": acq, "trk": CENTRE.trk, "gain_hz": float((low - high) / TRACKING_GROUP),
+            "acq_gain_hz": float((along[lower] - along[upper]) / (upper - lower)),
             "f_hz": float(f_centre)}

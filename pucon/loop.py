@@ -442,6 +442,19 @@ def tank_frequency(t, outp, outn, start, stop):
     return measure.frequency(t[keep], differential[keep], 0.0)
 
 
+def decision_point(skews, early):
+    """Skew at which the detector's decisions flip, read from a run.
+
+    The point lies between the largest skew decided early and the smallest
+    decided late. Where the two overlap (noise or memory in the detector),
+    their midpoint is taken all the same.
+    """
+    skews, early = np.asarray(skews, dtype=float), np.asarray(early, dtype=bool)
+    if not early.any() or early.all():
+        raise RuntimeError("the detector decided one way only, so its decision point is not in the run")
+    return 0.5 * (float(np.max(skews[early])) + float(np.min(skews[~early])))
+
+
 def window_figures(t, run, vdd, ref_edges, offset):
     """Phase errors, sign changes and counts over a run of reference edges at ref_clk."""
     level = vdd / 2
@@ -462,7 +475,19 @@ def clamp(value, low, high):
     return max(low, min(high, value))
 
 
-def transistor_runs(corner, folder, presets, gain, offset, timeout):
+def centre_codes(presets, f_measured, gain, acq_gain):
+    """Codes that bring the deck's own transient frequency to 2.56 GHz: whole
+    acquisition steps first, then tracking steps for the rest. A higher code
+    lowers the frequency."""
+    error = f_measured - F_NOM
+    acq = clamp(presets.acq + int(round(error / acq_gain)), 0, 64)
+    rest = error - acq_gain * (acq - presets.acq)
+    trk = clamp(presets.trk + int(round(rest / gain)), 8, 56)
+    f_centred = f_measured - acq_gain * (acq - presets.acq) - gain * (trk - presets.trk)
+    return Presets(presets.pvt, acq, trk), f_centred
+
+
+def transistor_runs(corner, folder, presets, gain, acq_gain, offset, timeout):
     """Whole deck on transistors: an alignment run, then ten cycles started in lock."""
     vdd = corner.vdd
     max_step = 1.0 / F_NOM / 50
@@ -479,12 +504,11 @@ def transistor_runs(corner, folder, presets, gain, offset, timeout):
                              loaded, FIRST_EDGE + ALIGN_CYCLE * T_REF)
     delay = reference_delay(t, align["v(ref_clk)"], rising, vdd)
 
-    # centre the tracking code on the frequency this deck runs at
-    moved = int(round((f_align - F_NOM) / gain))
-    centred = Presets(presets.pvt, presets.acq, clamp(presets.trk + moved, 8, 56))
-    f_centred = f_align - gain * (centred.trk - presets.trk)
+    # centre the codes on the frequency this deck runs at
+    centred, f_centred = centre_codes(presets, f_align, gain, acq_gain)
     fb_edges = rising_times(t, align["v(fb_clk)"], vdd / 2)
-    fb_edges = fb_edges - (f_centred - f_align) / f_align * np.clip(fb_edges - loaded, 0, None)
+    # the codes differ from time zero on, since the bench holds the presets from the start
+    fb_edges = fb_edges - (f_centred - f_align) / f_align * fb_edges
     shift = alignment_shift(fb_edges, delay, offset, ALIGN_CYCLE)
 
     vvp = build_logic(folder, "logic_lock", centred)
@@ -507,9 +531,14 @@ def transistor_runs(corner, folder, presets, gain, offset, timeout):
            for a, b in zip(bounds[:-1], bounds[1:])]
     errors = figures["errors"]
     direction = 1 if errors[0] > 0 else -1
-    code_moved = direction * (centred.trk - codes[-1]) > 0
-    frequency_moved = direction * (np.mean(dco[-3:]) - dco[0]) > 0
-    error_shrank = abs(errors[-1]) < abs(errors[0])
+    moved = np.flatnonzero(np.abs(codes - centred.trk) > 0.5)
+    if len(moved) == 0 or moved[0] + 2 >= TRANSISTOR_CYCLES:
+        raise RuntimeError("the tracking code never moved in the transistor run")
+    first = int(moved[0])
+    # a late feedback edge must lower the code, raise the DCO frequency and shrink the error
+    code_moved = direction * (centred.trk - codes[first]) > 0
+    frequency_moved = direction * (dco[first + 1] - dco[0]) > 0
+    error_shrank = direction * (errors[0] - errors[first + 2]) > 0
     power = measure.average_power(t, np.full_like(t, vdd), lock["i(vdd)"], window[0], window[-1] + T_REF)
     return {
         "count_ok": figures["ref_count"] == figures["fb_count"] == TRANSISTOR_CYCLES,
@@ -526,7 +555,7 @@ def transistor_runs(corner, folder, presets, gain, offset, timeout):
     }
 
 
-def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_step=5e-12, deck=None,
+def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_step=10e-12, deck=None,
                  top="pucon_dlf_cosim"):
     """Settling run: behavioural oscillator and dividers, transistor ref_buffer and BBPD.
 
@@ -558,13 +587,18 @@ def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_st
     ref_edges = ref_edges[first:]
     if len(ref_edges) < HOLD_BEFORE_STEP + HOLD_AFTER_STEP:
         raise RuntimeError("the settling run ended early")
-    hold = window_figures(t, run, vdd, ref_edges[HOLD_BEFORE_STEP - WINDOW:HOLD_BEFORE_STEP], offset)
-    end = window_figures(t, run, vdd, ref_edges[HOLD_BEFORE_STEP + HOLD_AFTER_STEP - WINDOW:
-                                                HOLD_BEFORE_STEP + HOLD_AFTER_STEP], offset)
+    # the phase error is taken from the detector's decision point in this run
+    hold_edges = ref_edges[HOLD_BEFORE_STEP - WINDOW:HOLD_BEFORE_STEP]
+    end_edges = ref_edges[HOLD_BEFORE_STEP + HOLD_AFTER_STEP - WINDOW:HOLD_BEFORE_STEP + HOLD_AFTER_STEP]
+    both = np.concatenate([hold_edges, end_edges])
+    skews = phase_errors(t, run["v(ref_clk)"], run["v(fb_clk)"], vdd / 2, both, 0.0)
+    point = decision_point(skews, decisions(t, run["v(early)"], both, vdd))
+    hold = window_figures(t, run, vdd, hold_edges, point)
+    end = window_figures(t, run, vdd, end_edges, point)
     trace = phase_errors(t, run["v(ref_clk)"], run["v(fb_clk)"], vdd / 2,
-                         ref_edges[:HOLD_BEFORE_STEP + HOLD_AFTER_STEP], offset)
+                         ref_edges[:HOLD_BEFORE_STEP + HOLD_AFTER_STEP], point)
     return {"hold": hold, "end": end, "trace": trace, "seconds": pre.seconds + run.seconds,
-            "start_error": trace[0]}
+            "start_error": trace[0], "decision_point": point}
 
 
 def behavioural_deck(vdd, vvp, rising, falling, fit, manual_release, stop, max_step):

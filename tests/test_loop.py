@@ -139,3 +139,22 @@ def test_logic_outputs_are_listed_most_significant_bit_first():
     assert outputs[8] == "acq63" and outputs[71] == "acq0"
     assert outputs[72] == "trk63" and outputs[-1] == "trk0"
     assert len(outputs) == 136
+
+
+def test_centring_moves_acquisition_then_tracking_the_right_way():
+    presets = loop.Presets(40, 32, 32)
+    # 1.6 MHz fast: four 400 kHz acquisition steps up, rest on tracking
+    centred, f = loop.centre_codes(presets, loop.F_NOM + 1.6e6 + 44e3, 20e3, 400e3)
+    assert (centred.acq, centred.trk) == (36, 34)
+    assert f == pytest.approx(loop.F_NOM + 4e3)
+    centred, f = loop.centre_codes(presets, loop.F_NOM - 1.6e6 - 44e3, 20e3, 400e3)
+    assert (centred.acq, centred.trk) == (28, 30)
+
+
+def test_decision_point_lies_between_the_two_decisions():
+    skews = np.array([3.0, 9.0, 5.0, 12.0, 7.0]) * 1e-12
+    early = np.array([True, False, True, False, True])
+    assert loop.decision_point(skews, early) == pytest.approx(8e-12)
+    assert loop.decision_point(skews[::-1], early[::-1]) == pytest.approx(8e-12)
+    with pytest.raises(RuntimeError):
+        loop.decision_point(skews, np.ones(5, dtype=bool))

@@ -34,8 +34,8 @@ Fix
 is precharged while ``ck`` is low, the pair is in the same state before every
 rising edge, and the charge moved when ``s`` changes lands on the driven node
 ``z`` instead of ``y``. The clock device ``mn5`` was moved next to ``s``, so
-``c`` rests at vss before every edge and the load on ``ck`` no longer depends
-on the last decision. The hold stage uses 0.84 µm devices, since ``s`` has the
+``c`` rests at vss before every edge. This cut what is left of the effect on
+``y`` from about 0.06 ps to 0.02 ps at tt. The hold stage uses 0.84 µm devices, since ``s`` has the
 whole high half to settle. The cell has 21 MOSFETs instead of 17, and its
 ports, function and latch are unchanged.
 
