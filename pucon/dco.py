@@ -1,7 +1,7 @@
 import math
 import re
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +25,13 @@ KICK = 40e-3
 SETTLE = 3e-9
 WINDOW = 2e-9
 MIN_PERIODS = 3
+
+# the bank plates, the tracking taps and the tail bias drift for tens of ns after start-up,
+# so settled frequencies come from an exponential fitted over a longer run
+LONG = 13e-9
+FIT_START = 5e-9
+TAU_LIMITS = (0.2e-9, 50e-9)
+SETTLED_TOLERANCE = 20e-6
 
 # div2 clock pin gates (about 5 um of 0.15 um gate) on the tank buffer output
 DIV2_CLOCK_PIN = 9e-15
@@ -73,7 +80,8 @@ class Transient:
     temp: float
     frequency: float
     amplitude: float
-    settle_ppm: float
+    settled: float = math.nan
+    tau: float = math.nan
 
 
 # code arithmetic
@@ -164,10 +172,12 @@ def trap_corrected(frequency, step):
 @dataclass(frozen=True)
 class FrequencyMap:
     """(F_TARGET / f)^2 as a polynomial in the tank capacitance, relative to
-    reference and in fF, through the transient anchors."""
+    reference and in fF, through the transient anchors, with the frequency
+    then multiplied by scale."""
     reference: float
     coefficients: tuple
     curvature_ppm: float
+    scale: float = 1.0
 
     @classmethod
     def fit(cls, capacitances, frequencies):
@@ -196,7 +206,7 @@ class FrequencyMap:
         y = np.polyval(self.coefficients, x)
         if np.any(y <= 0):
             raise ValueError("capacitance lies outside the anchored map")
-        result = F_TARGET / np.sqrt(y)
+        result = self.scale * F_TARGET / np.sqrt(y)
         return float(result) if result.ndim == 0 else result
 
 
@@ -326,10 +336,11 @@ def alter_cards(setup, before, after):
             for pin, on in after.items() if before[pin] != on]
 
 
-def run_session(setup, folder, title, states, transients, timeout=TIMEOUT):
+def run_session(setup, folder, title, states, transients, settle=(), timeout=TIMEOUT):
     """One ngspice session: an AC point at each pin state in states, then a
-    transient at each code in transients. Returns the AC differential
-    impedances and the transient records."""
+    transient at each code in transients, run to LONG for the codes in
+    settle. Returns the AC differential impedances and the transient
+    records."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in [folder / "ac.txt"] + list(folder.glob("tran*.txt")):
@@ -355,12 +366,12 @@ def run_session(setup, folder, title, states, transients, timeout=TIMEOUT):
             "destroy all",
         ]
 
-    stop = SETTLE + WINDOW + 4 * STEP
     if transients:
         control.append("option reltol=1e-3")
     for index, code in enumerate(transients):
         control += alter_cards(setup, levels, code.pins())
         levels = code.pins()
+        stop = (LONG if code in settle else SETTLE + WINDOW) + 4 * STEP
         control += [
             f"tran {STEP} {stop} 0 {STEP}",
             "let vd = v(outp)-v(outn)",
@@ -371,7 +382,8 @@ def run_session(setup, folder, title, states, transients, timeout=TIMEOUT):
 
     spice.run("\n".join(cards + [""] + control), folder, timeout_s=timeout)
     impedances = ac_impedances((folder / "ac.txt").read_text() if states else "", len(states))
-    records = [tank_transient(folder / f"tran{i}.txt", code, setup.temp) for i, code in enumerate(transients)]
+    records = [tank_transient(folder / f"tran{i}.txt", code, setup.temp, code in settle)
+               for i, code in enumerate(transients)]
     return impedances, records
 
 
@@ -395,11 +407,7 @@ def capacitances(impedances):
     return np.atleast_1d(measure.capacitance_from_ac(np.full(impedances.shape, F_AC), 1.0, impedances))
 
 
-def tank_frequency(t, v, step=STEP, start=SETTLE, stop=SETTLE + WINDOW):
-    """Frequency of the differential tank voltage v between start and stop,
-    corrected for the trapezoidal rule, with the settling drift in ppm
-    between the first and second half of the window. Every step in and
-    just before the window must equal step."""
+def _rising_edges(t, v, step, start, stop):
     t = _finite_array(t, "time", minimum=2)
     v = _finite_array(v, "tank voltage", minimum=2)
     if t.size != v.size:
@@ -419,22 +427,60 @@ def tank_frequency(t, v, step=STEP, start=SETTLE, stop=SETTLE + WINDOW):
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < MIN_PERIODS + 1:
         raise ValueError(f"{edges.size} rising crossings in the window, {MIN_PERIODS + 1} are needed")
-
-    def rate(span):
-        return trap_corrected((span.size - 1) / (span[-1] - span[0]), step)
-
-    middle = edges.size // 2
-    drift = (rate(edges[middle:]) / rate(edges[:middle + 1]) - 1) * 1e6
-    window = (t >= start) & (t <= stop)
-    return rate(edges), float(np.max(np.abs(v[window]))), float(drift)
+    return edges
 
 
-def tank_transient(path, code, temp):
+def tank_frequency(t, v, step=STEP, start=SETTLE, stop=SETTLE + WINDOW):
+    """Frequency of the differential tank voltage v over the whole periods
+    between start and stop, corrected for the trapezoidal rule, and the
+    peak differential amplitude there. Every step in and just before the
+    window must equal step."""
+    edges = _rising_edges(t, v, step, start, stop)
+    read = (edges.size - 1) / (edges[-1] - edges[0])
+    window = (np.asarray(t) >= start) & (np.asarray(t) <= stop)
+    return trap_corrected(read, step), float(np.max(np.abs(np.asarray(v)[window])))
+
+
+def settled_frequency(t, v, step=STEP, start=FIT_START, stop=LONG):
+    """Frequency that the tank settles to, and its time constant, from
+    f_inf + B exp(-t / tau) fitted to the frequency of each period between
+    start and stop. A fit that wants a time constant at TAU_LIMITS[1] finds
+    a trend rather than settling, which passes only while it moves the
+    frequency by less than SETTLED_TOLERANCE over the window."""
+    edges = _rising_edges(t, v, step, start, stop)
+    if edges.size < 9:
+        raise ValueError(f"{edges.size - 1} periods between {start:.4g} and {stop:.4g} s, 8 are needed")
+    middle = (edges[1:] + edges[:-1]) / 2 - start
+    rates = np.array([trap_corrected(1 / period, step) for period in np.diff(edges)])
+
+    best = None
+    for tau in np.geomspace(*TAU_LIMITS, 300):
+        design = np.column_stack((np.ones_like(middle), np.exp(-middle / tau)))
+        coefficients, *_ = np.linalg.lstsq(design, rates, rcond=None)
+        residual = float(np.sum((rates - design @ coefficients) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(coefficients[0]), float(coefficients[1]), float(tau))
+    _, settled, offset, tau = best
+    if tau < TAU_LIMITS[1] * 0.999:
+        return settled, tau
+
+    # a slow trend that stays within the tolerance counts as settled at its end
+    span = stop - start
+    end = settled + offset * math.exp(-span / tau)
+    if abs(offset) * (1 - math.exp(-span / tau)) > SETTLED_TOLERANCE * end:
+        raise ValueError(f"the tank frequency drifts without settling between {start:.4g} and {stop:.4g} s")
+    return end, tau
+
+
+def tank_transient(path, code, temp, long=False):
     data = spice.read_wrdata(path)
     if "vd" not in data:
         raise ValueError(f"{path}: no tank voltage")
-    frequency, amplitude, drift = tank_frequency(data["time"], data["vd"])
-    return Transient(code, temp, frequency, amplitude, drift)
+    frequency, amplitude = tank_frequency(data["time"], data["vd"])
+    if not long:
+        return Transient(code, temp, frequency, amplitude)
+    settled, tau = settled_frequency(data["time"], data["vd"])
+    return Transient(code, temp, frequency, amplitude, settled, tau)
 
 
 # sweeps
@@ -476,19 +522,26 @@ def capacitance_map(impedances, slices):
     return cap_map, float(superposition)
 
 
-def characterise(setup, folder, tracking_group=True):
-    """AC sweep of every bank plus the transient anchors (every bank off,
-    every bank on, the centre codes and, optionally, the centre codes with
-    one tracking group more) at setup.temp."""
+def characterise(setup, folder, tracking_group=True, settle_centre=True):
+    """AC sweep of every bank plus the transient anchors at setup.temp: every
+    bank off, every bank on, the centre codes and, optionally, the centre
+    codes with one tracking group more. The map goes through the anchors as
+    read 3 to 5 ns after the kick, and with settle_centre it is scaled to the
+    settled frequency of the centre codes."""
     states, slices = sweep_states()
     anchors = [ALL_OFF, ALL_ON, CENTRE]
     if tracking_group:
         anchors.append(Code(CENTRE.pvt, CENTRE.acq, CENTRE.trk + TRACKING_GROUP))
-    impedances, records = run_session(setup, folder, f"pucon dco sweep at {setup.temp:g} C", states, anchors)
+    settle = (CENTRE,) if settle_centre else ()
+    impedances, records = run_session(setup, folder, f"pucon dco sweep at {setup.temp:g} C", states, anchors,
+                                      settle)
     cap_map, superposition = capacitance_map(impedances, slices)
     anchored = {record.code: record for record in records}
     frequency_map = FrequencyMap.fit([cap_map(code) for code in anchors[:3]],
                                      [anchored[code].frequency for code in anchors[:3]])
+    if settle_centre:
+        centre = anchored[CENTRE]
+        frequency_map = replace(frequency_map, scale=centre.settled / centre.frequency)
     return {"cap_map": cap_map, "map": frequency_map, "transients": records,
             "anchored": anchored, "superposition": superposition}
 
@@ -521,9 +574,10 @@ def bench(setup, folder):
     anchored = found["anchored"]
     centre = anchored[CENTRE]
 
-    # tracking group against the map
+    # tracking group against the map, both as read 3 to 5 ns after the kick
+    scale = found["map"].scale
     group = Code(CENTRE.pvt, CENTRE.acq, CENTRE.trk + TRACKING_GROUP)
-    expected = float(-np.diff(mapped(found, [CENTRE, group]))[0])
+    expected = float(-np.diff(mapped(found, [CENTRE, group]))[0]) / scale
     simulated = centre.frequency - anchored[group].frequency
     if not expected > 0:
         raise ValueError(f"the map gives no frequency fall over a tracking group ({expected:.4g} Hz)")
@@ -545,20 +599,17 @@ def bench(setup, folder):
     _, confirm = run_session(setup, folder / f"overlap_{setup.temp:g}",
                              f"pucon dco overlap at {setup.temp:g} C", [], ends)
     margin_map = ranges[worst + 1][0] - ranges[worst][-1]
-    margin = confirm[1].frequency - confirm[0].frequency
+    margin = (confirm[1].frequency - confirm[0].frequency) * scale
     counts[worst] = overlap_codes(ranges[worst], ranges[worst + 1] + (margin - margin_map))
 
-    # drift over temperature at the centre codes
-    at_temp = {setup.temp: centre.frequency}
-    drift_runs = []
+    # drift over temperature at the centre codes, settled
+    at_temp = {setup.temp: centre.settled}
     for temp in [t for t in TEMPERATURES if t != setup.temp]:
         other = Setup(setup.header, setup.netlist, setup.vdd, temp)
         _, records = run_session(other, folder / f"centre_{temp:g}", f"pucon dco centre codes at {temp:g} C",
-                                 [], [CENTRE])
-        at_temp[temp] = records[0].frequency
-        drift_runs += records
+                                 [], [CENTRE], [CENTRE])
+        at_temp[temp] = records[0].settled
 
-    transients = found["transients"] + confirm + drift_runs
     return {
         "fmin_ghz": anchored[ALL_ON].frequency / 1e9,
         "fmax_ghz": anchored[ALL_OFF].frequency / 1e9,
@@ -566,7 +617,7 @@ def bench(setup, folder):
         "fine_step_khz": float(np.max(trk_steps)) / 1e3,
         "trk_span_acq": span_in_steps(tracking, acquisition),
         "drift_mhz": (at_temp[TEMPERATURES[1]] - at_temp[TEMPERATURES[0]]) / 1e6,
-        "f_centre_ghz": centre.frequency / 1e9,
+        "f_centre_ghz": centre.settled / 1e9,
         "pvt_lsb_mhz": float(lsb[0] - lsb[1]) / 1e6,
         "acq_step_khz_max": acq_largest / 1e3,
         "trk_step_khz_min": float(np.min(trk_steps)) / 1e3,
@@ -576,7 +627,8 @@ def bench(setup, folder):
         "overlap_map_mhz": margin_map / 1e6,
         "map_curvature_ppm": found["map"].curvature_ppm,
         "superposition_af": found["superposition"] * 1e18,
-        "settle_ppm": max(abs(record.settle_ppm) for record in transients),
+        "settle_mhz": (centre.settled - centre.frequency) / 1e6,
+        "settle_tau_ns": centre.tau * 1e9,
         "amplitude_v": centre.amplitude,
         "seconds": time.monotonic() - start,
     }
@@ -585,29 +637,39 @@ def bench(setup, folder):
 def preset_codes(header, netlist, folder, temp, vdd=None):
     """Codes nearest F_TARGET at a corner: the PVT code whose range centre
     (acq 32, trk 32) is nearest, then the nearest acquisition code, with trk
-    at 32. A tracking group from trk 24 to 40 at these codes is simulated by
-    transient, which gives gain_hz, the fall in frequency a tracking code,
-    and f_hz, the frequency at trk 32 placed within the group by the map."""
+    at 32. The codes chosen from the map are run to their settled frequency,
+    which rescales the map, and the codes are chosen again. gain_hz is the
+    fall in frequency a tracking code over trk 24 to 40 by transient,
+    acq_gain_hz the fall an acquisition code over four codes each side, and
+    f_hz the frequency at the final codes."""
     vdd = header_vdd(header) if vdd is None else float(vdd)
     setup = Setup(Path(header), Path(netlist), vdd, float(temp))
     folder = Path(folder)
-    found = characterise(setup, folder / "sweep", tracking_group=False)
+    found = characterise(setup, folder / "sweep", tracking_group=False, settle_centre=False)
 
-    centres = mapped(found, bank_codes("pvt"))
-    pvt = int(np.argmin(np.abs(centres - F_TARGET)))
-    along = mapped(found, bank_codes("acq", pvt=pvt))
-    acq = int(np.argmin(np.abs(along - F_TARGET)))
+    def nearest(pvt=None):
+        if pvt is None:
+            centres = mapped(found, bank_codes("pvt"))
+            pvt = int(np.argmin(np.abs(centres - F_TARGET)))
+        along = mapped(found, bank_codes("acq", pvt=pvt))
+        return pvt, int(np.argmin(np.abs(along - F_TARGET)))
 
-    # group centred on trk 32, by transient
+    # settled frequency and a tracking group at the first choice
+    pvt, acq = nearest()
     half = TRACKING_GROUP // 2
-    ends = [Code(pvt, acq, CENTRE.trk - half), Code(pvt, acq, CENTRE.trk + half)]
-    _, records = run_session(setup, folder / "group", f"pucon dco preset group at {temp:g} C", [], ends)
-    low, high = records[0].frequency, records[1].frequency
-    shape = mapped(found, [ends[0], Code(pvt, acq, CENTRE.trk), ends[1]])
-    if not shape[0] > shape[2] or not low > high:
+    chosen = Code(pvt, acq, CENTRE.trk)
+    group = [Code(pvt, acq, CENTRE.trk - half), Code(pvt, acq, CENTRE.trk + half)]
+    _, records = run_session(setup, folder / "preset", f"pucon dco preset codes at {temp:g} C", [],
+                             [chosen] + group, [chosen])
+    settled, low, high = records[0].settled, records[1].frequency, records[2].frequency
+    if not low > high:
         raise ValueError(f"tracking group at pvt {pvt} acq {acq} does not lower the frequency")
-    f_centre = low + (high - low) * (shape[1] - shape[0]) / (shape[2] - shape[0])
+    gain = (low - high) / TRACKING_GROUP * settled / records[0].frequency
+
+    found["map"] = replace(found["map"], scale=found["map"].scale * settled / mapped(found, [chosen])[0])
+    pvt, acq = nearest(pvt)
+    along = mapped(found, bank_codes("acq", pvt=pvt))
     lower, upper = max(acq - 4, 0), min(acq + 4, len(along) - 1)
-    return {"pvt": pvt, "acq": acq, "trk": CENTRE.trk, "gain_hz": float((low - high) / TRACKING_GROUP),
+    return {"pvt": pvt, "acq": acq, "trk": CENTRE.trk, "gain_hz": float(gain),
             "acq_gain_hz": float((along[lower] - along[upper]) / (upper - lower)),
-            "f_hz": float(f_centre)}
+            "f_hz": float(mapped(found, [Code(pvt, acq, CENTRE.trk)])[0])}

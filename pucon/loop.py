@@ -135,25 +135,32 @@ def logic_outputs():
     return [f"{name}{i}" for name in ("pvt", "acq", "trk") for i in reversed(range(CELLS[name]))]
 
 
+def bridge_cards(vdd, vvp, delay, manual_release):
+    """Bridge models, the d_cosim model, reset and manual mode."""
+    half = vdd / 2
+    return [
+        f".model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half} "
+        f"input_load={LOGIC_LOAD} t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
+        f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay}',
+        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 100e-12} {vdd})",
+        f"vmanual manual 0 pwl(0 {vdd} {manual_release} {vdd} {manual_release + 100e-12} 0)",
+    ]
+
+
 def logic_cards(vvp, vdd, manual_release):
     """Reset, manual hold and the loop filter between adc and dac bridges.
 
     The logic drives its pins 200 ps after the clock edge, as a bank flop would.
     """
-    half = vdd / 2
     outputs = logic_outputs()
     digital_out = [f"d_{name}" for name in outputs]
     cards = [
         "* loop filter through d_cosim",
-        f".model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
-        f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half} "
-        f"input_load={LOGIC_LOAD} t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
-        f'.model loop_filter d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY}',
-        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 100e-12} {vdd})",
-        f"vmanual manual 0 pwl(0 {vdd} {manual_release} {vdd} {manual_release + 100e-12} 0)",
+        *bridge_cards(vdd, vvp, LOGIC_DELAY, manual_release),
         f"vstart start 0 pwl(0 {vdd} {START_RELEASE} {vdd} {START_RELEASE + 100e-12} 0)",
         "abridge_in [start manual early rst_n ref_clk] [d_start d_manual d_early d_rst d_clk] logic_in",
-        wrap(digital_out + ["]", "loop_filter"], "adlf [d_start d_manual d_early d_rst d_clk] ["),
+        wrap(digital_out + ["]", "loop_logic"], "adlf [d_start d_manual d_early d_rst d_clk] ["),
         wrap(digital_out + ["]", "["] + outputs + ["]", "logic_out"], "abridge_out ["),
     ]
     return "\n".join(cards)
@@ -603,7 +610,6 @@ def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_st
 
 def behavioural_deck(vdd, vvp, rising, falling, fit, manual_release, stop, max_step):
     """Every block behavioural: the detector sits with the loop filter in the logic."""
-    half = vdd / 2
     outputs = logic_outputs()
     digital_out = [f"d_{name}" for name in outputs]
     cards = [
@@ -613,12 +619,7 @@ def behavioural_deck(vdd, vvp, rising, falling, fit, manual_release, stop, max_s
         reference_cards(vdd, rising, falling),
         behavioural_dco_cards(vdd, fit["f_start"], fit["gain"], fit["preset_trk"], fit["phase"]),
         "* ideal detector and loop filter through d_cosim",
-        f".model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
-        f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half} "
-        f"input_load={LOGIC_LOAD} t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
-        f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
-        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 100e-12} {vdd})",
-        f"vmanual manual 0 pwl(0 {vdd} {manual_release} {vdd} {manual_release + 100e-12} 0)",
+        *bridge_cards(vdd, vvp, 1e-12, manual_release),
         "abridge_in [manual fb_clk rst_n ref_in] [d_manual d_fb d_rst d_ref] logic_in",
         wrap(["d_early"] + digital_out + ["]", "loop_logic"], "alogic [d_manual d_fb d_rst d_ref] ["),
         wrap(["d_ref", "d_early"] + digital_out + ["]", "[", "ref_clk", "early"] + outputs + ["]", "logic_out"],

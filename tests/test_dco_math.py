@@ -139,9 +139,9 @@ def test_span_needs_falling_acquisition_steps():
 def test_trap_correction_on_an_lc_ring():
     step = 1 / (200 * F0)
     t, v = trapezoidal_ring(F0, step, 6000)
-    read, _, drift = dco.tank_frequency(t, v, step=step, start=1e-9, stop=10e-9)
+    read, amplitude = dco.tank_frequency(t, v, step=step, start=1e-9, stop=10e-9)
     assert read == pytest.approx(F0, rel=1e-7)
-    assert abs(drift) < 0.1
+    assert amplitude == pytest.approx(1.0, rel=1e-3)
 
 
 def test_trap_correction_size():
@@ -155,15 +155,42 @@ def test_trap_correction_size():
         dco.trap_corrected(-F0, step)
 
 
-def test_tank_frequency_amplitude_and_drift():
-    step = 1 / (200 * F0)
-    t = np.arange(8000) * step
-    chirp = F0 * (1 + 1e-4 * t / t[-1])
-    v = 1.2 * np.sin(2 * np.pi * np.cumsum(chirp) * step)
-    frequency, amplitude, drift = dco.tank_frequency(t, v, step=step, start=3e-9, stop=15e-9)
+def settling_tank(offset, tau, stop=16e-9):
+    """Tank voltage whose frequency settles to F0 as F0 + offset exp(-t / tau)."""
+    step = dco.STEP
+    t = np.arange(int(stop / step)) * step
+    frequency = F0 + offset * np.exp(-t / tau)
+    return t, 1.2 * np.sin(2 * np.pi * np.cumsum(frequency) * step)
+
+
+@pytest.mark.parametrize("offset", [-10e6, 4e6])
+def test_settled_frequency_from_either_side(offset):
+    t, v = settling_tank(offset, 6e-9)
+    settled, tau = dco.settled_frequency(t, v)
+    assert settled == pytest.approx(dco.trap_corrected(F0, dco.STEP), abs=20e3)
+    assert tau == pytest.approx(6e-9, rel=0.05)
+
+    # the window 3 to 5 ns still reads most of the offset
+    early, amplitude = dco.tank_frequency(t, v)
+    assert (early - settled) / offset == pytest.approx(np.exp(-4 / 6), rel=0.1)
     assert amplitude == pytest.approx(1.2, rel=1e-3)
-    assert drift == pytest.approx(1e6 * 1e-4 * 6e-9 / t[-1], rel=0.1)
-    assert frequency > F0
+
+
+def test_small_trend_counts_as_settled():
+    step = dco.STEP
+    t = np.arange(int(16e-9 / step)) * step
+    slope = 3e12
+    v = np.sin(2 * np.pi * (F0 * t + 0.5 * slope * t**2))
+    settled, _ = dco.settled_frequency(t, v)
+    assert settled == pytest.approx(dco.trap_corrected(F0 + slope * dco.LONG, step), abs=5e3)
+
+
+def test_steady_drift_has_no_settled_frequency():
+    step = dco.STEP
+    t = np.arange(int(16e-9 / step)) * step
+    v = np.sin(2 * np.pi * (F0 * t + 0.5 * 1e15 * t**2))
+    with pytest.raises(ValueError, match="without settling"):
+        dco.settled_frequency(t, v)
 
 
 def test_tank_frequency_refuses_uneven_steps():

@@ -1,0 +1,68 @@
+"""Plots for the datasheet, from the run folder of a loop bench.
+
+usage: python3 doc/plots.py RUN_FOLDER
+
+RUN_FOLDER is the folder that `make loop` leaves for the typical corner
+(build/signoff/pucon.sim.loop/spec/loop/tt). The plot is written to
+doc/lock_transient.png and names its run.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pucon import loop, measure, spice  # noqa: E402
+
+
+def transistor_trace(folder):
+    run = spice.read_wrdata(folder / "transistor" / "transistor_lock.dat")
+    t = run["time"]
+    ref = measure.crossings(t, run["v(ref_clk)"], 0.9)
+    fb = measure.crossings(t, run["v(fb_clk)"], 0.9)
+    tank = measure.crossings(t, run["v(xana.outp)"] - run["v(xana.outn)"], 0.0)
+    cycles = [k for k in range(len(ref) - 1) if ref[k] > loop.FIRST_EDGE + (loop.ALIGN_CYCLE - 0.5) * loop.T_REF]
+    skew, code, frequency = [], [], []
+    for k in cycles[:loop.TRANSISTOR_CYCLES]:
+        skew.append(fb[np.argmin(np.abs(fb - ref[k]))] - ref[k])
+        code.append(np.interp(ref[k] + 0.9 * loop.T_REF, t, run["v(code)"]))
+        inside = tank[(tank > ref[k]) & (tank < ref[k + 1])]
+        frequency.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(skew), np.array(code), np.array(frequency)
+
+
+def main():
+    folder = Path(sys.argv[1])
+    settle = np.loadtxt(folder / "settle_trace.txt")
+    skew, code, frequency = transistor_trace(folder)
+
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.2), dpi=100)
+    axes[0].plot(np.arange(len(settle)), settle, lw=0.9)
+    axes[0].axvline(loop.HOLD_BEFORE_STEP, color="grey", lw=0.6, ls="--")
+    axes[0].axhspan(-10, 10, color="green", alpha=0.08)
+    axes[0].set_xlabel("reference cycle")
+    axes[0].set_ylabel("phase error at the BBPD (ps)")
+    axes[0].set_title("settling run: behavioural DCO and dividers", fontsize=9)
+
+    cycles = np.arange(len(skew))
+    axes[1].plot(cycles, skew * 1e12, "o-", ms=3, label="fb less ref_clk (ps)")
+    axes[1].set_xlabel("reference cycle")
+    axes[1].set_ylabel("skew at the BBPD pins (ps)")
+    second = axes[1].twinx()
+    second.step(cycles, (frequency - loop.F_NOM) / 1e3, where="mid", color="tab:red", label="DCO less 2.56 GHz (kHz)")
+    second.set_ylabel("DCO offset (kHz)", color="tab:red")
+    axes[1].set_title("transistor run: whole deck, started 20 ps late", fontsize=9)
+
+    figure.suptitle("Loop bench at tt, schematic, run of make loop", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(Path(__file__).resolve().parent / "lock_transient.png")
+
+
+if __name__ == "__main__":
+    main()
