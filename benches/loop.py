@@ -29,8 +29,10 @@ def main():
     offset, _ = loop.bbpd_offset(corner, folder / "bbpd", TIMEOUT)
     transistors = loop.transistor_runs(corner, folder / "transistor", presets, gain, found["acq_gain_hz"],
                                        offset, TIMEOUT)
-    settling = loop.settling_run(corner, folder / "settle", transistors["centred"],
-                                 transistors["f_centred"], gain, offset, TIMEOUT)
+    # the settling run starts from the tracking code that centres the frequency
+    # the transistor run measured at its held codes
+    settle_presets, f_settle = loop.centre_codes(transistors["centred"], transistors["f_centred"], gain)
+    settling = loop.settling_run(corner, folder / "settle", settle_presets, f_settle, gain, offset, TIMEOUT)
 
     locked = (settling["hold"]["ok"] and settling["end"]["ok"]
               and transistors["count_ok"] and transistors["sign_ok"])
@@ -59,6 +61,8 @@ def main():
         "preset_pvt": transistors["centred"].pvt,
         "preset_acq": transistors["centred"].acq,
         "preset_trk": transistors["centred"].trk,
+        "settle_preset_trk": settle_presets.trk,
+        "settle_f_start_ghz": f_settle / 1e9,
         "trk_gain_khz": gain / 1e3,
         "f_dco_ghz": transistors["f_centred"] / 1e9,
         "transistor_seconds": transistors["seconds"],

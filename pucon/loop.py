@@ -482,12 +482,13 @@ def clamp(value, low, high):
     return max(low, min(high, value))
 
 
-def centre_codes(presets, f_measured, gain, acq_gain):
+def centre_codes(presets, f_measured, gain, acq_gain=None):
     """Codes that bring the deck's own transient frequency to 2.56 GHz: whole
-    acquisition steps first, then tracking steps for the rest. A higher code
-    lowers the frequency."""
+    acquisition steps first (unless acq_gain is None), then tracking steps for
+    the rest. A higher code lowers the frequency."""
     error = f_measured - F_NOM
-    acq = clamp(presets.acq + int(round(error / acq_gain)), 0, 64)
+    acq = presets.acq if acq_gain is None else clamp(presets.acq + int(round(error / acq_gain)), 0, 64)
+    acq_gain = 0.0 if acq_gain is None else acq_gain
     rest = error - acq_gain * (acq - presets.acq)
     trk = clamp(presets.trk + int(round(rest / gain)), 8, 56)
     f_centred = f_measured - acq_gain * (acq - presets.acq) - gain * (trk - presets.trk)
@@ -542,10 +543,14 @@ def transistor_runs(corner, folder, presets, gain, acq_gain, offset, timeout):
     if len(moved) == 0 or moved[0] + 2 >= TRANSISTOR_CYCLES:
         raise RuntimeError("the tracking code never moved in the transistor run")
     first = int(moved[0])
-    # a late feedback edge must lower the code, raise the DCO frequency and shrink the error
+    # A late feedback edge must lower the code, raise the DCO frequency and turn
+    # the phase error's slope down. Whether the error itself shrinks within ten
+    # cycles depends on the frequency error the run starts with, so the slope is judged.
     code_moved = direction * (centred.trk - codes[first]) > 0
     frequency_moved = direction * (dco[first + 1] - dco[0]) > 0
-    error_shrank = direction * (errors[0] - errors[first + 2]) > 0
+    slope_before = errors[first] - errors[0]
+    slope_after = errors[-1] - errors[first + 1]
+    error_shrank = direction * (slope_after / (TRANSISTOR_CYCLES - first - 2) - slope_before / first) < 0
     power = measure.average_power(t, np.full_like(t, vdd), lock["i(vdd)"], window[0], window[-1] + T_REF)
     return {
         "count_ok": figures["ref_count"] == figures["fb_count"] == TRANSISTOR_CYCLES,

@@ -158,3 +158,9 @@ def test_decision_point_lies_between_the_two_decisions():
     assert loop.decision_point(skews[::-1], early[::-1]) == pytest.approx(8e-12)
     with pytest.raises(RuntimeError):
         loop.decision_point(skews, np.ones(5, dtype=bool))
+
+
+def test_centring_on_tracking_alone_keeps_the_acquisition_code():
+    centred, f = loop.centre_codes(loop.Presets(41, 35, 24), loop.F_NOM - 101e3, 20e3)
+    assert (centred.acq, centred.trk) == (35, 19)
+    assert f == pytest.approx(loop.F_NOM - 1e3)

@@ -32,6 +32,11 @@ to the settled centre, and ``drift_mhz`` and ``f_centre_ghz`` use the
 settled values. The size of the step is printed as ``settle_mhz`` and its
 time constant as ``settle_tau_ns``.
 
-The extremes ``fmin_ghz`` and ``fmax_ghz`` are still read from 3 to 5 ns
-and can be up to about 0.4% from their settled values, which is far inside
-their rows.
+The extremes ``fmin_ghz`` and ``fmax_ghz`` are still read from 3 to 5 ns.
+At the slow corner and -40 °C every bank on settles 0.05% higher than that
+reading and every bank off 0.62% higher. ``fmax_ghz`` therefore errs on
+the safe side of its row, and ``fmin_ghz`` by 0.05% on the other side,
+far inside its row. The map between the anchors carries the same
+differences, up to about 0.3% at its ends once it is scaled to the centre,
+which is why the preset codes for the loop are run to their own settled
+frequency.
