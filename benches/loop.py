@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pucon import dco, loop  # noqa: E402
 
-TIMEOUT = 1500
+TIMEOUT = 2400
 
 
 def main():

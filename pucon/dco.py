@@ -252,17 +252,6 @@ def header_vdd(header):
     return vdd
 
 
-def wrap(words, first, width=100):
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)
-
-
 def subckt_ports(path, name):
     """Port names of subcircuit name in a SPICE file, continuation lines
     joined."""
@@ -312,7 +301,7 @@ def deck_cards(setup, title, pins):
         f"ven en 0 {setup.vdd}",
         "",
         "* oscillator",
-        wrap(dco_nodes(pins) + ["dco"], "xdco"),
+        spice.wrap(dco_nodes(pins) + ["dco"], "xdco"),
         "",
         "* tank buffers, the second one balances the tank",
         f"xbufp outp ckp {SUPPLY_NET} 0 tank_buffer",

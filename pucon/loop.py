@@ -59,18 +59,6 @@ def bus_nodes():
     return bits("pvt", 8) + bits("acq", 64) + bits("trk", 64)
 
 
-def wrap(words, first, width=100):
-    """SPICE card split over continuation lines."""
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)
-
-
 @dataclass
 class Presets:
     pvt: int
@@ -160,8 +148,8 @@ def logic_cards(vvp, vdd, manual_release):
         *bridge_cards(vdd, vvp, LOGIC_DELAY, manual_release),
         f"vstart start 0 pwl(0 {vdd} {START_RELEASE} {vdd} {START_RELEASE + 100e-12} 0)",
         "abridge_in [start manual early rst_n ref_clk] [d_start d_manual d_early d_rst d_clk] logic_in",
-        wrap(digital_out + ["]", "loop_logic"], "adlf [d_start d_manual d_early d_rst d_clk] ["),
-        wrap(digital_out + ["]", "["] + outputs + ["]", "logic_out"], "abridge_out ["),
+        spice.wrap(digital_out + ["]", "loop_logic"], "adlf [d_start d_manual d_early d_rst d_clk] ["),
+        spice.wrap(digital_out + ["]", "["] + outputs + ["]", "logic_out"], "abridge_out ["),
     ]
     return "\n".join(cards)
 
@@ -193,7 +181,7 @@ def reference_cards(vdd, rising, falling):
     words = [f"{t:.6e} {v:g}" for t, v in points]
     return "\n".join([
         "* reference through the source impedance into the pad net",
-        wrap(words + [")"], "vrefsrc refsrc 0 pwl("),
+        spice.wrap(words + [")"], "vrefsrc refsrc 0 pwl("),
         f"rrefsrc refsrc ref_in {REF_IMPEDANCE}",
         f"cpad ref_in 0 {REF_PAD}",
     ])
@@ -211,7 +199,7 @@ def behavioural_dco_cards(vdd, f_start, gain, preset_trk, phase_cycles, edge_gai
     code_terms = "+".join(f"v(trk{i})" for i in range(64))
     return "\n".join([
         "* behavioural oscillator and dividers",
-        wrap([f"({code_terms})/{vdd}"], "bcode code 0 v ="),
+        spice.wrap([f"({code_terms})/{vdd}"], "bcode code 0 v ="),
         f"bphase 0 excess i = {f_start - F_NOM:.6e} - {gain:.6e}*(v(code)-{preset_trk})",
         "cphase excess 0 1",
         "rphase excess 0 1e15",
@@ -265,7 +253,7 @@ def transistor_deck(corner, vvp, rising, falling, manual_release, stop, max_step
         deck_head("pucon whole loop on transistors", corner),
         *[f".include {parent}" for parent in PARENTS],
         reference_cards(corner.vdd, rising, falling),
-        wrap(["vdd vss ref_in clk_out ref_clk fb_clk early"] + bus_nodes() + ["ibias0 ibias1 en pucon_analog"],
+        spice.wrap(["vdd vss ref_in clk_out ref_clk fb_clk early"] + bus_nodes() + ["ibias0 ibias1 en pucon_analog"],
              "xana"),
         f"cload clk_out 0 {CLK_LOAD}",
         "* bias trim code 2 and enable, tied",
@@ -273,7 +261,7 @@ def transistor_deck(corner, vvp, rising, falling, manual_release, stop, max_step
         f"vibias1 ibias1 0 {corner.vdd}",
         f"ven en 0 {corner.vdd}",
         logic_cards(vvp, corner.vdd, manual_release),
-        wrap([f"({code_terms})/{corner.vdd}"], "bcode code 0 v ="),
+        spice.wrap([f"({code_terms})/{corner.vdd}"], "bcode code 0 v ="),
         f".ic v({outp})={half + 0.2} v({outn})={half - 0.2}",
         ".options method=trap",
         ".control",
@@ -362,7 +350,7 @@ def bbpd_offset_deck(corner, offsets, rough_delay):
         "xref ref_in ref_clk vdd vss ref_buffer",
         "xbbpd fb_clk ref_clk early vdd vss bbpd",
         "cwref ref_clk vss {wire*10f}",
-        wrap(words + [")"], "vfbsrc fbsrc 0 pwl("),
+        spice.wrap(words + [")"], "vfbsrc fbsrc 0 pwl("),
         "rfb fbsrc fb_clk 1k",
         "cfb fb_clk 0 {wire*10f}",
         ".options method=trap",
@@ -626,8 +614,8 @@ def behavioural_deck(vdd, vvp, rising, falling, fit, manual_release, stop, max_s
         "* ideal detector and loop filter through d_cosim",
         *bridge_cards(vdd, vvp, 1e-12, manual_release),
         "abridge_in [manual fb_clk rst_n ref_in] [d_manual d_fb d_rst d_ref] logic_in",
-        wrap(["d_early"] + digital_out + ["]", "loop_logic"], "alogic [d_manual d_fb d_rst d_ref] ["),
-        wrap(["d_ref", "d_early"] + digital_out + ["]", "[", "ref_clk", "early"] + outputs + ["]", "logic_out"],
+        spice.wrap(["d_early"] + digital_out + ["]", "loop_logic"], "alogic [d_manual d_fb d_rst d_ref] ["),
+        spice.wrap(["d_ref", "d_early"] + digital_out + ["]", "[", "ref_clk", "early"] + outputs + ["]", "logic_out"],
              "abridge_out ["),
         ".ic v(excess)=0",
         ".options method=trap trtol=1",

@@ -230,3 +230,15 @@ def measures(log_text, required=(), strict=True):
     if missing:
         raise SpiceError(f"measurements missing from the log: {', '.join(missing)}", log_text)
     return values
+
+
+def wrap(words, first, width=100):
+    """A SPICE card split over continuation lines of at most width characters."""
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)

@@ -231,3 +231,13 @@ def test_missing_cosim_logic_is_an_error():
            "Instance: adlf   Message: Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
     assert spice.first_error(log) is not None
     assert "mismatched" in spice.first_error(log.splitlines()[2] + "\n")
+
+
+def test_wrap_keeps_every_word_and_the_width():
+    words = [f"trk{i}" for i in range(64)]
+    text = spice.wrap(words + ["vdd", "vss", "dco_core"], "xcore outp outn tail_gate", width=60)
+    lines = text.splitlines()
+    assert all(len(line) <= 60 for line in lines)
+    assert all(line.startswith("+ ") for line in lines[1:])
+    joined = " ".join(line.lstrip("+ ") for line in lines).split()
+    assert joined == "xcore outp outn tail_gate".split() + words + ["vdd", "vss", "dco_core"]
