@@ -530,6 +530,8 @@ def transistor_runs(corner, folder, presets, gain, acq_gain, offset, timeout):
     moved = np.flatnonzero(np.abs(codes - centred.trk) > 0.5)
     if len(moved) == 0 or moved[0] + 2 >= TRANSISTOR_CYCLES:
         raise RuntimeError("the tracking code never moved in the transistor run")
+    if moved[0] == 0:
+        raise RuntimeError("the tracking code moved before the first cycle of the transistor run")
     first = int(moved[0])
     # A late feedback edge must lower the code, raise the DCO frequency and turn
     # the phase error's slope down. Whether the error itself shrinks within ten
