@@ -29,23 +29,24 @@ filter with power-of-two gains. The supply is 1.8 V ±5% and the range is
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet), from the runs
-named in the last column, made on this machine with the committed netlists.
-`signoff sim` runs one bench at one corner; the whole `signoff run` that CI
-makes repeats every one of them. The loop runs at each corner's own
-temperature (tt 27 °C, ss 1.71 V and 125 °C, ff 1.89 V and −40 °C), and the DCO
-rows at −40 and 125 °C of each corner.
+Figures are from the schematic (no layout is drawn yet), made on this
+machine with the committed netlists. The loop rows come from
+`signoff sim signoff/pucon.toml loop --corner C`, one corner at a time. The
+DCO rows come from the `dco` bench inside a whole `signoff run` made by
+`.ci/run` on a clean clone. The loop runs at each corner's own temperature
+(tt 27 °C, ss 1.71 V and 125 °C, ff 1.89 V and −40 °C), and the DCO rows at
+−40 and 125 °C of each corner.
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Loop locks on transistors (`loop.locked`) | 1 | 1 | 1 | FF_LOCKED | `signoff sim … loop --corner C` |
-| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | 7.78 mW | 6.21 mW | FF_POWER | same |
-| DCO lowest frequency, −40 / 125 °C | ≤ 2.50 GHz | 2.342 / 2.316 | 2.219 / 2.190 | 2.459 / 2.439 | `benches/dco.py` at each corner and temperature |
-| DCO highest frequency, −40 / 125 °C | ≥ 2.62 GHz | 2.913 / 2.868 | 2.823 / 2.776 | 2.998 / 2.963 | same |
-| Acquisition overlap across a PVT step | ≥ 1 code | 45 / 43 | 45 / 46 | 45 / 44 | same |
-| Largest tracking step | 10 to 100 kHz | 23.3 / 20.8 | 23.6 / 20.3 | 21.5 / 20.4 | same |
-| Tracking span in acquisition steps | ≥ 2 | 3.38 / 3.19 | 3.10 / 2.93 | 3.46 / 3.41 | same |
-| Centre drift, −40 to 125 °C (no row) | | −38.4 MHz | −41.9 MHz | −28.1 MHz | same |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Loop locks on transistors (`loop.locked`) | 1 | 1 | 1 | LOOP_FF |
+| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | 7.78 mW | 6.21 mW | POWER_FF |
+| DCO lowest frequency, −40 / 125 °C | ≤ 2.50 GHz | 2.342 / 2.316 | 2.219 / 2.190 | 2.459 / 2.439 |
+| DCO highest frequency, −40 / 125 °C | ≥ 2.62 GHz | 2.913 / 2.868 | 2.823 / 2.776 | 2.998 / 2.963 |
+| Acquisition overlap across a PVT step | ≥ 1 code | 45 / 43 | 45 / 46 | 45 / 44 |
+| Largest tracking step (kHz) | 10 to 100 | 23.3 / 20.8 | 23.6 / 20.3 | 21.5 / 20.4 |
+| Tracking span in acquisition steps | ≥ 2 | 3.38 / 3.19 | 3.10 / 2.93 | 3.46 / 3.41 |
+| Centre drift, −40 to 125 °C (no row) | | −38.4 MHz | −41.9 MHz | −28.1 MHz |
 
 Jitter, spur, lock time and the temperature ramp need the phase-domain model,
 and duty cycle needs its mismatch bench. Neither is built yet, so those rows
@@ -76,7 +77,7 @@ The tests and the whole sign-off, as CI runs them:
 
 ## The loop bench
 
-A single transient of the whole transistor deck costs 37 s (tt and ss alike) of
+A single transient of the whole transistor deck costs 37 s (tt and ss alike, run alone) of
 ngspice CPU time a reference cycle, so the 256 cycles that the lock test needs
 would take about 160 minutes a corner. The loop bench therefore
 uses the two-run form that the specification allows, and each of its figures
@@ -100,13 +101,16 @@ detector's decision point comes from a short sweep of the transistor `bbpd`
 at the corner. `power_mw` is the average supply power of the analog blocks in
 the transistor run, with `clk_out` driving 250 fF.
 
-Wall times of the benches on this 8-core machine, one bench at a time:
+Wall times of the benches on this 8-core machine:
 
-| Bench | tt | ss | What dominates |
+| Bench | alone, tt | in the whole sign-off, tt | What dominates |
 |---|---|---|---|
-| `loop` (`seconds`) | 1,363 s | 1,487 s | the two transistor passes, 864 s at tt |
-| `dco`, one temperature (`seconds`) | 375 s | 340 s | the anchoring transients |
+| `loop` (`seconds`) | 1,898 s | 2,184 s | the two transistor passes |
+| `dco`, one temperature (`seconds`) | 375 s | 501 s | the anchoring transients |
 | behavioural loop (`make loop-behavioural`) | 182 s | | |
+
+In the whole sign-off the nine bench runs share the cores, and the loop bench
+at ff needs the longest, so the loop bench is allowed 60 minutes a corner.
 
 `seconds_per_cycle` is ngspice's transient CPU time of the transistor run
 divided by the reference cycles it simulates (about 16).
