@@ -39,8 +39,8 @@ DCO rows come from the `dco` bench inside a whole `signoff run` made by
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Loop locks on transistors (`loop.locked`) | 1 | 1 | 1 | LOOP_FF |
-| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | 7.78 mW | 6.21 mW | POWER_FF |
+| Loop locks on transistors (`loop.locked`) | 1 | 1 | 1 | 1 |
+| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | 7.78 mW | 6.21 mW | 9.81 mW |
 | DCO lowest frequency, −40 / 125 °C | ≤ 2.50 GHz | 2.342 / 2.316 | 2.219 / 2.190 | 2.459 / 2.439 |
 | DCO highest frequency, −40 / 125 °C | ≥ 2.62 GHz | 2.913 / 2.868 | 2.823 / 2.776 | 2.998 / 2.963 |
 | Acquisition overlap across a PVT step | ≥ 1 code | 45 / 43 | 45 / 46 | 45 / 44 |
