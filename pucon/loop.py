@@ -5,12 +5,11 @@ a behavioural oscillator and dividers fitted at the corner, and a short run of
 the whole transistor deck started in lock.
 """
 
-import math
 import os
 import re
 import subprocess
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -38,7 +37,7 @@ LOGIC_DELAY = 200e-12
 FIRST_EDGE = 2e-9
 RESET_RELEASE = 0.5e-9
 # the loop filter holds the presets from the third reference edge on
-START_RELEASE = FIRST_EDGE + 3.5 * 12.5e-9
+START_RELEASE = FIRST_EDGE + 3.5 * T_REF
 ALIGN_CYCLE = 5
 HOLD_BEFORE_STEP = 128
 HOLD_AFTER_STEP = 128
