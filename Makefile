@@ -2,7 +2,7 @@ PYTHON ?= python3
 COSIM := build/cosim/pucon_dlf_cosim.vvp
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all cosim rtl-test rtl-lint rtl-synth pytest loop loop-behavioural dco check signoff clean
+.PHONY: all deps cosim rtl-test rtl-lint rtl-synth pytest loop loop-behavioural dco check signoff clean
 
 all: cosim
 
@@ -25,11 +25,15 @@ rtl-synth:
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang $(RTL); synth -top pucon_dlf; stat" > /dev/null
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# python packages that the benches, the model and the tests import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # the closed loop at the typical corner
-loop:
+loop: deps
 	signoff sim signoff/pucon.toml loop --corner tt
 
 loop-behavioural: cosim
@@ -40,7 +44,7 @@ dco:
 	signoff sim signoff/pucon.toml dco --corner tt --at temp=-40
 
 # the project's tests, then the whole sign-off
-check: pytest rtl-test rtl-lint rtl-synth
+check: deps pytest rtl-test rtl-lint rtl-synth
 	signoff run signoff/pucon.toml
 
 clean:
