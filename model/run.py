@@ -1,0 +1,570 @@
+import argparse
+import json
+import math
+import sys
+import time
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import ctrl, loop, noise, stand_in
+from model import params as parameters
+from model.params import F_DCO, F_REF, T_REF
+from model.plant import Plant, SinglePlant
+
+CORNER_TEMPERATURES = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
+F_OUT = F_DCO / 2
+GEAR2 = (ctrl.GEAR2_KP_LOG2, ctrl.GEAR2_KI_LOG2)
+KP_RANGE = range(-4, 3)
+KI_RANGE = range(0, 11)
+BANDWIDTH_LIMITS = (0.5e6, 2.0e6)
+PEAKING_MAX = 3.0
+SLEW_MARGIN = 4.0
+
+# run lengths, all bounded by cycle counts
+LOCK_PHASES = 8
+LOCK_OFFSETS = 8
+LOCK_LIMIT = 16000
+CALIBRATION_CYCLES = 2048
+RAMP_CYCLES = 800000
+RAMP_START_LIMIT = 30000
+RAMP_ERROR = 0.10
+STEP_HOLD = 512
+TONE_CYCLES = 32768
+TONE_SETTLE = 4096
+NOISE_CYCLES = 32768
+NOISE_SEGMENT = 8192
+SPUR_CYCLES = 4096
+SPUR_SUBSTEPS = 32
+SEED = 11
+
+
+def corner_temperature(corner):
+    if isinstance(corner, bool):
+        raise ValueError(f"no corner {corner!r}")
+    if isinstance(corner, (int, float)):
+        return float(corner)
+    if isinstance(corner, str):
+        if corner not in CORNER_TEMPERATURES:
+            raise ValueError(f"no corner {corner!r}, expected one of {', '.join(CORNER_TEMPERATURES)}")
+        return CORNER_TEMPERATURES[corner]
+    if isinstance(corner, dict):
+        return float(corner["temp"])
+    return float(corner.temp)
+
+
+def lock_codes(params, temp):
+    """PVT and acquisition codes nearest 2.56 GHz at temp, tracking code 32."""
+    dco = params.dco
+    pvt = int(np.argmin(np.abs(dco.frequency(np.arange(parameters.PVT_CODES), 32, 32, temp) - F_DCO)))
+    acq = int(np.argmin(np.abs(dco.frequency(pvt, np.arange(parameters.BANK_CODES), 32, temp) - F_DCO)))
+    return pvt, acq, 32
+
+
+def phase_per_code(params, temp):
+    """Phase that one tracking code moves the feedback edge in a cycle (s)."""
+    pvt, acq, trk = lock_codes(params, temp)
+    return T_REF * params.tracking_step(temp, pvt, acq, trk) / F_DCO
+
+
+def centring_offset(params, temp, codes, fraction=0.0):
+    """DCO offset (Hz) that puts 2.56 GHz fraction of a code above trk."""
+    pvt, acq, trk = codes
+    step = params.tracking_step(temp, pvt, acq, trk)
+    return F_DCO - float(params.dco.frequency(pvt, acq, trk, temp)) + fraction * step
+
+
+class Unstable(RuntimeError):
+    pass
+
+
+def worst_of(values, key=None):
+    return noise.worst(values, key)[1]
+
+
+# linearised noise analysis
+
+@dataclass
+class Linear:
+    sigma: float
+    gain: float
+    offsets: np.ndarray
+    closed: np.ndarray
+    shares: dict
+    total: float
+    bandwidth: float
+    peaking_db: float
+
+
+def linear_analysis(params, temp, kp_log2, ki_log2, points=1500):
+    """Jitter of the loop linearised about its bang-bang gain, which is set
+    by the rms jitter at the detector, found by iteration.
+
+    Every result is an estimate from simulated sensitivities and device
+    noise."""
+    p = params
+    f = np.geomspace(10.0, F_REF / 2, points)
+    g = phase_per_code(p, temp)
+    kp, ki = 2.0 ** kp_log2, 2.0 ** -ki_log2
+    delay = p.loop.delay_cycles + 1
+
+    def white(sigma):
+        return np.full_like(f, 2 * sigma ** 2 / F_REF)
+
+    # sources at the detector, then sources inside the loop at the DCO
+    detector = {
+        "reference": noise.time_psd(p.reference.ssb(f), p.reference.frequency),
+        "ref_buffer": white(p.blocks["ref_buffer"].jitter),
+        "tank_buffer": white(p.blocks["tank_buffer"].jitter),
+        "div2": white(p.blocks["div2"].jitter),
+        "div16": white(p.blocks["div16"].jitter),
+        "bbpd": white(p.bbpd.aperture),
+    }
+    inside = {f"dco:{s.name}": noise.time_psd(p.dco_noise.ssb(f, s.name), p.dco_noise.frequency)
+              for s in p.dco_noise.sources}
+    inside["sigma_delta"] = white(g / math.sqrt(12))
+
+    # the geometric mean damps the iteration, which can swing for a lightly damped loop
+    sigma = math.sqrt(p.bbpd.aperture ** 2 + p.blocks["ref_buffer"].jitter ** 2 + p.feedback_jitter() ** 2)
+    for _ in range(300):
+        gain = noise.bang_bang_gain(sigma)
+        if not noise.stable(gain * g, kp, ki, delay):
+            raise Unstable(f"gear 2 with kp 2^{kp_log2} ki 2^-{ki_log2} is unstable at {temp:g} C")
+        closed, error = noise.linear_loop(f, gain * g, kp, ki, delay, F_REF)
+        h2, e2 = np.abs(closed) ** 2, np.abs(error) ** 2
+        quantisation = white(math.sqrt(math.pi / 2 - 1) * sigma)
+        at_detector = (sum(detector.values()) + sum(inside.values())) * e2 + quantisation * h2
+        updated = float(np.sqrt(np.trapezoid(at_detector * f, np.log(f))))
+        if abs(updated / sigma - 1) < 1e-9:
+            break
+        sigma = math.sqrt(sigma * updated)
+    else:
+        raise Unstable(f"the detector's jitter did not converge with kp 2^{kp_log2} ki 2^-{ki_log2} at {temp:g} C")
+
+    shares = {name: noise.integrate(f, psd * h2) for name, psd in detector.items()}
+    shares.update({name: noise.integrate(f, psd * e2) for name, psd in inside.items()})
+    shares["limit_cycle"] = noise.integrate(f, quantisation * h2)
+
+    # the output takes the edges of tank_buffer and div2 at 1.28 GHz as well
+    band = noise.BAND[1] - noise.BAND[0]
+    for name in ("tank_buffer", "div2"):
+        direct = 2 * p.blocks[name].jitter ** 2 / F_OUT * band
+        shares[name] = math.sqrt(shares[name] ** 2 + direct)
+
+    magnitude = np.abs(closed)
+    return Linear(sigma, gain, f, closed, shares, math.sqrt(sum(v ** 2 for v in shares.values())),
+                  noise.corner(f, magnitude), float(20 * np.log10(magnitude.max())))
+
+
+def grouped_shares(shares):
+    groups = {"dco": 0.0, "reference": 0.0, "buffers_dividers": 0.0, "bbpd": 0.0, "limit_cycle": 0.0,
+              "sigma_delta": 0.0}
+    for name, value in shares.items():
+        if name.startswith("dco:"):
+            group = "dco"
+        elif name in ("ref_buffer", "tank_buffer", "div2", "div16"):
+            group = "buffers_dividers"
+        else:
+            group = name
+        groups[group] += value ** 2
+    return {name: math.sqrt(value) for name, value in groups.items()}
+
+
+# time-domain figures with the stand-in filter
+
+def tracking_start(params, temp, lanes, kp_log2, ki_log2, fraction=0.37, phase=0.0, noise_on=True, seed=SEED):
+    codes = lock_codes(params, temp)
+    offset = centring_offset(params, temp, codes, fraction)
+    plant = Plant(params, lanes, phase=phase, offset=offset, noise_on=noise_on, seed=seed)
+    control = stand_in.TrackingFilter(lanes, kp_log2, ki_log2, integral=codes[2] + fraction, pvt=codes[0],
+                                      acq=codes[1])
+    return plant, control
+
+
+def bandwidth_time_domain(params, temp, kp_log2, ki_log2, tones=None, cycles=TONE_CYCLES, settle=TONE_SETTLE):
+    """Jitter transfer from reference to output phase, measured by a lock-in
+    at each tone on the noisy loop, one tone a lane."""
+    if tones is None:
+        bins = np.unique(np.rint(np.geomspace(0.1e6, 10e6, 16) * cycles / F_REF))
+        tones = bins * F_REF / cycles
+    tones = np.asarray(tones, dtype=float)
+    linear = linear_analysis(params, temp, kp_log2, ki_log2)
+    amplitude = 0.5 * linear.sigma
+    plant, control = tracking_start(params, temp, tones.size, kp_log2, ki_log2)
+    omega = 2 * np.pi * tones / F_REF
+    state = {"before": np.zeros(tones.size), "sum": np.zeros(tones.size, dtype=complex)}
+
+    def watch(k, cycle, _):
+        now = amplitude * np.sin(omega * (k + 1))
+        plant.shift_reference(now - state["before"])
+        state["before"] = now
+        if k >= settle:
+            state["sum"] += cycle.output * np.exp(-1j * omega * (k + 1))
+        return False
+
+    loop.close(plant, control, settle + cycles, temp, record=False, watch=watch)
+    reference = amplitude * cycles / 2j
+    transfer = np.abs(state["sum"] / reference)
+    return tones, transfer
+
+
+def jitter_time_domain(params, temp, kp_log2, ki_log2, lanes=4, cycles=NOISE_CYCLES, segment=NOISE_SEGMENT):
+    """rms of the output phase of the noisy loop over the band, from the
+    plant's DCO phase alone (the output buffers' own edges are not in it)."""
+    plant, control = tracking_start(params, temp, lanes, kp_log2, ki_log2)
+    trace = loop.close(plant, control, cycles + TONE_SETTLE, temp)
+    output = trace.output[TONE_SETTLE:]
+    values = []
+    for lane in range(lanes):
+        f, psd = noise.spectrum(output[:, lane], F_REF, segment)
+        inside = (f >= noise.BAND[0]) & (f <= noise.BAND[1])
+        values.append(float(np.sum(psd[inside]) * F_REF / segment))
+    return math.sqrt(float(np.mean(values)))
+
+
+def noiseless_error(params, temp, kp_log2, ki_log2, cycles=SPUR_CYCLES):
+    """Phase error trajectory of the noiseless loop in gear 2 (s), its
+    bang-bang limit cycle with the sigma-delta pattern. This is not random
+    jitter."""
+    plant, control = tracking_start(params, temp, 1, kp_log2, ki_log2, noise_on=False)
+    trace = loop.close(plant, control, 2 * cycles, temp)
+    return trace.error[cycles:, 0], trace.output[cycles:, 0]
+
+
+def spur(params, temp, kp_log2, ki_log2, cycles=SPUR_CYCLES, substeps=SPUR_SUBSTEPS, output=None):
+    """Reference spur at the 1.28 GHz output (dBc), from the output phase
+    at substeps points a cycle of the noiseless loop in gear 2 (output, if
+    given, is that loop's output phase at each reference edge). The DCO
+    frequency is held over each cycle, so the spur comes only from the
+    pattern of code updates."""
+    if output is None:
+        _, output = noiseless_error(params, temp, kp_log2, ki_log2, cycles)
+    start = np.concatenate([[output[0]], output[:-1]])
+    fraction = np.arange(substeps) / substeps
+    fine = (start[:, None] + fraction[None, :] * (output - start)[:, None]).ravel()
+    return spur_level(fine, substeps)
+
+
+def spur_level(fine, substeps):
+    """Sideband at the reference offset (dBc) of a 1.28 GHz carrier whose
+    time error (s) is fine, sampled substeps times a reference cycle over
+    whole cycles, for narrowband phase modulation."""
+    fine = np.asarray(fine, dtype=float)
+    if fine.ndim != 1 or fine.size < 2 * substeps or fine.size % substeps or not np.all(np.isfinite(fine)):
+        raise ValueError("the time error must be finite and cover whole reference cycles")
+    n = np.arange(fine.size)
+    line = np.sum((fine - fine.mean()) * np.exp(-2j * np.pi * n / substeps))
+    amplitude = 2 * abs(line) / fine.size
+    beta = 2 * math.pi * F_OUT * amplitude
+    return 20 * math.log10(max(beta / 2, 1e-15))
+
+
+# runs with the controller's twin
+
+def cold_twin(**overrides):
+    resets = {"CTRL_RESET": ctrl.ctrl_word(mode=0)}
+    resets.update(overrides)
+    return loop.Twin(**resets)
+
+
+def lock_time(params, temp, phases=LOCK_PHASES, offsets=LOCK_OFFSETS, limit=LOCK_LIMIT,
+              after=CALIBRATION_CYCLES, seed=SEED):
+    """Cold start, band search included, over start phases and DCO offsets
+    spread across one PVT step. Each lane runs on to cover ratio
+    calibration, and the peak phase error and any drop of locked after
+    the first lock are kept."""
+    pvt, acq, trk = lock_codes(params, temp)
+    lsb = float(params.dco.frequency(pvt, acq, trk, temp) - params.dco.frequency(pvt + 1, acq, trk, temp))
+    lanes = []
+    for i, offset in enumerate((np.arange(offsets) / offsets - 0.5) * lsb):
+        for j, phase in enumerate((np.arange(phases) / phases - 0.5) * T_REF):
+            plant = SinglePlant(params, phase=phase, offset=offset, noise_on=True, seed=seed + 97 * i + j)
+            twin = cold_twin()
+            state = {"lock": None, "peak": 0.0, "dropped": False}
+
+            def watch(k, result, controller, state=state):
+                c = controller.ctrl
+                if state["lock"] is None:
+                    if c.locked:
+                        state["lock"] = k + 1
+                    return False
+                state["peak"] = max(state["peak"], abs(result[3]))
+                if not c.locked:
+                    state["dropped"] = True
+                return k + 1 >= state["lock"] + after
+
+            loop.SingleLoop(plant, twin).run(limit + after, temp, watch=watch, record=False)
+            lanes.append({"offset_hz": float(offset), "phase_s": float(phase),
+                          "lock_us": math.inf if state["lock"] is None else state["lock"] * T_REF * 1e6,
+                          "calibration_peak_ps": state["peak"] * 1e12, "dropped": state["dropped"],
+                          "cal_done": bool(twin.ctrl.cal_done), "cal_fail": bool(twin.ctrl.cal_fail)})
+    return lanes
+
+
+def ramp(params, start, stop, resets=None, cycles=RAMP_CYCLES, seed=SEED, offset=0.0):
+    """Cold start at start (C), then a linear ramp to stop over cycles
+    reference cycles once the loop is locked and, when enabled, calibrated.
+    Slips are the net difference of feedback and reference edges over the
+    ramp, and the peak is the largest phase error at the detector."""
+    plant = SinglePlant(params, phase=0.0, offset=offset, noise_on=True, seed=seed)
+    twin = cold_twin(**(resets or {}))
+    run = loop.SingleLoop(plant, twin)
+    calibrate = (twin.ctrl.ctrl >> 3) & 1
+
+    def ready(k, result, controller):
+        c = controller.ctrl
+        return bool(c.locked and (c.cal_done or not calibrate))
+
+    run.run(RAMP_START_LIMIT, start, watch=ready, record=False)
+    if not ready(0, None, twin):
+        return {"ready": False, "slips": math.inf, "peak_ps": math.inf, "losses": twin.ctrl.losses,
+                "mon_flag": bool(twin.ctrl.mon_flag), "recentrings": 0,
+                "ratio": (twin.ctrl.ratio_up / 1024, twin.ctrl.ratio_down / 1024)}
+
+    losses = twin.ctrl.losses
+    state = {"edges": 0, "peak": 0.0, "mon_flag": 0, "recentrings": 0, "last": twin.ctrl.state}
+
+    def watch(k, result, controller):
+        c = controller.ctrl
+        state["edges"] += result[1]
+        error = abs(result[3])
+        if error > state["peak"]:
+            state["peak"] = error
+        state["mon_flag"] |= c.mon_flag
+        if c.state != state["last"]:
+            state["recentrings"] += c.state == ctrl.RECENTRE
+            state["last"] = c.state
+        return False
+
+    slope = (stop - start) / cycles
+    run.run(cycles, lambda k: start + slope * k, watch=watch, record=False)
+    return {"ready": True, "slips": abs(state["edges"] - cycles), "peak_ps": state["peak"] * 1e12,
+            "losses": twin.ctrl.losses - losses, "mon_flag": bool(state["mon_flag"]),
+            "recentrings": state["recentrings"],
+            "ratio": (twin.ctrl.ratio_up / 1024, twin.ctrl.ratio_down / 1024)}
+
+
+def ramps(params, cycles=RAMP_CYCLES, error=RAMP_ERROR):
+    """The ramp from each end with R calibrated, then with calibration off
+    and R preset 10% above and below the calibrated value."""
+    cold, hot = parameters.TEMPERATURES
+    results = []
+    for start, stop in ((cold, hot), (hot, cold)):
+        calibrated = ramp(params, start, stop, cycles=cycles)
+        results.append(dict(calibrated, case=f"{start:g} to {stop:g} C, R calibrated"))
+        up, down = calibrated["ratio"]
+        for sign in (+1, -1):
+            factor = 1 + sign * error
+            word = ctrl.recentre_word(int(round(up * factor * 1024)), int(round(down * factor * 1024)))
+            resets = {"CTRL_RESET": ctrl.ctrl_word(mode=0, cal_en=0), "RECENTRE_RESET": word}
+            wrong = ramp(params, start, stop, resets, cycles=cycles)
+            results.append(dict(wrong, case=f"{start:g} to {stop:g} C, R {sign * error:+.0%}"))
+    return results
+
+
+def step_response(params, temp, presets=None, start_error=20e-12, step=20e-12, hold=STEP_HOLD, offset=None,
+                  gains=GEAR2, resets=None):
+    """Noiseless response of the twin, warm-started in gear 2 at presets
+    with feedback start_error late, to a reference step of step after hold
+    cycles. offset is the DCO frequency error at the presets (Hz), and by
+    default 2.56 GHz lies exactly at them. The first cycles include the
+    twin's reset and bias settle.
+
+    Calibration and re-centring are off, and so is the loss test of the
+    lock detector (LOSS_CHANGES 0), because gear 2 needs about 300 cycles
+    to take out 20 ps and three quiet windows in that time would send the
+    twin back to acquisition gear. resets overrides any register reset
+    value."""
+    codes = tuple(presets) if presets is not None else lock_codes(params, temp)
+    if offset is None:
+        offset = F_DCO - float(params.dco.frequency(*codes, temp))
+    else:
+        offset = F_DCO - float(params.dco.frequency(*codes, temp)) + offset
+    plant = SinglePlant(params, phase=start_error, offset=offset, noise_on=False)
+    registers = {"CTRL_RESET": ctrl.ctrl_word(mode=1, cal_en=0, recentre_en=0),
+                 "GAINS_RESET": ctrl.gains_word(kp2=gains[0], ki2=gains[1], gear1_cycles=0),
+                 "PRESET_RESET": ctrl.preset_word(*codes),
+                 "LOCKCFG_RESET": ctrl.LOCKCFG_DEFAULT & ~(0x3F << 8)}
+    registers.update(resets or {})
+    twin = loop.Twin(**registers)
+    states = []
+
+    def watch(k, result, controller):
+        states.append(controller.ctrl.state)
+        return False
+
+    start_cycle = None
+    trace = loop.SingleLoop(plant, twin).run(2 * hold, temp, shift={hold: step}, watch=watch)
+    error = trace.error[:, 0]
+    gear2 = [k for k, s in enumerate(states) if s == ctrl.TRACK2]
+    if gear2:
+        start_cycle = gear2[0]
+    band = max(0.1 * abs(step), 1e-12)
+    inside = np.nonzero(np.abs(error[hold:]) <= band)[0]
+    recovery = int(inside[0]) if inside.size else None
+    return {"error_ps": (error * 1e12).tolist(), "pvt": trace.pvt[:, 0].tolist(),
+            "acq": trace.acq[:, 0].tolist(), "trk": trace.trk[:, 0].tolist(), "step_cycle": hold,
+            "gear2_cycle": start_cycle, "recovery_cycles": recovery, "presets": list(codes)}
+
+
+# gear 2 gains
+
+def ramp_rate(params, temp):
+    """Fastest frequency drift of the temperature ramp (Hz a cycle)."""
+    codes = lock_codes(params, temp)
+    cold, hot = parameters.TEMPERATURES
+    drift = abs(float(params.dco.frequency(*codes, hot) - params.dco.frequency(*codes, cold)))
+    return drift / RAMP_CYCLES
+
+
+def choose_gains(corners, limits=BANDWIDTH_LIMITS, peaking_max=PEAKING_MAX, slew_margin=SLEW_MARGIN,
+                 out=sys.stdout):
+    """Gear 2's kp and ki (log2) with the least jitter at the worst corner,
+    from the linearised loop with the integral path. A choice must keep the
+    bandwidth inside limits and the peaking under peaking_max at every
+    corner, and its integral must slew slew_margin times faster than the
+    temperature ramp drifts. corners maps a name to (params, temp)."""
+    rows = []
+    for kp in KP_RANGE:
+        for ki in KI_RANGE:
+            try:
+                cells = {name: linear_analysis(p, temp, kp, ki) for name, (p, temp) in corners.items()}
+            except (Unstable, ValueError):
+                rows.append((kp, ki, None, False, math.inf, 0.0))
+                continue
+            slew = min(2.0 ** -ki * p.tracking_step(temp, *lock_codes(p, temp)) / ramp_rate(p, temp)
+                       for p, temp in corners.values())
+            inside = (all(limits[0] <= c.bandwidth <= limits[1] and c.peaking_db <= peaking_max
+                          for c in cells.values()) and slew >= slew_margin)
+            rows.append((kp, ki, cells, inside, max(c.total for c in cells.values()), slew))
+    usable = [row for row in rows if row[3]]
+    if not usable:
+        raise RuntimeError("no gear 2 gains meet the bandwidth, peaking and slew limits at every corner")
+    best = min(usable, key=lambda row: row[4])
+
+    names = list(corners)
+    print("gear 2 gains on the linearised loop with the integral path, jitter an estimate from simulated "
+          "sensitivities and device noise", file=out)
+    print(f"  usable: bandwidth {limits[0] / 1e6:g} to {limits[1] / 1e6:g} MHz, peaking under {peaking_max:g} dB, "
+          f"integral slew at least {slew_margin:g} times the ramp", file=out)
+    print("  kp  ki  " + "  ".join(f"{n:>6s} MHz {n:>6s} dB {n:>6s} ps" for n in names) + "   slew  usable",
+          file=out)
+    for kp, ki, cells, inside, _, slew in rows:
+        if cells is None:
+            print(f"  {kp:2d}  {ki:2d}  unstable when linearised", file=out)
+            continue
+        mark = "  <- chosen" if (kp, ki) == best[:2] else ""
+        print(f"  {kp:2d}  {ki:2d}  " + "  ".join(
+            f"{cells[n].bandwidth / 1e6:10.2f} {cells[n].peaking_db:9.2f} {cells[n].total * 1e12:9.3f}"
+            for n in names) + f"  {slew:5.1f}  {'yes' if inside else 'no':>6s}{mark}", file=out)
+    return best[0], best[1]
+
+
+# everything at one corner
+
+def run(params, corner, gains=GEAR2, ramp_cycles=RAMP_CYCLES, out=sys.stdout):
+    """Every model figure at one corner. Noise figures are estimates from
+    simulated sensitivities and device noise."""
+    if not isinstance(params, parameters.Params):
+        params = parameters.load(params)
+    temp = corner_temperature(corner)
+    kp, ki = gains
+    began = time.process_time()
+
+    linear = linear_analysis(params, temp, kp, ki)
+    tones, transfer = bandwidth_time_domain(params, temp, kp, ki)
+    measured = noise.corner(tones, transfer)
+    simulated_jitter = jitter_time_domain(params, temp, kp, ki)
+    error, output = noiseless_error(params, temp, kp, ki)
+    spur_dbc = spur(params, temp, kp, ki, output=output)
+    locks = lock_time(params, temp)
+    ramp_runs = ramps(params, ramp_cycles)
+    worst_lock = worst_of(locks, key=lambda lane: lane["lock_us"])
+    worst_slips = worst_of(ramp_runs, key=lambda r: r["slips"])
+    worst_peak = worst_of(ramp_runs, key=lambda r: r["peak_ps"])
+    response = step_response(params, temp, gains=gains)
+
+    result = {
+        "corner": corner if isinstance(corner, str) else params.corner,
+        "temp": temp,
+        "gains": {"kp_log2": kp, "ki_log2": ki},
+        "jitter_ps": linear.total * 1e12,
+        "jitter_shares_ps": {name: value * 1e12 for name, value in linear.shares.items()},
+        "jitter_groups_ps": {name: value * 1e12 for name, value in grouped_shares(linear.shares).items()},
+        "jitter_time_domain_ps": simulated_jitter * 1e12,
+        "detector_jitter_ps": linear.sigma * 1e12,
+        "noiseless_error_rms_ps": float(np.std(error)) * 1e12,
+        "spur_dbc": spur_dbc,
+        "bandwidth_mhz": measured / 1e6,
+        "peaking_db": float(20 * np.log10(transfer.max())),
+        "bandwidth_linear_mhz": linear.bandwidth / 1e6,
+        "peaking_linear_db": linear.peaking_db,
+        "lock_us": worst_lock["lock_us"],
+        "lock_lanes": locks,
+        "calibration_peak_ps": max(lane["calibration_peak_ps"] for lane in locks),
+        "calibration_dropped": sum(lane["dropped"] for lane in locks),
+        "ramp_slips": worst_slips["slips"],
+        "ramp_phase_ps": worst_peak["peak_ps"],
+        "ramp_runs": ramp_runs,
+        "step": response,
+        "cpu_s": time.process_time() - began,
+        "note": noise.NOTE,
+    }
+    report(result, out)
+    return result
+
+
+def report(result, out=sys.stdout):
+    print(f"model at {result['corner']} ({result['temp']:g} C), gear 2 kp 2^{result['gains']['kp_log2']} "
+          f"ki 2^-{result['gains']['ki_log2']}", file=out)
+    print(f"  jitter {result['jitter_ps']:.3f} ps rms, 10 kHz to 40 MHz at 1.28 GHz, {noise.NOTE}", file=out)
+    for name, value in result["jitter_shares_ps"].items():
+        print(f"    {name:14s} {value:7.3f} ps", file=out)
+    print(f"  jitter of the output phase of the noisy time-domain loop, without the output buffers' own edges: "
+          f"{result['jitter_time_domain_ps']:.3f} ps (same kind of estimate)", file=out)
+    print(f"  rms phase error of the noiseless loop (not random jitter): {result['noiseless_error_rms_ps']:.3f} ps",
+          file=out)
+    print(f"  spur {result['spur_dbc']:.1f} dBc from the code updates alone, since the model holds no supply or "
+          f"substrate coupling", file=out)
+    print(f"  bandwidth {result['bandwidth_mhz']:.2f} MHz with "
+          f"{result['peaking_db']:.2f} dB peaking (linearised {result['bandwidth_linear_mhz']:.2f} MHz, "
+          f"{result['peaking_linear_db']:.2f} dB)", file=out)
+    print(f"  lock {result['lock_us']:.1f} us worst of {len(result['lock_lanes'])} cold starts, "
+          f"calibration peak {result['calibration_peak_ps']:.1f} ps, locked dropped in "
+          f"{result['calibration_dropped']}", file=out)
+    for r in result["ramp_runs"]:
+        ready = "" if r["ready"] else ", never locked before the ramp"
+        print(f"  ramp {r['case']}: slips {r['slips']}, peak {r['peak_ps']:.1f} ps, re-centrings "
+              f"{r['recentrings']}, losses {r['losses']}, monitor flag {int(r['mon_flag'])}{ready}", file=out)
+    print(f"  cpu {result['cpu_s']:.0f} s", file=out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.run")
+    parser.add_argument("params", nargs="+", help="parameter file, or one a corner with --choose")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--choose", action="store_true", help="choose gear 2's gains over the given corners")
+    parser.add_argument("--json", default=None, help="write the figures here")
+    args = parser.parse_args(argv)
+
+    if args.choose:
+        corners = {}
+        for path in args.params:
+            p = parameters.load(path)
+            corners[p.corner] = (p, corner_temperature(p.corner))
+        kp, ki = choose_gains(corners)
+        print(f"chosen kp 2^{kp} ki 2^-{ki}")
+        return 0
+
+    if len(args.params) != 1:
+        parser.error("one parameter file is needed")
+    p = parameters.load(args.params[0])
+    result = run(p, args.corner or p.corner)
+    if args.json:
+        with open(args.json, "w") as handle:
+            json.dump(result, handle, indent=1, default=float)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,42 @@
+import numpy as np
+
+FRACTION_BITS = 10
+ONE = 1 << FRACTION_BITS
+INTEGRAL_TOP = 64 * ONE - 1
+CODE_TOP = 64
+
+
+class TrackingFilter:
+    """Tracking gear of the PI filter alone, with its sigma-delta, for any
+    number of lanes. It holds the PVT and acquisition codes and is used only
+    for the loop's linear behaviour. The integral has 6 integer and 10
+    fractional bits, KP is 2^kp codes and KI 2^-ki codes."""
+
+    def __init__(self, lanes=1, kp=-3, ki=8, integral=32.0, pvt=40, acq=32, dither=True):
+        if not (-4 <= kp <= 2 and 0 <= ki <= 10):
+            raise ValueError(f"kp {kp} or ki {ki} is outside -4..2 and 0..10")
+        self.lanes = lanes
+        self.kp = int(round(2.0 ** kp * ONE))
+        self.ki = ONE >> ki
+        start = np.broadcast_to(np.asarray(integral, dtype=float), (lanes,))
+        self.integral = np.clip(np.rint(start * ONE), 0, INTEGRAL_TOP).astype(np.int64)
+        self.residue = np.zeros(lanes, dtype=np.int64)
+        self.pvt = np.full(lanes, pvt)
+        self.acq = np.full(lanes, acq)
+        self.dither = dither
+        self.trk = np.clip(self.integral >> FRACTION_BITS, 0, CODE_TOP)
+
+    def edge(self, early, count=None):
+        sign = np.where(np.asarray(early, dtype=bool), 1, -1)
+        self.integral = np.clip(self.integral + sign * self.ki, 0, INTEGRAL_TOP)
+        output = self.integral + sign * self.kp
+        whole = output >> FRACTION_BITS
+        if self.dither:
+            self.residue = self.residue + (output & (ONE - 1))
+            whole = whole + (self.residue >> FRACTION_BITS)
+            self.residue &= ONE - 1
+        self.trk = np.clip(whole, 0, CODE_TOP)
+        return self.pvt, self.acq, self.trk
+
+    def codes(self):
+        return self.pvt, self.acq, self.trk

@@ -1,0 +1,146 @@
+import io
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import loop, noise, run, stand_in
+from model import params as parameters
+from model.params import F_DCO, RATIO
+from model.plant import Plant
+
+CASE = Path(__file__).parent / "cases" / "model" / "params_tt.json"
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return parameters.load(CASE)
+
+
+class Relay:
+    """Tracking code one step above or below 32 by the last sample alone."""
+
+    def codes(self):
+        return 40, 32, 32
+
+    def edge(self, early, count):
+        return 40, 32, np.where(early, 33, 31)
+
+
+def limit_cycle(params, delay):
+    params = replace(params, loop=parameters.Loop(delay))
+    probe = Plant(params)
+    low, high = probe.frequency(40, 32, 33, 27.0)[0], probe.frequency(40, 32, 31, 27.0)[0]
+    step = (RATIO / low - RATIO / high) / 2
+    plant = Plant(params, phase=1.5 * step, offset=F_DCO - (low + high) / 2)
+    trace = loop.close(plant, Relay(), 600, 27.0)
+    return trace.error[300:, 0], step
+
+
+@pytest.mark.parametrize("delay, period, swing", [(1, 6, 3), (0, 2, 1)])
+def test_relay_limit_cycle(typical, delay, period, swing):
+    # Started 1.5 steps late. A sample moves the error two edges later with
+    # the latch (delay 1), so the error runs 1.5, 0.5, -0.5, -1.5, -0.5, 0.5
+    # steps. Without the latch it moves the next edge and runs 0.5, -0.5.
+    error, step = limit_cycle(typical, delay)
+    assert np.allclose(error[period:], error[:-period], atol=1e-18)
+    assert not np.allclose(error[period // 2:], error[:-(period // 2)], atol=1e-15)
+    assert np.ptp(error) == pytest.approx(swing * step, rel=0.02)
+
+
+def test_sigma_delta_mean_over_1024_cycles():
+    control = stand_in.TrackingFilter(1, kp=-2, ki=10, integral=30.3)
+    rng = np.random.default_rng(2)
+    codes, wanted = [], []
+    for early in rng.integers(0, 2, 1024).astype(bool):
+        codes.append(control.edge(np.array([early]))[2][0])
+        wanted.append(control.integral[0] / 1024 + (0.25 if early else -0.25))
+    assert np.mean(codes) == pytest.approx(np.mean(wanted), abs=1 / 1024)
+    assert 29.5 < np.mean(codes) < 31.5
+
+
+def test_floor_alone_loses_the_fraction():
+    plain = stand_in.TrackingFilter(1, kp=-4, ki=10, integral=30.5, dither=False)
+    dithered = stand_in.TrackingFilter(1, kp=-4, ki=10, integral=30.5)
+    pattern = np.tile([True, False], 512)
+    assert np.mean([plain.edge(np.array([e]))[2][0] for e in pattern]) == pytest.approx(30.0, abs=0.01)
+    assert np.mean([dithered.edge(np.array([e]))[2][0] for e in pattern]) == pytest.approx(30.5, abs=0.01)
+
+
+def test_linear_gear2_meets_the_plan(typical):
+    linear = run.linear_analysis(typical, 27.0, -3, 8)
+    assert 0.5e6 < linear.bandwidth < 2.0e6
+    assert linear.peaking_db < 3.0
+    wider = run.linear_analysis(typical, 27.0, -3, 6)
+    assert wider.bandwidth > 1.4 * linear.bandwidth
+    assert wider.peaking_db > linear.peaking_db + 2
+
+
+def test_time_domain_transfer_follows_the_linear_loop(typical):
+    tones = np.array([0.3e6, 1.0e6, 3.0e6])
+    tones = np.rint(tones * 16384 / 80e6) * 80e6 / 16384
+    measured_tones, transfer = run.bandwidth_time_domain(typical, 27.0, -3, 8, tones, cycles=16384, settle=2048)
+    linear = run.linear_analysis(typical, 27.0, -3, 8)
+    closed, _ = noise.linear_loop(tones, linear.gain * run.phase_per_code(typical, 27.0), 2.0 ** -3, 2.0 ** -8,
+                                  2, 80e6)
+    assert transfer == pytest.approx(np.abs(closed), rel=0.2)
+
+
+def test_step_response_starts_and_steps(typical):
+    response = run.step_response(typical, 27.0)
+    error = np.array(response["error_ps"])
+    start = response["gear2_cycle"]
+    assert error[0] == pytest.approx(20.0, abs=1e-6)
+    assert np.all(error[:start] == error[0])
+    assert error[512] == pytest.approx(error[511] - 20.0, abs=1.0)
+    assert np.any(error[start:512] < 0)
+    assert np.abs(error[448:512]).max() < 15.0
+    assert len(response["trk"]) == 1024
+
+
+def test_cold_start_locks(typical):
+    lanes = run.lock_time(typical, 27.0, phases=1, offsets=1, after=64)
+    assert lanes[0]["lock_us"] < 100
+
+
+def test_gain_choice_prints_its_table(typical):
+    out = io.StringIO()
+    kp, ki = run.choose_gains({"cold": (typical, -40.0), "hot": (typical, 125.0)}, out=out)
+    text = out.getvalue()
+    assert "<- chosen" in text
+    assert len(text.splitlines()) == 3 + 7 * 11
+    assert (kp, ki) == (-3, 8)
+    for temp in (-40.0, 125.0):
+        linear = run.linear_analysis(typical, temp, kp, ki)
+        assert 0.5e6 <= linear.bandwidth <= 2.0e6
+        assert linear.peaking_db < 3.0
+
+
+def test_gain_choice_fails_without_a_usable_row(typical):
+    with pytest.raises(RuntimeError):
+        run.choose_gains({"tt": (typical, 27.0)}, limits=(50e6, 60e6), out=io.StringIO())
+
+
+def test_corner_names():
+    assert run.corner_temperature("ss") == 125.0
+    assert run.corner_temperature({"temp": -40}) == -40.0
+    with pytest.raises(ValueError):
+        run.corner_temperature("nokit")
+
+
+def test_spur_of_a_known_tone():
+    # 1 fs at 80 MHz on 1.28 GHz: beta = 2 pi 1.28e9 1e-15, sideband beta / 2
+    n = np.arange(32 * 64)
+    fine = 1e-15 * np.sin(2 * np.pi * n / 32 + 0.3)
+    assert run.spur_level(fine, 32) == pytest.approx(-107.92, abs=0.01)
+    assert run.spur_level(fine + 1e-15 * np.sin(2 * np.pi * n / 64), 32) == pytest.approx(-107.92, abs=0.01)
+    with pytest.raises(ValueError):
+        run.spur_level(fine[:-5], 32)
+    with pytest.raises(ValueError):
+        run.spur_level(np.full(64, np.nan), 32)
+
+
+def test_run_fails_on_missing_parameters(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        run.run(tmp_path / "none.json", "tt")
