@@ -1,0 +1,560 @@
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from pucon import dco, measure, spice
+
+# every figure here is an estimate from simulated sensitivities and device noise, because ngspice
+# has no periodic noise analysis and its devices are silent in transient
+
+OFFSET = 1e6
+KICKS = 32
+SPACING = 2
+WARM = 2
+KICK_CHARGE = 20e-15
+START = 3.5e-9
+PRERUN = dco.SETTLE + dco.WINDOW + 4 * dco.STEP
+BIAS_POINTS = 32
+FORCING = 1.0
+TIMEOUT = 900
+GRID = 1024
+
+# a device whose flicker at the tank stays below this share of the largest gets no injection
+# run and is counted at the bound mean(|isf| * |h|) instead
+SIGN_SHARE = 1e-4
+
+SOURCES = (
+    ("pair_nmos", r"xdco\.xcore\.xpairn"),
+    ("pair_pmos", r"xdco\.xcore\.xpairp"),
+    ("tail", r"xdco\.xcore\.xtail\b"),
+    ("bias", r"xdco\.xbias\."),
+    ("coil", r"xdco\.xcoil\."),
+    ("banks", r"xdco\.(xpvt|xacq|xcore)\."),
+    ("tank_buffers", r"xbuf[pn]\."),
+)
+
+# onoise_rp at the top level, onoise_r.xdco.xcoil.rloss and onoise.m.xbufn.xmn1.msky130_... below it
+NOISE_NAME = re.compile(r"^onoise[._](?:[a-z]\.)?(?P<path>.+)$")
+TOTALS = ("onoise_spectrum", "inoise_spectrum", "onoise_total", "inoise_total")
+FLICKER_SUFFIX = re.compile(r"[._]1overf$")
+
+
+# hajimiri-lee
+
+def white_level(isf_rms, density, q_max, offset=OFFSET):
+    """Single-sideband phase noise in dBc/Hz at offset from a white current
+    noise density (A^2/Hz) weighted by the rms of the effective ISF."""
+    return _dbc(isf_rms ** 2 * density / (2 * q_max ** 2 * (2 * math.pi * offset) ** 2))
+
+
+def corner(flicker_corner, isf_dc, isf_rms):
+    """1/f^3 corner of the phase noise from the flicker corner of the
+    current noise."""
+    if not isf_rms > 0:
+        raise ValueError(f"ISF rms must be positive, got {isf_rms}")
+    return flicker_corner * (isf_dc / isf_rms) ** 2
+
+
+def leeson_level(temp_c, resistance, capacitance, amplitude, offset=OFFSET):
+    """Leeson's 1/f^2 level (noise factor 1) of an LC tank with parallel
+    resistance, kT/(R C^2 A^2 dw^2), A the peak voltage across it."""
+    kt = 1.380649e-23 * (temp_c + 273.15)
+    return _dbc(kt / (resistance * capacitance ** 2 * amplitude ** 2 * (2 * math.pi * offset) ** 2))
+
+
+def _dbc(ratio):
+    if not ratio > 0 or not math.isfinite(ratio):
+        raise ValueError(f"phase noise ratio {ratio} is not positive")
+    return 10 * math.log10(ratio)
+
+
+# isf
+
+def _samples(phases, values):
+    phases = np.mod(np.asarray(phases, dtype=float), 2 * math.pi)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1 or phases.size < 4:
+        raise ValueError("at least four phases with one value each are needed")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a sampled value is not finite")
+    order = np.argsort(phases)
+    return phases[order], values[order]
+
+
+def periodic(phases, values, grid=GRID):
+    """values sampled at phases (radians, any order) interpolated linearly
+    and periodically onto grid uniform points from 0."""
+    phases, values = _samples(phases, values)
+    points = np.arange(grid) * 2 * math.pi / grid
+    return np.interp(points, phases, values, period=2 * math.pi)
+
+
+def smooth_periodic(phases, values, grid=GRID):
+    """As periodic, through a periodic cubic spline, for smooth functions
+    such as the ISF."""
+    phases, values = _samples(phases, values)
+    x = np.append(phases, phases[0] + 2 * math.pi)
+    y = np.append(values, values[0])
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("two samples share a phase")
+    points = np.arange(grid) * 2 * math.pi / grid
+    points = np.where(points < x[0], points + 2 * math.pi, points)
+    return CubicSpline(x, y, bc_type="periodic")(points)
+
+
+def isf_statistics(phases, isf):
+    """rms and dc of an ISF sampled at phases."""
+    gamma = smooth_periodic(phases, isf)
+    return float(np.sqrt(np.mean(gamma ** 2))), float(np.mean(gamma))
+
+
+def kick_times(period, count=KICKS, spacing=SPACING, start=START, step=dco.STEP, warm=WARM):
+    """Kick starts on the step grid, spacing periods plus 1/count of a period
+    apart, so the kicks walk once through the cycle. The first warm kicks
+    take the phases of the last ones and are not used."""
+    times = start + np.arange(count + warm) * (spacing + 1.0 / count) * period
+    return np.round(times / step) * step
+
+
+def kick_card(times, charge, step=dco.STEP, name="iisf"):
+    """Current source across the tank (into outp, out of outn) giving charge
+    in a trapezoid of one step up, two flat and one down at each time. Every
+    corner lies on the step grid, so the trapezoidal rule integrates the
+    charge exactly."""
+    level = charge / (3 * step)
+    points = ["0", "0"]
+    for start in times:
+        for offset, value in ((0, 0.0), (1, level), (3, level), (4, 0.0)):
+            points += [f"{start + offset * step:.12e}", f"{value:.6e}"]
+    return spice.wrap(points + [")"], f"{name} outn outp pwl(")
+
+
+def zero_crossings(t, v):
+    """Rising and falling zero crossings in time order, with +1 for rising."""
+    rises = measure.crossings(t, v, 0.0, "rise")
+    falls = measure.crossings(t, v, 0.0, "fall")
+    times = np.concatenate((rises, falls))
+    edges = np.concatenate((np.ones(rises.size), -np.ones(falls.size)))
+    order = np.argsort(times)
+    return times[order], edges[order]
+
+
+def isf_from_runs(t_plus, v_plus, t_minus, v_minus, kicks, charge, period, end, warm=WARM):
+    """Phase at the kick centres (0 at the positive peak of the tank voltage)
+    and phase shift per coulomb of each kick after the first warm ones, from
+    two runs kicked with +charge and -charge at the same times. Half the
+    difference of the crossing times gives the phase moved by +charge, and
+    the shift of kick k is its change from the last crossing before kick k
+    to the last crossing before kick k + 1 (end for the last kick).
+
+    The amplitude disturbance of a kick turns into phase for a few periods
+    after it, and what is left at the next kick is counted there. The kicks
+    walk through the cycle in small phase steps and the warm kicks take the
+    phases of the last ones, so this only smooths the ISF over a few kicks."""
+    plus, edges_plus = zero_crossings(t_plus, v_plus)
+    minus, edges_minus = zero_crossings(t_minus, v_minus)
+    if plus.size != minus.size or np.any(edges_plus != edges_minus):
+        raise ValueError(f"the kicked runs differ in their zero crossings ({plus.size} and {minus.size})")
+    moved = (minus - plus) / 2
+    if np.max(np.abs(moved)) > period / 8:
+        raise ValueError("the kicks move the phase by more than 1/8 of a period, so they are not small")
+    shift = 2 * math.pi / period * moved
+    middle = (plus + minus) / 2
+    rises = middle[edges_plus > 0]
+
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.size <= warm + 3 or np.any(np.diff(kicks) <= 0) or not end > kicks[-1]:
+        raise ValueError("kick times must rise, end after the last, and leave at least four kicks")
+    if rises.size == 0 or rises[0] > kicks[0] - period or middle[-1] < end:
+        raise ValueError("the runs do not hold a whole period before the first kick and up to the end")
+
+    marks = np.append(kicks, end)
+    before = np.searchsorted(middle, marks) - 1
+    steps = np.diff(shift[before])[warm:] / charge
+    centres = kicks[warm:] + 2 * dco.STEP
+    last_rise = rises[np.searchsorted(rises, centres) - 1]
+    phases = np.mod(2 * math.pi * (centres - last_rise) / period - math.pi / 2, 2 * math.pi)
+    return phases, steps
+
+
+def peak_amplitude(t, v, start, stop):
+    """Median over the whole periods between start and stop of the peak of
+    |v|."""
+    rises = measure.crossings(t, v, 0.0, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise ValueError("fewer than two whole periods for the amplitude")
+    t = np.asarray(t)
+    v = np.abs(np.asarray(v))
+    peaks = [np.max(v[(t >= a) & (t < b)]) for a, b in zip(rises[:-1], rises[1:])]
+    return float(np.median(peaks))
+
+
+# noise prints
+
+def noise_densities(text, source="noise print"):
+    """Output noise density of each device, its flicker part and the totals
+    from a print of ngspice's noise1 plot at one frequency. Returns
+    (frequency, output total, input-referred total, {device: (total,
+    flicker)}) in V/sqrt(Hz) and A/sqrt(Hz). The squared device totals must
+    add up to the output total."""
+    values = spice.measures(text, required=("frequency", "onoise_spectrum", "inoise_spectrum"))
+    names = {}
+    for name, value in values.items():
+        match = NOISE_NAME.match(name)
+        if match and name not in TOTALS:
+            names[match["path"]] = value
+    if not names:
+        raise ValueError(f"{source}: no device noise in the print")
+
+    devices = {}
+    for path, value in names.items():
+        parent = _component_of(path, names)
+        if parent is None:
+            devices.setdefault(path, [0.0, 0.0])[0] = value
+    for path, value in names.items():
+        if FLICKER_SUFFIX.search(path):
+            parent = _component_of(path, names)
+            if parent is None:
+                raise ValueError(f"{source}: flicker entry {path} has no device")
+            devices[parent][1] = value
+
+    total = values["onoise_spectrum"]
+    added = math.sqrt(sum(value[0] ** 2 for value in devices.values()))
+    if not abs(added / total - 1) < 1e-3:
+        raise ValueError(f"{source}: device noise adds up to {added:.4g}, not the total {total:.4g}")
+    return values["frequency"], total, values["inoise_spectrum"], {k: tuple(v) for k, v in devices.items()}
+
+
+def _component_of(path, names):
+    for index in range(len(path) - 1, 0, -1):
+        if path[index] in "._" and path[:index] in names:
+            return path[:index]
+    return None
+
+
+def source_of(device):
+    for name, pattern in SOURCES:
+        if re.match(pattern, device):
+            return name
+    return "other"
+
+
+# hierarchy
+
+def read_cells(*texts):
+    """Subcircuits of SPICE texts as {name: (ports, [(instance, nodes,
+    model)])}, continuation lines joined and parameters dropped."""
+    cells = {}
+    for text in texts:
+        current = None
+        for line in _joined(text):
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                current = (words[1].lower(), [w.lower() for w in words[2:] if "=" not in w], [])
+                cells[current[0]] = current[1:]
+            elif head.startswith(".ends"):
+                current = None
+            elif current is not None and head.startswith("x"):
+                plain = [w.lower() for w in words[1:] if "=" not in w]
+                current[2].append((head, plain[:-1], plain[-1]))
+    return cells
+
+
+def top_instances(text):
+    """Instance lines outside any subcircuit of a deck."""
+    found, depth = [], 0
+    for line in _joined(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            depth += 1
+        elif head.startswith(".ends"):
+            depth -= 1
+        elif depth == 0 and head.startswith("x"):
+            plain = [w.lower() for w in words[1:] if "=" not in w]
+            found.append((head, plain[:-1], plain[-1]))
+    return found
+
+
+def _joined(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def device_terminals(device, cells, top):
+    """Flattened nodes across which a kit device's noise current flows:
+    drain and source of a MOSFET, the two ends of a resistor. device is a
+    path such as xdco.xcore.xpairn1.msky130_fd_pr__nfet_01v8_lvt."""
+    parts = device.split(".")
+    instances, mapping, prefix = top, {}, ""
+    for part in parts:
+        match = [entry for entry in instances if entry[0] == part]
+        if not match:
+            break
+        _, nodes, model = match[0]
+        flat = [mapping.get(node, node if not prefix or node == "0" else prefix + node) for node in nodes]
+        if model in cells:
+            ports, children = cells[model]
+            if len(ports) != len(flat):
+                raise ValueError(f"{part} has {len(flat)} nodes for the {len(ports)} ports of {model}")
+            mapping = dict(zip(ports, flat))
+            prefix = prefix + part + "."
+            instances = children
+            continue
+        if "fet" in model:
+            return flat[0], flat[2]
+        if "res" in model:
+            return flat[0], flat[1]
+        break
+    return None
+
+
+# runs
+
+def _control(lines):
+    return [".control", "set wr_singlescale", "set wr_vecnames"] + lines + [".endc", ".end"]
+
+
+def prerun(cards, folder, stop=PRERUN, step=dco.STEP):
+    """Differential tank capacitance at the operating point, fitted with the
+    coil's inductance to the impedance from 0.8 to 1.25 times F_AC, then
+    the start-up transient of both tank nodes."""
+    control = _control([
+        f"ac lin 5 {0.8 * dco.F_AC} {1.25 * dco.F_AC}",
+        "let zr = real(v(outp)-v(outn))",
+        "let zi = imag(v(outp)-v(outn))",
+        "wrdata ac.txt zr zi",
+        "destroy all",
+        "save v(outp) v(outn)",
+        f"tran {step} {stop} 0 {step}",
+        "wrdata start.txt v(outp) v(outn)",
+    ])
+    folder = Path(folder)
+    for stale in ("ac.txt", "start.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    spice.run("\n".join(cards + [""] + control), folder, timeout_s=TIMEOUT)
+    impedance = spice.read_wrdata(folder / "ac.txt")
+    if not {"frequency", "zr", "zi"} <= impedance.keys() or impedance["frequency"].size < 3:
+        raise ValueError(f"{folder}: the tank impedance sweep is incomplete")
+    capacitance, _ = measure.tank_from_ac(impedance["frequency"], np.ones(impedance["zr"].size),
+                                          impedance["zr"] + 1j * impedance["zi"])
+    data = spice.read_wrdata(folder / "start.txt")
+    return capacitance, data["time"], data["v(outp)"], data["v(outn)"]
+
+
+def kicked_run(cards, folder, kicks, charge, stop, step=dco.STEP):
+    control = _control([
+        "save v(outp) v(outn)",
+        f"tran {step} {stop} 0 {step}",
+        "let vd = v(outp)-v(outn)",
+        "wrdata kicked.txt vd",
+    ])
+    folder = Path(folder)
+    (folder / "kicked.txt").unlink(missing_ok=True)
+    deck = cards + ["", "* isf kicks", kick_card(kicks, charge, step)]
+    spice.run("\n".join(deck + [""] + control), folder, timeout_s=TIMEOUT)
+    data = spice.read_wrdata(folder / "kicked.txt")
+    if "vd" not in data:
+        raise ValueError(f"{folder}: no tank voltage")
+    return data["time"], data["vd"]
+
+
+def forcing_cards(inductance=FORCING):
+    # the tank nodes are held at each bias point through inductors that are open at the noise
+    # frequencies, so the device noise is not shorted. The points are quasi-static: every other node
+    # settles to dc, so the lag of the tail node and the swing of the bank plates and of the tank
+    # buffer inputs are not followed.
+    return [
+        "* bias point forcing",
+        f"lforcep outp forcep {inductance}",
+        "vforcep forcep 0 dc 0",
+        f"lforcen outn forcen {inductance}",
+        "vforcen forcen 0 dc 0",
+    ]
+
+
+def noise_run(cards, folder, bias, frequencies):
+    """Device noise at each bias point (vp, vn) and frequency, with the
+    tank's own probe source (iprobe) as the input. Returns
+    result[point][frequency index] as from noise_densities."""
+    folder = Path(folder)
+    lines = []
+    for index, (vp, vn) in enumerate(bias):
+        lines += [f"alter vforcep dc = {vp:.6f}", f"alter vforcen dc = {vn:.6f}"]
+        for slot, frequency in enumerate(frequencies):
+            name = f"noise_{index}_{slot}.txt"
+            (folder / name).unlink(missing_ok=True)
+            lines += [f"noise v(outp,outn) iprobe lin 1 {frequency:.6e} {frequency:.6e} 1",
+                      "setplot noise1", f"print all > {name}", "destroy all"]
+    spice.run("\n".join(cards + [""] + forcing_cards() + [""] + _control(lines)), folder, timeout_s=TIMEOUT)
+    return [[noise_densities((folder / f"noise_{index}_{slot}.txt").read_text(), f"bias point {index}")
+             for slot in range(len(frequencies))] for index in range(len(bias))]
+
+
+def injection_run(cards, folder, bias, terminals, frequency=OFFSET):
+    """Signed differential tank voltage for 1 A injected across each pair of
+    terminals at each bias point, as an array [point, device]."""
+    folder = Path(folder)
+    sources = [f"iinj{n} {a} {b} dc 0 ac 0" for n, (a, b) in enumerate(terminals)]
+    lines = ["alter @iprobe[acmag] = 0"]
+    for index, (vp, vn) in enumerate(bias):
+        lines += [f"alter vforcep dc = {vp:.6f}", f"alter vforcen dc = {vn:.6f}"]
+        for n in range(len(terminals)):
+            lines += [f"alter @iinj{n}[acmag] = 1", f"ac lin 1 {frequency:.6e} {frequency:.6e}",
+                      f"let h_{index}_{n} = real(v(outp)-v(outn))", f"print h_{index}_{n} >> injection.txt",
+                      "destroy all", f"alter @iinj{n}[acmag] = 0"]
+    (folder / "injection.txt").unlink(missing_ok=True)
+    deck = cards + [""] + forcing_cards() + ["", "* flicker sign injections"] + sources
+    spice.run("\n".join(deck + [""] + _control(lines)), folder, timeout_s=TIMEOUT)
+    names = [f"h_{index}_{n}" for index in range(len(bias)) for n in range(len(terminals))]
+    values = spice.measures((folder / "injection.txt").read_text(), required=names)
+    return np.array([[values[f"h_{index}_{n}"] for n in range(len(terminals))] for index in range(len(bias))])
+
+
+# cycle
+
+def cycle_bias(t, vp, vn, points=BIAS_POINTS):
+    """Tank node voltages at points uniform phases of the last whole cycle
+    of a run, phase 0 at the positive peak of vp - vn, and the period."""
+    vd = vp - vn
+    rises = measure.crossings(t, vd, 0.0, "rise")
+    if rises.size < 3:
+        raise ValueError("the start-up run holds fewer than two whole periods")
+    period = rises[-1] - rises[-2]
+    phases = np.arange(points) * 2 * math.pi / points
+    times = rises[-2] + np.mod(phases + math.pi / 2, 2 * math.pi) / (2 * math.pi) * period
+    return phases, list(zip(np.interp(times, t, vp), np.interp(times, t, vn))), period
+
+
+def source_levels(phases, isf_per_coulomb, bias_phases, white, flicker, signs, offset=OFFSET):
+    """Phase noise of each source from per-device current densities at the
+    bias phases. white and flicker map a device to its density at the tank
+    (A^2/Hz) at each bias phase, flicker at offset, and signs maps a device
+    to the sign of its flicker transfer at each bias phase, or None.
+
+    The 1/f^2 level is mean(isf^2 * white) / (2 dw^2), with isf in rad/C
+    and the white density at the oscillation frequency standing for the
+    density at dc and every harmonic. The flicker term treats each device's noise as one slow process
+    modulated along the cycle, (mean(isf * sign * sqrt(flicker)))^2 /
+    (2 dw^2), and without a sign the bound mean(|isf| * sqrt(flicker))
+    takes its place. The corner is where the two terms meet."""
+    gamma = smooth_periodic(phases, isf_per_coulomb)
+    scale = 2 * (2 * math.pi * offset) ** 2
+    totals = {}
+    for device, density in white.items():
+        name = source_of(device)
+        level = float(np.mean(gamma ** 2 * periodic(bias_phases, density))) / scale
+        amplitude = np.sqrt(np.asarray(flicker[device], dtype=float))
+        sign = signs.get(device)
+        if sign is None:
+            weight = float(np.mean(np.abs(gamma) * periodic(bias_phases, amplitude)))
+        else:
+            weight = float(np.mean(gamma * periodic(bias_phases, amplitude * np.asarray(sign))))
+        white_total, flicker_total = totals.get(name, (0.0, 0.0))
+        totals[name] = (white_total + level, flicker_total + weight ** 2 / scale)
+    return totals
+
+
+def estimate(setup, folder, code=dco.CENTRE, kicks=KICKS, points=BIAS_POINTS):
+    """DCO phase noise at setup's corner and temperature for code, from the
+    dco bench's deck (tank buffers as load). Returns the dict that the
+    phase-domain model reads."""
+    cards = dco.deck_cards(setup, f"pucon dco noise at {setup.temp:g} C", code.pins())
+    cells = read_cells(Path(setup.netlist).read_text(), dco.PARENT.read_text())
+    return phase_noise(cards, folder, cells, kicks, points)
+
+
+def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
+    """Phase noise of the oscillator in cards, whose tank nodes are outp and
+    outn and whose current source iprobe (ac 1) drives the tank. cells holds
+    the subcircuits (read_cells) through which flicker devices are found."""
+    folder = Path(folder)
+    for sub in ("start", "plus", "minus", "noise", "injection"):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+
+    # the bias points come from the last cycle of the start-up run, while the tail bias is still
+    # creeping, so they can differ slightly from the swing during the later kicks
+    capacitance, t, vp, vn = prerun(cards, folder / "start")
+    frequency, _ = dco.tank_frequency(t, vp - vn)
+    bias_phases, bias, period = cycle_bias(t, vp, vn, points)
+    times = kick_times(period, kicks)
+    end = times[-1] + (SPACING + 1.0 / kicks) * period
+    stop = end + period
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        plus = pool.submit(kicked_run, cards, folder / "plus", times, KICK_CHARGE, stop)
+        minus = pool.submit(kicked_run, cards, folder / "minus", times, -KICK_CHARGE, stop)
+        noise = pool.submit(noise_run, cards, folder / "noise", bias, [dco.F_AC, OFFSET])
+        (t_plus, v_plus), (t_minus, v_minus), points_noise = plus.result(), minus.result(), noise.result()
+
+    phases, per_coulomb = isf_from_runs(t_plus, v_plus, t_minus, v_minus, times, KICK_CHARGE, period, end)
+    amplitude = peak_amplitude(t_plus, v_plus, times[WARM], end)
+    q_max = capacitance * amplitude
+    isf = per_coulomb * q_max
+    isf_rms, isf_dc = isf_statistics(phases, isf)
+
+    # device densities referred to a current across the tank
+    white, flicker = {}, {}
+    for index, (high, low) in enumerate(points_noise):
+        _, out_high, in_high, devices_high = high
+        _, out_low, in_low, devices_low = low
+        for device, (total, flick) in devices_high.items():
+            thermal = max(total ** 2 - flick ** 2, 0.0)
+            white.setdefault(device, np.zeros(points))[index] = thermal * (in_high / out_high) ** 2
+        for device, (_, flick) in devices_low.items():
+            flicker.setdefault(device, np.zeros(points))[index] = flick ** 2 * (in_low / out_low) ** 2
+    if white.keys() != flicker.keys():
+        raise ValueError("the noise prints at the two frequencies list different devices")
+
+    # signs of the flicker transfer, for the devices that matter
+    largest = max(float(np.max(values)) for values in flicker.values())
+    top = top_instances("\n".join(cards))
+    chosen, terminals = [], []
+    for device, values in flicker.items():
+        if largest > 0 and np.max(values) >= SIGN_SHARE * largest:
+            pair = device_terminals(device, cells, top)
+            if pair is None:
+                raise ValueError(f"{device} has flicker noise but its terminals can't be found")
+            chosen.append(device)
+            terminals.append(pair)
+    signs = {}
+    if chosen:
+        transfer = injection_run(cards, folder / "injection", bias, terminals)
+        signs = {device: np.sign(transfer[:, n]) for n, device in enumerate(chosen)}
+
+    totals = source_levels(phases, per_coulomb, bias_phases, white, flicker, signs)
+    silent = [name for name, (level, flick) in totals.items() if not level > 0 and flick > 0]
+    if silent:
+        raise ValueError(f"{', '.join(silent)} show flicker noise but no white noise")
+    sources = {name: {"l1m_dbc": _dbc(level), "corner_hz": OFFSET * flick / level}
+               for name, (level, flick) in totals.items() if level > 0}
+    white_sum = sum(level for level, _ in totals.values())
+    flicker_sum = sum(flick for _, flick in totals.values())
+    return {
+        "sources": sources,
+        "total_l1m_dbc": _dbc(white_sum),
+        "total_corner_hz": OFFSET * flicker_sum / white_sum,
+        "isf_rms": isf_rms,
+        "isf_dc": isf_dc,
+        "isf": [float(value) for value in isf[np.argsort(phases)]],
+        "isf_phases": [float(value) for value in np.sort(phases)],
+        "frequency_hz": frequency,
+        "amplitude_v": amplitude,
+        "q_max_c": q_max,
+        "capacitance_f": capacitance,
+        "estimate": "from simulated sensitivities and device noise",
+    }

@@ -1,0 +1,332 @@
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pucon import dco, dco_noise, spice
+
+CASES = Path(__file__).parent / "cases" / "dco_noise"
+
+TAIL = "xdco.xcore.xtail.msky130_fd_pr__nfet_01v8"
+COIL = "xdco.xcoil.rloss"
+
+
+# hajimiri-lee and leeson by hand
+
+def test_white_level_hand_worked():
+    # 0.25 * 1e-22 / (2 * 1e-24 * (2 pi 1e6)^2) = 3.1663e-13, -124.994 dBc/Hz
+    assert dco_noise.white_level(0.5, 1e-22, 1e-12) == pytest.approx(-124.994, abs=0.002)
+
+
+def test_white_level_scales_with_offset_and_charge():
+    base = dco_noise.white_level(0.7, 4e-22, 2e-12)
+    assert dco_noise.white_level(0.7, 4e-22, 2e-12, offset=2e6) == pytest.approx(base - 6.0206, abs=1e-3)
+    assert dco_noise.white_level(0.7, 4e-22, 4e-12) == pytest.approx(base - 6.0206, abs=1e-3)
+    assert dco_noise.white_level(0.7, 8e-22, 2e-12) == pytest.approx(base + 3.0103, abs=1e-3)
+
+
+def test_corner_from_flicker_corner():
+    assert dco_noise.corner(1e6, 0.1, 0.5) == pytest.approx(4e4)
+    with pytest.raises(ValueError):
+        dco_noise.corner(1e6, 0.1, 0.0)
+
+
+def test_leeson_hand_worked():
+    # kT / (R C^2 A^2 dw^2) at 300.15 K, 500 ohm, 2 pF, 1 V, 1 MHz: 5.2488e-14, -132.80 dBc/Hz
+    assert dco_noise.leeson_level(27.0, 500.0, 2e-12, 1.0) == pytest.approx(-132.799, abs=0.002)
+
+
+def test_hajimiri_with_sine_isf_is_leeson():
+    kt = 1.380649e-23 * 300.15
+    resistance, capacitance, amplitude = 321.7, 1.93e-12, 1.1
+    hajimiri = dco_noise.white_level(1 / math.sqrt(2), 4 * kt / resistance, capacitance * amplitude)
+    assert hajimiri == pytest.approx(dco_noise.leeson_level(27.0, resistance, capacitance, amplitude), abs=1e-9)
+
+
+def test_non_positive_level_fails():
+    with pytest.raises(ValueError):
+        dco_noise.white_level(0.0, 1e-22, 1e-12)
+
+
+# isf statistics
+
+def test_sine_isf_rms_and_dc():
+    phases = np.arange(32) * 2 * math.pi / 32
+    rms, dc = dco_noise.isf_statistics(phases, -np.sin(phases))
+    assert rms == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    assert dc == pytest.approx(0.0, abs=1e-9)
+
+
+def test_isf_statistics_unordered_phases_with_offset():
+    phases = np.mod(np.arange(40) * 2 * math.pi * 7 / 40 + 0.1, 2 * math.pi)
+    rms, dc = dco_noise.isf_statistics(phases, 0.3 - np.sin(phases))
+    assert dc == pytest.approx(0.3, abs=2e-3)
+    assert rms == pytest.approx(math.sqrt(0.09 + 0.5), rel=2e-3)
+
+
+def test_isf_statistics_needs_samples():
+    with pytest.raises(ValueError):
+        dco_noise.isf_statistics([0.0, 1.0, 2.0], [1.0, 0.0, -1.0])
+    with pytest.raises(ValueError):
+        dco_noise.isf_statistics(np.arange(8.0), [0, 1, 2, np.nan, 0, 1, 2, 3])
+
+
+# kicks
+
+def test_kick_card_charge_and_grid():
+    step = dco.STEP
+    times = dco_noise.kick_times(1 / 2.56e9)
+    assert times.size == dco_noise.KICKS + dco_noise.WARM
+    assert np.allclose(times / step, np.round(times / step), atol=1e-9)
+
+    card = dco_noise.kick_card(times[:3], 20e-15, step)
+    assert card.startswith("iisf outn outp pwl(")
+    text = " ".join(line.lstrip("+") for line in card.splitlines())
+    numbers = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()]
+    t, i = np.array(numbers[0::2]), np.array(numbers[1::2])
+    charge = float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t)))
+    assert charge == pytest.approx(3 * 20e-15, rel=1e-6)
+
+
+def synthetic_runs(isf, charge=20e-15, q_max=2e-12, frequency=2.56e9, amplitude=1.0):
+    """Tank voltages A cos(w t + phi) of the +charge and -charge runs, with
+    the phase stepping by isf(theta) * charge / q_max at each kick centre."""
+    period = 1 / frequency
+    step = period / 400
+    kicks = dco_noise.kick_times(period)
+    end = kicks[-1] + (dco_noise.SPACING + 1 / dco_noise.KICKS) * period
+    t = np.arange(0, end + 2 * period, step)
+    omega = 2 * math.pi * frequency
+    runs = []
+    for sign in (1, -1):
+        phase = np.zeros_like(t)
+        for kick in kicks:
+            centre = kick + 2 * dco.STEP
+            theta = omega * centre + phase[np.searchsorted(t, centre) - 1]
+            phase[t >= centre] += sign * isf(theta) * charge / q_max
+        runs.append(amplitude * np.cos(omega * t + phase))
+    return t, runs, kicks, end, period
+
+
+def test_isf_from_synthetic_runs():
+    def isf(theta):
+        return 0.1 - np.sin(theta + 0.3)
+
+    t, (plus, minus), kicks, end, period = synthetic_runs(isf)
+    phases, per_coulomb = dco_noise.isf_from_runs(t, plus, t, minus, kicks, 20e-15, period, end)
+    assert phases.size == dco_noise.KICKS
+    assert np.allclose(per_coulomb * 2e-12, isf(phases), atol=2e-3)
+
+    # a phase reference off by a quarter period would move the fit far away
+    assert np.max(np.abs(per_coulomb * 2e-12 - isf(phases + math.pi / 2))) > 0.5
+    rms, dc = dco_noise.isf_statistics(phases, per_coulomb * 2e-12)
+    assert dc == pytest.approx(0.1, abs=5e-3)
+
+
+def test_isf_from_swapped_runs_changes_sign():
+    t, (plus, minus), kicks, end, period = synthetic_runs(lambda theta: -np.sin(theta))
+    _, forward = dco_noise.isf_from_runs(t, plus, t, minus, kicks, 20e-15, period, end)
+    _, backward = dco_noise.isf_from_runs(t, minus, t, plus, kicks, 20e-15, period, end)
+    assert np.allclose(forward, -backward)
+
+
+def test_isf_from_runs_with_a_lost_period_fails():
+    t, (plus, minus), kicks, end, period = synthetic_runs(lambda theta: -np.sin(theta))
+    keep = t > 2 * period
+    with pytest.raises(ValueError):
+        dco_noise.isf_from_runs(t[keep], plus[keep], t, minus, kicks, 20e-15, period, end)
+
+
+def test_isf_from_runs_with_large_kicks_fails():
+    t, (plus, minus), kicks, end, period = synthetic_runs(lambda theta: -np.sin(theta), charge=400e-15)
+    with pytest.raises(ValueError):
+        dco_noise.isf_from_runs(t, plus, t, minus, kicks, 400e-15, period, end)
+
+
+# source levels
+
+def test_source_levels_white_and_flicker():
+    phases = np.arange(64) * 2 * math.pi / 64
+    bias = (np.arange(32) + 0.5) * 2 * math.pi / 32
+    q_max, delta = 2e-12, 0.4
+    per_coulomb = -np.sin(phases + delta) / q_max
+    white = {TAIL: np.full(32, 1e-22)}
+    flicker = {TAIL: np.full(32, 1e-20)}
+    signs = {TAIL: np.sign(np.cos(bias))}
+    totals = dco_noise.source_levels(phases, per_coulomb, bias, white, flicker, signs)
+    level, flick = totals["tail"]
+    assert 10 * math.log10(level) == pytest.approx(dco_noise.white_level(1 / math.sqrt(2), 1e-22, q_max), abs=0.02)
+
+    # mean(-sin(theta + delta) * sign(cos theta)) = -sin(delta) * 2 / pi
+    weight = -math.sin(delta) * 2 / math.pi * 1e-10 / q_max
+    assert flick == pytest.approx(weight ** 2 / (2 * (2 * math.pi * 1e6) ** 2), rel=0.02)
+
+    # no rotation, no upconversion of a current that follows the swing
+    totals = dco_noise.source_levels(phases, -np.sin(phases) / q_max, bias, white, flicker, signs)
+    assert totals["tail"][1] < 1e-4 * flick
+
+
+def test_source_levels_without_sign_is_a_bound():
+    phases = np.arange(64) * 2 * math.pi / 64
+    bias = np.arange(32) * 2 * math.pi / 32
+    per_coulomb = -np.sin(phases) / 2e-12
+    white = {COIL: np.full(32, 1e-22)}
+    flicker = {COIL: np.full(32, 1e-20)}
+    signed = dco_noise.source_levels(phases, per_coulomb, bias, white, flicker, {COIL: np.ones(32)})
+    bound = dco_noise.source_levels(phases, per_coulomb, bias, white, flicker, {})
+    assert signed["coil"][1] < 1e-4 * bound["coil"][1]
+    weight = 2 / math.pi * 1e-10 / 2e-12
+    assert bound["coil"][1] == pytest.approx(weight ** 2 / (2 * (2 * math.pi * 1e6) ** 2), rel=0.02)
+
+
+def test_source_grouping():
+    assert dco_noise.source_of("xdco.xcore.xpairn2.msky130_fd_pr__nfet_01v8_lvt") == "pair_nmos"
+    assert dco_noise.source_of("xdco.xcore.xpairp1.msky130_fd_pr__pfet_01v8_lvt") == "pair_pmos"
+    assert dco_noise.source_of(TAIL) == "tail"
+    assert dco_noise.source_of("xdco.xcore.xtapbiasp.x0.rbody") == "banks"
+    assert dco_noise.source_of("xdco.xacq.xswitch3.msky130_fd_pr__nfet_01v8") == "banks"
+    assert dco_noise.source_of("xdco.xbias.xdiode.msky130_fd_pr__nfet_01v8") == "bias"
+    assert dco_noise.source_of(COIL) == "coil"
+    assert dco_noise.source_of("xbufn.xmn1.msky130_fd_pr__nfet_01v8") == "tank_buffers"
+    assert dco_noise.source_of("rp") == "other"
+
+
+# noise prints
+
+def test_noise_print_read():
+    frequency, total, referred, devices = dco_noise.noise_densities((CASES / "noise_print.txt").read_text())
+    assert frequency == pytest.approx(2.56e9)
+    assert total / referred == pytest.approx(3.2, rel=1e-8)
+    assert devices == {TAIL: pytest.approx((5e-10, 3e-10)), COIL: pytest.approx((1.3e-9, 5e-10))}
+
+
+@pytest.mark.parametrize("name", ["noise_print_no_device_total.txt", "noise_print_truncated.txt"])
+def test_incomplete_noise_print_fails(name):
+    with pytest.raises((ValueError, spice.SpiceError)):
+        dco_noise.noise_densities((CASES / name).read_text())
+
+
+@pytest.mark.parametrize("name", ["noise_print_nan.txt", "noise_print_no_total.txt"])
+def test_noise_print_without_total_fails(name):
+    with pytest.raises(spice.SpiceError):
+        dco_noise.noise_densities((CASES / name).read_text())
+
+
+def test_empty_noise_print_fails():
+    with pytest.raises(spice.SpiceError):
+        dco_noise.noise_densities("")
+
+
+# hierarchy
+
+CELLS = """.subckt pair outp outn tail vss
+xn1 outp outn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xr1 outp
++ mid vss sky130_fd_pr__res_high_po_0p35 l=10 $ a resistor
+.ends
+.subckt osc outp outn vss
+xcore outp outn vss pair_wrap
+.ends
+.subckt pair_wrap a b vss
+xpair a b tail vss pair
+.ends
+"""
+
+
+def test_device_terminals():
+    cells = dco_noise.read_cells(CELLS)
+    top = dco_noise.top_instances("title\nxdco p n 0 osc\nv1 p 0 1\n")
+    assert dco_noise.device_terminals("xdco.xcore.xpair.xn1.msky130_fd_pr__nfet_01v8", cells, top) == (
+        "p", "xdco.xcore.tail")
+    assert dco_noise.device_terminals("xdco.xcore.xpair.xr1.x0.rbody", cells, top) == ("p", "xdco.xcore.xpair.mid")
+    assert dco_noise.device_terminals("xdco.xcore.xnone", cells, top) is None
+
+
+# ideal oscillator
+
+INDUCTANCE = 2e-9
+CAPACITANCE = 1.93e-12
+RESISTANCE = 321.7
+
+# a noiseless tanh conductance keeps an ideal tank with a Q of 10 oscillating, so rp's kT/R is the
+# only noise of note (the coil's 10 mohm adds under 0.05 dB)
+OSCILLATOR = [
+    "ideal lc oscillator for the noise estimate",
+    ".options method=trap",
+    f"lp outp ap {INDUCTANCE / 2}",
+    "rsp ap mid 5m",
+    f"ln outn an {INDUCTANCE / 2}",
+    "rsn an mid 5m",
+    "rmid mid 0 1",
+    f"ctank outp outn {CAPACITANCE}",
+    f"rp outp outn {RESISTANCE}",
+    f"bneg outp outn i = -{3 / RESISTANCE}*0.3*tanh(v(outp,outn)/0.3)",
+    "iprobe outn outp dc 0 ac 1",
+    "ikick outn outp dc 0 pulse(0 40m 10p 20p 20p 40p 1)",
+]
+
+
+@pytest.fixture(scope="module")
+def oscillator(tmp_path_factory):
+    return dco_noise.phase_noise(OSCILLATOR, tmp_path_factory.mktemp("ideal_oscillator"), {})
+
+
+def test_ideal_oscillator_isf(oscillator):
+    assert oscillator["frequency_hz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(INDUCTANCE * CAPACITANCE)),
+                                                       rel=5e-3)
+    assert oscillator["capacitance_f"] == pytest.approx(CAPACITANCE, rel=0.01)
+    assert oscillator["isf_rms"] == pytest.approx(1 / math.sqrt(2), rel=0.03)
+    assert abs(oscillator["isf_dc"]) < 0.02
+    phases = np.array(oscillator["isf_phases"])
+    assert np.allclose(oscillator["isf"], -np.sin(phases), atol=0.05)
+
+
+def test_ideal_oscillator_against_leeson(oscillator):
+    expected = dco_noise.leeson_level(27.0, RESISTANCE, CAPACITANCE, oscillator["amplitude_v"])
+    assert oscillator["total_l1m_dbc"] == pytest.approx(expected, abs=0.3)
+    assert set(oscillator["sources"]) == {"other"}
+    assert oscillator["sources"]["other"]["corner_hz"] == 0.0
+
+
+# kit device on the ideal oscillator
+
+SOURCE = "xsource.msky130_fd_pr__pfet_01v8"
+
+
+@pytest.fixture(scope="module")
+def with_kit_device():
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    if not library.is_file():
+        raise FileNotFoundError(f"{library} does not exist")
+    return OSCILLATOR + [
+        f".lib {library} tt",
+        "xsource outp gate supply supply sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "vsupply supply 0 1.8",
+        "vgate gate 0 1.0",
+    ]
+
+
+def test_kit_device_noise_and_terminals(with_kit_device, tmp_path):
+    top = dco_noise.top_instances("\n".join(with_kit_device))
+    assert dco_noise.device_terminals(SOURCE, {}, top) == ("outp", "supply")
+
+    (points,) = dco_noise.noise_run(with_kit_device, tmp_path, [(0.3, -0.3)], [1e6])
+    _, total, referred, devices = points[0]
+    assert devices[SOURCE][1] > 0
+    assert devices["rp"][1] == 0
+
+
+def test_kit_device_flicker_sign(with_kit_device, tmp_path):
+    # current taken out of outp always lowers the tank voltage, at any bias point
+    bias = [(0.5, -0.5), (-0.5, 0.5), (0.0, 0.0)]
+    transfer = dco_noise.injection_run(with_kit_device, tmp_path, bias, [("outp", "supply"), ("supply", "outp")])
+    assert np.all(transfer[:, 0] < 0)
+    assert np.allclose(transfer[:, 1], -transfer[:, 0])
+
+
+def test_tank_that_does_not_oscillate_fails(tmp_path):
+    damped = [card for card in OSCILLATOR if not card.startswith("bneg")]
+    with pytest.raises(ValueError):
+        dco_noise.phase_noise(damped, tmp_path, {})
