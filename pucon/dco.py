@@ -64,6 +64,7 @@ CENTRE = Code(40, 32, 32)
 SWEEP_BASE = Code(0, 0, 32)
 ALL_OFF = Code(0, 0, 0)
 ALL_ON = Code(PVT_CODES - 1, BANK_CELLS, BANK_CELLS)
+ACQ_ENDS = (Code(CENTRE.pvt, 0, CENTRE.trk), Code(CENTRE.pvt, BANK_CELLS, CENTRE.trk))
 
 
 @dataclass(frozen=True)
@@ -156,6 +157,31 @@ def span_in_steps(tracking, acquisition):
     if not largest > 0:
         raise ValueError(f"largest acquisition step is {largest} Hz, so the span can't be expressed in steps")
     return float((tracking[0] - tracking[-1]) / largest)
+
+
+def acquisition_halves(top, centre, bottom):
+    """Frequency span of each half of the acquisition bank about its centre
+    code, from the frequencies at acq 0, 32 and 64: top - centre and
+    centre - bottom. Both must be positive."""
+    top, centre, bottom = _finite_array([top, centre, bottom], "acquisition frequencies", minimum=3)
+    halves = (float(top - centre), float(centre - bottom))
+    if not min(halves) > 0:
+        raise ValueError(f"acquisition halves of {halves[0]:.4g} and {halves[1]:.4g} Hz, "
+                         "a higher code must lower the frequency")
+    return halves
+
+
+def drift_cover(ends, drift):
+    """Smallest acquisition half at either end of the temperature range over
+    the magnitude of the centre drift. ends maps each of TEMPERATURES to the
+    frequencies at acq 0, 32 and 64."""
+    if sorted(ends) != sorted(TEMPERATURES):
+        raise ValueError(f"acquisition frequencies are needed at {TEMPERATURES}, got {sorted(ends)}")
+    drift = float(drift)
+    if not (math.isfinite(drift) and drift != 0):
+        raise ValueError(f"a centre drift of {drift} Hz gives no cover")
+    smallest = min(min(acquisition_halves(*ends[temp])) for temp in TEMPERATURES)
+    return smallest / abs(drift)
 
 
 def trap_corrected(frequency, step):
@@ -551,12 +577,27 @@ def bank_codes(bank, pvt=CENTRE.pvt, acq=CENTRE.acq, trk=CENTRE.trk):
     raise ValueError(f"no bank called {bank!r}")
 
 
+def acquisition_ends(centre, records):
+    """Frequencies at acq 0, 32 and 64 with the centre PVT and tracking codes,
+    from transients read like the centre and scaled to its settled frequency."""
+    if centre.code != CENTRE or not math.isfinite(centre.settled):
+        raise ValueError(f"acquisition ends need the settled frequency at {CENTRE}, got {centre.code}")
+    found = {record.code: record.frequency for record in records}
+    missing = [str(code) for code in ACQ_ENDS if code not in found]
+    if missing:
+        raise ValueError(f"acquisition ends: no transient at {', '.join(missing)}")
+    scale = centre.settled / centre.frequency
+    return tuple(frequency * scale for frequency in (found[ACQ_ENDS[0]], centre.frequency, found[ACQ_ENDS[1]]))
+
+
 def acquisition_ranges(found):
     return [mapped(found, bank_codes("acq", pvt=p)) for p in range(PVT_CODES)]
 
 
 def bench(setup, folder):
-    """Every figure of the DCO bench at setup.temp, drift included."""
+    """Every figure of the DCO bench at setup.temp. drift_mhz, drift_cover and
+    acq_half_mhz take both ends of the temperature range, so they are the
+    same at either run."""
     start = time.monotonic()
     folder = Path(folder)
     found = characterise(setup, folder / f"sweep_{setup.temp:g}")
@@ -580,24 +621,27 @@ def bench(setup, folder):
     _, acq_largest = worst_step(acquisition)
     lsb = mapped(found, [CENTRE, Code(CENTRE.pvt + 1, CENTRE.acq, CENTRE.trk)])
 
-    # worst acquisition overlap, confirmed by transient at its two ends
+    # worst acquisition overlap confirmed by transient, and the acquisition ends
     ranges = acquisition_ranges(found)
     counts = [overlap_codes(upper, lower) for upper, lower in zip(ranges[:-1], ranges[1:])]
     worst, _ = worst_overlap(ranges)
     ends = [Code(worst, BANK_CELLS, CENTRE.trk), Code(worst + 1, 0, CENTRE.trk)]
     _, confirm = run_session(setup, folder / f"overlap_{setup.temp:g}",
-                             f"pucon dco overlap at {setup.temp:g} C", [], ends)
+                             f"pucon dco overlap at {setup.temp:g} C", [], ends + list(ACQ_ENDS))
     margin_map = ranges[worst + 1][0] - ranges[worst][-1]
     margin = (confirm[1].frequency - confirm[0].frequency) * scale
     counts[worst] = overlap_codes(ranges[worst], ranges[worst + 1] + (margin - margin_map))
 
-    # drift over temperature at the centre codes, settled
+    # drift and acquisition ends at both temperatures, each scaled to its own settled centre
     at_temp = {setup.temp: centre.settled}
+    acq_ends = {setup.temp: acquisition_ends(centre, confirm[2:])} if setup.temp in TEMPERATURES else {}
     for temp in [t for t in TEMPERATURES if t != setup.temp]:
         other = Setup(setup.header, setup.netlist, setup.vdd, temp)
         _, records = run_session(other, folder / f"centre_{temp:g}", f"pucon dco centre codes at {temp:g} C",
-                                 [], [CENTRE], [CENTRE])
+                                 [], [CENTRE, *ACQ_ENDS], [CENTRE])
         at_temp[temp] = records[0].settled
+        acq_ends[temp] = acquisition_ends(records[0], records[1:])
+    drift = at_temp[TEMPERATURES[1]] - at_temp[TEMPERATURES[0]]
 
     return {
         "fmin_ghz": anchored[ALL_ON].frequency / 1e9,
@@ -605,7 +649,9 @@ def bench(setup, folder):
         "acq_overlap_codes": min(counts),
         "fine_step_khz": float(np.max(trk_steps)) / 1e3,
         "trk_span_acq": span_in_steps(tracking, acquisition),
-        "drift_mhz": (at_temp[TEMPERATURES[1]] - at_temp[TEMPERATURES[0]]) / 1e6,
+        "drift_mhz": drift / 1e6,
+        "drift_cover": drift_cover(acq_ends, drift),
+        "acq_half_mhz": min(min(acquisition_halves(*acq_ends[temp])) for temp in TEMPERATURES) / 1e6,
         "f_centre_ghz": centre.settled / 1e9,
         "pvt_lsb_mhz": float(lsb[0] - lsb[1]) / 1e6,
         "acq_step_khz_max": acq_largest / 1e3,

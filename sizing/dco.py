@@ -17,6 +17,14 @@ L_COIL = 2e-9
 Q_COIL = 10
 SWING = 1.2  # peak differential, V
 
+# centre drift from -40 to 125 C at ss, and the smallest acquisition half over 32 nominal
+# unit steps, both from the dco bench
+DRIFT = 42e6
+HALF_SHARE = 0.89
+
+# tap wiring and the ends of the tap bias resistors, single-ended
+TAP_PARASITIC = 8e-15
+
 # kit passives, nominal
 MIM_AREA = 2e-15  # F/um2
 MIM_GROW = 0.15  # um added to each side
@@ -151,16 +159,20 @@ def main():
     row("range, 79 lsb", 79 * lsb * 1e15, "fF", f"{79 * lsb * hz_per_farad / 1e6:.0f} MHz")
     row("cell q when on", 1 / (omega * r_on * plate / 2), "", f"switch {r_on:.0f} ohm")
 
-    # acquisition bank, a coupling plate over a leg plate a unit
+    # acquisition bank, a coupling plate over its switch a unit
+    # each half of the bank must hold 1.25 times the worst centre drift over 165 C
     print("\nacquisition bank")
-    step = 0.4e6 / hz_per_farad
-    leg = mim(1.0)
-    c_off = off_node(1.0)
-    coupling = mim(1.43)
-    unit = coupling ** 2 / (4 * (coupling + leg + c_off))
-    row("step for 400 kHz", step * 1e15, "fF")
-    row("off-state node, 1 um switch", c_off * 1e15, "fF")
-    row("unit with 1.43 um plate, 1 um leg", unit * 1e15, "fF", f"{unit * hz_per_farad / 1e3:.0f} kHz")
+    half = 1.25 * DRIFT / HALF_SHARE
+    step = half / 32 / hz_per_farad
+    c_off = off_node(3.0)
+    r_on = switch_resistance(3.0)
+    coupling = mim(2.5)
+    unit = coupling ** 2 / (4 * (coupling + c_off))
+    row("32 nominal steps for the drift", half / 1e6, "MHz")
+    row("step for that half", step * 1e15, "fF", f"{step * hz_per_farad / 1e6:.2f} MHz")
+    row("off-state node, 3 um switch", c_off * 1e15, "fF")
+    row("unit with 2.5 um plate", unit * 1e15, "fF", f"{unit * hz_per_farad / 1e6:.2f} MHz")
+    row("unit q when on", 1 / (omega * r_on * coupling), "", f"switch {r_on:.0f} ohm")
     row("range, 64 units", 64 * unit * hz_per_farad / 1e6, "MHz")
 
     # tracking bank, 32 units a side on a divider tap
@@ -169,16 +181,16 @@ def main():
     unit_on, unit_leg = mim(1.0), mim(1.0)
     unit_off = unit_on * (unit_leg + c_off) / (unit_on + unit_leg + c_off)
     unit_step = unit_on - unit_off  # single-ended, at the tap
-    series, tap_diff = mim(7.6), mim(5.09)
-    tap = 2 * tap_diff + 32 * unit_off  # single-ended equivalent for the differential mode
+    series = mim(9.9)
+    tap = 32 * unit_off + TAP_PARASITIC
     spans = tap + np.arange(33) * unit_step
     ratio = series / (series + spans)
     steps = ratio[:-1] ** 2 * unit_step / 4
     row("unit step at the tap", unit_step * 1e15, "fF", "single-ended")
     row("divider ratio, first to last", ratio[0], "", f"to {ratio[-1]:.3f}")
-    row("step at the middle", steps[16] * hz_per_farad / 1e3, "kHz")
+    row("step at the middle", steps[16] * hz_per_farad / 1e3, "kHz", "the dco bench gives 63 to 78 at tt")
     row("largest over smallest step", steps.max() / steps.min(), "", "at most 2")
-    row("span in 400 kHz steps", 2 * steps.sum() * hz_per_farad / 0.4e6, "", "at least 2")
+    row("span in acquisition steps", 2 * steps.sum() / unit, "", "the dco bench gives 2.2 to 2.5")
 
     # bias, resistor over a diode mirrored 20:1
     print("\nbias")
@@ -194,8 +206,9 @@ def main():
 
     # centring capacitance left after the banks and devices at the middle codes
     print("\ncentring")
-    # rest of the tank at the middle codes (banks, pair, coil shunt, buffers, wires), from the tt start-up transient
-    measured_rest = 1005e-15
+    # rest of the tank at the middle codes (banks, pair, coil shunt, buffers, wires), from the
+    # settled centre frequency of the dco bench at tt and 27 C
+    measured_rest = 1053e-15
     centre = c_tank - measured_rest
     row("centring capacitor", centre * 1e15, "fF", f"side {math.sqrt(centre / MIM_AREA) - MIM_GROW:.2f} um")
 

@@ -15,12 +15,11 @@ xpairp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 ad=2.32 as
 xtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20x the bias diode, 3 ma with about 0.15 v to saturate
 
 * band centring
-xcentre outp outn sky130_fd_pr__cap_mim_m3_1 w=21.38 l=21.38 $ puts pvt 40, acq 32, trk 32 at 2.56 ghz at tt
+xcentre outp outn sky130_fd_pr__cap_mim_m3_1 w=20.81 l=20.81 $ puts pvt 40, acq 32, trk 32 at 2.56 ghz at tt
 
 * tracking divider
-xseriesp outp tap_p sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ divider ratio near 0.4, about 23 khz a step
-xseriesn outn tap_n sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ as xseriesp
-xtapcap tap_p tap_n sky130_fd_pr__cap_mim_m3_1 w=5.09 l=5.09 $ holds the step spread over 64 codes near 1.2
+xseriesp outp tap_p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ 200 ff, divider ratio 0.77 to 0.69 over the codes, steps of 60 to 83 khz
+xseriesn outn tap_n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ as xseriesp
 xtapbiasp tap_p vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ dc path, far above the tap reactance
 xtapbiasn tap_n vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ as xtapbiasp
 

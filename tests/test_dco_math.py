@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -132,6 +135,80 @@ def test_span_in_acquisition_steps():
 def test_span_needs_falling_acquisition_steps():
     with pytest.raises(ValueError):
         dco.span_in_steps(linear_range(1.0e6, 20e3), np.full(65, 5e6))
+
+
+
+# drift cover
+
+COLD, HOT = dco.TEMPERATURES
+
+
+def test_acquisition_halves():
+    assert dco.acquisition_halves(2.62e9, 2.56e9, 2.51e9) == pytest.approx((60e6, 50e6))
+    assert dco.acquisition_halves(2.61e9, 2.56e9, 2.50e9) == pytest.approx((50e6, 60e6))
+
+
+@pytest.mark.parametrize("ends", [(2.51e9, 2.56e9, 2.62e9), (2.62e9, 2.63e9, 2.51e9), (2.62e9, 2.56e9, 2.56e9),
+                                  (2.62e9, np.nan, 2.51e9), (2.62e9, "garbled", 2.51e9)])
+def test_acquisition_halves_refuse_a_rising_or_garbled_bank(ends):
+    with pytest.raises(ValueError):
+        dco.acquisition_halves(*ends)
+
+
+def test_drift_cover_known_answer():
+    ends = {COLD: (2.62e9, 2.56e9, 2.51e9), HOT: (2.585e9, 2.52e9, 2.465e9)}
+    assert dco.drift_cover(ends, -40e6) == pytest.approx(1.25)
+    assert dco.drift_cover(ends, 40e6) == pytest.approx(1.25)
+    assert dco.drift_cover(ends, -20e6) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("temp, half", [(COLD, 0), (COLD, 1), (HOT, 0), (HOT, 1)])
+def test_drift_cover_takes_the_smallest_half_anywhere(temp, half):
+    ends = {COLD: [2.62e9, 2.56e9, 2.50e9], HOT: [2.58e9, 2.52e9, 2.46e9]}
+    ends[temp][2 * half] += -45e6 if half == 0 else 45e6
+    assert dco.drift_cover(ends, -30e6) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("temps", [(COLD,), (COLD, 27.0), (COLD, HOT, 27.0)])
+def test_drift_cover_needs_both_ends_of_the_range(temps):
+    ends = {temp: (2.62e9, 2.56e9, 2.50e9) for temp in temps}
+    with pytest.raises(ValueError):
+        dco.drift_cover(ends, -40e6)
+
+
+@pytest.mark.parametrize("drift", [0.0, np.nan, np.inf])
+def test_drift_cover_needs_a_drift(drift):
+    ends = {temp: (2.62e9, 2.56e9, 2.50e9) for temp in (COLD, HOT)}
+    with pytest.raises(ValueError):
+        dco.drift_cover(ends, drift)
+
+
+def test_drift_cover_refuses_a_rising_bank():
+    ends = {COLD: (2.62e9, 2.56e9, 2.50e9), HOT: (2.46e9, 2.52e9, 2.58e9)}
+    with pytest.raises(ValueError):
+        dco.drift_cover(ends, -40e6)
+
+
+def test_acquisition_ends_scaled_to_the_settled_centre():
+    top, bottom = dco.ACQ_ENDS
+    centre = dco.Transient(dco.CENTRE, COLD, 2.55e9, 1.2, settled=2.56e9)
+    records = [dco.Transient(bottom, COLD, 2.49e9, 1.1), dco.Transient(top, COLD, 2.61e9, 1.3)]
+    scale = 2.56 / 2.55
+    assert dco.acquisition_ends(centre, records) == pytest.approx((2.61e9 * scale, 2.56e9, 2.49e9 * scale))
+
+
+def test_acquisition_ends_refuse_missing_runs():
+    top, bottom = dco.ACQ_ENDS
+    centre = dco.Transient(dco.CENTRE, COLD, 2.55e9, 1.2, settled=2.56e9)
+    unsettled = dco.Transient(dco.CENTRE, COLD, 2.55e9, 1.2)
+    elsewhere = dco.Transient(dco.Code(41, 32, 32), COLD, 2.55e9, 1.2, settled=2.56e9)
+    both = [dco.Transient(top, COLD, 2.61e9, 1.3), dco.Transient(bottom, COLD, 2.49e9, 1.1)]
+    with pytest.raises(ValueError):
+        dco.acquisition_ends(centre, both[:1])
+    with pytest.raises(ValueError):
+        dco.acquisition_ends(unsettled, both)
+    with pytest.raises(ValueError):
+        dco.acquisition_ends(elsewhere, both)
 
 
 # measurements
@@ -358,3 +435,41 @@ def test_dco_nodes_refuse_a_strange_parent(tmp_path, monkeypatch):
     parent.write_text(".subckt coil outp outn vss\n.ends\n")
     with pytest.raises(ValueError, match="no .subckt dco"):
         dco.dco_nodes(pins)
+
+
+# crossings
+
+def load_crossings():
+    path = Path(__file__).resolve().parents[1] / "benches" / "crossings.py"
+    spec = importlib.util.spec_from_file_location("crossings", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+PASSING = {"fmin_ghz": 2.40, "fmax_ghz": 2.90, "drift_cover": 1.39, "acq_overlap_codes": 60,
+           "fine_step_khz": 80.0, "trk_span_acq": 2.2}
+
+
+def test_crossing_passes_with_margin():
+    assert load_crossings().misses(PASSING) == []
+
+
+@pytest.mark.parametrize("name, value", [("fmin_ghz", 2.48), ("fmax_ghz", 2.64), ("drift_cover", 1.24),
+                                         ("acq_overlap_codes", 0), ("fine_step_khz", 101.0),
+                                         ("fine_step_khz", 9.0), ("trk_span_acq", 1.9),
+                                         ("fmin_ghz", np.nan), ("drift_cover", np.nan)])
+def test_crossing_misses(name, value):
+    assert len(load_crossings().misses({**PASSING, name: value})) == 1
+
+
+def test_crossing_header(monkeypatch, tmp_path):
+    crossings = load_crossings()
+    text = crossings.Crossing("check", "ss", 1.71, -40.0, "low").header()
+    assert ".temp -40" in text and ".param vdd=1.71" in text and ".param wire=0.9" in text
+    assert "parameters_fet_ss.spice" in text and "res_low__cap_low.spice" in text
+    with pytest.raises(FileNotFoundError):
+        crossings.Crossing("check", "nokit", 1.71, -40.0, "low").header()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        crossings.Crossing("check", "ss", 1.71, -40.0, "low").header()
