@@ -1,5 +1,6 @@
 PYTHON ?= python3
-COSIM := build/cosim/pucon_dlf_cosim.vvp
+COSIM := build/cosim/pucon_ctrl_cosim.vvp
+WRAPPERS := $(wildcard benches/cosim/*.v)
 RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all deps cosim rtl-test rtl-lint rtl-synth pytest loop loop-behavioural dco check signoff clean
@@ -9,21 +10,24 @@ all: cosim
 # logic for ngspice's d_cosim, default presets; the loop bench builds its own with the corner's presets
 cosim: $(COSIM)
 
-$(COSIM): $(RTL) benches/cosim/pucon_dlf_cosim.v
+$(COSIM): $(RTL) $(WRAPPERS)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s pucon_dlf_cosim $(RTL) benches/cosim/pucon_dlf_cosim.v
+	iverilog -g2012 -o $@ -s pucon_ctrl_cosim $(RTL) $(WRAPPERS)
 
 rtl-test:
 	mkdir -p build/tb
-	iverilog -g2012 -o build/tb/tb_pucon_dlf.vvp -s tb_pucon_dlf $(RTL) tb/tb_pucon_dlf.sv
-	cd build/tb && vvp -n tb_pucon_dlf.vvp
+	iverilog -g2012 -o build/tb/tb_pucon_ctrl.vvp -s tb_pucon_ctrl $(RTL) tb/tb_pucon_ctrl.sv
+	cd build/tb && vvp -n tb_pucon_ctrl.vvp
+	iverilog -g2012 -o build/tb/tb_pucon_ctrl_reset.vvp -s tb_pucon_ctrl_reset $(RTL) tb/tb_pucon_ctrl_reset.sv
+	cd build/tb && vvp -n tb_pucon_ctrl_reset.vvp | tee reset.log
+	grep -qx 'reset_unknowns = 0' build/tb/reset.log
 
 rtl-lint:
-	verilator --lint-only -Wall --top-module pucon_dlf $(RTL)
+	verilator --lint-only -Wall --top-module pucon_ctrl $(RTL)
 
 rtl-synth:
 	mkdir -p build/synth
-	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang $(RTL); synth -top pucon_dlf; stat" > /dev/null
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang $(RTL); synth -top pucon_ctrl; check -assert; stat" > /dev/null
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,10 +1,13 @@
-Loop logic
-==========
+Controller logic
+================
 
-``pucon_dlf`` is the part of ``pucon_ctrl`` built so far: a reset synchroniser,
-the PI filter on the tracking bank, tracking gears 1 and 2, manual mode, and
-the decoders that drive the banks. It runs on ``clk_ref`` and registers every
-output.
+``pucon_ctrl`` closes the loop on the reference clock. It brings the DCO up,
+finds the PVT band, pulls the frequency in on the acquisition bank, tracks the
+phase with a PI filter on the tracking bank, re-centres the tracking bank as
+temperature drifts, calibrates the ratio between the two banks, detects lock
+and monitors the output frequency. Everything runs on ``clk_ref`` except the
+feedback counter, which runs on ``fb_clk``. Every output is registered and
+every flop is reset.
 
 Ports
 -----
@@ -21,74 +24,655 @@ Ports
    * - ``rst_n``
      - in
      - asserted asynchronously, released through two flops on ``clk_ref``
+   * - ``fb_clk``
+     - in
+     - divided feedback, 80 MHz in lock, counted in its own domain
    * - ``early``
      - in
-     - BBPD decision, 1 when feedback was early, stable at the rising edge
-   * - ``manual``
+     - BBPD decision, high when feedback was early, stable at the rising edge
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[5:0]``, ``pwdata[31:0]``
      - in
-     - holds every code at its preset while asserted
-   * - ``preset_pvt[6:0]``, ``preset_acq[6:0]``, ``preset_trk[6:0]``
-     - in
-     - warm-start codes, PVT 0 to 79, acquisition and tracking 0 to 64
+     - APB3 requester signals on ``clk_ref``
+   * - ``prdata[31:0]``, ``pready``, ``pslverr``
+     - out
+     - APB3 completer signals, no wait states
    * - ``pvt[7:0]``
      - out
-     - ``pvt[3:0]`` binary cells of 1, 2, 4 and 8 LSB, ``pvt[7:4]`` thermometric
-       cells of 16 LSB
+     - ``pvt[3:0]`` binary cells of 1, 2, 4 and 8 LSB, ``pvt[7:4]``
+       thermometric cells of 16 LSB, codes 0 to 79
    * - ``acq[63:0]``, ``trk[63:0]``
      - out
-     - thermometric, code n turns on the lowest n cells
-   * - ``gear[1:0]``
+     - thermometric, code n turns on the lowest n cells, codes 0 to 64
+   * - ``ibias[1:0]``
      - out
-     - 0 start or manual, 1 tracking gear 1, 2 tracking gear 2
+     - bias trim, from ``CTRL.IBIAS``
+   * - ``dco_en``
+     - out
+     - bias and DCO enable
+   * - ``locked``
+     - out
+     - lock detector output
+   * - ``cal_fail``
+     - out
+     - the band search found no usable PVT code
+   * - ``mon_flag``
+     - out
+     - the monitor saw a cycle slip or a loss of reference since lock
 
-Operation
+Sequencer
 ---------
 
-Two rising edges after ``rst_n`` is released, the third edge loads the
-presets and enters tracking gear 1. The next edge takes the first decision,
-so the loop delay is one reference cycle. The integral I has 6 integer and
-10 fractional bits and saturates at 0 and 63.999. Each cycle
-``I += KI·e`` and the tracking code is ``floor(I) + KP·e``, saturated to 0
-to 64, with ``e = +1`` when ``early`` is high. A higher code adds
-capacitance, so an early feedback edge slows the DCO.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 26 16 36
+
+   * - STATE
+     - Name
+     - Banks
+     - Gains
+     - Leaves
+   * - 0
+     - OFF
+     - held, ``dco_en`` low
+     -
+     - when ENABLE is set, to MANUAL or SETTLE
+   * - 1
+     - SETTLE
+     - held
+     -
+     - after ``BIAS_CYCLES`` (160, 2 µs), to the start of MODE
+   * - 2
+     - SEARCH
+     - PVT searched, acquisition and tracking at 32
+     -
+     - to ACQUIRE with the chosen PVT code
+   * - 3
+     - ACQUIRE
+     - acquisition code from the filter, tracking at 32
+     - KP 1, KI 1/4
+     - on the settling test or a time-out
+   * - 4
+     - TRACK1
+     - tracking code from the filter
+     - KP1, KI1
+     - on a good window (unless GEAR1_FIXED) or after GEAR1_CYCLES, to TRACK2
+   * - 5
+     - TRACK2
+     - tracking code from the filter
+     - KP2, KI2
+     - to CALIBRATE, RECENTRE or, on a loss or 16,384 cycles without lock, ACQUIRE
+   * - 6
+     - RECENTRE
+     - one acquisition step, then the filter
+     - KP1, KI1
+     - after 256 cycles, to TRACK2
+   * - 7
+     - CALIBRATE
+     - one acquisition step each way, then the filter
+     - KP1, KI1
+     - after 2 × 768 cycles, to TRACK2
+   * - 8
+     - MANUAL
+     - PRESET codes
+     -
+     - when MODE leaves manual, to the start of the new MODE
+   * - 9
+     - FAIL
+     - held, ``cal_fail`` high
+     -
+     - on RESTART, a manual MODE or ENABLE cleared
+
+After ``rst_n`` is released, two edges of ``clk_ref`` pass through the reset
+synchroniser, and the next edge leaves OFF. A cold start (MODE 0) runs the
+band search, and a warm start (MODE 1) loads the PRESET codes into the banks
+and the tracking integral and enters TRACK1, or TRACK2 when GEAR1_CYCLES is
+zero. Manual mode skips the bias settle, because it runs no loop, and the
+first edge after MODE leaves manual starts the new mode from the preset codes
+with the bias already settled. Every start clears ``locked``, ``cal_fail``,
+CAL_DONE, RELOCK and RETRIES. A RESTART write returns to SETTLE from any
+state. ENABLE cleared stops in OFF with the codes held. The first edge after
+a write to CTRL acts on the new value.
+
+Band search
+-----------
+
+The feedback count comes from ``fb_clk`` through a Gray code and two flops,
+and every count is a difference of two synchronised samples taken a fixed
+number of cycles apart. Each count waits 16 cycles after its code change.
+Errors are scaled to sixteenths of a count over 1,024 reference cycles
+(unit u), so that the three counts compare directly.
+
+1. With PVT 40, acquisition 32 and tracking 32, count A over 256 cycles.
+   The error is ``eA = (A - 256) × 64`` u, limited to ±511 counts. The first
+   jump is ``j1 = round(eA / STEP)`` codes, and the PVT code moves to
+   ``40 + j1``, limited to 0..79.
+2. Count B over 512 cycles, ``eB = (B - 512) × 32`` u, limited to ±1,023
+   counts. When ``|j1|`` is 16 or more and ``eA - eB`` has the sign of
+   ``j1``, the measured step ``|eA - eB| / |j1|`` u a code replaces STEP. The
+   second jump is ``round(eB / step)`` codes.
+3. Count C over 1,024 cycles, ``eC = (C - 1024) × 16`` u, limited to ±2,047
+   counts. When ``|eC|`` exceeds half a step, the neighbour on the side of the
+   error is closer, and the PVT code moves one code that way.
+
+A positive error means the DCO is fast, so the PVT code rises. The jumps are
+rounded half away from zero by a 24-cycle restoring divider. The search takes
+1,893 cycles. A zero STEP divides to the largest jump, and the PVT code then
+goes to a rail.
+
+Acquisition gear
+----------------
+
+The acquisition gear runs the PI law on the acquisition bank with KP of one
+code and KI of 1/4 code, without the sigma-delta, while the tracking code is
+held at 32. Its integral has the format of the tracking integral. The
+settling test is made at the end of every 64-cycle window. It passes when the
+window held LOCK_CHANGES sign changes or more, the whole part of the integral
+moved by at most one code, and the difference between the feedback and
+reference counts moved by at most one. The last condition rejects the beat of
+a loop that slips cycles, which also toggles the BBPD. After 16,384 cycles
+without a pass the gear times out.
+
+At the end the integral is rounded to the nearest acquisition code. The
+remainder f (from -1/2 to 1/2 code) sets the tracking integral to
+``32 + f × R``, with RATIO_UP for a positive remainder and RATIO_DOWN for a
+negative one, and the tracking code starts at the whole part of that value.
+
+During a cold start, a time-out or a rounded code outside 28..36 is a miss.
+A miss moves the PVT code one step toward the centre of the acquisition
+range (up when the rounded code is above 32) and runs the gear again from
+code 32, at most twice (RETRIES). A miss that would move the PVT code beyond
+0 or 79, or a time-out after both retries, enters FAIL and asserts
+``cal_fail``. A code outside 28..36 after both retries is handed over all the
+same, with less headroom for temperature.
+
+PI filter
+---------
+
+The decision is ``e = +1`` when ``early`` is high and ``e = -1`` otherwise. A
+higher code adds capacitance and lowers the frequency, so an early feedback
+edge raises the code.
 
 .. list-table::
    :header-rows: 1
 
-   * - Gear
-     - KP
-     - KI
-     - Length
-   * - tracking gear 1
-     - 4
-     - 2^-3
-     - ``GEAR1_CYCLES`` updates (512)
-   * - tracking gear 2
+   * - Quantity
+     - Format
+     - Range
+   * - integral I (tracking and acquisition)
+     - unsigned, 6 integer and 10 fractional bits
+     - 0 to 63.999, saturating
+   * - KI
+     - ``1024 >> ki`` in units of 2^-10
+     - 2^0 to 2^-10
+   * - KP
+     - ``64 << (kp + 4)`` in units of 2^-10
+     - 2^-4 to 2^2
+   * - filter output y
+     - signed, 10 fractional bits
+     - -4 to 68
+   * - sigma-delta accumulator
+     - 10 bits
+     - 0 to 1023
+   * - RATIO_UP, RATIO_DOWN
+     - unsigned, 6 integer and 10 fractional bits
+     - 0 to 63.999
+
+Each cycle in a tracking state the integral is updated first,
+``I ← I + KI·e``, and then ``y = I + KP·e`` uses the updated integral. The
+fraction of y is added to the accumulator, and the tracking code is
+``floor(y)`` plus the carry, limited to 0..64. The mean code over many cycles
+therefore equals the mean of y, and gains below one step act in full. The
+accumulator is cleared whenever the tracking code is loaded.
+
+Re-centring
+-----------
+
+In TRACK2 with RECENTRE_EN set, when ``floor(I)`` rises above ``32 + W_up``
+the acquisition code steps up by one and I drops by RATIO_UP in the same
+cycle. When it falls below ``32 - W_down`` the acquisition code steps down and
+I rises by RATIO_DOWN. The half widths are ``W = (floor(R) + 10) / 2``,
+rounded down, which gives ``2W ≥ R + 8`` for every R. A step is skipped when
+the acquisition code is already at its rail. The loop then runs 256 cycles in
+gear 1 (RECENTRE). The mean of I over the last 128 of them, against I just
+before the step, is the measured ratio of that direction. It replaces the
+register when it lies within 1/2 and 3/2 of the old value, so that a
+disturbance cannot corrupt R.
+
+Ratio calibration
+-----------------
+
+When ``locked`` is first asserted after a start and CAL_EN is set, the
+controller enters CALIBRATE. It steps the acquisition code up first when
+``floor(I)`` is 32 or more and down first otherwise, moving I by the current
+ratio of that direction in the same cycle, as re-centring does. After 512
+cycles of settling, I is averaged over 256 cycles, and the change from I
+just before the step is written to RATIO_UP or RATIO_DOWN when it lies
+between 4 and 60 codes. The acquisition code is then stepped back the other
+way and the other ratio is measured the same way. Calibration runs in gear 1
+with the sign-change and rail tests of the lock detector held, so ``locked``
+stays asserted, and re-centring waits until it ends. CAL_DONE is set at the
+end and cleared by the next start. A write to RECENTRE in the cycle that
+stores a measurement takes precedence.
+
+Lock detector
+-------------
+
+Windows of 64 cycles run in every state and restart at every change of
+state. In each window the detector counts the sign changes of ``early`` and
+checks that the tracking code stays within MARGIN..64-MARGIN (8..56). A
+window is good with LOCK_CHANGES sign changes or more and the code inside,
+and bad with fewer than LOSS_CHANGES.
+
+In TRACK2, ``locked`` is asserted at the end of the LOCK_WINDOWS-th
+consecutive good window (4 windows, 256 cycles). While ``locked`` is
+asserted, LOSS_WINDOWS consecutive bad windows or a monitor flag lose lock. A
+tracking code at 0 or 64 is a loss whether or not ``locked`` is asserted, and
+so is a stay of 16,384 cycles in TRACK2 without lock. Before lock the window
+test is not applied, because gear 2 recovering a phase error of 20 ps sees no
+sign change for about 300 cycles. During RECENTRE only the rail and monitor
+tests apply, and during CALIBRATE only the monitor test. A loss deasserts
+``locked``, counts in LOSSES and sets RELOCK.
+The acquisition gear then restarts from the current acquisition code with the
+tracking code at 32, and the 28..36 test is not applied. A second loss before
+``locked`` returns, or a time-out of the relocking acquisition gear, restarts
+the band search.
+
+Monitor
+-------
+
+The feedback counter in the ``fb_clk`` domain is a 16-bit binary count with a
+Gray-coded copy, which two flops on ``clk_ref`` synchronise. Its reset is
+``rst_n`` without a synchroniser, because a recovery violation can only shift
+the count by one and every use takes a difference. The reference counter
+counts ``clk_ref`` cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - slip count D (MONITOR)
+     - ``(fb count - ref count) - D0``, 16-bit two's complement. D0 is taken
+       at every rising edge of ``locked``.
+   * - ``mon_flag``
+     - asserted when ``|D|`` reaches 2 after the first lock, or when a loss of
+       reference is seen. Cleared at every rising edge of ``locked``.
+   * - FREQ_ERR
+     - feedback edges over 2^14 reference cycles less 2^14, updated every 2^14
+       cycles
+   * - REF_LOST
+     - the feedback domain counted 32 of its edges without a change of the
+       reference counter's bit 2, which toggles every 4 reference cycles
+
+A slip of one count can appear between two reads because the synchroniser
+may sample the counter on its edge in lock, so the flag needs two.
+
+Register map
+------------
+
+The registers are 32-bit words at byte addresses on ``paddr[5:0]``. A transfer
+completes in its first access phase (``pready`` is high in every access phase).
+``pslverr`` is asserted for an address that is not in the table, an address
+that is not word aligned, and a write to a read-only register. Such a write
+changes nothing and such a read returns zero. Bits not listed read as zero.
+Every reset value is a parameter of ``pucon_ctrl`` named after its register
+(``CTRL_RESET``, ``GAINS_RESET``, ``PRESET_RESET``, ``RECENTRE_RESET``,
+``LOCKCFG_RESET``, ``SEARCH_RESET``), so a testbench can start the controller in
+any mode without a write. The defaults below are a cold start with the
+shipping gains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 14 10 10 46
+
+   * - Address
+     - Register
+     - Field
+     - Reset
+     - Access
+     - Function
+   * - 0x00
+     - CTRL
+     - ``[0]`` ENABLE
      - 1
-     - 2^-6
-     - until reset or manual mode
+     - RW
+     - 0 turns the DCO off (``dco_en`` low, state OFF), 1 brings it up
+       through the bias settle
+   * -
+     -
+     - ``[2:1]`` MODE
+     - 0
+     - RW
+     - 0 cold start, 1 warm start, 2 and 3 manual
+   * -
+     -
+     - ``[3]`` CAL_EN
+     - 1
+     - RW
+     - run ratio calibration after ``locked`` first rises
+   * -
+     -
+     - ``[4]`` RECENTRE_EN
+     - 1
+     - RW
+     - allow re-centring in tracking gear 2
+   * -
+     -
+     - ``[5]`` GEAR1_FIXED
+     - 0
+     - RW
+     - tracking gear 1 runs its whole length and ignores the window test
+   * -
+     -
+     - ``[7:6]`` IBIAS
+     - 2
+     - RW
+     - drives ``ibias[1:0]``
+   * -
+     -
+     - ``[8]`` RESTART
+     - 0
+     - W
+     - writing 1 restarts the sequencer at the bias settle, reads as 0
+   * - 0x04
+     - GAINS
+     - ``[2:0]`` KP2
+     - -3
+     - RW
+     - gear 2 proportional gain 2^KP2 codes, two's complement, -4 to 2
+       (3 acts as 2)
+   * -
+     -
+     - ``[7:4]`` KI2
+     - 8
+     - RW
+     - gear 2 integral gain 2^-KI2 codes, 0 to 10 (above 10 acts as 10)
+   * -
+     -
+     - ``[10:8]`` KP1
+     - 2
+     - RW
+     - gear 1 proportional gain, coded as KP2
+   * -
+     -
+     - ``[15:12]`` KI1
+     - 3
+     - RW
+     - gear 1 integral gain, coded as KI2
+   * -
+     -
+     - ``[27:16]`` GEAR1_CYCLES
+     - 2048
+     - RW
+     - longest stay in tracking gear 1, in reference cycles. A warm start
+       with 0 goes straight to gear 2.
+   * - 0x08
+     - PRESET
+     - ``[6:0]`` PVT
+     - 40
+     - RW
+     - warm-start and manual PVT code, above 79 acts as 79
+   * -
+     -
+     - ``[14:8]`` ACQ
+     - 32
+     - RW
+     - warm-start and manual acquisition code, above 64 acts as 64
+   * -
+     -
+     - ``[22:16]`` TRK
+     - 32
+     - RW
+     - warm-start and manual tracking code, above 64 acts as 64
+   * - 0x0C
+     - RECENTRE
+     - ``[15:0]`` RATIO_UP
+     - 28.0
+     - RW
+     - tracking codes per upward acquisition step, 6 integer and 10
+       fractional bits (reset 0x7000)
+   * -
+     -
+     - ``[31:16]`` RATIO_DOWN
+     - 28.0
+     - RW
+     - tracking codes per downward acquisition step, same format
+   * - 0x10
+     - LOCKCFG
+     - ``[5:0]`` LOCK_CHANGES
+     - 8
+     - RW
+     - least sign changes in a good window
+   * -
+     -
+     - ``[13:8]`` LOSS_CHANGES
+     - 2
+     - RW
+     - a window with fewer sign changes is bad
+   * -
+     -
+     - ``[19:16]`` LOCK_WINDOWS
+     - 4
+     - RW
+     - consecutive good windows that assert ``locked``
+   * -
+     -
+     - ``[23:20]`` LOSS_WINDOWS
+     - 3
+     - RW
+     - consecutive bad windows that lose lock
+   * -
+     -
+     - ``[29:24]`` MARGIN
+     - 8
+     - RW
+     - a good window keeps the tracking code within MARGIN to 64 - MARGIN
+   * - 0x14
+     - SEARCH
+     - ``[7:0]`` STEP
+     - 46
+     - RW
+     - default PVT step, in sixteenths of a feedback count over 1,024
+       reference cycles per PVT code (46 is 7.2 MHz a code)
+   * - 0x18
+     - STATUS
+     - ``[3:0]`` STATE
+     - 0
+     - RO
+     - sequencer state, as in the state table
+   * -
+     -
+     - ``[4]`` LOCKED
+     - 0
+     - RO
+     - copy of ``locked``
+   * -
+     -
+     - ``[5]`` CAL_FAIL
+     - 0
+     - RO
+     - copy of ``cal_fail``
+   * -
+     -
+     - ``[6]`` MON_FLAG
+     - 0
+     - RO
+     - copy of ``mon_flag``
+   * -
+     -
+     - ``[7]`` CAL_DONE
+     - 0
+     - RO
+     - ratio calibration has run since the last start
+   * -
+     -
+     - ``[8]`` REF_LOST
+     - 0
+     - RO
+     - the feedback domain saw 32 edges without a reference edge, cleared
+       by a rising edge of ``locked``
+   * -
+     -
+     - ``[9]`` RELOCK
+     - 0
+     - RO
+     - the loop is relocking after a loss
+   * -
+     -
+     - ``[11:10]`` RETRIES
+     - 0
+     - RO
+     - PVT steps taken after acquisition misses in this search
+   * -
+     -
+     - ``[23:16]`` LOSSES
+     - 0
+     - RO
+     - losses of lock since reset, saturating at 255
+   * - 0x1C
+     - CODES
+     - ``[6:0]`` PVT
+     - 40
+     - RO
+     - PVT code on the bank
+   * -
+     -
+     - ``[14:8]`` ACQ
+     - 32
+     - RO
+     - acquisition code on the bank
+   * -
+     -
+     - ``[22:16]`` TRK
+     - 32
+     - RO
+     - tracking code on the bank
+   * - 0x20
+     - FREQ_ERR
+     - ``[31:0]``
+     - 0
+     - RO
+     - feedback edges over the last 2^14 reference cycles less 2^14,
+       two's complement (61 ppm a count)
+   * - 0x24
+     - MONITOR
+     - ``[31:0]``
+     - 0
+     - RO
+     - slip count D, two's complement
+   * - 0x28
+     - INTEGRAL
+     - ``[15:0]`` TRACK
+     - 32.0
+     - RO
+     - tracking integral I, 6 integer and 10 fractional bits
+   * -
+     -
+     - ``[31:16]`` ACQUIRE
+     - 32.0
+     - RO
+     - acquisition integral, same format
 
-While ``manual`` is asserted the presets are loaded on every edge. On its
-release the next edge starts tracking gear 1 from the presets, which is the
-warm start that the loop bench uses.
+The reset values of CODES and INTEGRAL follow ``PRESET_RESET``.
 
-Rules for the parts not built yet
----------------------------------
+Parameters
+----------
 
-The band search, acquisition gear, re-centring, ratio calibration, lock
-detector, monitor and register block follow the plan's logic table, with
-these rules added after the cycle-model cases of the design review:
+.. list-table::
+   :header-rows: 1
 
-- Acquisition gear ends on its settling test or after 16,384 reference
-  cycles. A time-out counts as a miss. It steps the PVT code, restarts the
-  band search after a failed relock, and sets ``cal_fail`` after the last
-  try.
-- Re-centring is suspended during ratio calibration. Calibration steps the
-  acquisition code up first when floor(I) is 32 or more, and down first
-  otherwise.
-- The band search uses its measured PVT step only when the first jump is at
-  least 16 codes, and the default step otherwise.
-- The PI filter needs proportional gains below one step (the KP = 1
-  correction applied in one cycle of every 2 or 4) and a first-order
-  sigma-delta on the integral's fraction, so that the loop bandwidth can be
-  set near 1 MHz. The model chooses the gains and reports the bandwidth.
+   * - Parameter
+     - Default
+     - Function
+   * - ``CTRL_RESET``
+     - 0x99
+     - cold start, calibration and re-centring enabled, ibias 2
+   * - ``GAINS_RESET``
+     - 0x08003285
+     - gear 2 KP 2^-3 and KI 2^-8, gear 1 KP 4 and KI 2^-3, gear 1 at most 2,048 cycles
+   * - ``PRESET_RESET``
+     - 0x00202028
+     - PVT 40, acquisition 32, tracking 32
+   * - ``RECENTRE_RESET``
+     - 0x70007000
+     - 28.0 tracking codes per acquisition step both ways
+   * - ``LOCKCFG_RESET``
+     - 0x08340208
+     - lock detector thresholds of the register table
+   * - ``SEARCH_RESET``
+     - 0x2e
+     - default PVT step 46 u
+   * - ``BIAS_CYCLES``
+     - 160
+     - length of the bias settle, in reference cycles
+
+The gear 2 gains are the shipping values until the phase-domain model has
+chosen its own. They appear in ``GAINS_RESET`` and in the twin's defaults,
+which the equivalence test keeps equal.
+
+Loop bench wrapper
+------------------
+
+``pucon_ctrl_cosim`` runs the controller in ngspice through d_cosim. Its
+inputs are one vector (``fb_clk``, ``start``, ``manual``, ``early``, ``rst_n``,
+``clk_ref``, most significant first), and its outputs leave as ``pvt`` and the
+32-bit halves of ``acq`` and ``trk``. The controller comes out of reset in
+manual mode with CAL_EN and RECENTRE_EN cleared and GEAR1_FIXED set, so the
+banks hold the presets. The wrapper holds a write of CTRL in its setup phase
+and completes it at the first rising edge after ``manual`` falls. The warm
+start then begins on the next edge. While ``start`` is high the pins show the
+decoded presets whatever the controller drives. ``loop_behavioural_cosim``
+adds the ideal detector around the same wrapper.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+   * - ``PRESET_PVT``, ``PRESET_ACQ``, ``PRESET_TRK``
+     - 40, 32, 32
+   * - ``GEAR1_CYCLES``
+     - 512 (0 starts in gear 2)
+   * - ``GEAR1_KP_LOG2``, ``GEAR1_KI_LOG2``
+     - 2, 3
+   * - ``GEAR2_KP_LOG2``, ``GEAR2_KI_LOG2``
+     - -3, 8
+
+Bit-true twin
+-------------
+
+``model/ctrl.py`` holds ``Ctrl``, a Python twin of ``pucon_ctrl`` with the same
+parameters as keyword arguments. ``Ctrl.step(early, fb_count, rst_n, psel,
+penable, pwrite, paddr, pwdata)`` is one rising edge of ``clk_ref``. Its
+arguments are the levels just before the edge, and ``fb_count`` is the
+feedback domain's binary count since reset, which the twin passes through
+the Gray code and both synchroniser flops itself. After the call the object
+holds every registered output (``pvt``, ``acq``, ``trk`` as pin words and
+``pvt_code``, ``acq_code``, ``trk_code`` as integers, ``locked``,
+``cal_fail``, ``mon_flag``, ``dco_en``, ``ibias``, ``prdata``, ``pready``,
+``pslverr``) and the internal registers under their RTL names. The helpers
+``ctrl_word``, ``gains_word``, ``preset_word`` and ``recentre_word`` build
+register values. The twin runs about 150,000 cycles a second on this machine. It assumes a
+running reference, so REF_LOST stays clear.
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Covers
+   * - ``tests/test_ctrl_twin.py``
+     - the RTL in Icarus against the twin, cycle for cycle on every output
+       and on the state and integrals, over 176,000 cycles in four runs
+       (cold start around a cycle model of the DCO with a slip, a stuck
+       detector, drift and a reset, warm starts and manual mode, acquisition
+       misses and ``cal_fail``, random traffic with resets), a planted output change that
+       must be reported, and known answers for the twin's parts
+   * - ``make rtl-test``
+     - the self-checking unit testbench (registers, bus errors, decoders,
+       proportional sign, sigma-delta mean, lock and monitor flag, FREQ_ERR,
+       RESTART) and the reset test, which prints ``reset_unknowns``
+   * - ``make rtl-lint``, ``make rtl-synth``
+     - Verilator with every warning, and Yosys synthesis with ``check -assert``

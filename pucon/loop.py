@@ -1,10 +1,11 @@
-"""Closed-loop runs of PUCON in ngspice with the loop filter RTL through d_cosim.
+"""Closed-loop runs of PUCON in ngspice with the controller RTL through d_cosim.
 
 The loop bench uses the two-run form of the specification: a settling run with
 a behavioural oscillator and dividers fitted at the corner, and a short run of
 the whole transistor deck started in lock.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -39,8 +40,8 @@ RESET_RELEASE = 0.5e-9
 # the loop filter holds the presets from the third reference edge on
 START_RELEASE = FIRST_EDGE + 3.5 * T_REF
 ALIGN_CYCLE = 5
-HOLD_BEFORE_STEP = 128
-HOLD_AFTER_STEP = 128
+HOLD_BEFORE_STEP = 512
+HOLD_AFTER_STEP = 512
 WINDOW = 64
 TRANSISTOR_CYCLES = 10
 
@@ -48,6 +49,7 @@ START_ERROR = 20e-12
 REFERENCE_STEP = 20e-12
 LOCK_LIMIT = 10e-12
 MIN_SIGN_CHANGES = 8
+OFFSET_STAGES = 4
 
 
 def bits(name, count):
@@ -90,8 +92,8 @@ def corner_from_env():
 
 # logic
 
-def build_logic(folder, name, presets, gear1_cycles=512, top="pucon_dlf_cosim"):
-    """Compile the loop filter for d_cosim with this run's preset codes.
+def build_logic(folder, name, presets, gear1_cycles=512, top="pucon_ctrl_cosim"):
+    """Compile the controller for d_cosim, warm-started from this run's preset codes.
 
     The result lands in the run folder as NAME.vvp, and the returned bare
     file name is what a deck in that folder must give d_cosim: ngspice
@@ -105,12 +107,15 @@ def build_logic(folder, name, presets, gear1_cycles=512, top="pucon_dlf_cosim"):
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise RuntimeError("no RTL found under rtl/")
+    wrappers = sorted(str(p) for p in (ROOT / "benches" / "cosim").glob("*.v"))
+    if not any(Path(p).stem == top for p in wrappers):
+        raise RuntimeError(f"no cosim wrapper {top} under benches/cosim/")
     command = ["iverilog", "-g2012", "-o", str(vvp), "-s", top,
                "-P", f"{top}.PRESET_PVT={presets.pvt}",
                "-P", f"{top}.PRESET_ACQ={presets.acq}",
                "-P", f"{top}.PRESET_TRK={presets.trk}",
                "-P", f"{top}.GEAR1_CYCLES={gear1_cycles}",
-               *sources, str(ROOT / "benches" / "cosim" / f"{top}.v")]
+               *sources, *wrappers]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not vvp.exists():
         raise RuntimeError("iverilog failed:\n" + result.stdout + result.stderr)
@@ -122,7 +127,7 @@ def logic_outputs():
     return [f"{name}{i}" for name in ("pvt", "acq", "trk") for i in reversed(range(CELLS[name]))]
 
 
-def bridge_cards(vdd, vvp, delay, manual_release):
+def bridge_cards(vdd, vvp, delay, manual_release, reset_release=RESET_RELEASE):
     """Bridge models, the d_cosim model, reset and manual mode."""
     half = vdd / 2
     return [
@@ -130,24 +135,24 @@ def bridge_cards(vdd, vvp, delay, manual_release):
         f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half} "
         f"input_load={LOGIC_LOAD} t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
         f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay}',
-        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 100e-12} {vdd})",
+        f"vrst rst_n 0 pwl(0 0 {reset_release} 0 {reset_release + 100e-12} {vdd})",
         f"vmanual manual 0 pwl(0 {vdd} {manual_release} {vdd} {manual_release + 100e-12} 0)",
     ]
 
 
-def logic_cards(vvp, vdd, manual_release):
-    """Reset, manual hold and the loop filter between adc and dac bridges.
+def logic_cards(vvp, vdd, manual_release, reset_release=RESET_RELEASE):
+    """Reset, manual hold and the controller between adc and dac bridges.
 
     The logic drives its pins 200 ps after the clock edge, as a bank flop would.
     """
     outputs = logic_outputs()
     digital_out = [f"d_{name}" for name in outputs]
     cards = [
-        "* loop filter through d_cosim",
-        *bridge_cards(vdd, vvp, LOGIC_DELAY, manual_release),
+        "* controller through d_cosim",
+        *bridge_cards(vdd, vvp, LOGIC_DELAY, manual_release, reset_release),
         f"vstart start 0 pwl(0 {vdd} {START_RELEASE} {vdd} {START_RELEASE + 100e-12} 0)",
-        "abridge_in [start manual early rst_n ref_clk] [d_start d_manual d_early d_rst d_clk] logic_in",
-        spice.wrap(digital_out + ["]", "loop_logic"], "adlf [d_start d_manual d_early d_rst d_clk] ["),
+        "abridge_in [fb_clk start manual early rst_n ref_clk] [d_fb d_start d_manual d_early d_rst d_clk] logic_in",
+        spice.wrap(digital_out + ["]", "loop_logic"], "actrl [d_fb d_start d_manual d_early d_rst d_clk] ["),
         spice.wrap(digital_out + ["]", "["] + outputs + ["]", "logic_out"], "abridge_out ["),
     ]
     return "\n".join(cards)
@@ -221,7 +226,8 @@ def deck_head(title, corner):
     ])
 
 
-def settling_deck(corner, vvp, rising, falling, fit, manual_release, stop, max_step, out):
+def settling_deck(corner, vvp, rising, falling, fit, manual_release, stop, max_step, out,
+                  reset_release=RESET_RELEASE):
     cards = [
         deck_head("pucon settling run, behavioural oscillator and dividers", corner),
         reference_cards(corner.vdd, rising, falling),
@@ -229,13 +235,14 @@ def settling_deck(corner, vvp, rising, falling, fit, manual_release, stop, max_s
         "xbbpd fb_clk ref_clk early vdd vss bbpd",
         "cwref ref_clk vss {wire*10f}",
         behavioural_dco_cards(corner.vdd, fit["f_start"], fit["gain"], fit["preset_trk"], fit["phase"]),
-        logic_cards(vvp, corner.vdd, manual_release),
+        logic_cards(vvp, corner.vdd, manual_release, reset_release),
         ".ic v(excess)=0",
         ".options method=trap",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {max_step} {stop} 0 {max_step}",
+        "rusage trantime",
         f"wrdata {out} v(ref_clk) v(fb_clk) v(early) v(code)",
         "quit",
         ".endc",
@@ -379,7 +386,7 @@ def bbpd_offset(corner, folder, timeout):
     """
     rough_delay = 0.0
     centre, span, bias = 0.0, 60e-12, 0.0
-    for stage in range(4):
+    for stage in range(OFFSET_STAGES):
         offsets = centre + bias + np.linspace(-span, span, 25)
         deck, rising = bbpd_offset_deck(corner, offsets, rough_delay)
         run = simulate(deck, folder, f"bbpd_offset_{stage}", timeout)
@@ -407,6 +414,40 @@ def bbpd_offset(corner, folder, timeout):
         centre = 0.5 * (skews[flip - 1] + skews[flip])
         span = 4 * (skews[flip] - skews[flip - 1]) + 1e-12
     return centre, rough_delay
+
+
+def latch_delay(t, ref_clk, early, vdd):
+    """Longest delay from a falling edge of ref_clk to the next change of the
+    detector's output, read over a run."""
+    falls = measure.crossings(t, ref_clk, vdd / 2, edge="fall")
+    changes = np.sort(np.concatenate([measure.crossings(t, early, vdd / 2, edge) for edge in ("rise", "fall")]))
+    delays = []
+    for change in changes:
+        before = falls[falls < change]
+        if before.size:
+            delays.append(change - before[-1])
+    if not delays:
+        raise RuntimeError("the detector's output never changed after a falling reference edge")
+    return float(np.max(delays))
+
+
+def delay_cycles(latch, period=T_REF):
+    """Reference edges from the one that samples to the one that first reads
+    the latched decision, for a latch that opens half a period after the
+    sampling edge."""
+    if not latch > 0:
+        raise ValueError(f"latch delay {latch!r} is not positive")
+    return int(math.floor((period / 2 + latch) / period)) + 1
+
+
+def bbpd_figures(corner, folder, timeout):
+    """Decision point and ref_buffer delay from the offset sweep, and the latch
+    delay and loop delay in cycles read from the sweep's last run."""
+    point, reference = bbpd_offset(corner, folder, timeout)
+    run = spice.read_wrdata(Path(folder) / f"bbpd_offset_{OFFSET_STAGES - 1}.dat")
+    latch = latch_delay(run["time"], run["v(ref_clk)"], run["v(early)"], corner.vdd)
+    return {"decision_point": point, "ref_delay": reference, "latch_delay": latch,
+            "delay_cycles": delay_cycles(latch)}
 
 
 # alignment
@@ -557,17 +598,34 @@ def transistor_runs(corner, folder, presets, gain, acq_gain, offset, timeout):
 
 
 def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_step=10e-12, deck=None,
-                 top="pucon_dlf_cosim"):
+                 top="pucon_ctrl_cosim", logic=None, hold=HOLD_BEFORE_STEP, after=HOLD_AFTER_STEP):
     """Settling run: behavioural oscillator and dividers, transistor ref_buffer and BBPD.
+
+    The feedback is START_ERROR late at the first judged reference edge
+    (cycle ALIGN_CYCLE), and the reference steps by REFERENCE_STEP at the
+    edge that ends the hold-th cycle after it. With logic(folder), which
+    returns the name of a compiled controller, that controller is held in
+    reset until the first judged edge has passed and starts from its own
+    reset values. Otherwise the cosim wrapper of top is built with the
+    presets and leaves manual mode there.
 
     deck(vvp, rising, falling, fit, release, stop, max_step) may replace the
     settling deck, as the all-behavioural loop does.
+
+    In the result, cycles[k], decisions[k] and codes[k] belong to the k-th
+    cycle after the first judged edge, as the model counts them: the code
+    acting over the cycle, and the phase error and decision at the edge
+    that ends it.
     """
     vdd = corner.vdd
     if deck is None:
         def deck(vvp, rising, falling, fit, release, stop, step):
-            return settling_deck(corner, vvp, rising, falling, fit, release, stop, step, "@OUT@")
-    vvp = build_logic(folder, "logic_settle", presets, top=top)
+            reset = release if logic is not None else RESET_RELEASE
+            return settling_deck(corner, vvp, rising, falling, fit, release, stop, step, "@OUT@", reset)
+    if logic is None:
+        vvp = build_logic(folder, "logic_settle", presets, top=top)
+    else:
+        vvp = logic(folder)
     fit = {"f_start": f_start, "gain": gain, "preset_trk": presets.trk, "phase": 0.0}
 
     rising, falling = reference_edges(ALIGN_CYCLE + 2)
@@ -576,8 +634,9 @@ def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_st
     delay = reference_delay(pre["time"], pre["v(ref_clk)"], rising, vdd)
     shift = alignment_shift(rising_times(pre["time"], pre["v(fb_clk)"], vdd / 2), delay, offset, ALIGN_CYCLE)
 
-    step_cycle = ALIGN_CYCLE + HOLD_BEFORE_STEP
-    last = step_cycle + HOLD_AFTER_STEP
+    # the step moves the edge that ends cycle hold, so edge hold + 1 after the first judged one
+    step_cycle = ALIGN_CYCLE + hold + 1
+    last = step_cycle + after
     rising, falling = reference_edges(last + 1, shift_from=ALIGN_CYCLE, shift=shift,
                                       step_at=step_cycle, step=REFERENCE_STEP)
     stop = rising[last] + T_REF / 4
@@ -585,25 +644,28 @@ def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_st
     t = run["time"]
     ref_edges = rising_times(t, run["v(ref_clk)"], vdd / 2)
     first = int(np.argmin(np.abs(ref_edges - rising[ALIGN_CYCLE] - delay)))
-    ref_edges = ref_edges[first:]
-    if len(ref_edges) < HOLD_BEFORE_STEP + HOLD_AFTER_STEP:
+    ref_edges = ref_edges[first:first + hold + after + 1]
+    if len(ref_edges) < hold + after + 1:
         raise RuntimeError("the settling run ended early")
+
     # the phase error is taken from the detector's decision point in this run
-    hold_edges = ref_edges[HOLD_BEFORE_STEP - WINDOW:HOLD_BEFORE_STEP]
-    end_edges = ref_edges[HOLD_BEFORE_STEP + HOLD_AFTER_STEP - WINDOW:HOLD_BEFORE_STEP + HOLD_AFTER_STEP]
+    hold_edges = ref_edges[hold + 1 - WINDOW:hold + 1]
+    end_edges = ref_edges[hold + after + 1 - WINDOW:]
     both = np.concatenate([hold_edges, end_edges])
     skews = phase_errors(t, run["v(ref_clk)"], run["v(fb_clk)"], vdd / 2, both, 0.0)
     point = decision_point(skews, decisions(t, run["v(early)"], both, vdd))
-    hold = window_figures(t, run, vdd, hold_edges, point)
-    end = window_figures(t, run, vdd, end_edges, point)
-    trace = phase_errors(t, run["v(ref_clk)"], run["v(fb_clk)"], vdd / 2,
-                         ref_edges[:HOLD_BEFORE_STEP + HOLD_AFTER_STEP], point)
-    return {"hold": hold, "end": end, "trace": trace, "seconds": pre.seconds + run.seconds,
-            "start_error": trace[0], "decision_point": point}
+    hold_figures = window_figures(t, run, vdd, hold_edges, point)
+    end_figures = window_figures(t, run, vdd, end_edges, point)
+    trace = phase_errors(t, run["v(ref_clk)"], run["v(fb_clk)"], vdd / 2, ref_edges, point)
+    return {"hold": hold_figures, "end": end_figures, "trace": trace, "seconds": pre.seconds + run.seconds,
+            "start_error": trace[0], "decision_point": point, "cycles": trace[1:],
+            "decisions": decisions(t, run["v(early)"], ref_edges[1:], vdd),
+            "codes": np.interp(ref_edges[:-1] + 0.9 * T_REF, t, run["v(code)"]),
+            "step_index": hold, "cpu_seconds": transient_seconds(run.log)}
 
 
 def behavioural_deck(vdd, vvp, rising, falling, fit, manual_release, stop, max_step):
-    """Every block behavioural: the detector sits with the loop filter in the logic."""
+    """Every block behavioural: the detector sits with the controller in the logic."""
     outputs = logic_outputs()
     digital_out = [f"d_{name}" for name in outputs]
     cards = [
@@ -612,7 +674,7 @@ def behavioural_deck(vdd, vvp, rising, falling, fit, manual_release, stop, max_s
         ".param wire=1",
         reference_cards(vdd, rising, falling),
         behavioural_dco_cards(vdd, fit["f_start"], fit["gain"], fit["preset_trk"], fit["phase"]),
-        "* ideal detector and loop filter through d_cosim",
+        "* ideal detector and controller through d_cosim",
         *bridge_cards(vdd, vvp, 1e-12, manual_release),
         "abridge_in [manual fb_clk rst_n ref_in] [d_manual d_fb d_rst d_ref] logic_in",
         spice.wrap(["d_early"] + digital_out + ["]", "loop_logic"], "alogic [d_manual d_fb d_rst d_ref] ["),
@@ -624,6 +686,7 @@ def behavioural_deck(vdd, vvp, rising, falling, fit, manual_release, stop, max_s
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {max_step} {stop} 0 {max_step}",
+        "rusage trantime",
         "wrdata @OUT@ v(ref_clk) v(fb_clk) v(early) v(code)",
         "quit",
         ".endc",

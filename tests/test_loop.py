@@ -164,3 +164,59 @@ def test_centring_on_tracking_alone_keeps_the_acquisition_code():
     centred, f = loop.centre_codes(loop.Presets(41, 35, 24), loop.F_NOM - 101e3, 20e3)
     assert (centred.acq, centred.trk) == (35, 19)
     assert f == pytest.approx(loop.F_NOM - 1e3)
+
+
+# controller wrapper
+
+def test_logic_cards_feed_the_feedback_clock_to_the_controller():
+    cards = loop.logic_cards("logic.vvp", VDD, 70e-9).splitlines()
+    bridge = next(line for line in cards if line.startswith("abridge_in"))
+    assert bridge.startswith("abridge_in [fb_clk start manual early rst_n ref_clk] [d_fb d_start")
+    assert any(line.startswith("actrl [d_fb d_start d_manual d_early d_rst d_clk]") for line in cards)
+
+
+def test_build_logic_compiles_the_controller_wrapper(tmp_path):
+    name = loop.build_logic(tmp_path, "logic_test", loop.Presets(41, 30, 20), gear1_cycles=0)
+    assert name == "logic_test.vvp"
+    assert (tmp_path / name).stat().st_size > 0
+
+
+def test_build_logic_refuses_an_unknown_wrapper_or_name(tmp_path):
+    with pytest.raises(RuntimeError):
+        loop.build_logic(tmp_path, "logic_test", loop.Presets(40, 32, 32), top="pucon_dlf_cosim")
+    with pytest.raises(ValueError):
+        loop.build_logic(tmp_path, "Logic", loop.Presets(40, 32, 32))
+
+
+def test_reset_release_reaches_the_reset_source():
+    cards = loop.logic_cards("logic.vvp", VDD, 70e-9, reset_release=65e-9).splitlines()
+    reset = next(line for line in cards if line.startswith("vrst"))
+    assert reset == f"vrst rst_n 0 pwl(0 0 {65e-9} 0 {65e-9 + 100e-12} {VDD})"
+    default = next(line for line in loop.logic_cards("logic.vvp", VDD, 70e-9).splitlines() if line.startswith("vrst"))
+    assert f" {loop.RESET_RELEASE} 0 " in default
+
+
+# loop delay
+
+def test_latch_delay_is_read_from_the_falling_reference_edge():
+    t = trace(count=4)
+    ref_edges = 1e-9 + T * np.arange(4)
+    ref = square(t, ref_edges)
+    # one decision changes 150 ps after its falling edge, the other 90 ps after
+    early = np.zeros_like(t)
+    early[(t >= ref_edges[0] + T / 2 + 150e-12) & (t < ref_edges[2] + T / 2 + 90e-12)] = VDD
+    assert loop.latch_delay(t, ref, early, VDD) == pytest.approx(150e-12, abs=2e-12)
+
+
+def test_latch_delay_without_a_change_fails():
+    t = trace(count=4)
+    ref = square(t, 1e-9 + T * np.arange(4))
+    with pytest.raises(RuntimeError):
+        loop.latch_delay(t, ref, np.zeros_like(t), VDD)
+
+
+def test_delay_cycles_count_the_edge_that_first_reads_the_latch():
+    assert loop.delay_cycles(150e-12) == 1
+    assert loop.delay_cycles(T / 2 + 1e-12) == 2
+    with pytest.raises(ValueError):
+        loop.delay_cycles(0.0)

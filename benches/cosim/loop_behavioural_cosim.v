@@ -1,14 +1,18 @@
 `timescale 1ps/1ps
 
-// The all-behavioural loop: an ideal bang-bang detector and the loop filter in
+// The all-behavioural loop: an ideal bang-bang detector and the controller in
 // one Icarus simulation, because ngspice can hold only one. The detector
 // samples fb on the rising reference edge and passes the sample on at the
 // falling edge, as the transistor BBPD does.
 module loop_behavioural_cosim #(
-    parameter PRESET_PVT   = 40,
-    parameter PRESET_ACQ   = 32,
-    parameter PRESET_TRK   = 32,
-    parameter GEAR1_CYCLES = 512
+    parameter PRESET_PVT    = 40,
+    parameter PRESET_ACQ    = 32,
+    parameter PRESET_TRK    = 32,
+    parameter GEAR1_CYCLES  = 512,
+    parameter GEAR1_KP_LOG2 = 2,
+    parameter GEAR1_KI_LOG2 = 3,
+    parameter GEAR2_KP_LOG2 = -3,
+    parameter GEAR2_KI_LOG2 = 8
 ) (
     input  wire [3:0]  in,
     output reg         early,
@@ -36,20 +40,22 @@ module loop_behavioural_cosim #(
   always @(negedge clk_ref)
     early <= sample;
 
-  pucon_dlf #(
-      .GEAR1_CYCLES(GEAR1_CYCLES)
-  ) dlf (
-      .clk_ref   (clk_ref),
-      .rst_n     (rst_n),
-      .early     (early),
-      .manual    (manual),
-      .preset_pvt(PRESET_PVT[6:0]),
-      .preset_acq(PRESET_ACQ[6:0]),
-      .preset_trk(PRESET_TRK[6:0]),
-      .pvt       (pvt),
-      .acq       ({acq_high, acq_low}),
-      .trk       ({trk_high, trk_low}),
-      .gear      ()
+  pucon_ctrl_cosim #(
+      .PRESET_PVT   (PRESET_PVT),
+      .PRESET_ACQ   (PRESET_ACQ),
+      .PRESET_TRK   (PRESET_TRK),
+      .GEAR1_CYCLES (GEAR1_CYCLES),
+      .GEAR1_KP_LOG2(GEAR1_KP_LOG2),
+      .GEAR1_KI_LOG2(GEAR1_KI_LOG2),
+      .GEAR2_KP_LOG2(GEAR2_KP_LOG2),
+      .GEAR2_KI_LOG2(GEAR2_KI_LOG2)
+  ) logic_top (
+      .in      ({fb_clk, 1'b0, manual, early, rst_n, clk_ref}),
+      .pvt     (pvt),
+      .acq_high(acq_high),
+      .acq_low (acq_low),
+      .trk_high(trk_high),
+      .trk_low (trk_low)
   );
 
 endmodule

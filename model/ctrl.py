@@ -1,0 +1,718 @@
+# sequencer states
+OFF, SETTLE, SEARCH, ACQUIRE, TRACK1, TRACK2, RECENTRE, CALIBRATE, MANUAL, FAIL = range(10)
+STATE_NAMES = ["OFF", "SETTLE", "SEARCH", "ACQUIRE", "TRACK1", "TRACK2", "RECENTRE", "CALIBRATE", "MANUAL", "FAIL"]
+
+# band search phases
+COUNT_A, DIVIDE_A, COUNT_B, DIVIDE_B, COUNT_C = range(5)
+
+# register addresses
+CTRL, GAINS, PRESET, RECENTRE_REG, LOCKCFG, SEARCH_REG, STATUS, CODES, FREQ_ERR, MONITOR, INTEGRAL = (
+    4 * k for k in range(11))
+
+CTRL_MASK = 0x000000FF
+GAINS_MASK = 0x0FFFF7F7
+PRESET_MASK = 0x007F7F7F
+RECENTRE_MASK = 0xFFFFFFFF
+LOCKCFG_MASK = 0x3FFF3F3F
+SEARCH_MASK = 0x000000FF
+
+# shipping defaults, a cold start
+CTRL_DEFAULT = 0x99           # enable, cold start, calibration, re-centring, ibias 2
+GEAR2_KP_LOG2 = -3
+GEAR2_KI_LOG2 = 8
+GEAR1_KP_LOG2 = 2
+GEAR1_KI_LOG2 = 3
+GEAR1_CYCLES = 2048
+PRESET_DEFAULT = (32 << 16) | (32 << 8) | 40
+RATIO_DEFAULT = 28 << 10
+LOCKCFG_DEFAULT = (8 << 24) | (3 << 20) | (4 << 16) | (2 << 8) | 8
+SEARCH_DEFAULT = 46
+BIAS_CYCLES = 160
+
+PVT_CENTRE = 40
+PVT_TOP = 79
+CODE_TOP = 64
+INTEGRAL_TOP = 0xFFFF
+ONE = 1 << 10
+CENTRE = 32 << 10
+SEARCH_SETTLE = 16
+DIVIDE_BITS = 24
+DIVIDE_MASK = (1 << DIVIDE_BITS) - 1
+ACQUIRE_CYCLES = 16384
+ACQUIRE_KI = 256
+ACQUIRE_LOW, ACQUIRE_HIGH = 28, 36
+ACQUIRE_RETRIES = 2
+RECENTRE_CYCLES = 256
+CAL_SETTLE, CAL_AVERAGE = 512, 256
+CAL_LOW, CAL_HIGH = 4 << 10, 60 << 10
+FREQ_PERIOD = 1 << 14
+
+
+def gains_word(kp2=GEAR2_KP_LOG2, ki2=GEAR2_KI_LOG2, kp1=GEAR1_KP_LOG2, ki1=GEAR1_KI_LOG2,
+               gear1_cycles=GEAR1_CYCLES):
+    return ((gear1_cycles & 0xFFF) << 16) | ((ki1 & 15) << 12) | ((kp1 & 7) << 8) | ((ki2 & 15) << 4) | (kp2 & 7)
+
+
+def ctrl_word(enable=1, mode=0, cal_en=1, recentre_en=1, gear1_fixed=0, ibias=2):
+    return (ibias << 6) | (gear1_fixed << 5) | (recentre_en << 4) | (cal_en << 3) | (mode << 1) | enable
+
+
+def preset_word(pvt=40, acq=32, trk=32):
+    return (trk << 16) | (acq << 8) | pvt
+
+
+def recentre_word(ratio_up=RATIO_DEFAULT, ratio_down=RATIO_DEFAULT):
+    return (ratio_down << 16) | ratio_up
+
+
+GAINS_DEFAULT = gains_word()
+RECENTRE_DEFAULT = recentre_word()
+
+
+def gray(value):
+    return value ^ (value >> 1)
+
+
+def binary(code):
+    value = code
+    shift = 1
+    while shift < 16:
+        value ^= value >> shift
+        shift <<= 1
+    return value
+
+
+def signed(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def clamp(value, low, high):
+    return low if value < low else high if value > high else value
+
+
+def therm(code):
+    return (1 << code) - 1
+
+
+def pvt_cells(code):
+    code = min(code, PVT_TOP)
+    return (((1 << (code >> 4)) - 1) << 4) | (code & 15)
+
+
+# the restoring divider gives all ones for a zero denominator
+def divide(numerator, denominator):
+    if denominator == 0:
+        return DIVIDE_MASK
+    return (numerator & DIVIDE_MASK) // denominator
+
+
+def kp_value(field):
+    log2 = signed(field, 3)
+    return 64 << (min(log2, 2) + 4)
+
+
+def ki_value(field):
+    return ONE >> min(field, 10)
+
+
+def window_half(ratio):
+    return ((ratio >> 10) + 10) >> 1
+
+
+def count_error(count, cycles, limit, shift):
+    return clamp(count - cycles, -limit, limit) << shift
+
+
+class Ctrl:
+    def __init__(self, CTRL_RESET=CTRL_DEFAULT, GAINS_RESET=GAINS_DEFAULT, PRESET_RESET=PRESET_DEFAULT,
+                 RECENTRE_RESET=RECENTRE_DEFAULT, LOCKCFG_RESET=LOCKCFG_DEFAULT, SEARCH_RESET=SEARCH_DEFAULT,
+                 BIAS_CYCLES=BIAS_CYCLES):
+        self.CTRL_RESET = CTRL_RESET & CTRL_MASK
+        self.GAINS_RESET = GAINS_RESET & GAINS_MASK
+        self.PRESET_RESET = PRESET_RESET & PRESET_MASK
+        self.RECENTRE_RESET = RECENTRE_RESET & RECENTRE_MASK
+        self.LOCKCFG_RESET = LOCKCFG_RESET & LOCKCFG_MASK
+        self.SEARCH_RESET = SEARCH_RESET & SEARCH_MASK
+        self.BIAS_CYCLES = BIAS_CYCLES
+        self.reset()
+
+    def reset(self):
+        self.reset_sync = 0
+
+        self.ctrl = self.CTRL_RESET
+        self.gains = self.GAINS_RESET
+        self.preset = self.PRESET_RESET
+        self.recentre = self.RECENTRE_RESET
+        self.lockcfg = self.LOCKCFG_RESET
+        self.search = self.SEARCH_RESET
+
+        preset_pvt, preset_acq, preset_trk = self.preset_codes()
+        self.state = OFF
+        self.count = 0
+        self.locked = 0
+        self.cal_fail = 0
+        self.cal_done = 0
+        self.relock = 0
+        self.retries = 0
+        self.losses = 0
+        self.dco_en = 0
+
+        self.pvt_code = preset_pvt
+        self.acq_code = preset_acq
+        self.trk_code = preset_trk
+        self.integral = min(preset_trk, 63) << 10
+        self.acq_integral = min(preset_acq, 63) << 10
+        self.sd_acc = 0
+
+        self.early_last = 0
+        self.window = 0
+        self.changes = 0
+        self.in_range = 1
+        self.good_windows = 0
+        self.bad_windows = 0
+        self.acq_mark = 0
+        self.gap_mark = 0
+
+        self.phase = COUNT_A
+        self.mark = 0
+        self.error_a = 0
+        self.jump = 0
+        self.step_codes = 1
+        self.step_size = 0
+        self.numerator = 0
+        self.denominator = 0
+        self.negative = 0
+
+        self.direction_up = 0
+        self.second = 0
+        self.i_pre = 0
+        self.sum = 0
+
+        self.gray_meta = 0
+        self.gray_sync = 0
+        self.ref_count = 0
+        self.d0 = 0
+        self.armed = 0
+        self.mon_flag = 0
+        self.ref_lost = 0
+        self.freq_mark = 0
+        self.freq_err = 0
+
+        self.prdata = 0
+        self.pready = 0
+        self.pslverr = 0
+
+        self.pvt = pvt_cells(preset_pvt)
+        self.acq = therm(preset_acq)
+        self.trk = therm(preset_trk)
+
+    # register fields
+
+    @property
+    def ibias(self):
+        return (self.ctrl >> 6) & 3
+
+    def preset_codes(self):
+        preset = self.preset
+        return (min(preset & 0x7F, PVT_TOP), min((preset >> 8) & 0x7F, CODE_TOP),
+                min((preset >> 16) & 0x7F, CODE_TOP))
+
+    @property
+    def ratio_up(self):
+        return self.recentre & 0xFFFF
+
+    @property
+    def ratio_down(self):
+        return self.recentre >> 16
+
+    @property
+    def fb_sync(self):
+        return binary(self.gray_sync)
+
+    @property
+    def slip(self):
+        return signed(self.fb_sync - self.ref_count - self.d0, 16)
+
+    def status(self):
+        return ((self.losses << 16) | (self.retries << 10) | (self.relock << 9) | (self.ref_lost << 8)
+                | (self.cal_done << 7) | (self.mon_flag << 6) | (self.cal_fail << 5) | (self.locked << 4)
+                | self.state)
+
+    def read(self, address):
+        word = address >> 2
+        if word == 0:
+            return self.ctrl
+        if word == 1:
+            return self.gains
+        if word == 2:
+            return self.preset
+        if word == 3:
+            return self.recentre
+        if word == 4:
+            return self.lockcfg
+        if word == 5:
+            return self.search
+        if word == 6:
+            return self.status()
+        if word == 7:
+            return (self.trk_code << 16) | (self.acq_code << 8) | self.pvt_code
+        if word == 8:
+            return self.freq_err & 0xFFFFFFFF
+        if word == 9:
+            return self.slip & 0xFFFFFFFF
+        if word == 10:
+            return (self.acq_integral << 16) | self.integral
+        return 0
+
+    @staticmethod
+    def bus_error(address, write):
+        word = address >> 2
+        return (address & 3) != 0 or word > 10 or (write and word >= 6)
+
+    # One call is one rising edge of clk_ref, with the levels just before it.
+    # fb_count is the feedback domain's binary count since reset. The twin assumes
+    # a running reference, so the reference-loss detector of that domain stays clear.
+    def step(self, early, fb_count, rst_n=1, psel=0, penable=0, pwrite=0, paddr=0, pwdata=0):
+        if not rst_n:
+            self.reset()
+            return self
+        released = self.reset_sync >> 1
+        self.reset_sync = ((self.reset_sync << 1) | 1) & 3
+        if released:
+            self.edge(1 if early else 0, fb_count, psel, penable, pwrite, paddr, pwdata)
+        return self
+
+    def edge(self, early, fb_count, psel, penable, pwrite, paddr, pwdata):
+        ctrl = self.ctrl
+        enable = ctrl & 1
+        warm = (ctrl >> 1) & 1
+        manual = (ctrl >> 2) & 1
+        cal_en = (ctrl >> 3) & 1
+        recentre_en = (ctrl >> 4) & 1
+        gear1_fixed = (ctrl >> 5) & 1
+        gains = self.gains
+        gear1_cycles = gains >> 16
+        lockcfg = self.lockcfg
+        ratio_up = self.recentre & 0xFFFF
+        ratio_down = self.recentre >> 16
+
+        state = self.state
+        count = self.count
+        locked = self.locked
+        e = 1 if early else -1
+        fb_sync = binary(self.gray_sync)
+        gap = (fb_sync - self.ref_count) & 0xFFFF
+
+        # apb
+        write = psel and penable and self.pready and pwrite and not self.pslverr
+        restart = write and paddr == CTRL and (pwdata >> 8) & 1
+
+        state_next = state
+        count_next = count
+        locked_next = locked
+        cal_fail_next = self.cal_fail
+        cal_done_next = self.cal_done
+        relock_next = self.relock
+        retries_next = self.retries
+        losses_next = self.losses
+        pvt_next = self.pvt_code
+        acq_next = self.acq_code
+        trk_next = self.trk_code
+        integral_next = self.integral
+        acq_integral_next = self.acq_integral
+        sd_acc_next = 0
+        window_next = self.window
+        changes_next = self.changes
+        in_range_next = self.in_range
+        good_next = self.good_windows
+        bad_next = self.bad_windows
+        acq_mark_next = self.acq_mark
+        phase_next = self.phase
+        mark_next = self.mark
+        error_a_next = self.error_a
+        jump_next = self.jump
+        step_codes_next = self.step_codes
+        step_size_next = self.step_size
+        numerator_next = self.numerator
+        denominator_next = self.denominator
+        negative_next = self.negative
+        direction_next = self.direction_up
+        second_next = self.second
+        i_pre_next = self.i_pre
+        sum_next = self.sum
+        recentre_next = self.recentre
+
+        start = 0
+        search_start = 0
+        lose = 0
+        filter_on = 0
+        load_trk = -1
+        step_up = -1
+
+        # lock window
+        window_end = self.window == 63
+        changes_total = self.changes + (early ^ self.early_last)
+        margin = lockcfg >> 24
+        in_range_total = self.in_range and margin <= self.trk_code <= 64 - margin
+        if window_end:
+            window_next, changes_next, in_range_next = 0, 0, 1
+        else:
+            window_next, changes_next, in_range_next = self.window + 1, changes_total, int(in_range_total)
+        good = changes_total >= (lockcfg & 0x3F) and in_range_total
+        bad = changes_total < ((lockcfg >> 8) & 0x3F)
+        rail = self.trk_code == 0 or self.trk_code == CODE_TOP
+
+        # sequencer
+        if restart:
+            state_next = SETTLE
+            count_next = 0
+            locked_next = 0
+        elif not enable:
+            state_next = OFF
+            locked_next = 0
+        elif manual:
+            state_next = MANUAL
+            locked_next = 0
+            pvt_next, acq_next, load_trk = self.preset_codes()
+            integral_next = min(load_trk, 63) << 10
+            acq_integral_next = min(acq_next, 63) << 10
+        elif state == OFF:
+            state_next = SETTLE
+            count_next = 0
+        elif state == SETTLE:
+            count_next = count + 1
+            if count + 1 >= self.BIAS_CYCLES:
+                start = 1
+        elif state == MANUAL:
+            start = 1
+        elif state in (TRACK1, TRACK2, RECENTRE, CALIBRATE):
+            filter_on = 1
+            gear2 = state == TRACK2
+            if gear2:
+                kp = kp_value(gains & 7)
+                ki = ki_value((gains >> 4) & 15)
+            else:
+                kp = kp_value((gains >> 8) & 7)
+                ki = ki_value((gains >> 12) & 15)
+            integral_next = clamp(self.integral + e * ki, 0, INTEGRAL_TOP)
+            base = integral_next
+            whole = base >> 10
+
+            if state == TRACK2:
+                count_next = 0 if locked else count + 1
+                if window_end:
+                    good_next = min(self.good_windows + 1, 15) if good else 0
+                    bad_next = min(self.bad_windows + 1, 15) if bad else 0
+                if (rail or (not locked and count == ACQUIRE_CYCLES - 1)
+                        or (locked and ((window_end and bad and self.bad_windows + 1 >= (lockcfg >> 20) & 15)
+                                        or self.mon_flag))):
+                    lose = 1
+                elif window_end and good and not locked and self.good_windows + 1 >= (lockcfg >> 16) & 15:
+                    locked_next = 1
+                elif locked and cal_en and not self.cal_done:
+                    state_next = CALIBRATE
+                    second_next = 0
+                    step_up = int(whole >= 32)
+                elif recentre_en and whole > 32 + window_half(ratio_up) and self.acq_code < CODE_TOP:
+                    state_next = RECENTRE
+                    step_up = 1
+                elif recentre_en and whole < 32 - window_half(ratio_down) and self.acq_code > 0:
+                    state_next = RECENTRE
+                    step_up = 0
+            elif state == TRACK1:
+                count_next = count + 1
+                if (window_end and good and not gear1_fixed) or count + 1 >= gear1_cycles:
+                    state_next = TRACK2
+            elif state == RECENTRE:
+                count_next = count + 1
+                if count >= RECENTRE_CYCLES // 2:
+                    sum_next = self.sum + base
+                if rail or (locked and self.mon_flag):
+                    lose = 1
+                elif count == RECENTRE_CYCLES - 1:
+                    mean = sum_next >> 7
+                    if self.direction_up:
+                        ratio = ratio_up
+                        measured = self.i_pre - mean
+                    else:
+                        ratio = ratio_down
+                        measured = mean - self.i_pre
+                    if ratio <= 2 * measured <= 3 * ratio:
+                        measured &= 0xFFFF
+                        if self.direction_up:
+                            recentre_next = (recentre_next & 0xFFFF0000) | measured
+                        else:
+                            recentre_next = (recentre_next & 0xFFFF) | (measured << 16)
+                    state_next = TRACK2
+            else:
+                count_next = count + 1
+                if count >= CAL_SETTLE:
+                    sum_next = self.sum + base
+                if locked and self.mon_flag:
+                    lose = 1
+                elif count == CAL_SETTLE + CAL_AVERAGE - 1:
+                    mean = sum_next >> 8
+                    measured = self.i_pre - mean if self.direction_up else mean - self.i_pre
+                    if CAL_LOW <= measured < CAL_HIGH:
+                        if self.direction_up:
+                            recentre_next = (recentre_next & 0xFFFF0000) | measured
+                        else:
+                            recentre_next = (recentre_next & 0xFFFF) | (measured << 16)
+                    if self.second:
+                        state_next = TRACK2
+                        cal_done_next = 1
+                    else:
+                        second_next = 1
+                        step_up = 1 - self.direction_up
+
+            # acquisition step, with I moved back in the same cycle
+            if step_up >= 0 and not lose:
+                direction_next = step_up
+                i_pre_next = base
+                sum_next = 0
+                count_next = 0
+                if step_up:
+                    acq_next = min(self.acq_code + 1, CODE_TOP)
+                    integral_next = max(base - ratio_up, 0)
+                else:
+                    acq_next = max(self.acq_code - 1, 0)
+                    integral_next = min(base + ratio_down, INTEGRAL_TOP)
+        elif state == ACQUIRE:
+            count_next = count + 1
+            acq_integral_next = clamp(self.acq_integral + e * ACQUIRE_KI, 0, INTEGRAL_TOP)
+            whole = acq_integral_next >> 10
+            acq_next = clamp(whole + e, 0, CODE_TOP)
+            timeout = count == ACQUIRE_CYCLES - 1
+            settled = False
+            if window_end:
+                gap_change = signed(gap - self.gap_mark, 16)
+                settled = (changes_total >= (lockcfg & 0x3F) and abs(whole - self.acq_mark) <= 1
+                           and -1 <= gap_change <= 1)
+                acq_mark_next = whole
+            if settled or timeout:
+                rounded = min((acq_integral_next + 512) >> 10, CODE_TOP)
+                up = rounded > 32
+                handover = 0
+                if self.relock:
+                    if timeout:
+                        search_start = 1
+                    else:
+                        handover = 1
+                elif not (timeout or rounded < ACQUIRE_LOW or rounded > ACQUIRE_HIGH):
+                    handover = 1
+                elif (up and self.pvt_code == PVT_TOP) or (not up and self.pvt_code == 0):
+                    state_next = FAIL
+                    cal_fail_next = 1
+                elif self.retries < ACQUIRE_RETRIES:
+                    pvt_next = self.pvt_code + (1 if up else -1)
+                    retries_next = self.retries + 1
+                    acq_integral_next = CENTRE
+                    acq_next = 32
+                    acq_mark_next = 32
+                    count_next = 0
+                    window_next, changes_next, in_range_next = 0, 0, 1
+                elif timeout:
+                    state_next = FAIL
+                    cal_fail_next = 1
+                else:
+                    handover = 1
+                if handover:
+                    fraction = acq_integral_next - (rounded << 10)
+                    ratio = ratio_up if fraction >= 0 else ratio_down
+                    acq_next = rounded
+                    integral_next = clamp(CENTRE + ((fraction * ratio) >> 10), 0, INTEGRAL_TOP)
+                    load_trk = integral_next >> 10
+                    state_next = TRACK1 if gear1_cycles else TRACK2
+                    count_next = 0
+        elif state == SEARCH:
+            count_next = count + 1
+            phase = self.phase
+            if phase == COUNT_A or phase == COUNT_B or phase == COUNT_C:
+                cycles = 256 if phase == COUNT_A else 512 if phase == COUNT_B else 1024
+                if count == SEARCH_SETTLE:
+                    mark_next = fb_sync
+                if count == SEARCH_SETTLE + cycles:
+                    counted = (fb_sync - self.mark) & 0xFFFF
+                    count_next = 0
+                    step_default = self.search
+                    if phase == COUNT_A:
+                        error = count_error(counted, 256, 511, 6)
+                        error_a_next = error
+                        numerator_next = abs(error) + (step_default >> 1)
+                        denominator_next = step_default
+                        negative_next = int(error < 0)
+                        phase_next = DIVIDE_A
+                    elif phase == COUNT_B:
+                        error = count_error(counted, 512, 1023, 5)
+                        difference = self.error_a - error
+                        measured = (abs(self.jump) >= 16 and difference != 0
+                                    and (difference > 0) == (self.jump > 0))
+                        codes = abs(self.jump) if measured else 1
+                        size = abs(difference) if measured else step_default
+                        step_codes_next = codes
+                        step_size_next = size
+                        numerator_next = abs(error) * codes + (size >> 1)
+                        denominator_next = size
+                        negative_next = int(error < 0)
+                        phase_next = DIVIDE_B
+                    else:
+                        error = count_error(counted, 1024, 2047, 4)
+                        if 2 * abs(error) * self.step_codes > self.step_size:
+                            pvt_next = clamp(self.pvt_code + (1 if error > 0 else -1), 0, PVT_TOP)
+                        state_next = ACQUIRE
+                        acq_integral_next = CENTRE
+                        acq_next = 32
+            elif count == DIVIDE_BITS:
+                quotient = min(divide(self.numerator, self.denominator), 127)
+                pvt_next = clamp(self.pvt_code + (-quotient if self.negative else quotient), 0, PVT_TOP)
+                if phase == DIVIDE_A:
+                    jump_next = pvt_next - self.pvt_code
+                    phase_next = COUNT_B
+                else:
+                    phase_next = COUNT_C
+                count_next = 0
+        else:
+            cal_fail_next = 1
+
+        # losses and starts
+        if lose:
+            locked_next = 0
+            losses_next = min(self.losses + 1, 255)
+            if self.relock:
+                search_start = 1
+            else:
+                state_next = ACQUIRE
+                relock_next = 1
+                count_next = 0
+                acq_next = self.acq_code
+                acq_integral_next = min(self.acq_code, 63) << 10
+                integral_next = CENTRE
+                load_trk = 32
+        if start:
+            locked_next = 0
+            cal_fail_next = 0
+            cal_done_next = 0
+            relock_next = 0
+            retries_next = 0
+            count_next = 0
+            if warm:
+                pvt_next, acq_next, load_trk = self.preset_codes()
+                integral_next = min(load_trk, 63) << 10
+                acq_integral_next = min(acq_next, 63) << 10
+                state_next = TRACK1 if gear1_cycles else TRACK2
+            else:
+                search_start = 1
+        if search_start:
+            state_next = SEARCH
+            phase_next = COUNT_A
+            count_next = 0
+            locked_next = 0
+            relock_next = 0
+            retries_next = 0
+            pvt_next = PVT_CENTRE
+            acq_next = 32
+            acq_integral_next = CENTRE
+            integral_next = CENTRE
+            load_trk = 32
+        if state_next != state:
+            count_next = 0
+            window_next, changes_next, in_range_next = 0, 0, 1
+            good_next = bad_next = 0
+            if state_next == ACQUIRE:
+                acq_mark_next = acq_integral_next >> 10
+        if locked_next:
+            relock_next = 0
+
+        # tracking code
+        if load_trk >= 0:
+            trk_next = load_trk
+        elif filter_on:
+            y = integral_next + e * kp
+            total = self.sd_acc + (y & 1023)
+            sd_acc_next = total & 1023
+            trk_next = clamp((y >> 10) + (total >> 10), 0, CODE_TOP)
+
+        # apb read side, from the registers before this edge
+        setup = psel and not penable
+        error = setup and self.bus_error(paddr, pwrite)
+        self.prdata = self.read(paddr) if setup and not pwrite and not error else 0
+        self.pready = 1 if setup else 0
+        self.pslverr = 1 if error else 0
+
+        # monitor
+        lock_rise = locked_next and not locked
+        if lock_rise:
+            self.d0 = (fb_sync - self.ref_count) & 0xFFFF
+            self.mon_flag = 0
+            self.armed = 1
+            self.ref_lost = 0
+        elif self.armed and not -2 < signed(fb_sync - self.ref_count - self.d0, 16) < 2:
+            self.mon_flag = 1
+        if self.ref_count & (FREQ_PERIOD - 1) == FREQ_PERIOD - 1:
+            self.freq_err = ((fb_sync - self.freq_mark) & 0xFFFF) - FREQ_PERIOD
+            self.freq_mark = fb_sync
+        self.ref_count = (self.ref_count + 1) & 0xFFFF
+        self.gray_sync = self.gray_meta
+        self.gray_meta = gray(fb_count & 0xFFFF)
+
+        # apb writes take precedence over the calibration's own update
+        if write:
+            if paddr == CTRL:
+                self.ctrl = pwdata & CTRL_MASK
+            elif paddr == GAINS:
+                self.gains = pwdata & GAINS_MASK
+            elif paddr == PRESET:
+                self.preset = pwdata & PRESET_MASK
+            elif paddr == RECENTRE_REG:
+                recentre_next = pwdata & RECENTRE_MASK
+            elif paddr == LOCKCFG:
+                self.lockcfg = pwdata & LOCKCFG_MASK
+            elif paddr == SEARCH_REG:
+                self.search = pwdata & SEARCH_MASK
+
+        # commit
+        self.state = state_next
+        self.count = count_next & 0x3FFF
+        self.locked = locked_next
+        self.cal_fail = cal_fail_next
+        self.cal_done = cal_done_next
+        self.relock = relock_next
+        self.retries = retries_next
+        self.losses = losses_next
+        self.dco_en = 0 if state_next == OFF else 1
+        self.integral = integral_next
+        self.acq_integral = acq_integral_next
+        self.sd_acc = sd_acc_next
+        self.early_last = early
+        self.window = window_next
+        self.changes = changes_next
+        self.in_range = in_range_next
+        self.good_windows = good_next
+        self.bad_windows = bad_next
+        self.acq_mark = acq_mark_next
+        if window_next == 0:
+            self.gap_mark = gap
+        self.phase = phase_next
+        self.mark = mark_next
+        self.error_a = error_a_next
+        self.jump = jump_next
+        self.step_codes = step_codes_next
+        self.step_size = step_size_next
+        self.numerator = numerator_next
+        self.denominator = denominator_next
+        self.negative = negative_next
+        self.direction_up = direction_next
+        self.second = second_next
+        self.i_pre = i_pre_next
+        self.sum = sum_next
+        self.recentre = recentre_next
+        if pvt_next != self.pvt_code:
+            self.pvt_code = pvt_next
+            self.pvt = pvt_cells(pvt_next)
+        if acq_next != self.acq_code:
+            self.acq_code = acq_next
+            self.acq = (1 << acq_next) - 1
+        if trk_next != self.trk_code:
+            self.trk_code = trk_next
+            self.trk = (1 << trk_next) - 1
