@@ -1,0 +1,151 @@
+Corners and crossings
+=====================
+
+The sign-off runs every bench at three corners: tt at 1.8 V and 27 °C, ss at
+1.71 V and 125 °C with high resistors and capacitors, and ff at 1.89 V and
+−40 °C with low resistors and capacitors. The DCO rows are also held at −40 and
+125 °C of each corner. The specification's ranges allow further crossings,
+which CI does not hold. Each block's shortest bench was run once at each of
+them, outside CI, on the schematic. Estimated wire loads follow the passives
+(``wire`` 1.1 with high and 0.9 with low resistors and capacitors).
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow and cold
+     - ss
+     - 1.71 V
+     - −40 °C
+     - high
+   * - fast and hot at low supply
+     - ff
+     - 1.71 V
+     - 125 °C
+     - low
+   * - slow transistors, low passives
+     - ss
+     - 1.71 V
+     - −40 and 125 °C
+     - low
+   * - fast transistors, high passives
+     - ff
+     - 1.89 V
+     - −40 and 125 °C
+     - high
+
+DCO
+---
+
+Made by ``python3 benches/crossings.py --jobs 3``, which runs the dco bench's
+own code at each crossing and holds the range ends with 1% of margin
+(``fmin`` at most 2.475 GHz and ``fmax`` at least 2.646 GHz). The last two
+crossings were run at their worse temperature for the range, and the
+slow-transistor, low-passive crossing also at 125 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Temperature
+     - fmin (GHz)
+     - fmax (GHz)
+     - Drift (MHz)
+     - drift_cover
+     - Result
+   * - slow and cold
+     - −40 °C
+     - 2.1729
+     - 2.8794
+     - −41.1
+     - 1.392
+     - met
+   * - fast and hot at low supply
+     - 125 °C
+     - 2.4104
+     - 3.0276
+     - −36.4
+     - 1.394
+     - met
+   * - slow transistors, low passives
+     - −40 °C
+     - 2.4645
+     - 3.1014
+     - −51.1
+     - 0.971
+     - ``drift_cover`` missed
+   * - slow transistors, low passives
+     - 125 °C
+     - 2.434
+     - 3.044
+     - −51.1
+     - 0.971
+     - ``drift_cover`` missed
+   * - fast transistors, high passives
+     - 125 °C
+     - 2.1283
+     - 2.8061
+     - −30.5
+     - 1.835
+     - met
+
+Every crossing kept 59 or 60 codes of acquisition overlap, a largest tracking
+step of 71 to 83 kHz and a tracking span of 2.1 to 2.5 acquisition steps.
+
+With slow transistors and low passives the drift is largest while the bank
+steps are smallest, because the steps follow the MIM corner and the drift
+comes from the core transistors. Re-sizing the banks cannot recover it without
+tracking steps near 97 kHz. A tail current that falls by about 12% from −40 to
+125 °C would bring the drift there to about −28 MHz. The crossing stays listed
+in ``signoff/pending`` as ``crossing-dco-ss-low-passives`` until the bias
+carries such a slope.
+
+Clock path
+----------
+
+Made by ``python3 benches/block_crossings.py``, one nominal sample at each
+crossing. The duty row is that of the duty bench (45 to 55%). The other
+blocks have no row of their own, so their result says that the block works
+(div16 divides by 16). Jitter and aperture are estimates from simulated
+sensitivities and device noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Duty (%)
+     - div16 delay / jitter (ps)
+     - ref_buffer delay / jitter (ps)
+     - bbpd decision / aperture (ps)
+     - Result
+   * - slow and cold
+     - 49.47
+     - 530 / 0.148
+     - 161 / 0.037
+     - 25.4 / 0.051
+     - met
+   * - fast and hot at low supply
+     - 50.26
+     - 369 / 0.275
+     - 117 / 0.083
+     - 14.1 / 0.072
+     - met
+   * - slow transistors, low passives, 125 °C
+     - 50.73
+     - 528 / 0.430
+     - 153 / 0.088
+     - 20.8 / 0.090
+     - met
+   * - fast transistors, high passives, −40 °C
+     - 49.33
+     - 315 / 0.145
+     - 106 / 0.058
+     - 9.9 / 0.053
+     - met
