@@ -1,0 +1,139 @@
+Phase-domain model
+==================
+
+The model in ``model/`` steps the loop once a reference cycle. Its plant holds
+the DCO, the dividers and the BBPD of one corner, and its controller is the
+bit-true twin of ``pucon_ctrl`` (``model/ctrl.py``), so cold starts, band
+search, calibration, re-centring and lock detection run the logic that ships.
+Every parameter comes from block benches run at the same corner, and the
+parameter file that a run used is kept beside its figures.
+
+Every jitter and phase-noise figure of the model is an estimate from simulated
+sensitivities and device noise. ngspice has no periodic noise analysis and its
+devices are silent in transient, so no figure here is a measurement of random
+jitter on transistors.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Source
+     - Contents
+   * - DCO tuning
+     - ``pucon/dco.py``, operating point and AC analysis of every bank code,
+       anchored by transients at 200 fixed points a cycle
+     - tank capacitance of every PVT, acquisition and tracking code, and the
+       frequency as a function of capacitance, at −40 and 125 °C
+   * - DCO noise
+     - ``pucon/dco_noise.py``
+     - phase noise of each group of devices as a 1/f² level at 1 MHz and a
+       1/f³ corner
+   * - Clock path
+     - ``pucon/blocks.py``
+     - delay and white jitter of ``tank_buffer``, ``div2``, ``div16`` and
+       ``ref_buffer``
+   * - Detector
+     - ``pucon/blocks.py``
+     - decision point, aperture and delay of ``bbpd``
+   * - Reference
+     - fixed
+     - −135 dBc/Hz at 10 kHz falling to a −155 dBc/Hz floor, at 80 MHz
+
+The frequency of a code at a temperature between −40 and 125 °C is
+interpolated linearly between the two maps, so a temperature ramp sees the
+measured drift and each bank's own temperature coefficient.
+
+DCO noise
+---------
+
+Thirty-two small differential charge kicks of 20 fC, two periods apart, give
+the impulse sensitivity function Γ(φ) of the tank. Two transients are kicked
+with opposite charges, and Γ comes from half the difference of their
+zero-crossing times. The
+noise current of every device into the tank comes from ``.noise`` at 32
+operating points along one cycle, with the tank nodes held at each point of
+the swing. Each group of devices then contributes
+
+.. math::
+
+   \mathcal{L}(\Delta f) = \frac{\overline{\Gamma_\mathrm{eff}^2}\;
+   \overline{i_n^2}/\Delta f}{2\,q_\mathrm{max}^2\,(2\pi\Delta f)^2}
+
+in its 1/f² region, with Γ_eff = Γ·α the sensitivity weighted by the noise's
+own modulation over the cycle. Each device's flicker is taken as one slow
+process modulated along the cycle. Its density at the tank at 1 MHz from the
+same noise analyses is weighted by the mean of Γ times the sign of the
+device's transfer, which a small injection across the device gives, so that
+flicker reaching the tail current through the bias mirror is converted as the
+pushing of the tail current converts it. Without a sign the mean of |Γ|
+bounds it.
+
+Loop
+----
+
+The DCO phase advances by its frequency over each cycle, with the codes that
+the controller drove after the previous reference edge. A feedback edge
+leaves ``div16`` after every 32 DCO cycles, delayed by the tank buffer and
+dividers and moved by their white jitter. The BBPD compares it with the
+reference edge at its decision point, with a Gaussian aperture, and its latch
+hands the decision to the controller one cycle later. The controller's
+feedback count is the number of feedback edges before each reference edge,
+which the twin passes through its own Gray code and synchroniser.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Method
+   * - ``jitter_ps``
+     - the loop linearised about its bang-bang gain
+       :math:`K_{bb} = \sqrt{2/\pi}/\sigma`, with σ the rms phase error at
+       the detector, found by iteration. Reference, buffer, divider and
+       detector noise reach the output through H(f), DCO noise through
+       1 − H(f), and the detector's quantisation and the sigma-delta's are
+       added. The output phase is integrated from 10 kHz to 40 MHz at
+       1.28 GHz, and each source's share is printed. A noisy time-domain run
+       checks the total.
+   * - ``bandwidth_mhz``
+     - −3 dB frequency of the jitter transfer from reference to output in
+       tracking gear 2, measured on the noisy time-domain loop by a lock-in at
+       up to 16 tones between 0.1 and 10 MHz, one a lane
+   * - ``spur_dbc``
+     - sideband at 80 MHz of the 1.28 GHz output from the noiseless loop's
+       output phase at 32 points a cycle. The model holds no supply or
+       substrate coupling, so the figure covers the pattern of code updates
+       alone.
+   * - ``lock_us``
+     - cold start with the twin, band search included, worst of 64 lanes: 8
+       start phases over the reference period and 8 DCO offsets across one
+       PVT step. Each lane runs on through ratio calibration, and a drop of
+       ``locked`` there is counted.
+   * - ``ramp_slips``, ``ramp_phase_ps``
+     - a cold start at one end of the range, lock and calibration, then a
+       linear ramp to the other end over 800,000 reference cycles (10 ms),
+       from each end, with R calibrated and with calibration off and R
+       preset 10% above and below. Slips are the net difference of feedback
+       and reference edges, and the peak is the largest phase error at the
+       detector.
+
+Gear 2's gains are chosen by ``python3 -m model.run --choose`` over the
+parameter files of the three corners. A choice must keep the bandwidth
+between 0.5 and 2.0 MHz with under 3 dB of peaking at every corner, and an
+integral slew at least four times the ramp's drift, and the one with the least
+jitter at its worst corner is taken.
+
+Step response
+-------------
+
+The loop bench compares the model with the settling run on the loop's
+response to a 20 ps reference step in tracking gear 2. The model then runs
+noiseless, with the tracking gain, decision point and loop delay that the
+loop bench measures at its corner, from the same warm start, and the recovery
+time and the phase trajectory are compared. The first ten cycles of the
+transistor run in gear 1 are held to the model's first ten, code for code.
