@@ -39,16 +39,21 @@ def transistor_trace(folder):
 
 def main():
     folder = Path(sys.argv[1])
-    settle = np.loadtxt(folder / "settle_trace.txt")
+    trace = np.loadtxt(folder / "settle_trace.txt", ndmin=2)
+    if trace.shape[1] < 2:
+        raise ValueError("settle_trace.txt needs the settling run's and the model's phase error")
+    settle, model = trace[:, 0], trace[:, 1]
     skew, code, frequency = transistor_trace(folder)
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.2), dpi=100)
-    axes[0].plot(np.arange(len(settle)), settle, lw=0.9)
+    axes[0].plot(np.arange(len(settle)), settle, lw=0.9, label="settling run")
+    axes[0].plot(np.arange(len(model)), model, lw=0.7, ls="--", color="tab:orange", label="model, noiseless")
+    axes[0].legend(fontsize=7, loc="upper right")
     axes[0].axvline(loop.HOLD_BEFORE_STEP, color="grey", lw=0.6, ls="--")
     axes[0].axhspan(-10, 10, color="green", alpha=0.08)
     axes[0].set_xlabel("reference cycle")
     axes[0].set_ylabel("phase error at the BBPD (ps)")
-    axes[0].set_title("settling run: behavioural DCO and dividers", fontsize=9)
+    axes[0].set_title("tracking gear 2: behavioural DCO and dividers", fontsize=9)
 
     cycles = np.arange(len(skew))
     axes[1].plot(cycles, skew * 1e12, "o-", ms=3, label="fb less ref_clk (ps)")
@@ -57,7 +62,7 @@ def main():
     second = axes[1].twinx()
     second.step(cycles, (frequency - loop.F_NOM) / 1e3, where="mid", color="tab:red", label="DCO less 2.56 GHz (kHz)")
     second.set_ylabel("DCO offset (kHz)", color="tab:red")
-    axes[1].set_title("transistor run: whole deck, started 20 ps late", fontsize=9)
+    axes[1].set_title("tracking gear 1: whole deck, started 20 ps late", fontsize=9)
 
     figure.suptitle("Loop bench at tt, schematic, run of make loop", fontsize=9)
     figure.tight_layout()

@@ -40,8 +40,10 @@ RESET_RELEASE = 0.5e-9
 # the loop filter holds the presets from the third reference edge on
 START_RELEASE = FIRST_EDGE + 3.5 * T_REF
 ALIGN_CYCLE = 5
-HOLD_BEFORE_STEP = 512
-HOLD_AFTER_STEP = 512
+# gear 2 takes 450 to 700 cycles to settle a 20 ps error into its fast limit cycle in a
+# noiseless run, so each hold is twice the 512 cycles that its recovery alone needs
+HOLD_BEFORE_STEP = 1024
+HOLD_AFTER_STEP = 1024
 WINDOW = 64
 TRANSISTOR_CYCLES = 10
 
