@@ -7,8 +7,9 @@ it breaks, the fix taken into the plan and the test or run that covers it.
 Findings DR1 to DR8 come from the first reading. Cases C1 to C4 come from a
 second reading and were each shown on a cycle model of the plan's own
 equations (``model/plan_cases.py``, checked by ``tests/test_plan_cases.py``).
-A part that is not built yet has its test named and listed in
-``signoff/pending``.
+Findings R1 to R9 come from the review of the first transistor loop and of
+the plan changed after it. A part that is not built yet has its test named
+and listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +27,10 @@ A part that is not built yet has its test named and listed in
      - lock_time
      - Counts are used as numbers: 256 and 512 cycles give the frequency and
        the PVT step, 1,024 cycles check the neighbour (1,792 cycles).
-     - Not built yet. The model's cold start from 64 start phases at each
-       corner, and a logic-bench case with an unlucky start phase.
+     - The model's cold start over 64 lanes of start phase and DCO offset
+       across a PVT step at each corner (``model.lock_us``), and the logic
+       bench's ``cold_start`` case, whose 64 lanes include an unlucky start
+       phase.
    * - DR2
      - The search ends up to a PVT step plus a count error off, so the
        acquisition gear settles at code 56 to 61, and an 8 MHz drift rails
@@ -36,16 +39,18 @@ A part that is not built yet has its test named and listed in
      - The acquisition code is held at 32 during the search, and a gear that
        settles outside codes 20 to 44 moves the PVT code one step to the
        centre. The acquisition half range must hold the drift over 165 °C.
-     - Not built yet. The model's ramp from a cold start at each end and
-       each corner. The dco bench prints the drift (``dco.drift_mhz``).
+     - The model's ramp from a cold start at each end at each corner
+       (``model.ramp_slips``, ``model.ramp_phase_ps``). The dco bench prints
+       the drift (``dco.drift_mhz``) and ``dco.drift_cover``.
    * - DR3
      - With R wrong by 20%, gear 2 lets the phase run 37 ps after a
        re-centring, lock is lost, and the third loss restarts the search.
      - ramp_slips, ramp_phase
      - Re-centring runs 256 cycles in gear 1 with the sign-change test held,
        R is kept per direction, and a loss relocks from the current codes.
-     - Not built yet. The model's ramp with R preset ±40% wrong, and a
-       logic-bench case of re-centring both ways.
+     - The logic bench's ``recentre`` case (both ways at the largest R, R
+       preset 40% wrong), and the model's ramp with R calibrated and preset
+       10% wrong each way.
    * - DR4
      - Ratio calibration in gear 2 steps the acquisition code without moving
        I, costing about 290 µs and a 1.2 ns phase peak.
@@ -53,14 +58,16 @@ A part that is not built yet has its test named and listed in
      - Calibration runs after ``locked`` in gear 1, moves I by the default R
        in the same cycle, and takes 512 settling and 256 averaging cycles
        each way.
-     - Not built yet. The model's cold start continues through calibration
-       with ``locked`` held and the peak phase printed.
+     - The model's cold start runs on through calibration with ``locked``
+       held, and prints ``model.calibration_peak_ps``. The logic bench's
+       ``ratio_calibration`` case.
    * - DR5
      - D0 taken only at the first lock leaves dozens of counts in D after a
        restart, so ``mon_flag`` rises on a locked loop.
      - monitor_false
      - D0 is taken, and the flag cleared, at every rising edge of ``locked``.
-     - Not built yet. A logic-bench case of relock after a forced loss.
+     - The logic bench's ``relock`` case, and ``logic.monitor_false_flags``
+       over every case and the whole temperature ramp.
    * - DR6
      - A 20 kHz step is 8 ppm, trap integration at 50 points a cycle reads
        the tank 1,300 ppm low, and 225 transient frequencies a temperature
@@ -78,7 +85,7 @@ A part that is not built yet has its test named and listed in
      - ``loop.locked`` is judged from the phase error at the BBPD and the
        counts, with a 20 ps start and a 20 ps step, and the two-run form
        takes over where one run would exceed 25 minutes.
-     - The loop bench (``benches/loop.py``), which prints
+     - The loop bench (``benches/pll.py loop``), which prints
        ``seconds_per_cycle``. It runs in the two-run form, as the README
        explains.
    * - DR8
@@ -87,8 +94,8 @@ A part that is not built yet has its test named and listed in
      - lock_time
      - The gear ends on a settling test and hands over ``floor`` of its
        integral.
-     - Not built yet. The model's cold start at the worst start phase, and a
-       logic-bench case where the settling test must wait.
+     - The model's cold start over 64 lanes, and the logic bench's
+       ``acquisition_wait`` case.
    * - C1
      - Lock is lost at acquisition code 60 with the DCO needing 68. The
        integral clamps, the phase slips at about 237 kHz, the settling test
@@ -99,8 +106,9 @@ A part that is not built yet has its test named and listed in
        cycles, longer than the worst in-range pull-in (9,344 cycles). A
        time-out counts as a miss: it steps the PVT code, restarts the search
        after a relock, or sets ``cal_fail`` after the last try.
-     - Shown by ``plan_cases.case_acquisition_exit``. Not built yet: a
-       logic-bench case where calibration cannot succeed.
+     - Shown by ``plan_cases.case_acquisition_exit``. The logic bench's
+       ``calibration_fail`` case, with the DCO out of reach, must raise
+       ``cal_fail``.
    * - C2
      - Locked at I = 18 with 15 kHz steps, the first calibration step needs
        a tracking code near -9. The code rails, the phase slides 470 ps with
@@ -109,8 +117,10 @@ A part that is not built yet has its test named and listed in
      - ramp_phase, ramp_slips
      - Re-centring is suspended during calibration, which steps up first
        when floor(I) is 32 or more and down first otherwise.
-     - Shown by ``plan_cases.case_ratio_calibration``. Not built yet: the
-       model's cold start through calibration at I from 8 to 56.
+     - Shown by ``plan_cases.case_ratio_calibration``. The logic bench's
+       ``ratio_calibration`` case from floor(I) of 8.5 to 55.5, with
+       ``locked`` held. At 56 the dither reaches code 57, outside the lock
+       detector's margin, so the case stops half a code short of it.
    * - C3
      - Counts of 256 and 512 cycles resolve 10 MHz, so a small first jump
        gives a PVT step of zero (a division by zero) or one wrong by several
@@ -118,8 +128,8 @@ A part that is not built yet has its test named and listed in
      - lock_time
      - The measured PVT step is used only when the first jump is at least
        16 codes, and the default step otherwise.
-     - Shown by ``plan_cases.case_band_search``. Not built yet: a logic-bench
-       sweep of DCO offset and start phase.
+     - Shown by ``plan_cases.case_band_search``. The logic bench's
+       ``cold_start`` case sweeps DCO offset and start phase.
    * - C4
      - With tracking steps of 15 to 30 kHz and KP of one step, the loop
        bandwidth is 4 to 7.5 MHz on the cycle model (1.9 to 3.7 MHz by the
@@ -130,6 +140,70 @@ A part that is not built yet has its test named and listed in
        of every 2 or 4), with the integral's fraction dithered onto the
        tracking bank by a first-order sigma-delta. Gating the proportional
        step alone stays near 2 MHz.
-     - Shown by ``plan_cases.case_bandwidth``. Still open: the PI filter has only
-       whole-step KP, and the model that chooses the gains and reports the
-       bandwidth is not built yet.
+     - Shown by ``plan_cases.case_bandwidth``. Gear 2 now has sub-step KP
+       with the sigma-delta (R2), and ``model.bandwidth_mhz`` holds it.
+   * - R1
+     - The settled centre moved −38 to −42 MHz over 165 °C against an
+       acquisition range of 25 MHz, so a ramp from either end rails the bank.
+     - ramp_slips, ramp_phase
+     - Acquisition steps near 1.9 MHz (about 110 MHz of range), tracking
+       steps of 60 to 83 kHz through a re-sized divider, and the locked row
+       ``dco_drift_cover``.
+     - ``dco.drift_cover`` in the dco bench at every corner and both
+       temperatures, the crossings in the corners document, and the model's
+       ramp from each end.
+   * - R2
+     - Whole-step KP put the loop at 4 to 7.5 MHz (case C4).
+     - bandwidth
+     - The filter keeps the fraction of I + KP·e, and a first-order
+       sigma-delta turns it into the tracking code. KP runs from 2^-4 to 2^2.
+     - ``model.bandwidth_mhz`` (locked row ``bandwidth``), and the logic
+       bench's ``mean_code`` case over 1,024 cycles.
+   * - R3
+     - With a span of two acquisition steps the fixed window 16..48 makes
+       re-centring chatter.
+     - ramp_phase, monitor_false
+     - The window is 32 ± W with 2W ≥ R + 8.
+     - The logic bench's ``recentre`` case (no step back within the hold),
+       and the model's ramp.
+   * - R4
+     - A ratio R wrong by 40% lets one re-centring build about 60 ps.
+     - ramp_phase
+     - Ratio calibration holds R within 10%.
+     - The logic bench's ``ratio_calibration`` case, and the model's ramp
+       with R preset 10% wrong each way.
+   * - R5
+     - On a clean clone ``make check`` stopped at "No module named pytest".
+     - set-up
+     - ``make check`` and ``make loop`` install the packages of
+       ``requirements.txt`` first.
+     - Both commands on a clean clone with a Python that lacks the packages.
+   * - R6
+     - Gear 1 had a fixed length and could not absorb the hand-over residual.
+     - lock_time
+     - The hand-over rounds the acquisition integral and presets the
+       tracking integral with the fraction times R. Gear 1 ends on the window
+       test or after 2,048 cycles.
+     - The model's cold start over 64 lanes, and the logic bench's
+       ``cold_start`` case.
+   * - R7
+     - Calibration near code 32 drove the tracking code to a rail and
+       dropped ``locked``.
+     - lock_time, ramp_phase
+     - Calibration holds the rail test as well as the sign-change test.
+     - The logic bench's ``ratio_calibration`` case with ``locked`` held,
+       and ``model.calibration_peak_ps`` with the count of drops.
+   * - R8
+     - KI 2^-6 with KP 2^-3 doubles the bandwidth and peaks by 5 dB.
+     - bandwidth
+     - Gear 2 uses KI 2^-8, chosen by the model with the integral path.
+     - ``model.bandwidth_mhz`` and ``model.peaking_db``, and the gain table
+       of ``python3 -m model.run --choose``.
+   * - R9
+     - The settling run never reached gear 2.
+     - lock_tt, lock_corners, model_agreement
+     - The settling run warm-starts in gear 2 and is judged there, while the
+       ten transistor cycles stay in gear 1. Gear 2 needs 450 to 700 cycles
+       to settle a 20 ps start in a noiseless run, so the run holds 1,024
+       cycles on each side of the step.
+     - ``loop.locked`` and ``loop.model_error_pct`` from the loop bench.
