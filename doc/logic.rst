@@ -164,18 +164,33 @@ Acquisition gear
 
 The acquisition gear runs the PI law on the acquisition bank with KP of one
 code and KI of 1/4 code, without the sigma-delta, while the tracking code is
-held at 32. Its integral has the format of the tracking integral. The
-settling test is made at the end of every 64-cycle window. It passes when the
-window held LOCK_CHANGES sign changes or more, the whole part of the integral
-moved by at most one code, and the difference between the feedback and
-reference counts moved by at most one. The last condition rejects the beat of
-a loop that slips cycles, which also toggles the BBPD. After 16,384 cycles
-without a pass the gear times out.
+held at 32. Its integral has the format of the tracking integral, and the
+bank code is ``floor(I) + e``. The settling test is made at the end of every
+64-cycle window. It passes when the window held LOCK_CHANGES sign changes or
+more, the whole part of the integral stayed within one code of its value at
+the end of the previous window (or at the entry) in every cycle of the
+window, and the difference between the feedback and reference counts moved by
+at most one. The last condition rejects the beat of a loop that slips cycles,
+which also toggles the BBPD. After 16,384 cycles without a pass the gear
+times out.
 
-At the end the integral is rounded to the nearest acquisition code. The
-remainder f (from -1/2 to 1/2 code) sets the tracking integral to
-``32 + f × R``, with RATIO_UP for a positive remainder and RATIO_DOWN for a
-negative one, and the tracking code starts at the whole part of that value.
+The hand-over uses the sum S of the bank codes over the 64 cycles of the
+passing window, in 1/64 code. The window mean is rounded half up to the
+acquisition code ``A = floor((S + 32) / 64)``, and the remainder
+``f = S / 64 - A`` (from -1/2 to 31/64 code) presets the tracking integral to
+``32 + f × R``, truncated to 2^-10 code. R is RATIO_UP when f is zero or
+positive and RATIO_DOWN when it is negative. A positive f means that the
+frequency is centred by more capacitance than code A gives, so the tracking
+code starts above 32 at the whole part of the preset.
+
+The mean of the bank code is used rather than the integral. Because the
+integral moves in quarter codes and the code takes its floor, the mean of I
+lies about 3/8 code above the code that centres the frequency, and I itself
+dithers by about one code. The integral must stay within one code for the
+whole window, because the mean code of a window that ends a pull-in is biased
+toward the side the loop came from.
+For R up to ``2 × (32 - MARGIN)`` (48 codes) the preset lies within
+MARGIN..64-MARGIN, and gear 1 starts clear of the rails.
 
 During a cold start, a time-out or a rounded code outside 28..36 is a miss.
 A miss moves the PVT code one step toward the centre of the acquisition
@@ -669,7 +684,9 @@ Verification
        (cold start around a cycle model of the DCO with a slip, a stuck
        detector, drift and a reset, warm starts and manual mode, acquisition
        misses and ``cal_fail``, random traffic with resets), a planted output change that
-       must be reported, and known answers for the twin's parts
+       must be reported, and known answers for the twin's parts, among them
+       the hand-over arithmetic with unequal ratios and a residual below 1/4
+       acquisition step at eight hand-overs of the cycle model
    * - ``make rtl-test``
      - the self-checking unit testbench (registers, bus errors, decoders,
        proportional sign, sigma-delta mean, lock and monitor flag, FREQ_ERR,

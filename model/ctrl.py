@@ -173,6 +173,8 @@ class Ctrl:
         self.bad_windows = 0
         self.acq_mark = 0
         self.gap_mark = 0
+        self.acq_window_sum = 0
+        self.acq_strayed = 0
 
         self.phase = COUNT_A
         self.mark = 0
@@ -328,6 +330,8 @@ class Ctrl:
         good_next = self.good_windows
         bad_next = self.bad_windows
         acq_mark_next = self.acq_mark
+        acq_window_sum_next = 0
+        acq_strayed_next = 0
         phase_next = self.phase
         mark_next = self.mark
         error_a_next = self.error_a
@@ -483,15 +487,20 @@ class Ctrl:
             acq_integral_next = clamp(self.acq_integral + e * ACQUIRE_KI, 0, INTEGRAL_TOP)
             whole = acq_integral_next >> 10
             acq_next = clamp(whole + e, 0, CODE_TOP)
+            code_total = self.acq_window_sum + acq_next
+            acq_window_sum_next = 0 if window_end else code_total
+            strayed = self.acq_strayed or abs(whole - self.acq_mark) > 1
+            acq_strayed_next = 0 if window_end else int(strayed)
             timeout = count == ACQUIRE_CYCLES - 1
             settled = False
             if window_end:
                 gap_change = signed(gap - self.gap_mark, 16)
-                settled = (changes_total >= (lockcfg & 0x3F) and abs(whole - self.acq_mark) <= 1
-                           and -1 <= gap_change <= 1)
+                settled = changes_total >= (lockcfg & 0x3F) and not strayed and -1 <= gap_change <= 1
                 acq_mark_next = whole
+            # the bank code averaged over the window, because the integral's own mean sits
+            # about 3/8 code above the centring code (floor plus quarter-code steps)
             if settled or timeout:
-                rounded = min((acq_integral_next + 512) >> 10, CODE_TOP)
+                rounded = (code_total + 32) >> 6
                 up = rounded > 32
                 handover = 0
                 if self.relock:
@@ -510,6 +519,8 @@ class Ctrl:
                     acq_integral_next = CENTRE
                     acq_next = 32
                     acq_mark_next = 32
+                    acq_window_sum_next = 0
+                    acq_strayed_next = 0
                     count_next = 0
                     window_next, changes_next, in_range_next = 0, 0, 1
                 elif timeout:
@@ -518,10 +529,10 @@ class Ctrl:
                 else:
                     handover = 1
                 if handover:
-                    fraction = acq_integral_next - (rounded << 10)
+                    fraction = code_total - (rounded << 6)
                     ratio = ratio_up if fraction >= 0 else ratio_down
                     acq_next = rounded
-                    integral_next = clamp(CENTRE + ((fraction * ratio) >> 10), 0, INTEGRAL_TOP)
+                    integral_next = CENTRE + ((fraction * ratio) >> 6)
                     load_trk = integral_next >> 10
                     state_next = TRACK1 if gear1_cycles else TRACK2
                     count_next = 0
@@ -691,6 +702,8 @@ class Ctrl:
         self.good_windows = good_next
         self.bad_windows = bad_next
         self.acq_mark = acq_mark_next
+        self.acq_window_sum = acq_window_sum_next
+        self.acq_strayed = acq_strayed_next
         if window_next == 0:
             self.gap_mark = gap
         self.phase = phase_next

@@ -159,6 +159,8 @@ module pucon_ctrl #(
   logic [3:0]  good_windows, good_next;
   logic [3:0]  bad_windows, bad_next;
   logic [5:0]  acq_mark, acq_mark_next;
+  logic [12:0] acq_window_sum, acq_window_sum_next;
+  logic        acq_strayed, acq_strayed_next;
   logic [15:0] gap, gap_mark;
   logic signed [15:0] gap_change;
 
@@ -286,15 +288,15 @@ module pucon_ctrl #(
   logic               in_range_total;
   logic               good, bad, rail;
   logic               start, search_start, lose, filter_on, load_trk, handover, step;
-  logic               step_up, timeout, settled, miss, up, measured;
+  logic               step_up, timeout, strayed, settled, miss, up, measured;
   logic [6:0]         trk_load;
   logic [15:0]        kp, ki;
   logic [15:0]        base;
   logic [5:0]         whole;
   logic [6:0]         rounded;
-  logic signed [11:0] fraction;
+  logic [12:0]        code_total;
+  logic signed [13:0] fraction;
   logic signed [27:0] fraction_scaled;
-  logic signed [17:0] preset_sum;
   logic signed [17:0] difference;
   logic signed [15:0] error;
   logic [15:0]        counted;
@@ -328,6 +330,8 @@ module pucon_ctrl #(
     acq_integral_next = acq_integral;
     sd_acc_next       = '0;
     acq_mark_next     = acq_mark;
+    acq_window_sum_next = '0;
+    acq_strayed_next  = 1'b0;
     good_next         = good_windows;
     bad_next          = bad_windows;
     phase_next        = phase;
@@ -356,6 +360,7 @@ module pucon_ctrl #(
     step         = 1'b0;
     step_up      = 1'b0;
     timeout      = 1'b0;
+    strayed      = 1'b0;
     settled      = 1'b0;
     miss         = 1'b0;
     up           = 1'b0;
@@ -365,9 +370,9 @@ module pucon_ctrl #(
     base         = integral;
     whole        = '0;
     rounded      = '0;
+    code_total   = '0;
     fraction     = '0;
     fraction_scaled = '0;
-    preset_sum   = '0;
     difference   = '0;
     error        = '0;
     counted      = '0;
@@ -569,18 +574,22 @@ module pucon_ctrl #(
           whole = acq_integral_next[15:10];
           code_sum = early ? $signed({3'b000, whole}) + 9'sd1 : $signed({3'b000, whole}) - 9'sd1;
           acq_next = (code_sum < 0) ? 7'd0 : (code_sum > 9'sd64) ? CODE_TOP : 7'(code_sum);
+          code_total = acq_window_sum + 13'(acq_next);
+          acq_window_sum_next = window_end ? 13'd0 : code_total;
+          strayed = acq_strayed || ((whole > acq_mark) ? (whole - acq_mark > 6'd1) : (acq_mark - whole > 6'd1));
+          acq_strayed_next = window_end ? 1'b0 : strayed;
 
           timeout = (count == ACQUIRE_LAST);
           if (window_end) begin
-            settled = (changes_total >= 7'(lock_changes)) &&
-                      ((whole > acq_mark) ? (whole - acq_mark <= 6'd1) : (acq_mark - whole <= 6'd1)) &&
+            settled = (changes_total >= 7'(lock_changes)) && !strayed &&
                       (gap_change >= -16'sd1) && (gap_change <= 16'sd1);
             acq_mark_next = whole;
           end
 
+          // the bank code averaged over the window, because the integral's own mean sits
+          // about 3/8 code above the centring code (floor plus quarter-code steps)
           if (settled || timeout) begin
-            rounded = (17'(acq_integral_next) + 17'd512 >= 17'(65536)) ? CODE_TOP
-                    : 7'((17'(acq_integral_next) + 17'd512) >> 10);
+            rounded = 7'((code_total + 13'd32) >> 6);
             up   = (rounded > CODE_CENTRE);
             miss = timeout || (rounded < ACQUIRE_LOW) || (rounded > ACQUIRE_HIGH);
             if (relock) begin
@@ -599,6 +608,8 @@ module pucon_ctrl #(
               acq_integral_next = INTEGRAL_CENTRE;
               acq_next          = CODE_CENTRE;
               acq_mark_next     = 6'd32;
+              acq_window_sum_next = '0;
+              acq_strayed_next  = 1'b0;
               count_next        = '0;
               window_next       = '0;
               changes_next      = '0;
@@ -612,12 +623,10 @@ module pucon_ctrl #(
 
             // hand-over to tracking
             if (handover) begin
-              fraction        = 12'($signed({1'b0, acq_integral_next}) - $signed({1'b0, rounded, 10'd0}));
-              ratio           = fraction[11] ? ratio_down : ratio_up;
+              fraction        = $signed({1'b0, code_total}) - $signed({1'b0, rounded, 6'd0});
+              ratio           = fraction[13] ? ratio_down : ratio_up;
               fraction_scaled = fraction * $signed({1'b0, ratio});
-              preset_sum      = $signed({2'b00, INTEGRAL_CENTRE}) + 18'(fraction_scaled >>> 10);
-              integral_next   = (preset_sum < 0) ? 16'd0 : (preset_sum > 18'sd65535) ? 16'hffff
-                              : preset_sum[15:0];
+              integral_next   = INTEGRAL_CENTRE + 16'(fraction_scaled >>> 6);
               acq_next        = rounded;
               load_trk        = 1'b1;
               trk_load        = {1'b0, integral_next[15:10]};
@@ -850,6 +859,8 @@ module pucon_ctrl #(
       good_windows <= '0;
       bad_windows  <= '0;
       acq_mark     <= '0;
+      acq_window_sum <= '0;
+      acq_strayed  <= 1'b0;
       gap_mark     <= '0;
 
       phase        <= COUNT_A;
@@ -917,6 +928,8 @@ module pucon_ctrl #(
       good_windows <= good_next;
       bad_windows  <= bad_next;
       acq_mark     <= acq_mark_next;
+      acq_window_sum <= acq_window_sum_next;
+      acq_strayed  <= acq_strayed_next;
       if (window_next == 6'd0)
         gap_mark <= gap;
 

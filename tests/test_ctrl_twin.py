@@ -347,6 +347,68 @@ def test_divider_matches_floor_division_and_saturates_on_zero():
     assert ctrl.divide(5, 0) == ctrl.DIVIDE_MASK
 
 
+def acquisition_window_end(acq_integral, window_sum, ratio_up, ratio_down):
+    """A twin in the acquisition gear one edge before the end of a window that passes the settling test."""
+    twin = ctrl.Ctrl(RECENTRE_RESET=ctrl.recentre_word(ratio_up, ratio_down))
+    twin.reset_sync = 3
+    twin.state = ctrl.ACQUIRE
+    twin.count = 1023
+    twin.window = 63
+    twin.changes = 12
+    twin.acq_integral = acq_integral
+    twin.acq_mark = acq_integral >> 10
+    twin.acq_window_sum = window_sum
+    return twin
+
+
+# the integral steps to 31.75 and the bank code to 32 on this edge, so the
+# window holds 1933 + 32, 1983 + 32 and 2048 + 32 sixty-fourths of a code
+@pytest.mark.parametrize("window_sum, acq, integral", [
+    (1933, 31, 32 - 19 / 64 * 36),
+    (1983, 31, 32 + 31 / 64 * 20),
+    (2048, 33, 32 - 32 / 64 * 36),
+])
+def test_hand_over_rounds_the_mean_bank_code_and_presets_the_remainder(window_sum, acq, integral):
+    twin = acquisition_window_end(int(31.5 * ctrl.ONE), window_sum, 20 << 10, 36 << 10)
+    twin.step(1, 0)
+    assert twin.state == ctrl.TRACK1
+    assert twin.acq_code == acq
+    assert twin.integral == integral * ctrl.ONE
+    assert twin.trk_code == int(integral)
+    assert twin.acq_window_sum == 0
+
+
+def test_hand_over_waits_for_the_settling_test():
+    twin = acquisition_window_end(int(31.5 * ctrl.ONE), 1933, 20 << 10, 36 << 10)
+    twin.changes = 3
+    twin.step(1, 0)
+    assert twin.state == ctrl.ACQUIRE
+    assert twin.acq_window_sum == 0
+
+
+def hand_over_residual(offset, seed):
+    """Frequency left at the hand-over with the preset integral, in acquisition steps."""
+    twin = ctrl.Ctrl(BIAS_CYCLES=4)
+    plant = Plant(offset, seed)
+    count = 0
+    for _ in range(20000):
+        early, edges = plant.advance(twin)
+        count += edges
+        before = twin.state
+        twin.step(early, count)
+        if before == ctrl.ACQUIRE and twin.state == ctrl.TRACK1:
+            ratio = plant.offset - PVT_STEP * (twin.pvt_code - 40) - ACQ_STEP * (twin.acq_code - 32) \
+                - TRK_STEP * (twin.integral / ctrl.ONE - 32)
+            return ratio / ACQ_STEP
+    raise AssertionError("no hand-over to tracking gear 1")
+
+
+def test_hand_over_leaves_a_quarter_of_an_acquisition_step_at_most():
+    # the plant's ratio is 27.5 tracking steps an acquisition step, near the default 28
+    residuals = [hand_over_residual(0.0014 * n / 8 + 0.0001, seed=20 + n) for n in range(8)]
+    assert max(abs(value) for value in residuals) < 0.25, residuals
+
+
 def test_window_half_width_covers_the_ratio():
     for whole in range(4, 40):
         ratio = (whole << 10) + 1023
