@@ -192,17 +192,28 @@ def main():
     row("largest over smallest step", steps.max() / steps.min(), "", "at most 2")
     row("span in acquisition steps", 2 * steps.sum() / unit, "", "the dco bench gives 2.2 to 2.5")
 
-    # bias, resistor over a diode mirrored 20:1
+    # bias, resistor over a short diode mirrored about 20:1
     print("\nbias")
     reference = 150e-6
     across = 1.8 - 0.03 - 0.79
     nominal = across / reference
     row("reference current", reference * 1e6, "uA", f"{1.8 * reference * 1e3:.2f} mW")
-    row("diode width for 20:1", tail_width / 20, "um", "l = 0.5")
+
+    # the diode is 0.3 um long against the tail's 0.5 um for the temperature slope, so its width
+    # comes from an operating-point run of the tail current and not from the width ratio
+    row("diode width", 15.0, "um", "l = 0.3, 2.94 mA in the tail at tt and 27 C")
     for name, share, width in (("main, 0.8 of code 2", 0.8, 1.41), ("ibias1 leg, 0.2", 0.2, 0.35),
                                ("ibias0 leg, 0.1", 0.1, 0.35)):
         resistance = nominal / share
         row(name, resistance / 1e3, "kohm", f"l = {poly_length(resistance, width):.1f} um at w = {width}")
+
+    # gate filter, with about 2 pF of tail gate beside the mim
+    filter_resistance = 200e3
+    filter_capacitance = mim_side(20e-12)
+    pole = 1 / (2 * math.pi * filter_resistance * (20e-12 + 2e-12))
+    row("filter resistor", filter_resistance / 1e3, "kohm", f"l = {poly_length(filter_resistance, 0.35):.0f} um at w = 0.35")
+    row("filter capacitor", 20, "pF", f"side {filter_capacitance:.0f} um")
+    row("filter pole", pole / 1e3, "kHz", "mirror noise at 1 MHz down by about 28 dB")
 
     # centring capacitance left after the banks and devices at the middle codes
     print("\ncentring")

@@ -16,7 +16,25 @@ xtrim1 leg1 ibias1 diode vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1
 xtrim0 leg0 ibias0 diode vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 1% of the leg voltage
 
 * mirror
-xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/20 of the tail, same finger, 150 ua
-xfilter diode tail_gate vss sky130_fd_pr__res_high_po_0p35 l=2 $ with the tail gate, a pole near 50 mhz, so the bias settles within one reference cycle
-xfiltercap tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ adds 0.2 pf to the tail gate
+* the diode is shorter than the tail on purpose. its gate voltage falls faster with temperature
+* than the 0.5 um tail needs to hold its current, so the tail current falls by about 16% from
+* -40 to 125 c at tt, which offsets part of the fall of the tank frequency
+xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 m=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 0.3 um sets the temperature slope, width gives 2.94 ma in the tail at tt 27 c
+
+* gate filter
+* the slow filter removes the mirror's flicker and thermal noise above 40 khz. a bypass
+* switch shorts the filter resistor for 0.4 to 0.9 us after en rises, so the gate line
+* still reaches its operating point within the bias settle time
+xfilter diode tail_gate vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm, with the gate capacitance a pole near 40 khz
+xfiltercap tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pf, divides the start-up kick through the tail's gate-drain capacitance
+xbypass diode boost tail_gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.3 kohm, the diode current then charges the gate line in about 0.1 us
+
+* start-up pulse
+xlaten late en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resets the timer while disabled
+xlatep late en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, under 1 ua into the timer capacitor
+xlatecap late vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pf, 0.4 to 0.9 us to the nor threshold
+xboostp1 mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ twice minimum, series pair of the nor
+xboostp2 boost late mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ as xboostp1
+xboostn1 boost en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xboostn2 boost late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends

@@ -12,7 +12,7 @@ xpairp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 ad=2.32 as
 xpairp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xpairp1
 
 * tail
-xtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20x the bias diode, 3 ma with about 0.15 v to saturate
+xtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 20x the bias diode current, 3 ma with about 0.15 v to saturate
 
 * band centring
 xcentre outp outn sky130_fd_pr__cap_mim_m3_1 w=20.81 l=20.81 $ puts pvt 40, acq 32, trk 32 at 2.56 ghz at tt
