@@ -47,8 +47,8 @@ DCO
 Made by ``python3 benches/crossings.py --jobs 3``, which runs the dco bench's
 own code at each crossing and holds the range ends with 1% of margin
 (``fmin`` at most 2.475 GHz and ``fmax`` at least 2.646 GHz). The last two
-crossings were run at their worse temperature for the range, and the
-slow-transistor, low-passive crossing also at 125 °C.
+crossings were run at their worse temperature for the range. The figures are
+those of the bias with the falling tail current (``spice/dco_bias.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -62,50 +62,44 @@ slow-transistor, low-passive crossing also at 125 °C.
      - Result
    * - slow and cold
      - −40 °C
-     - 2.1729
-     - 2.8794
-     - −41.1
-     - 1.392
+     - 2.1751
+     - 2.8808
+     - −34.9
+     - 1.66
      - met
    * - fast and hot at low supply
      - 125 °C
-     - 2.4104
-     - 3.0276
-     - −36.4
-     - 1.394
+     - 2.4158
+     - 3.0338
+     - −18.9
+     - 2.69
      - met
    * - slow transistors, low passives
      - −40 °C
-     - 2.4645
-     - 3.1014
-     - −51.1
-     - 0.971
-     - ``drift_cover`` missed
-   * - slow transistors, low passives
-     - 125 °C
-     - 2.434
-     - 3.044
-     - −51.1
-     - 0.971
-     - ``drift_cover`` missed
+     - 2.4675
+     - 3.0996
+     - −34.6
+     - 1.43
+     - met
    * - fast transistors, high passives
      - 125 °C
-     - 2.1283
-     - 2.8061
-     - −30.5
-     - 1.835
+     - 2.1311
+     - 2.8124
+     - −18.1
+     - 3.11
      - met
 
 Every crossing kept 59 or 60 codes of acquisition overlap, a largest tracking
-step of 71 to 83 kHz and a tracking span of 2.1 to 2.5 acquisition steps.
+step of 70 to 84 kHz and a tracking span of 2.25 to 2.48 acquisition steps.
+The slow-transistor, low-passive crossing keeps the least margin, 7.5 MHz
+below the 2.475 GHz bound for ``fmin``.
 
-With slow transistors and low passives the drift is largest while the bank
-steps are smallest, because the steps follow the MIM corner and the drift
-comes from the core transistors. Re-sizing the banks cannot recover it without
-tracking steps near 97 kHz. A tail current that falls by about 12% from −40 to
-125 °C would bring the drift there to about −28 MHz. The crossing stays listed
-in ``signoff/pending`` as ``crossing-dco-ss-low-passives`` until the bias
-carries such a slope.
+With the first bias, whose tail current was flat over temperature, the same
+crossing drifted by −51.1 MHz and ``drift_cover`` was 0.97, because the bank
+steps follow the MIM corner and the drift comes from the core transistors. A
+mirror diode shorter than the tail now makes the tail current fall by about
+16% from −40 to 125 °C, which brought the drift there to −34.6 MHz
+(``doc/failures/dco-bias-drift-flicker.rst``).
 
 Clock path
 ----------
