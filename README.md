@@ -3,12 +3,15 @@
 PUCON is a 1.28 GHz fabric clock IP for a network-switch ASIC on SKY130. It
 multiplies an 80 MHz reference by 16 with a bang-bang digital PLL built around
 a varactorless LC DCO at 2.56 GHz. The DCO tunes only through switched
-`cap_mim_m3_1` banks (PVT, acquisition and a fine tracking bank that reaches
-the tank through a capacitive divider). A TSPC divide-by-2 gives the output,
-a TSPC divide-by-16 returns 80 MHz to a TSPC flip-flop phase detector, and
-SystemVerilog logic on the reference clock closes the loop through a PI
-filter with power-of-two gains. The supply is 1.8 V ±5% and the range is
-−40 to 125 °C.
+`cap_mim_m3_1` banks: a PVT bank, a thermometric acquisition bank that carries
+temperature, and a fine tracking bank that reaches the tank through a
+capacitive divider. A TSPC divide-by-2 gives the output, a TSPC divide-by-16
+returns 80 MHz to a TSPC flip-flop phase detector, and the controller
+`pucon_ctrl` on the reference clock searches the bands, closes the loop
+through a PI filter with a sigma-delta on its fraction, re-centres the
+tracking bank as temperature drifts, calibrates the ratio of the two banks,
+detects lock and monitors the output frequency. The supply is 1.8 V ±5% and
+the range is −40 to 125 °C.
 
 ```
  ref_in ─► ref_buffer ─► ref_clk ─────────────┬───────────► logic clock
@@ -16,56 +19,85 @@ filter with power-of-two gains. The supply is 1.8 V ±5% and the range is
               ┌────────────── bbpd ◄──────────┘
               │  (d = fb_clk, ck = ref_clk)
               ▼ early
- ┌──────────────────────────┐  pvt[7:0] acq[63:0] trk[63:0]  ┌────────────────────────────┐
- │ pucon_dlf (SystemVerilog) │ ─────────────────────────────► │ DCO 2.56 GHz                │
- │ PI filter, gears 1 and 2, │                                │ coil (pi, Q 10)             │
- │ warm start, manual mode   │                                │ dco_core (pair, tail, trk)  │
- └──────────────────────────┘                                 │ dco_pvt_bank, dco_acq_bank  │
-                                                              │ dco_bias (res_high_po)      │
-                                                              └──────────────┬─────────────┘
-                                  div16 ◄──┬── div2 ◄── tank_buffer ◄────────┘ outp/outn
-                                  80 MHz   │   1.28 GHz ─► out_buffer ─► clk_out
+ ┌───────────────────────────┐  pvt[7:0] acq[63:0] trk[63:0]  ┌────────────────────────────┐
+ │ pucon_ctrl (SystemVerilog)│ ─────────────────────────────► │ DCO 2.56 GHz               │
+ │ sequencer, band search,   │  ibias[1:0] dco_en             │ coil (pi, Q 10)            │
+ │ PI filter, re-centring,   │                                │ dco_core (pair, tail, trk) │
+ │ lock detect, monitor, APB │ ◄── fb_clk ──┐                 │ dco_pvt_bank, dco_acq_bank │
+ └───────────────────────────┘              │                 │ dco_bias (res_high_po)     │
+                                            │                 └─────────────┬──────────────┘
+                                  div16 ◄───┴── div2 ◄── tank_buffer ◄──────┘ outp/outn
+                                  80 MHz       1.28 GHz ─► out_buffer ─► clk_out
 ```
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet), made on this
-machine with the committed netlists. The loop rows come from
-`signoff sim signoff/pucon.toml loop --corner C`, one corner at a time. The
-DCO rows come from the `dco` bench inside a whole `signoff run` made by
-`.ci/run` on a clean clone. The loop runs at each corner's own temperature
-(tt 27 °C, ss 1.71 V and 125 °C, ff 1.89 V and −40 °C), and the DCO rows at
-−40 and 125 °C of each corner.
+Every figure below comes from the schematic (no layout is drawn yet) or from
+the phase-domain model, as the table says, and names its bench. Each was made
+on this machine with `signoff sim signoff/pucon.toml BENCH --corner C` on the
+committed circuits and logic, one bench and one corner at a time. The corners
+are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and
+ff (1.89 V, −40 °C, low resistors and capacitors). The DCO rows hold at −40
+and 125 °C of each corner.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Loop locks on transistors (`loop.locked`) | 1 | 1 | 1 | 1 |
-| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | 7.78 mW | 6.21 mW | 9.81 mW |
-| DCO lowest frequency, −40 / 125 °C | ≤ 2.50 GHz | 2.342 / 2.316 | 2.219 / 2.190 | 2.459 / 2.439 |
-| DCO highest frequency, −40 / 125 °C | ≥ 2.62 GHz | 2.913 / 2.868 | 2.823 / 2.776 | 2.998 / 2.963 |
-| Acquisition overlap across a PVT step | ≥ 1 code | 45 / 43 | 45 / 46 | 45 / 44 |
-| Largest tracking step (kHz) | 10 to 100 | 23.3 / 20.8 | 23.6 / 20.3 | 21.5 / 20.4 |
-| Tracking span in acquisition steps | ≥ 2 | 3.38 / 3.19 | 3.10 / 2.93 | 3.46 / 3.41 |
-| Centre drift, −40 to 125 °C (no row) | | −38.4 MHz | −41.9 MHz | −28.1 MHz |
+Jitter, spur and bandwidth are estimates from simulated sensitivities and
+device noise (ngspice has no periodic noise analysis and its devices are
+silent in transient). They are not measurements of random jitter on
+transistors.
 
-Jitter, spur, lock time and the temperature ramp need the phase-domain model,
-and duty cycle needs its mismatch bench. Neither is built yet, so those rows
-are open and listed in `signoff/pending`. Any jitter figure will be an
-estimate from simulated sensitivities and device noise.
+| Row | Limit | Source | tt | ss | ff |
+|---|---|---|---|---|---|
+| Loop locks on transistors (`loop.locked`) | 1 | schematic | 1 | 1 | 1 |
+| Model against transistors (`loop.model_error_pct`) | ≤ 20% | schematic and model | 0.50% | 2.74% | |
+| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | schematic | 7.78 mW | 6.21 mW | |
+| DCO lowest frequency, −40 / 125 °C (GHz) | ≤ 2.50 | schematic | 2.3005 / 2.2791 | 2.1751 / 2.1463 | 2.4160 / 2.4062 |
+| DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | schematic | 2.9596 / 2.9269 | 2.8807 / 2.8363 | 3.0358 / 3.0185 |
+| Acquisition half range over the drift (`dco.drift_cover`) | ≥ 1.25 | schematic | 2.26 | 1.66 | 4.36 |
+| Centre drift, −40 to 125 °C (no row) | | schematic | −23.5 MHz | −34.9 MHz | −11.5 MHz |
+| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz | ≤ 2.0 ps (stretch 1.5) | model | 0.336 ps | 0.260 ps | 0.546 ps |
+| Reference spur | ≤ −40 dBc | model | −141.5 dBc | −140.3 dBc | −147.8 dBc |
+| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.20 MHz (2.45 dB) | 1.25 MHz (2.43 dB) | 0.83 MHz (2.22 dB) |
+| Cold-start lock, band search included | ≤ 100 µs | model | 50.5 µs | 44.1 µs | 52.9 µs |
+| Cycle slips through the ramp | 0 | model | 0 | 0 | 0 |
+| Peak phase error through the ramp | ≤ 100 ps | model | 7.6 ps | 8.8 ps | 39.4 ps |
+| Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.35% | 49.63 to 51.82% | 48.68 to 49.70% |
 
-The centre frequency drifts by more than the half range of the acquisition
-bank (10 to 15 MHz) over the temperature range, so the temperature ramp will
-need a PVT step during re-centring or coarser banks. This is listed as
-`dco-drift`.
+At every corner and both temperatures the acquisition ranges overlap by 59
+or 60 codes across each PVT step, the largest tracking step is 70 to 84 kHz
+and the tracking span is 2.25 to 2.48 acquisition steps (rows: at least one
+code, 10 to 100 kHz, at least 2).
+
+The logic rows come from the logic bench (`python3 benches/logic.py`, no
+corner), which runs `pucon_ctrl` in Icarus against the model's typical plant.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Failed checks (`logic.failures`) | 0 | 0 |
+| Monitor flags a 0.5% frequency error (`logic.monitor_detect_us`) | ≤ 10 µs | 5.04 µs |
+| Monitor flags on a locked loop (`logic.monitor_false_flags`) | 0 | 0 |
+| Outputs unknown after reset (`logic.reset_unknowns`) | 0 | 0 |
+
+The largest shares of the jitter at tt are the DCO tail's own flicker
+(0.27 ps), the sigma-delta (0.11 ps), the limit cycle (0.09 ps) and the
+reference (0.09 ps). The spur figure covers the pattern of code updates
+alone, because the model holds no supply or substrate coupling. The gains of
+tracking gear 2 (KP 2^−3, KI 2^−8) are the model's choice over the three
+corners, listed in `doc/gear2_gains.txt`.
+
+Outside CI the blocks were also run at the crossings that the specification's
+ranges allow. Every DCO and clock-path row held there, as `doc/corners.rst`
+records with the command of each run.
 
 ## Set-up
 
 The project needs the `signoff` command of this machine, ngspice 45 with its
 d_cosim shim for Icarus (`ivlng.so`), Icarus Verilog 13, Verilator, Yosys with
-`read_slang`, Python 3.11 with NumPy and pytest, and the SKY130 PDK under
-`$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is its
-verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed is listed in `signoff/pending`.
+`read_slang`, Python 3.11, and the SKY130 PDK under `$PDK_ROOT`. The Python
+packages (NumPy, SciPy, Matplotlib, pytest, cocotb) are listed in
+`requirements.txt`, and both commands below install them first. `signoff` is
+the project's sign-off. Its last line is its verdict, and only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`.
 
 The closed loop at the typical corner:
 
@@ -77,60 +109,83 @@ The tests and the whole sign-off, as CI runs them:
 
 ## The loop bench
 
-A single transient of the whole transistor deck costs 37 s (tt and ss alike, run alone) of
-ngspice CPU time a reference cycle, so the 256 cycles that the lock test needs
-would take about 160 minutes a corner. The loop bench therefore
-uses the two-run form that the specification allows, and each of its figures
-names its run:
+The whole transistor deck costs about 16 to 18 s of ngspice CPU time a
+reference cycle, so the loop bench uses the two-run form that the
+specification allows, and each of its figures names its run. Both runs start
+from the preset codes that the bench finds from its own DCO runs at the
+corner, and they run side by side.
 
 1. The settling run places a behavioural oscillator and dividers, fitted at
    the corner, around the transistor `ref_buffer` and `bbpd` and the RTL of
-   the loop filter through d_cosim. It warm-starts in tracking gear 1 with the
-   feedback 20 ps late, holds for 128 cycles, steps the reference by 20 ps and
-   holds for 128 more. `locked` requires, over the last 64 cycles before the
-   step and the last 64 at the end, a phase error at the BBPD within ±10 ps of
-   the detector's decision point, at least 8 sign changes of its decisions,
-   and equal reference and feedback counts.
+   `pucon_ctrl` through d_cosim. It warm-starts in tracking gear 2, the gear
+   that ships, with the feedback 20 ps late, holds for 1,024 cycles, steps the
+   reference by 20 ps and holds for 1,024 more. `locked` requires, over the
+   last 64 cycles before the step and the last 64 at the end, a phase error
+   at the BBPD within ±10 ps of the detector's decision point, at least 8
+   sign changes of its decisions, and equal reference and feedback counts.
+   Gear 2 needs 450 to 700 cycles to settle a 20 ps start into its limit
+   cycle in a noiseless run, hence the hold. The controller's loss test is
+   off in this run, because the recovery after the step is one-sided for
+   longer than three windows.
 2. The transistor run takes every analog block as transistors with the RTL in
-   the loop, started in lock 20 ps late. Over ten reference cycles it must
-   count ten feedback edges, and the loop must correct in the right direction
-   (tracking code down, DCO frequency up, phase error smaller).
+   the loop, started in lock 20 ps late in tracking gear 1. Over ten
+   reference cycles it must count ten feedback edges, and the loop must
+   correct in the right direction (tracking code down, DCO frequency up,
+   phase error smaller).
 
-The preset codes come from the bench's own DCO runs at its corner. The
-detector's decision point comes from a short sweep of the transistor `bbpd`
-at the corner. `power_mw` is the average supply power of the analog blocks in
-the transistor run, with `clk_out` driving 250 fF.
+The model then runs the same step from the same start, noiseless, with the
+tracking gain, decision point and loop delay that the bench measured.
+`model_error_pct` is the larger of the difference in recovery time (cycles
+from the step to the first cycle whose phase error is back on the side that
+the step took it from) and the rms
+difference of the two phase trajectories over that recovery, each as a
+percentage of the settling run's own figure. The ten transistor cycles are
+also held to the model's first ten, code for code, and any mismatch sets the
+figure to 100% or more. `power_mw` is the average supply power of the analog
+blocks in the transistor run, with `clk_out` driving 250 fF.
 
-Wall times of the benches on this 8-core machine:
+The model bench (`benches/pll.py model`) is the same script. It measures the
+DCO's tuning at −40 and 125 °C, its phase noise from the impulse sensitivity
+function and device noise, and the delay and jitter of the buffers, dividers
+and detector, writes them into the run folder as the model's parameter file,
+and runs the model (`doc/model.rst`).
 
-| Bench | alone, tt | in the whole sign-off, tt | What dominates |
-|---|---|---|---|
-| `loop` (`seconds`) | 1,898 s | 2,184 s | the two transistor passes |
-| `dco`, one temperature (`seconds`) | 375 s | 501 s | the anchoring transients |
-| behavioural loop (`make loop-behavioural`) | 182 s | | |
+Wall times of the benches, each run alone at one corner while other benches
+shared the machine:
 
-In the whole sign-off the nine bench runs share the cores, and the loop bench
-at ff needs the longest, so the loop bench is allowed 60 minutes a corner.
-
-`seconds_per_cycle` is ngspice's transient CPU time of the transistor run
-divided by the reference cycles it simulates (about 16).
+| Bench | Wall time | What dominates |
+|---|---|---|
+| `loop` (`seconds`), ss | 2,017 s | the settling run's 2,053 cycles (0.89 s a cycle) |
+| `model` (`seconds`), tt / ss / ff | 667 / 620 / 761 s | the DCO sweeps at two temperatures and the kicked runs |
+| `dco`, one temperature | about 230 s | the anchoring transients |
+| `logic` | about 550 s | the temperature ramp's 800,000 cycles in Icarus |
+| `duty`, one sample | about 10 s | |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the parents `dco` and `pucon_analog` |
-| `benches/` | sign-off benches (`dco.py`, `loop.py`), block check decks, the behavioural loop, d_cosim wrappers |
-| `rtl/` | the loop filter (`pucon_dlf`, `pucon_pi`, decoders) |
-| `tb/` | self-checking Icarus testbench of the loop filter |
+| `benches/` | sign-off benches (`dco.py`, `pll.py`, `logic.py`, `duty.sp`), the logic bench's cocotb cases, crossing runs, block check decks, the behavioural loop, d_cosim wrappers |
+| `rtl/` | `pucon_ctrl`, its feedback counter and the bank decoders |
+| `tb/` | self-checking Icarus testbenches of the controller, its reset test and the replay bench for the twin |
 | `pucon/` | measurement code and the bench libraries |
-| `model/` | cycle models of the plan's cases; the phase-domain model is not built yet |
+| `model/` | the phase-domain model, the controller's bit-true twin, and cycle models of the plan's cases |
 | `sizing/` | gm/ID and delay tables, DCO sizing |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review, the logic, and a note for each design failure |
-| `tests/` | pytest tests, with the inputs the project writes in `tests/cases/` |
+| `doc/` | the design review, the logic, the model, corners and crossings, and a note for each design failure |
+| `tests/` | pytest tests, with the inputs the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` |
+| the NMOS of the second out_buffer stage entered as 28.5 µm for 2.85 µm | `tests/faults/duty_out_buffer.patch` | `duty` |
+| tracking divider series capacitors entered as 99 µm for 9.9 µm | `tests/faults/dco_series_cap_units.patch` | `bandwidth` |
 
 ## Open items
 
 Everything not met or not built yet is listed, with its reason, in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints: the layout of `dco_core` and its analog
+configuration, the logic's flow through OpenROAD, and the layout fault.
