@@ -1,10 +1,11 @@
 """Plots for the datasheet, from the run folder of a loop bench.
 
-usage: python3 doc/plots.py RUN_FOLDER
+usage: python3 doc/plots.py RUN_FOLDER RUN_NAME
 
-RUN_FOLDER is the folder that `make loop` leaves for the typical corner
-(build/signoff/pucon.sim.loop/spec/loop/tt). The plot is written to
-doc/lock_transient.png and names its run.
+RUN_FOLDER is the loop bench's folder for the typical corner, which `make loop`
+leaves in build/signoff/pucon.sim.loop/spec/loop/tt and the whole sign-off in
+build/signoff/pucon/spec/loop/tt. The plot is written to doc/lock_transient.png
+and names the run given as the second argument.
 """
 
 import sys
@@ -38,7 +39,9 @@ def transistor_trace(folder):
 
 
 def main():
-    folder = Path(sys.argv[1])
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: python3 doc/plots.py RUN_FOLDER RUN_NAME")
+    folder, run_name = Path(sys.argv[1]), sys.argv[2]
     trace = np.loadtxt(folder / "settle_trace.txt", ndmin=2)
     if trace.shape[1] < 2:
         raise ValueError("settle_trace.txt needs the settling run's and the model's phase error")
@@ -64,7 +67,7 @@ def main():
     second.set_ylabel("DCO offset (kHz)", color="tab:red")
     axes[1].set_title("tracking gear 1: whole deck, started 20 ps late", fontsize=9)
 
-    figure.suptitle("Loop bench at tt, schematic, run of make loop", fontsize=9)
+    figure.suptitle(f"Loop bench at tt, schematic, {run_name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(Path(__file__).resolve().parent / "lock_transient.png")
 

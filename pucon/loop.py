@@ -184,7 +184,7 @@ def reference_cards(vdd, rising, falling):
     points = [(0.0, 0.0)]
     for t_rise, t_fall in zip(rising, falling):
         points += [(t_rise, 0.0), (t_rise + REF_EDGE, vdd), (t_fall, vdd), (t_fall + REF_EDGE, 0.0)]
-    words = [f"{t:.6e} {v:g}" for t, v in points]
+    words = [f"{t:.12e} {v:g}" for t, v in points]
     return "\n".join([
         "* reference through the source impedance into the pad net",
         spice.wrap(words + [")"], "vrefsrc refsrc 0 pwl("),
@@ -350,7 +350,7 @@ def bbpd_offset_deck(corner, offsets, rough_delay):
         t_edge = rising[k] + rough_delay + offset
         points += [(t_edge - REF_EDGE / 2, 0.0), (t_edge + REF_EDGE / 2, corner.vdd),
                    (t_edge + T_REF / 2, corner.vdd), (t_edge + T_REF / 2 + REF_EDGE, 0.0)]
-    words = [f"{t:.6e} {v:g}" for t, v in points]
+    words = [f"{t:.12e} {v:g}" for t, v in points]
     stop = rising[-1]
     cards = [
         deck_head("pucon phase detector offset", corner),

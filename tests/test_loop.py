@@ -220,3 +220,14 @@ def test_delay_cycles_count_the_edge_that_first_reads_the_latch():
     assert loop.delay_cycles(T / 2 + 1e-12) == 2
     with pytest.raises(ValueError):
         loop.delay_cycles(0.0)
+
+
+def test_reference_edges_keep_their_resolution_past_ten_microseconds():
+    rising, falling = loop.reference_edges(2100, shift_from=5, shift=3.3e-12, step_at=1029, step=20e-12)
+    text = loop.reference_cards(VDD, rising, falling)
+    words = " ".join(line.lstrip("+") for line in text.splitlines() if not line.startswith("*"))
+    values = words.split("pwl(")[1].split(")")[0].split()
+    times = np.array([float(v) for v in values[0::2]])
+    written = times[1::4]
+    assert written[-1] > 25e-6
+    assert np.max(np.abs(written - rising)) < 0.01e-12
