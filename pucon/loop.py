@@ -44,6 +44,10 @@ ALIGN_CYCLE = 5
 # noiseless run, so each hold is twice the 512 cycles that its recovery alone needs
 HOLD_BEFORE_STEP = 1024
 HOLD_AFTER_STEP = 1024
+
+# The settling run's largest step. 20 ps halves its cost against 10 ps, and at tt both gave
+# the same recovery (145 cycles) and decision points 1.3 ps apart, each measured in its own run.
+SETTLE_STEP = 20e-12
 WINDOW = 64
 TRANSISTOR_CYCLES = 10
 
@@ -599,7 +603,7 @@ def transistor_runs(corner, folder, presets, gain, acq_gain, offset, timeout):
     }
 
 
-def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_step=10e-12, deck=None,
+def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_step=SETTLE_STEP, deck=None,
                  top="pucon_ctrl_cosim", logic=None, hold=HOLD_BEFORE_STEP, after=HOLD_AFTER_STEP):
     """Settling run: behavioural oscillator and dividers, transistor ref_buffer and BBPD.
 
