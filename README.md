@@ -33,12 +33,11 @@ the range is −40 to 125 °C.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet) or from
-the phase-domain model, as the table says, and names its bench. Each was made
-on this machine with `signoff sim signoff/pucon.toml BENCH --corner C` on the
-committed circuits and logic, one bench and one corner at a time. The corners
-are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and
-ff (1.89 V, −40 °C, low resistors and capacitors). The DCO rows hold at −40
-and 125 °C of each corner.
+the phase-domain model, as the table says. All of them were made by one whole
+sign-off, `.ci/run` on a clean clone of commit 2e807ee with an empty HOME, on
+this machine. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high
+resistors and capacitors) and ff (1.89 V, −40 °C, low resistors and
+capacitors). The DCO rows hold at −40 and 125 °C of each corner.
 
 Jitter, spur and bandwidth are estimates from simulated sensitivities and
 device noise (ngspice has no periodic noise analysis and its devices are
@@ -48,10 +47,13 @@ transistors.
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | Loop locks on transistors (`loop.locked`) | 1 | schematic | 1 | 1 | 1 |
-| Model against transistors (`loop.model_error_pct`) | ≤ 20% | schematic and model | 0.50% | 2.74% | |
-| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | schematic | 7.78 mW | 6.21 mW | |
+| Model against transistors (`loop.model_error_pct`) | ≤ 20% | schematic and model | 3.91% | 2.37% | 1.81% |
+| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | schematic | 8.03 mW | 6.20 mW | 10.45 mW |
 | DCO lowest frequency, −40 / 125 °C (GHz) | ≤ 2.50 | schematic | 2.3005 / 2.2791 | 2.1751 / 2.1463 | 2.4160 / 2.4062 |
-| DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | schematic | 2.9596 / 2.9269 | 2.8807 / 2.8363 | 3.0358 / 3.0185 |
+| DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | schematic | 2.9596 / 2.9269 | 2.8808 / 2.8363 | 3.0358 / 3.0185 |
+| Acquisition overlap across a PVT step, −40 / 125 °C | ≥ 1 code | schematic | 60 / 60 | 60 / 60 | 59 / 60 |
+| Largest tracking step, −40 / 125 °C (kHz) | 10 to 100 | schematic | 78.8 / 72.8 | 82.4 / 75.0 | 74.6 / 71.7 |
+| Tracking span in acquisition steps, −40 / 125 °C | ≥ 2 | schematic | 2.42 / 2.30 | 2.34 / 2.25 | 2.48 / 2.42 |
 | Acquisition half range over the drift (`dco.drift_cover`) | ≥ 1.25 | schematic | 2.26 | 1.66 | 4.36 |
 | Centre drift, −40 to 125 °C (no row) | | schematic | −23.5 MHz | −34.9 MHz | −11.5 MHz |
 | Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz | ≤ 2.0 ps (stretch 1.5) | model | 0.336 ps | 0.260 ps | 0.546 ps |
@@ -60,15 +62,11 @@ transistors.
 | Cold-start lock, band search included | ≤ 100 µs | model | 50.5 µs | 44.1 µs | 52.9 µs |
 | Cycle slips through the ramp | 0 | model | 0 | 0 | 0 |
 | Peak phase error through the ramp | ≤ 100 ps | model | 7.6 ps | 8.8 ps | 39.4 ps |
-| Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.35% | 49.63 to 51.82% | 48.68 to 49.70% |
+| Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.34% | 49.63 to 51.82% | 48.68 to 49.70% |
 
-At every corner and both temperatures the acquisition ranges overlap by 59
-or 60 codes across each PVT step, the largest tracking step is 70 to 84 kHz
-and the tracking span is 2.25 to 2.48 acquisition steps (rows: at least one
-code, 10 to 100 kHz, at least 2).
-
-The logic rows come from the logic bench (`python3 benches/logic.py`, no
-corner), which runs `pucon_ctrl` in Icarus against the model's typical plant.
+The logic rows come from the logic bench (`benches/logic.py`, no corner) in
+the same run, which steps `pucon_ctrl` in Icarus against the model's typical
+plant.
 
 | Row | Limit | Figure |
 |---|---|---|
@@ -83,6 +81,15 @@ reference (0.09 ps). The spur figure covers the pattern of code updates
 alone, because the model holds no supply or substrate coupling. The gains of
 tracking gear 2 (KP 2^−3, KI 2^−8) are the model's choice over the three
 corners, listed in `doc/gear2_gains.txt`.
+
+After that run the settling run of the loop bench was changed twice: its
+reference edges are written with thirteen significant digits, because seven
+moved every edge past 10 µs by a few picoseconds
+(`doc/failures/loop-reference-time-resolution.rst`), and its largest time
+step is 20 ps instead of 10 ps, which halves its cost. The loop bench at tt
+with the 20 ps step, run alone before the first change, gave `locked` 1 and
+a model error of 1.37%, with the same recovery of 145 cycles in the settling
+run and the model.
 
 Outside CI the blocks were also run at the crossings that the specification's
 ranges allow. Every DCO and clock-path row held there, as `doc/corners.rst`
@@ -150,16 +157,21 @@ function and device noise, and the delay and jitter of the buffers, dividers
 and detector, writes them into the run folder as the model's parameter file,
 and runs the model (`doc/model.rst`).
 
-Wall times of the benches, each run alone at one corner while other benches
-shared the machine:
+Wall times of the benches in that whole sign-off (8 cores, every bench and
+corner sharing them), which took 70 minutes from the start of `.ci/run`:
 
 | Bench | Wall time | What dominates |
 |---|---|---|
-| `loop` (`seconds`), ss | 2,017 s | the settling run's 2,053 cycles (0.89 s a cycle) |
-| `model` (`seconds`), tt / ss / ff | 667 / 620 / 761 s | the DCO sweeps at two temperatures and the kicked runs |
-| `dco`, one temperature | about 230 s | the anchoring transients |
-| `logic` | about 550 s | the temperature ramp's 800,000 cycles in Icarus |
-| `duty`, one sample | about 10 s | |
+| `loop` (`seconds`), tt / ss / ff | 2,473 / 2,294 / 2,598 s | the settling run's 2,053 cycles at 10 ps steps (1.1 s a cycle) |
+| `model` (`seconds`), tt / ss / ff | 946 / 938 / 984 s | the DCO sweeps at two temperatures and the kicked runs |
+| `dco`, one temperature (`seconds`) | 282 to 344 s | the anchoring transients |
+| `logic` | about 960 s | the temperature ramp's 800,000 cycles in Icarus |
+| `duty`, one sample | about 13 s | |
+| the three planted faults, after the benches | 1,158 s | the model bench again at each corner |
+
+The 20 ps step of the settling run took the loop bench at tt to 1,335 s in a
+run of its own. The whole sign-off was not repeated with it in that session,
+so its effect on the 60-minute aim of CI is not measured yet.
 
 ## Repository
 
@@ -182,10 +194,12 @@ shared the machine:
 |---|---|---|
 | proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` |
 | the NMOS of the second out_buffer stage entered as 28.5 µm for 2.85 µm | `tests/faults/duty_out_buffer.patch` | `duty` |
-| tracking divider series capacitors entered as 99 µm for 9.9 µm | `tests/faults/dco_series_cap_units.patch` | `bandwidth` |
+| tracking divider series capacitors entered as 4.95 µm for 9.9 µm | `tests/faults/dco_series_cap_units.patch` | not caught cleanly yet, listed in `signoff/pending` |
 
 ## Open items
 
 Everything not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints: the layout of `dco_core` and its analog
-configuration, the logic's flow through OpenROAD, and the layout fault.
+configuration, the logic's flow through OpenROAD, the layout fault, and the
+circuit fault that must move a model row, whose slip makes the model bench
+stop at one corner instead of printing a failing figure.
