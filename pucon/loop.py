@@ -37,11 +37,11 @@ LOGIC_DELAY = 200e-12
 # timeline, in reference cycles from the first reference edge
 FIRST_EDGE = 2e-9
 RESET_RELEASE = 0.5e-9
-# the loop filter holds the presets from the third reference edge on
+# the controller holds the presets from the third reference edge on
 START_RELEASE = FIRST_EDGE + 3.5 * T_REF
 ALIGN_CYCLE = 5
 # gear 2 takes 450 to 700 cycles to settle a 20 ps error into its fast limit cycle in a
-# noiseless run, so each hold is twice the 512 cycles that its recovery alone needs
+# noiseless run, so each hold leaves it about 300 cycles more than that
 HOLD_BEFORE_STEP = 1024
 HOLD_AFTER_STEP = 1024
 
