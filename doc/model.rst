@@ -103,7 +103,8 @@ Figures
    * - ``bandwidth_mhz``
      - −3 dB frequency of the jitter transfer from reference to output in
        tracking gear 2, measured on the noisy time-domain loop by a lock-in at
-       up to 16 tones between 0.1 and 10 MHz, one a lane
+       up to 16 tones between 0.1 and 10 MHz, one a lane. A loop already
+       below −3 dB at the lowest tone is measured again from 10 kHz to 1 MHz.
    * - ``spur_dbc``
      - sideband at 80 MHz of the 1.28 GHz output from the noiseless loop's
        output phase at 32 points a cycle. The model holds no supply or

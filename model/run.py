@@ -208,6 +208,18 @@ def bandwidth_time_domain(params, temp, kp_log2, ki_log2, tones=None, cycles=TON
     return tones, transfer
 
 
+def measured_transfer(params, temp, kp_log2, ki_log2, measure=None):
+    """Jitter transfer over tones from 0.1 to 10 MHz, or from 10 kHz to 1 MHz
+    when the loop is already below -3 dB at the lowest tone, so that a slow
+    loop still gives its corner."""
+    measure = measure or bandwidth_time_domain
+    tones, transfer = measure(params, temp, kp_log2, ki_log2)
+    if transfer[0] < 1 / math.sqrt(2):
+        bins = np.unique(np.rint(np.geomspace(0.01e6, 1e6, 16) * TONE_CYCLES / F_REF))
+        tones, transfer = measure(params, temp, kp_log2, ki_log2, tones=bins * F_REF / TONE_CYCLES)
+    return tones, transfer
+
+
 def jitter_time_domain(params, temp, kp_log2, ki_log2, lanes=4, cycles=NOISE_CYCLES, segment=NOISE_SEGMENT):
     """rms of the output phase of the noisy loop over the band, from the
     plant's DCO phase alone (the output buffers' own edges are not in it)."""
@@ -472,7 +484,7 @@ def run(params, corner, gains=GEAR2, ramp_cycles=RAMP_CYCLES, out=sys.stdout):
     began = time.process_time()
 
     linear = linear_analysis(params, temp, kp, ki)
-    tones, transfer = bandwidth_time_domain(params, temp, kp, ki)
+    tones, transfer = measured_transfer(params, temp, kp, ki)
     measured = noise.corner(tones, transfer)
     simulated_jitter = jitter_time_domain(params, temp, kp, ki)
     error, output = noiseless_error(params, temp, kp, ki)

@@ -144,3 +144,26 @@ def test_spur_of_a_known_tone():
 def test_run_fails_on_missing_parameters(tmp_path):
     with pytest.raises(FileNotFoundError):
         run.run(tmp_path / "none.json", "tt")
+
+
+def _first_order(corner_hz, calls):
+    def measure(params, temp, kp_log2, ki_log2, tones=None):
+        if tones is None:
+            tones = np.geomspace(0.1e6, 10e6, 16)
+        calls.append(float(tones[0]))
+        return tones, 1 / np.sqrt(1 + (tones / corner_hz) ** 2)
+    return measure
+
+
+def test_a_slow_loop_is_measured_a_decade_lower():
+    calls = []
+    tones, transfer = run.measured_transfer(None, 27.0, -3, 8, measure=_first_order(50e3, calls))
+    assert len(calls) == 2 and calls[1] < 20e3
+    assert noise.corner(tones, transfer) == pytest.approx(50e3, rel=0.05)
+
+
+def test_a_loop_inside_the_tones_is_measured_once():
+    calls = []
+    tones, transfer = run.measured_transfer(None, 27.0, -3, 8, measure=_first_order(1.2e6, calls))
+    assert len(calls) == 1
+    assert noise.corner(tones, transfer) == pytest.approx(1.2e6, rel=0.05)

@@ -194,12 +194,10 @@ so its effect on the 60-minute aim of CI is not measured yet.
 |---|---|---|
 | proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` |
 | the NMOS of the second out_buffer stage entered as 28.5 µm for 2.85 µm | `tests/faults/duty_out_buffer.patch` | `duty` |
-| tracking divider series capacitors entered as 4.95 µm for 9.9 µm | `tests/faults/dco_series_cap_units.patch` | not caught cleanly yet, listed in `signoff/pending` |
+| tracking divider series capacitors entered as 4.95 µm for 9.9 µm | `tests/faults/dco_series_cap_units.patch` | `bandwidth` |
 
 ## Open items
 
 Everything not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints: the layout of `dco_core` and its analog
-configuration, the logic's flow through OpenROAD, the layout fault, and the
-circuit fault that must move a model row, whose slip makes the model bench
-stop at one corner instead of printing a failing figure.
+configuration, the logic's flow through OpenROAD, and the layout fault.
