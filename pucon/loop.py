@@ -45,9 +45,8 @@ ALIGN_CYCLE = 5
 HOLD_BEFORE_STEP = 1024
 HOLD_AFTER_STEP = 1024
 
-# The settling run's largest step. 20 ps halves its cost against 10 ps, and at tt both gave
-# the same recovery (145 cycles) and decision points 1.3 ps apart, each measured in its own run.
-SETTLE_STEP = 20e-12
+# the settling run's largest step
+SETTLE_STEP = 10e-12
 WINDOW = 64
 TRANSISTOR_CYCLES = 10
 
@@ -188,7 +187,7 @@ def reference_cards(vdd, rising, falling):
     points = [(0.0, 0.0)]
     for t_rise, t_fall in zip(rising, falling):
         points += [(t_rise, 0.0), (t_rise + REF_EDGE, vdd), (t_fall, vdd), (t_fall + REF_EDGE, 0.0)]
-    words = [f"{t:.12e} {v:g}" for t, v in points]
+    words = [f"{t:.6e} {v:g}" for t, v in points]
     return "\n".join([
         "* reference through the source impedance into the pad net",
         spice.wrap(words + [")"], "vrefsrc refsrc 0 pwl("),
@@ -354,7 +353,7 @@ def bbpd_offset_deck(corner, offsets, rough_delay):
         t_edge = rising[k] + rough_delay + offset
         points += [(t_edge - REF_EDGE / 2, 0.0), (t_edge + REF_EDGE / 2, corner.vdd),
                    (t_edge + T_REF / 2, corner.vdd), (t_edge + T_REF / 2 + REF_EDGE, 0.0)]
-    words = [f"{t:.12e} {v:g}" for t, v in points]
+    words = [f"{t:.6e} {v:g}" for t, v in points]
     stop = rising[-1]
     cards = [
         deck_head("pucon phase detector offset", corner),

@@ -82,14 +82,11 @@ alone, because the model holds no supply or substrate coupling. The gains of
 tracking gear 2 (KP 2^−3, KI 2^−8) are the model's choice over the three
 corners, listed in `doc/gear2_gains.txt`.
 
-After that run the settling run of the loop bench was changed twice: its
-reference edges are written with thirteen significant digits, because seven
-moved every edge past 10 µs by a few picoseconds
-(`doc/failures/loop-reference-time-resolution.rst`), and its largest time
-step is 20 ps instead of 10 ps, which halves its cost. The loop bench at tt
-with the 20 ps step, run alone before the first change, gave `locked` 1 and
-a model error of 1.37%, with the same recovery of 145 cycles in the settling
-run and the model.
+The settling run's reference PWL keeps seven significant digits, so every
+reference edge past 10 µs moves by the same few picoseconds. In that run this
+showed as one jump of −3.0 ps (tt) and −4.9 ps (ss) at cycle 795 of the
+settling run, which the loop took out before the step
+(`doc/failures/loop-reference-time-resolution.rst`).
 
 Outside CI the blocks were also run at the crossings that the specification's
 ranges allow. Every DCO and clock-path row held there, as `doc/corners.rst`
@@ -162,16 +159,12 @@ corner sharing them), which took 70 minutes from the start of `.ci/run`:
 
 | Bench | Wall time | What dominates |
 |---|---|---|
-| `loop` (`seconds`), tt / ss / ff | 2,473 / 2,294 / 2,598 s | the settling run's 2,053 cycles at 10 ps steps (1.1 s a cycle) |
+| `loop` (`seconds`), tt / ss / ff | 2,473 / 2,294 / 2,598 s | the settling run's 2,053 cycles (1.1 s a cycle) |
 | `model` (`seconds`), tt / ss / ff | 946 / 938 / 984 s | the DCO sweeps at two temperatures and the kicked runs |
 | `dco`, one temperature (`seconds`) | 282 to 344 s | the anchoring transients |
 | `logic` | about 960 s | the temperature ramp's 800,000 cycles in Icarus |
 | `duty`, one sample | about 13 s | |
 | the three planted faults, after the benches | 1,158 s | the model bench again at each corner |
-
-The 20 ps step of the settling run took the loop bench at tt to 1,335 s in a
-run of its own. The whole sign-off was not repeated with it in that session,
-so its effect on the 60-minute aim of CI is not measured yet.
 
 ## Repository
 
