@@ -3,14 +3,13 @@
 passives that the specification's ranges allow, outside the sign-off."""
 
 import argparse
-import os
 import sys
 import traceback
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pucon import blocks, loop, spice  # noqa: E402
+from pucon import blocks, kit, loop, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["tank_buffer", "div2", "div16", "out_buffer", "ref_buffer", "bbpd"]
@@ -27,25 +26,8 @@ CROSSINGS = {
 
 
 def header(crossing):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-    if not kit.is_dir():
-        raise FileNotFoundError(f"no SKY130 models under {kit}")
-    process, passives = crossing["process"], crossing["passives"]
-    lines = [f"* {process}, {crossing['vdd']} V, {crossing['temp']} C, passives {passives}",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{passives}.spice",
-             f"continuous/parameters_cap_{passives}.spice"]
-    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
-                                                                 "capacitors")]
-    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/res_{passives}__cap_{passives}.spice", f"rescap/res_{passives}__cap_{passives}__lin.spice"]
-    for name in files:
-        if not (kit / name).is_file():
-            raise FileNotFoundError(f"model file {kit / name} is missing")
-        lines.append(f".include {kit / name}")
-    lines += [f".temp {crossing['temp']}", f".param vdd={crossing['vdd']}", f".param wire={crossing['wire']}"]
-    return "\n".join(lines) + "\n"
+    return kit.header(crossing["process"], crossing["vdd"], crossing["temp"], crossing["passives"],
+                      crossing["wire"], "block crossing")
 
 
 def duty(corner, folder):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -10,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pucon import dco  # noqa: E402
+from pucon import dco, kit  # noqa: E402
 
 CELLS = ("coil", "dco_core", "dco_pvt_bank", "dco_acq_bank", "dco_bias", "tank_buffer")
 WIRE = {"low": 0.9, "typical": 1.0, "high": 1.1}
@@ -33,35 +32,7 @@ class Crossing:
     rescap: str
 
     def header(self):
-        root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-        if not root.is_dir():
-            raise FileNotFoundError(f"no SKY130 models under {root}")
-        level = {"typical": "nom"}.get(self.rescap, self.rescap)
-        files = [
-            f"continuous/parameters_fet_{self.process}.spice",
-            f"continuous/parameters_res_{level}.spice",
-            f"continuous/parameters_cap_{level}.spice",
-            "continuous/models_global.spice",
-            "continuous/models_fet.spice",
-            "continuous/models_bjt.spice",
-            "continuous/models_diodes.spice",
-            "continuous/models_resistors.spice",
-            "continuous/models_capacitors.spice",
-            f"corners/{self.process}.spice",
-            f"corners/{self.process}/specialized_cells.spice",
-            f"rescap/res_{self.rescap}__cap_{self.rescap}.spice",
-            f"rescap/res_{self.rescap}__cap_{self.rescap}__lin.spice",
-        ]
-        missing = [name for name in files if not (root / name).is_file()]
-        if missing:
-            raise FileNotFoundError(f"{root}: no {', '.join(missing)}")
-        lines = [f"* {self.name}: {self.process} {self.vdd:g} V {self.temp:g} C, res and cap {self.rescap}"]
-        lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-        lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-        lines += [f".include {root / name}" for name in files]
-        lines += [".option seed=1", f".temp {self.temp:g}", f".param vdd={self.vdd:g}",
-                  f".param wire={WIRE[self.rescap]:g}"]
-        return "\n".join(lines) + "\n"
+        return kit.header(self.process, self.vdd, self.temp, self.rescap, WIRE[self.rescap], self.name)
 
 
 # the last two swap the passives of the sign-off corners (ss high, ff low). low passives raise the

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -27,6 +28,9 @@ CASES = [
     ("twin_closed_loop", 2),
     ("temperature_ramp", 2),
 ]
+# The ramp case steps 800,000 reference cycles and takes about 720 s, as long as all the
+# others together three times over, so it runs beside them: two simulators at a time.
+WORKERS = 2
 RESET_TIMEOUT = 120
 RESET_TEST = ROOT / "tb" / "tb_pucon_ctrl_reset.sv"
 
@@ -52,15 +56,21 @@ def build(folder, lanes):
     return runner
 
 
-def run_case(runner, folder, name, lanes):
+def run_case(folder, name, lanes):
+    """One case in its own folder, on the simulation built for its lane count.
+
+    Each case has its own runner, since a runner keeps the state of the test it runs."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
     results = folder / "results"
     case_folder = folder / name
     case_folder.mkdir(parents=True, exist_ok=True)
     (results / f"{name}.json").unlink(missing_ok=True)
     started = time.monotonic()
     try:
-        runner.test(test_module="logic_cases", hdl_toplevel="logic_top", testcase=name,
-                    build_dir=folder / f"build_{lanes}", test_dir=case_folder, seed=1,
+        runner.test(test_module="logic_cases", hdl_toplevel="logic_top", hdl_toplevel_lang="verilog",
+                    testcase=name, build_dir=folder / f"build_{lanes}", test_dir=case_folder, seed=1,
                     log_file=case_folder / "sim.log", extra_env={"LOGIC_RESULTS": str(results)})
     except SystemExit as error:
         raise RuntimeError(f"simulator exited with {error.code}, see {case_folder / 'sim.log'}") from None
@@ -100,12 +110,26 @@ def main():
     failures = 0
     broken = []
     results = {}
-    runners = {}
-    for name, lanes in CASES:
+    built = set()
+    for lanes in sorted({lanes for _, lanes in CASES}):
         try:
-            if lanes not in runners:
-                runners[lanes] = build(folder, lanes)
-            result, seconds = run_case(runners[lanes], folder, name, lanes)
+            build(folder, lanes)
+            built.add(lanes)
+        except (OSError, RuntimeError, subprocess.SubprocessError) as error:
+            print(f"build of {lanes} lanes failed ({error})")
+
+    def attempt(name, lanes):
+        if lanes not in built:
+            raise RuntimeError(f"the simulation of {lanes} lanes was not built")
+        return run_case(folder, name, lanes)
+
+    # longest first; the report keeps the order of CASES
+    order = sorted(CASES, key=lambda item: item[0] != "temperature_ramp")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {name: pool.submit(attempt, name, lanes) for name, lanes in order}
+    for name, _ in CASES:
+        try:
+            result, seconds = jobs[name].result()
         except (ReportError, OSError, RuntimeError, subprocess.SubprocessError) as error:
             broken.append(name)
             failures += 1

@@ -71,6 +71,14 @@ flicker reaching the tail current through the bias mirror is converted as the
 pushing of the tail current converts it. Without a sign the mean of |Γ|
 bounds it.
 
+Left out: the white density at the oscillation frequency stands for the
+density at dc and at every harmonic. For the bias devices behind the mirror's
+gate filter the white noise near dc that reaches the tail current is larger
+than at 2.56 GHz, and the model does not count that difference. An estimate
+made outside the model puts it at about −119 dBc/Hz at 1 MHz at tt, against
+the model's −113.4 dBc/Hz for the whole DCO, which would raise the jitter
+figure by roughly a tenth.
+
 Loop
 ----
 

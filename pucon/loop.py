@@ -45,8 +45,11 @@ ALIGN_CYCLE = 5
 HOLD_BEFORE_STEP = 1024
 HOLD_AFTER_STEP = 1024
 
-# the settling run's largest step
-SETTLE_STEP = 10e-12
+# The settling run's largest step. 20 ps halves its cost against 10 ps, and at tt both gave
+# the same recovery (145 cycles) and decision points 1.3 ps apart, each measured in its own run.
+# It needs every PWL on one time grid (spice.pwl), or a reference edge and the manual release
+# meant as one instant become two breakpoints a few 1e-21 s apart.
+SETTLE_STEP = 20e-12
 WINDOW = 64
 TRANSISTOR_CYCLES = 10
 
@@ -140,8 +143,8 @@ def bridge_cards(vdd, vvp, delay, manual_release, reset_release=RESET_RELEASE):
         f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half} "
         f"input_load={LOGIC_LOAD} t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
         f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay}',
-        f"vrst rst_n 0 pwl(0 0 {reset_release} 0 {reset_release + 100e-12} {vdd})",
-        f"vmanual manual 0 pwl(0 {vdd} {manual_release} {vdd} {manual_release + 100e-12} 0)",
+        spice.pwl("vrst", "rst_n 0", [(0, 0), (reset_release, 0), (reset_release + 100e-12, vdd)]),
+        spice.pwl("vmanual", "manual 0", [(0, vdd), (manual_release, vdd), (manual_release + 100e-12, 0)]),
     ]
 
 
@@ -155,7 +158,7 @@ def logic_cards(vvp, vdd, manual_release, reset_release=RESET_RELEASE):
     cards = [
         "* controller through d_cosim",
         *bridge_cards(vdd, vvp, LOGIC_DELAY, manual_release, reset_release),
-        f"vstart start 0 pwl(0 {vdd} {START_RELEASE} {vdd} {START_RELEASE + 100e-12} 0)",
+        spice.pwl("vstart", "start 0", [(0, vdd), (START_RELEASE, vdd), (START_RELEASE + 100e-12, 0)]),
         "abridge_in [fb_clk start manual early rst_n ref_clk] [d_fb d_start d_manual d_early d_rst d_clk] logic_in",
         spice.wrap(digital_out + ["]", "loop_logic"], "actrl [d_fb d_start d_manual d_early d_rst d_clk] ["),
         spice.wrap(digital_out + ["]", "["] + outputs + ["]", "logic_out"], "abridge_out ["),
@@ -187,10 +190,9 @@ def reference_cards(vdd, rising, falling):
     points = [(0.0, 0.0)]
     for t_rise, t_fall in zip(rising, falling):
         points += [(t_rise, 0.0), (t_rise + REF_EDGE, vdd), (t_fall, vdd), (t_fall + REF_EDGE, 0.0)]
-    words = [f"{t:.6e} {v:g}" for t, v in points]
     return "\n".join([
         "* reference through the source impedance into the pad net",
-        spice.wrap(words + [")"], "vrefsrc refsrc 0 pwl("),
+        spice.pwl("vrefsrc", "refsrc 0", points),
         f"rrefsrc refsrc ref_in {REF_IMPEDANCE}",
         f"cpad ref_in 0 {REF_PAD}",
     ])
@@ -353,7 +355,6 @@ def bbpd_offset_deck(corner, offsets, rough_delay):
         t_edge = rising[k] + rough_delay + offset
         points += [(t_edge - REF_EDGE / 2, 0.0), (t_edge + REF_EDGE / 2, corner.vdd),
                    (t_edge + T_REF / 2, corner.vdd), (t_edge + T_REF / 2 + REF_EDGE, 0.0)]
-    words = [f"{t:.6e} {v:g}" for t, v in points]
     stop = rising[-1]
     cards = [
         deck_head("pucon phase detector offset", corner),
@@ -361,7 +362,7 @@ def bbpd_offset_deck(corner, offsets, rough_delay):
         "xref ref_in ref_clk vdd vss ref_buffer",
         "xbbpd fb_clk ref_clk early vdd vss bbpd",
         "cwref ref_clk vss {wire*10f}",
-        spice.wrap(words + [")"], "vfbsrc fbsrc 0 pwl("),
+        spice.pwl("vfbsrc", "fbsrc 0", points),
         "rfb fbsrc fb_clk 1k",
         "cfb fb_clk 0 {wire*10f}",
         ".options method=trap",

@@ -299,15 +299,12 @@ def corner_from_env():
 
 # model mode
 
-def dco_maps(corner, folder):
-    """The DCO at both ends of the temperature range. The tracking-group
+def dco_at(corner, folder, temp):
+    """The DCO at one end of the temperature range. The tracking-group
     transient is left out, since the model takes every step from the map."""
-    maps = []
-    for temp in parameters.TEMPERATURES:
-        setup = dco.Setup(corner.header, corner.netlist, corner.vdd, temp)
-        found = dco.characterise(setup, folder / f"dco_{temp:g}", tracking_group=False, settle_centre=True)
-        maps.append(parameters.DcoAtTemperature.from_characterised(temp, raised(found)))
-    return parameters.Dco(*maps)
+    setup = dco.Setup(corner.header, corner.netlist, corner.vdd, temp)
+    found = dco.characterise(setup, folder / f"dco_{temp:g}", tracking_group=False, settle_centre=True)
+    return parameters.DcoAtTemperature.from_characterised(temp, raised(found))
 
 
 def raised(found, floor=1e-12):
@@ -323,18 +320,30 @@ def raised(found, floor=1e-12):
                 map=replace(frequency_map, reference=frequency_map.reference + lift))
 
 
-def model_parameters(corner, folder, timeout=TIMEOUT):
-    """Every parameter of the model from this corner's own runs, one after another."""
+# The block benches are independent ngspice runs in their own folders. Three at a
+# time take the bench from about 800 s of one-after-another runs to the longest
+# chain, the DCO noise estimate (about 270 s), while each ngspice keeps one thread.
+PARAMETER_WORKERS = 3
+
+
+def model_parameters(corner, folder, timeout=TIMEOUT, workers=PARAMETER_WORKERS):
+    """Every parameter of the model from this corner's own runs, three at a time."""
     folder = Path(folder)
-    measured = blocks.measure_blocks(corner, folder / "blocks", timeout)
-    block_found = {name: parameters.Block.from_measured(measured[name], name) for name in parameters.BLOCKS}
-    # The model counts the detector's delay from the latch edge, half a cycle
-    # after the sample, where the block bench counts it from the sample.
-    detector = loop.bbpd_figures(corner, folder / "loop_delay", timeout)
-    bbpd = parameters.Bbpd(measured["bbpd"]["decision_s"], measured["bbpd"]["aperture_s"], detector["latch_delay"])
-    dco_found = dco_maps(corner, folder)
     setup = dco.Setup(corner.header, corner.netlist, corner.vdd, corner.temp)
-    noise = parameters.DcoNoise.from_estimate(dco_noise.estimate(setup, folder / "dco_noise"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        # longest first, so that the shorter ones fill in beside it
+        noise_job = pool.submit(dco_noise.estimate, setup, folder / "dco_noise")
+        dco_jobs = [pool.submit(dco_at, corner, folder, temp) for temp in parameters.TEMPERATURES]
+        blocks_job = pool.submit(blocks.measure_blocks, corner, folder / "blocks", timeout)
+        # The model counts the detector's delay from the latch edge, half a cycle
+        # after the sample, where the block bench counts it from the sample.
+        detector_job = pool.submit(loop.bbpd_figures, corner, folder / "loop_delay", timeout)
+        # a failed job raises here, and the pool waits for the others before it leaves
+        measured, detector = blocks_job.result(), detector_job.result()
+        dco_found = parameters.Dco(*(job.result() for job in dco_jobs))
+        noise = parameters.DcoNoise.from_estimate(noise_job.result())
+    block_found = {name: parameters.Block.from_measured(measured[name], name) for name in parameters.BLOCKS}
+    bbpd = parameters.Bbpd(measured["bbpd"]["decision_s"], measured["bbpd"]["aperture_s"], detector["latch_delay"])
     return parameters.Params(dco_found, noise, block_found, bbpd, parameters.Reference(),
                              parameters.Loop(detector["delay_cycles"]), corner.name,
                              f"block benches at corner {corner.name}, {corner.temp:g} C")

@@ -232,6 +232,24 @@ def measures(log_text, required=(), strict=True):
     return values
 
 
+# every PWL time of a deck is written on this grid, as a whole count of it, so that
+# two sources meant to switch at one instant get the same number and ngspice merges
+# their breakpoints, and two that differ lie at least 10 fs apart (well above the
+# smallest breakpoint gap ngspice keeps at a 20 ps largest step, 1 fs)
+PWL_GRID = 10e-15
+
+
+def pwl_time(t):
+    """A PWL time on the deck's grid, as a whole count of 10 fs."""
+    return f"{round(t / PWL_GRID)}e-14"
+
+
+def pwl(name, nodes, points):
+    """A PWL voltage source card from (time, value) points, its times on the grid."""
+    words = [f"{pwl_time(t)} {v:g}" for t, v in points]
+    return wrap(words + [")"], f"{name} {nodes} pwl(")
+
+
 def wrap(words, first, width=100):
     """A SPICE card split over continuation lines of at most width characters."""
     lines, line = [], first

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from pucon import spice  # noqa: E402
+from pucon import kit, spice  # noqa: E402
 
 DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 LENGTHS = (0.15, 0.3, 0.5)
@@ -34,31 +34,7 @@ def header(corner):
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}, expected one of {sorted(CORNERS)} or a header file")
     process, vdd, temp, rescap, wire = CORNERS[corner]
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-    if not root.is_dir():
-        raise FileNotFoundError(f"no SKY130 models under {root}")
-    level = {"typical": "nom"}.get(rescap, rescap)
-    files = [
-        f"continuous/parameters_fet_{process}.spice",
-        f"continuous/parameters_res_{level}.spice",
-        f"continuous/parameters_cap_{level}.spice",
-        "continuous/models_global.spice",
-        "continuous/models_fet.spice",
-        "continuous/models_bjt.spice",
-        "continuous/models_diodes.spice",
-        "continuous/models_resistors.spice",
-        "continuous/models_capacitors.spice",
-        f"corners/{process}.spice",
-        f"corners/{process}/specialized_cells.spice",
-        f"rescap/res_{rescap}__cap_{rescap}.spice",
-        f"rescap/res_{rescap}__cap_{rescap}__lin.spice",
-    ]
-    lines = [f"* {corner}"]
-    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    lines += [f".include {root / name}" for name in files]
-    lines += [".option seed=1", f".temp {temp}", f".param vdd={vdd}", f".param wire={wire}"]
-    return "\n".join(lines) + "\n"
+    return kit.header(process, vdd, temp, rescap, wire, corner)
 
 
 def corner_vdd(corner):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pucon import loop
+from pucon import loop, spice
 
 VDD = 1.8
 T = loop.T_REF
@@ -191,9 +191,9 @@ def test_build_logic_refuses_an_unknown_wrapper_or_name(tmp_path):
 def test_reset_release_reaches_the_reset_source():
     cards = loop.logic_cards("logic.vvp", VDD, 70e-9, reset_release=65e-9).splitlines()
     reset = next(line for line in cards if line.startswith("vrst"))
-    assert reset == f"vrst rst_n 0 pwl(0 0 {65e-9} 0 {65e-9 + 100e-12} {VDD})"
+    assert reset == f"vrst rst_n 0 pwl( 0e-14 0 6500000e-14 0 6510000e-14 {VDD:g} )"
     default = next(line for line in loop.logic_cards("logic.vvp", VDD, 70e-9).splitlines() if line.startswith("vrst"))
-    assert f" {loop.RESET_RELEASE} 0 " in default
+    assert " 50000e-14 0 " in default  # the default release, 0.5 ns
 
 
 # loop delay
@@ -222,8 +222,6 @@ def test_delay_cycles_count_the_edge_that_first_reads_the_latch():
         loop.delay_cycles(0.0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the reference PWL keeps seven significant digits, because "
-                   "thirteen put its edges a few 1e-21 s from the manual release and stopped the transistor run")
 def test_reference_edges_keep_their_resolution_past_ten_microseconds():
     rising, falling = loop.reference_edges(2100, shift_from=5, shift=3.3e-12, step_at=1029, step=20e-12)
     text = loop.reference_cards(VDD, rising, falling)
@@ -233,3 +231,30 @@ def test_reference_edges_keep_their_resolution_past_ten_microseconds():
     written = times[1::4]
     assert written[-1] > 25e-6
     assert np.max(np.abs(written - rising)) < 0.01e-12
+
+
+def test_pwl_times_meant_as_one_instant_are_written_alike():
+    # the manual release and a shifted reference edge a few 1e-21 s apart stopped the
+    # transistor run when written at full precision; on the grid they are one number
+    t = loop.FIRST_EDGE + 3.5 * loop.T_REF + 3.3e-12
+    assert spice.pwl_time(t) == spice.pwl_time(t + 4e-21)
+    # times one grid step apart stay apart, in the right order
+    assert float(spice.pwl_time(t + 10e-15)) - float(spice.pwl_time(t)) == pytest.approx(10e-15, rel=1e-6)
+    assert float(spice.pwl_time(t - 10e-15)) < float(spice.pwl_time(t))
+
+
+def test_every_loop_pwl_is_on_the_grid():
+    rising, falling = loop.reference_edges(8, shift_from=5, shift=3.3e-12)
+    text = "\n".join([loop.reference_cards(VDD, rising, falling),
+                      loop.logic_cards("x.vvp", VDD, manual_release=falling[4])])
+    cards = " ".join(line.lstrip("+") for line in text.splitlines() if not line.startswith("*"))
+    names = [part.split()[-3] for part in cards.split("pwl(")[:-1]]
+    pwls = dict(zip(names, [part.split(")")[0].split() for part in cards.split("pwl(")[1:]]))
+    assert sorted(pwls) == ["vmanual", "vrefsrc", "vrst", "vstart"]
+    for words in pwls.values():
+        for time in words[0::2]:
+            assert time == "0e-14" or time.endswith("e-14")
+            count = int(time[:-4])
+            assert count >= 0
+    # the manual release falls on the reference's falling edge exactly
+    assert pwls["vmanual"][2] in pwls["vrefsrc"][0::2]

@@ -24,7 +24,18 @@ in the next whole sign-off the transistor run stopped at every corner with
 "Timestep too small" on the enable source near 78 ns. There the manual-mode
 release, written at full precision, and the shifted falling reference edge
 are the same instant, and the two breakpoints then lay a few 1e-21 s apart
-instead of merging. The seven-digit times were restored. The PWLs of the
-reference, reset, start and manual release must be written on one grid before
-the thirteen-digit times can return, and the test that holds the reference
-edges to 0.01 ps stays in as an expected failure until then.
+instead of merging. The seven-digit times were restored for that commit.
+
+Fix
+---
+
+Every PWL of the loop decks (reference, reset, start, manual release, and the
+feedback source of the detector bench) is now written by one function,
+``spice.pwl``, as a whole count of a 10 fs grid. Two sources meant to switch
+at one instant get the same number, so ngspice merges their breakpoints, and
+two that differ lie at least 10 fs apart. Reference edges keep 0.01 ps past
+25 µs, which the test that was an expected failure now holds, beside a test
+that the manual release falls on a reference edge exactly. With the grid and
+the settling run's largest step back at 20 ps, ``signoff sim signoff/pucon.toml
+loop --corner tt`` ran through without a step failure: locked 1, model error
+2.31%, 0.54 s a settling cycle, 1,260 s for the bench.
