@@ -71,13 +71,14 @@ flicker reaching the tail current through the bias mirror is converted as the
 pushing of the tail current converts it. Without a sign the mean of |Γ|
 bounds it.
 
-Left out: the white density at the oscillation frequency stands for the
-density at dc and at every harmonic. For the bias devices behind the mirror's
-gate filter the white noise near dc that reaches the tail current is larger
-than at 2.56 GHz, and the model does not count that difference. An estimate
-made outside the model puts it at about −119 dBc/Hz at 1 MHz at tt, against
-the model's −113.4 dBc/Hz for the whole DCO, which would raise the jitter
-figure by roughly a tenth.
+The density at the oscillation frequency stands for the noise near every
+harmonic. Near dc it does not for devices behind a filter: the bias mirror's
+gate filter keeps almost all of its noise from the tank at 2.56 GHz but passes
+a part of it near dc into the tail current. So for each device whose
+transfer at 1 MHz has a sign from the injection, the band near dc,
+(mean(Γ · sign · √i²))², is taken from its thermal density at 1 MHz in place
+of that at the oscillation frequency, the sign of the transfer being taken
+alike at both.
 
 Loop
 ----

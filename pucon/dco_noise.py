@@ -23,8 +23,9 @@ FORCING = 1.0
 TIMEOUT = 900
 GRID = 1024
 
-# a device whose flicker at the tank stays below this share of the largest gets no injection
-# run and is counted at the bound mean(|isf| * |h|) instead
+# a device whose noise at the tank at OFFSET (flicker and thermal) stays below this share of the
+# largest gets no injection run: its flicker is counted at the bound mean(|isf| * |h|), and its
+# thermal noise near dc at the density of the oscillation frequency
 SIGN_SHARE = 1e-4
 
 SOURCES = (
@@ -260,10 +261,17 @@ def read_cells(*texts):
                 cells[current[0]] = current[1:]
             elif head.startswith(".ends"):
                 current = None
-            elif current is not None and head.startswith("x"):
-                plain = [w.lower() for w in words[1:] if "=" not in w]
-                current[2].append((head, plain[:-1], plain[-1]))
+            elif current is not None and head.startswith(("x", "r")):
+                current[2].append(_instance(head, words))
     return cells
+
+
+def _instance(head, words):
+    """(name, nodes, model) of a subcircuit instance, or of a plain resistor as model "resistor"."""
+    plain = [w.lower() for w in words[1:] if "=" not in w]
+    if head.startswith("r"):
+        return head, plain[:2], "resistor"
+    return head, plain[:-1], plain[-1]
 
 
 def top_instances(text):
@@ -276,9 +284,8 @@ def top_instances(text):
             depth += 1
         elif head.startswith(".ends"):
             depth -= 1
-        elif depth == 0 and head.startswith("x"):
-            plain = [w.lower() for w in words[1:] if "=" not in w]
-            found.append((head, plain[:-1], plain[-1]))
+        elif depth == 0 and head.startswith(("x", "r")):
+            found.append(_instance(head, words))
     return found
 
 
@@ -296,9 +303,10 @@ def _joined(text):
 
 
 def device_terminals(device, cells, top):
-    """Flattened nodes across which a kit device's noise current flows:
-    drain and source of a MOSFET, the two ends of a resistor. device is a
-    path such as xdco.xcore.xpairn1.msky130_fd_pr__nfet_01v8_lvt."""
+    """Flattened nodes across which a device's noise current flows: drain
+    and source of a kit MOSFET, the two ends of a kit or plain resistor.
+    device is a path such as xdco.xcore.xpairn1.msky130_fd_pr__nfet_01v8_lvt
+    or xdco.xcoil.rloss."""
     parts = device.split(".")
     instances, mapping, prefix = top, {}, ""
     for part in parts:
@@ -418,7 +426,7 @@ def injection_run(cards, folder, bias, terminals, frequency=OFFSET):
                       f"let h_{index}_{n} = real(v(outp)-v(outn))", f"print h_{index}_{n} >> injection.txt",
                       "destroy all", f"alter @iinj{n}[acmag] = 0"]
     (folder / "injection.txt").unlink(missing_ok=True)
-    deck = cards + [""] + forcing_cards() + ["", "* flicker sign injections"] + sources
+    deck = cards + [""] + forcing_cards() + ["", "* sign injections at the offset"] + sources
     spice.run("\n".join(deck + [""] + _control(lines)), folder, timeout_s=TIMEOUT)
     names = [f"h_{index}_{n}" for index in range(len(bias)) for n in range(len(terminals))]
     values = spice.measures((folder / "injection.txt").read_text(), required=names)
@@ -440,26 +448,43 @@ def cycle_bias(t, vp, vn, points=BIAS_POINTS):
     return phases, list(zip(np.interp(times, t, vp), np.interp(times, t, vn))), period
 
 
-def source_levels(phases, isf_per_coulomb, bias_phases, white, flicker, signs, offset=OFFSET):
+def source_levels(phases, isf_per_coulomb, bias_phases, white, flicker, signs, low_white=None, offset=OFFSET):
     """Phase noise of each source from per-device current densities at the
-    bias phases. white and flicker map a device to its density at the tank
-    (A^2/Hz) at each bias phase, flicker at offset, and signs maps a device
-    to the sign of its flicker transfer at each bias phase, or None.
+    bias phases. white maps a device to its thermal density at the tank
+    (A^2/Hz) at the oscillation frequency at each bias phase, flicker to its
+    flicker density at offset, low_white (optional) to its thermal density at
+    offset, and signs maps a device to the sign of its transfer at offset at
+    each bias phase, or None.
 
-    The 1/f^2 level is mean(isf^2 * white) / (2 dw^2), with isf in rad/C
-    and the white density at the oscillation frequency standing for the
-    density at dc and every harmonic. The flicker term treats each device's noise as one slow process
+    The 1/f^2 level is mean(isf^2 * white) / (2 dw^2), with isf in rad/C,
+    which takes the density at the oscillation frequency for the noise near
+    dc and near every harmonic. For a device with a sign and a low_white, the
+    part near dc, (mean(isf * sign * sqrt(white)))^2 / (2 dw^2), is taken out
+    and the same term from the density at offset put in its place, because
+    noise behind a filter, as in the bias mirror, is larger near dc than at
+    the oscillation frequency. The sign of the transfer at the oscillation
+    frequency is taken to be that at offset.
+
+    The flicker term treats each device's noise as one slow process
     modulated along the cycle, (mean(isf * sign * sqrt(flicker)))^2 /
     (2 dw^2), and without a sign the bound mean(|isf| * sqrt(flicker))
     takes its place. The corner is where the two terms meet."""
     gamma = smooth_periodic(phases, isf_per_coulomb)
     scale = 2 * (2 * math.pi * offset) ** 2
+    low_white = low_white or {}
+
+    def signed_mean(values, sign):
+        return float(np.mean(gamma * periodic(bias_phases, np.sqrt(np.asarray(values, dtype=float)) * sign)))
+
     totals = {}
     for device, density in white.items():
         name = source_of(device)
         level = float(np.mean(gamma ** 2 * periodic(bias_phases, density))) / scale
-        amplitude = np.sqrt(np.asarray(flicker[device], dtype=float))
         sign = signs.get(device)
+        if sign is not None and device in low_white:
+            sign = np.asarray(sign, dtype=float)
+            level += (signed_mean(low_white[device], sign) ** 2 - signed_mean(density, sign) ** 2) / scale
+        amplitude = np.sqrt(np.asarray(flicker[device], dtype=float))
         if sign is None:
             weight = float(np.mean(np.abs(gamma) * periodic(bias_phases, amplitude)))
         else:
@@ -508,27 +533,30 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
     isf_rms, isf_dc = isf_statistics(phases, isf)
 
     # device densities referred to a current across the tank
-    white, flicker = {}, {}
+    white, flicker, low_white = {}, {}, {}
     for index, (high, low) in enumerate(points_noise):
         _, out_high, in_high, devices_high = high
         _, out_low, in_low, devices_low = low
         for device, (total, flick) in devices_high.items():
             thermal = max(total ** 2 - flick ** 2, 0.0)
             white.setdefault(device, np.zeros(points))[index] = thermal * (in_high / out_high) ** 2
-        for device, (_, flick) in devices_low.items():
+        for device, (total, flick) in devices_low.items():
             flicker.setdefault(device, np.zeros(points))[index] = flick ** 2 * (in_low / out_low) ** 2
+            low_white.setdefault(device, np.zeros(points))[index] = (max(total ** 2 - flick ** 2, 0.0)
+                                                                     * (in_low / out_low) ** 2)
     if white.keys() != flicker.keys():
         raise ValueError("the noise prints at the two frequencies list different devices")
 
-    # signs of the flicker transfer, for the devices that matter
-    largest = max(float(np.max(values)) for values in flicker.values())
+    # signs of the transfer at offset, for the devices whose noise there matters
+    slow = {device: flicker[device] + low_white[device] for device in flicker}
+    largest = max(float(np.max(values)) for values in slow.values())
     top = top_instances("\n".join(cards))
     chosen, terminals = [], []
-    for device, values in flicker.items():
+    for device, values in slow.items():
         if largest > 0 and np.max(values) >= SIGN_SHARE * largest:
             pair = device_terminals(device, cells, top)
             if pair is None:
-                raise ValueError(f"{device} has flicker noise but its terminals can't be found")
+                raise ValueError(f"{device} is noisy at {OFFSET:g} Hz but its terminals can't be found")
             chosen.append(device)
             terminals.append(pair)
     signs = {}
@@ -536,7 +564,7 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
         transfer = injection_run(cards, folder / "injection", bias, terminals)
         signs = {device: np.sign(transfer[:, n]) for n, device in enumerate(chosen)}
 
-    totals = source_levels(phases, per_coulomb, bias_phases, white, flicker, signs)
+    totals = source_levels(phases, per_coulomb, bias_phases, white, flicker, signs, low_white)
     silent = [name for name, (level, flick) in totals.items() if not level > 0 and flick > 0]
     if silent:
         raise ValueError(f"{', '.join(silent)} show flicker noise but no white noise")

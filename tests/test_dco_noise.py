@@ -168,6 +168,32 @@ def test_source_levels_white_and_flicker():
     assert totals["tail"][1] < 1e-4 * flick
 
 
+def test_source_levels_take_the_band_near_dc_at_the_offset():
+    phases = np.arange(64) * 2 * math.pi / 64
+    bias = (np.arange(32) + 0.5) * 2 * math.pi / 32
+    q_max, delta = 2e-12, 0.4
+    per_coulomb = -np.sin(phases + delta) / q_max
+    white = {TAIL: np.full(32, 1e-22)}
+    flicker = {TAIL: np.zeros(32)}
+    signs = {TAIL: np.sign(np.cos(bias))}
+    scale = 2 * (2 * math.pi * 1e6) ** 2
+    before = dco_noise.source_levels(phases, per_coulomb, bias, white, flicker, signs)["tail"][0]
+    # the same density at the offset changes nothing
+    same = dco_noise.source_levels(phases, per_coulomb, bias, white, flicker, signs, {TAIL: white[TAIL]})
+    assert same["tail"][0] == pytest.approx(before, rel=1e-9)
+    # 100 times the density near dc adds 99 times the dc band, (-sin(delta) * 2 / pi)^2 * density
+    band = (math.sin(delta) * 2 / math.pi / q_max) ** 2 * 1e-22 / scale
+    more = dco_noise.source_levels(phases, per_coulomb, bias, white, flicker, signs, {TAIL: 100 * white[TAIL]})
+    assert more["tail"][0] == pytest.approx(before + 99 * band, rel=0.02)
+    # none near dc leaves only the harmonics
+    less = dco_noise.source_levels(phases, per_coulomb, bias, white, flicker, signs, {TAIL: np.zeros(32)})
+    assert less["tail"][0] == pytest.approx(before - band, rel=0.02)
+    assert less["tail"][0] < before < more["tail"][0]
+    # without a sign the density at the oscillation frequency stands for dc too
+    unsigned = dco_noise.source_levels(phases, per_coulomb, bias, white, flicker, {}, {TAIL: 100 * white[TAIL]})
+    assert unsigned["tail"][0] == pytest.approx(before, rel=1e-9)
+
+
 def test_source_levels_without_sign_is_a_bound():
     phases = np.arange(64) * 2 * math.pi / 64
     bias = np.arange(32) * 2 * math.pi / 32
@@ -225,6 +251,7 @@ CELLS = """.subckt pair outp outn tail vss
 xn1 outp outn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xr1 outp
 + mid vss sky130_fd_pr__res_high_po_0p35 l=10 $ a resistor
+rloss mid tail 200
 .ends
 .subckt osc outp outn vss
 xcore outp outn vss pair_wrap
@@ -241,7 +268,11 @@ def test_device_terminals():
     assert dco_noise.device_terminals("xdco.xcore.xpair.xn1.msky130_fd_pr__nfet_01v8", cells, top) == (
         "p", "xdco.xcore.tail")
     assert dco_noise.device_terminals("xdco.xcore.xpair.xr1.x0.rbody", cells, top) == ("p", "xdco.xcore.xpair.mid")
+    assert dco_noise.device_terminals("xdco.xcore.xpair.rloss", cells, top) == (
+        "xdco.xcore.xpair.mid", "xdco.xcore.tail")
     assert dco_noise.device_terminals("xdco.xcore.xnone", cells, top) is None
+    top = dco_noise.top_instances("title\nrp p n 1k\nxdco p n 0 osc\n")
+    assert dco_noise.device_terminals("rp", cells, top) == ("p", "n")
 
 
 # ideal oscillator
