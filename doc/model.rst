@@ -136,7 +136,12 @@ Gear 2's gains are chosen by ``python3 -m model.run --choose`` over the
 parameter files of the three corners. A choice must keep the bandwidth
 between 0.5 and 2.0 MHz with under 3 dB of peaking at every corner, and an
 integral slew at least four times the ramp's drift, and the one with the least
-jitter at its worst corner is taken.
+jitter at its worst corner is taken. The table it prints is in
+``doc/gear2_gains.txt``. Since the bias noise near dc is counted, no
+power-of-two pair passes at every corner: KP 2^−3 with KI 2^−8, which ships,
+peaks 3.16 dB at ff on the linearised loop (2.60 dB on the model's own
+time-domain run), and KI 2^−9 slews only 3.3 times the ramp. The gains stay,
+and the peaking stands in ``signoff/pending``.
 
 Step response
 -------------

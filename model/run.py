@@ -450,9 +450,7 @@ def choose_gains(corners, limits=BANDWIDTH_LIMITS, peaking_max=PEAKING_MAX, slew
                           for c in cells.values()) and slew >= slew_margin)
             rows.append((kp, ki, cells, inside, max(c.total for c in cells.values()), slew))
     usable = [row for row in rows if row[3]]
-    if not usable:
-        raise RuntimeError("no gear 2 gains meet the bandwidth, peaking and slew limits at every corner")
-    best = min(usable, key=lambda row: row[4])
+    best = min(usable, key=lambda row: row[4]) if usable else (None, None)
 
     names = list(corners)
     print("gear 2 gains on the linearised loop with the integral path, jitter an estimate from simulated "
@@ -469,6 +467,8 @@ def choose_gains(corners, limits=BANDWIDTH_LIMITS, peaking_max=PEAKING_MAX, slew
         print(f"  {kp:2d}  {ki:2d}  " + "  ".join(
             f"{cells[n].bandwidth / 1e6:10.2f} {cells[n].peaking_db:9.2f} {cells[n].total * 1e12:9.3f}"
             for n in names) + f"  {slew:5.1f}  {'yes' if inside else 'no':>6s}{mark}", file=out)
+    if not usable:
+        raise RuntimeError("no gear 2 gains meet the bandwidth, peaking and slew limits at every corner")
     return best[0], best[1]
 
 
@@ -564,7 +564,11 @@ def main(argv=None):
         for path in args.params:
             p = parameters.load(path)
             corners[p.corner] = (p, corner_temperature(p.corner))
-        kp, ki = choose_gains(corners)
+        try:
+            kp, ki = choose_gains(corners)
+        except RuntimeError as error:
+            print(f"no choice: {error}")
+            return 1
         print(f"chosen kp 2^{kp} ki 2^-{ki}")
         return 0
 

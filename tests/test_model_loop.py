@@ -118,8 +118,13 @@ def test_gain_choice_prints_its_table(typical):
 
 
 def test_gain_choice_fails_without_a_usable_row(typical):
+    out = io.StringIO()
     with pytest.raises(RuntimeError):
-        run.choose_gains({"tt": (typical, 27.0)}, limits=(50e6, 60e6), out=io.StringIO())
+        run.choose_gains({"tt": (typical, 27.0)}, limits=(50e6, 60e6), out=out)
+    # the table is printed all the same, with no row marked
+    text = out.getvalue()
+    assert len(text.splitlines()) == 3 + 7 * 11
+    assert "<- chosen" not in text and " yes" not in text
 
 
 def test_corner_names():
