@@ -198,10 +198,10 @@ and listed in ``signoff/pending``.
      - bandwidth
      - Gear 2 uses KI 2^-8, chosen by the model with the integral path.
      - ``model.bandwidth_mhz`` and ``model.peaking_db``, and the gain table
-       of ``python3 -m model.run --choose``. With the bias noise near dc
-       counted, that table's linearised loop peaks 3.16 dB at ff with these
-       gains and no power-of-two pair passes every corner; the peaking is
-       listed in ``signoff/pending``.
+       of ``python3 -m model.run --choose``. Once the bias noise near dc was
+       counted, KP 2^-3 peaked 3.16 dB at ff on the linearised loop and no
+       power-of-two pair passed every corner; KP gained a quarter bit, and
+       gear 2 ships KP 1.25 · 2^-3 with KI 2^-8.
    * - R9
      - The settling run never reached gear 2.
      - lock_tt, lock_corners, model_agreement

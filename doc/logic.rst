@@ -242,16 +242,18 @@ accumulator is cleared whenever the tracking code is loaded.
 Re-centring
 -----------
 
-In TRACK2 with RECENTRE_EN set, when ``floor(I)`` rises above ``32 + W_up``
+In TRACK2 with RECENTRE_EN set, when ``floor(I)`` rises above ``32 + W``
 the acquisition code steps up by one and I drops by RATIO_UP in the same
-cycle. When it falls below ``32 - W_down`` the acquisition code steps down and
-I rises by RATIO_DOWN. The half widths are ``W = (floor(R) + 10) / 2``,
-rounded down, which gives ``2W ≥ R + 8`` for every R. A step is skipped when
-the acquisition code is already at its rail. The loop then runs 256 cycles in
-gear 1 (RECENTRE). The mean of I over the last 128 of them, against I just
-before the step, is the measured ratio of that direction. It replaces the
-register when it lies within 1/2 and 3/2 of the old value, so that a
-disturbance cannot corrupt R.
+cycle. When it falls below ``32 - W`` the acquisition code steps down and
+I rises by RATIO_DOWN. The half width is ``W = (floor(R) + 10) / 2``,
+rounded down, with R the larger of RATIO_UP and RATIO_DOWN, which gives
+``2W ≥ R + 8`` for either ratio: a step either way lands at least 8 codes
+inside the far edge. A step is skipped when the acquisition code is already
+at its rail. The loop then runs 256 cycles in gear 1 (RECENTRE). The mean of
+I over the last 128 of them, against I just before the step, is the measured
+ratio of that direction. It replaces the register when it lies within 1/2 and
+2 times the old value, so that a disturbance cannot corrupt R while a ratio
+preset 40% low or high is still corrected at its first step.
 
 Ratio calibration
 -----------------
@@ -398,6 +400,12 @@ shipping gains.
        (3 acts as 2)
    * -
      -
+     - ``[3]`` KP2Q
+     - 1
+     - RW
+     - quarter bit: KP is 1.25 · 2^KP2 codes (2^KP2 plus a quarter of it)
+   * -
+     -
      - ``[7:4]`` KI2
      - 8
      - RW
@@ -408,6 +416,12 @@ shipping gains.
      - 2
      - RW
      - gear 1 proportional gain, coded as KP2
+   * -
+     -
+     - ``[11]`` KP1Q
+     - 0
+     - RW
+     - gear 1 quarter bit, as KP2Q
    * -
      -
      - ``[15:12]`` KI1
@@ -603,8 +617,8 @@ Parameters
      - 0x99
      - cold start, calibration and re-centring enabled, ibias 2
    * - ``GAINS_RESET``
-     - 0x08003285
-     - gear 2 KP 2^-3 and KI 2^-8, gear 1 KP 4 and KI 2^-3, gear 1 at most 2,048 cycles
+     - 0x0800328D
+     - gear 2 KP 1.25 · 2^-3 (5/32 code) and KI 2^-8, gear 1 KP 4 and KI 2^-3, gear 1 at most 2,048 cycles
    * - ``PRESET_RESET``
      - 0x00202028
      - PVT 40, acquisition 32, tracking 32
@@ -621,9 +635,13 @@ Parameters
      - 160
      - length of the bias settle, in reference cycles
 
-The gear 2 gains are the shipping values until the phase-domain model has
-chosen its own. They appear in ``GAINS_RESET`` and in the twin's defaults,
-which the equivalence test keeps equal.
+The gear 2 gains are the phase-domain model's choice over the three corners
+(``python3 -m model.run --choose``, its table in ``doc/gear2_gains.txt``).
+Powers of two alone left no pair with under 3 dB of peaking, a bandwidth
+inside 0.5 to 2.0 MHz and an integral slew of four times the ramp at every
+corner, so KP has a quarter bit: 1.25 · 2^-3 is 5/32 of a code, one shift
+and one add in the filter. The gains appear in ``GAINS_RESET`` and in the
+twin's defaults, which the equivalence test keeps equal.
 
 Loop bench wrapper
 ------------------

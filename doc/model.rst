@@ -137,11 +137,13 @@ parameter files of the three corners. A choice must keep the bandwidth
 between 0.5 and 2.0 MHz with under 3 dB of peaking at every corner, and an
 integral slew at least four times the ramp's drift, and the one with the least
 jitter at its worst corner is taken. The table it prints is in
-``doc/gear2_gains.txt``. Since the bias noise near dc is counted, no
-power-of-two pair passes at every corner: KP 2^−3 with KI 2^−8, which ships,
-peaks 3.16 dB at ff on the linearised loop (2.60 dB on the model's own
-time-domain run), and KI 2^−9 slews only 3.3 times the ramp. The gains stay,
-and the peaking stands in ``signoff/pending``.
+``doc/gear2_gains.txt``. KP runs over 2^e and 1.25 · 2^e (the quarter bit
+of the controller), KI over 2^−k. Once the bias noise near dc was counted, no
+power-of-two pair passed at every corner (KP 2^−3 with KI 2^−8 peaked
+3.16 dB at ff on the linearised loop, and KI 2^−9 slews only 3.3 times the
+ramp). With the quarter bit the choice is KP 1.25 · 2^−3 with KI 2^−8:
+1.12 to 1.61 MHz, 1.56 to 2.06 dB of peaking and 0.550 ps at its worst
+corner (ff) on the linearised loop.
 
 Step response
 -------------

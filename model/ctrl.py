@@ -1,3 +1,5 @@
+import math
+
 # sequencer states
 OFF, SETTLE, SEARCH, ACQUIRE, TRACK1, TRACK2, RECENTRE, CALIBRATE, MANUAL, FAIL = range(10)
 STATE_NAMES = ["OFF", "SETTLE", "SEARCH", "ACQUIRE", "TRACK1", "TRACK2", "RECENTRE", "CALIBRATE", "MANUAL", "FAIL"]
@@ -10,7 +12,7 @@ CTRL, GAINS, PRESET, RECENTRE_REG, LOCKCFG, SEARCH_REG, STATUS, CODES, FREQ_ERR,
     4 * k for k in range(11))
 
 CTRL_MASK = 0x000000FF
-GAINS_MASK = 0x0FFFF7F7
+GAINS_MASK = 0x0FFFFFFF
 PRESET_MASK = 0x007F7F7F
 RECENTRE_MASK = 0xFFFFFFFF
 LOCKCFG_MASK = 0x3FFF3F3F
@@ -18,7 +20,9 @@ SEARCH_MASK = 0x000000FF
 
 # shipping defaults, a cold start
 CTRL_DEFAULT = 0x99           # enable, cold start, calibration, re-centring, ibias 2
-GEAR2_KP_LOG2 = -3
+# a KP's quarter bit multiplies 2^KP by 1.25, so a gain is log2 of 2^e or of 1.25 * 2^e
+QUARTER = math.log2(1.25)
+GEAR2_KP_LOG2 = -3 + QUARTER
 GEAR2_KI_LOG2 = 8
 GEAR1_KP_LOG2 = 2
 GEAR1_KI_LOG2 = 3
@@ -48,9 +52,31 @@ CAL_LOW, CAL_HIGH = 4 << 10, 60 << 10
 FREQ_PERIOD = 1 << 14
 
 
+def kp_fields(kp_log2):
+    """The 3-bit exponent and the quarter bit of a KP given as its log2."""
+    exponent = math.floor(kp_log2 + 1e-9)
+    rest = kp_log2 - exponent
+    if abs(rest) < 1e-9:
+        quarter = 0
+    elif abs(rest - QUARTER) < 1e-9:
+        quarter = 1
+    else:
+        raise ValueError(f"KP 2^{kp_log2:g} is neither 2^e nor 1.25 * 2^e")
+    if not -4 <= exponent <= 2:
+        raise ValueError(f"KP 2^{kp_log2:g} has its exponent outside -4 to 2")
+    return exponent & 7, quarter
+
+
+def kp_text(kp_log2):
+    exponent, quarter = kp_fields(kp_log2)
+    return f"2^{signed(exponent, 3)}" + (" x 1.25" if quarter else "")
+
+
 def gains_word(kp2=GEAR2_KP_LOG2, ki2=GEAR2_KI_LOG2, kp1=GEAR1_KP_LOG2, ki1=GEAR1_KI_LOG2,
                gear1_cycles=GEAR1_CYCLES):
-    return ((gear1_cycles & 0xFFF) << 16) | ((ki1 & 15) << 12) | ((kp1 & 7) << 8) | ((ki2 & 15) << 4) | (kp2 & 7)
+    (e2, q2), (e1, q1) = kp_fields(kp2), kp_fields(kp1)
+    return ((gear1_cycles & 0xFFF) << 16) | ((ki1 & 15) << 12) | (q1 << 11) | (e1 << 8) | ((ki2 & 15) << 4) | (
+        q2 << 3) | e2
 
 
 def ctrl_word(enable=1, mode=0, cal_en=1, recentre_en=1, gear1_fixed=0, ibias=2):
@@ -107,9 +133,11 @@ def divide(numerator, denominator):
     return (numerator & DIVIDE_MASK) // denominator
 
 
-def kp_value(field):
+def kp_value(field, quarter=0):
+    """KP in 1/1024 codes: 2^field, times 1.25 with the quarter bit (a shift and an add)."""
     log2 = signed(field, 3)
-    return 64 << (min(log2, 2) + 4)
+    base = 64 << (min(log2, 2) + 4)
+    return base + (base >> 2 if quarter else 0)
 
 
 def ki_value(field):
@@ -394,10 +422,10 @@ class Ctrl:
             filter_on = 1
             gear2 = state == TRACK2
             if gear2:
-                kp = kp_value(gains & 7)
+                kp = kp_value(gains & 7, (gains >> 3) & 1)
                 ki = ki_value((gains >> 4) & 15)
             else:
-                kp = kp_value((gains >> 8) & 7)
+                kp = kp_value((gains >> 8) & 7, (gains >> 11) & 1)
                 ki = ki_value((gains >> 12) & 15)
             integral_next = clamp(self.integral + e * ki, 0, INTEGRAL_TOP)
             base = integral_next
@@ -418,10 +446,10 @@ class Ctrl:
                     state_next = CALIBRATE
                     second_next = 0
                     step_up = int(whole >= 32)
-                elif recentre_en and whole > 32 + window_half(ratio_up) and self.acq_code < CODE_TOP:
+                elif recentre_en and whole > 32 + window_half(max(ratio_up, ratio_down)) and self.acq_code < CODE_TOP:
                     state_next = RECENTRE
                     step_up = 1
-                elif recentre_en and whole < 32 - window_half(ratio_down) and self.acq_code > 0:
+                elif recentre_en and whole < 32 - window_half(max(ratio_up, ratio_down)) and self.acq_code > 0:
                     state_next = RECENTRE
                     step_up = 0
             elif state == TRACK1:
@@ -442,7 +470,7 @@ class Ctrl:
                     else:
                         ratio = ratio_down
                         measured = mean - self.i_pre
-                    if ratio <= 2 * measured <= 3 * ratio:
+                    if ratio <= 2 * measured <= 4 * ratio:
                         measured &= 0xFFFF
                         if self.direction_up:
                             recentre_next = (recentre_next & 0xFFFF0000) | measured

@@ -15,7 +15,8 @@ from model.plant import Plant, SinglePlant
 CORNER_TEMPERATURES = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
 F_OUT = F_DCO / 2
 GEAR2 = (ctrl.GEAR2_KP_LOG2, ctrl.GEAR2_KI_LOG2)
-KP_RANGE = range(-4, 3)
+# KP as log2: 2^e, and 1.25 * 2^e with the quarter bit
+KP_RANGE = [e + q * ctrl.QUARTER for e in range(-4, 3) for q in (0, 1)]
 KI_RANGE = range(0, 11)
 BANDWIDTH_LIMITS = (0.5e6, 2.0e6)
 PEAKING_MAX = 3.0
@@ -129,7 +130,7 @@ def linear_analysis(params, temp, kp_log2, ki_log2, points=1500):
     for _ in range(300):
         gain = noise.bang_bang_gain(sigma)
         if not noise.stable(gain * g, kp, ki, delay):
-            raise Unstable(f"gear 2 with kp 2^{kp_log2} ki 2^-{ki_log2} is unstable at {temp:g} C")
+            raise Unstable(f"gear 2 with kp 2^{kp_log2:.3g} ki 2^-{ki_log2} is unstable at {temp:g} C")
         closed, error = noise.linear_loop(f, gain * g, kp, ki, delay, F_REF)
         h2, e2 = np.abs(closed) ** 2, np.abs(error) ** 2
         quantisation = white(math.sqrt(math.pi / 2 - 1) * sigma)
@@ -139,7 +140,7 @@ def linear_analysis(params, temp, kp_log2, ki_log2, points=1500):
             break
         sigma = math.sqrt(sigma * updated)
     else:
-        raise Unstable(f"the detector's jitter did not converge with kp 2^{kp_log2} ki 2^-{ki_log2} at {temp:g} C")
+        raise Unstable(f"the detector's jitter did not converge with kp 2^{kp_log2:.3g} ki 2^-{ki_log2} at {temp:g} C")
 
     shares = {name: noise.integrate(f, psd * h2) for name, psd in detector.items()}
     shares.update({name: noise.integrate(f, psd * e2) for name, psd in inside.items()})
@@ -457,14 +458,14 @@ def choose_gains(corners, limits=BANDWIDTH_LIMITS, peaking_max=PEAKING_MAX, slew
           "sensitivities and device noise", file=out)
     print(f"  usable: bandwidth {limits[0] / 1e6:g} to {limits[1] / 1e6:g} MHz, peaking under {peaking_max:g} dB, "
           f"integral slew at least {slew_margin:g} times the ramp", file=out)
-    print("  kp  ki  " + "  ".join(f"{n:>6s} MHz {n:>6s} dB {n:>6s} ps" for n in names) + "   slew  usable",
-          file=out)
+    print("  kp           ki  " + "  ".join(f"{n:>6s} MHz {n:>6s} dB {n:>6s} ps" for n in names)
+          + "   slew  usable", file=out)
     for kp, ki, cells, inside, _, slew in rows:
         if cells is None:
-            print(f"  {kp:2d}  {ki:2d}  unstable when linearised", file=out)
+            print(f"  {ctrl.kp_text(kp):11s}  {ki:2d}  unstable when linearised", file=out)
             continue
         mark = "  <- chosen" if (kp, ki) == best[:2] else ""
-        print(f"  {kp:2d}  {ki:2d}  " + "  ".join(
+        print(f"  {ctrl.kp_text(kp):11s}  {ki:2d}  " + "  ".join(
             f"{cells[n].bandwidth / 1e6:10.2f} {cells[n].peaking_db:9.2f} {cells[n].total * 1e12:9.3f}"
             for n in names) + f"  {slew:5.1f}  {'yes' if inside else 'no':>6s}{mark}", file=out)
     if not usable:
@@ -527,7 +528,7 @@ def run(params, corner, gains=GEAR2, ramp_cycles=RAMP_CYCLES, out=sys.stdout):
 
 
 def report(result, out=sys.stdout):
-    print(f"model at {result['corner']} ({result['temp']:g} C), gear 2 kp 2^{result['gains']['kp_log2']} "
+    print(f"model at {result['corner']} ({result['temp']:g} C), gear 2 kp {ctrl.kp_text(result['gains']['kp_log2'])} "
           f"ki 2^-{result['gains']['ki_log2']}", file=out)
     print(f"  jitter {result['jitter_ps']:.3f} ps rms, 10 kHz to 40 MHz at 1.28 GHz, {noise.NOTE}", file=out)
     for name, value in result["jitter_shares_ps"].items():
@@ -569,7 +570,7 @@ def main(argv=None):
         except RuntimeError as error:
             print(f"no choice: {error}")
             return 1
-        print(f"chosen kp 2^{kp} ki 2^-{ki}")
+        print(f"chosen kp {ctrl.kp_text(kp)} ki 2^-{ki}")
         return 0
 
     if len(args.params) != 1:

@@ -1,5 +1,7 @@
 import numpy as np
 
+from model import ctrl
+
 FRACTION_BITS = 10
 ONE = 1 << FRACTION_BITS
 INTEGRAL_TOP = 64 * ONE - 1
@@ -10,13 +12,15 @@ class TrackingFilter:
     """Tracking gear of the PI filter alone, with its sigma-delta, for any
     number of lanes. It holds the PVT and acquisition codes and is used only
     for the loop's linear behaviour. The integral has 6 integer and 10
-    fractional bits, KP is 2^kp codes and KI 2^-ki codes."""
+    fractional bits, KP is 2^kp codes (kp may carry the quarter bit's
+    log2(1.25), as the controller's) and KI 2^-ki codes."""
 
     def __init__(self, lanes=1, kp=-3, ki=8, integral=32.0, pvt=40, acq=32, dither=True):
-        if not (-4 <= kp <= 2 and 0 <= ki <= 10):
-            raise ValueError(f"kp {kp} or ki {ki} is outside -4..2 and 0..10")
+        exponent, quarter = ctrl.kp_fields(kp)
+        if not 0 <= ki <= 10:
+            raise ValueError(f"ki {ki} is outside 0..10")
         self.lanes = lanes
-        self.kp = int(round(2.0 ** kp * ONE))
+        self.kp = ctrl.kp_value(exponent, quarter)
         self.ki = ONE >> ki
         start = np.broadcast_to(np.asarray(integral, dtype=float), (lanes,))
         self.integral = np.clip(np.rint(start * ONE), 0, INTEGRAL_TOP).astype(np.int64)

@@ -1,6 +1,6 @@
 module pucon_ctrl #(
     parameter logic [31:0] CTRL_RESET     = 32'h0000_0099,
-    parameter logic [31:0] GAINS_RESET    = 32'h0800_3285,
+    parameter logic [31:0] GAINS_RESET    = 32'h0800_328d,
     parameter logic [31:0] PRESET_RESET   = 32'h0020_2028,
     parameter logic [31:0] RECENTRE_RESET = 32'h7000_7000,
     parameter logic [31:0] LOCKCFG_RESET  = 32'h0834_0208,
@@ -221,7 +221,8 @@ module pucon_ctrl #(
   logic [5:0]  lock_changes, loss_changes, margin;
   logic [3:0]  lock_windows, loss_windows;
   logic [6:0]  preset_pvt, preset_acq, preset_trk;
-  logic [6:0]  window_up, window_down;
+  logic [5:0]  ratio_wide;
+  logic [6:0]  window_half;
 
   assign enable       = ctrl[0];
   assign warm         = ctrl[1];
@@ -241,8 +242,10 @@ module pucon_ctrl #(
   assign preset_pvt   = limit_code(preset[6:0], PVT_TOP);
   assign preset_acq   = limit_code(preset[14:8], CODE_TOP);
   assign preset_trk   = limit_code(preset[22:16], CODE_TOP);
-  assign window_up    = (7'(ratio_up[15:10]) + 7'd10) >> 1;
-  assign window_down  = (7'(ratio_down[15:10]) + 7'd10) >> 1;
+  // one window half width from the larger ratio, so that a step either way lands at least
+  // 8 codes inside the far edge whichever ratio is the larger
+  assign ratio_wide   = (ratio_up[15:10] > ratio_down[15:10]) ? ratio_up[15:10] : ratio_down[15:10];
+  assign window_half  = (7'(ratio_wide) + 7'd10) >> 1;
 
   // feedback counter
   pucon_fb_count feedback (
@@ -441,12 +444,14 @@ module pucon_ctrl #(
         TRACK1, TRACK2, RECENTRE, CALIBRATE: begin
           filter_on = 1'b1;
 
-          // gains
+          // gains: KP is 2^KP times 1.25 when its quarter bit is set, a shift and an add
           if (state == TRACK2) begin
             kp = 16'd64 << (($signed(gains[2:0]) > 3'sd2) ? 3'd6 : 3'(gains[2:0] + 3'd4));
+            kp = kp + (gains[3] ? (kp >> 2) : 16'd0);
             ki = 16'd1024 >> ((gains[7:4] > 4'd10) ? 4'd10 : gains[7:4]);
           end else begin
             kp = 16'd64 << (($signed(gains[10:8]) > 3'sd2) ? 3'd6 : 3'(gains[10:8] + 3'd4));
+            kp = kp + (gains[11] ? (kp >> 2) : 16'd0);
             ki = 16'd1024 >> ((gains[15:12] > 4'd10) ? 4'd10 : gains[15:12]);
           end
 
@@ -479,11 +484,11 @@ module pucon_ctrl #(
                 second_next = 1'b0;
                 step        = 1'b1;
                 step_up     = (whole >= 6'd32);
-              end else if (recentre_en && 7'(whole) > 7'd32 + window_up && acq_code < CODE_TOP) begin
+              end else if (recentre_en && 7'(whole) > 7'd32 + window_half && acq_code < CODE_TOP) begin
                 state_next = RECENTRE;
                 step       = 1'b1;
                 step_up    = 1'b1;
-              end else if (recentre_en && 8'(whole) + 8'(window_down) < 8'd32 && acq_code > 7'd0) begin
+              end else if (recentre_en && 8'(whole) + 8'(window_half) < 8'd32 && acq_code > 7'd0) begin
                 state_next = RECENTRE;
                 step       = 1'b1;
                 step_up    = 1'b0;
@@ -507,7 +512,7 @@ module pucon_ctrl #(
                 ratio  = direction_up ? ratio_up : ratio_down;
                 change = direction_up ? $signed({2'b00, i_pre}) - $signed({2'b00, mean})
                                       : $signed({2'b00, mean}) - $signed({2'b00, i_pre});
-                if (change >= 0 && 19'(change) * 2 >= 19'(ratio) && 19'(change) * 2 <= 19'(ratio) * 3) begin
+                if (change >= 0 && 19'(change) * 2 >= 19'(ratio) && 19'(change) <= 19'(ratio) * 2) begin
                   if (direction_up)
                     recentre_next[15:0] = change[15:0];
                   else
@@ -812,7 +817,7 @@ module pucon_ctrl #(
     if (write) begin
       case (paddr)
         ADDR_CTRL:     ctrl_next    = pwdata[7:0];
-        ADDR_GAINS:    gains_next   = pwdata[27:0] & 28'hffff7f7;
+        ADDR_GAINS:    gains_next   = pwdata[27:0];
         ADDR_PRESET:   preset_next  = pwdata[22:0] & 23'h7f7f7f;
         ADDR_LOCKCFG:  lockcfg_next = pwdata[29:0] & 30'h3fff3f3f;
         ADDR_SEARCH:   search_next  = pwdata[7:0];
@@ -826,7 +831,7 @@ module pucon_ctrl #(
   always_ff @(posedge clk_ref or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       ctrl         <= CTRL_RESET[7:0];
-      gains        <= GAINS_RESET[27:0] & 28'hffff7f7;
+      gains        <= GAINS_RESET[27:0];
       preset       <= PRESET_RESET[22:0] & 23'h7f7f7f;
       recentre     <= RECENTRE_RESET;
       lockcfg      <= LOCKCFG_RESET[29:0] & 30'h3fff3f3f;

@@ -158,7 +158,7 @@ module tb_pucon_ctrl;
     read_ok(CTRL, value);
     check(value == 32'h99, $sformatf("CTRL resets to 0x99, read 0x%h", value));
     read_ok(GAINS, value);
-    check(value == 32'h0800_3285, $sformatf("GAINS resets to the shipping gains, read 0x%h", value));
+    check(value == 32'h0800_328d, $sformatf("GAINS resets to the shipping gains, read 0x%h", value));
     read_ok(PRESET, value);
     check(value == 32'h0020_2028, $sformatf("PRESET resets to 40, 32, 32, read 0x%h", value));
     read_ok(RECENTRE, value);
@@ -182,7 +182,7 @@ module tb_pucon_ctrl;
     // masks
     write_ok(GAINS, 32'hffff_ffff);
     read_ok(GAINS, value);
-    check(value == 32'h0fff_f7f7, $sformatf("GAINS keeps only its fields, read 0x%h", value));
+    check(value == 32'h0fff_ffff, $sformatf("GAINS keeps only its fields, read 0x%h", value));
     write_ok(LOCKCFG, 32'hffff_ffff);
     read_ok(LOCKCFG, value);
     check(value == 32'h3fff_3f3f, $sformatf("LOCKCFG keeps only its fields, read 0x%h", value));
@@ -205,7 +205,7 @@ module tb_pucon_ctrl;
 
     // proportional sign in gear 1: an early decision raises the code by KP
     write_ok(PRESET, {9'd0, 7'd32, 1'b0, 7'd32, 1'b0, 7'd40});
-    write_ok(GAINS, 32'h0800_3285);
+    write_ok(GAINS, 32'h0800_328d);
     fb_run = 1'b1;
     dither = 1'b1;
     write_ok(CTRL, CTRL_FIXED);
@@ -247,7 +247,7 @@ module tb_pucon_ctrl;
     check(code_sum % 1024 != 0, "the mean code keeps a fraction");
 
     // lock, then a slip of two feedback edges raises the monitor flag and loses lock
-    write_ok(GAINS, 32'h0000_3285);
+    write_ok(GAINS, 32'h0000_328d);
     write_ok(CTRL, CTRL_MANUAL);
     write_ok(CTRL, CTRL_WARM);
     dither = 1'b1;

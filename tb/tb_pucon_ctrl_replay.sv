@@ -2,7 +2,7 @@
 
 module tb_pucon_ctrl_replay #(
     parameter logic [31:0] CTRL_RESET     = 32'h0000_0099,
-    parameter logic [31:0] GAINS_RESET    = 32'h0800_3285,
+    parameter logic [31:0] GAINS_RESET    = 32'h0800_328d,
     parameter logic [31:0] PRESET_RESET   = 32'h0020_2028,
     parameter logic [31:0] RECENTRE_RESET = 32'h7000_7000,
     parameter logic [31:0] LOCKCFG_RESET  = 32'h0834_0208,

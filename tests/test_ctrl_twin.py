@@ -204,7 +204,10 @@ def test_warm_starts_and_manual_mode_match_the_rtl(tmp_path):
 
 
 def test_acquisition_misses_and_band_search_failure_match_the_rtl(tmp_path):
-    parameters = {"SEARCH_RESET": 23, "BIAS_CYCLES": 20}
+    # gear 2 as this scenario was written for (KP 2^-3 without the quarter bit): the tracking
+    # before the offset jump sets where the restart's searches land, and with these gains
+    # they run out of range to the band search failure that this replay is for
+    parameters = {"SEARCH_RESET": 23, "BIAS_CYCLES": 20, "GAINS_RESET": ctrl.gains_word(kp2=-3)}
     twin = ctrl.Ctrl(**parameters)
     events = {9000: ("offset", 0.25), 9001: (ctrl.CTRL, ctrl.ctrl_word() | 0x100)}
     stimulus, expected = closed_loop(twin, 28000, offset=0.02, seed=7, events=events)
@@ -437,3 +440,16 @@ def test_a_garbled_stimulus_fails(tmp_path):
     stimulus.write = garbled
     with pytest.raises(AssertionError):
         replay(stimulus, expected, "garbled", {}, tmp_path)
+
+
+def test_kp_quarter_bit():
+    # 2^-3 is 128/1024 codes, and the quarter bit adds 32: 5/32 of a code
+    assert ctrl.kp_value(5) == 128 and ctrl.kp_value(5, 1) == 160
+    assert ctrl.kp_value(2, 1) == 5120 and ctrl.kp_value(4, 1) == 80
+    assert ctrl.kp_fields(-3 + ctrl.QUARTER) == (5, 1)
+    assert ctrl.kp_fields(2) == (2, 0)
+    assert ctrl.gains_word(kp2=-3 + ctrl.QUARTER, kp1=2 + ctrl.QUARTER, gear1_cycles=0) & 0xFFFF == 0x3A8D
+    for wrong in (-3.5, -5, 3):
+        with pytest.raises(ValueError):
+            ctrl.kp_fields(wrong)
+    assert ctrl.kp_text(ctrl.GEAR2_KP_LOG2) == "2^-3 x 1.25"

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import loop, noise, run, stand_in
+from model import ctrl, loop, noise, run, stand_in
 from model import params as parameters
 from model.params import F_DCO, RATIO
 from model.plant import Plant
@@ -109,8 +109,10 @@ def test_gain_choice_prints_its_table(typical):
     kp, ki = run.choose_gains({"cold": (typical, -40.0), "hot": (typical, 125.0)}, out=out)
     text = out.getvalue()
     assert "<- chosen" in text
-    assert len(text.splitlines()) == 3 + 7 * 11
-    assert (kp, ki) == (-3, 8)
+    assert len(text.splitlines()) == 3 + 14 * 11
+    # KP 2^-3 with the quarter bit, KI 2^-8: of the three usable rows, the least jitter
+    assert ctrl.kp_fields(kp) == (-3 & 7, 1) and ki == 8
+    assert "2^-3 x 1.25   8" in text
     for temp in (-40.0, 125.0):
         linear = run.linear_analysis(typical, temp, kp, ki)
         assert 0.5e6 <= linear.bandwidth <= 2.0e6
@@ -123,7 +125,7 @@ def test_gain_choice_fails_without_a_usable_row(typical):
         run.choose_gains({"tt": (typical, 27.0)}, limits=(50e6, 60e6), out=out)
     # the table is printed all the same, with no row marked
     text = out.getvalue()
-    assert len(text.splitlines()) == 3 + 7 * 11
+    assert len(text.splitlines()) == 3 + 14 * 11
     assert "<- chosen" not in text and " yes" not in text
 
 

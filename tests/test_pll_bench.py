@@ -151,7 +151,8 @@ def test_settle_resets_match_the_step_response_and_have_no_loss_test():
     resets = pll_bench.settle_resets(loop.Presets(41, 30, 20))
     assert resets["CTRL_RESET"] == ctrl.ctrl_word(mode=1, cal_en=0, recentre_en=0)
     assert (resets["GAINS_RESET"] >> 16) == 0
-    assert (resets["GAINS_RESET"] & 7) == (model_run.GEAR2[0] & 7)
+    assert resets["GAINS_RESET"] & 0xFFFF == ctrl.gains_word(*model_run.GEAR2) & 0xFFFF
+    assert (resets["GAINS_RESET"] & 0xF) == 0xD  # KP 2^-3 with the quarter bit
     assert resets["PRESET_RESET"] == (20 << 16) | (30 << 8) | 41
     assert (resets["LOCKCFG_RESET"] >> 8) & 0x3F == 0
     assert resets["LOCKCFG_RESET"] & 0x3F == ctrl.LOCKCFG_DEFAULT & 0x3F

@@ -525,6 +525,7 @@ async def mean_code(bench):
     gains = await bench.read_value("GAINS")
     kp_field, ki_field = gains & 7, (gains >> 4) & 15
     kp = ONE * 2.0 ** (kp_field - 8 if kp_field > 3 else min(kp_field, 2))
+    kp *= 1.25 if (gains >> 3) & 1 else 1.0  # the quarter bit
     ki = ONE >> min(ki_field, 10)
     for lane in range(lanes):
         label = f"lane {lane} locked near I of {integrals[lane]}"
@@ -561,7 +562,7 @@ async def mean_code(bench):
 
 # 9. registers
 
-RW = {"CTRL": (0x00, 0x99, 0xFF), "GAINS": (0x04, 0x0800_3285, 0x0FFF_F7F7),
+RW = {"CTRL": (0x00, 0x99, 0xFF), "GAINS": (0x04, 0x0800_328D, 0x0FFF_FFFF),
       "PRESET": (0x08, 0x0020_2028, 0x007F_7F7F), "RECENTRE": (0x0C, 0x7000_7000, 0xFFFF_FFFF),
       "LOCKCFG": (0x10, 0x0834_0208, 0x3FFF_3F3F), "SEARCH": (0x14, 0x2E, 0xFF)}
 RO = {"STATUS": 0x18, "CODES": 0x1C, "FREQ_ERR": 0x20, "MONITOR": 0x24, "INTEGRAL": 0x28}
