@@ -34,7 +34,7 @@ the range is −40 to 125 °C.
 
 Every figure below comes from the schematic (no layout is drawn yet) or from
 the phase-domain model, as the table says. All of them were made by one whole
-sign-off, `.ci/run` on a clean clone of commit c7c300a with an empty HOME, on
+sign-off, `.ci/run` on a clean clone of commit fcf5217 with an empty HOME, on
 this machine. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high
 resistors and capacitors) and ff (1.89 V, −40 °C, low resistors and
 capacitors). The DCO rows hold at −40 and 125 °C of each corner.
@@ -47,7 +47,7 @@ transistors.
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | Loop locks on transistors (`loop.locked`) | 1 | schematic | 1 | 1 | 1 |
-| Model against transistors (`loop.model_error_pct`) | ≤ 20% | schematic and model | 2.31% | 4.53% | 3.80% |
+| Model against transistors (`loop.model_error_pct`) | ≤ 20% | schematic and model | 5.39% | 4.62% | 2.11% |
 | Analog power in lock (`loop.power_mw`) | ≤ 45 mW | schematic | 8.03 mW | 6.20 mW | 10.45 mW |
 | DCO lowest frequency, −40 / 125 °C (GHz) | ≤ 2.50 | schematic | 2.3005 / 2.2791 | 2.1751 / 2.1463 | 2.4160 / 2.4062 |
 | DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | schematic | 2.9596 / 2.9269 | 2.8808 / 2.8363 | 3.0358 / 3.0185 |
@@ -56,12 +56,12 @@ transistors.
 | Tracking span in acquisition steps, −40 / 125 °C | ≥ 2 | schematic | 2.42 / 2.30 | 2.34 / 2.25 | 2.48 / 2.42 |
 | Acquisition half range over the drift (`dco.drift_cover`) | ≥ 1.25 | schematic | 2.26 | 1.66 | 4.36 |
 | Centre drift, −40 to 125 °C (no row) | | schematic | −23.5 MHz | −34.9 MHz | −11.5 MHz |
-| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz | ≤ 2.0 ps (stretch 1.5) | model | 0.386 ps | 0.261 ps | 0.701 ps |
+| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz | ≤ 2.0 ps (stretch 1.5) | model | 0.345 ps | 0.259 ps | 0.550 ps |
 | Reference spur | ≤ −40 dBc | model | −141.5 dBc | −140.3 dBc | −147.8 dBc |
-| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.11 MHz (2.66 dB) | 1.25 MHz (2.42 dB) | 0.74 MHz (2.60 dB) |
-| Cold-start lock, band search included | ≤ 100 µs | model | 50.5 µs | 44.1 µs | 52.9 µs |
+| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.46 MHz (1.71 dB) | 1.44 MHz (1.72 dB) | 0.90 MHz (1.81 dB) |
+| Cold-start lock, band search included | ≤ 100 µs | model | 48.9 µs | 42.5 µs | 52.1 µs |
 | Cycle slips through the ramp | 0 | model | 0 | 0 | 0 |
-| Peak phase error through the ramp | ≤ 100 ps | model | 7.8 ps | 6.8 ps | 36.3 ps |
+| Peak phase error through the ramp | ≤ 100 ps | model | 7.3 ps | 7.3 ps | 39.6 ps |
 | Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.34% | 49.63 to 51.82% | 48.68 to 49.70% |
 
 The logic rows come from the logic bench (`benches/logic.py`, no corner) in
@@ -75,22 +75,22 @@ plant.
 | Monitor flags on a locked loop (`logic.monitor_false_flags`) | 0 | 0 |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 | 0 |
 
-The largest shares of the jitter at tt are the DCO tail (0.29 ps), the bias
-mirror's noise near dc through its gate filter (0.17 ps), the sigma-delta
+The largest shares of the jitter at tt are the DCO tail (0.24 ps), the bias
+mirror's noise near dc through its gate filter (0.15 ps), the sigma-delta
 (0.11 ps), the limit cycle (0.10 ps) and the reference (0.09 ps); at ff the
-tail (0.58 ps) and the bias mirror (0.34 ps) lead. The spur figure covers the pattern of code updates
+tail (0.44 ps) and the bias mirror (0.28 ps) lead. The spur figure covers the pattern of code updates
 alone, because the model holds no supply or substrate coupling. The gains of
-tracking gear 2 (KP 2^−3, KI 2^−8) are the model's choice over the three
-corners, listed in `doc/gear2_gains.txt`. Regenerated from this run's
-parameter files, that table has no pair left that passes every corner: with
-these gains the linearised loop peaks 3.16 dB at ff (2.60 dB in the model's
-time-domain run above) against the plan's 3 dB, and the next KI slews too
-slowly for the ramp. The gains stay, and the peaking is listed in
-`signoff/pending`.
+tracking gear 2 (KP 1.25 · 2^−3, KI 2^−8) are the model's choice over the
+three corners, listed in `doc/gear2_gains.txt`. Once the bias noise near dc
+was counted, no power-of-two pair kept the peaking under the plan's 3 dB at
+ff, so KP gained a quarter bit
+(`doc/failures/ctrl-gear2-peaking-at-ff.rst`), and the re-centring window
+was mended for a ratio preset 40% low
+(`doc/failures/ctrl-recentre-window-low-ratio.rst`).
 
 Every PWL of the loop decks is written on one 10 fs grid, so reference
 edges past 10 µs keep their place (`doc/failures/loop-reference-time-resolution.rst`).
-In this run the settling run and the model differ by at most 0.65 ps from
+In this run the settling run and the model differ by at most 0.67 ps from
 one cycle to the next at tt, where an earlier run had a −3.0 ps jump at
 cycle 795.
 
@@ -161,17 +161,17 @@ and detector, writes them into the run folder as the model's parameter file,
 and runs the model (`doc/model.rst`).
 
 Wall times of the benches in that whole sign-off (8 cores, every bench and
-corner sharing them), which took 38 minutes (2,286 s) from the start of
-`.ci/run`; the sign-off's spec check took 1,579 s and its faults check 609 s:
+corner sharing them), which took 41 minutes (2,434 s) from the start of
+`.ci/run`; the sign-off's spec check took 1,708 s and its faults check 633 s:
 
 | Bench | Wall time | What dominates |
 |---|---|---|
-| `loop` (`seconds`), tt / ss / ff | 1,346 / 1,310 / 1,389 s | the settling run's 2,053 cycles (0.46 to 0.48 s a cycle at a 20 ps largest step) |
-| `model` (`seconds`), tt / ss / ff | 648 / 664 / 658 s | the DCO noise estimate; the block runs go three at a time |
-| `dco`, one temperature (`seconds`) | 152 to 170 s | the anchoring transients |
-| `logic` | 839 s | the temperature ramp's 800,000 cycles in Icarus, beside the other cases |
+| `loop` (`seconds`), tt / ss / ff | 1,382 / 1,362 / 1,448 s | the settling run's 2,053 cycles (0.50 to 0.53 s a cycle at a 20 ps largest step) |
+| `model` (`seconds`), tt / ss / ff | 624 / 651 / 654 s | the DCO noise estimate; the block runs go three at a time |
+| `dco`, one temperature (`seconds`) | 222 to 251 s | the anchoring transients |
+| `logic` | 836 s | the temperature ramp's 800,000 cycles in Icarus, beside the other cases |
 | `duty`, one sample | about 13 s | |
-| the three planted faults, after the benches | 609 s | the logic bench and the model bench again |
+| the three planted faults, after the benches | 633 s | the logic bench and the model bench again |
 
 ## Repository
 
@@ -194,11 +194,10 @@ corner sharing them), which took 38 minutes (2,286 s) from the start of
 |---|---|---|---|
 | proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` | 139 failed checks |
 | the NMOS of the second out_buffer stage entered as 28.5 µm for 2.85 µm | `tests/faults/duty_out_buffer.patch` | `duty` | 60.3 to 78.5% |
-| tracking divider series capacitors entered as 4.95 µm for 9.9 µm | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.22 / 0.54 / 0.081 MHz at tt / ss / ff |
+| tracking divider series capacitors entered as 4.95 µm for 9.9 µm | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.29 / 0.58 / 0.11 MHz at tt / ss / ff |
 
 ## Open items
 
 Everything not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints: the layout of `dco_core` and its analog
-configuration, the logic's flow through OpenROAD, the layout fault, and
-gear 2's peaking on the linearised loop at ff.
+configuration, the logic's flow through OpenROAD, and the layout fault.
