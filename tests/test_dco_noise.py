@@ -147,14 +147,22 @@ def test_isf_from_runs_with_large_kicks_fails():
 
 # source levels
 
-def test_source_levels_white_and_flicker():
+Q_MAX, DELTA = 2e-12, 0.4
+
+
+def rotated_tail(flicker_density):
+    """A tail whose ISF lags the swing by DELTA and whose transfer changes sign
+    with cos(theta): phases, ISF per coulomb, bias phases, white, flicker, signs."""
     phases = np.arange(64) * 2 * math.pi / 64
     bias = (np.arange(32) + 0.5) * 2 * math.pi / 32
-    q_max, delta = 2e-12, 0.4
-    per_coulomb = -np.sin(phases + delta) / q_max
-    white = {TAIL: np.full(32, 1e-22)}
-    flicker = {TAIL: np.full(32, 1e-20)}
-    signs = {TAIL: np.sign(np.cos(bias))}
+    per_coulomb = -np.sin(phases + DELTA) / Q_MAX
+    return (phases, per_coulomb, bias, {TAIL: np.full(32, 1e-22)}, {TAIL: np.full(32, flicker_density)},
+            {TAIL: np.sign(np.cos(bias))})
+
+
+def test_source_levels_white_and_flicker():
+    phases, per_coulomb, bias, white, flicker, signs = rotated_tail(1e-20)
+    q_max, delta = Q_MAX, DELTA
     totals = dco_noise.source_levels(phases, per_coulomb, bias, white, flicker, signs)
     level, flick = totals["tail"]
     assert 10 * math.log10(level) == pytest.approx(dco_noise.white_level(1 / math.sqrt(2), 1e-22, q_max), abs=0.02)
@@ -169,13 +177,8 @@ def test_source_levels_white_and_flicker():
 
 
 def test_source_levels_take_the_band_near_dc_at_the_offset():
-    phases = np.arange(64) * 2 * math.pi / 64
-    bias = (np.arange(32) + 0.5) * 2 * math.pi / 32
-    q_max, delta = 2e-12, 0.4
-    per_coulomb = -np.sin(phases + delta) / q_max
-    white = {TAIL: np.full(32, 1e-22)}
-    flicker = {TAIL: np.zeros(32)}
-    signs = {TAIL: np.sign(np.cos(bias))}
+    phases, per_coulomb, bias, white, flicker, signs = rotated_tail(0.0)
+    q_max, delta = Q_MAX, DELTA
     scale = 2 * (2 * math.pi * 1e6) ** 2
     before = dco_noise.source_levels(phases, per_coulomb, bias, white, flicker, signs)["tail"][0]
     # the same density at the offset changes nothing
