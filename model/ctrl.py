@@ -326,6 +326,7 @@ class Ctrl:
         lockcfg = self.lockcfg
         ratio_up = self.recentre & 0xFFFF
         ratio_down = self.recentre >> 16
+        half = window_half(max(ratio_up, ratio_down))
 
         state = self.state
         count = self.count
@@ -446,10 +447,10 @@ class Ctrl:
                     state_next = CALIBRATE
                     second_next = 0
                     step_up = int(whole >= 32)
-                elif recentre_en and whole > 32 + window_half(max(ratio_up, ratio_down)) and self.acq_code < CODE_TOP:
+                elif recentre_en and whole > 32 + half and self.acq_code < CODE_TOP:
                     state_next = RECENTRE
                     step_up = 1
-                elif recentre_en and whole < 32 - window_half(max(ratio_up, ratio_down)) and self.acq_code > 0:
+                elif recentre_en and whole < 32 - half and self.acq_code > 0:
                     state_next = RECENTRE
                     step_up = 0
             elif state == TRACK1:

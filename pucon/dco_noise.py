@@ -481,14 +481,14 @@ def source_levels(phases, isf_per_coulomb, bias_phases, white, flicker, signs, l
         name = source_of(device)
         level = float(np.mean(gamma ** 2 * periodic(bias_phases, density))) / scale
         sign = signs.get(device)
-        if sign is not None and device in low_white:
-            sign = np.asarray(sign, dtype=float)
-            level += (signed_mean(low_white[device], sign) ** 2 - signed_mean(density, sign) ** 2) / scale
-        amplitude = np.sqrt(np.asarray(flicker[device], dtype=float))
         if sign is None:
+            amplitude = np.sqrt(np.asarray(flicker[device], dtype=float))
             weight = float(np.mean(np.abs(gamma) * periodic(bias_phases, amplitude)))
         else:
-            weight = float(np.mean(gamma * periodic(bias_phases, amplitude * np.asarray(sign))))
+            sign = np.asarray(sign, dtype=float)
+            weight = signed_mean(flicker[device], sign)
+            if device in low_white:
+                level += (signed_mean(low_white[device], sign) ** 2 - signed_mean(density, sign) ** 2) / scale
         white_total, flicker_total = totals.get(name, (0.0, 0.0))
         totals[name] = (white_total + level, flicker_total + weight ** 2 / scale)
     return totals

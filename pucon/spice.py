@@ -234,8 +234,7 @@ def measures(log_text, required=(), strict=True):
 
 # every PWL time of a deck is written on this grid, as a whole count of it, so that
 # two sources meant to switch at one instant get the same number and ngspice merges
-# their breakpoints, and two that differ lie at least 10 fs apart (well above the
-# smallest breakpoint gap ngspice keeps at a 20 ps largest step, 1 fs)
+# their breakpoints, and two that differ lie at least 10 fs apart
 PWL_GRID = 10e-15
 
 
