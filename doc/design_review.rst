@@ -199,7 +199,8 @@ and listed in ``signoff/pending``.
      - Gear 2 uses KI 2^-8, chosen by the model with the integral path.
      - ``model.bandwidth_mhz`` and ``model.peaking_db``, and the gain table
        of ``python3 -m model.run --choose``. Once the bias noise near dc was
-       counted, KP 2^-3 peaked 3.16 dB at ff on the linearised loop and no
+       counted, KP 2^-3 peaked 3.16 dB at ff on the model's linearised loop
+       (parameter files of the whole sign-off of c7c300a, schematic) and no
        power-of-two pair passed every corner; KP gained a quarter bit, and
        gear 2 ships KP 1.25 · 2^-3 with KI 2^-8.
    * - R9

@@ -143,7 +143,9 @@ power-of-two pair passed at every corner (KP 2^−3 with KI 2^−8 peaked
 3.16 dB at ff on the linearised loop, and KI 2^−9 slews only 3.3 times the
 ramp). With the quarter bit the choice is KP 1.25 · 2^−3 with KI 2^−8:
 1.12 to 1.61 MHz, 1.56 to 2.06 dB of peaking and 0.550 ps at its worst
-corner (ff) on the linearised loop.
+corner (ff) on the linearised loop. These figures are the model's, from the
+parameter files of the whole sign-off of commit c7c300a (schematic), and the
+jitter is an estimate from simulated sensitivities and device noise.
 
 Step response
 -------------
