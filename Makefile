@@ -3,9 +3,15 @@ COSIM := build/cosim/pucon_ctrl_cosim.vvp
 WRAPPERS := $(wildcard benches/cosim/*.v)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps cosim rtl-test rtl-lint rtl-synth pytest loop loop-behavioural dco check signoff clean
+.PHONY: all deps cosim layout rtl-test rtl-lint rtl-synth pytest loop loop-behavioural dco check signoff clean
 
-all: cosim
+all: cosim layout
+
+# the drawn dco core, which every bench that lists dco_core simulates as extracted
+layout: build/dco_core.gds
+
+build/dco_core.gds: layout/dco_core.py
+	$(PYTHON) layout/dco_core.py $@
 
 # logic for ngspice's d_cosim, default presets; the loop bench builds its own with the corner's presets
 cosim: $(COSIM)
@@ -48,7 +54,8 @@ dco:
 	signoff sim signoff/pucon.toml dco --corner tt --at temp=-40
 
 # the project's tests, then the whole sign-off
-check: deps pytest rtl-test rtl-lint rtl-synth
+check: deps layout pytest rtl-test rtl-lint rtl-synth
+	signoff run signoff/dco_core.toml
 	signoff run signoff/pucon.toml
 
 clean:

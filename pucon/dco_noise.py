@@ -245,6 +245,43 @@ def source_of(device):
     return "other"
 
 
+# the extracted core numbers its devices, so inside dco_core a device's source follows from its
+# model and gate net rather than its name
+CORE_ROLES = (
+    ("pair_nmos", "sky130_fd_pr__nfet_01v8_lvt", None),
+    ("pair_pmos", "sky130_fd_pr__pfet_01v8_lvt", None),
+    ("tail", "sky130_fd_pr__nfet_01v8", "tail_gate"),
+)
+
+
+def source_in(device, cells, top):
+    """The source of a device path, found through the hierarchy where it lies in dco_core."""
+    found = _leaf(device, cells, top)
+    if found is not None:
+        parent, model, nodes = found
+        if parent == "dco_core":
+            for name, kit_model, gate in CORE_ROLES:
+                if model == kit_model and (gate is None or (len(nodes) > 1 and nodes[1] == gate)):
+                    return name
+            return "banks"
+    return source_of(device)
+
+
+def _leaf(device, cells, top):
+    """(parent model, model, nodes in the parent's own names) of the first instance on a device
+    path whose model is not a subcircuit that cells holds."""
+    instances, parent = top, None
+    for part in device.split("."):
+        match = [entry for entry in instances if entry[0] == part]
+        if not match:
+            return None
+        _, nodes, model = match[0]
+        if model not in cells:
+            return parent, model, nodes
+        parent, instances = model, cells[model][1]
+    return None
+
+
 # hierarchy
 
 def read_cells(*texts):
@@ -413,6 +450,13 @@ def noise_run(cards, folder, bias, frequencies):
              for slot in range(len(frequencies))] for index in range(len(bias))]
 
 
+def shared_injections(terminals):
+    """Each distinct ordered pair of terminals once, and the column of each device's pair, because
+    devices across the same two nodes (the fingers of a drawn device) share one injection."""
+    unique = list(dict.fromkeys(tuple(pair) for pair in terminals))
+    return unique, [unique.index(tuple(pair)) for pair in terminals]
+
+
 def injection_run(cards, folder, bias, terminals, frequency=OFFSET):
     """Signed differential tank voltage for 1 A injected across each pair of
     terminals at each bias point, as an array [point, device]."""
@@ -448,13 +492,15 @@ def cycle_bias(t, vp, vn, points=BIAS_POINTS):
     return phases, list(zip(np.interp(times, t, vp), np.interp(times, t, vn))), period
 
 
-def source_levels(phases, isf_per_coulomb, bias_phases, white, flicker, signs, low_white=None, offset=OFFSET):
+def source_levels(phases, isf_per_coulomb, bias_phases, white, flicker, signs, low_white=None, offset=OFFSET,
+                  roles=None):
     """Phase noise of each source from per-device current densities at the
     bias phases. white maps a device to its thermal density at the tank
     (A^2/Hz) at the oscillation frequency at each bias phase, flicker to its
     flicker density at offset, low_white (optional) to its thermal density at
     offset, and signs maps a device to the sign of its transfer at offset at
-    each bias phase, or None.
+    each bias phase, or None. roles (optional) maps a device to its source
+    where its name alone does not tell.
 
     The 1/f^2 level is mean(isf^2 * white) / (2 dw^2), with isf in rad/C,
     which takes the density at the oscillation frequency for the noise near
@@ -472,13 +518,14 @@ def source_levels(phases, isf_per_coulomb, bias_phases, white, flicker, signs, l
     gamma = smooth_periodic(phases, isf_per_coulomb)
     scale = 2 * (2 * math.pi * offset) ** 2
     low_white = low_white or {}
+    roles = roles or {}
 
     def signed_mean(values, sign):
         return float(np.mean(gamma * periodic(bias_phases, np.sqrt(np.asarray(values, dtype=float)) * sign)))
 
     totals = {}
     for device, density in white.items():
-        name = source_of(device)
+        name = roles.get(device) or source_of(device)
         level = float(np.mean(gamma ** 2 * periodic(bias_phases, density))) / scale
         sign = signs.get(device)
         if sign is None:
@@ -561,10 +608,12 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
             terminals.append(pair)
     signs = {}
     if chosen:
-        transfer = injection_run(cards, folder / "injection", bias, terminals)
-        signs = {device: np.sign(transfer[:, n]) for n, device in enumerate(chosen)}
+        unique, columns = shared_injections(terminals)
+        transfer = injection_run(cards, folder / "injection", bias, unique)
+        signs = {device: np.sign(transfer[:, column]) for device, column in zip(chosen, columns)}
 
-    totals = source_levels(phases, per_coulomb, bias_phases, white, flicker, signs, low_white)
+    roles = {device: source_in(device, cells, top) for device in white}
+    totals = source_levels(phases, per_coulomb, bias_phases, white, flicker, signs, low_white, roles=roles)
     silent = [name for name, (level, flick) in totals.items() if not level > 0 and flick > 0]
     if silent:
         raise ValueError(f"{', '.join(silent)} show flicker noise but no white noise")

@@ -22,8 +22,11 @@ SWING = 1.2  # peak differential, V
 DRIFT = 42e6
 HALF_SHARE = 0.89
 
-# tap wiring and the ends of the tap bias resistors, single-ended
-TAP_PARASITIC = 8e-15
+# from the capacitance-only extraction of the drawn core: the tap's wiring to ground and to the
+# plates (tap bus, series capacitor's lower plate, bias resistor riser), and each tracking unit's
+# plate node wiring to ground, both single-ended
+TAP_PARASITIC = 21e-15
+PLATE_WIRING = 1.75e-15
 
 # kit passives, nominal
 MIM_AREA = 2e-15  # F/um2
@@ -166,31 +169,31 @@ def main():
     step = half / 32 / hz_per_farad
     c_off = off_node(3.0)
     r_on = switch_resistance(3.0)
-    coupling = mim(2.5)
+    coupling = mim(2.35)
     unit = coupling ** 2 / (4 * (coupling + c_off))
     row("32 nominal steps for the drift", half / 1e6, "MHz")
     row("step for that half", step * 1e15, "fF", f"{step * hz_per_farad / 1e6:.2f} MHz")
     row("off-state node, 3 um switch", c_off * 1e15, "fF")
-    row("unit with 2.5 um plate", unit * 1e15, "fF", f"{unit * hz_per_farad / 1e6:.2f} MHz")
+    row("unit with 2.35 um plate", unit * 1e15, "fF", f"{unit * hz_per_farad / 1e6:.2f} MHz")
     row("unit q when on", 1 / (omega * r_on * coupling), "", f"switch {r_on:.0f} ohm")
     row("range, 64 units", 64 * unit * hz_per_farad / 1e6, "MHz")
 
     # tracking bank, 32 units a side on a divider tap
     print("\ntracking bank")
-    c_off = off_node(0.42)
+    c_off = off_node(0.42) + PLATE_WIRING
     unit_on, unit_leg = mim(1.0), mim(1.0)
     unit_off = unit_on * (unit_leg + c_off) / (unit_on + unit_leg + c_off)
     unit_step = unit_on - unit_off  # single-ended, at the tap
-    series = mim(9.9)
+    series = mim(11.0)
     tap = 32 * unit_off + TAP_PARASITIC
     spans = tap + np.arange(33) * unit_step
     ratio = series / (series + spans)
     steps = ratio[:-1] ** 2 * unit_step / 4
     row("unit step at the tap", unit_step * 1e15, "fF", "single-ended")
     row("divider ratio, first to last", ratio[0], "", f"to {ratio[-1]:.3f}")
-    row("step at the middle", steps[16] * hz_per_farad / 1e3, "kHz", "the dco bench gives 63 to 78 at tt")
+    row("step at the middle", steps[16] * hz_per_farad / 1e3, "kHz", "the dco bench gives 52 to 68 at tt")
     row("largest over smallest step", steps.max() / steps.min(), "", "at most 2")
-    row("span in acquisition steps", 2 * steps.sum() / unit, "", "the dco bench gives 2.2 to 2.5")
+    row("span in acquisition steps", 2 * steps.sum() / unit, "", "the dco bench gives 2.1 to 2.3")
 
     # bias, resistor over a short diode mirrored about 20:1
     print("\nbias")

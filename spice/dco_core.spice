@@ -15,11 +15,11 @@ xpairp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 ad=2.32 as
 xtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 20x the bias diode current, 3 ma with about 0.15 v to saturate
 
 * band centring
-xcentre outp outn sky130_fd_pr__cap_mim_m3_1 w=20.81 l=20.81 $ puts pvt 40, acq 32, trk 32 at 2.56 ghz at tt
+xcentre outp outn sky130_fd_pr__cap_mim_m3_1 w=20.06 l=20.06 $ puts pvt 40, acq 32, trk 32 near 2.56 ghz at tt on the extracted core
 
 * tracking divider
-xseriesp outp tap_p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ 200 ff, divider ratio 0.77 to 0.69 over the codes, steps of 60 to 83 khz
-xseriesn outn tap_n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ as xseriesp
+xseriesp outp tap_p sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0 $ 250 ff against about 20 ff of drawn tap wiring, steps of 50 to 80 khz
+xseriesn outn tap_n sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0 $ as xseriesp
 xtapbiasp tap_p vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ dc path, far above the tap reactance
 xtapbiasn tap_n vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ as xtapbiasp
 
@@ -475,9 +475,4 @@ xbias63 bottom63 drive63 vss sky130_fd_pr__res_high_po_0p35 l=100 $ as unit 0
 xdriven63 drive63 trk63 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as unit 0
 xdrivep63 drive63 trk63 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as unit 0
 
-* wiring
-cwirep outp vss {wire*15f}
-cwiren outn vss {wire*15f}
-cwiretapp tap_p vss {wire*5f}
-cwiretapn tap_n vss {wire*5f}
 .ends

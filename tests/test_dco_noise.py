@@ -364,3 +364,69 @@ def test_tank_that_does_not_oscillate_fails(tmp_path):
     damped = [card for card in OSCILLATOR if not card.startswith("bneg")]
     with pytest.raises(ValueError):
         dco_noise.phase_noise(damped, tmp_path, {})
+
+
+CORE_NAMED = """
+.subckt dco_core outp outn tail_gate trk0 vdd vss
+xpairn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=8
+xpairp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18
+xtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=40
+xswitch0 bottom0 trk0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+"""
+
+CORE_EXTRACTED = """
+.subckt dco_core outp outn tail_gate trk0 vdd vss
+X0 vss trk0 bottom0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5
+X2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+X3 tail outn outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
+.ends
+"""
+
+PARENT = """
+.subckt dco outp outn tail_gate trk0 vdd vss
+xcore outp outn tail_gate trk0 vdd vss dco_core
+xbias tail_gate vdd vss dco_bias
+.ends
+"""
+
+
+def test_core_sources_follow_model_and_gate_net_in_either_netlist():
+    top = dco_noise.top_instances("xdco p n g t0 vdd 0 dco\n")
+    for text, expected in (
+            (CORE_NAMED, {"xpairn1": "pair_nmos", "xpairp1": "pair_pmos", "xtail": "tail", "xswitch0": "banks"}),
+            (CORE_EXTRACTED, {"x3": "pair_nmos", "x2": "pair_pmos", "x1": "tail", "x0": "banks"})):
+        cells = dco_noise.read_cells(text, PARENT)
+        for instance, source in expected.items():
+            model = [entry[2] for entry in cells["dco_core"][1] if entry[0] == instance][0]
+            device = f"xdco.xcore.{instance}.m{model}"
+            assert dco_noise.source_in(device, cells, top) == source
+
+
+def test_core_sources_outside_the_core_keep_their_names():
+    top = dco_noise.top_instances("xdco p n g t0 vdd 0 dco\nxbufp a b c tank_buffer\n")
+    cells = dco_noise.read_cells(CORE_EXTRACTED, PARENT)
+    assert dco_noise.source_in("xbufp.xmn1.msky130_fd_pr__nfet_01v8", cells, top) == "tank_buffers"
+    assert dco_noise.source_in("xdco.xbias.xm1.msky130_fd_pr__nfet_01v8", cells, top) == "bias"
+    assert dco_noise.source_in("xnothere.m1", cells, top) == "other"
+
+
+def test_source_levels_take_roles_before_names():
+    phases = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    bias = np.linspace(0, 2 * np.pi, 32, endpoint=False)
+    white = {"xdco.xcore.x7.mdevice": np.full(32, 1e-24)}
+    flicker = {"xdco.xcore.x7.mdevice": np.full(32, 1e-22)}
+    plain = dco_noise.source_levels(phases, np.sin(phases), bias, white, flicker, {})
+    assert set(plain) == {"banks"}
+    named = dco_noise.source_levels(phases, np.sin(phases), bias, white, flicker, {},
+                                    roles={"xdco.xcore.x7.mdevice": "tail"})
+    assert set(named) == {"tail"} and named["tail"] == plain["banks"]
+
+
+def test_shared_injections_keep_order_and_direction():
+    terminals = [("outp", "vdd"), ("tail", "0"), ("outp", "vdd"), ("vdd", "outp"), ("tail", "0")]
+    unique, columns = dco_noise.shared_injections(terminals)
+    assert unique == [("outp", "vdd"), ("tail", "0"), ("vdd", "outp")]
+    assert columns == [0, 1, 0, 2, 1]
+    assert dco_noise.shared_injections([]) == ([], [])

@@ -1,0 +1,21 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pucon import core  # noqa: E402
+
+
+def main():
+    setup = core.setup_from_env()
+    capacitances = core.sweep(setup, Path(os.environ["SIGNOFF_DIR"]).resolve() / "tracking")
+    figures = core.step_figures(capacitances)
+    figures["c_trk0_ff"] = capacitances[0] * 1e15
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

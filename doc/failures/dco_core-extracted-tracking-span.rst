@@ -1,0 +1,39 @@
+DCO core: tracking span short of two acquisition steps once extracted
+=====================================================================
+
+Symptom
+-------
+
+The first extraction of the drawn core, put back into the dco bench at tt,
+lowered the largest tracking step from 78.8 / 72.8 kHz (schematic, −40 /
+125 °C) to 59.0 / 53.7 kHz, and the tracking span from 2.42 / 2.30 to
+1.89 / 1.76 acquisition steps, under the row's 2. The centre at the middle
+codes fell from about 2.56 GHz to 2.509 GHz at 125 °C.
+
+Cause
+-----
+
+The schematic carried 5 fF of estimated wiring on each tap and nothing on
+the units' plate nodes. The extraction gives each plate node about 1.75 fF
+to ground (its metal2 run past the vss sheet and rail to the switch and the
+bias resistor's head, the metal4 strap to the leg capacitor and the lower
+plate's metal3), which sits beside the leg capacitor in the off state and
+shrinks each unit's step by about a quarter. Each tap carries about 21 fF
+more (tap bus, the series capacitor's lower plate, the bias resistor's
+riser), which lowers the divider's ratio. The tank nets gained about 54 fF
+between them and 40 fF each to the supplies. Magic counts metal4 over
+metal3 inside a MIM as 84 aF/µm² of wiring beside the device, which is part
+of the 54 fF.
+
+Fix
+---
+
+The series capacitors grew from 9.9 to 11.0 µm, which raises the divider's
+ratio, and the acquisition plates shrank from 2.5 to 2.4 µm, which lowers
+the acquisition step by about 9%. Together they bring the span back over two
+acquisition steps with the largest step held under the core's 150 aF at ss
+−40 °C (143 aF on the extracted core). The centring capacitor shrank from
+20.81 to 20.06 µm to return the middle codes to 2.56 GHz. The plate-node
+wiring itself was left as drawn: the unit's column is set by the 1.34 µm
+spacing of a MIM to unrelated metal3, and shortening the run would mean
+moving the switch between the two capacitors.
