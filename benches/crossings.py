@@ -45,11 +45,16 @@ CROSSINGS = (
 )
 
 
+# the drawn core as signoff extracts it (signoff extract signoff/dco_core.toml dco_core)
+EXTRACTED = {"dco_core": ROOT / "build" / "extracted" / "dco_core.spice"}
+
+
 def netlist(folder):
-    """The leaf cells of the DCO bench in one file, without the size notes, as sign-off lists them."""
+    """The leaf cells of the DCO bench in one file, without the size notes, as sign-off lists them,
+    with the drawn core's extraction in place of its schematic."""
     text = []
     for cell in CELLS:
-        path = ROOT / "spice" / f"{cell}.spice"
+        path = EXTRACTED.get(cell, ROOT / "spice" / f"{cell}.spice")
         if not path.is_file():
             raise FileNotFoundError(f"{path} does not exist")
         lines = [re.sub(r"\s\$.*$", "", line) for line in path.read_text().splitlines()]

@@ -6,8 +6,11 @@ The sign-off runs every bench at three corners: tt at 1.8 V and 27 °C, ss at
 −40 °C with low resistors and capacitors. The DCO rows are also held at −40 and
 125 °C of each corner. The specification's ranges allow further crossings,
 which CI does not hold. Each block's shortest bench was run once at each of
-them, outside CI, on the schematic. Estimated wire loads follow the passives
-(``wire`` 1.1 with high and 0.9 with low resistors and capacitors).
+them, outside CI. The DCO runs hold the drawn core as signoff extracts it
+(``signoff extract signoff/dco_core.toml dco_core``) and every other block as
+its schematic. The clock path runs are on the schematic. Estimated wire loads
+outside the core follow the passives (``wire`` 1.1 with high and 0.9 with low
+resistors and capacitors).
 
 Crossings
 ---------
@@ -44,11 +47,11 @@ Crossings
 DCO
 ---
 
-Made by ``python3 benches/crossings.py --jobs 3``, which runs the dco bench's
-own code at each crossing and holds the range ends with 1% of margin
-(``fmin`` at most 2.475 GHz and ``fmax`` at least 2.646 GHz). The last two
-crossings were run at their worse temperature for the range. The figures are
-those of the bias with the falling tail current (``spice/dco_bias.spice``).
+Made by ``python3 benches/crossings.py``, which runs the dco bench's own code
+at each crossing and holds the range ends with 1% of margin (``fmin`` at most
+2.475 GHz and ``fmax`` at least 2.646 GHz). The last two crossings were run at
+their worse temperature for the range. The runs are those of commit f97fba8
+with the centring capacitor at 20.35 µm, as committed after it.
 
 .. list-table::
    :header-rows: 1
@@ -62,37 +65,42 @@ those of the bias with the falling tail current (``spice/dco_bias.spice``).
      - Result
    * - slow and cold
      - −40 °C
-     - 2.1751
-     - 2.8808
-     - −34.9
-     - 1.66
+     - 2.1800
+     - 2.8672
+     - −34.1
+     - 1.49
      - met
    * - fast and hot at low supply
      - 125 °C
-     - 2.4158
-     - 3.0338
-     - −18.9
-     - 2.69
+     - 2.4118
+     - 3.0046
+     - −17.6
+     - 2.48
      - met
    * - slow transistors, low passives
      - −40 °C
-     - 2.4675
-     - 3.0996
-     - −34.6
-     - 1.43
+     - 2.4642
+     - 3.0712
+     - −33.5
+     - 1.27
      - met
    * - fast transistors, high passives
      - 125 °C
-     - 2.1311
-     - 2.8124
-     - −18.1
-     - 3.11
+     - 2.1353
+     - 2.7977
+     - −17.2
+     - 2.89
      - met
 
 Every crossing kept 59 or 60 codes of acquisition overlap, a largest tracking
-step of 70 to 84 kHz and a tracking span of 2.25 to 2.48 acquisition steps.
-The slow-transistor, low-passive crossing keeps the least margin, 7.5 MHz
-below the 2.475 GHz bound for ``fmin``.
+step of 56 to 75 kHz and a tracking span of 2.16 to 2.55 acquisition steps.
+The slow-transistor, low-passive crossing keeps the least margin: ``fmin``
+10.8 MHz below the 2.475 GHz bound and ``drift_cover`` 1.27 against 1.25.
+With the centring capacitor at 20.06 µm the same crossing reached only
+2.4767 GHz, which is why it is now 20.35 µm
+(``doc/failures/dco_core-extracted-tracking-span.rst``). On the schematic,
+before the core was drawn and the acquisition plates shrank from 2.5 to
+2.35 µm, its ``drift_cover`` was 1.43.
 
 With the first bias, whose tail current was flat over temperature, the same
 crossing drifted by −51.1 MHz and ``drift_cover`` was 0.97, because the bank

@@ -15,7 +15,7 @@ xpairp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=18 ad=2.32 as
 xtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 20x the bias diode current, 3 ma with about 0.15 v to saturate
 
 * band centring
-xcentre outp outn sky130_fd_pr__cap_mim_m3_1 w=20.06 l=20.06 $ puts pvt 40, acq 32, trk 32 near 2.56 ghz at tt on the extracted core
+xcentre outp outn sky130_fd_pr__cap_mim_m3_1 w=20.35 l=20.35 $ puts pvt 40, acq 32, trk 32 near 2.56 ghz at tt on the extracted core, fmin 1% under 2.5 ghz at every crossing
 
 * tracking divider
 xseriesp outp tap_p sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0 $ 250 ff against about 20 ff of drawn tap wiring, steps of 50 to 80 khz

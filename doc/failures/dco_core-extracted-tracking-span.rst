@@ -33,7 +33,10 @@ ratio, and the acquisition plates shrank from 2.5 to 2.4 µm, which lowers
 the acquisition step by about 9%. Together they bring the span back over two
 acquisition steps with the largest step held under the core's 150 aF at ss
 −40 °C (143 aF on the extracted core). The centring capacitor shrank from
-20.81 to 20.06 µm to return the middle codes to 2.56 GHz. The plate-node
+20.81 to 20.06 µm, which put the middle codes at 2.566 GHz at tt and 27 °C,
+but the slow-transistor, low-passive crossing then reached only 2.4767 GHz
+with every bank on, above the 2.475 GHz that keeps 1% under the range's
+2.5 GHz. At 20.35 µm both hold. The plate-node
 wiring itself was left as drawn: the unit's column is set by the 1.34 µm
 spacing of a MIM to unrelated metal3, and shortening the run would mean
 moving the switch between the two capacitors.

@@ -32,10 +32,13 @@ the range is −40 to 125 °C.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) or from
-the phase-domain model, as the table says. All of them were made by one whole
-sign-off, `.ci/run` on a clean clone of commit fcf5217 with an empty HOME, on
-this machine. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high
+Every figure below was made by one whole `signoff run signoff/pucon.toml` of
+commit f97fba8 on this machine, in which `dco_core` is Magic's
+capacitance-only extraction of its drawing and every other block is its
+schematic. "Extracted" in the table marks the rows whose benches hold the
+drawn core, "schematic" those that hold none of it, and "model" the
+phase-domain model's, which takes the DCO's gains and noise from the
+extracted core. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high
 resistors and capacitors) and ff (1.89 V, −40 °C, low resistors and
 capacitors). The DCO rows hold at −40 and 125 °C of each corner.
 
@@ -46,22 +49,22 @@ transistors.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| Loop locks on transistors (`loop.locked`) | 1 | schematic | 1 | 1 | 1 |
-| Model against transistors (`loop.model_error_pct`) | ≤ 20% | schematic and model | 5.39% | 4.62% | 2.11% |
-| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | schematic | 8.03 mW | 6.20 mW | 10.45 mW |
-| DCO lowest frequency, −40 / 125 °C (GHz) | ≤ 2.50 | schematic | 2.3005 / 2.2791 | 2.1751 / 2.1463 | 2.4160 / 2.4062 |
-| DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | schematic | 2.9596 / 2.9269 | 2.8808 / 2.8363 | 3.0358 / 3.0185 |
-| Acquisition overlap across a PVT step, −40 / 125 °C | ≥ 1 code | schematic | 60 / 60 | 60 / 60 | 59 / 60 |
-| Largest tracking step, −40 / 125 °C (kHz) | 10 to 100 | schematic | 78.8 / 72.8 | 82.4 / 75.0 | 74.6 / 71.7 |
-| Tracking span in acquisition steps, −40 / 125 °C | ≥ 2 | schematic | 2.42 / 2.30 | 2.34 / 2.25 | 2.48 / 2.42 |
-| Acquisition half range over the drift (`dco.drift_cover`) | ≥ 1.25 | schematic | 2.26 | 1.66 | 4.36 |
-| Centre drift, −40 to 125 °C (no row) | | schematic | −23.5 MHz | −34.9 MHz | −11.5 MHz |
-| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz | ≤ 2.0 ps (stretch 1.5) | model | 0.345 ps | 0.259 ps | 0.550 ps |
-| Reference spur | ≤ −40 dBc | model | −141.5 dBc | −140.3 dBc | −147.8 dBc |
-| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.46 MHz (1.71 dB) | 1.44 MHz (1.72 dB) | 0.90 MHz (1.81 dB) |
-| Cold-start lock, band search included | ≤ 100 µs | model | 48.9 µs | 42.5 µs | 52.1 µs |
+| Loop locks on transistors (`loop.locked`) | 1 | extracted | 1 | 1 | 1 |
+| Model against transistors (`loop.model_error_pct`) | ≤ 20% | extracted and model | 3.85% | 1.04% | 2.18% |
+| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | extracted | 8.04 mW | 6.20 mW | 10.46 mW |
+| DCO lowest frequency, −40 / 125 °C (GHz) | ≤ 2.50 | extracted | 2.3126 / 2.2920 | 2.1916 / 2.1631 | 2.4228 / 2.4141 |
+| DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | extracted | 2.9612 / 2.9301 | 2.8913 / 2.8480 | 3.0274 / 3.0119 |
+| Acquisition overlap across a PVT step, −40 / 125 °C | ≥ 1 code | extracted | 60 / 59 | 60 / 60 | 59 / 59 |
+| Largest tracking step, −40 / 125 °C (kHz) | 10 to 100 | extracted | 68.0 / 60.9 | 72.1 / 64.0 | 64.2 / 60.5 |
+| Tracking span in acquisition steps, −40 / 125 °C | ≥ 2 | extracted | 2.42 / 2.21 | 2.37 / 2.20 | 2.45 / 2.34 |
+| Acquisition half range over the drift (`dco.drift_cover`) | ≥ 1.25 | extracted | 2.08 | 1.51 | 4.28 |
+| Centre drift, −40 to 125 °C (no row) | | extracted | −22.5 MHz | −34.2 MHz | −10.3 MHz |
+| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz | ≤ 2.0 ps (stretch 1.5) | model | 0.363 ps | 0.252 ps | 0.618 ps |
+| Reference spur | ≤ −40 dBc | model | −141.4 dBc | −162.0 dBc | −147.6 dBc |
+| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.23 MHz (1.88 dB) | 1.27 MHz (1.91 dB) | 0.81 MHz (2.21 dB) |
+| Cold-start lock, band search included | ≤ 100 µs | model | 47.3 µs | 44.1 µs | 58.5 µs |
 | Cycle slips through the ramp | 0 | model | 0 | 0 | 0 |
-| Peak phase error through the ramp | ≤ 100 ps | model | 7.3 ps | 7.3 ps | 39.6 ps |
+| Peak phase error through the ramp | ≤ 100 ps | model | 6.6 ps | 18.4 ps | 34.8 ps |
 | Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.34% | 49.63 to 51.82% | 48.68 to 49.70% |
 
 The logic rows come from the logic bench (`benches/logic.py`, no corner) in
@@ -75,10 +78,10 @@ plant.
 | Monitor flags on a locked loop (`logic.monitor_false_flags`) | 0 | 0 |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 | 0 |
 
-The largest shares of the jitter at tt are the DCO tail (0.24 ps), the bias
-mirror's noise near dc through its gate filter (0.15 ps), the sigma-delta
-(0.11 ps), the limit cycle (0.10 ps) and the reference (0.09 ps); at ff the
-tail (0.44 ps) and the bias mirror (0.28 ps) lead. The spur figure covers the pattern of code updates
+The largest shares of the jitter at tt are the DCO tail (0.27 ps), the bias
+mirror's noise near dc through its gate filter (0.16 ps), the sigma-delta
+(0.10 ps), the limit cycle (0.10 ps) and the reference (0.09 ps); at ff the
+tail (0.51 ps) and the bias mirror (0.31 ps) lead. The spur figure covers the pattern of code updates
 alone, because the model holds no supply or substrate coupling. The gains of
 tracking gear 2 (KP 1.25 · 2^−3, KI 2^−8) are the model's choice over the
 three corners, listed in `doc/gear2_gains.txt`. Once the bias noise near dc
@@ -90,20 +93,77 @@ was mended for a ratio preset 40% low
 
 Every PWL of the loop decks is written on one 10 fs grid, so reference
 edges past 10 µs keep their place (`doc/failures/loop-reference-time-resolution.rst`).
-In this run the settling run and the model differ by at most 0.67 ps from
-one cycle to the next at tt, where an earlier run had a −3.0 ps jump at
-cycle 795.
+In the whole sign-off of fcf5217 the settling run and the model differed by
+at most 0.67 ps from one cycle to the next at tt, where an earlier run had a
+−3.0 ps jump at cycle 795.
 
 Outside CI the blocks were also run at the crossings that the specification's
 ranges allow. Every DCO and clock-path row held there, as `doc/corners.rst`
 records with the command of each run.
+
+## Layout
+
+Only `dco_core` is drawn: the cross-coupled pairs, the tail, the centring
+capacitor and the tracking bank with its divider. `layout/dco_core.py`
+writes it with gdstk into `build/dco_core.gds` (`make layout`). Each device is
+drawn once, and the 64 tracking units are placed as 32 mirrored columns on
+each side of the cell's axis, even units on the left (`tap_p`) and odd ones
+on the right (`tap_n`), with the tap buses along their top. Above the bank
+sit the series and centring capacitors, the tail, the NMOS pair and the PMOS
+pair, symmetric about the axis apart from the centring capacitor's two plates
+and the crossing of the gate wires. `outp` and `outn` leave through the top
+edge on metal4, where the coil's pi model connects outside the cell. The code
+pins `trk0` to `trk63` are on metal2 along the bottom edge, `tail_gate` is on
+metal2 at the left edge, and `vdd` and `vss` are on the metal3 straps at
+both ends. The cell is 184.1 × 180.0 µm (33,138 µm²).
+
+![dco_core, drawn by doc/layout_plot.py from build/dco_core.gds](doc/dco_core_layout.png)
+
+`signoff run signoff/dco_core.toml` checks the drawing with Magic's and the
+kit's KLayout DRC, netgen's LVS against `spice/dco_core.spice` (394 devices
+and 69 ports), and the core's own row, the largest tracking step as
+differential capacitance at the tank (`benches/core.py`: an operating point
+and an AC analysis at 2.56 GHz over all 65 tracking codes, at −40 and
+125 °C). Every bench of `signoff/pucon.toml` that lists `dco_core`
+simulates Magic's capacitance-only extraction of the drawing, and the model
+takes its DCO gains from those runs.
+
+In `signoff run signoff/dco_core.toml` of commit f97fba8 the drawing has no
+DRC violation, LVS matches, the planted missing via is caught by LVS, and the
+row reads:
+
+| Row | Limit | Source | tt | ss | ff |
+|---|---|---|---|---|---|
+| Largest tracking step at the tank, −40 / 125 °C (`core.fine_step_af`) | 15 to 150 aF | extracted | 123.1 / 112.5 aF | 143.2 / 116.6 aF | 97.9 / 94.1 aF |
+
+The extraction moved the rows. The plate node of each tracking unit carries
+about 1.75 fF of wiring to ground and each tap about 21 fF, which cut the
+tracking step by a quarter and the tracking span under two acquisition
+steps, and the extra tank capacitance moved the middle codes from the
+2.56 GHz that the centring capacitor was sized for to about 2.52 GHz at
+27 °C (`doc/failures/dco_core-extracted-tracking-span.rst`). The series
+capacitors grew from 9.9 to 11.0 µm, the acquisition plates shrank from 2.5
+to 2.35 µm and the centring capacitor from 20.81 to 20.35 µm. The table
+holds the schematic (whole sign-off of fcf5217), the first extraction before
+those changes (`signoff sim signoff/pucon.toml dco --corner tt` only) and the
+core as built (the run above).
+
+| Figure, tt | Schematic | Extracted, first | Extracted, as built |
+|---|---|---|---|
+| Largest tracking step, −40 / 125 °C (kHz) | 78.8 / 72.8 | 59.0 / 53.7 | 68.0 / 60.9 |
+| Tracking span in acquisition steps, −40 / 125 °C | 2.42 / 2.30 | 1.89 / 1.76 | 2.42 / 2.21 |
+| Centre at the middle codes, −40 / 125 °C (GHz) | not printed | 2.531 / 2.509 | 2.578 / 2.555 |
+| Loop bandwidth in gear 2 (MHz) | 1.46 | not run | 1.23 |
+| Integrated jitter (ps, estimate) | 0.345 | not run | 0.363 |
+| Model against transistors | 5.39% | not run | 3.85% |
+| Analog power in lock (mW) | 8.03 | not run | 8.04 |
 
 ## Set-up
 
 The project needs the `signoff` command of this machine, ngspice 45 with its
 d_cosim shim for Icarus (`ivlng.so`), Icarus Verilog 13, Verilator, Yosys with
 `read_slang`, Python 3.11, and the SKY130 PDK under `$PDK_ROOT`. The Python
-packages (NumPy, SciPy, Matplotlib, pytest, cocotb) are listed in
+packages (NumPy, SciPy, Matplotlib, pytest, cocotb, gdstk) are listed in
 `requirements.txt`, and both commands below install them first. `signoff` is
 the project's sign-off. Its last line is its verdict, and only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
@@ -113,14 +173,20 @@ The closed loop at the typical corner:
 
     make loop
 
-The tests and the whole sign-off, as CI runs them:
+The drawn core, written into `build/`:
+
+    make layout
+
+The tests and the whole sign-off, as CI runs them. It runs
+`signoff run signoff/dco_core.toml` and then `signoff run signoff/pucon.toml`,
+and each prints its own verdict:
 
     make check
 
 ## The loop bench
 
 The whole transistor deck costs about 16 to 18 s of ngspice CPU time a
-reference cycle, so the loop bench uses the two-run form that the
+reference cycle (measured before the core was drawn), so the loop bench uses the two-run form that the
 specification allows, and each of its figures names its run. Both runs start
 from the preset codes that the bench finds from its own DCO runs at the
 corner, and they run side by side.
@@ -160,44 +226,47 @@ function and device noise, and the delay and jitter of the buffers, dividers
 and detector, writes them into the run folder as the model's parameter file,
 and runs the model (`doc/model.rst`).
 
-Wall times of the benches in that whole sign-off (8 cores, every bench and
-corner sharing them), which took 41 minutes (2,434 s) from the start of
-`.ci/run`; the sign-off's spec check took 1,708 s and its faults check 633 s:
+Wall times of the benches in the whole sign-off of f97fba8 named above (8
+cores, every bench and corner sharing them). Its spec check took 1,942 s and
+its faults check 818 s, 46 minutes in all; the crossing runs of
+`doc/corners.rst` shared the cores for its last 12 minutes.
 
 | Bench | Wall time | What dominates |
 |---|---|---|
-| `loop` (`seconds`), tt / ss / ff | 1,382 / 1,362 / 1,448 s | the settling run's 2,053 cycles (0.50 to 0.53 s a cycle at a 20 ps largest step) |
-| `model` (`seconds`), tt / ss / ff | 624 / 651 / 654 s | the DCO noise estimate; the block runs go three at a time |
-| `dco`, one temperature (`seconds`) | 222 to 251 s | the anchoring transients |
-| `logic` | 836 s | the temperature ramp's 800,000 cycles in Icarus, beside the other cases |
-| `duty`, one sample | about 13 s | |
-| the three planted faults, after the benches | 633 s | the logic bench and the model bench again |
+| `loop` (`seconds`), tt / ss / ff | 1,593 / 1,557 / 1,635 s | the settling run's 2,053 cycles (0.52 to 0.54 s a cycle at a 20 ps largest step) |
+| `model` (`seconds`), tt / ss / ff | 893 / 889 / 927 s | the DCO noise estimate's kicked transients of the extracted core; the block runs go three at a time |
+| `dco`, one temperature (`seconds`) | 232 to 348 s | the anchoring transients |
+| `logic` | about 1,030 s | the temperature ramp's 800,000 cycles in Icarus, beside the other cases |
+| `core` of `signoff/dco_core.toml`, one temperature | about 3 s | |
+| the three planted faults of `signoff/pucon.toml`, after the benches | 818 s | the logic bench and the model bench again |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the parents `dco` and `pucon_analog` |
-| `benches/` | sign-off benches (`dco.py`, `pll.py`, `logic.py`, `duty.sp`), the logic bench's cocotb cases, crossing runs, block check decks, the behavioural loop, d_cosim wrappers |
+| `layout/` | the gdstk drawing of `dco_core` |
+| `benches/` | sign-off benches (`dco.py`, `core.py`, `pll.py`, `logic.py`, `duty.sp`), the logic bench's cocotb cases, crossing runs, block check decks, the behavioural loop, d_cosim wrappers |
 | `rtl/` | `pucon_ctrl`, its feedback counter and the bank decoders |
 | `tb/` | self-checking Icarus testbenches of the controller, its reset test and the replay bench for the twin |
 | `pucon/` | measurement code and the bench libraries |
 | `model/` | the phase-domain model, the controller's bit-true twin, and cycle models of the plan's cases |
 | `sizing/` | gm/ID and delay tables, DCO sizing |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review, the logic, the model, corners and crossings, and a note for each design failure |
+| `signoff/` | the configurations of the IP and of the drawn core, the locked limits and the pending list |
+| `doc/` | the design review, the logic, the model, corners and crossings, the plot scripts and plots, and a note for each design failure |
 | `tests/` | pytest tests, with the inputs the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Planted faults
 
-| Fault | Patch | Caught by | In the run above |
+| Fault | Patch | Caught by | In the runs above (f97fba8) |
 |---|---|---|---|
 | proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` | 139 failed checks |
 | the NMOS of the second out_buffer stage entered as 28.5 µm for 2.85 µm | `tests/faults/duty_out_buffer.patch` | `duty` | 60.3 to 78.5% |
-| tracking divider series capacitors entered as 4.95 µm for 9.9 µm | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.29 / 0.58 / 0.11 MHz at tt / ss / ff |
+| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.26 / 0.56 / 0.10 MHz at tt / ss / ff |
+| the via from `trk21` to its switch gate left out of the drawing | `tests/faults/layout_switch_via.patch` | LVS of `signoff/dco_core.toml` | `trk21` lacks one nfet_01v8 gate |
 
 ## Open items
 
 Everything not met or not built yet is listed, with its reason, in
-`signoff/pending`, which CI prints: the layout of `dco_core` and its analog
-configuration, the logic's flow through OpenROAD, and the layout fault.
+`signoff/pending`, which CI prints: the logic's flow through OpenROAD, its
+bench and its six rows.
