@@ -50,8 +50,7 @@ DCO
 Made by ``python3 benches/crossings.py``, which runs the dco bench's own code
 at each crossing and holds the range ends with 1% of margin (``fmin`` at most
 2.475 GHz and ``fmax`` at least 2.646 GHz). The last two crossings were run at
-their worse temperature for the range. The runs are those of commit f97fba8
-with the centring capacitor at 20.35 µm, as committed after it.
+their worse temperature for the range. The runs are those of commit e2d7338.
 
 .. list-table::
    :header-rows: 1

@@ -203,8 +203,8 @@ and listed in ``signoff/pending``.
        (parameter files of the whole sign-off of c7c300a, schematic) and no
        power-of-two pair passed every corner; KP gained a quarter bit, and
        gear 2 ships KP 1.25 · 2^-3 with KI 2^-8. The chooser keeps that pair
-       on the parameter files of a whole signoff run of f97fba8 with
-       ``dco_core`` extracted (2.32 dB at ff, model).
+       on the parameter files of the whole sign-off of e2d7338 with
+       ``dco_core`` extracted (2.31 dB at ff, model).
    * - R9
      - The settling run never reached gear 2.
      - lock_tt, lock_corners, model_agreement

@@ -146,8 +146,8 @@ ramp). With the quarter bit the choice is KP 1.25 · 2^−3 with KI 2^−8:
 corner (ff) on the linearised loop. These figures are the model's, from the
 parameter files of the whole sign-off of commit c7c300a (schematic). Once
 ``dco_core`` was drawn, the chooser kept the same pair on the parameter files
-of a whole signoff run of commit f97fba8 with the core extracted: 0.97 to
-1.45 MHz, 1.68 to 2.32 dB of peaking and 0.618 ps at ff. The table in
+of the whole sign-off of commit e2d7338 with the core extracted: 0.97 to
+1.46 MHz, 1.67 to 2.31 dB of peaking and 0.610 ps at ff. The table in
 ``doc/gear2_gains.txt`` is that run's. The jitter is an estimate from
 simulated sensitivities and device noise.
 

@@ -67,7 +67,7 @@ def main():
     second.set_ylabel("DCO offset (kHz)", color="tab:red")
     axes[1].set_title("tracking gear 1: whole deck, started 20 ps late", fontsize=9)
 
-    figure.suptitle(f"Loop bench at tt, schematic, {run_name}", fontsize=9)
+    figure.suptitle(f"Loop bench at tt, {run_name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(Path(__file__).resolve().parent / "lock_transient.png")
 

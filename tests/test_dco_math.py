@@ -1,6 +1,3 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -439,32 +436,28 @@ def test_dco_nodes_refuse_a_strange_parent(tmp_path, monkeypatch):
 
 # crossings
 
-def load_crossings():
-    path = Path(__file__).resolve().parents[1] / "benches" / "crossings.py"
-    spec = importlib.util.spec_from_file_location("crossings", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+@pytest.fixture
+def crossings(load_script):
+    return load_script("benches/crossings.py")
 
 
 PASSING = {"fmin_ghz": 2.40, "fmax_ghz": 2.90, "drift_cover": 1.39, "acq_overlap_codes": 60,
            "fine_step_khz": 80.0, "trk_span_acq": 2.2}
 
 
-def test_crossing_passes_with_margin():
-    assert load_crossings().misses(PASSING) == []
+def test_crossing_passes_with_margin(crossings):
+    assert crossings.misses(PASSING) == []
 
 
 @pytest.mark.parametrize("name, value", [("fmin_ghz", 2.48), ("fmax_ghz", 2.64), ("drift_cover", 1.24),
                                          ("acq_overlap_codes", 0), ("fine_step_khz", 101.0),
                                          ("fine_step_khz", 9.0), ("trk_span_acq", 1.9),
                                          ("fmin_ghz", np.nan), ("drift_cover", np.nan)])
-def test_crossing_misses(name, value):
-    assert len(load_crossings().misses({**PASSING, name: value})) == 1
+def test_crossing_misses(crossings, name, value):
+    assert len(crossings.misses({**PASSING, name: value})) == 1
 
 
-def test_crossing_header(monkeypatch, tmp_path):
-    crossings = load_crossings()
+def test_crossing_header(crossings, monkeypatch, tmp_path):
     text = crossings.Crossing("check", "ss", 1.71, -40.0, "low").header()
     assert ".temp -40" in text and ".param vdd=1.71" in text and ".param wire=0.9" in text
     assert "parameters_fet_ss.spice" in text and "res_low__cap_low.spice" in text

@@ -1,16 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import gdstk
 import pytest
 
 
-def load_layout_plot():
-    path = Path(__file__).resolve().parents[1] / "doc" / "layout_plot.py"
-    spec = importlib.util.spec_from_file_location("layout_plot", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+@pytest.fixture
+def layout_plot(load_script):
+    return load_script("doc/layout_plot.py")
 
 
 def write_gds(path, name="dco_core", shapes=True):
@@ -25,8 +19,7 @@ def write_gds(path, name="dco_core", shapes=True):
     return path
 
 
-def test_plot_and_area(tmp_path):
-    layout_plot = load_layout_plot()
+def test_plot_and_area(layout_plot, tmp_path):
     gds = write_gds(tmp_path / "tiny.gds")
     png = tmp_path / "tiny.png"
     layout_plot.main([str(gds), str(png)])
@@ -37,18 +30,18 @@ def test_plot_and_area(tmp_path):
     assert area == pytest.approx(96, abs=1e-9)
 
 
-def test_missing_gds_fails(tmp_path):
+def test_missing_gds_fails(layout_plot, tmp_path):
     with pytest.raises(SystemExit, match="no GDS"):
-        load_layout_plot().main([str(tmp_path / "absent.gds"), str(tmp_path / "out.png")])
+        layout_plot.main([str(tmp_path / "absent.gds"), str(tmp_path / "out.png")])
 
 
-def test_gds_without_cell_fails(tmp_path):
+def test_gds_without_cell_fails(layout_plot, tmp_path):
     gds = write_gds(tmp_path / "other.gds", name="coil")
     with pytest.raises(SystemExit, match="no dco_core cell"):
-        load_layout_plot().main([str(gds), str(tmp_path / "out.png")])
+        layout_plot.main([str(gds), str(tmp_path / "out.png")])
 
 
-def test_empty_cell_fails(tmp_path):
+def test_empty_cell_fails(layout_plot, tmp_path):
     gds = write_gds(tmp_path / "empty.gds", shapes=False)
     with pytest.raises(SystemExit, match="empty"):
-        load_layout_plot().main([str(gds), str(tmp_path / "out.png")])
+        layout_plot.main([str(gds), str(tmp_path / "out.png")])

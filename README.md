@@ -32,9 +32,9 @@ the range is −40 to 125 °C.
 
 ## Results
 
-Every figure below was made by one whole `signoff run signoff/pucon.toml` of
-commit f97fba8 on this machine, in which `dco_core` is Magic's
-capacitance-only extraction of its drawing and every other block is its
+Every figure below was made by one whole sign-off, `.ci/run` on a clean clone
+of commit e2d7338 with an empty HOME, on this machine, in which `dco_core` is
+Magic's capacitance-only extraction of its drawing and every other block is its
 schematic. "Extracted" in the table marks the rows whose benches hold the
 drawn core, "schematic" those that hold none of it, and "model" the
 phase-domain model's, which takes the DCO's gains and noise from the
@@ -50,21 +50,21 @@ transistors.
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | Loop locks on transistors (`loop.locked`) | 1 | extracted | 1 | 1 | 1 |
-| Model against transistors (`loop.model_error_pct`) | ≤ 20% | extracted and model | 3.85% | 1.04% | 2.18% |
-| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | extracted | 8.04 mW | 6.20 mW | 10.46 mW |
-| DCO lowest frequency, −40 / 125 °C (GHz) | ≤ 2.50 | extracted | 2.3126 / 2.2920 | 2.1916 / 2.1631 | 2.4228 / 2.4141 |
-| DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | extracted | 2.9612 / 2.9301 | 2.8913 / 2.8480 | 3.0274 / 3.0119 |
+| Model against transistors (`loop.model_error_pct`) | ≤ 20% | extracted and model | 1.43% | 4.19% | 3.24% |
+| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | extracted | 8.04 mW | 6.20 mW | 10.47 mW |
+| DCO lowest frequency, −40 / 125 °C (GHz) | ≤ 2.50 | extracted | 2.3010 / 2.2803 | 2.1800 / 2.1518 | 2.4110 / 2.4022 |
+| DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | extracted | 2.9378 / 2.9070 | 2.8672 / 2.8244 | 3.0047 / 2.9893 |
 | Acquisition overlap across a PVT step, −40 / 125 °C | ≥ 1 code | extracted | 60 / 59 | 60 / 60 | 59 / 59 |
-| Largest tracking step, −40 / 125 °C (kHz) | 10 to 100 | extracted | 68.0 / 60.9 | 72.1 / 64.0 | 64.2 / 60.5 |
-| Tracking span in acquisition steps, −40 / 125 °C | ≥ 2 | extracted | 2.42 / 2.21 | 2.37 / 2.20 | 2.45 / 2.34 |
-| Acquisition half range over the drift (`dco.drift_cover`) | ≥ 1.25 | extracted | 2.08 | 1.51 | 4.28 |
-| Centre drift, −40 to 125 °C (no row) | | extracted | −22.5 MHz | −34.2 MHz | −10.3 MHz |
-| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz | ≤ 2.0 ps (stretch 1.5) | model | 0.363 ps | 0.252 ps | 0.618 ps |
-| Reference spur | ≤ −40 dBc | model | −141.4 dBc | −162.0 dBc | −147.6 dBc |
-| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.23 MHz (1.88 dB) | 1.27 MHz (1.91 dB) | 0.81 MHz (2.21 dB) |
-| Cold-start lock, band search included | ≤ 100 µs | model | 47.3 µs | 44.1 µs | 58.5 µs |
+| Largest tracking step, −40 / 125 °C (kHz) | 10 to 100 | extracted | 66.9 / 60.3 | 71.7 / 63.7 | 63.2 / 59.4 |
+| Tracking span in acquisition steps, −40 / 125 °C | ≥ 2 | extracted | 2.42 / 2.23 | 2.40 / 2.23 | 2.45 / 2.34 |
+| Acquisition half range over the drift (`dco.drift_cover`) | ≥ 1.25 | extracted | 2.05 | 1.49 | 4.18 |
+| Centre drift, −40 to 125 °C (no row) | | extracted | −22.5 MHz | −34.1 MHz | −10.3 MHz |
+| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz | ≤ 2.0 ps (stretch 1.5) | model | 0.358 ps | 0.251 ps | 0.610 ps |
+| Reference spur | ≤ −40 dBc | model | −147.2 dBc | −148.2 dBc | −150.5 dBc |
+| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.22 MHz (1.88 dB) | 1.28 MHz (1.93 dB) | 0.82 MHz (2.17 dB) |
+| Cold-start lock, band search included | ≤ 100 µs | model | 51.3 µs | 43.3 µs | 57.7 µs |
 | Cycle slips through the ramp | 0 | model | 0 | 0 | 0 |
-| Peak phase error through the ramp | ≤ 100 ps | model | 6.6 ps | 18.4 ps | 34.8 ps |
+| Peak phase error through the ramp | ≤ 100 ps | model | 6.8 ps | 27.0 ps | 31.0 ps |
 | Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.34% | 49.63 to 51.82% | 48.68 to 49.70% |
 
 The logic rows come from the logic bench (`benches/logic.py`, no corner) in
@@ -78,10 +78,10 @@ plant.
 | Monitor flags on a locked loop (`logic.monitor_false_flags`) | 0 | 0 |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 | 0 |
 
-The largest shares of the jitter at tt are the DCO tail (0.27 ps), the bias
-mirror's noise near dc through its gate filter (0.16 ps), the sigma-delta
-(0.10 ps), the limit cycle (0.10 ps) and the reference (0.09 ps); at ff the
-tail (0.51 ps) and the bias mirror (0.31 ps) lead. The spur figure covers the pattern of code updates
+The largest shares of the jitter at tt are the DCO tail (0.26 ps), the bias
+mirror's noise near dc through its gate filter (0.15 ps), the sigma-delta
+(0.10 ps), the limit cycle (0.10 ps) and the reference (0.09 ps). At ff the
+tail (0.50 ps) and the bias mirror (0.30 ps) lead. The spur figure covers the pattern of code updates
 alone, because the model holds no supply or substrate coupling. The gains of
 tracking gear 2 (KP 1.25 · 2^−3, KI 2^−8) are the model's choice over the
 three corners, listed in `doc/gear2_gains.txt`. Once the bias noise near dc
@@ -128,8 +128,8 @@ and an AC analysis at 2.56 GHz over all 65 tracking codes, at −40 and
 simulates Magic's capacitance-only extraction of the drawing, and the model
 takes its DCO gains from those runs.
 
-In `signoff run signoff/dco_core.toml` of commit f97fba8 the drawing has no
-DRC violation, LVS matches, the planted missing via is caught by LVS, and the
+In the same `.ci/run`, `signoff run signoff/dco_core.toml` found no
+DRC violation and an LVS match, LVS caught the planted missing via, and the
 row reads:
 
 | Row | Limit | Source | tt | ss | ff |
@@ -146,16 +146,16 @@ capacitors grew from 9.9 to 11.0 µm, the acquisition plates shrank from 2.5
 to 2.35 µm and the centring capacitor from 20.81 to 20.35 µm. The table
 holds the schematic (whole sign-off of fcf5217), the first extraction before
 those changes (`signoff sim signoff/pucon.toml dco --corner tt` only) and the
-core as built (the run above).
+core as built (the `.ci/run` of e2d7338 above).
 
 | Figure, tt | Schematic | Extracted, first | Extracted, as built |
 |---|---|---|---|
-| Largest tracking step, −40 / 125 °C (kHz) | 78.8 / 72.8 | 59.0 / 53.7 | 68.0 / 60.9 |
-| Tracking span in acquisition steps, −40 / 125 °C | 2.42 / 2.30 | 1.89 / 1.76 | 2.42 / 2.21 |
-| Centre at the middle codes, −40 / 125 °C (GHz) | not printed | 2.531 / 2.509 | 2.578 / 2.555 |
-| Loop bandwidth in gear 2 (MHz) | 1.46 | not run | 1.23 |
-| Integrated jitter (ps, estimate) | 0.345 | not run | 0.363 |
-| Model against transistors | 5.39% | not run | 3.85% |
+| Largest tracking step, −40 / 125 °C (kHz) | 78.8 / 72.8 | 59.0 / 53.7 | 66.9 / 60.3 |
+| Tracking span in acquisition steps, −40 / 125 °C | 2.42 / 2.30 | 1.89 / 1.76 | 2.42 / 2.23 |
+| Centre at the middle codes, −40 / 125 °C (GHz) | not printed | 2.531 / 2.509 | 2.562 / 2.540 |
+| Loop bandwidth in gear 2 (MHz) | 1.46 | not run | 1.22 |
+| Integrated jitter (ps, estimate) | 0.345 | not run | 0.358 |
+| Model against transistors | 5.39% | not run | 1.43% |
 | Analog power in lock (mW) | 8.03 | not run | 8.04 |
 
 ## Set-up
@@ -226,19 +226,18 @@ function and device noise, and the delay and jitter of the buffers, dividers
 and detector, writes them into the run folder as the model's parameter file,
 and runs the model (`doc/model.rst`).
 
-Wall times of the benches in the whole sign-off of f97fba8 named above (8
-cores, every bench and corner sharing them). Its spec check took 1,942 s and
-its faults check 818 s, 46 minutes in all; the crossing runs of
-`doc/corners.rst` shared the cores for its last 12 minutes.
+Wall times of the benches in that whole sign-off (8 cores, every bench and
+corner sharing them), which took 43 minutes (2,593 s) from the start of
+`.ci/run`; the sign-off's spec check took 1,792 s and its faults check 695 s:
 
 | Bench | Wall time | What dominates |
 |---|---|---|
-| `loop` (`seconds`), tt / ss / ff | 1,593 / 1,557 / 1,635 s | the settling run's 2,053 cycles (0.52 to 0.54 s a cycle at a 20 ps largest step) |
-| `model` (`seconds`), tt / ss / ff | 893 / 889 / 927 s | the DCO noise estimate's kicked transients of the extracted core; the block runs go three at a time |
-| `dco`, one temperature (`seconds`) | 232 to 348 s | the anchoring transients |
-| `logic` | about 1,030 s | the temperature ramp's 800,000 cycles in Icarus, beside the other cases |
+| `loop` (`seconds`), tt / ss / ff | 1,414 / 1,370 / 1,418 s | the settling run's 2,053 cycles (0.43 to 0.47 s a cycle at a 20 ps largest step) |
+| `model` (`seconds`), tt / ss / ff | 891 / 888 / 906 s | the DCO noise estimate's kicked transients of the extracted core; the block runs go three at a time |
+| `dco`, one temperature (`seconds`) | 285 to 372 s | the anchoring transients |
+| `logic` | about 940 s | the temperature ramp's 800,000 cycles in Icarus, beside the other cases |
 | `core` of `signoff/dco_core.toml`, one temperature | about 3 s | |
-| the three planted faults of `signoff/pucon.toml`, after the benches | 818 s | the logic bench and the model bench again |
+| the three planted faults of `signoff/pucon.toml`, after the benches | 695 s | the logic bench and the model bench again |
 
 ## Repository
 
@@ -258,11 +257,11 @@ its faults check 818 s, 46 minutes in all; the crossing runs of
 
 ## Planted faults
 
-| Fault | Patch | Caught by | In the runs above (f97fba8) |
+| Fault | Patch | Caught by | In the run above |
 |---|---|---|---|
 | proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` | 139 failed checks |
 | the NMOS of the second out_buffer stage entered as 28.5 µm for 2.85 µm | `tests/faults/duty_out_buffer.patch` | `duty` | 60.3 to 78.5% |
-| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.26 / 0.56 / 0.10 MHz at tt / ss / ff |
+| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.27 / 0.56 / 0.10 MHz at tt / ss / ff |
 | the via from `trk21` to its switch gate left out of the drawing | `tests/faults/layout_switch_via.patch` | LVS of `signoff/dco_core.toml` | `trk21` lacks one nfet_01v8 gate |
 
 ## Open items
