@@ -5,11 +5,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pucon import core  # noqa: E402
+from pucon import core, dco  # noqa: E402
 
 
 def main():
-    setup = core.setup_from_env()
+    setup = dco.setup_from_env()
     capacitances = core.sweep(setup, Path(os.environ["SIGNOFF_DIR"]).resolve() / "tracking")
     figures = core.step_figures(capacitances)
     figures["c_trk0_ff"] = capacitances[0] * 1e15

@@ -8,13 +8,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.dco import setup_from_env  # noqa: E402
-from pucon import dco_noise  # noqa: E402
+from pucon import dco, dco_noise  # noqa: E402
 
 
 def main():
     start = time.monotonic()
-    setup = setup_from_env()
+    setup = dco.setup_from_env()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     found = dco_noise.estimate(setup, folder)
     (folder / "dco_noise.json").write_text(json.dumps({"dco_noise": found}, indent=1) + "\n")

@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import numpy as np
@@ -16,25 +15,6 @@ BIAS_DIODE = "sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 m=2 ad=2.175 as=2.175 pd=15.58
 
 # 1 H shorts the tank at dc, so the pair sits at its balanced point, and adds under 0.01 aF at 2.56 GHz
 CHOKE = 1.0
-
-
-def setup_from_env(environ=None):
-    """Corner of a sign-off command bench, from SIGNOFF_HEADER, _NETLIST,
-    _TEMP and _VDD."""
-    environ = os.environ if environ is None else environ
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in names if not environ.get(name)]
-    if missing:
-        raise RuntimeError("the core bench needs " + ", ".join(missing))
-    header = Path(environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise FileNotFoundError(f"{path} does not exist")
-    vdd = float(environ["SIGNOFF_VDD"])
-    if abs(dco.header_vdd(header) - vdd) > 1e-6:
-        raise RuntimeError(f"SIGNOFF_VDD {vdd} disagrees with the header's vdd {dco.header_vdd(header)}")
-    return dco.Setup(header, netlist, vdd, float(environ["SIGNOFF_TEMP"]))
 
 
 def tracking_pins(code):

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import time
 from dataclasses import dataclass, replace
@@ -276,6 +277,25 @@ def header_vdd(header):
     if not 1.0 < vdd < 2.5:
         raise ValueError(f"{header}: vdd {vdd} V is not a 1.8 V supply")
     return vdd
+
+
+def setup_from_env(environ=None):
+    """Corner of a sign-off command bench, from SIGNOFF_HEADER, _NETLIST,
+    _TEMP and _VDD."""
+    environ = os.environ if environ is None else environ
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not environ.get(name)]
+    if missing:
+        raise RuntimeError("the bench needs " + ", ".join(missing))
+    header = Path(environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} does not exist")
+    vdd = float(environ["SIGNOFF_VDD"])
+    if abs(header_vdd(header) - vdd) > 1e-6:
+        raise RuntimeError(f"SIGNOFF_VDD {vdd} disagrees with the header's vdd {header_vdd(header)}")
+    return Setup(header, netlist, vdd, float(environ["SIGNOFF_TEMP"]))
 
 
 def subckt_ports(path, name):

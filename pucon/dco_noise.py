@@ -258,7 +258,7 @@ def source_in(device, cells, top):
     """The source of a device path, found through the hierarchy where it lies in dco_core."""
     found = _leaf(device, cells, top)
     if found is not None:
-        parent, model, nodes = found
+        parent, model, nodes, _ = found
         if parent == "dco_core":
             for name, kit_model, gate in CORE_ROLES:
                 if model == kit_model and (gate is None or (len(nodes) > 1 and nodes[1] == gate)):
@@ -268,17 +268,23 @@ def source_in(device, cells, top):
 
 
 def _leaf(device, cells, top):
-    """(parent model, model, nodes in the parent's own names) of the first instance on a device
-    path whose model is not a subcircuit that cells holds."""
-    instances, parent = top, None
+    """(parent model, model, nodes in the parent's own names, nodes flattened) of the first
+    instance on a device path whose model is not a subcircuit that cells holds."""
+    instances, parent, mapping, prefix = top, None, {}, ""
     for part in device.split("."):
         match = [entry for entry in instances if entry[0] == part]
         if not match:
             return None
         _, nodes, model = match[0]
+        flat = [mapping.get(node, node if not prefix or node == "0" else prefix + node) for node in nodes]
         if model not in cells:
-            return parent, model, nodes
-        parent, instances = model, cells[model][1]
+            return parent, model, nodes, flat
+        ports, children = cells[model]
+        if len(ports) != len(flat):
+            raise ValueError(f"{part} has {len(flat)} nodes for the {len(ports)} ports of {model}")
+        mapping = dict(zip(ports, flat))
+        prefix = prefix + part + "."
+        parent, instances = model, children
     return None
 
 
@@ -344,27 +350,14 @@ def device_terminals(device, cells, top):
     and source of a kit MOSFET, the two ends of a kit or plain resistor.
     device is a path such as xdco.xcore.xpairn1.msky130_fd_pr__nfet_01v8_lvt
     or xdco.xcoil.rloss."""
-    parts = device.split(".")
-    instances, mapping, prefix = top, {}, ""
-    for part in parts:
-        match = [entry for entry in instances if entry[0] == part]
-        if not match:
-            break
-        _, nodes, model = match[0]
-        flat = [mapping.get(node, node if not prefix or node == "0" else prefix + node) for node in nodes]
-        if model in cells:
-            ports, children = cells[model]
-            if len(ports) != len(flat):
-                raise ValueError(f"{part} has {len(flat)} nodes for the {len(ports)} ports of {model}")
-            mapping = dict(zip(ports, flat))
-            prefix = prefix + part + "."
-            instances = children
-            continue
-        if "fet" in model:
-            return flat[0], flat[2]
-        if "res" in model:
-            return flat[0], flat[1]
-        break
+    found = _leaf(device, cells, top)
+    if found is None:
+        return None
+    _, model, _, flat = found
+    if "fet" in model:
+        return flat[0], flat[2]
+    if "res" in model:
+        return flat[0], flat[1]
     return None
 
 

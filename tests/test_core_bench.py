@@ -142,13 +142,13 @@ def test_setup_needs_every_variable(tmp_path):
     netlist.write_text(synthetic_core())
     environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
                "SIGNOFF_TEMP": "-40", "SIGNOFF_VDD": "1.8"}
-    assert core.setup_from_env(environ).temp == -40.0
+    assert dco.setup_from_env(environ).temp == -40.0
     with pytest.raises(RuntimeError, match="SIGNOFF_VDD"):
-        core.setup_from_env({**environ, "SIGNOFF_VDD": ""})
+        dco.setup_from_env({**environ, "SIGNOFF_VDD": ""})
     with pytest.raises(RuntimeError, match="disagrees"):
-        core.setup_from_env({**environ, "SIGNOFF_VDD": "1.71"})
+        dco.setup_from_env({**environ, "SIGNOFF_VDD": "1.71"})
     with pytest.raises(FileNotFoundError):
-        core.setup_from_env({**environ, "SIGNOFF_NETLIST": str(tmp_path / "none.spice")})
+        dco.setup_from_env({**environ, "SIGNOFF_NETLIST": str(tmp_path / "none.spice")})
 
 
 # whole sweep on ideal units
