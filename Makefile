@@ -5,13 +5,43 @@ RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all deps cosim layout rtl-test rtl-lint rtl-synth pytest loop loop-behavioural dco check signoff clean
 
-all: cosim layout
+all: cosim layout views
 
 # the drawn dco core, which every bench that lists dco_core simulates as extracted
 layout: build/dco_core.gds
 
 build/dco_core.gds: layout/dco_core.py
 	$(PYTHON) layout/dco_core.py $@
+
+# views for the SoC in build/views, each checked before it takes its name
+VIEWS := build/views
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: views
+views: deps $(VIEWS)/pucon_ctrl.sdc $(VIEWS)/pucon_analog.spice $(VIEWS)/pucon_ctrl.sv $(VIEWS)/dco_core.lef
+
+$(VIEWS)/pucon_ctrl.sdc: flow/pucon_ctrl.sdc
+	mkdir -p $(dir $@)
+	cp $< $@
+
+$(VIEWS)/pucon_analog.spice: $(wildcard spice/*.spice) layout/views.py
+	$(PYTHON) layout/views.py spice $@
+
+$(VIEWS)/pucon_ctrl.sv: $(RTL) layout/views.py
+	$(PYTHON) layout/views.py sv $@
+
+build/abstract/dco_core_pins.tcl: build/dco_core.gds spice/dco_core.spice layout/views.py
+	$(PYTHON) layout/views.py pins $< $@
+
+$(VIEWS)/dco_core.lef: build/dco_core.gds build/abstract/dco_core_pins.tcl layout/dco_core_lef.tcl layout/views.py
+	test -f $(MAGICRC)
+	rm -f build/abstract/dco_core.lef
+	GDS=$< PINS=build/abstract/dco_core_pins.tcl LEF=build/abstract/dco_core.lef \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/dco_core_lef.tcl </dev/null >build/abstract/magic.log 2>&1 \
+	  || { cat build/abstract/magic.log; exit 1; }
+	$(PYTHON) layout/views.py lef $< build/abstract/dco_core.lef
+	mkdir -p $(dir $@)
+	cp build/abstract/dco_core.lef $@
 
 # logic for ngspice's d_cosim, default presets; the loop bench builds its own with the corner's presets
 cosim: $(COSIM)
@@ -43,18 +73,29 @@ deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # the closed loop at the typical corner
-loop: deps
+loop: deps layout
 	signoff sim signoff/pucon.toml loop --corner tt
 
 loop-behavioural: cosim
 	mkdir -p build/loop_behavioural
 	$(PYTHON) benches/loop_behavioural.py
 
-dco:
+# the logic bench's temperature ramp alone, both ways at the specified rate
+.PHONY: logic-ramp
+logic-ramp: deps
+	SIGNOFF_DIR=build/logic_ramp $(PYTHON) benches/logic.py --case temperature_ramp
+
+dco: deps layout
 	signoff sim signoff/pucon.toml dco --corner tt --at temp=-40
 
+# the logic through the kit's stock OpenROAD flow, run in build/flow
+.PHONY: flow
+flow: export FLOW_HOME ?= /opt/orfs/flow
+flow: deps
+	$(PYTHON) flow/run.py
+
 # the project's tests, then the whole sign-off
-check: deps layout pytest rtl-test rtl-lint rtl-synth
+check: deps layout views pytest rtl-test rtl-lint rtl-synth
 	signoff run signoff/dco_core.toml
 	signoff run signoff/pucon.toml
 

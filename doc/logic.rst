@@ -688,6 +688,99 @@ holds every registered output (``pvt``, ``acq``, ``trk`` as pin words and
 register values. The twin runs about 150,000 cycles a second on this machine. It assumes a
 running reference, so REF_LOST stays clear.
 
+Logic bench
+-----------
+
+The logic bench (``benches/logic.py``, bench ``logic`` of the sign-off) runs
+``pucon_ctrl`` in Verilator through cocotb against the phase-domain model's
+typical plant. The wrapper ``logic_top`` holds one controller a lane and
+makes the reference clock. At every rising edge the bench reads the pins of
+every lane, steps the plant one reference cycle on those codes and schedules
+that cycle's feedback edges, timed in picoseconds from the edge. The
+detector's sample reaches ``early`` at the next rising edge, where the
+silicon latch passes it at the falling edge. The controller's registers read
+``early`` at rising edges and its clock gates while the clock is low, and at
+both times the two hold the same value. Long runs of cycles follow each
+other through bare simulator callbacks instead of cocotb triggers.
+
+The bus and ``rst_n`` reach the controllers through copies that
+``logic_top`` takes whenever the bench counts up its input ``apply``, in the
+same time step as the bench's writes. Verilator evaluates any logic fed
+straight from a top-level input again at every time step, and with 64 lanes
+and their feedback edges that cost more than the rest of the model.
+
+Verilator builds one model for each lane count of the cases, with
+``--timing`` for the delays in ``logic_top``. The signals that the bench
+drives or reads are made public in ``benches/logic/logic_top.vlt``. The
+run-time library is compiled once and copied into every model. The two-lane
+model, which runs the ramp, is compiled with ``-O2``. The others run too few
+cycles to repay that, so their C++ is compiled as two units, the top level's
+scheduling with ``-O1`` and the lanes' code without optimisation. The
+scheduling tests the clock triggers of every lane at every feedback edge of
+any lane, and unoptimised it made a 64-lane cold start that never locks take
+three minutes.
+
+Every variable starts at zero and the seed is fixed
+(``+verilator+rand+reset+0``, ``+verilator+seed+1``), so runs repeat.
+Two-state, ``rst_sync_n`` starts low and never falls, so a register bank on
+a gated clock, which stands still in reset, would keep its zeros where
+Icarus sees a falling edge from the unknown start and loads the reset
+values. ``--x-initial-edge`` gives Verilator the same edges from the start.
+The reset test stays in Icarus, because a two-state simulator cannot show an
+unknown output.
+
+Each case runs in a simulator of its own, two at a time, and a build or case
+starts as soon as a worker is free and what it needs is built. The report
+gives every build step's seconds and each case's checks and seconds. The
+temperature ramp crosses the range at the specified rate in 800,000 cycles,
+both ways. It runs as two simulators, each following one lane through the
+ramp while the other lane is held in reset, so that each lane sees exactly
+what it sees beside the other. The ramp is not shortened, because at twice
+the specified rate the lane from 125 °C drops lock at ramp cycle 246,960.
+``make logic-ramp`` runs the ramp alone.
+
+A case whose outcome is already a failure ends early with the failed check
+"case ran to its end". This happens when a lane is not locked before its
+kick, when no lane is locked and calibrated before the ramp, and when every
+lane followed through the ramp has dropped lock. A case never ends early on
+a pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``failures``
+     - failed checks over every case, and one for each case that did not run
+   * - ``monitor_detect_us``
+     - the longest time from a 0.5% frequency error to ``mon_flag``, over 8 lanes
+   * - ``monitor_false_flags``
+     - rises of ``mon_flag`` on a locked loop, over every case
+   * - ``reset_unknowns``
+     - outputs unknown after reset in the Icarus reset test
+
+``--simulator icarus`` runs the same cases in Icarus. Every case result
+holds a digest of the pins bus over every cycle, and ``--traces`` keeps the
+case's traces of codes, flags and decisions beside it. ``benches/logic.py
+--compare A B`` lists every difference between two folders of results in
+checks, figures, outcome, digest and traces. On three states of the RTL,
+before and after its clock gating, one run in each simulator gave the same
+13 case results (the ramp gives two), with equal digests, and equal traces
+where they were kept, the tracking codes of both twin cases included. With
+the sign of the proportional path flipped, as the planted fault
+``logic_kp_sign`` does, the two simulators again gave the same results on
+the first and the last of those states.
+
+In one run of ``signoff sim signoff/pucon.toml logic`` on this machine,
+every check passed in a bench time of 153 s, and the command took 155 s. The
+build steps took 127 s summed over both workers, 64 s of it for the 64-lane
+model, the ramp simulators 42 s and 45 s, and the cold start 31 s. On the
+same tree ``benches/logic.py --simulator icarus`` took 391 s. With the sign
+of the proportional path flipped, the bench reported 135 failed checks in
+147 s, and in Icarus in 226 s. In one run of ``make logic-ramp`` the ramp
+alone passed its six checks in 74 s. These figures come from RTL simulation
+against the model.
+
 Verification
 ------------
 

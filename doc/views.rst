@@ -29,7 +29,8 @@ fails its check is never left behind.
      - ``layout/views.py spice`` from ``spice/*.spice``, then read back and
        loaded into ngspice under one ``pucon_analog`` with the PDK's tt section
    * - ``pucon_ctrl.sv``
-     - the four files of ``rtl/`` in dependency order
+     - the five files of ``rtl/`` in dependency order, the clock gate as its
+       simulation model unless ``PUCON_CLOCK_GATE_CELL`` is defined
      - ``layout/views.py sv``, then ``verilator --lint-only -Wall`` from
        ``pucon_ctrl`` and from ``pucon_pvt_map`` and ``iverilog -g2012`` on the
        file alone

@@ -48,6 +48,10 @@ ACQUIRE_LOW, ACQUIRE_HIGH = 28, 36
 ACQUIRE_RETRIES = 2
 RECENTRE_CYCLES = 256
 CAL_SETTLE, CAL_AVERAGE = 512, 256
+# Each mean averages the counts just before the last and is taken from the sum on the last,
+# because the sum of the cycle itself would come too late.
+RECENTRE_WINDOW = range(RECENTRE_CYCLES // 2 - 1, RECENTRE_CYCLES - 1)
+CAL_WINDOW = range(CAL_SETTLE - 1, CAL_SETTLE + CAL_AVERAGE - 1)
 CAL_LOW, CAL_HIGH = 4 << 10, 60 << 10
 FREQ_PERIOD = 1 << 14
 
@@ -201,6 +205,7 @@ class Ctrl:
         self.bad_windows = 0
         self.acq_mark = 0
         self.gap_mark = 0
+        self.gap_last = 0
         self.acq_window_sum = 0
         self.acq_strayed = 0
 
@@ -218,6 +223,7 @@ class Ctrl:
         self.second = 0
         self.i_pre = 0
         self.sum = 0
+        self.step_pending = 0
 
         self.gray_meta = 0
         self.gray_sync = 0
@@ -374,6 +380,7 @@ class Ctrl:
         second_next = self.second
         i_pre_next = self.i_pre
         sum_next = self.sum
+        step_pending_next = 0
         recentre_next = self.recentre
 
         start = 0
@@ -428,7 +435,11 @@ class Ctrl:
             else:
                 kp = kp_value((gains >> 8) & 7, (gains >> 11) & 1)
                 ki = ki_value((gains >> 12) & 15)
-            integral_next = clamp(self.integral + e * ki, 0, INTEGRAL_TOP)
+            # a step decided on the last edge moves I by its ratio on this one
+            moved = 0
+            if self.step_pending:
+                moved = -ratio_up if self.direction_up else ratio_down
+            integral_next = clamp(self.integral + e * ki + moved, 0, INTEGRAL_TOP)
             base = integral_next
             whole = base >> 10
 
@@ -459,12 +470,12 @@ class Ctrl:
                     state_next = TRACK2
             elif state == RECENTRE:
                 count_next = count + 1
-                if count >= RECENTRE_CYCLES // 2:
+                if count in RECENTRE_WINDOW:
                     sum_next = self.sum + base
                 if rail or (locked and self.mon_flag):
                     lose = 1
                 elif count == RECENTRE_CYCLES - 1:
-                    mean = sum_next >> 7
+                    mean = (self.sum >> 7) & 0xFFFF
                     if self.direction_up:
                         ratio = ratio_up
                         measured = self.i_pre - mean
@@ -480,12 +491,12 @@ class Ctrl:
                     state_next = TRACK2
             else:
                 count_next = count + 1
-                if count >= CAL_SETTLE:
+                if count in CAL_WINDOW:
                     sum_next = self.sum + base
                 if locked and self.mon_flag:
                     lose = 1
                 elif count == CAL_SETTLE + CAL_AVERAGE - 1:
-                    mean = sum_next >> 8
+                    mean = (self.sum >> 8) & 0xFFFF
                     measured = self.i_pre - mean if self.direction_up else mean - self.i_pre
                     if CAL_LOW <= measured < CAL_HIGH:
                         if self.direction_up:
@@ -499,18 +510,18 @@ class Ctrl:
                         second_next = 1
                         step_up = 1 - self.direction_up
 
-            # acquisition step, with I moved back in the same cycle
+            # acquisition step, decided here and taken on the next edge with I moved back
             if step_up >= 0 and not lose:
                 direction_next = step_up
                 i_pre_next = base
                 sum_next = 0
                 count_next = 0
-                if step_up:
+                step_pending_next = 1
+            if self.step_pending and not lose:
+                if self.direction_up:
                     acq_next = min(self.acq_code + 1, CODE_TOP)
-                    integral_next = max(base - ratio_up, 0)
                 else:
                     acq_next = max(self.acq_code - 1, 0)
-                    integral_next = min(base + ratio_down, INTEGRAL_TOP)
         elif state == ACQUIRE:
             count_next = count + 1
             acq_integral_next = clamp(self.acq_integral + e * ACQUIRE_KI, 0, INTEGRAL_TOP)
@@ -523,7 +534,8 @@ class Ctrl:
             timeout = count == ACQUIRE_CYCLES - 1
             settled = False
             if window_end:
-                gap_change = signed(gap - self.gap_mark, 16)
+                # the gap of the edge before the window's end, which the RTL compares a cycle ahead
+                gap_change = signed(self.gap_last - self.gap_mark, 16)
                 settled = changes_total >= (lockcfg & 0x3F) and not strayed and -1 <= gap_change <= 1
                 acq_mark_next = whole
             # the bank code averaged over the window, because the integral's own mean sits
@@ -735,6 +747,7 @@ class Ctrl:
         self.acq_strayed = acq_strayed_next
         if window_next == 0:
             self.gap_mark = gap
+        self.gap_last = gap
         self.phase = phase_next
         self.mark = mark_next
         self.error_a = error_a_next
@@ -748,6 +761,7 @@ class Ctrl:
         self.second = second_next
         self.i_pre = i_pre_next
         self.sum = sum_next
+        self.step_pending = step_pending_next
         self.recentre = recentre_next
         if pvt_next != self.pvt_code:
             self.pvt_code = pvt_next

@@ -62,18 +62,26 @@ module pucon_ctrl #(
   localparam logic [6:0]  CODE_CENTRE     = 7'd32;
   localparam logic [15:0] INTEGRAL_CENTRE = 16'h8000;
   localparam logic [13:0] SEARCH_SETTLE   = 14'd16;
-  localparam logic [13:0] DIVIDE_BITS     = 14'd24;
   localparam logic [13:0] ACQUIRE_LAST    = 14'd16383;
-  localparam logic [15:0] ACQUIRE_KI      = 16'd256;
   localparam logic [6:0]  ACQUIRE_LOW     = 7'd28;
   localparam logic [6:0]  ACQUIRE_HIGH    = 7'd36;
   localparam logic [1:0]  ACQUIRE_RETRIES = 2'd2;
-  localparam logic [13:0] RECENTRE_AVERAGE = 14'd128;
+  localparam logic [13:0] RECENTRE_FIRST  = 14'd127;
   localparam logic [13:0] RECENTRE_LAST   = 14'd255;
-  localparam logic [13:0] CAL_SETTLE      = 14'd512;
+  localparam logic [13:0] CAL_FIRST       = 14'd511;
   localparam logic [13:0] CAL_LAST        = 14'd767;
   localparam logic signed [17:0] CAL_LOW  = 18'sd4096;
   localparam logic signed [17:0] CAL_HIGH = 18'sd61440;
+
+  // Steps of the band search after a count of A or B, on the phase counter: the error, the
+  // magnitude with the step, the dividend, 21 quotient bits, and the new PVT code on the same
+  // edge as a one-cycle computation would give it.
+  localparam logic [13:0] SEARCH_ERROR     = 14'd0;
+  localparam logic [13:0] SEARCH_MAGNITUDE = 14'd1;
+  localparam logic [13:0] SEARCH_DIVIDEND  = 14'd2;
+  localparam logic [13:0] SEARCH_DONE      = 14'd24;
+  // the threshold of count C, one bit a cycle while C counts
+  localparam logic [13:0] THRESHOLD_DONE   = 14'd12;
 
   function automatic logic [6:0] limit_code(input logic [6:0] code, input logic [6:0] top);
     return (code > top) ? top : code;
@@ -81,6 +89,17 @@ module pucon_ctrl #(
 
   function automatic logic [15:0] code_integral(input logic [6:0] code);
     return (code > 7'd63) ? 16'hfc00 : {code[5:0], 10'd0};
+  endfunction
+
+  // KP is 2^KP times 1.25 when its quarter bit is set, a shift and an add
+  function automatic logic [12:0] kp_value(input logic [2:0] field, input logic quarter);
+    logic [12:0] value;
+    value = 13'd64 << (($signed(field) > 3'sd2) ? 3'd6 : 3'(field + 3'd4));
+    return value + (quarter ? (value >> 2) : 13'd0);
+  endfunction
+
+  function automatic logic [10:0] ki_value(input logic [3:0] field);
+    return 11'd1024 >> ((field > 4'd10) ? 4'd10 : field);
   endfunction
 
   function automatic logic [63:0] therm_cells(input logic [6:0] code);
@@ -93,27 +112,23 @@ module pucon_ctrl #(
     return {~(4'b1111 << limited[6:4]), limited[3:0]};
   endfunction
 
+  // each bit its own reduction, so that the conversion is a tree and not a chain of 15 gates
   function automatic logic [15:0] gray_to_binary(input logic [15:0] gray);
     logic [15:0] value;
-    value[15] = gray[15];
-    for (int i = 14; i >= 0; i--)
-      value[i] = value[i + 1] ^ gray[i];
+    for (int i = 0; i < 16; i++)
+      value[i] = ^(gray >> i);
     return value;
   endfunction
 
-  function automatic logic signed [15:0] count_error(input logic [15:0] counted, input logic [11:0] cycles,
-                                                     input logic [11:0] limit, input int shift);
-    logic signed [17:0] error;
-    error = $signed({2'b00, counted}) - $signed({6'b0, cycles});
-    if (error > $signed({6'b0, limit}))
-      error = $signed({6'b0, limit});
-    else if (error < -$signed({6'b0, limit}))
-      error = -$signed({6'b0, limit});
-    return 16'(error <<< shift);
+
+  // acquisition bank code one step past the whole part of the integral moved a quarter code up or
+  // down, from its upper byte, the same as the saturating add and the floor
+  function automatic logic [6:0] code_above(input logic [7:0] upper);
+    return (upper == 8'hff) ? CODE_TOP : 7'((9'(upper) + 9'd5) >> 2);
   endfunction
 
-  function automatic logic [15:0] abs16(input logic signed [15:0] value);
-    return value[15] ? 16'(-value) : value;
+  function automatic logic [6:0] code_below(input logic [7:0] upper);
+    return (upper < 8'd5) ? 7'd0 : 7'((upper - 8'd5) >> 2);
   endfunction
 
   localparam logic [6:0] PRESET_PVT_RESET = limit_code(PRESET_RESET[6:0], PVT_TOP);
@@ -126,15 +141,19 @@ module pucon_ctrl #(
   logic       rst_sync_n;
 
   // configuration
-  logic [7:0]  ctrl, ctrl_next;
-  logic [27:0] gains, gains_next;
-  logic [22:0] preset, preset_next;
-  logic [31:0] recentre, recentre_next;
-  logic [29:0] lockcfg, lockcfg_next;
-  logic [7:0]  search, search_next;
+  logic [7:0]  ctrl;
+  logic [27:0] gains;
+  logic [12:0] kp_gear1, kp_gear2;
+  logic [10:0] ki_gear1, ki_gear2;
+  logic        gear2;
+  logic [22:0] preset;
+  logic [31:0] recentre;
+  logic [29:0] lockcfg;
+  logic [7:0]  search;
 
   // sequencer
   logic [3:0]  state, state_next;
+  logic        fresh;
   logic [13:0] count, count_next;
   logic        locked_next;
   logic        cal_fail_next;
@@ -161,26 +180,31 @@ module pucon_ctrl #(
   logic [5:0]  acq_mark, acq_mark_next;
   logic [12:0] acq_window_sum, acq_window_sum_next;
   logic        acq_strayed, acq_strayed_next;
-  logic [15:0] gap, gap_mark;
-  logic signed [15:0] gap_change;
+  logic [12:0] acq_total_up, acq_total_down;
+  logic [15:0] gap;
+  logic        slipped;
+  logic [15:0] fb_last, fb_target;
+  logic [15:0] fb_moved;
+  logic        gap_ok;
 
   // band search
   logic [2:0]         phase, phase_next;
-  logic [15:0]        mark, mark_next;
-  logic signed [15:0] error_a, error_a_next;
-  logic signed [7:0]  jump, jump_next;
-  logic [5:0]         step_codes, step_codes_next;
-  logic [16:0]        step_size, step_size_next;
-  logic [23:0]        quotient, quotient_next;
-  logic [23:0]        remainder, remainder_next;
-  logic [16:0]        denominator, denominator_next;
-  logic               negative, negative_next;
+  logic [15:0]        mark;
+  logic signed [15:0] error_a;
+  logic signed [7:0]  jump;
+  logic [5:0]         step_codes;
+  logic [16:0]        step_size;
+  logic [20:0]        quotient;
+  logic [16:0]        remainder;
+  logic               negative;
 
   // re-centring and calibration
-  logic        direction_up, direction_next;
+  logic        direction_up;
   logic        second, second_next;
-  logic [15:0] i_pre, i_pre_next;
-  logic [23:0] sum, sum_next;
+  logic        step_pending, step_pending_next;
+  logic        pending_up;
+  logic [15:0] i_pre;
+  logic [23:0] sum;
 
   // monitor
   logic [15:0] fb_gray;
@@ -200,6 +224,7 @@ module pucon_ctrl #(
   // apb
   logic        setup;
   logic        write;
+  logic        write_ctrl, write_gains, write_preset, write_recentre, write_lockcfg, write_search;
   logic        restart;
   logic        bus_error;
   logic [31:0] read_data;
@@ -232,8 +257,7 @@ module pucon_ctrl #(
   assign gear1_fixed  = ctrl[5];
   assign ibias        = ctrl[7:6];
   assign gear1_cycles = gains[27:16];
-  assign ratio_up     = recentre[15:0];
-  assign ratio_down   = recentre[31:16];
+  assign recentre     = {ratio_down, ratio_up};
   assign lock_changes = lockcfg[5:0];
   assign loss_changes = lockcfg[13:8];
   assign lock_windows = lockcfg[19:16];
@@ -256,15 +280,27 @@ module pucon_ctrl #(
       .ref_lost  (fb_ref_lost)
   );
 
-  assign fb_sync = gray_to_binary(gray_sync);
-  assign slip    = $signed(fb_sync - ref_count - d0);
+  assign fb_sync    = gray_to_binary(gray_sync);
   assign gap        = fb_sync - ref_count;
-  assign gap_change = $signed(gap - gap_mark);
+  assign slip       = $signed(fb_sync - ref_count - d0);
+  // a slip of one count either way is the synchroniser's, and two flag
+  assign slipped    = !(slip[15:1] == 15'd0 || (slip[15:1] == 15'h7fff && slip[0]));
+  // The settling test asks that the gap between the feedback and reference counts moved by one
+  // at most from the edge that started the window to the edge before its end, that is that the
+  // feedback count moved by 62 to 64 over those 63 cycles. fb_target counts on from one past the
+  // count of the first edge, and the test is taken a cycle ahead into gap_ok.
+  assign fb_moved   = fb_sync - fb_target;
 
   // apb decode
   assign setup   = psel && !penable;
   assign write   = psel && penable && pready && pwrite && !pslverr;
-  assign restart = write && (paddr == ADDR_CTRL) && pwdata[8];
+  assign write_ctrl     = write && paddr == ADDR_CTRL;
+  assign write_gains    = write && paddr == ADDR_GAINS;
+  assign write_preset   = write && paddr == ADDR_PRESET;
+  assign write_recentre = write && paddr == ADDR_RECENTRE;
+  assign write_lockcfg  = write && paddr == ADDR_LOCKCFG;
+  assign write_search   = write && paddr == ADDR_SEARCH;
+  assign restart = write_ctrl && pwdata[8];
   assign bus_error = (paddr[1:0] != 2'd0) || (paddr[5:2] > 4'd10) || (pwrite && paddr[5:2] >= 4'd6);
 
   always @* begin
@@ -285,41 +321,254 @@ module pucon_ctrl #(
     endcase
   end
 
-  // sequencer, filters and band search
-  logic               window_end;
-  logic [6:0]         changes_total;
-  logic               in_range_total;
-  logic               good, bad, rail;
-  logic               start, search_start, lose, filter_on, load_trk, handover, step;
-  logic               step_up, timeout, strayed, settled, miss, up, measured;
-  logic [6:0]         trk_load;
-  logic [15:0]        kp, ki;
-  logic [15:0]        base;
-  logic [5:0]         whole;
-  logic [6:0]         rounded;
-  logic [12:0]        code_total;
-  logic signed [13:0] fraction;
-  logic signed [27:0] fraction_scaled;
+  // A change of state clears the counters and windows of the state it enters. The clear is
+  // taken from the flag fresh on the next cycle rather than from the next state, which comes
+  // last in the cycle and would otherwise reach every one of those registers.
+  logic [13:0] count_e;
+  logic [5:0]  window_e;
+  logic [6:0]  changes_e;
+  logic        in_range_e;
+  logic [3:0]  good_e, bad_e;
+  logic [5:0]  acq_mark_e;
+  logic [12:0] acq_sum_e;
+  logic        acq_strayed_e;
+  logic [2:0]  phase_e;
+
+  assign count_e       = fresh ? '0 : count;
+  assign window_e      = fresh ? '0 : window;
+  assign changes_e     = fresh ? '0 : changes;
+  assign in_range_e    = fresh || in_range;
+  assign good_e        = fresh ? '0 : good_windows;
+  assign bad_e         = fresh ? '0 : bad_windows;
+  assign acq_mark_e    = (fresh && state == ACQUIRE) ? acq_integral[15:10] : acq_mark;
+  assign acq_sum_e     = fresh ? '0 : acq_window_sum;
+  assign acq_strayed_e = fresh ? 1'b0 : acq_strayed;
+  assign phase_e       = (fresh && state == SEARCH) ? COUNT_A : phase;
+
+  // lock window, with both outcomes of the late early input ready
+  logic       window_end;
+  logic       toggled;
+  logic [6:0] changes_total;
+  logic       in_range_total;
+  logic       good, bad, rail;
+
+  assign window_end     = (window_e == 6'd63);
+  assign toggled        = early ^ early_last;
+  assign changes_total  = changes_e + 7'(toggled);
+  assign in_range_total = in_range_e && (7'(margin) <= trk_code) && (trk_code + 7'(margin) <= CODE_TOP);
+  assign good = (toggled ? (changes_e + 7'd1 >= 7'(lock_changes)) : (changes_e >= 7'(lock_changes))) && in_range_total;
+  assign bad  = toggled ? (changes_e + 7'd1 < 7'(loss_changes)) : (changes_e < 7'(loss_changes));
+  assign rail = (trk_code == 7'd0) || (trk_code == CODE_TOP);
+
+  // tracking filter
+  logic [15:0] kp, ki;
+  logic [18:0] kp_term, ki_term, moved_term;
+  logic        kp_carry, ki_carry, moved_carry;
+  logic signed [18:0] integral_sum;
+  logic signed [18:0] y_inside, y_low, y_high, y;
+  logic [15:0] integral_filter;
+  logic signed [8:0] code_sum;
+  logic [6:0]  code_filter;
+
+  // Both gears' gains are decoded when GAINS is written, and gear2, which is state == TRACK2
+  // kept in a flop of its own, picks one at the head of the filter.
+  assign kp = gear2 ? 16'(kp_gear2) : 16'(kp_gear1);
+  assign ki = gear2 ? 16'(ki_gear2) : 16'(ki_gear1);
+
+  // A step decided on the last edge moves I by its ratio on this edge, in the same sum as KI
+  // and under one saturation. Each subtrahend enters the sums inverted with a carry of one, so
+  // that no negation waits ahead of them.
+  assign kp_term     = early ? 19'(kp) : ~19'(kp);
+  assign kp_carry    = !early;
+  assign ki_term     = early ? 19'(ki) : ~19'(ki);
+  assign ki_carry    = !early;
+  assign moved_term  = !step_pending ? 19'd0 : pending_up ? ~19'(ratio_up) : 19'(ratio_down);
+  assign moved_carry = step_pending && pending_up;
+
+  // The filter output is the saturated integral plus KP and the sigma-delta accumulator. It is
+  // summed for the integral inside its range and at either rail at once, and the integral's own
+  // sum picks one.
+  assign integral_sum = 19'(integral) + ki_term + moved_term + 19'(ki_carry) + 19'(moved_carry);
+  assign y_inside     = 19'(integral) + ki_term + moved_term + kp_term + 19'(sd_acc) + 19'(ki_carry) +
+                        19'(moved_carry) + 19'(kp_carry);
+  assign y_low        = kp_term + 19'(sd_acc) + 19'(kp_carry);
+  assign y_high       = 19'd65535 + kp_term + 19'(sd_acc) + 19'(kp_carry);
+  assign y            = (integral_sum < 0) ? y_low : (integral_sum > 19'sd65535) ? y_high : y_inside;
+  assign integral_filter = (integral_sum < 0) ? 16'd0 : (integral_sum > 19'sd65535) ? 16'hffff
+                                              : integral_sum[15:0];
+
+  // the accumulator is the low ten bits of the sum, and its carry lands in the code
+  assign code_sum    = 9'(y >>> 10);
+  assign code_filter = (code_sum < 0) ? 7'd0 : (code_sum > 9'sd64) ? CODE_TOP : 7'(code_sum);
+
+  // acquisition gear, both decisions
+  logic [7:0]  acq_upper, acq_upper_next;
+  logic [15:0] acq_integral_up, acq_integral_down;
+  logic [5:0]  whole_up, whole_down;
+  logic [6:0]  acq_up, acq_down;
+  logic [12:0] code_total_up, code_total_down, code_total;
+  logic        strayed_up, strayed_down;
+  logic [12:0] total_ordinary;
+  logic [12:0] acq_total_up_next, acq_total_down_next;
+
+  assign acq_upper         = acq_integral[15:8];
+  assign acq_integral_up   = (acq_upper == 8'hff) ? 16'hffff : acq_integral + 16'd256;
+  assign acq_integral_down = (acq_upper == 8'h00) ? 16'h0000 : acq_integral - 16'd256;
+  assign whole_up          = acq_integral_up[15:10];
+  assign whole_down        = acq_integral_down[15:10];
+  assign acq_up            = code_above(acq_upper);
+  assign acq_down          = code_below(acq_upper);
+  assign code_total_up     = acq_sum_e + 13'(acq_up);
+  assign code_total_down   = acq_sum_e + 13'(acq_down);
+  assign code_total        = early ? code_total_up : code_total_down;
+  assign strayed_up   = acq_strayed_e || ((whole_up > acq_mark_e) ? (whole_up - acq_mark_e > 6'd1)
+                                                                  : (acq_mark_e - whole_up > 6'd1));
+  assign strayed_down = acq_strayed_e || ((whole_down > acq_mark_e) ? (whole_down - acq_mark_e > 6'd1)
+                                                                    : (acq_mark_e - whole_down > 6'd1));
+
+  // The window totals of the next cycle for both of its decisions, plus half a code, as an
+  // ordinary cycle of the gear leaves them. They are used only at a window end or a time-out,
+  // which an ordinary cycle of the gear always precedes, and they keep the rounding and the
+  // hand-over product off the adders.
+  assign acq_upper_next      = early ? acq_integral_up[15:8] : acq_integral_down[15:8];
+  assign total_ordinary      = window_end ? 13'd0 : code_total;
+  assign acq_total_up_next   = total_ordinary + 13'(code_above(acq_upper_next)) + 13'd32;
+  assign acq_total_down_next = total_ordinary + 13'(code_below(acq_upper_next)) + 13'd32;
+
+  logic [5:0]  fraction_up, fraction_down;
+  logic [6:0]  rounded;
+  logic [15:0] factor_wide;
+  logic signed [6:0]  factor_narrow;
+  logic signed [22:0] product, product_down;
+  logic [15:0] handover_scaled;
+  logic [15:0] handover_integral;
+
+  // The rounded code is the upper bits of the biased total, and the total less 64 times that
+  // code is its low six bits with bit 5 inverted, taken as signed, -32 to 31. The product with
+  // the ratio of its sign is made for both decisions, so that early picks the product.
+  assign rounded       = early ? acq_total_up[12:6] : acq_total_down[12:6];
+  assign fraction_up   = {~acq_total_up[5], acq_total_up[4:0]};
+  assign fraction_down = {~acq_total_down[5], acq_total_down[4:0]};
+  assign product_down  = $signed({1'b0, fraction_down[5] ? ratio_down : ratio_up}) *
+                         $signed({fraction_down[5], fraction_down});
+  assign handover_scaled   = early ? 16'(product >>> 6) : 16'(product_down >>> 6);
+  assign handover_integral = INTEGRAL_CENTRE + handover_scaled;
+
+  // the other product's multiplier also makes the band search's dividend
+  assign factor_wide   = (state == SEARCH) ? quotient[15:0] : (fraction_up[5] ? ratio_down : ratio_up);
+  assign factor_narrow = (state == SEARCH) ? $signed({1'b0, step_codes}) : $signed({fraction_up[5], fraction_up});
+  assign product       = $signed({1'b0, factor_wide}) * factor_narrow;
+
+  // band search datapath
+  logic [16:0]        search_doubled;
+  logic signed [17:0] search_limit, search_offset;
+  logic signed [15:0] search_error;
+  logic [15:0]        search_magnitude;
   logic signed [17:0] difference;
-  logic signed [15:0] error;
+  logic               measured;
+  logic [20:0]        dividend;
+  logic [16:0]        divisor;
+  logic [17:0]        remainder_shift;
+  logic               quotient_bit;
+  logic [16:0]        remainder_bit;
   logic [15:0]        counted;
-  logic [13:0]        cycles;
-  logic [15:0]        ratio;
-  logic [15:0]        mean;
-  logic signed [17:0] change;
-  logic [24:0]        remainder_shift;
+  logic [11:0]        threshold;
+  logic               move_up, move_down;
   logic [6:0]         divided;
   logic signed [8:0]  pvt_moved;
-  logic signed [17:0] y;
-  logic [10:0]        sd_sum;
-  logic signed [8:0]  code_sum;
-  logic signed [17:0] acq_sum;
-  logic signed [17:0] integral_sum;
-  logic [22:0]        step_test;
+  logic [6:0]         pvt_divided;
+
+  // A's error (count - 256, limited to 511, times 64) is B's formula on twice the count with
+  // the limit 1,022: (2 count - 512, limited, times 32)
+  assign search_doubled   = (phase == DIVIDE_A) ? {mark, 1'b0} : {1'b0, mark};
+  assign search_limit     = (phase == DIVIDE_A) ? 18'sd1022 : 18'sd1023;
+  assign search_offset    = $signed({1'b0, search_doubled}) - 18'sd512;
+  assign search_error     = 16'(((search_offset > search_limit) ? search_limit :
+                                 (search_offset < -search_limit) ? -search_limit : search_offset) <<< 5);
+  assign search_magnitude = mark[15] ? 16'(-$signed(mark)) : mark;
+  assign difference       = 18'(error_a) - 18'($signed(mark));
+  assign measured         = (jump >= 8'sd16 || jump <= -8'sd16) && difference != 0 &&
+                            ((difference > 0) == (jump > 0));
+  // A jump is at most 40 codes from the centre and an error at most 32,736 u, so the dividend
+  // stays below 2^21 and 21 quotient bits are exact.
+  assign dividend         = 21'(product + 23'(step_size[16:1]));
+  // C's threshold is divided by the step codes and A and B's jumps by the step size
+  assign divisor          = (phase == COUNT_C) ? 17'(step_codes) : step_size;
+  assign remainder_shift  = {remainder, quotient[20]};
+  assign quotient_bit     = (remainder_shift >= 18'(divisor));
+  assign remainder_bit    = quotient_bit ? 17'(remainder_shift - 18'(divisor)) : remainder_shift[16:0];
+  assign divided          = (quotient > 21'd127) ? 7'd127 : quotient[6:0];
+  assign pvt_moved        = negative ? $signed({2'b00, pvt_code}) - $signed({2'b00, divided})
+                                     : $signed({2'b00, pvt_code}) + $signed({2'b00, divided});
+  assign pvt_divided      = (pvt_moved < 0) ? 7'd0 : (pvt_moved > 9'sd79) ? PVT_TOP : 7'(pvt_moved);
+
+  // Count C moves the PVT code when twice its error times the step codes exceeds the step
+  // size, that is when the count lies more than floor(size / 32 codes) counts from 1,024.
+  // That threshold is divided out while C counts.
+  assign counted   = fb_sync - mark;
+  assign threshold = quotient[11:0];
+  assign move_up   = (threshold < 12'd2047) && (counted > 16'(12'd1024 + threshold));
+  assign move_down = (threshold < 12'd1024) && (counted < 16'(12'd1024 - threshold));
+
+  // Steps of the search, which clock only the registers that they load. No register loads on
+  // the first cycle of a search, where phase_e differs from phase, so the data take phase.
+  logic searching, counting, dividing, at_settle, count_end, count_end_c, divide_done;
+  logic load_mark, load_divider, load_steps, load_error, load_jump;
+
+  assign searching   = state == SEARCH && enable && !manual && !restart;
+  assign counting    = phase_e == COUNT_A || phase_e == COUNT_B || phase_e == COUNT_C;
+  assign dividing    = phase_e == DIVIDE_A || phase_e == DIVIDE_B;
+  assign at_settle   = counting && count_e == SEARCH_SETTLE;
+  assign count_end   = (phase_e == COUNT_A && count_e == SEARCH_SETTLE + 14'd256) ||
+                       (phase_e == COUNT_B && count_e == SEARCH_SETTLE + 14'd512);
+  assign count_end_c = phase_e == COUNT_C && count_e == SEARCH_SETTLE + 14'd1024;
+  assign divide_done = dividing && count_e == SEARCH_DONE;
+
+  assign load_mark    = searching && (at_settle || count_end || (dividing && count_e == SEARCH_ERROR));
+  assign load_divider = searching && ((phase_e == COUNT_C && count_e <= THRESHOLD_DONE) ||
+                                      (dividing && count_e >= SEARCH_MAGNITUDE && count_e < SEARCH_DONE));
+  assign load_steps   = searching && (count_end || (phase_e == DIVIDE_B && count_e == SEARCH_MAGNITUDE && measured));
+  assign load_error   = searching && phase_e == DIVIDE_A && count_e == SEARCH_MAGNITUDE;
+  assign load_jump    = searching && phase_e == DIVIDE_A && count_e == SEARCH_DONE;
+
+  // re-centring and calibration measurements, from the sum of the averaged cycles
+  logic [15:0]        mean;
+  logic [15:0]        ratio_measured;
+  logic [15:0]        level_high, level_low;
+  logic signed [16:0] change;
+  logic               below_half, above_double, below_low, below_high;
+  logic               accept_recentre, accept_cal;
+  logic               averaged;
+
+  // The mean of 128 cycles in RECENTRE and of 256 in CALIBRATE, and its change from I before the
+  // step, positive the way the step went. Each bound is one sum with the change's own terms, so
+  // that no comparison waits for the change.
+  assign mean            = (state == RECENTRE) ? sum[22:7] : sum[23:8];
+  assign ratio_measured  = direction_up ? ratio_up : ratio_down;
+  assign level_high      = direction_up ? i_pre : mean;
+  assign level_low       = direction_up ? mean : i_pre;
+  assign change          = $signed({1'b0, level_high}) - $signed({1'b0, level_low});
+  // each the sign bit of one sum
+  assign below_half      = 1'((20'(2 * 20'(level_high)) - 20'(2 * 20'(level_low)) - 20'(ratio_measured)) >> 19);
+  assign above_double    = 1'((20'(2 * 20'(ratio_measured)) - 20'(level_high) + 20'(level_low)) >> 19);
+  assign below_low       = 1'((20'(level_high) - 20'(level_low) - 20'(CAL_LOW)) >> 19);
+  assign below_high      = 1'((20'(level_high) - 20'(level_low) - 20'(CAL_HIGH)) >> 19);
+  assign accept_recentre = !change[16] && !below_half && !above_double;
+  assign accept_cal      = !below_low && below_high;
+  assign averaged        = (state == RECENTRE) ? (count_e >= RECENTRE_FIRST && count_e < RECENTRE_LAST)
+                                               : (count_e >= CAL_FIRST && count_e < CAL_LAST);
+
+  // sequencer, filters and band search
+  logic               start, search_start, lose, filter_on, load_trk, handover, step;
+  logic               accumulate, ratio_store;
+  logic               step_up, timeout, strayed, settled, miss, up;
+  logic [6:0]         trk_load;
+  logic [15:0]        base;
+  logic [5:0]         whole;
 
   always @* begin
     state_next        = state;
-    count_next        = count;
+    count_next        = count_e;
     locked_next       = locked;
     cal_fail_next     = cal_fail;
     cal_done_next     = cal_done;
@@ -332,26 +581,14 @@ module pucon_ctrl #(
     integral_next     = integral;
     acq_integral_next = acq_integral;
     sd_acc_next       = '0;
-    acq_mark_next     = acq_mark;
+    acq_mark_next     = acq_mark_e;
     acq_window_sum_next = '0;
     acq_strayed_next  = 1'b0;
-    good_next         = good_windows;
-    bad_next          = bad_windows;
-    phase_next        = phase;
-    mark_next         = mark;
-    error_a_next      = error_a;
-    jump_next         = jump;
-    step_codes_next   = step_codes;
-    step_size_next    = step_size;
-    quotient_next     = quotient;
-    remainder_next    = remainder;
-    denominator_next  = denominator;
-    negative_next     = negative;
-    direction_next    = direction_up;
+    good_next         = good_e;
+    bad_next          = bad_e;
+    phase_next        = phase_e;
     second_next       = second;
-    i_pre_next        = i_pre;
-    sum_next          = sum;
-    recentre_next     = recentre;
+    step_pending_next = 1'b0;
 
     start        = 1'b0;
     search_start = 1'b0;
@@ -361,60 +598,29 @@ module pucon_ctrl #(
     trk_load     = '0;
     handover     = 1'b0;
     step         = 1'b0;
+    accumulate   = 1'b0;
+    ratio_store  = 1'b0;
     step_up      = 1'b0;
     timeout      = 1'b0;
     strayed      = 1'b0;
     settled      = 1'b0;
     miss         = 1'b0;
     up           = 1'b0;
-    measured     = 1'b0;
-    kp           = '0;
-    ki           = '0;
-    base         = integral;
-    whole        = '0;
-    rounded      = '0;
-    code_total   = '0;
-    fraction     = '0;
-    fraction_scaled = '0;
-    difference   = '0;
-    error        = '0;
-    counted      = '0;
-    cycles       = '0;
-    ratio        = '0;
-    mean         = '0;
-    change       = '0;
-    remainder_shift = '0;
-    divided      = '0;
-    pvt_moved    = '0;
-    y            = '0;
-    sd_sum       = '0;
-    code_sum     = '0;
-    acq_sum      = '0;
-    integral_sum = '0;
-    step_test    = '0;
+    base         = integral_filter;
+    whole        = integral_filter[15:10];
 
     // lock window
-    window_end    = (window == 6'd63);
-    changes_total = changes + 7'(early ^ early_last);
-    in_range_total  = in_range && (7'(margin) <= trk_code) && (7'(trk_code) + 7'(margin) <= CODE_TOP);
     if (window_end) begin
-      window_next  = '0;
-      changes_next = '0;
-      in_range_next  = 1'b1;
+      window_next   = '0;
+      changes_next  = '0;
+      in_range_next = 1'b1;
     end else begin
-      window_next  = window + 6'd1;
-      changes_next = changes_total;
-      in_range_next  = in_range_total;
+      window_next   = window_e + 6'd1;
+      changes_next  = changes_total;
+      in_range_next = in_range_total;
     end
-    good = (changes_total >= 7'(lock_changes)) && in_range_total;
-    bad  = (changes_total < 7'(loss_changes));
-    rail = (trk_code == 7'd0) || (trk_code == CODE_TOP);
 
-    if (restart) begin
-      state_next  = SETTLE;
-      count_next  = '0;
-      locked_next = 1'b0;
-    end else if (!enable) begin
+    if (!enable) begin
       state_next  = OFF;
       locked_next = 1'b0;
     end else if (manual) begin
@@ -434,50 +640,28 @@ module pucon_ctrl #(
         end
 
         SETTLE: begin
-          count_next = count + 14'd1;
-          if (32'(count) + 1 >= BIAS_CYCLES)
+          count_next = count_e + 14'd1;
+          if (32'(count_e) >= BIAS_CYCLES - 1)
             start = 1'b1;
         end
 
         MANUAL: start = 1'b1;
 
         TRACK1, TRACK2, RECENTRE, CALIBRATE: begin
-          filter_on = 1'b1;
-
-          // gains: KP is 2^KP times 1.25 when its quarter bit is set, a shift and an add
-          if (state == TRACK2) begin
-            kp = 16'd64 << (($signed(gains[2:0]) > 3'sd2) ? 3'd6 : 3'(gains[2:0] + 3'd4));
-            kp = kp + (gains[3] ? (kp >> 2) : 16'd0);
-            ki = 16'd1024 >> ((gains[7:4] > 4'd10) ? 4'd10 : gains[7:4]);
-          end else begin
-            kp = 16'd64 << (($signed(gains[10:8]) > 3'sd2) ? 3'd6 : 3'(gains[10:8] + 3'd4));
-            kp = kp + (gains[11] ? (kp >> 2) : 16'd0);
-            ki = 16'd1024 >> ((gains[15:12] > 4'd10) ? 4'd10 : gains[15:12]);
-          end
-
-          // integral path
-          integral_sum = early ? $signed({2'b00, integral}) + $signed({2'b00, ki})
-                               : $signed({2'b00, integral}) - $signed({2'b00, ki});
-          if (integral_sum < 0)
-            integral_next = '0;
-          else if (integral_sum > 18'sd65535)
-            integral_next = 16'hffff;
-          else
-            integral_next = integral_sum[15:0];
-          base  = integral_next;
-          whole = base[15:10];
+          filter_on     = 1'b1;
+          integral_next = integral_filter;
 
           case (state)
             TRACK2: begin
-              count_next = locked ? 14'd0 : count + 14'd1;
+              count_next = locked ? 14'd0 : count_e + 14'd1;
               if (window_end) begin
-                good_next = good ? ((good_windows == 4'd15) ? good_windows : good_windows + 4'd1) : 4'd0;
-                bad_next  = bad ? ((bad_windows == 4'd15) ? bad_windows : bad_windows + 4'd1) : 4'd0;
+                good_next = good ? ((good_e == 4'd15) ? good_e : good_e + 4'd1) : 4'd0;
+                bad_next  = bad ? ((bad_e == 4'd15) ? bad_e : bad_e + 4'd1) : 4'd0;
               end
-              if (rail || (!locked && count == ACQUIRE_LAST) ||
-                  (locked && ((window_end && bad && 5'(bad_windows) + 5'd1 >= 5'(loss_windows)) || mon_flag))) begin
+              if (rail || (!locked && count_e == ACQUIRE_LAST) ||
+                  (locked && ((window_end && bad && 5'(bad_e) + 5'd1 >= 5'(loss_windows)) || mon_flag))) begin
                 lose = 1'b1;
-              end else if (window_end && good && !locked && 5'(good_windows) + 5'd1 >= 5'(lock_windows)) begin
+              end else if (window_end && good && !locked && 5'(good_e) + 5'd1 >= 5'(lock_windows)) begin
                 locked_next = 1'b1;
               end else if (locked && cal_en && !cal_done) begin
                 state_next  = CALIBRATE;
@@ -488,7 +672,7 @@ module pucon_ctrl #(
                 state_next = RECENTRE;
                 step       = 1'b1;
                 step_up    = 1'b1;
-              end else if (recentre_en && 8'(whole) + 8'(window_half) < 8'd32 && acq_code > 7'd0) begin
+              end else if (recentre_en && window_half < 7'd32 && 7'(whole) < 7'd32 - window_half && acq_code > 7'd0) begin
                 state_next = RECENTRE;
                 step       = 1'b1;
                 step_up    = 1'b0;
@@ -496,48 +680,29 @@ module pucon_ctrl #(
             end
 
             TRACK1: begin
-              count_next = count + 14'd1;
-              if ((window_end && good && !gear1_fixed) || 15'(count) + 15'd1 >= 15'(gear1_cycles))
+              count_next = count_e + 14'd1;
+              if ((window_end && good && !gear1_fixed) || 15'(count_e) + 15'd1 >= 15'(gear1_cycles))
                 state_next = TRACK2;
             end
 
             RECENTRE: begin
-              count_next = count + 14'd1;
-              if (count >= RECENTRE_AVERAGE)
-                sum_next = sum + 24'(base);
+              count_next = count_e + 14'd1;
+              accumulate = averaged;
               if (rail || (locked && mon_flag)) begin
                 lose = 1'b1;
-              end else if (count == RECENTRE_LAST) begin
-                mean   = sum_next[22:7];
-                ratio  = direction_up ? ratio_up : ratio_down;
-                change = direction_up ? $signed({2'b00, i_pre}) - $signed({2'b00, mean})
-                                      : $signed({2'b00, mean}) - $signed({2'b00, i_pre});
-                if (change >= 0 && 19'(change) * 2 >= 19'(ratio) && 19'(change) <= 19'(ratio) * 2) begin
-                  if (direction_up)
-                    recentre_next[15:0] = change[15:0];
-                  else
-                    recentre_next[31:16] = change[15:0];
-                end
-                state_next = TRACK2;
+              end else if (count_e == RECENTRE_LAST) begin
+                ratio_store = accept_recentre;
+                state_next  = TRACK2;
               end
             end
 
             default: begin
-              count_next = count + 14'd1;
-              if (count >= CAL_SETTLE)
-                sum_next = sum + 24'(base);
+              count_next = count_e + 14'd1;
+              accumulate = averaged;
               if (locked && mon_flag) begin
                 lose = 1'b1;
-              end else if (count == CAL_LAST) begin
-                mean   = sum_next[23:8];
-                change = direction_up ? $signed({2'b00, i_pre}) - $signed({2'b00, mean})
-                                      : $signed({2'b00, mean}) - $signed({2'b00, i_pre});
-                if (change >= CAL_LOW && change < CAL_HIGH) begin
-                  if (direction_up)
-                    recentre_next[15:0] = change[15:0];
-                  else
-                    recentre_next[31:16] = change[15:0];
-                end
+              end else if (count_e == CAL_LAST) begin
+                ratio_store = accept_cal;
                 if (second) begin
                   state_next    = TRACK2;
                   cal_done_next = 1'b1;
@@ -550,51 +715,38 @@ module pucon_ctrl #(
             end
           endcase
 
-          // acquisition step, with I moved back in the same cycle
+          // An acquisition step is decided here and taken on the next edge, where the bank
+          // code and I move together.
           if (step && !lose) begin
-            direction_next = step_up;
-            i_pre_next     = base;
-            sum_next       = '0;
-            count_next     = '0;
-            if (step_up) begin
-              acq_next      = (acq_code == CODE_TOP) ? CODE_TOP : acq_code + 7'd1;
-              integral_next = (base < ratio_up) ? 16'd0 : base - ratio_up;
-            end else begin
-              acq_next      = (acq_code == 7'd0) ? 7'd0 : acq_code - 7'd1;
-              integral_next = (17'(base) + 17'(ratio_down) > 17'hffff) ? 16'hffff : base + ratio_down;
-            end
+            count_next        = '0;
+            step_pending_next = 1'b1;
+          end
+          if (step_pending && !lose) begin
+            if (pending_up)
+              acq_next = (acq_code == CODE_TOP) ? CODE_TOP : acq_code + 7'd1;
+            else
+              acq_next = (acq_code == 7'd0) ? 7'd0 : acq_code - 7'd1;
           end
         end
 
         ACQUIRE: begin
-          count_next = count + 14'd1;
-          acq_sum = early ? $signed({2'b00, acq_integral}) + $signed({2'b00, ACQUIRE_KI})
-                          : $signed({2'b00, acq_integral}) - $signed({2'b00, ACQUIRE_KI});
-          if (acq_sum < 0)
-            acq_integral_next = '0;
-          else if (acq_sum > 18'sd65535)
-            acq_integral_next = 16'hffff;
-          else
-            acq_integral_next = acq_sum[15:0];
-          whole = acq_integral_next[15:10];
-          code_sum = early ? $signed({3'b000, whole}) + 9'sd1 : $signed({3'b000, whole}) - 9'sd1;
-          acq_next = (code_sum < 0) ? 7'd0 : (code_sum > 9'sd64) ? CODE_TOP : 7'(code_sum);
-          code_total = acq_window_sum + 13'(acq_next);
+          count_next        = count_e + 14'd1;
+          acq_integral_next = early ? acq_integral_up : acq_integral_down;
+          whole             = early ? whole_up : whole_down;
+          acq_next          = early ? acq_up : acq_down;
           acq_window_sum_next = window_end ? 13'd0 : code_total;
-          strayed = acq_strayed || ((whole > acq_mark) ? (whole - acq_mark > 6'd1) : (acq_mark - whole > 6'd1));
-          acq_strayed_next = window_end ? 1'b0 : strayed;
+          strayed           = early ? strayed_up : strayed_down;
+          acq_strayed_next  = window_end ? 1'b0 : strayed;
 
-          timeout = (count == ACQUIRE_LAST);
+          timeout = (count_e == ACQUIRE_LAST);
           if (window_end) begin
-            settled = (changes_total >= 7'(lock_changes)) && !strayed &&
-                      (gap_change >= -16'sd1) && (gap_change <= 16'sd1);
+            settled = (changes_total >= 7'(lock_changes)) && !strayed && gap_ok;
             acq_mark_next = whole;
           end
 
           // the bank code averaged over the window, because the integral's own mean sits
           // about 3/8 code above the centring code (floor plus quarter-code steps)
           if (settled || timeout) begin
-            rounded = 7'((code_total + 13'd32) >> 6);
             up   = (rounded > CODE_CENTRE);
             miss = timeout || (rounded < ACQUIRE_LOW) || (rounded > ACQUIRE_HIGH);
             if (relock) begin
@@ -618,7 +770,7 @@ module pucon_ctrl #(
               count_next        = '0;
               window_next       = '0;
               changes_next      = '0;
-              in_range_next       = 1'b1;
+              in_range_next     = 1'b1;
             end else if (timeout) begin
               state_next    = FAIL;
               cal_fail_next = 1'b1;
@@ -628,100 +780,33 @@ module pucon_ctrl #(
 
             // hand-over to tracking
             if (handover) begin
-              fraction        = $signed({1'b0, code_total}) - $signed({1'b0, rounded, 6'd0});
-              ratio           = fraction[13] ? ratio_down : ratio_up;
-              fraction_scaled = fraction * $signed({1'b0, ratio});
-              integral_next   = INTEGRAL_CENTRE + 16'(fraction_scaled >>> 6);
-              acq_next        = rounded;
-              load_trk        = 1'b1;
-              trk_load        = {1'b0, integral_next[15:10]};
-              state_next      = (gear1_cycles != 12'd0) ? TRACK1 : TRACK2;
-              count_next      = '0;
+              integral_next = handover_integral;
+              acq_next      = rounded;
+              load_trk      = 1'b1;
+              trk_load      = {1'b0, handover_integral[15:10]};
+              state_next    = (gear1_cycles != 12'd0) ? TRACK1 : TRACK2;
+              count_next    = '0;
             end
           end
         end
 
         SEARCH: begin
-          count_next = count + 14'd1;
-          case (phase)
-            COUNT_A, COUNT_B, COUNT_C: begin
-              cycles = (phase == COUNT_A) ? 14'd256 : (phase == COUNT_B) ? 14'd512 : 14'd1024;
-              if (count == SEARCH_SETTLE)
-                mark_next = fb_sync;
-              if (count == SEARCH_SETTLE + cycles) begin
-                counted    = fb_sync - mark;
-                count_next = '0;
-                case (phase)
-                  COUNT_A: begin
-                    error            = count_error(counted, 12'd256, 12'd511, 6);
-                    error_a_next     = error;
-                    quotient_next    = 24'(abs16(error)) + 24'(search[7:1]);
-                    remainder_next   = '0;
-                    denominator_next = 17'(search);
-                    negative_next    = error[15];
-                    phase_next       = DIVIDE_A;
-                  end
-                  COUNT_B: begin
-                    error      = count_error(counted, 12'd512, 12'd1023, 5);
-                    difference = 18'(error_a) - 18'(error);
-                    measured   = (jump >= 8'sd16 || jump <= -8'sd16) && difference != 0 &&
-                                 ((difference > 0) == (jump > 0));
-                    if (measured) begin
-                      step_codes_next = 6'(jump[7] ? -jump : jump);
-                      step_size_next  = 17'(difference[17] ? -difference : difference);
-                    end else begin
-                      step_codes_next = 6'd1;
-                      step_size_next  = 17'(search);
-                    end
-                    quotient_next    = 24'(abs16(error)) * 24'(step_codes_next) + 24'(step_size_next[16:1]);
-                    remainder_next   = '0;
-                    denominator_next = step_size_next;
-                    negative_next    = error[15];
-                    phase_next       = DIVIDE_B;
-                  end
-                  default: begin
-                    error     = count_error(counted, 12'd1024, 12'd2047, 4);
-                    step_test = 23'(abs16(error)) * 23'd2 * 23'(step_codes);
-                    if (step_test > 23'(step_size)) begin
-                      if (error[15])
-                        pvt_next = (pvt_code == 7'd0) ? 7'd0 : pvt_code - 7'd1;
-                      else
-                        pvt_next = (pvt_code == PVT_TOP) ? PVT_TOP : pvt_code + 7'd1;
-                    end
-                    state_next        = ACQUIRE;
-                    acq_integral_next = INTEGRAL_CENTRE;
-                    acq_next          = CODE_CENTRE;
-                  end
-                endcase
-              end
-            end
-
-            default: begin
-              if (count == DIVIDE_BITS) begin
-                divided   = (quotient > 24'd127) ? 7'd127 : quotient[6:0];
-                pvt_moved = negative ? $signed({2'b00, pvt_code}) - $signed({2'b00, divided})
-                                     : $signed({2'b00, pvt_code}) + $signed({2'b00, divided});
-                pvt_next  = (pvt_moved < 0) ? 7'd0 : (pvt_moved > 9'sd79) ? PVT_TOP : 7'(pvt_moved);
-                if (phase == DIVIDE_A) begin
-                  jump_next  = 8'($signed({1'b0, pvt_next}) - $signed({1'b0, pvt_code}));
-                  phase_next = COUNT_B;
-                end else begin
-                  phase_next = COUNT_C;
-                end
-                count_next = '0;
-              end else begin
-                // restoring division, one quotient bit a cycle
-                remainder_shift = {remainder, quotient[23]};
-                if (remainder_shift >= 25'(denominator)) begin
-                  remainder_next = 24'(remainder_shift - 25'(denominator));
-                  quotient_next  = {quotient[22:0], 1'b1};
-                end else begin
-                  remainder_next = remainder_shift[23:0];
-                  quotient_next  = {quotient[22:0], 1'b0};
-                end
-              end
-            end
-          endcase
+          count_next = count_e + 14'd1;
+          if (count_end || divide_done) begin
+            phase_next = phase_e + 3'd1;
+            count_next = '0;
+          end
+          if (divide_done)
+            pvt_next = pvt_divided;
+          if (count_end_c) begin
+            if (move_down)
+              pvt_next = (pvt_code == 7'd0) ? 7'd0 : pvt_code - 7'd1;
+            else if (move_up)
+              pvt_next = (pvt_code == PVT_TOP) ? PVT_TOP : pvt_code + 7'd1;
+            state_next        = ACQUIRE;
+            acq_integral_next = INTEGRAL_CENTRE;
+            acq_next          = CODE_CENTRE;
+          end
         end
 
         default: cal_fail_next = 1'b1;
@@ -768,7 +853,6 @@ module pucon_ctrl #(
 
     if (search_start) begin
       state_next        = SEARCH;
-      phase_next        = COUNT_A;
       count_next        = '0;
       locked_next       = 1'b0;
       relock_next       = 1'b0;
@@ -781,16 +865,6 @@ module pucon_ctrl #(
       trk_load          = CODE_CENTRE;
     end
 
-    if (state_next != state) begin
-      count_next   = '0;
-      window_next  = '0;
-      changes_next = '0;
-      in_range_next  = 1'b1;
-      good_next    = '0;
-      bad_next     = '0;
-      if (state_next == ACQUIRE)
-        acq_mark_next = acq_integral_next[15:10];
-    end
     if (locked_next)
       relock_next = 1'b0;
 
@@ -798,161 +872,119 @@ module pucon_ctrl #(
     if (load_trk) begin
       trk_next = trk_load;
     end else if (filter_on) begin
-      y = early ? $signed({2'b00, integral_next}) + $signed({2'b00, kp})
-                : $signed({2'b00, integral_next}) - $signed({2'b00, kp});
-      sd_sum      = 11'(sd_acc) + 11'(y[9:0]);
-      sd_acc_next = sd_sum[9:0];
-      code_sum    = 9'(y >>> 10) + 9'(sd_sum[10]);
-      trk_next    = (code_sum < 0) ? 7'd0 : (code_sum > 9'sd64) ? CODE_TOP : 7'(code_sum);
+      sd_acc_next = y[9:0];
+      trk_next    = code_filter;
     end
-  end
 
-  // register writes, which take precedence over the calibration's own update
-  always @* begin
-    ctrl_next    = ctrl;
-    gains_next   = gains;
-    preset_next  = preset;
-    lockcfg_next = lockcfg;
-    search_next  = search;
-    if (write) begin
-      case (paddr)
-        ADDR_CTRL:     ctrl_next    = pwdata[7:0];
-        ADDR_GAINS:    gains_next   = pwdata[27:0];
-        ADDR_PRESET:   preset_next  = pwdata[22:0] & 23'h7f7f7f;
-        ADDR_LOCKCFG:  lockcfg_next = pwdata[29:0] & 30'h3fff3f3f;
-        ADDR_SEARCH:   search_next  = pwdata[7:0];
-        default: ;
-      endcase
+    // A restart write is applied last, over the whole next state, because the bus arrives
+    // late in the cycle: the state goes to SETTLE and everything else holds. Every register that
+    // holds does so by its clock gate, which a restart turns off.
+    if (restart) begin
+      state_next        = SETTLE;
+      count_next        = '0;
+      locked_next       = 1'b0;
+      sd_acc_next       = '0;
+      step_pending_next = 1'b0;
+      // the window goes on in SETTLE, and the change of state clears it elsewhere
+      window_next       = window_end ? 6'd0 : window_e + 6'd1;
+      changes_next      = window_end ? 7'd0 : changes_total;
+      in_range_next     = window_end || in_range_total;
+      good_next         = good_e;
+      bad_next          = bad_e;
     end
   end
 
   assign lock_rise = locked_next && !locked;
 
+  // Clock gates. Each enable covers every cycle in which a register of its group can change,
+  // and the group holds otherwise, so that most registers need no hold multiplexer.
+  logic clk_hold, clk_ctrl, clk_gains, clk_preset, clk_lockcfg, clk_search, clk_ratio_up, clk_ratio_down;
+  logic clk_phase, clk_mark, clk_divider, clk_steps, clk_error, clk_jump;
+  logic clk_acquire, clk_step, clk_sum, clk_windows, clk_lock, clk_freq, clk_bus;
+  logic acquire_enable;
+
+  assign acquire_enable = (state == SETTLE || state == SEARCH || state == ACQUIRE || state == MANUAL ||
+                           (enable && manual) || lose || step_pending) && !restart;
+
+  pucon_clock_gate gate_hold (.clk(clk_ref), .enable(!restart), .gated(clk_hold));
+  pucon_clock_gate gate_ctrl (.clk(clk_ref), .enable(write_ctrl), .gated(clk_ctrl));
+  pucon_clock_gate gate_gains (.clk(clk_ref), .enable(write_gains), .gated(clk_gains));
+  pucon_clock_gate gate_preset (.clk(clk_ref), .enable(write_preset), .gated(clk_preset));
+  pucon_clock_gate gate_lockcfg (.clk(clk_ref), .enable(write_lockcfg), .gated(clk_lockcfg));
+  pucon_clock_gate gate_search (.clk(clk_ref), .enable(write_search), .gated(clk_search));
+  pucon_clock_gate gate_ratio_up (
+      .clk   (clk_ref),
+      .enable(write_recentre || (ratio_store && direction_up && !restart)),
+      .gated (clk_ratio_up)
+  );
+  pucon_clock_gate gate_ratio_down (
+      .clk   (clk_ref),
+      .enable(write_recentre || (ratio_store && !direction_up && !restart)),
+      .gated (clk_ratio_down)
+  );
+  pucon_clock_gate gate_phase (.clk(clk_ref), .enable(searching), .gated(clk_phase));
+  pucon_clock_gate gate_mark (.clk(clk_ref), .enable(load_mark), .gated(clk_mark));
+  pucon_clock_gate gate_divider (.clk(clk_ref), .enable(load_divider), .gated(clk_divider));
+  pucon_clock_gate gate_steps (.clk(clk_ref), .enable(load_steps), .gated(clk_steps));
+  pucon_clock_gate gate_error (.clk(clk_ref), .enable(load_error), .gated(clk_error));
+  pucon_clock_gate gate_jump (.clk(clk_ref), .enable(load_jump), .gated(clk_jump));
+  pucon_clock_gate gate_acquire (.clk(clk_ref), .enable(acquire_enable), .gated(clk_acquire));
+  // The step's direction and I before it are kept on the edge that takes the step, from flops
+  // that the decision loads, so that these gates wait on no decision.
+  pucon_clock_gate gate_step (.clk(clk_ref), .enable(step_pending && !restart), .gated(clk_step));
+  pucon_clock_gate gate_sum (.clk(clk_ref), .enable((accumulate || step_pending) && !restart), .gated(clk_sum));
+  pucon_clock_gate gate_windows (
+      .clk   (clk_ref),
+      .enable((state == TRACK2 && window_end) || fresh),
+      .gated (clk_windows)
+  );
+  pucon_clock_gate gate_lock (.clk(clk_ref), .enable(lock_rise), .gated(clk_lock));
+  pucon_clock_gate gate_freq (.clk(clk_ref), .enable(ref_count[13:0] == 14'h3fff), .gated(clk_freq));
+  pucon_clock_gate gate_bus (.clk(clk_ref), .enable(setup || pready), .gated(clk_bus));
+
+  // registers on the running clock
   always_ff @(posedge clk_ref or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      ctrl         <= CTRL_RESET[7:0];
-      gains        <= GAINS_RESET[27:0];
-      preset       <= PRESET_RESET[22:0] & 23'h7f7f7f;
-      recentre     <= RECENTRE_RESET;
-      lockcfg      <= LOCKCFG_RESET[29:0] & 30'h3fff3f3f;
-      search       <= SEARCH_RESET[7:0];
-
       state        <= OFF;
+      gear2        <= 1'b0;
+      fresh        <= 1'b0;
       count        <= '0;
       locked       <= 1'b0;
-      cal_fail     <= 1'b0;
-      cal_done     <= 1'b0;
-      relock       <= 1'b0;
-      retries      <= '0;
-      losses       <= '0;
       dco_en       <= 1'b0;
-
-      pvt_code     <= PRESET_PVT_RESET;
-      acq_code     <= PRESET_ACQ_RESET;
-      trk_code     <= PRESET_TRK_RESET;
-      integral     <= TRK_INTEGRAL_RESET;
-      acq_integral <= ACQ_INTEGRAL_RESET;
       sd_acc       <= '0;
-      pvt          <= pvt_map(PRESET_PVT_RESET);
-      acq          <= therm_cells(PRESET_ACQ_RESET);
-      trk          <= therm_cells(PRESET_TRK_RESET);
+      step_pending <= 1'b0;
+      pending_up   <= 1'b0;
+      second       <= 1'b0;
 
       early_last   <= 1'b0;
       window       <= '0;
       changes      <= '0;
-      in_range       <= 1'b1;
-      good_windows <= '0;
-      bad_windows  <= '0;
-      acq_mark     <= '0;
-      acq_window_sum <= '0;
-      acq_strayed  <= 1'b0;
-      gap_mark     <= '0;
-
-      phase        <= COUNT_A;
-      mark         <= '0;
-      error_a      <= '0;
-      jump         <= '0;
-      step_codes   <= 6'd1;
-      step_size    <= '0;
-      quotient     <= '0;
-      remainder    <= '0;
-      denominator  <= '0;
-      negative     <= 1'b0;
-
-      direction_up <= 1'b0;
-      second       <= 1'b0;
-      i_pre        <= '0;
-      sum          <= '0;
+      in_range     <= 1'b1;
+      fb_last      <= '0;
 
       gray_meta    <= '0;
       gray_sync    <= '0;
       ref_count    <= '0;
-      d0           <= '0;
-      armed        <= 1'b0;
       mon_flag     <= 1'b0;
       ref_lost     <= 1'b0;
       lost_sync    <= '0;
-      freq_mark    <= '0;
-      freq_err     <= '0;
-
-      prdata       <= '0;
-      pready       <= 1'b0;
-      pslverr      <= 1'b0;
     end else begin
-      ctrl         <= ctrl_next;
-      gains        <= gains_next;
-      preset       <= preset_next;
-      recentre     <= (write && paddr == ADDR_RECENTRE) ? pwdata : recentre_next;
-      lockcfg      <= lockcfg_next;
-      search       <= search_next;
-
       state        <= state_next;
+      gear2        <= (state_next == TRACK2);
+      fresh        <= (state_next != state);
       count        <= count_next;
       locked       <= locked_next;
-      cal_fail     <= cal_fail_next;
-      cal_done     <= cal_done_next;
-      relock       <= relock_next;
-      retries      <= retries_next;
-      losses       <= losses_next;
       dco_en       <= (state_next != OFF);
-
-      pvt_code     <= pvt_next;
-      acq_code     <= acq_next;
-      trk_code     <= trk_next;
-      integral     <= integral_next;
-      acq_integral <= acq_integral_next;
       sd_acc       <= sd_acc_next;
-      pvt          <= pvt_map(pvt_next);
-      acq          <= therm_cells(acq_next);
-      trk          <= therm_cells(trk_next);
+      step_pending <= step_pending_next;
+      pending_up   <= step_up;
+      second       <= second_next;
 
       early_last   <= early;
       window       <= window_next;
       changes      <= changes_next;
-      in_range       <= in_range_next;
-      good_windows <= good_next;
-      bad_windows  <= bad_next;
-      acq_mark     <= acq_mark_next;
-      acq_window_sum <= acq_window_sum_next;
-      acq_strayed  <= acq_strayed_next;
-      if (window_next == 6'd0)
-        gap_mark <= gap;
-
-      phase        <= phase_next;
-      mark         <= mark_next;
-      error_a      <= error_a_next;
-      jump         <= jump_next;
-      step_codes   <= step_codes_next;
-      step_size    <= step_size_next;
-      quotient     <= quotient_next;
-      remainder    <= remainder_next;
-      denominator  <= denominator_next;
-      negative     <= negative_next;
-
-      direction_up <= direction_next;
-      second       <= second_next;
-      i_pre        <= i_pre_next;
-      sum          <= sum_next;
+      in_range     <= in_range_next;
+      fb_last      <= fb_sync;
 
       // monitor
       gray_meta    <= fb_gray;
@@ -960,22 +992,224 @@ module pucon_ctrl #(
       ref_count    <= ref_count + 16'd1;
       lost_sync    <= {lost_sync[0], fb_ref_lost};
       if (lock_rise) begin
-        d0       <= fb_sync - ref_count;
-        armed    <= 1'b1;
         mon_flag <= 1'b0;
         ref_lost <= 1'b0;
       end else begin
-        if ((armed && (slip >= 16'sd2 || slip <= -16'sd2)) || lost_sync[1])
+        if ((armed && slipped) || lost_sync[1])
           mon_flag <= 1'b1;
         if (lost_sync[1])
           ref_lost <= 1'b1;
       end
-      if (ref_count[13:0] == 14'h3fff) begin
-        freq_err  <= {1'b0, fb_sync - freq_mark} - 17'h4000;
-        freq_mark <= fb_sync;
-      end
+    end
+  end
 
-      // apb
+  // tracking code and sequencer flags, held through a restart
+  always_ff @(posedge clk_hold or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      cal_fail <= 1'b0;
+      cal_done <= 1'b0;
+      relock   <= 1'b0;
+      losses   <= '0;
+      trk_code <= PRESET_TRK_RESET;
+      integral <= TRK_INTEGRAL_RESET;
+      trk      <= therm_cells(PRESET_TRK_RESET);
+    end else begin
+      cal_fail <= cal_fail_next;
+      cal_done <= cal_done_next;
+      relock   <= relock_next;
+      losses   <= losses_next;
+      trk_code <= trk_next;
+      integral <= integral_next;
+      trk      <= therm_cells(trk_next);
+    end
+  end
+
+  // configuration, each register clocked by a write to it
+  always_ff @(posedge clk_ctrl or negedge rst_sync_n)
+    if (!rst_sync_n) ctrl <= CTRL_RESET[7:0];
+    else             ctrl <= pwdata[7:0];
+
+  always_ff @(posedge clk_gains or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      gains    <= GAINS_RESET[27:0];
+      kp_gear2 <= kp_value(GAINS_RESET[2:0], GAINS_RESET[3]);
+      ki_gear2 <= ki_value(GAINS_RESET[7:4]);
+      kp_gear1 <= kp_value(GAINS_RESET[10:8], GAINS_RESET[11]);
+      ki_gear1 <= ki_value(GAINS_RESET[15:12]);
+    end else begin
+      gains    <= pwdata[27:0];
+      kp_gear2 <= kp_value(pwdata[2:0], pwdata[3]);
+      ki_gear2 <= ki_value(pwdata[7:4]);
+      kp_gear1 <= kp_value(pwdata[10:8], pwdata[11]);
+      ki_gear1 <= ki_value(pwdata[15:12]);
+    end
+  end
+
+  always_ff @(posedge clk_preset or negedge rst_sync_n)
+    if (!rst_sync_n) preset <= PRESET_RESET[22:0] & 23'h7f7f7f;
+    else             preset <= pwdata[22:0] & 23'h7f7f7f;
+
+  always_ff @(posedge clk_lockcfg or negedge rst_sync_n)
+    if (!rst_sync_n) lockcfg <= LOCKCFG_RESET[29:0] & 30'h3fff3f3f;
+    else             lockcfg <= pwdata[29:0] & 30'h3fff3f3f;
+
+  always_ff @(posedge clk_search or negedge rst_sync_n)
+    if (!rst_sync_n) search <= SEARCH_RESET[7:0];
+    else             search <= pwdata[7:0];
+
+  // ratios, written by the bus, which takes precedence, and by the measurements
+  always_ff @(posedge clk_ratio_up or negedge rst_sync_n)
+    if (!rst_sync_n) ratio_up <= RECENTRE_RESET[15:0];
+    else             ratio_up <= write_recentre ? pwdata[15:0] : change[15:0];
+
+  always_ff @(posedge clk_ratio_down or negedge rst_sync_n)
+    if (!rst_sync_n) ratio_down <= RECENTRE_RESET[31:16];
+    else             ratio_down <= write_recentre ? pwdata[31:16] : change[15:0];
+
+  // band search
+  always_ff @(posedge clk_phase or negedge rst_sync_n)
+    if (!rst_sync_n) phase <= COUNT_A;
+    else             phase <= phase_next;
+
+  // the first sample of a count, the count, and its error
+  always_ff @(posedge clk_mark or negedge rst_sync_n)
+    if (!rst_sync_n) mark <= '0;
+    else             mark <= (phase == DIVIDE_A || phase == DIVIDE_B) ? search_error
+                                : (count_e == SEARCH_SETTLE) ? fb_sync : counted;
+
+  // while C counts its threshold, and after A and B the magnitude, the dividend and one
+  // quotient bit a cycle
+  always_ff @(posedge clk_divider or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      quotient  <= '0;
+      remainder <= '0;
+      negative  <= 1'b0;
+    end else if (phase == COUNT_C) begin
+      quotient  <= (count_e == 14'd0) ? {step_size[16:5], 9'd0} : {quotient[19:0], quotient_bit};
+      remainder <= (count_e == 14'd0) ? 17'd0 : remainder_bit;
+    end else if (count_e == SEARCH_MAGNITUDE) begin
+      quotient  <= 21'(search_magnitude);
+      remainder <= '0;
+      negative  <= mark[15];
+    end else if (count_e == SEARCH_DIVIDEND) begin
+      quotient  <= dividend;
+      remainder <= '0;
+    end else begin
+      quotient  <= {quotient[19:0], quotient_bit};
+      remainder <= remainder_bit;
+    end
+  end
+
+  // the default step at the end of counts A and B, and the measured one after B
+  always_ff @(posedge clk_steps or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      step_codes <= 6'd1;
+      step_size  <= '0;
+    end else if (phase == DIVIDE_B) begin
+      step_codes <= 6'(jump[7] ? -jump : jump);
+      step_size  <= 17'(difference[17] ? -difference : difference);
+    end else begin
+      step_codes <= 6'd1;
+      step_size  <= 17'(search);
+    end
+  end
+
+  always_ff @(posedge clk_error or negedge rst_sync_n)
+    if (!rst_sync_n) error_a <= '0;
+    else             error_a <= $signed(mark);
+
+  always_ff @(posedge clk_jump or negedge rst_sync_n)
+    if (!rst_sync_n) jump <= '0;
+    else             jump <= 8'($signed({1'b0, pvt_divided}) - $signed({1'b0, pvt_code}));
+
+  // band codes and the acquisition gear
+  always_ff @(posedge clk_acquire or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      retries        <= '0;
+      pvt_code       <= PRESET_PVT_RESET;
+      acq_code       <= PRESET_ACQ_RESET;
+      acq_integral   <= ACQ_INTEGRAL_RESET;
+      pvt            <= pvt_map(PRESET_PVT_RESET);
+      acq            <= therm_cells(PRESET_ACQ_RESET);
+      acq_mark       <= '0;
+      acq_window_sum <= '0;
+      acq_strayed    <= 1'b0;
+      acq_total_up   <= '0;
+      acq_total_down <= '0;
+      fb_target      <= '0;
+      gap_ok         <= 1'b0;
+    end else begin
+      retries        <= retries_next;
+      pvt_code       <= pvt_next;
+      acq_code       <= acq_next;
+      acq_integral   <= acq_integral_next;
+      pvt            <= pvt_map(pvt_next);
+      acq            <= therm_cells(acq_next);
+      acq_mark       <= acq_mark_next;
+      acq_window_sum <= acq_window_sum_next;
+      acq_strayed    <= acq_strayed_next;
+      acq_total_up   <= acq_total_up_next;
+      acq_total_down <= acq_total_down_next;
+      fb_target      <= ((window_e == 6'd0) ? fb_last : fb_target) + 16'd1;
+      gap_ok         <= (fb_moved < 16'd3);
+    end
+  end
+
+  // re-centring and calibration: the step's direction and I before it, and the sum of I
+  always_ff @(posedge clk_step or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      direction_up <= 1'b0;
+      i_pre        <= '0;
+    end else begin
+      direction_up <= pending_up;
+      i_pre        <= integral;
+    end
+  end
+
+  always_ff @(posedge clk_sum or negedge rst_sync_n)
+    if (!rst_sync_n) sum <= '0;
+    else             sum <= step_pending ? 24'd0 : sum + 24'(base);
+
+  // lock window counts
+  always_ff @(posedge clk_windows or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      good_windows <= '0;
+      bad_windows  <= '0;
+    end else begin
+      good_windows <= good_next;
+      bad_windows  <= bad_next;
+    end
+  end
+
+  // slip reference, taken at each rise of locked
+  always_ff @(posedge clk_lock or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      d0    <= '0;
+      armed <= 1'b0;
+    end else begin
+      d0    <= gap;
+      armed <= 1'b1;
+    end
+  end
+
+  // frequency error over 2^14 reference cycles
+  always_ff @(posedge clk_freq or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      freq_mark <= '0;
+      freq_err  <= '0;
+    end else begin
+      freq_err  <= {1'b0, fb_sync - freq_mark} - 17'h4000;
+      freq_mark <= fb_sync;
+    end
+  end
+
+  // apb, clocked in the setup phase and the cycle after it
+  always_ff @(posedge clk_bus or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      prdata  <= '0;
+      pready  <= 1'b0;
+      pslverr <= 1'b0;
+    end else begin
       prdata  <= (setup && !pwrite && !bus_error) ? read_data : '0;
       pready  <= setup;
       pslverr <= setup && bus_error;

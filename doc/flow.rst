@@ -1,0 +1,237 @@
+Logic flow
+==========
+
+``pucon_ctrl`` is taken from its RTL (``rtl/*.sv``) to a routed layout by
+the stock OpenROAD-flow-scripts flow on sky130hd. ``flow/run.py`` runs the
+flow in a folder of its own (``orfs/`` under the bench's run folder, or
+``build/flow/orfs`` from ``make flow``), reads the flow's reports and logs,
+and prints the figures of the bench ``flow`` of ``signoff/pucon.toml``. The
+configuration is ``flow/config.mk`` and the constraints are
+``flow/pucon_ctrl.sdc``. Hooks run inside the flow: ``flow/fastroute.tcl``
+sets the global router's layer adjustments, ``flow/pre_global_route.tcl``
+asks one access point a pin in the global router's pin access,
+``flow/post_cts.tcl`` repairs timing after the clock tree on the SDC as
+written, ``flow/post_global_route.tcl`` repairs antennas on the global
+routes with a margin, and ``flow/final_corners.tcl`` reports the worst slack
+of each corner after the final report. ``flow/power.tcl`` is an OpenROAD
+step of the script's own, and ``flow/activity.py`` makes the activity that
+it reads.
+
+Corners and constraints
+-----------------------
+
+The flow repairs and times the logic at two library corners at once, with a
+hold margin of 0.1 ns and a 5% derate on cells and nets, early and late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty of ``sky130_fd_sc_hd``
+     - Rows
+   * - slow
+     - ``ss_100C_1v60``
+     - setup and hold slack
+   * - fast
+     - ``ff_n40C_1v95``
+     - setup and hold slack
+   * - typical
+     - ``tt_025C_1v80``
+     - power of the routed logic
+
+Both clocks are 80 MHz on their ports, ``clk_ref`` and ``fb_clk``. The SDC is
+handed to SoC teams as the logic's SDC (``make views``), so every delay in
+it is a fraction of the period with the assumption it stands for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Budget
+     - Assumption
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr``, ``pwdata``
+     - input, 40% of the period
+     - the APB requester is a register on ``clk_ref``
+   * - ``prdata``, ``pready``, ``pslverr``
+     - output, 40% of the period
+     - the SoC captures them on ``clk_ref``
+   * - ``early``
+     - input, 10% of the period
+     - the phase detector is a flop on the same reference clock
+   * - ``pvt``, ``acq``, ``trk``, ``ibias``, ``dco_en``, flags
+     - output, 40% of the period
+     - a new code settles within 60% of the period, ahead of the next
+       phase decision
+   * - ``rst_n``
+     - at most 40% of the period, no removal check
+     - asserted asynchronously, released through two flops on ``clk_ref``
+
+Every minimum delay is zero. Inputs are driven by ``buf_2`` and outputs
+load 20 fF. Setup uncertainty is 0.2 ns and hold uncertainty 0.05 ns.
+
+Only the feedback counter runs on ``fb_clk``. Its count crosses to
+``clk_ref`` as a Gray count through two flops (``gray_meta``,
+``gray_sync``), its loss flag through ``lost_sync``, and bit 2 of the
+reference count crosses back through ``feedback.phase_sync``. Each crossing
+keeps a maximum delay of 40% of the period with clock latency ignored, and
+its hold check is removed. The Gray bits are bounded rather than cut: when
+every bit lands within 40% of a period, one bit at most is in flight at a
+sample, so a synchronised count is the count or its neighbour. The
+synchroniser cells are named as the flow flattens them
+(``feedback.phase_sync[0]``), and an integrator whose netlist names them
+differently must rename them.
+
+Synthesis keeps adders in gates (``ADDER_MAP_FILE`` empty, ``ABC_AREA = 1``,
+``SYNTH_ARGS = -noabc``), because the kit's full-adder cells and ABC's speed
+script leave ripple carries (``doc/failures/flow-ripple-adders.rst``).
+
+Once the clock tree is built, each port's budget counts from the clock pin
+of a register that takes or gives the port (``state[0]`` for the APB inputs,
+``pready`` for its outputs, ``early_last`` for ``early`` and ``trk[0]`` for
+the bank outputs), as the SoC's registers beside the same tree would see
+it. Counted from the clock's root, an input's hold check gained the whole
+latency of the tree and the hold repair put delay cells on ``early``.
+
+The register groups of ``pucon_ctrl`` sit behind 21 integrated clock gates
+(``pucon_clock_gate``, the kit's ``dlclkp_1`` under
+``PUCON_CLOCK_GATE_CELL``), each enabled in every cycle in which a register
+of its group can change.
+
+Repair and routing
+------------------
+
+Timing is repaired with a setup margin of 0.8 ns and a hold margin of
+0.1 ns twice: after the clock tree (``flow/post_cts.tcl``, at most 400
+passes, the worst 10% of failing endpoints) and on the global routes (the
+stock incremental repair). The margin covers what the routed wires cost
+against the estimates that the repairs work on, about 0.6 ns on the worst
+path at the slow corner. Detailed routing takes one access point a pin,
+the core has a margin of 3 µm to the die's edge so that the pins stay clear
+of the power grid's last stripe, and antennas are repaired on the global
+routes with a margin of 50% on the ratio. The flow runs on 2 cores with a
+fixed seed.
+
+Figures
+-------
+
+``flow/run.py`` prints the worst setup and hold slack of each corner from
+the corner report, ``route_violations`` as the detailed router's count after
+its last pass plus the nets that fail the final antenna check (both from the
+route log), and ``power_mw``. A missing report or an unread line fails the
+bench without its figure.
+
+The stock flow reports power at its slow and fast corners only, so the
+power comes from ``flow/power.tcl``: the final database, its SPEF and its
+SDC with the typical Liberty (``tt_025C_1v80``) and propagated clocks.
+``power_mw`` is the power in lock. ``flow/activity.py`` runs the model's
+cold start at the typical corner (fixed seed) with the twin as controller
+until the loop is locked and calibrated in tracking gear 2, and 4,096
+cycles more, and replays the levels that the twin saw on the routed
+netlist in Icarus with the kit's cell models (functional, one unit of delay
+a cell). The netlist's outputs must equal the twin's in every cycle, or the
+bench fails. The toggle rate and duty of every net over the 4,096 cycles
+are set on the pin that drives it, and at least 95% of the nets must be
+annotated. ``power_vectorless_mw`` is printed beside it, under OpenSTA's
+default activity (inputs toggle at 0.1 of the clock rate, and the rest
+follows), which counts every register group as running; it is no row.
+
+Results
+-------
+
+One run of ``python3 flow/run.py`` outside the sign-off, with the RTL and
+configuration committed with this document, while two other flow runs
+shared the machine (bench time 1,660 s). Figures from the routed layout
+with its extracted parasitics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - ``setup_slack_slow_ns``
+     - ≥ 0
+     - 0.783
+   * - ``hold_slack_slow_ns``
+     - ≥ 0
+     - 0.317
+   * - ``setup_slack_fast_ns``
+     - ≥ 0
+     - 4.599
+   * - ``hold_slack_fast_ns``
+     - ≥ 0
+     - 0.095
+   * - ``route_violations`` (router and antenna)
+     - 0
+     - 0 and 0
+   * - ``power_mw``, in lock (sequential, combinational, clock)
+     - ≤ 5
+     - 3.51 (0.91, 0.96, 1.64)
+   * - ``power_vectorless_mw``
+     -
+     - 7.08
+   * - instances, fill and taps included
+     -
+     - 13,374
+   * - die area (µm²)
+     -
+     - 149,877
+   * - nets annotated by the simulation
+     -
+     - 11,224 of 11,226
+
+Detailed routing took 10.5 minutes of the run and the antenna pass of the
+router 3 minutes more, global routing with its repair 6.4 minutes. The
+figures of the whole sign-off are in the README.
+
+Attempts
+--------
+
+Each run below is one whole run of ``python3 flow/run.py`` on 2 cores with
+the RTL as it then stood. The controller's RTL was restructured for the slow
+corner first (``doc/failures/ctrl-next-state-depth.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Configuration
+     - Setup, slow (ns)
+     - Route
+     - Outcome
+   * - first RTL, the kit's adder map and ABC's speed script
+     - −17.5 at the floorplan
+     - not reached
+     - ``doc/failures/flow-ripple-adders.rst``
+   * - first RTL, adders in gates, no repair after global routing
+     - −5.40 after global routing
+     - stopped
+     - ``doc/failures/ctrl-next-state-depth.rst``
+   * - restructured RTL with clock gates, no setup margin, no repair after
+       global routing
+     - −0.65
+     - 0
+     - setup missed; power 3.26 mW in lock
+   * - the same with port budgets from the register clock pins and the
+       measurement's sums split; core margin 1 µm
+     - −0.48 (+0.12 after the tree's repair)
+     - 0 after 16 stubborn passes, 24 min
+     - setup missed: the routed wires cost 0.6 ns; three shorts between
+       pins and the grid's met3 pads held the router for minutes
+   * - core margin 3 µm
+     - −0.57
+     - 0, 17 min in all
+     - setup missed
+   * - setup margin 0.8 ns after the tree, no repair after global routing
+     - not reached
+     - global router stopped (GRT-0183, heap underflow in its maze router
+       on a clock net, in the stock antenna repair)
+     - tool failure on that placement
+   * - repair after global routing, no setup margin
+     - +0.135
+     - 0
+     - every row met, with 0.135 ns to spare
+   * - repair after global routing, setup margin 0.8 ns (as committed)
+     - +0.783
+     - 0
+     - every row met

@@ -1,0 +1,228 @@
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+
+
+@pytest.fixture(scope="module")
+def flow(request):
+    import importlib.util
+
+    path = Path(__file__).resolve().parents[1] / "flow" / "run.py"
+    spec = importlib.util.spec_from_file_location("flow_run", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# slack of each corner
+
+def test_corner_slacks_of_each_sign(flow):
+    slacks = flow.corner_slacks(case("corners.rpt"))
+    assert slacks[("setup", "slow")] == pytest.approx(-0.4213)
+    assert slacks[("hold", "slow")] == pytest.approx(0.3127)
+    assert slacks[("setup", "fast")] == pytest.approx(6.0518)
+    assert slacks[("hold", "fast")] == pytest.approx(-0.0042)
+
+
+def test_corner_slacks_keep_each_corner_apart(flow):
+    text = "corner fast\nworst slack max 2.5\nworst slack min 0.1\ncorner slow\nworst slack max -1.5\nworst slack min 0.4\n"
+    slacks = flow.corner_slacks(text)
+    assert slacks[("setup", "slow")] == -1.5
+    assert slacks[("setup", "fast")] == 2.5
+    assert slacks[("hold", "slow")] == 0.4
+    assert slacks[("hold", "fast")] == 0.1
+
+
+def test_garbled_corner_report_fails(flow):
+    with pytest.raises(flow.ReportError):
+        flow.corner_slacks(case("corners_garbled.rpt"))
+
+
+def test_slack_before_any_corner_fails(flow):
+    with pytest.raises(flow.ReportError):
+        flow.corner_slacks("worst slack max 1.0\n")
+
+
+def test_missing_report_fails(flow, tmp_path):
+    with pytest.raises(flow.ReportError):
+        flow.read_report(tmp_path / "6_corners.rpt")
+
+
+# router and antenna counts
+
+def test_router_count_is_the_last_pass(flow):
+    log = case("route.log")
+    assert flow.router_violations(log) == 0
+    assert flow.antenna_violations(log) == 2
+
+
+def test_router_count_keeps_a_late_rise(flow):
+    log = ("[INFO DRT-0199]   Number of violations = 0.\n"
+           "[INFO DRT-0199]   Number of violations = 7.\n"
+           "[INFO ANT-0002] Found 3 net violations.\n"
+           "[INFO ANT-0002] Found 1 net violations.\n")
+    assert flow.router_violations(log) == 7
+    assert flow.antenna_violations(log) == 1
+
+
+def test_route_log_without_an_antenna_check_fails(flow):
+    log = case("route.log")
+    cut = "\n".join(line for line in log.splitlines() if "ANT-0002" not in line)
+    with pytest.raises(flow.ReportError):
+        flow.antenna_violations(cut)
+
+
+def test_route_log_without_the_router_fails(flow):
+    with pytest.raises(flow.ReportError):
+        flow.router_violations("[INFO ANT-0002] Found 0 net violations.\n")
+
+
+def test_garbled_router_count_fails(flow):
+    with pytest.raises(flow.ReportError):
+        flow.router_violations("[INFO DRT-0199]   Number of violations = 1.5.\n")
+
+
+# typical power
+
+def test_total_power_in_milliwatts(flow):
+    assert flow.total_power_mw(case("power_typical.rpt")) == pytest.approx(4.271219)
+
+
+def test_power_report_without_total_fails(flow):
+    with pytest.raises(flow.ReportError):
+        flow.total_power_mw(case("power_no_total.rpt"))
+
+
+def test_power_total_that_is_not_a_number_fails(flow):
+    with pytest.raises(flow.ReportError):
+        flow.total_power_mw(case("power_garbled.rpt"))
+
+
+def test_negative_power_fails(flow):
+    text = case("power_typical.rpt").replace("4.271219e-03 100.0%", "-4.271219e-03 100.0%")
+    with pytest.raises(flow.ReportError):
+        flow.total_power_mw(text)
+
+
+# final metrics
+
+def test_cell_count_and_area(flow):
+    metrics = {"finish__design__instance__count": 15234, "finish__design__core__area": 128400.5}
+    assert flow.cell_count(metrics) == 15234
+    assert flow.core_area_um2(metrics) == pytest.approx(128400.5)
+
+
+def test_metrics_without_cell_count_fail(flow):
+    with pytest.raises(flow.ReportError):
+        flow.cell_count({"finish__design__core__area": 1.0})
+
+
+# activity of the simulation
+
+@pytest.fixture(scope="module")
+def activity(flow):
+    import activity
+
+    return activity
+
+
+def test_annotated_nets(flow):
+    assert flow.annotated_nets(case("annotation.rpt")) == (10650, 10652)
+
+
+@pytest.mark.parametrize("text", ["nets 10\n", "nets 10\nannotated 11\n", "nets 10\nannotated 2.5\n",
+                                  "nets 10\nannotated 9\nannotated 9\n", "nets ten\nannotated 9\n", ""])
+def test_garbled_annotation_report_fails(flow, text):
+    with pytest.raises(flow.ReportError):
+        flow.annotated_nets(text)
+
+
+def test_vcd_activity_counts_transitions_per_cycle_and_time_high(activity):
+    rates, cycles = activity.vcd_activity(CASES / "activity.vcd", "tb_pucon_ctrl_activity/dut", 12.5)
+    assert cycles == pytest.approx(4.0)
+    assert rates["clk_ref"] == pytest.approx((2.0, 0.5))
+    assert rates["code[0]"] == pytest.approx((1.0, 0.5))
+    assert rates["code[1]"] == pytest.approx((0.25, 0.5))
+    assert rates["state[0]"] == pytest.approx((0.0, 1.0))
+    assert rates["gate_acquire.gated"] == pytest.approx((0.5, 0.125))
+    assert "outside" not in rates
+
+
+def test_vcd_activity_scales_with_the_period(activity):
+    rates, cycles = activity.vcd_activity(CASES / "activity.vcd", "tb_pucon_ctrl_activity/dut", 25.0)
+    assert cycles == pytest.approx(2.0)
+    assert rates["code[0]"] == pytest.approx((2.0, 0.5))
+
+
+@pytest.mark.parametrize("cut", ["$timescale", "#", "$var"])
+def test_vcd_without_timescale_time_or_signals_fails(activity, tmp_path, cut):
+    text = case("activity.vcd")
+    if cut == "$timescale":
+        text = text.replace("$timescale\n\t1ps\n$end\n", "")
+    elif cut == "#":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("#") or line == "#0") + "\n"
+    else:
+        text = text.replace("tb_pucon_ctrl_activity $end", "somewhere $end")
+    path = tmp_path / "cut.vcd"
+    path.write_text(text)
+    with pytest.raises(activity.ActivityError):
+        activity.vcd_activity(path, "tb_pucon_ctrl_activity/dut", 12.5)
+
+
+def test_missing_vcd_fails(activity, tmp_path):
+    with pytest.raises(activity.ActivityError):
+        activity.vcd_activity(tmp_path / "none.vcd", "tb_pucon_ctrl_activity/dut", 12.5)
+
+
+def test_outputs_equal_in_every_cycle(activity):
+    lines = ["28 ff 3 2 1 1 0 0 0 0 0", "29 ff 7 2 1 1 0 0 0 1 0"]
+    assert activity.first_difference(lines, list(lines)) is None
+    assert activity.first_difference(lines, ["28 FF 3 2 1 1 0 0 0 0 0", lines[1]]) is None
+
+
+def test_first_differing_cycle_is_reported(activity):
+    lines = ["28 ff 3 2 1 1 0 0 0 0 0", "29 ff 7 2 1 1 0 0 0 1 0", "29 ff 7 2 1 1 0 0 0 0 0"]
+    seen = [lines[0], "29 ff 3 2 1 1 0 0 0 1 0", "29 ff 3 2 1 1 0 0 0 0 0"]
+    assert activity.first_difference(lines, seen)[0] == 1
+    assert activity.first_difference(seen, lines)[0] == 1
+
+
+@pytest.mark.parametrize("seen", [["28 ff 3 2 1 1 0 0 0 0 0"], ["28 ff 3 2 1 1 0 0 0 0 0", "29 ff x 2 1 1 0 0 0 1 0"],
+                                  ["28 ff 3 2 1 1 0 0 0 0 0", "29 ff 7 2 1 1 0 0 0 1"]])
+def test_short_or_unknown_outputs_differ(activity, seen):
+    lines = ["28 ff 3 2 1 1 0 0 0 0 0", "29 ff 7 2 1 1 0 0 0 1 0"]
+    assert activity.first_difference(lines, seen) is not None
+
+
+def test_recorder_keeps_edges_per_cycle_and_refuses_a_jump(activity):
+    class Twin:
+        def __init__(self):
+            from model import ctrl
+
+            self.ctrl = ctrl.Ctrl()
+
+        def edge(self, early, count):
+            self.ctrl.step(early, count)
+            return 0, 0, 0
+
+    recorder = activity.Recorder(Twin())
+    recorder.edge(True, 1)
+    recorder.edge(False, 3)
+    assert [line[:3] for line in recorder.lines] == [(1, 1, 1), (1, 0, 2)]
+    assert len(recorder.expected) == 2
+    with pytest.raises(activity.ActivityError):
+        recorder.edge(True, 3 + activity.MAX_EDGES + 1)
+    with pytest.raises(activity.ActivityError):
+        recorder.edge(True, 2)
+
+
+def test_stimulus_lines_match_the_testbench(activity, tmp_path):
+    path = tmp_path / "gear2.stim"
+    activity.write_stimulus(path, [(0, 0, 0, 0, 0, 0, 0, 0), (1, 1, 2, 1, 1, 1, 12, 0x70007000)])
+    assert path.read_text() == "0 0 0 0 0 0 0 0\n1 1 2 1 1 1 12 70007000\n"
