@@ -12,7 +12,9 @@ export SDC_FILE = $(FLOW_DIR)/pucon_ctrl.sdc
 # post_cts.tcl reads the SDC again, and SDC_FILE is unset by then
 export PUCON_SDC = $(SDC_FILE)
 
-export NUM_CORES = 2
+# Four threads keep the flow, the longest single run of the sign-off, within the time of the
+# analog benches that share the machine with it. Its figures were the same on two threads.
+export NUM_CORES = 4
 export OR_SEED = 1
 
 # The kit's full-adder cells and ABC's speed script both leave ripple carries, which miss
