@@ -108,8 +108,9 @@ against the estimates that the repairs work on, about 0.6 ns on the worst
 path at the slow corner. Detailed routing takes one access point a pin,
 the core has a margin of 3 µm to the die's edge so that the pins stay clear
 of the power grid's last stripe, and antennas are repaired on the global
-routes with a margin of 50% on the ratio. The flow runs on 2 cores with a
-fixed seed.
+routes with a margin of 50% on the ratio. The flow runs on 4 threads with
+a fixed seed. Its figures were the same on 2 and on 4 threads, to the last
+printed digit.
 
 Figures
 -------
@@ -181,14 +182,18 @@ with its extracted parasitics:
      - 11,224 of 11,226
 
 Detailed routing took 10.5 minutes of the run and the antenna pass of the
-router 3 minutes more, global routing with its repair 6.4 minutes. The
-figures of the whole sign-off are in the README.
+router 3 minutes more, global routing with its repair 6.4 minutes. The whole
+sign-off of d0d6c8e, on 4 threads, gave the same figures to the last printed
+digit in a bench time of 2,084 s, sharing the machine with the other
+benches. In that run the flow started 17 minutes after the first bench,
+once every corner run of the other benches had started, and it ended last
+of the spec check's benches, three minutes after the loop bench.
 
 Attempts
 --------
 
-Each run below is one whole run of ``python3 flow/run.py`` on 2 cores with
-the RTL as it then stood. The controller's RTL was restructured for the slow
+Each run below is one whole run of ``python3 flow/run.py`` on 2 threads
+with the RTL as it then stood. The controller's RTL was restructured for the slow
 corner first (``doc/failures/ctrl-next-state-depth.rst``).
 
 .. list-table::

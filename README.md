@@ -33,7 +33,7 @@ the range is −40 to 125 °C.
 ## Results
 
 Every figure below was made by one whole sign-off, `.ci/run` on a clean clone
-of commit e2d7338 with an empty HOME, on this machine, in which `dco_core` is
+of commit d0d6c8e with an empty HOME, on this machine, in which `dco_core` is
 Magic's capacitance-only extraction of its drawing and every other block is its
 schematic. "Extracted" in the table marks the rows whose benches hold the
 drawn core, "schematic" those that hold none of it, and "model" the
@@ -61,22 +61,54 @@ transistors.
 | Centre drift, −40 to 125 °C (no row) | | extracted | −22.5 MHz | −34.1 MHz | −10.3 MHz |
 | Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz | ≤ 2.0 ps (stretch 1.5) | model | 0.358 ps | 0.251 ps | 0.610 ps |
 | Reference spur | ≤ −40 dBc | model | −147.2 dBc | −148.2 dBc | −150.5 dBc |
-| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.22 MHz (1.88 dB) | 1.28 MHz (1.93 dB) | 0.82 MHz (2.17 dB) |
+| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.20 MHz (1.88 dB) | 1.28 MHz (1.93 dB) | 0.82 MHz (2.17 dB) |
 | Cold-start lock, band search included | ≤ 100 µs | model | 51.3 µs | 43.3 µs | 57.7 µs |
 | Cycle slips through the ramp | 0 | model | 0 | 0 | 0 |
-| Peak phase error through the ramp | ≤ 100 ps | model | 6.8 ps | 27.0 ps | 31.0 ps |
+| Peak phase error through the ramp | ≤ 100 ps | model | 7.3 ps | 24.3 ps | 31.3 ps |
 | Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.34% | 49.63 to 51.82% | 48.68 to 49.70% |
 
-The logic rows come from the logic bench (`benches/logic.py`, no corner) in
-the same run, which steps `pucon_ctrl` in Icarus against the model's typical
-plant.
+The logic rows come from the logic bench (`benches/logic.py`, no corner),
+which steps `pucon_ctrl` in Verilator against the model's typical plant, and
+from the logic's run through the kit's stock OpenROAD flow (`flow/run.py`,
+`doc/flow.rst`), both in the same sign-off. The flow's slack is that of the
+routed layout with its extracted parasitics at the library corners
+`ss_100C_1v60` and `ff_n40C_1v95` with a 5% derate, and its power is OpenSTA's
+at `tt_025C_1v80` under the activity of the routed netlist simulated in lock.
 
-| Row | Limit | Figure |
-|---|---|---|
-| Failed checks (`logic.failures`) | 0 | 0 |
-| Monitor flags a 0.5% frequency error (`logic.monitor_detect_us`) | ≤ 10 µs | 5.04 µs |
-| Monitor flags on a locked loop (`logic.monitor_false_flags`) | 0 | 0 |
-| Outputs unknown after reset (`logic.reset_unknowns`) | 0 | 0 |
+| Row | Limit | Source | Figure |
+|---|---|---|---|
+| Failed checks (`logic.failures`) | 0 | RTL | 0 |
+| Monitor flags a 0.5% frequency error (`logic.monitor_detect_us`) | ≤ 10 µs | RTL | 5.04 µs |
+| Monitor flags on a locked loop (`logic.monitor_false_flags`) | 0 | RTL | 0 |
+| Outputs unknown after reset (`logic.reset_unknowns`) | 0 | RTL | 0 |
+| Setup slack at the slow corner (`flow.setup_slack_slow_ns`) | ≥ 0 | routed | 0.783 ns |
+| Hold slack at the slow corner (`flow.hold_slack_slow_ns`) | ≥ 0 | routed | 0.317 ns |
+| Setup slack at the fast corner (`flow.setup_slack_fast_ns`) | ≥ 0 | routed | 4.599 ns |
+| Hold slack at the fast corner (`flow.hold_slack_fast_ns`) | ≥ 0 | routed | 0.095 ns |
+| Router and antenna violations (`flow.route_violations`) | 0 | routed | 0 |
+| Logic power in lock at tt (`flow.power_mw`) | ≤ 5 mW | routed | 3.51 mW (7.08 mW under OpenSTA's default activity, no row) |
+
+The stretch rows are printed with their figures: the integrated jitter of
+0.610 ps at ff meets `jitter_stretch` (1.5 ps) and misses `jitter_goal`
+(0.5 ps), which gates nothing.
+
+Against the run of e2d7338, the model's bandwidth moved by −1.0% at tt, −0.7%
+at ss and +0.1% at ff, because the model now takes the −3 dB corner of its
+measured closed-loop transfer by a monotone cubic through the measured tones
+(SciPy's PCHIP) instead of a straight line (`doc/model.rst`). Every other
+figure of the model moved by less than 0.001% from that change alone. The
+peak phase error through the ramp moved from 6.8 to 7.3 ps at tt, from 27.0 to
+24.3 ps at ss and from 31.0 to 31.3 ps at ff, and the peak through ratio
+calibration at tt from 14.2 to 17.0 ps, because the controller's
+acquisition steps are now taken one cycle after their decision
+(`doc/failures/ctrl-next-state-depth.rst`), which changes the noise
+realisation that each seeded run meets after its first step. The lock times
+did not move. In ten more ramps at tt with other seeds, run outside the
+sign-off with each controller, the peak lay between 4.2 and 7.4 ps, except
+one run of the retimed controller that dropped `locked` at ramp cycle
+716,284, went back to the acquisition gear and peaked at 19.5 ps without a
+slip. Lock held through such drift is later work (`lock_drops` in
+`signoff/pending`).
 
 The largest shares of the jitter at tt are the DCO tail (0.26 ps), the bias
 mirror's noise near dc through its gate filter (0.15 ps), the sigma-delta
@@ -146,7 +178,8 @@ capacitors grew from 9.9 to 11.0 µm, the acquisition plates shrank from 2.5
 to 2.35 µm and the centring capacitor from 20.81 to 20.35 µm. The table
 holds the schematic (whole sign-off of fcf5217), the first extraction before
 those changes (`signoff sim signoff/pucon.toml dco --corner tt` only) and the
-core as built (the `.ci/run` of e2d7338 above).
+core as built (the `.ci/run` of e2d7338, whose DCO figures the run of
+d0d6c8e above repeats; its bandwidth predates the model's move to SciPy).
 
 | Figure, tt | Schematic | Extracted, first | Extracted, as built |
 |---|---|---|---|
@@ -162,20 +195,33 @@ core as built (the `.ci/run` of e2d7338 above).
 
 The project needs the `signoff` command of this machine, ngspice 45 with its
 d_cosim shim for Icarus (`ivlng.so`), Icarus Verilog 13, Verilator, Yosys with
-`read_slang`, Python 3.11, and the SKY130 PDK under `$PDK_ROOT`. The Python
-packages (NumPy, SciPy, Matplotlib, pytest, cocotb, gdstk) are listed in
-`requirements.txt`, and both commands below install them first. `signoff` is
-the project's sign-off. Its last line is its verdict, and only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`.
+`read_slang`, OpenROAD with OpenROAD-flow-scripts (its `flow` folder in
+`$FLOW_HOME`, by default `/opt/orfs/flow`), Magic, netgen, Python 3.11, and
+the SKY130 PDK under `$PDK_ROOT`. The Python packages (NumPy, SciPy,
+Matplotlib, pytest, cocotb, gdstk) are listed in `requirements.txt`, and
+every command below installs them first and builds what it uses. `signoff`
+is the project's sign-off. Its last line is its verdict, and only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending`.
 
-The closed loop at the typical corner:
+The closed loop at the typical corner, with the drawn core built first:
 
     make loop
 
 The drawn core, written into `build/`:
 
     make layout
+
+The views that a SoC needs to place the IP, written into `build/views`
+(`doc/views.rst`):
+
+    make views
+
+The logic through the kit's stock OpenROAD flow, in `build/flow`
+(`doc/flow.rst`), and the logic bench's temperature ramp alone:
+
+    make flow
+    make logic-ramp
 
 The tests and the whole sign-off, as CI runs them. It runs
 `signoff run signoff/dco_core.toml` and then `signoff run signoff/pucon.toml`,
@@ -185,9 +231,12 @@ and each prints its own verdict:
 
 ## The loop bench
 
-The whole transistor deck costs about 16 to 18 s of ngspice CPU time a
-reference cycle (measured before the core was drawn), so the loop bench uses the two-run form that the
-specification allows, and each of its figures names its run. Both runs start
+The whole transistor deck, with the extracted core, costs 48.1, 43.4 and
+47.5 s of ngspice's transient analysis time a reference cycle at tt, ss and
+ff (the loop bench's `seconds_per_cycle` in the run of the results above,
+with the other benches sharing the machine), so the loop bench uses the
+two-run form that the specification allows, and each of its figures names
+its run. Both runs start
 from the preset codes that the bench finds from its own DCO runs at the
 corner, and they run side by side.
 
@@ -227,45 +276,63 @@ and detector, writes them into the run folder as the model's parameter file,
 and runs the model (`doc/model.rst`).
 
 Wall times of the benches in that whole sign-off (8 cores, every bench and
-corner sharing them), which took 43 minutes (2,593 s) from the start of
-`.ci/run`; the sign-off's spec check took 1,792 s and its faults check 695 s:
+corner sharing them). The whole `.ci/run` took 77 minutes (4,622 s) from its
+start, over the 60 minutes that CI is kept to; the sign-off's spec check took
+3,120 s and its faults check 1,254 s, and the tests before them 164 s. The
+settling runs and the transistor runs of the loop bench, and the model bench
+run again under the planted capacitor fault, are most of it. The settling
+run's length is later work (finding R13 of `doc/design_review.rst`).
 
 | Bench | Wall time | What dominates |
 |---|---|---|
-| `loop` (`seconds`), tt / ss / ff | 1,414 / 1,370 / 1,418 s | the settling run's 2,053 cycles (0.43 to 0.47 s a cycle at a 20 ps largest step) |
-| `model` (`seconds`), tt / ss / ff | 891 / 888 / 906 s | the DCO noise estimate's kicked transients of the extracted core; the block runs go three at a time |
-| `dco`, one temperature (`seconds`) | 285 to 372 s | the anchoring transients |
-| `logic` | about 940 s | the temperature ramp's 800,000 cycles in Icarus, beside the other cases |
+| `loop` (`seconds`), tt / ss / ff | 1,956 / 1,902 / 2,020 s | the settling run's 2,053 cycles (1,420 / 1,377 / 1,458 s, 0.66 to 0.70 s a cycle) beside the transistor run's ten cycles (1,102 / 994 / 1,148 s) |
+| `model` (`seconds`), tt / ss / ff | 1,535 / 1,523 / 1,311 s | the DCO noise estimate's kicked transients of the extracted core; the block runs go three at a time |
+| `dco`, one temperature (`seconds`) | 821 to 1,030 s | the anchoring transients |
+| `flow` (`bench time`) | 2,084 s | detailed routing on 4 threads; the sign-off started it 17 minutes after the first bench, and it ended last, three minutes after the loop bench |
+| `logic` (`bench time`) | 903 s | the temperature ramp's 800,000 cycles in Verilator (190 s and 205 s), beside the other benches |
 | `core` of `signoff/dco_core.toml`, one temperature | about 3 s | |
-| the three planted faults of `signoff/pucon.toml`, after the benches | 695 s | the logic bench and the model bench again |
+| the three planted faults of `signoff/pucon.toml`, after the benches | 1,254 s | the model bench again at three corners |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the parents `dco` and `pucon_analog` |
-| `layout/` | the gdstk drawing of `dco_core` |
+| `layout/` | the gdstk drawing of `dco_core` and the writer and checks of the integration views |
 | `benches/` | sign-off benches (`dco.py`, `core.py`, `pll.py`, `logic.py`, `duty.sp`), the logic bench's cocotb cases, crossing runs, block check decks, the behavioural loop, d_cosim wrappers |
-| `rtl/` | `pucon_ctrl`, its feedback counter and the bank decoders |
-| `tb/` | self-checking Icarus testbenches of the controller, its reset test and the replay bench for the twin |
+| `rtl/` | `pucon_ctrl`, its feedback counter, the bank decoders and its clock gate |
+| `flow/` | the logic's run through the stock OpenROAD flow: script, configuration, SDC, hooks, and the activity and power step |
+| `tb/` | self-checking Icarus testbenches of the controller, its reset test, the replay bench for the twin and the routed netlist's activity bench |
 | `pucon/` | measurement code and the bench libraries |
 | `model/` | the phase-domain model, the controller's bit-true twin, and cycle models of the plan's cases |
 | `sizing/` | gm/ID and delay tables, DCO sizing |
 | `signoff/` | the configurations of the IP and of the drawn core, the locked limits and the pending list |
-| `doc/` | the design review, the logic, the model, corners and crossings, the plot scripts and plots, and a note for each design failure |
+| `doc/` | the datasheet, the design review, the logic, its flow, the model, corners and crossings, the integration views, the plot scripts and plots, and a note for each design failure |
 | `tests/` | pytest tests, with the inputs the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Planted faults
 
 | Fault | Patch | Caught by | In the run above |
 |---|---|---|---|
-| proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` | 139 failed checks |
+| proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` | 135 failed checks |
 | the NMOS of the second out_buffer stage entered as 28.5 µm for 2.85 µm | `tests/faults/duty_out_buffer.patch` | `duty` | 60.3 to 78.5% |
-| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.27 / 0.56 / 0.10 MHz at tt / ss / ff |
+| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.27 / 0.55 / 0.10 MHz at tt / ss / ff |
 | the via from `trk21` to its switch gate left out of the drawing | `tests/faults/layout_switch_via.patch` | LVS of `signoff/dco_core.toml` | `trk21` lacks one nfet_01v8 gate |
+
+## Datasheet
+
+`doc/datasheet.rst` is the IP's reference manual: what it is, the block
+diagram, the pins of both parts, the registers, operation, operating
+conditions, the electrical characteristics of the run above with the source
+of each figure, the plots, the integration views and what is not verified.
+Its plots are drawn by `doc/tuning_plot.py`, `doc/plots.py`,
+`doc/phase_noise_plot.py` and `doc/layout_plot.py` from that run's folders.
 
 ## Open items
 
 Everything not met or not built yet is listed, with its reason, in
-`signoff/pending`, which CI prints: the logic's flow through OpenROAD, its
-bench and its six rows.
+`signoff/pending`, which CI prints. Every row of the specification is met;
+the list holds the work that follows it: the supply-step and lock-through-
+calibration rows, the 640 MHz output (`div4` and its duty and skew rows),
+loss of reference, and the drawn acquisition and PVT banks with their own
+configurations.
