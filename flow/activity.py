@@ -149,7 +149,6 @@ def vcd_activity(path, scope, period_ns):
     scale = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
     unit = None
     stack, variables = [], {}
-    times = []
     state = {}
     lines = iter(path.read_text().splitlines())
     for line in lines:

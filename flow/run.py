@@ -61,26 +61,30 @@ def corner_slacks(text):
     return slacks
 
 
+def count(text, where):
+    value = number(text, where)
+    if value != int(value) or value < 0:
+        raise ReportError(f"{where} {text} is not a count")
+    return int(value)
+
+
+def last_count(log, pattern, what):
+    """The count that pattern captures on its last line in the log."""
+    counts = re.findall(pattern, log)
+    if not counts:
+        raise ReportError(f"the route log has no {what}")
+    return count(counts[-1], what)
+
+
 def router_violations(log):
     """The detailed router's count after its last pass."""
-    counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\S+)\.", log)
-    if not counts:
-        raise ReportError("the route log has no violation count of the detailed router")
-    value = number(counts[-1], "router violation count")
-    if value != int(value) or value < 0:
-        raise ReportError(f"router violation count {counts[-1]} is not a count")
-    return int(value)
+    return last_count(log, r"\[INFO DRT-0199\]\s+Number of violations = (\S+)\.",
+                      "violation count of the detailed router")
 
 
 def antenna_violations(log):
     """Nets that break the antenna rule in the last antenna check of the route log."""
-    counts = re.findall(r"\[INFO ANT-0002\] Found (\S+) net violations\.", log)
-    if not counts:
-        raise ReportError("the route log has no net count of the antenna check")
-    value = number(counts[-1], "antenna net count")
-    if value != int(value) or value < 0:
-        raise ReportError(f"antenna net count {counts[-1]} is not a count")
-    return int(value)
+    return last_count(log, r"\[INFO ANT-0002\] Found (\S+) net violations\.", "net count of the antenna check")
 
 
 def total_power_mw(text):
@@ -109,10 +113,7 @@ def annotated_nets(text):
             raise ReportError(f"annotation line not understood: '{line.strip()}'")
         if fields[0] in counts:
             raise ReportError(f"two '{fields[0]}' lines in the annotation report")
-        value = number(fields[1], f"{fields[0]} count")
-        if value != int(value) or value < 0:
-            raise ReportError(f"{fields[0]} count {fields[1]} is not a count")
-        counts[fields[0]] = int(value)
+        counts[fields[0]] = count(fields[1], f"{fields[0]} count")
     if set(counts) != {"nets", "annotated"}:
         raise ReportError("the annotation report lacks the net or the annotated count")
     if counts["annotated"] > counts["nets"]:
