@@ -10,8 +10,7 @@ layout missed by 0.48 ns (run with a 1 µm core margin) and 0.57 ns (3 µm).
 The worst paths ran from APB inputs into the clock gates' enables and
 through the bank-code logic. In the same runs the detailed router held three
 met3 spacing violations between input pins on the die's right edge and VDD
-for 16 stubborn passes, and another placement kept one against VSS for
-several minutes.
+for 16 stubborn passes.
 
 Cause
 -----
@@ -32,3 +31,7 @@ die (``CORE_MARGIN = 3``). The routed slack at the slow corner is then
 +0.783 ns with no router or antenna violation (``doc/flow.rst``, attempts
 table). With the margin alone and no repair on the global routes, the global
 router stopped in the stock antenna repair (GRT-0183) on that placement.
+The margin does not keep every met3 wire clear of the grid's pads inside
+the core: with it, one placement held one met3 spacing violation against VSS
+through several of the router's passes before it was cleared, which costs
+minutes of routing.
