@@ -3,7 +3,7 @@ COSIM := build/cosim/pucon_ctrl_cosim.vvp
 WRAPPERS := $(wildcard benches/cosim/*.v)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps cosim layout rtl-test rtl-lint rtl-synth pytest loop loop-behavioural dco check signoff clean
+.PHONY: all deps cosim layout rtl-test rtl-lint rtl-synth pytest loop loop-behavioural dco check clean
 
 all: cosim layout views
 
@@ -94,10 +94,25 @@ flow: export FLOW_HOME ?= /opt/orfs/flow
 flow: deps
 	$(PYTHON) flow/run.py
 
-# the project's tests, then the whole sign-off
-check: deps layout views pytest rtl-test rtl-lint rtl-synth
-	signoff run signoff/dco_core.toml
-	signoff run signoff/pucon.toml
+# The project's tests and the whole sign-off, side by side: the sign-off is an hour of
+# simulation, the tests a few minutes. Each target's output is printed whole once it ends.
+# signoff's -j counts bench runs, not threads. At 16 every run of the spec check starts
+# at once, once the duty runs are through, so the flow, which signoff starts after every
+# corner run, no longer waits for the dco runs. The model and loop runs hold two to eight
+# ngspice each.
+SIGNOFF_JOBS ?= 16
+
+.PHONY: tests signoff-dco-core signoff-pucon
+check: deps layout views
+	$(MAKE) --no-print-directory -j3 --output-sync=target tests signoff-dco-core signoff-pucon
+
+tests: pytest rtl-test rtl-lint rtl-synth
+
+signoff-dco-core: deps layout
+	signoff run -j $(SIGNOFF_JOBS) signoff/dco_core.toml
+
+signoff-pucon: deps layout
+	signoff run -j $(SIGNOFF_JOBS) signoff/pucon.toml
 
 clean:
 	rm -rf build

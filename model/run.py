@@ -1,8 +1,10 @@
 import argparse
 import json
 import math
+import os
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -30,6 +32,8 @@ CALIBRATION_CYCLES = 2048
 RAMP_CYCLES = 800000
 RAMP_START_LIMIT = 30000
 RAMP_ERROR = 0.10
+# worker processes for the six ramps, which are most of the model's run time
+RAMP_WORKERS = 4
 STEP_HOLD = 512
 TONE_CYCLES = 32768
 TONE_SETTLE = 4096
@@ -39,6 +43,12 @@ SPUR_CYCLES = 4096
 SPUR_SUBSTEPS = 32
 SEED = 11
 GROUPS = ("dco", "reference", "buffers_dividers", "bbpd", "limit_cycle", "sigma_delta")
+
+
+def cpu_seconds():
+    """Processor time of this process and of its finished workers."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
 def corner_temperature(corner):
@@ -372,21 +382,30 @@ def ramp(params, start, stop, resets=None, cycles=RAMP_CYCLES, seed=SEED, offset
             "ratio": (twin.ctrl.ratio_up / 1024, twin.ctrl.ratio_down / 1024)}
 
 
-def ramps(params, cycles=RAMP_CYCLES, error=RAMP_ERROR):
+def ramps(params, cycles=RAMP_CYCLES, error=RAMP_ERROR, workers=RAMP_WORKERS):
     """The ramp from each end with R calibrated, then with calibration off
-    and R preset 10% above and below the calibrated value."""
+    and R preset 10% above and below the calibrated value. The ramps are
+    independent runs with their own seeded plants, so they run in worker
+    processes side by side: the two calibrated ones, then the four whose R
+    comes from them."""
     cold, hot = parameters.TEMPERATURES
-    results = []
-    for start, stop in ((cold, hot), (hot, cold)):
-        calibrated = ramp(params, start, stop, cycles=cycles)
-        results.append(dict(calibrated, case=f"{start:g} to {stop:g} C, R calibrated"))
-        up, down = calibrated["ratio"]
-        for sign in (+1, -1):
-            factor = 1 + sign * error
-            word = ctrl.recentre_word(int(round(up * factor * 1024)), int(round(down * factor * 1024)))
-            resets = {"CTRL_RESET": ctrl.ctrl_word(mode=0, cal_en=0), "RECENTRE_RESET": word}
-            wrong = ramp(params, start, stop, resets, cycles=cycles)
-            results.append(dict(wrong, case=f"{start:g} to {stop:g} C, R {sign * error:+.0%}"))
+    ends = ((cold, hot), (hot, cold))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        calibrated = [pool.submit(ramp, params, start, stop, cycles=cycles) for start, stop in ends]
+        wrong = []
+        for (start, stop), job in zip(ends, calibrated):
+            up, down = job.result()["ratio"]
+            for sign in (+1, -1):
+                factor = 1 + sign * error
+                word = ctrl.recentre_word(int(round(up * factor * 1024)), int(round(down * factor * 1024)))
+                resets = {"CTRL_RESET": ctrl.ctrl_word(mode=0, cal_en=0), "RECENTRE_RESET": word}
+                wrong.append(pool.submit(ramp, params, start, stop, resets, cycles=cycles))
+        results = []
+        for index, (start, stop) in enumerate(ends):
+            results.append(dict(calibrated[index].result(), case=f"{start:g} to {stop:g} C, R calibrated"))
+            for offset, sign in enumerate((+1, -1)):
+                results.append(dict(wrong[2 * index + offset].result(),
+                                    case=f"{start:g} to {stop:g} C, R {sign * error:+.0%}"))
     return results
 
 
@@ -497,7 +516,7 @@ def run(params, corner, gains=GEAR2, ramp_cycles=RAMP_CYCLES, out=sys.stdout):
         params = parameters.load(params)
     temp = corner_temperature(corner)
     kp, ki = gains
-    began = time.process_time()
+    began = cpu_seconds()
 
     linear = linear_analysis(params, temp, kp, ki)
     tones, transfer = measured_transfer(params, temp, kp, ki)
@@ -535,7 +554,7 @@ def run(params, corner, gains=GEAR2, ramp_cycles=RAMP_CYCLES, out=sys.stdout):
         "ramp_phase_ps": worst_peak["peak_ps"],
         "ramp_runs": ramp_runs,
         "step": response,
-        "cpu_s": time.process_time() - began,
+        "cpu_s": cpu_seconds() - began,
         "note": noise.NOTE,
     }
     report(result, out)

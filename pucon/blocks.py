@@ -433,11 +433,7 @@ def bbpd(corner, folder, timeout):
 
     # alternate decisions, far from the decision point
     offsets = [decision + sign * BBPD_SKEW for sign in (-1, 1, -1, 1, -1, 1)]
-    deck, rising = loop.bbpd_offset_deck(corner, offsets, reference_delay)
-    probes = "wrdata @OUT@ v(ref_clk) v(fb_clk) v(early)"
-    if probes not in deck:
-        raise RuntimeError("the loop bench's detector deck no longer writes the probes that this bench reads")
-    deck = deck.replace(probes, probes + " v(xbbpd.x)")
+    deck, rising = loop.bbpd_offset_deck(corner, offsets, reference_delay, extra=["v(xbbpd.x)"])
     run = loop.simulate(deck, folder, "bbpd", timeout)
     ref_clk = crossing_times(run, "ref_clk", corner.vdd, "rise", 0.0)
     delays = []

@@ -21,6 +21,8 @@ PRERUN = dco.SETTLE + dco.WINDOW + 4 * dco.STEP
 BIAS_POINTS = 32
 FORCING = 1.0
 TIMEOUT = 900
+# the sign injections run in this many ngspice side by side, each over a share of the bias points
+INJECTION_PARTS = 2
 GRID = 1024
 
 # a device whose noise at the tank at OFFSET (flicker and thermal) stays below this share of the
@@ -384,7 +386,7 @@ def prerun(cards, folder, stop=PRERUN, step=dco.STEP):
     folder = Path(folder)
     for stale in ("ac.txt", "start.txt"):
         (folder / stale).unlink(missing_ok=True)
-    spice.run("\n".join(cards + [""] + control), folder, timeout_s=TIMEOUT)
+    spice.run("\n".join(cards + [dco.KLU, ""] + control), folder, timeout_s=TIMEOUT)
     impedance = spice.read_wrdata(folder / "ac.txt")
     if not {"frequency", "zr", "zi"} <= impedance.keys() or impedance["frequency"].size < 3:
         raise ValueError(f"{folder}: the tank impedance sweep is incomplete")
@@ -403,7 +405,7 @@ def kicked_run(cards, folder, kicks, charge, stop, step=dco.STEP):
     ])
     folder = Path(folder)
     (folder / "kicked.txt").unlink(missing_ok=True)
-    deck = cards + ["", "* isf kicks", kick_card(kicks, charge, step)]
+    deck = cards + [dco.KLU, "", "* isf kicks", kick_card(kicks, charge, step)]
     spice.run("\n".join(deck + [""] + control), folder, timeout_s=TIMEOUT)
     data = spice.read_wrdata(folder / "kicked.txt")
     if "vd" not in data:
@@ -438,6 +440,7 @@ def noise_run(cards, folder, bias, frequencies):
             (folder / name).unlink(missing_ok=True)
             lines += [f"noise v(outp,outn) iprobe lin 1 {frequency:.6e} {frequency:.6e} 1",
                       "setplot noise1", f"print all > {name}", "destroy all"]
+    # the default solver, since KLU breaks the noise analysis
     spice.run("\n".join(cards + [""] + forcing_cards() + [""] + _control(lines)), folder, timeout_s=TIMEOUT)
     return [[noise_densities((folder / f"noise_{index}_{slot}.txt").read_text(), f"bias point {index}")
              for slot in range(len(frequencies))] for index in range(len(bias))]
@@ -463,7 +466,7 @@ def injection_run(cards, folder, bias, terminals, frequency=OFFSET):
                       f"let h_{index}_{n} = real(v(outp)-v(outn))", f"print h_{index}_{n} >> injection.txt",
                       "destroy all", f"alter @iinj{n}[acmag] = 0"]
     (folder / "injection.txt").unlink(missing_ok=True)
-    deck = cards + [""] + forcing_cards() + ["", "* sign injections at the offset"] + sources
+    deck = cards + [dco.KLU, ""] + forcing_cards() + ["", "* sign injections at the offset"] + sources
     spice.run("\n".join(deck + [""] + _control(lines)), folder, timeout_s=TIMEOUT)
     names = [f"h_{index}_{n}" for index in range(len(bias)) for n in range(len(terminals))]
     values = spice.measures((folder / "injection.txt").read_text(), required=names)
@@ -534,6 +537,56 @@ def source_levels(phases, isf_per_coulomb, bias_phases, white, flicker, signs, l
     return totals
 
 
+def injection_parts(count, parts=None):
+    """Bias points split into contiguous ranges (first, last), one a part
+    of the sign injections, the first ones one point longer."""
+    parts = INJECTION_PARTS if parts is None else parts
+    if count < 1 or parts < 1:
+        raise ValueError(f"{count} bias points can't be split into {parts} parts")
+    parts = min(parts, count)
+    sizes = [count // parts + (k < count % parts) for k in range(parts)]
+    bounds = np.concatenate([[0], np.cumsum(sizes)])
+    return [(int(a), int(b)) for a, b in zip(bounds[:-1], bounds[1:])]
+
+
+def device_densities(points_noise, points):
+    """Per-device densities referred to a current across the tank, from the
+    noise prints at the oscillation frequency and at offset of each bias
+    point: thermal at the oscillation frequency, and flicker and thermal
+    at offset, each an array over the bias points."""
+    white, flicker, low_white = {}, {}, {}
+    for index, (high, low) in enumerate(points_noise):
+        _, out_high, in_high, devices_high = high
+        _, out_low, in_low, devices_low = low
+        for device, (total, flick) in devices_high.items():
+            thermal = max(total ** 2 - flick ** 2, 0.0)
+            white.setdefault(device, np.zeros(points))[index] = thermal * (in_high / out_high) ** 2
+        for device, (total, flick) in devices_low.items():
+            flicker.setdefault(device, np.zeros(points))[index] = flick ** 2 * (in_low / out_low) ** 2
+            low_white.setdefault(device, np.zeros(points))[index] = (max(total ** 2 - flick ** 2, 0.0)
+                                                                     * (in_low / out_low) ** 2)
+    if white.keys() != flicker.keys():
+        raise ValueError("the noise prints at the two frequencies list different devices")
+    return white, flicker, low_white
+
+
+def sign_devices(white, flicker, low_white, cards, cells):
+    """The devices whose noise at offset matters, for which the sign of the
+    transfer is injected, and the terminals of each."""
+    slow = {device: flicker[device] + low_white[device] for device in flicker}
+    largest = max(float(np.max(values)) for values in slow.values())
+    top = top_instances("\n".join(cards))
+    chosen, terminals = [], []
+    for device, values in slow.items():
+        if largest > 0 and np.max(values) >= SIGN_SHARE * largest:
+            pair = device_terminals(device, cells, top)
+            if pair is None:
+                raise ValueError(f"{device} is noisy at {OFFSET:g} Hz but its terminals can't be found")
+            chosen.append(device)
+            terminals.append(pair)
+    return chosen, terminals
+
+
 def estimate(setup, folder, code=dco.CENTRE, kicks=KICKS, points=BIAS_POINTS):
     """DCO phase noise at setup's corner and temperature for code, from the
     dco bench's deck (tank buffers as load). Returns the dict that the
@@ -560,11 +613,23 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
     end = times[-1] + (SPACING + 1.0 / kicks) * period
     stop = end + period
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # The noise run is short beside the two kicked runs, and the sign injections, which need its
+    # densities, follow it in parts while the kicked runs go on. Each ngspice keeps one thread.
+    with ThreadPoolExecutor(max_workers=2 + INJECTION_PARTS) as pool:
         plus = pool.submit(kicked_run, cards, folder / "plus", times, KICK_CHARGE, stop)
         minus = pool.submit(kicked_run, cards, folder / "minus", times, -KICK_CHARGE, stop)
-        noise = pool.submit(noise_run, cards, folder / "noise", bias, [dco.F_AC, OFFSET])
-        (t_plus, v_plus), (t_minus, v_minus), points_noise = plus.result(), minus.result(), noise.result()
+        points_noise = noise_run(cards, folder / "noise", bias, [dco.F_AC, OFFSET])
+        white, flicker, low_white = device_densities(points_noise, points)
+        chosen, terminals = sign_devices(white, flicker, low_white, cards, cells)
+        signs = {}
+        if chosen:
+            unique, columns = shared_injections(terminals)
+            parts = [pool.submit(injection_run, cards, folder / "injection" / f"part_{k}", bias[first:last],
+                                 unique)
+                     for k, (first, last) in enumerate(injection_parts(len(bias)))]
+            transfer = np.vstack([part.result() for part in parts])
+            signs = {device: np.sign(transfer[:, column]) for device, column in zip(chosen, columns)}
+        (t_plus, v_plus), (t_minus, v_minus) = plus.result(), minus.result()
 
     phases, per_coulomb = isf_from_runs(t_plus, v_plus, t_minus, v_minus, times, KICK_CHARGE, period, end)
     amplitude = peak_amplitude(t_plus, v_plus, times[WARM], end)
@@ -572,39 +637,7 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
     isf = per_coulomb * q_max
     isf_rms, isf_dc = isf_statistics(phases, isf)
 
-    # device densities referred to a current across the tank
-    white, flicker, low_white = {}, {}, {}
-    for index, (high, low) in enumerate(points_noise):
-        _, out_high, in_high, devices_high = high
-        _, out_low, in_low, devices_low = low
-        for device, (total, flick) in devices_high.items():
-            thermal = max(total ** 2 - flick ** 2, 0.0)
-            white.setdefault(device, np.zeros(points))[index] = thermal * (in_high / out_high) ** 2
-        for device, (total, flick) in devices_low.items():
-            flicker.setdefault(device, np.zeros(points))[index] = flick ** 2 * (in_low / out_low) ** 2
-            low_white.setdefault(device, np.zeros(points))[index] = (max(total ** 2 - flick ** 2, 0.0)
-                                                                     * (in_low / out_low) ** 2)
-    if white.keys() != flicker.keys():
-        raise ValueError("the noise prints at the two frequencies list different devices")
-
-    # signs of the transfer at offset, for the devices whose noise there matters
-    slow = {device: flicker[device] + low_white[device] for device in flicker}
-    largest = max(float(np.max(values)) for values in slow.values())
     top = top_instances("\n".join(cards))
-    chosen, terminals = [], []
-    for device, values in slow.items():
-        if largest > 0 and np.max(values) >= SIGN_SHARE * largest:
-            pair = device_terminals(device, cells, top)
-            if pair is None:
-                raise ValueError(f"{device} is noisy at {OFFSET:g} Hz but its terminals can't be found")
-            chosen.append(device)
-            terminals.append(pair)
-    signs = {}
-    if chosen:
-        unique, columns = shared_injections(terminals)
-        transfer = injection_run(cards, folder / "injection", bias, unique)
-        signs = {device: np.sign(transfer[:, column]) for device, column in zip(chosen, columns)}
-
     roles = {device: source_in(device, cells, top) for device in white}
     totals = source_levels(phases, per_coulomb, bias_phases, white, flicker, signs, low_white, roles=roles)
     silent = [name for name, (level, flick) in totals.items() if not level > 0 and flick > 0]

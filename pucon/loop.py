@@ -148,20 +148,26 @@ def bridge_cards(vdd, vvp, delay, manual_release, reset_release=RESET_RELEASE):
     ]
 
 
-def logic_cards(vvp, vdd, manual_release, reset_release=RESET_RELEASE):
+def logic_cards(vvp, vdd, manual_release, reset_release=RESET_RELEASE, analog=None):
     """Reset, manual hold and the controller between adc and dac bridges.
 
-    The logic drives its pins 200 ps after the clock edge, as a bank flop would.
+    The logic drives its pins 200 ps after the clock edge, as a bank flop
+    would. analog names the bank pins that reach analog nodes through a dac
+    bridge, every pin when it is None; the others stay digital nodes that
+    nothing reads.
     """
     outputs = logic_outputs()
     digital_out = [f"d_{name}" for name in outputs]
+    bridged = outputs if analog is None else [name for name in outputs if name in set(analog)]
+    if analog is not None and len(bridged) != len(set(analog)):
+        raise ValueError(f"{sorted(set(analog) - set(outputs))} are not bank pins of the controller")
     cards = [
         "* controller through d_cosim",
         *bridge_cards(vdd, vvp, LOGIC_DELAY, manual_release, reset_release),
         spice.pwl("vstart", "start 0", [(0, vdd), (START_RELEASE, vdd), (START_RELEASE + 100e-12, 0)]),
         "abridge_in [fb_clk start manual early rst_n ref_clk] [d_fb d_start d_manual d_early d_rst d_clk] logic_in",
         spice.wrap(digital_out + ["]", "loop_logic"], "actrl [d_fb d_start d_manual d_early d_rst d_clk] ["),
-        spice.wrap(digital_out + ["]", "["] + outputs + ["]", "logic_out"], "abridge_out ["),
+        spice.wrap([f"d_{name}" for name in bridged] + ["]", "["] + bridged + ["]", "logic_out"], "abridge_out ["),
     ]
     return "\n".join(cards)
 
@@ -223,6 +229,14 @@ def behavioural_dco_cards(vdd, f_start, gain, preset_trk, phase_cycles, edge_gai
 
 # decks
 
+def written(out, vectors):
+    """The control lines that keep and write only the vectors that a bench
+    reads. Without the save, ngspice keeps every node and branch of the
+    deck at every time point: about 4 GB for a settling run."""
+    names = " ".join(vectors)
+    return [f"save {names}", f"wrdata {out} {names}"]
+
+
 def deck_head(title, corner):
     return "\n".join([
         title,
@@ -235,6 +249,7 @@ def deck_head(title, corner):
 
 def settling_deck(corner, vvp, rising, falling, fit, manual_release, stop, max_step, out,
                   reset_release=RESET_RELEASE):
+    saved = written(out, ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(code)"])
     cards = [
         deck_head("pucon settling run, behavioural oscillator and dividers", corner),
         reference_cards(corner.vdd, rising, falling),
@@ -242,15 +257,18 @@ def settling_deck(corner, vvp, rising, falling, fit, manual_release, stop, max_s
         "xbbpd fb_clk ref_clk early vdd vss bbpd",
         "cwref ref_clk vss {wire*10f}",
         behavioural_dco_cards(corner.vdd, fit["f_start"], fit["gain"], fit["preset_trk"], fit["phase"]),
-        logic_cards(vvp, corner.vdd, manual_release, reset_release),
+        # The behavioural oscillator reads the tracking pins alone. The 72 bridges of the PVT
+        # and acquisition pins, which nothing would read, took half the run's time.
+        logic_cards(vvp, corner.vdd, manual_release, reset_release, analog=bits("trk", CELLS["trk"])),
         ".ic v(excess)=0",
         ".options method=trap",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        saved[0],
         f"tran {max_step} {stop} 0 {max_step}",
         "rusage trantime",
-        f"wrdata {out} v(ref_clk) v(fb_clk) v(early) v(code)",
+        saved[1],
         "quit",
         ".endc",
         ".end",
@@ -262,6 +280,7 @@ def transistor_deck(corner, vvp, rising, falling, manual_release, stop, max_step
     outp, outn = dco_nodes
     code_terms = "+".join(f"v(trk{i})" for i in range(64))
     half = corner.vdd / 2
+    saved = written(out, ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(code)", f"v({outp})", f"v({outn})", "i(vdd)"])
     cards = [
         deck_head("pucon whole loop on transistors", corner),
         *[f".include {parent}" for parent in PARENTS],
@@ -277,12 +296,16 @@ def transistor_deck(corner, vvp, rising, falling, manual_release, stop, max_step
         spice.wrap([f"({code_terms})/{corner.vdd}"], "bcode code 0 v ="),
         f".ic v({outp})={half + 0.2} v({outn})={half - 0.2}",
         ".options method=trap",
+        "* KLU: a fifth less time on the whole deck than the default solver, with the same tank",
+        "* frequency to 1e-11. The settling deck keeps the default, which was faster there.",
+        ".options klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        saved[0],
         f"tran {max_step} {stop} 0 {max_step}",
         "rusage trantime",
-        f"wrdata {out} v(ref_clk) v(fb_clk) v(early) v(code) v({outp}) v({outn}) i(vdd)",
+        saved[1],
         "quit",
         ".endc",
         ".end",
@@ -346,8 +369,10 @@ def simulate(deck, folder, name, timeout):
     return Run(spice.read_wrdata(out), log, time.monotonic() - start)
 
 
-def bbpd_offset_deck(corner, offsets, rough_delay):
-    """The detector alone: reference through ref_buffer, feedback edges at set offsets."""
+def bbpd_offset_deck(corner, offsets, rough_delay, extra=()):
+    """The detector alone: reference through ref_buffer, feedback edges at
+    set offsets. The run writes v(ref_clk), v(fb_clk), v(early) and the
+    vectors in extra."""
     cycles = len(offsets) + 2
     rising, falling = reference_edges(cycles)
     points = [(0.0, 0.0)]
@@ -356,6 +381,7 @@ def bbpd_offset_deck(corner, offsets, rough_delay):
         points += [(t_edge - REF_EDGE / 2, 0.0), (t_edge + REF_EDGE / 2, corner.vdd),
                    (t_edge + T_REF / 2, corner.vdd), (t_edge + T_REF / 2 + REF_EDGE, 0.0)]
     stop = rising[-1]
+    saved = written("@OUT@", ["v(ref_clk)", "v(fb_clk)", "v(early)", *extra])
     cards = [
         deck_head("pucon phase detector offset", corner),
         reference_cards(corner.vdd, rising, falling),
@@ -369,8 +395,9 @@ def bbpd_offset_deck(corner, offsets, rough_delay):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        saved[0],
         f"tran 1e-12 {stop:.6e} 0 5e-12",
-        "wrdata @OUT@ v(ref_clk) v(fb_clk) v(early)",
+        saved[1],
         "quit",
         ".endc",
         ".end",
@@ -674,6 +701,7 @@ def behavioural_deck(vdd, vvp, rising, falling, fit, manual_release, stop, max_s
     """Every block behavioural: the detector sits with the controller in the logic."""
     outputs = logic_outputs()
     digital_out = [f"d_{name}" for name in outputs]
+    saved = written("@OUT@", ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(code)"])
     cards = [
         "pucon loop on behavioural blocks",
         f"vdd vdd 0 {vdd}",
@@ -691,9 +719,10 @@ def behavioural_deck(vdd, vvp, rising, falling, fit, manual_release, stop, max_s
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        saved[0],
         f"tran {max_step} {stop} 0 {max_step}",
         "rusage trantime",
-        "wrdata @OUT@ v(ref_clk) v(fb_clk) v(early) v(code)",
+        saved[1],
         "quit",
         ".endc",
         ".end",

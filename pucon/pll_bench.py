@@ -320,14 +320,15 @@ def raised(found, floor=1e-12):
                 map=replace(frequency_map, reference=frequency_map.reference + lift))
 
 
-# The block benches are independent ngspice runs in their own folders. Three at a
-# time take the bench from about 800 s of one-after-another runs to the longest
-# chain, the DCO noise estimate (about 270 s), while each ngspice keeps one thread.
-PARAMETER_WORKERS = 3
+# The block benches are independent ngspice runs in their own folders, and all five
+# start at once, so that the bench lasts as long as its longest chain, the DCO noise
+# estimate, rather than as the tuning runs and the block runs one after the other.
+# Each ngspice keeps one thread.
+PARAMETER_WORKERS = 5
 
 
 def model_parameters(corner, folder, timeout=TIMEOUT, workers=PARAMETER_WORKERS):
-    """Every parameter of the model from this corner's own runs, three at a time."""
+    """Every parameter of the model from this corner's own runs, side by side."""
     folder = Path(folder)
     setup = dco.Setup(corner.header, corner.netlist, corner.vdd, corner.temp)
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -382,11 +383,13 @@ def model_bench(corner, folder):
 def loop_bench(corner, folder):
     began = time.monotonic()
 
-    # preset codes and tracking gain from this corner's own DCO runs
-    found = dco.preset_codes(corner.header, corner.netlist, folder / "dco", corner.temp)
+    # preset codes and tracking gain from this corner's own DCO runs, beside the detector's runs
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found_job = pool.submit(dco.preset_codes, corner.header, corner.netlist, folder / "dco", corner.temp)
+        detector_job = pool.submit(loop.bbpd_figures, corner, folder / "bbpd", TIMEOUT)
+        found, detector = found_job.result(), detector_job.result()
     presets = loop.Presets(found["pvt"], found["acq"], found["trk"])
     gain, acq_gain = found["gain_hz"], found["acq_gain_hz"]
-    detector = loop.bbpd_figures(corner, folder / "bbpd", TIMEOUT)
     point = detector["decision_point"]
 
     # the settling oscillator is centred on its own presets, so it needs nothing from the transistor run

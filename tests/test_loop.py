@@ -258,3 +258,55 @@ def test_every_loop_pwl_is_on_the_grid():
             assert count >= 0
     # the manual release falls on the reference's falling edge exactly
     assert pwls["vmanual"][2] in pwls["vrefsrc"][0::2]
+
+
+# saved vectors
+
+def _saves_and_writes(deck):
+    lines = deck.splitlines()
+    saves = [i for i, line in enumerate(lines) if line.startswith("save ")]
+    writes = [i for i, line in enumerate(lines) if line.startswith("wrdata ")]
+    tran = next(i for i, line in enumerate(lines) if line.startswith("tran "))
+    assert len(saves) == 1 and len(writes) == 1
+    assert saves[0] < tran < writes[0]
+    return lines[saves[0]].split()[1:], lines[writes[0]].split()[2:]
+
+
+def test_every_loop_deck_saves_only_the_vectors_it_writes(tmp_path):
+    corner = loop.Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice")
+    rising, falling = loop.reference_edges(8)
+    fit = {"f_start": 2.56e9, "gain": 2e5, "preset_trk": 32, "phase": 0.0}
+    decks = {
+        "settling": loop.settling_deck(corner, "x.vvp", rising, falling, fit, falling[5], 1e-7, 2e-11, "@OUT@"),
+        "transistor": loop.transistor_deck(corner, "x.vvp", rising, falling, falling[5], 1e-7, 8e-12, "@OUT@",
+                                           ("xana.outp", "xana.outn")),
+        "detector": loop.bbpd_offset_deck(corner, [0.0, 1e-12], 1e-10)[0],
+        "behavioural": loop.behavioural_deck(VDD, "x.vvp", rising, falling, fit, falling[5], 1e-7, 2e-11),
+    }
+    for name, deck in decks.items():
+        saved, written = _saves_and_writes(deck)
+        assert saved == written, name
+        assert {"v(ref_clk)", "v(fb_clk)", "v(early)"} <= set(saved), name
+    saved, _ = _saves_and_writes(decks["transistor"])
+    assert saved[-3:] == ["v(xana.outp)", "v(xana.outn)", "i(vdd)"]
+    saved, written = _saves_and_writes(loop.bbpd_offset_deck(corner, [0.0], 1e-10, extra=["v(xbbpd.x)"])[0])
+    assert saved == written == ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(xbbpd.x)"]
+
+
+def _bridged_pins(deck):
+    text = " ".join(line.lstrip("+") for line in deck.splitlines())
+    card = text[text.index("abridge_out ["):]
+    return card.split("[")[2].split("]")[0].split()
+
+
+def test_the_settling_deck_bridges_only_the_tracking_pins_that_its_oscillator_reads(tmp_path):
+    corner = loop.Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice")
+    rising, falling = loop.reference_edges(8)
+    fit = {"f_start": 2.56e9, "gain": 2e5, "preset_trk": 32, "phase": 0.0}
+    settle = loop.settling_deck(corner, "x.vvp", rising, falling, fit, falling[5], 1e-7, 2e-11, "@OUT@")
+    assert sorted(_bridged_pins(settle)) == sorted(f"trk{i}" for i in range(64))
+    transistor = loop.transistor_deck(corner, "x.vvp", rising, falling, falling[5], 1e-7, 8e-12, "@OUT@",
+                                      ("xana.outp", "xana.outn"))
+    assert _bridged_pins(transistor) == loop.logic_outputs()
+    with pytest.raises(ValueError):
+        loop.logic_cards("x.vvp", VDD, 1e-8, analog=["trk0", "nopin"])
