@@ -94,13 +94,15 @@ flow: export FLOW_HOME ?= /opt/orfs/flow
 flow: deps
 	$(PYTHON) flow/run.py
 
-# The project's tests and the whole sign-off, side by side: the sign-off is an hour of
-# simulation, the tests a few minutes. Each target's output is printed whole once it ends.
-# signoff's -j counts bench runs, not threads. At 16 every run of the spec check starts
-# at once, once the duty runs are through, so the flow, which signoff starts after every
-# corner run, no longer waits for the dco runs. The model and loop runs hold two to eight
-# ngspice each.
-SIGNOFF_JOBS ?= 16
+# The project's tests and the whole sign-off, side by side: the sign-off is most of an hour
+# of simulation, the tests a few minutes. Each target's output is printed whole once it ends.
+# signoff's -j counts bench runs, not threads, and signoff starts every corner run before the
+# benches with no corners. There are 60 corner runs, 48 of them short duty runs, so at 24 the
+# flow, the longest run of all, starts once the duty runs are through, rather than after the
+# dco runs as well. The model and loop runs hold two to eight ngspice each. The sign-off runs
+# without this make's flags and jobserver, which its own makes must not take.
+SIGNOFF_JOBS ?= 24
+UNMAKE := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES
 
 .PHONY: tests signoff-dco-core signoff-pucon
 check: deps layout views
@@ -109,10 +111,10 @@ check: deps layout views
 tests: pytest rtl-test rtl-lint rtl-synth
 
 signoff-dco-core: deps layout
-	signoff run -j $(SIGNOFF_JOBS) signoff/dco_core.toml
+	$(UNMAKE) signoff run -j $(SIGNOFF_JOBS) signoff/dco_core.toml
 
 signoff-pucon: deps layout
-	signoff run -j $(SIGNOFF_JOBS) signoff/pucon.toml
+	$(UNMAKE) signoff run -j $(SIGNOFF_JOBS) signoff/pucon.toml
 
 clean:
 	rm -rf build

@@ -138,8 +138,21 @@ def core_area_um2(metrics):
 
 # flow
 
+# A make above this script, as in make -j3 check, hands its jobserver and flags down in these.
+# Under them the stock flow's make stopped at once in a whole sign-off, finding no rule for
+# 2_1_floorplan.sdc, so it runs as it would from a shell.
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "MAKE_TERMOUT", "MAKE_TERMERR")
+
+
+def flow_environment(environ, work):
+    """The environment of the stock flow's make: environ without the
+    variables of a calling make, with TMPDIR and WORK_HOME set."""
+    env = {key: value for key, value in environ.items() if key not in MAKE_VARIABLES}
+    return dict(env, TMPDIR="/tmp", WORK_HOME=str(work))
+
+
 def run_flow(work):
-    env = dict(os.environ, TMPDIR="/tmp", WORK_HOME=str(work))
+    env = flow_environment(os.environ, work)
     if "FLOW_HOME" not in os.environ:
         raise RuntimeError("FLOW_HOME, the flow folder of OpenROAD-flow-scripts, is not set")
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),

@@ -226,3 +226,13 @@ def test_stimulus_lines_match_the_testbench(activity, tmp_path):
     path = tmp_path / "gear2.stim"
     activity.write_stimulus(path, [(0, 0, 0, 0, 0, 0, 0, 0), (1, 1, 2, 1, 1, 1, 12, 0x70007000)])
     assert path.read_text() == "0 0 0 0 0 0 0 0\n1 1 2 1 1 1 12 70007000\n"
+
+
+def test_the_stock_flow_runs_without_the_flags_of_a_calling_make(flow, tmp_path):
+    calling = {"PATH": "/usr/bin", "MAKEFLAGS": " -j3 --jobserver-auth=fifo:/tmp/x --output-sync=target",
+               "MFLAGS": "-j3", "MAKELEVEL": "1", "FLOW_HOME": "/opt/orfs/flow", "TMPDIR": "/var/tmp"}
+    env = flow.flow_environment(calling, tmp_path)
+    assert not set(flow.MAKE_VARIABLES) & set(env)
+    assert env["PATH"] == "/usr/bin" and env["FLOW_HOME"] == "/opt/orfs/flow"
+    assert env["TMPDIR"] == "/tmp" and env["WORK_HOME"] == str(tmp_path)
+    assert calling["MAKELEVEL"] == "1"

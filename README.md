@@ -224,7 +224,7 @@ The logic through the kit's stock OpenROAD flow, in `build/flow`
     make logic-ramp
 
 The tests and the whole sign-off, as CI runs them. It runs the tests beside
-`signoff run -j 16 signoff/dco_core.toml` and `signoff run -j 16
+`signoff run -j 24 signoff/dco_core.toml` and `signoff run -j 24
 signoff/pucon.toml`, prints the output of each once it ends, and each
 sign-off prints its own verdict:
 
