@@ -94,7 +94,11 @@ def run(deck, folder, timeout_s=None):
         raise ValueError(f"timeout_s must be positive, got {timeout_s}")
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    # a session of its own lets a time-out end ngspice together with anything it started
+    # A process group of its own lets a time-out end ngspice together with anything it started.
+    # It stays in the caller's session: where the kernel groups processes by session for
+    # scheduling (autogroup), a session of its own gave every ngspice the processor share of
+    # everything else in the sign-off together, and starved the flow, the logic bench and the
+    # sign-off's own deck runs.
     try:
         process = subprocess.Popen(
             ["ngspice", "-b", str(path.resolve())],
@@ -102,7 +106,7 @@ def run(deck, folder, timeout_s=None):
             stdin=subprocess.DEVNULL,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
-            start_new_session=True,
+            process_group=0,
         )
     except FileNotFoundError as error:
         raise SpiceError(f"ngspice is not on PATH, so {name} can't run") from error

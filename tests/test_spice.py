@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -241,3 +242,13 @@ def test_wrap_keeps_every_word_and_the_width():
     assert all(line.startswith("+ ") for line in lines[1:])
     joined = " ".join(line.lstrip("+ ") for line in lines).split()
     assert joined == "xcore outp outn tail_gate".split() + words + ["vdd", "vss", "dco_core"]
+
+
+def test_ngspice_runs_in_a_process_group_of_its_own_inside_the_callers_session(tmp_path):
+    # a command that ngspice starts stays in ngspice's process group and session
+    (tmp_path / "ids.sh").write_text("ps -o pgid= -o sid= -p $$ > ids.txt\n")
+    deck = "group test\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nshell sh ids.sh\n.endc\n.end\n"
+    spice.run(deck, tmp_path)
+    pgid, sid = (int(word) for word in (tmp_path / "ids.txt").read_text().split())
+    assert pgid != os.getpgid(0)
+    assert sid == os.getsid(0)

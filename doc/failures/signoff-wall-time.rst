@@ -23,6 +23,16 @@ Cause
   run's 88 s.
 - The loop decks kept every node and branch of the deck at every time
   point, 4 GB a settling run, while the bench reads four vectors.
+- ``pucon/spice.py`` started every ngspice in a session of its own, so
+  that a time-out could end it with its process group. This kernel groups
+  processes by session for scheduling (autogroup), so each of those ngspice
+  got as much of the processor as everything else in the sign-off
+  together: the flow, the logic bench, the sign-off's own duty runs and
+  the benches' Python. In a later whole run, at 12 minutes, twelve duty runs
+  had each had 9 to 11 s of processor in 377 s, while each ngspice of the
+  model bench had had 49 s in 194 s. It is why the flow took 2,084 s in
+  the sign-off against 1,660 s alone, and the logic bench 903 s against
+  159 s.
 - The model bench ran its five parameter jobs three at a time, and its DCO
   noise estimate ran the noise analysis after a kicked run and the 448 sign
   injections after that, one after another: about 830 s of chain at ff
@@ -41,6 +51,10 @@ Fix
   no rule for ``2_1_floorplan.sdc``. The sign-off now runs without them
   (``env -u MAKEFLAGS`` in the ``Makefile``), and ``flow/run.py`` drops
   them from the flow's environment (``tests/test_flow.py``).
+- Each ngspice gets a process group of its own inside the caller's
+  session, so the time-out still ends it with anything it started, and
+  every process of the sign-off shares the processor alike
+  (``tests/test_spice.py``).
 - The settling deck bridges the tracking pins alone, and every loop deck
   saves only the vectors that it writes (``tests/test_loop.py``).
 - The model bench starts its five parameter jobs at once. The noise
