@@ -30,7 +30,7 @@ Cause
   together: the flow, the logic bench, the sign-off's own duty runs and
   the benches' Python. In a later whole run, at 12 minutes, twelve duty runs
   had each had 9 to 11 s of processor in 377 s, while each ngspice of the
-  model bench had had 49 s in 194 s. It is why the flow took 2,084 s in
+  model bench had had 49 s in 194 s. That would explain why the flow took 2,084 s in
   the sign-off against 1,660 s alone, and the logic bench 903 s against
   159 s.
 - The model bench ran its five parameter jobs three at a time, and its DCO
