@@ -228,7 +228,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole sign-off, ``.ci/run`` on a clean
-clone of commit d0d6c8e with an empty HOME. The Source column says whether a figure comes
+clone of commit bc39cf7 with an empty HOME. The Source column says whether a figure comes
 from benches that simulate the extracted ``dco_core`` (extracted), from
 schematics only (schematic), from the phase-domain model (model), from RTL
 simulation against the model's plant (RTL) or from the routed logic
@@ -306,9 +306,9 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Model against the settling run (``loop``)
      - ≤ 20
      - extracted, model
-     - 1.43
+     - 2.88
      - 4.19
-     - 3.24
+     - 3.93
      - %
    * - Analog power in lock, ``clk_out`` into 250 fF (``loop``)
      - ≤ 45 at tt
@@ -348,9 +348,9 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Jitter peaking in gear 2, estimate (``model``)
      -
      - model
-     - 1.88
+     - 1.87
      - 1.93
-     - 2.17
+     - 2.14
      - dB
    * - Cold-start lock time, band search included (``model``)
      - ≤ 100
@@ -369,9 +369,9 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Peak phase error through the ramp (``model``)
      - ≤ 100
      - model
-     - 7.3
-     - 24.3
-     - 31.3
+     - 7.1
+     - 19.1
+     - 32.4
      - ps
 
 .. list-table:: Logic part
@@ -452,7 +452,7 @@ sign-off run named in its caption.
    over the PVT codes, over the acquisition codes and over the tracking
    codes, each with the other banks at fixed codes, and with every bank off
    and on. ``dco_core`` extracted, the other blocks their schematics. Drawn
-   by ``doc/tuning_plot.py`` from the ``dco`` runs of the whole sign-off of d0d6c8e.
+   by ``doc/tuning_plot.py`` from the ``dco`` runs of the whole sign-off of bc39cf7.
 
 .. figure:: lock_transient.png
    :width: 100%
@@ -463,7 +463,7 @@ sign-off run named in its caption.
    20 ps at cycle 1,024, with the model's noiseless run of the same step.
    Right: the whole transistor deck in tracking gear 1 over ten reference
    cycles, started 20 ps late, its skew at the detector's pins and the DCO's
-   offset. Drawn by ``doc/plots.py`` from the ``loop`` run of the whole sign-off of d0d6c8e.
+   offset. Drawn by ``doc/plots.py`` from the ``loop`` run of the whole sign-off of bc39cf7.
 
 .. figure:: phase_noise.png
    :width: 100%
@@ -471,7 +471,7 @@ sign-off run named in its caption.
    Output phase noise at 1.28 GHz by source at the typical corner, an
    estimate of the model from simulated sensitivities and device noise.
    Drawn by ``doc/phase_noise_plot.py`` from the model parameters that the
-   ``model`` bench of the whole sign-off of d0d6c8e wrote.
+   ``model`` bench of the whole sign-off of bc39cf7 wrote.
 
 .. figure:: dco_core_layout.png
    :width: 70%

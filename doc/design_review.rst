@@ -220,9 +220,10 @@ Review of the drawn core
 Findings R10 to R21 come from a reading of the project after the core was
 drawn, a rerun of its CI on a slower machine, runs of the DCO and the model
 at supplies, temperatures and lanes that CI does not hold, and a review of the
-plan for the second output and the loss of reference. R12 and the logic
-bench's part of R13 are mended. The others belong to work that is not built
-yet. Where a locked row holds such a finding, that row stands in
+plan for the second output and the loss of reference. R12 is mended, and
+R13 in part: the logic bench and the CI run are cut, though the logic bench
+does not yet fit a third of its allowance in the whole sign-off. The others
+belong to work that is not built yet. Where a locked row holds such a finding, that row stands in
 ``signoff/pending`` until the work is built.
 
 .. list-table::
@@ -263,9 +264,12 @@ yet. Where a locked row holds such a finding, that row stands in
        under the planted ``logic_kp_sign`` fault the logic bench passed its
        30-minute allowance, so the fault was not caught.
      - CI
-     - The logic bench is cut to fit a third of its allowance on a machine
-       twice as slow, checking no less. The settling run's length follows
-       the shipping sequence in later work.
+     - The logic bench is cut, checking no less: 153 s alone, 751 s (42% of
+       its allowance) and 596 s under the fault in the whole sign-off of
+       bc39cf7, where every bench shares the cores. The CI run is cut from
+       77 to 55.6 minutes on this machine
+       (``doc/failures/signoff-wall-time.rst``). The settling run's length
+       follows the shipping sequence in later work.
      - The logic bench prints its wall time and each case's, the README the
        CI wall time.
    * - R14

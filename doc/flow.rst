@@ -183,11 +183,13 @@ with its extracted parasitics:
 
 Detailed routing took 10.5 minutes of the run and the antenna pass of the
 router 3 minutes more, global routing with its repair 6.4 minutes. The whole
-sign-off of d0d6c8e, on 4 threads, gave the same figures to the last printed
-digit in a bench time of 2,084 s, sharing the machine with the other
-benches. In that run the flow started 17 minutes after the first bench,
-once every corner run of the other benches had started, and it ended last
-of the spec check's benches, three minutes after the loop bench.
+sign-off of bc39cf7, on 4 threads, gave the same figures to the last printed
+digit in a bench time of 2,358 s, sharing the machine with every other bench
+of the spec check. There the flow started 2.5 minutes after the first bench,
+once the duty runs were through, and it ended last of the spec check's
+benches, 6 minutes after the loop bench. Its detailed routing took 8.5
+minutes, 1,635 s of processor time on its 4 threads, mostly once the other
+benches had ended.
 
 Attempts
 --------

@@ -778,13 +778,14 @@ model, the ramp simulators 42 s and 45 s, and the cold start 31 s. On the
 same tree ``benches/logic.py --simulator icarus`` took 391 s. With the sign
 of the proportional path flipped, the bench reported 135 failed checks in
 147 s, and in Icarus in 226 s. In one run of ``make logic-ramp`` the ramp
-alone passed its six checks in 74 s. In the whole sign-off of d0d6c8e,
-sharing the eight cores with every other bench, the bench passed in 903 s,
-of which the build steps took 830 s summed over both workers (262 s for the
-64-lane model) and the ramp's simulators 190 s and 205 s, and under the
-planted fault it reported 135 failed checks in 436 s. That passing time is
-half of the bench's 30-minute allowance, not the third of it on a machine
-twice as slow that the bench is meant to fit. These figures come from RTL
+alone passed its six checks in 74 s. In the whole sign-off of bc39cf7,
+sharing the eight cores with every other bench, the bench passed in 751 s,
+of which the build steps took 648 s summed over both workers (286 s for the
+64-lane model) and the ramp's simulators 191 s and 222 s, and under the
+planted fault it reported 135 failed checks in 596 s, beside the model
+bench's three runs under the capacitor fault. Those times are 42% and 33%
+of the bench's 30-minute allowance, not the third of it on a machine twice
+as slow that the bench is meant to fit. These figures come from RTL
 simulation against the model.
 
 Verification

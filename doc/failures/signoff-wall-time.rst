@@ -77,3 +77,8 @@ slower, and the settling run's 0.36 s a cycle against 0.49 s is about half
 the cost at equal speed. The settling run moved its start error
 by 0.03 ps and its recovery by none; the model's recovery moved by two
 cycles, so ``model_error_pct`` went from 1.43 to 2.88% at tt.
+
+The whole ``.ci/run`` of bc39cf7 on a clean clone then took 55.6 minutes
+(3,333 s): the spec check 2,518 s and the faults check 761 s, with the
+tests beside them. Every run of the spec check had started 2.5 minutes in,
+and the flow ended last, 6 minutes after the last loop bench.

@@ -33,7 +33,7 @@ the range is −40 to 125 °C.
 ## Results
 
 Every figure below was made by one whole sign-off, `.ci/run` on a clean clone
-of commit d0d6c8e with an empty HOME, on this machine, in which `dco_core` is
+of commit bc39cf7 with an empty HOME, on this machine, in which `dco_core` is
 Magic's capacitance-only extraction of its drawing and every other block is its
 schematic. "Extracted" in the table marks the rows whose benches hold the
 drawn core, "schematic" those that hold none of it, and "model" the
@@ -50,7 +50,7 @@ transistors.
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | Loop locks on transistors (`loop.locked`) | 1 | extracted | 1 | 1 | 1 |
-| Model against transistors (`loop.model_error_pct`) | ≤ 20% | extracted and model | 1.43% | 4.19% | 3.24% |
+| Model against transistors (`loop.model_error_pct`) | ≤ 20% | extracted and model | 2.88% | 4.19% | 3.93% |
 | Analog power in lock (`loop.power_mw`) | ≤ 45 mW | extracted | 8.04 mW | 6.20 mW | 10.47 mW |
 | DCO lowest frequency, −40 / 125 °C (GHz) | ≤ 2.50 | extracted | 2.3010 / 2.2803 | 2.1800 / 2.1518 | 2.4110 / 2.4022 |
 | DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | extracted | 2.9378 / 2.9070 | 2.8672 / 2.8244 | 3.0047 / 2.9893 |
@@ -61,10 +61,10 @@ transistors.
 | Centre drift, −40 to 125 °C (no row) | | extracted | −22.5 MHz | −34.1 MHz | −10.3 MHz |
 | Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz | ≤ 2.0 ps (stretch 1.5) | model | 0.358 ps | 0.251 ps | 0.610 ps |
 | Reference spur | ≤ −40 dBc | model | −147.2 dBc | −148.2 dBc | −150.5 dBc |
-| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.20 MHz (1.88 dB) | 1.28 MHz (1.93 dB) | 0.82 MHz (2.17 dB) |
+| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.20 MHz (1.87 dB) | 1.28 MHz (1.93 dB) | 0.82 MHz (2.14 dB) |
 | Cold-start lock, band search included | ≤ 100 µs | model | 51.3 µs | 43.3 µs | 57.7 µs |
 | Cycle slips through the ramp | 0 | model | 0 | 0 | 0 |
-| Peak phase error through the ramp | ≤ 100 ps | model | 7.3 ps | 24.3 ps | 31.3 ps |
+| Peak phase error through the ramp | ≤ 100 ps | model | 7.1 ps | 19.1 ps | 32.4 ps |
 | Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.34% | 49.63 to 51.82% | 48.68 to 49.70% |
 
 The logic rows come from the logic bench (`benches/logic.py`, no corner),
@@ -91,6 +91,22 @@ at `tt_025C_1v80` under the activity of the routed netlist simulated in lock.
 The stretch rows are printed with their figures: the integrated jitter of
 0.610 ps at ff meets `jitter_stretch` (1.5 ps) and misses `jitter_goal`
 (0.5 ps), which gates nothing.
+
+Against the run of d0d6c8e, the figures of the dco, duty, logic and flow
+benches, the analog power, and the model's jitter, spur and lock times are
+the same to the digits printed here. The model's bandwidth moved by at most
+0.4% (ff), its peaking at ff from 2.17 to 2.14 dB, its peak phase error
+through the ramp from 7.3 to 7.1 ps at tt, from 24.3 to 19.1 ps at ss and
+from 31.3 to 32.4 ps at ff, and `model_error_pct` from 1.43 to 2.88% at tt
+and from 3.24 to 3.93% at ff. The oscillator's runs now use KLU
+(`doc/failures/signoff-wall-time.rst`), and the model parameters of the ff
+model bench differed from those of the default solver by at most 6e-9 of
+their value; on the same model code the two parameter files alone gave
+bandwidths 0.4% apart and ramp peaks 1.1 ps apart at ff, because a seeded
+noisy run of the bang-bang loop meets another sequence of decisions after
+any change. The settling run, without the dac bridges that nothing read,
+moved its start error by 0.03 ps at tt and the model's recovery by two
+cycles.
 
 Against the run of e2d7338, the model's bandwidth moved by −1.0% at tt, −0.7%
 at ss and +0.1% at ff, because the model now takes the −3 dB corner of its
@@ -178,8 +194,9 @@ capacitors grew from 9.9 to 11.0 µm, the acquisition plates shrank from 2.5
 to 2.35 µm and the centring capacitor from 20.81 to 20.35 µm. The table
 holds the schematic (whole sign-off of fcf5217), the first extraction before
 those changes (`signoff sim signoff/pucon.toml dco --corner tt` only) and the
-core as built (the `.ci/run` of e2d7338, whose DCO figures the run of
-d0d6c8e above repeats; its bandwidth predates the model's move to SciPy).
+core as built (the `.ci/run` of e2d7338, whose DCO figures and power the run
+of bc39cf7 above repeats; its bandwidth predates the model's move to SciPy,
+and its model agreement the settling deck's change in bc39cf7).
 
 | Figure, tt | Schematic | Extracted, first | Extracted, as built |
 |---|---|---|---|
@@ -232,10 +249,10 @@ sign-off prints its own verdict:
 
 ## The loop bench
 
-The whole transistor deck, with the extracted core, costs 48.1, 43.4 and
-47.5 s of ngspice's transient analysis time a reference cycle at tt, ss and
-ff (the loop bench's `seconds_per_cycle` in the run of the results above,
-with the other benches sharing the machine), so the loop bench uses the
+The whole transistor deck, with the extracted core and on KLU, costs 31.0,
+29.2 and 32.2 s of ngspice's transient analysis time a reference cycle at
+tt, ss and ff (the loop bench's `seconds_per_cycle` in the run of the
+results above, with the other benches sharing the machine), so the loop bench uses the
 two-run form that the specification allows, and each of its figures names
 its run. Both runs start
 from the preset codes that the bench finds from its own DCO runs at the
@@ -276,23 +293,33 @@ function and device noise, and the delay and jitter of the buffers, dividers
 and detector, writes them into the run folder as the model's parameter file,
 and runs the model (`doc/model.rst`).
 
-Wall times of the benches in that whole sign-off (8 cores, every bench and
-corner sharing them). The whole `.ci/run` took 77 minutes (4,622 s) from its
-start, over the 60 minutes that CI is kept to; the sign-off's spec check took
-3,120 s and its faults check 1,254 s, and the tests before them 164 s. The
-settling runs and the transistor runs of the loop bench, and the model bench
-run again under the planted capacitor fault, are most of it. The settling
-run's length is later work (finding R13 of `doc/design_review.rst`).
+Wall times in that whole sign-off, on this machine's 8 cores. The whole
+`.ci/run` took 55.6 minutes (3,333 s) from its start, under the 60 minutes
+that CI is kept to: a minute to install and build, the sign-off's spec check
+2,518 s and its faults check 761 s. The tests ran beside the sign-off
+(pytest 767 s, sharing the cores). `signoff run -j 24` started every bench
+run of the spec check within 2.5 minutes, once its 48 duty runs were
+through, and every run then shared the cores with all the others, so a
+bench's wall time here is two to five times its time alone: run alone at
+one corner, the loop bench took 1,016 s at tt, the model bench 324 s at ff
+and the dco bench 315 s at tt and −40 °C
+(`doc/failures/signoff-wall-time.rst`, which also says what took the time
+before). The settling run's length is later work (finding R13 of
+`doc/design_review.rst`).
 
 | Bench | Wall time | What dominates |
 |---|---|---|
-| `loop` (`seconds`), tt / ss / ff | 1,956 / 1,902 / 2,020 s | the settling run's 2,053 cycles (1,420 / 1,377 / 1,458 s, 0.66 to 0.70 s a cycle) beside the transistor run's ten cycles (1,102 / 994 / 1,148 s) |
-| `model` (`seconds`), tt / ss / ff | 1,535 / 1,523 / 1,311 s | the DCO noise estimate's kicked transients of the extracted core; the block runs go three at a time |
-| `dco`, one temperature (`seconds`) | 821 to 1,030 s | the anchoring transients |
-| `flow` (`bench time`) | 2,084 s | detailed routing on 4 threads; the sign-off started it 17 minutes after the first bench, and it ended last, three minutes after the loop bench |
-| `logic` (`bench time`) | 903 s | the temperature ramp's 800,000 cycles in Verilator (190 s and 205 s), beside the other benches |
+| `loop` (`seconds`), tt / ss / ff | 1,966 / 1,921 / 2,053 s | the DCO runs for the preset codes, beside the detector's, then the settling run's 2,053 cycles (907 / 891 / 870 s, 0.42 to 0.43 s of processor a cycle) beside the transistor run's ten cycles (921 / 859 / 907 s) |
+| `model` (`seconds`), tt / ss / ff | 1,220 / 1,235 / 1,318 s | the DCO noise estimate's kicked transients of the extracted core, beside the tuning and block runs |
+| `dco`, one temperature (`seconds`) | 1,544 to 1,610 s | the AC sweep and the anchoring transients at both temperatures |
+| `flow` (`bench time`) | 2,358 s | global and detailed routing on 4 threads; it started 2.5 minutes after the first bench and ended last, 6 minutes after the loop bench |
+| `logic` (`bench time`) | 751 s | the Verilator builds (648 s summed over both workers, 286 s for the 64-lane model) and the temperature ramp's 800,000 cycles (191 s and 222 s) |
 | `core` of `signoff/dco_core.toml`, one temperature | about 3 s | |
-| the three planted faults of `signoff/pucon.toml`, after the benches | 1,254 s | the model bench again at three corners |
+| the three planted faults of `signoff/pucon.toml`, after the benches | 761 s | the model bench again at three corners (717 to 748 s), beside the faulted logic bench (596 s) |
+
+The logic bench took 42% of its 30-minute allowance here, and 33% under its
+planted fault, so on a machine twice as slow and as busy it would not fit
+in a third of its allowance, though it would finish inside it.
 
 ## Repository
 
