@@ -392,20 +392,17 @@ def ramps(params, cycles=RAMP_CYCLES, error=RAMP_ERROR, workers=RAMP_WORKERS):
     ends = ((cold, hot), (hot, cold))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         calibrated = [pool.submit(ramp, params, start, stop, cycles=cycles) for start, stop in ends]
-        wrong = []
+        jobs = []
         for (start, stop), job in zip(ends, calibrated):
+            jobs.append((f"{start:g} to {stop:g} C, R calibrated", job))
             up, down = job.result()["ratio"]
             for sign in (+1, -1):
                 factor = 1 + sign * error
                 word = ctrl.recentre_word(int(round(up * factor * 1024)), int(round(down * factor * 1024)))
                 resets = {"CTRL_RESET": ctrl.ctrl_word(mode=0, cal_en=0), "RECENTRE_RESET": word}
-                wrong.append(pool.submit(ramp, params, start, stop, resets, cycles=cycles))
-        results = []
-        for index, (start, stop) in enumerate(ends):
-            results.append(dict(calibrated[index].result(), case=f"{start:g} to {stop:g} C, R calibrated"))
-            for offset, sign in enumerate((+1, -1)):
-                results.append(dict(wrong[2 * index + offset].result(),
-                                    case=f"{start:g} to {stop:g} C, R {sign * error:+.0%}"))
+                jobs.append((f"{start:g} to {stop:g} C, R {sign * error:+.0%}",
+                             pool.submit(ramp, params, start, stop, resets, cycles=cycles)))
+        results = [dict(job.result(), case=case) for case, job in jobs]
     return results
 
 

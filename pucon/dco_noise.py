@@ -570,12 +570,12 @@ def device_densities(points_noise, points):
     return white, flicker, low_white
 
 
-def sign_devices(white, flicker, low_white, cards, cells):
+def sign_devices(white, flicker, low_white, cells, top):
     """The devices whose noise at offset matters, for which the sign of the
-    transfer is injected, and the terminals of each."""
+    transfer is injected, and the terminals of each. top holds the deck's
+    top-level instances (top_instances)."""
     slow = {device: flicker[device] + low_white[device] for device in flicker}
     largest = max(float(np.max(values)) for values in slow.values())
-    top = top_instances("\n".join(cards))
     chosen, terminals = [], []
     for device, values in slow.items():
         if largest > 0 and np.max(values) >= SIGN_SHARE * largest:
@@ -612,6 +612,7 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
     times = kick_times(period, kicks)
     end = times[-1] + (SPACING + 1.0 / kicks) * period
     stop = end + period
+    top = top_instances("\n".join(cards))
 
     # The noise run is short beside the two kicked runs, and the sign injections, which need its
     # densities, follow it in parts while the kicked runs go on. Each ngspice keeps one thread.
@@ -620,7 +621,7 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
         minus = pool.submit(kicked_run, cards, folder / "minus", times, -KICK_CHARGE, stop)
         points_noise = noise_run(cards, folder / "noise", bias, [dco.F_AC, OFFSET])
         white, flicker, low_white = device_densities(points_noise, points)
-        chosen, terminals = sign_devices(white, flicker, low_white, cards, cells)
+        chosen, terminals = sign_devices(white, flicker, low_white, cells, top)
         signs = {}
         if chosen:
             unique, columns = shared_injections(terminals)
@@ -637,7 +638,6 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
     isf = per_coulomb * q_max
     isf_rms, isf_dc = isf_statistics(phases, isf)
 
-    top = top_instances("\n".join(cards))
     roles = {device: source_in(device, cells, top) for device in white}
     totals = source_levels(phases, per_coulomb, bias_phases, white, flicker, signs, low_white, roles=roles)
     silent = [name for name, (level, flick) in totals.items() if not level > 0 and flick > 0]
