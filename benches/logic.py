@@ -27,6 +27,9 @@ CASES = [
     ("relock", 2),
     ("mean_code", 2),
     ("monitor_detect", 8),
+    ("stuck_detector", 8),
+    ("frequency_loss", 7),
+    ("calibration_rail", 2),
     ("twin_closed_loop", 2),
     ("temperature_ramp", 2),
 ]
@@ -414,6 +417,13 @@ def main(argv=None):
     detect = results.get("monitor_detect", {"complete": False})
     if detect["complete"] and "detect_us_worst" in detect["figures"]:
         figures["monitor_detect_us"] = detect["figures"]["detect_us_worst"]
+    # times to the fall of locked on a real loss, printed without a row of their own
+    stuck = results.get("stuck_detector", {"complete": False})
+    if stuck["complete"] and "stuck_detect_us_worst" in stuck["figures"]:
+        figures["stuck_detect_us"] = stuck["figures"]["stuck_detect_us_worst"]
+    loss = results.get("frequency_loss", {"complete": False})
+    if loss["complete"]:
+        figures.update({name: value for name, value in loss["figures"].items() if name.startswith("loss_us_")})
     if all(name in results and results[name]["complete"] for name, _ in CASES):
         figures["monitor_false_flags"] = sum(result["figures"]["false_flags"] for result in results.values())
     if unknowns is not None:

@@ -35,13 +35,24 @@ class Recorder:
         self.lines = []
         self.expected = []
         self.count = 0
+        self.first = None
 
     def edge(self, early, count):
-        edges = int(count) - self.count
+        # The testbench puts a line's feedback edges between the falling edge before its rising
+        # edge and that rising edge, and the monitor counts them at the falling edge after it, so
+        # the count that this edge brings holds the edges of the line before. The feedback counter
+        # starts with the first line, so counts run from the first edge's, while the twin is
+        # still in its reset synchroniser.
+        if self.first is None:
+            self.first = int(count)
+        count = int(count) - self.first
+        edges = count - self.count
         if not 0 <= edges <= MAX_EDGES:
             raise ActivityError(f"{edges} feedback edges in one reference cycle")
-        self.count = int(count)
-        self.lines.append((1, int(bool(early)), edges) + IDLE_BUS)
+        self.count = count
+        if self.lines:
+            self.lines[-1] = self.lines[-1][:2] + (edges,) + self.lines[-1][3:]
+        self.lines.append((1, int(bool(early)), 0) + IDLE_BUS)
         codes = self.twin.edge(early, count)
         self.expected.append(outputs(self.twin.ctrl))
         return codes

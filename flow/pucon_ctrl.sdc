@@ -36,7 +36,7 @@ proc port_reference {cells} {
 }
 set apb_in_reference [port_reference {state[0]*}]
 set apb_out_reference [port_reference pready*]
-set early_reference [port_reference early_last*]
+set early_reference [port_reference lock_detect.early_last*]
 set bank_reference [port_reference {trk[0]*}]
 
 # The APB requester is a register on clk_ref in the SoC, and its clock-to-output and
@@ -67,10 +67,10 @@ set_input_delay 0 -clock clk_ref [get_ports rst_n]
 set_max_delay -ignore_clock_latency [expr 0.4 * $period] -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# crossings, the Gray count and the loss flag into clk_ref
+# crossings, the Gray count and the loss flag into clk_ref, the count's first flop on the falling edge
 # a bound, not a false path: Gray bits that all land within 40% of a period leave one bit in flight, so a sample is off by one count at most
-set_max_delay -ignore_clock_latency [expr 0.4 * $period] -from [get_clocks fb_clk] -to [get_cells {gray_meta* lost_sync*}]
-set_false_path -hold -from [get_clocks fb_clk] -to [get_cells {gray_meta* lost_sync*}]
+set_max_delay -ignore_clock_latency [expr 0.4 * $period] -from [get_clocks fb_clk] -to [get_cells {monitor.gray_meta* monitor.lost_sync*}]
+set_false_path -hold -from [get_clocks fb_clk] -to [get_cells {monitor.gray_meta* monitor.lost_sync*}]
 
 # the reference phase into the feedback counter's own synchroniser
 set_max_delay -ignore_clock_latency [expr 0.4 * $period] -from [get_clocks clk_ref] -to [get_cells feedback.phase_sync*]

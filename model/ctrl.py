@@ -1,5 +1,8 @@
 import math
 
+from model.lock_detect import LockDetect
+from model.monitor import FREQ_PERIOD, Monitor, binary, gray, signed
+
 # sequencer states
 OFF, SETTLE, SEARCH, ACQUIRE, TRACK1, TRACK2, RECENTRE, CALIBRATE, MANUAL, FAIL = range(10)
 STATE_NAMES = ["OFF", "SETTLE", "SEARCH", "ACQUIRE", "TRACK1", "TRACK2", "RECENTRE", "CALIBRATE", "MANUAL", "FAIL"]
@@ -15,7 +18,7 @@ CTRL_MASK = 0x000000FF
 GAINS_MASK = 0x0FFFFFFF
 PRESET_MASK = 0x007F7F7F
 RECENTRE_MASK = 0xFFFFFFFF
-LOCKCFG_MASK = 0x3FFF3F3F
+LOCKCFG_MASK = 0x3F0F3F3F
 SEARCH_MASK = 0x000000FF
 
 # shipping defaults, a cold start
@@ -29,7 +32,11 @@ GEAR1_KI_LOG2 = 3
 GEAR1_CYCLES = 2048
 PRESET_DEFAULT = (32 << 16) | (32 << 8) | 40
 RATIO_DEFAULT = 28 << 10
-LOCKCFG_DEFAULT = (8 << 24) | (3 << 20) | (4 << 16) | (2 << 8) | 8
+# LOSS_RUN in 16 cycles: 640 equal decisions in a row lose lock, and writes outside 24 to 48
+# are refused
+LOSS_RUN_DEFAULT = 40
+LOSS_RUN_LOW, LOSS_RUN_HIGH = 24, 48
+LOCKCFG_DEFAULT = (8 << 24) | (4 << 16) | (LOSS_RUN_DEFAULT << 8) | 8
 SEARCH_DEFAULT = 46
 BIAS_CYCLES = 160
 
@@ -53,7 +60,6 @@ CAL_SETTLE, CAL_AVERAGE = 512, 256
 RECENTRE_WINDOW = range(RECENTRE_CYCLES // 2 - 1, RECENTRE_CYCLES - 1)
 CAL_WINDOW = range(CAL_SETTLE - 1, CAL_SETTLE + CAL_AVERAGE - 1)
 CAL_LOW, CAL_HIGH = 4 << 10, 60 << 10
-FREQ_PERIOD = 1 << 14
 
 
 def kp_fields(kp_log2):
@@ -97,24 +103,6 @@ def recentre_word(ratio_up=RATIO_DEFAULT, ratio_down=RATIO_DEFAULT):
 
 GAINS_DEFAULT = gains_word()
 RECENTRE_DEFAULT = recentre_word()
-
-
-def gray(value):
-    return value ^ (value >> 1)
-
-
-def binary(code):
-    value = code
-    shift = 1
-    while shift < 16:
-        value ^= value >> shift
-        shift <<= 1
-    return value
-
-
-def signed(value, bits):
-    value &= (1 << bits) - 1
-    return value - (1 << bits) if value >> (bits - 1) else value
 
 
 def clamp(value, low, high):
@@ -197,12 +185,7 @@ class Ctrl:
         self.acq_integral = min(preset_acq, 63) << 10
         self.sd_acc = 0
 
-        self.early_last = 0
-        self.window = 0
-        self.changes = 0
-        self.in_range = 1
-        self.good_windows = 0
-        self.bad_windows = 0
+        self.lock = LockDetect()
         self.acq_mark = 0
         self.gap_mark = 0
         self.gap_last = 0
@@ -225,15 +208,7 @@ class Ctrl:
         self.sum = 0
         self.step_pending = 0
 
-        self.gray_meta = 0
-        self.gray_sync = 0
-        self.ref_count = 0
-        self.d0 = 0
-        self.armed = 0
-        self.mon_flag = 0
-        self.ref_lost = 0
-        self.freq_mark = 0
-        self.freq_err = 0
+        self.monitor = Monitor()
 
         self.prdata = 0
         self.pready = 0
@@ -262,13 +237,42 @@ class Ctrl:
     def ratio_down(self):
         return self.recentre >> 16
 
+    # the monitor's registers, under their RTL names
     @property
     def fb_sync(self):
-        return binary(self.gray_sync)
+        return self.monitor.fb_sync
 
     @property
     def slip(self):
-        return signed(self.fb_sync - self.ref_count - self.d0, 16)
+        return self.monitor.slip
+
+    @property
+    def mon_flag(self):
+        return self.monitor.mon_flag
+
+    @property
+    def ref_lost(self):
+        return self.monitor.ref_lost
+
+    @property
+    def gray_sync(self):
+        return self.monitor.gray_sync
+
+    @property
+    def ref_count(self):
+        return self.monitor.ref_count
+
+    @property
+    def d0(self):
+        return self.monitor.d0
+
+    @property
+    def freq_err(self):
+        return self.monitor.freq_err
+
+    @property
+    def early_last(self):
+        return self.lock.early_last
 
     def status(self):
         return ((self.losses << 16) | (self.retries << 10) | (self.relock << 9) | (self.ref_lost << 8)
@@ -302,13 +306,17 @@ class Ctrl:
         return 0
 
     @staticmethod
-    def bus_error(address, write):
+    def bus_error(address, write, data=0):
         word = address >> 2
-        return (address & 3) != 0 or word > 10 or (write and word >= 6)
+        if (address & 3) != 0 or word > 10 or (write and word >= 6):
+            return True
+        return bool(write and address == LOCKCFG and not LOSS_RUN_LOW <= (data >> 8) & 0x3F <= LOSS_RUN_HIGH)
 
     # One call is one rising edge of clk_ref, with the levels just before it.
-    # fb_count is the feedback domain's binary count since reset. The twin assumes
-    # a running reference, so the reference-loss detector of that domain stays clear.
+    # fb_count is the feedback domain's binary count since reset at the falling
+    # edge of clk_ref before this edge, where the monitor samples it. The twin
+    # assumes a running reference, so the reference-loss detector of that domain
+    # stays clear.
     def step(self, early, fb_count, rst_n=1, psel=0, penable=0, pwrite=0, paddr=0, pwdata=0):
         if not rst_n:
             self.reset()
@@ -338,8 +346,10 @@ class Ctrl:
         count = self.count
         locked = self.locked
         e = 1 if early else -1
-        fb_sync = binary(self.gray_sync)
-        gap = (fb_sync - self.ref_count) & 0xFFFF
+        monitor = self.monitor
+        mon_flag = monitor.mon_flag
+        gap = monitor.gap
+        fb_sync = monitor.fb_sync
 
         # apb
         write = psel and penable and self.pready and pwrite and not self.pslverr
@@ -359,11 +369,7 @@ class Ctrl:
         integral_next = self.integral
         acq_integral_next = self.acq_integral
         sd_acc_next = 0
-        window_next = self.window
-        changes_next = self.changes
-        in_range_next = self.in_range
-        good_next = self.good_windows
-        bad_next = self.bad_windows
+        window_clear = 0
         acq_mark_next = self.acq_mark
         acq_window_sum_next = 0
         acq_strayed_next = 0
@@ -390,18 +396,13 @@ class Ctrl:
         load_trk = -1
         step_up = -1
 
-        # lock window
-        window_end = self.window == 63
-        changes_total = self.changes + (early ^ self.early_last)
-        margin = lockcfg >> 24
-        in_range_total = self.in_range and margin <= self.trk_code <= 64 - margin
-        if window_end:
-            window_next, changes_next, in_range_next = 0, 0, 1
-        else:
-            window_next, changes_next, in_range_next = self.window + 1, changes_total, int(in_range_total)
-        good = changes_total >= (lockcfg & 0x3F) and in_range_total
-        bad = changes_total < ((lockcfg >> 8) & 0x3F)
-        rail = self.trk_code == 0 or self.trk_code == CODE_TOP
+        # lock detector
+        lock = self.lock
+        lock.decide(early, self.trk_code, lockcfg)
+        window_end = lock.window_end
+        changes_total = lock.changes_total
+        rail = lock.rail
+        lost = locked and (lock.one_sided or mon_flag)
 
         # sequencer
         if restart:
@@ -435,29 +436,28 @@ class Ctrl:
             else:
                 kp = kp_value((gains >> 8) & 7, (gains >> 11) & 1)
                 ki = ki_value((gains >> 12) & 15)
-            # a step decided on the last edge moves I by its ratio on this one
+            # a step decided on the last edge moves I by its ratio on this one, if the code moves
             moved = 0
             if self.step_pending:
-                moved = -ratio_up if self.direction_up else ratio_down
+                if self.direction_up:
+                    moved = -ratio_up if self.acq_code < CODE_TOP else 0
+                else:
+                    moved = ratio_down if self.acq_code > 0 else 0
             integral_next = clamp(self.integral + e * ki + moved, 0, INTEGRAL_TOP)
             base = integral_next
             whole = base >> 10
 
             if state == TRACK2:
                 count_next = 0 if locked else count + 1
-                if window_end:
-                    good_next = min(self.good_windows + 1, 15) if good else 0
-                    bad_next = min(self.bad_windows + 1, 15) if bad else 0
-                if (rail or (not locked and count == ACQUIRE_CYCLES - 1)
-                        or (locked and ((window_end and bad and self.bad_windows + 1 >= (lockcfg >> 20) & 15)
-                                        or self.mon_flag))):
+                if rail or (not locked and count == ACQUIRE_CYCLES - 1) or lost:
                     lose = 1
-                elif window_end and good and not locked and self.good_windows + 1 >= (lockcfg >> 16) & 15:
+                elif lock.lock_ready and not locked:
                     locked_next = 1
                 elif locked and cal_en and not self.cal_done:
+                    # away from an acquisition rail first
                     state_next = CALIBRATE
                     second_next = 0
-                    step_up = int(whole >= 32)
+                    step_up = int(self.acq_code == 0 or (self.acq_code < CODE_TOP and whole >= 32))
                 elif recentre_en and whole > 32 + half and self.acq_code < CODE_TOP:
                     state_next = RECENTRE
                     step_up = 1
@@ -466,13 +466,13 @@ class Ctrl:
                     step_up = 0
             elif state == TRACK1:
                 count_next = count + 1
-                if (window_end and good and not gear1_fixed) or count + 1 >= gear1_cycles:
+                if (window_end and lock.good and not gear1_fixed) or count + 1 >= gear1_cycles:
                     state_next = TRACK2
             elif state == RECENTRE:
                 count_next = count + 1
                 if count in RECENTRE_WINDOW:
                     sum_next = self.sum + base
-                if rail or (locked and self.mon_flag):
+                if rail or lost:
                     lose = 1
                 elif count == RECENTRE_CYCLES - 1:
                     mean = (self.sum >> 7) & 0xFFFF
@@ -493,7 +493,7 @@ class Ctrl:
                 count_next = count + 1
                 if count in CAL_WINDOW:
                     sum_next = self.sum + base
-                if locked and self.mon_flag:
+                if lost:
                     lose = 1
                 elif count == CAL_SETTLE + CAL_AVERAGE - 1:
                     mean = (self.sum >> 8) & 0xFFFF
@@ -563,7 +563,7 @@ class Ctrl:
                     acq_window_sum_next = 0
                     acq_strayed_next = 0
                     count_next = 0
-                    window_next, changes_next, in_range_next = 0, 0, 1
+                    window_clear = 1
                 elif timeout:
                     state_next = FAIL
                     cal_fail_next = 1
@@ -667,10 +667,9 @@ class Ctrl:
             acq_integral_next = CENTRE
             integral_next = CENTRE
             load_trk = 32
-        if state_next != state:
+        fresh = state_next != state
+        if fresh:
             count_next = 0
-            window_next, changes_next, in_range_next = 0, 0, 1
-            good_next = bad_next = 0
             if state_next == ACQUIRE:
                 acq_mark_next = acq_integral_next >> 10
         if locked_next:
@@ -687,26 +686,12 @@ class Ctrl:
 
         # apb read side, from the registers before this edge
         setup = psel and not penable
-        error = setup and self.bus_error(paddr, pwrite)
+        error = setup and self.bus_error(paddr, pwrite, pwdata)
         self.prdata = self.read(paddr) if setup and not pwrite and not error else 0
         self.pready = 1 if setup else 0
         self.pslverr = 1 if error else 0
 
-        # monitor
-        lock_rise = locked_next and not locked
-        if lock_rise:
-            self.d0 = (fb_sync - self.ref_count) & 0xFFFF
-            self.mon_flag = 0
-            self.armed = 1
-            self.ref_lost = 0
-        elif self.armed and not -2 < signed(fb_sync - self.ref_count - self.d0, 16) < 2:
-            self.mon_flag = 1
-        if self.ref_count & (FREQ_PERIOD - 1) == FREQ_PERIOD - 1:
-            self.freq_err = ((fb_sync - self.freq_mark) & 0xFFFF) - FREQ_PERIOD
-            self.freq_mark = fb_sync
-        self.ref_count = (self.ref_count + 1) & 0xFFFF
-        self.gray_sync = self.gray_meta
-        self.gray_meta = gray(fb_count & 0xFFFF)
+        monitor.commit(fb_count, locked_next and not locked)
 
         # apb writes take precedence over the calibration's own update
         if write:
@@ -736,16 +721,11 @@ class Ctrl:
         self.integral = integral_next
         self.acq_integral = acq_integral_next
         self.sd_acc = sd_acc_next
-        self.early_last = early
-        self.window = window_next
-        self.changes = changes_next
-        self.in_range = in_range_next
-        self.good_windows = good_next
-        self.bad_windows = bad_next
+        lock.commit(early, window_clear, state == TRACK2 and enable and not manual and not restart, fresh)
         self.acq_mark = acq_mark_next
         self.acq_window_sum = acq_window_sum_next
         self.acq_strayed = acq_strayed_next
-        if window_next == 0:
+        if lock.window == 0:
             self.gap_mark = gap
         self.gap_last = gap
         self.phase = phase_next

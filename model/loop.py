@@ -5,6 +5,9 @@ import numpy as np
 
 from model.params import T_REF
 
+# the controller's monitor samples the feedback count at the falling edge of the reference
+HALF_PERIOD = T_REF / 2
+
 
 @dataclass
 class Trace:
@@ -33,7 +36,8 @@ def close(plant, controller, cycles, temp, shift=None, record=True, watch=None):
     The codes that the controller gives at edge k act over cycle k. The
     sample that the plant takes at edge k reaches the controller at edge
     k + delay_cycles, which is the BBPD's falling-edge latch for a delay of
-    one. temp is a number or a function of the cycle, shift a dict of
+    one, and the feedback count at the falling edge of cycle k reaches it
+    at edge k + 1. temp is a number or a function of the cycle, shift a dict of
     reference phase steps {cycle: seconds}, each moving the reference edge
     that ends that cycle and every later one. watch(k,
     cycle, controller) may return True to stop the run early."""
@@ -54,9 +58,10 @@ def close(plant, controller, cycles, temp, shift=None, record=True, watch=None):
             for name, value in (("error", cycle.error), ("output", cycle.output), ("pvt", pvt), ("acq", acq),
                                 ("trk", trk), ("early", cycle.early), ("count", cycle.count)):
                 kept[name].append(np.broadcast_to(value, (plant.lanes,)).copy())
+        half = edges + np.sum(cycle.times < HALF_PERIOD, axis=1)
         edges = edges + cycle.count
         samples.append(cycle.early)
-        pvt, acq, trk = (np.asarray(c) for c in controller.edge(samples[0], edges))
+        pvt, acq, trk = (np.asarray(c) for c in controller.edge(samples[0], half))
         last = k + 1
         if watch is not None and watch(k, cycle, controller):
             break
@@ -120,7 +125,7 @@ class SingleLoop:
             if k in shift:
                 plant.shift_reference(shift[k])
             result = plant.step(pvt, acq, trk, temp(k))
-            early, count, _, error, _, output = result
+            early, count, times, error, _, output = result
             if record:
                 error_list.append(error)
                 output_list.append(output)
@@ -129,9 +134,12 @@ class SingleLoop:
                 trk_list.append(trk)
                 early_list.append(early)
                 count_list.append(count)
+            half = edges
+            for time in times:
+                half += time < HALF_PERIOD
             edges += count
             samples.append(early)
-            pvt, acq, trk = controller.edge(samples[0], edges)
+            pvt, acq, trk = controller.edge(samples[0], half)
             done = k + 1
             if watch is not None and watch(k, result, controller):
                 break

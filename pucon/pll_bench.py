@@ -17,6 +17,7 @@ import numpy as np
 from model import ctrl
 from model import params as parameters
 from model import run as model_run
+from model.loop import HALF_PERIOD
 from model.params import F_DCO
 from model.plant import SinglePlant
 from pucon import blocks, dco, dco_noise, loop
@@ -173,8 +174,7 @@ def settle_resets(presets, gains=model_run.GEAR2):
         "GAINS_RESET": ctrl.gains_word(kp2=gains[0], ki2=gains[1], gear1_cycles=0),
         "PRESET_RESET": ctrl.preset_word(presets.pvt, presets.acq, presets.trk),
         "RECENTRE_RESET": ctrl.RECENTRE_DEFAULT,
-        # no loss test, since gear 2 needs about 300 cycles to take out 20 ps
-        "LOCKCFG_RESET": ctrl.LOCKCFG_DEFAULT & ~(0x3F << 8),
+        "LOCKCFG_RESET": ctrl.LOCKCFG_DEFAULT,
         "SEARCH_RESET": ctrl.SEARCH_DEFAULT,
         "BIAS_CYCLES": SETTLE_BIAS_CYCLES,
     }
@@ -272,11 +272,12 @@ def wrapper_twin_codes(params, temp, presets, start_error, offset, cycles=TRANSI
     for _ in range(cycles):
         pvt, acq, trk = twin.pvt_code, twin.acq_code, twin.trk_code
         codes.append(int(trk))
-        early, count, _, error, _, _ = plant.step(pvt, acq, trk, temp)
+        early, count, times, error, _, _ = plant.step(pvt, acq, trk, temp)
         errors.append(error)
+        half = edges + sum(time < HALF_PERIOD for time in times)
         edges += count
         samples.append(early)
-        edge(samples[0], edges, False)
+        edge(samples[0], half, False)
     return np.array(codes), np.array(errors)
 
 
@@ -369,6 +370,14 @@ def model_bench(corner, folder):
     figures.update({
         "peaking_db": result["peaking_db"],
         "calibration_peak_ps": result["calibration_peak_ps"],
+        "lock_drops": result["lock_drops"],
+        "ramp_lock_drops": result["ramp_lock_drops"],
+        "longest_run_cycles": result["longest_run"],
+        "loss_run_cycles": result["loss_run"],
+        "loss_run_margin": result["loss_run_margin"],
+        "jitter_linear_ps": result["jitter_linear_ps"],
+        "jitter_time_domain_ps": result["jitter_time_domain_ps"],
+        "jitter_time_domain_edges_ps": result["jitter_time_domain_edges_ps"],
         "bandwidth_linear_mhz": result["bandwidth_linear_mhz"],
         "detector_jitter_ps": result["detector_jitter_ps"],
         "loop_delay_cycles": params.loop.delay_cycles,

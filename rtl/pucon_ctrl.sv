@@ -3,7 +3,7 @@ module pucon_ctrl #(
     parameter logic [31:0] GAINS_RESET    = 32'h0800_328d,
     parameter logic [31:0] PRESET_RESET   = 32'h0020_2028,
     parameter logic [31:0] RECENTRE_RESET = 32'h7000_7000,
-    parameter logic [31:0] LOCKCFG_RESET  = 32'h0834_0208,
+    parameter logic [31:0] LOCKCFG_RESET  = 32'h0804_2808,
     parameter logic [31:0] SEARCH_RESET   = 32'h0000_002e,
     parameter int          BIAS_CYCLES    = 160
 ) (
@@ -72,6 +72,10 @@ module pucon_ctrl #(
   localparam logic [13:0] CAL_LAST        = 14'd767;
   localparam logic signed [17:0] CAL_LOW  = 18'sd4096;
   localparam logic signed [17:0] CAL_HIGH = 18'sd61440;
+  // LOSS_RUN, in 16 cycles: above the longest run of equal decisions that a locked loop makes
+  // at any corner, and short enough that a stuck detector loses lock within 10 us
+  localparam logic [5:0]  LOSS_RUN_LOW  = 6'd24;
+  localparam logic [5:0]  LOSS_RUN_HIGH = 6'd48;
 
   // Steps of the band search after a count of A or B, on the phase counter: the error, the
   // magnitude with the step, the dividend, 21 quotient bits, and the new PVT code on the same
@@ -111,15 +115,6 @@ module pucon_ctrl #(
     limited = limit_code(code, PVT_TOP);
     return {~(4'b1111 << limited[6:4]), limited[3:0]};
   endfunction
-
-  // each bit its own reduction, so that the conversion is a tree and not a chain of 15 gates
-  function automatic logic [15:0] gray_to_binary(input logic [15:0] gray);
-    logic [15:0] value;
-    for (int i = 0; i < 16; i++)
-      value[i] = ^(gray >> i);
-    return value;
-  endfunction
-
 
   // acquisition bank code one step past the whole part of the integral moved a quarter code up or
   // down, from its upper byte, the same as the saturating add and the floor
@@ -170,19 +165,11 @@ module pucon_ctrl #(
   logic [15:0] acq_integral, acq_integral_next;
   logic [9:0]  sd_acc, sd_acc_next;
 
-  // lock windows
-  logic        early_last;
-  logic [5:0]  window, window_next;
-  logic [6:0]  changes, changes_next;
-  logic        in_range, in_range_next;
-  logic [3:0]  good_windows, good_next;
-  logic [3:0]  bad_windows, bad_next;
+  // acquisition settling
   logic [5:0]  acq_mark, acq_mark_next;
   logic [12:0] acq_window_sum, acq_window_sum_next;
   logic        acq_strayed, acq_strayed_next;
   logic [12:0] acq_total_up, acq_total_down;
-  logic [15:0] gap;
-  logic        slipped;
   logic [15:0] fb_last, fb_target;
   logic [15:0] fb_moved;
   logic        gap_ok;
@@ -209,14 +196,9 @@ module pucon_ctrl #(
   // monitor
   logic [15:0] fb_gray;
   logic        fb_ref_lost;
-  logic [15:0] gray_meta, gray_sync;
   logic [15:0] fb_sync;
-  logic [15:0] ref_count;
-  logic [15:0] d0;
-  logic        armed;
+  logic        ref_phase;
   logic        ref_lost;
-  logic [1:0]  lost_sync;
-  logic [15:0] freq_mark;
   logic [16:0] freq_err;
   logic signed [15:0] slip;
   logic        lock_rise;
@@ -243,8 +225,8 @@ module pucon_ctrl #(
   logic       enable, warm, manual, cal_en, recentre_en, gear1_fixed;
   logic [11:0] gear1_cycles;
   logic [15:0] ratio_up, ratio_down;
-  logic [5:0]  lock_changes, loss_changes, margin;
-  logic [3:0]  lock_windows, loss_windows;
+  logic [5:0]  lock_changes, loss_run, margin;
+  logic [3:0]  lock_windows;
   logic [6:0]  preset_pvt, preset_acq, preset_trk;
   logic [5:0]  ratio_wide;
   logic [6:0]  window_half;
@@ -259,9 +241,8 @@ module pucon_ctrl #(
   assign gear1_cycles = gains[27:16];
   assign recentre     = {ratio_down, ratio_up};
   assign lock_changes = lockcfg[5:0];
-  assign loss_changes = lockcfg[13:8];
+  assign loss_run     = lockcfg[13:8];
   assign lock_windows = lockcfg[19:16];
-  assign loss_windows = lockcfg[23:20];
   assign margin       = lockcfg[29:24];
   assign preset_pvt   = limit_code(preset[6:0], PVT_TOP);
   assign preset_acq   = limit_code(preset[14:8], CODE_TOP);
@@ -271,20 +252,29 @@ module pucon_ctrl #(
   assign ratio_wide   = (ratio_up[15:10] > ratio_down[15:10]) ? ratio_up[15:10] : ratio_down[15:10];
   assign window_half  = (7'(ratio_wide) + 7'd10) >> 1;
 
-  // feedback counter
+  // feedback counter and monitor
   pucon_fb_count feedback (
       .fb_clk    (fb_clk),
       .rst_n     (rst_n),
-      .ref_phase (ref_count[2]),
+      .ref_phase (ref_phase),
       .count_gray(fb_gray),
       .ref_lost  (fb_ref_lost)
   );
 
-  assign fb_sync    = gray_to_binary(gray_sync);
-  assign gap        = fb_sync - ref_count;
-  assign slip       = $signed(fb_sync - ref_count - d0);
-  // a slip of one count either way is the synchroniser's, and two flag
-  assign slipped    = !(slip[15:1] == 15'd0 || (slip[15:1] == 15'h7fff && slip[0]));
+  pucon_monitor monitor (
+      .clk_ref    (clk_ref),
+      .rst_n      (rst_sync_n),
+      .fb_gray    (fb_gray),
+      .fb_ref_lost(fb_ref_lost),
+      .lock_rise  (lock_rise),
+      .fb_sync    (fb_sync),
+      .ref_phase  (ref_phase),
+      .slip       (slip),
+      .freq_err   (freq_err),
+      .mon_flag   (mon_flag),
+      .ref_lost   (ref_lost)
+  );
+
   // The settling test asks that the gap between the feedback and reference counts moved by one
   // at most from the edge that started the window to the edge before its end, that is that the
   // feedback count moved by 62 to 64 over those 63 cycles. fb_target counts on from one past the
@@ -301,7 +291,11 @@ module pucon_ctrl #(
   assign write_lockcfg  = write && paddr == ADDR_LOCKCFG;
   assign write_search   = write && paddr == ADDR_SEARCH;
   assign restart = write_ctrl && pwdata[8];
-  assign bus_error = (paddr[1:0] != 2'd0) || (paddr[5:2] > 4'd10) || (pwrite && paddr[5:2] >= 4'd6);
+  // a LOCKCFG write whose LOSS_RUN lies outside the range in which the loop works is refused
+  logic loss_run_refused;
+  assign loss_run_refused = (pwdata[13:8] < LOSS_RUN_LOW) || (pwdata[13:8] > LOSS_RUN_HIGH);
+  assign bus_error = (paddr[1:0] != 2'd0) || (paddr[5:2] > 4'd10) || (pwrite && paddr[5:2] >= 4'd6) ||
+                     (pwrite && paddr == ADDR_LOCKCFG && loss_run_refused);
 
   always @* begin
     case (paddr[5:2])
@@ -325,40 +319,46 @@ module pucon_ctrl #(
   // taken from the flag fresh on the next cycle rather than from the next state, which comes
   // last in the cycle and would otherwise reach every one of those registers.
   logic [13:0] count_e;
-  logic [5:0]  window_e;
-  logic [6:0]  changes_e;
-  logic        in_range_e;
-  logic [3:0]  good_e, bad_e;
   logic [5:0]  acq_mark_e;
   logic [12:0] acq_sum_e;
   logic        acq_strayed_e;
   logic [2:0]  phase_e;
 
   assign count_e       = fresh ? '0 : count;
-  assign window_e      = fresh ? '0 : window;
-  assign changes_e     = fresh ? '0 : changes;
-  assign in_range_e    = fresh || in_range;
-  assign good_e        = fresh ? '0 : good_windows;
-  assign bad_e         = fresh ? '0 : bad_windows;
   assign acq_mark_e    = (fresh && state == ACQUIRE) ? acq_integral[15:10] : acq_mark;
   assign acq_sum_e     = fresh ? '0 : acq_window_sum;
   assign acq_strayed_e = fresh ? 1'b0 : acq_strayed;
   assign phase_e       = (fresh && state == SEARCH) ? COUNT_A : phase;
 
-  // lock window, with both outcomes of the late early input ready
-  logic       window_end;
-  logic       toggled;
+  // lock detector
+  logic       window_start, window_end;
   logic [6:0] changes_total;
-  logic       in_range_total;
-  logic       good, bad, rail;
+  logic       good, lock_ready, one_sided, rail;
+  logic       window_clear, windows_counted;
 
-  assign window_end     = (window_e == 6'd63);
-  assign toggled        = early ^ early_last;
-  assign changes_total  = changes_e + 7'(toggled);
-  assign in_range_total = in_range_e && (7'(margin) <= trk_code) && (trk_code + 7'(margin) <= CODE_TOP);
-  assign good = (toggled ? (changes_e + 7'd1 >= 7'(lock_changes)) : (changes_e >= 7'(lock_changes))) && in_range_total;
-  assign bad  = toggled ? (changes_e + 7'd1 < 7'(loss_changes)) : (changes_e < 7'(loss_changes));
-  assign rail = (trk_code == 7'd0) || (trk_code == CODE_TOP);
+  pucon_lock_detect lock_detect (
+      .clk_ref      (clk_ref),
+      .rst_n        (rst_sync_n),
+      .early        (early),
+      .fresh        (fresh),
+      .clear        (window_clear),
+      .count_windows(windows_counted),
+      .trk_code     (trk_code),
+      .lock_changes (lock_changes),
+      .lock_windows (lock_windows),
+      .margin       (margin),
+      .loss_run     (loss_run),
+      .window_start (window_start),
+      .window_end   (window_end),
+      .changes_total(changes_total),
+      .good         (good),
+      .lock_ready   (lock_ready),
+      .one_sided    (one_sided),
+      .rail         (rail)
+  );
+
+  // windows count toward lock only in tracking gear 2, and a restart holds them
+  assign windows_counted = state == TRACK2 && enable && !manual && !restart;
 
   // tracking filter
   logic [15:0] kp, ki;
@@ -382,8 +382,11 @@ module pucon_ctrl #(
   assign kp_carry    = !early;
   assign ki_term     = early ? 19'(ki) : ~19'(ki);
   assign ki_carry    = !early;
-  assign moved_term  = !step_pending ? 19'd0 : pending_up ? ~19'(ratio_up) : 19'(ratio_down);
-  assign moved_carry = step_pending && pending_up;
+  // I moves by the ratio only when the bank code moves, and not for a step at a rail
+  logic step_moves;
+  assign step_moves  = step_pending && (pending_up ? (acq_code != CODE_TOP) : (acq_code != 7'd0));
+  assign moved_term  = !step_moves ? 19'd0 : pending_up ? ~19'(ratio_up) : 19'(ratio_down);
+  assign moved_carry = step_moves && pending_up;
 
   // The filter output is the saturated integral plus KP and the sigma-delta accumulator. It is
   // summed for the integral inside its range and at either rail at once, and the integral's own
@@ -584,8 +587,7 @@ module pucon_ctrl #(
     acq_mark_next     = acq_mark_e;
     acq_window_sum_next = '0;
     acq_strayed_next  = 1'b0;
-    good_next         = good_e;
-    bad_next          = bad_e;
+    window_clear      = 1'b0;
     phase_next        = phase_e;
     second_next       = second;
     step_pending_next = 1'b0;
@@ -608,17 +610,6 @@ module pucon_ctrl #(
     up           = 1'b0;
     base         = integral_filter;
     whole        = integral_filter[15:10];
-
-    // lock window
-    if (window_end) begin
-      window_next   = '0;
-      changes_next  = '0;
-      in_range_next = 1'b1;
-    end else begin
-      window_next   = window_e + 6'd1;
-      changes_next  = changes_total;
-      in_range_next = in_range_total;
-    end
 
     if (!enable) begin
       state_next  = OFF;
@@ -654,20 +645,17 @@ module pucon_ctrl #(
           case (state)
             TRACK2: begin
               count_next = locked ? 14'd0 : count_e + 14'd1;
-              if (window_end) begin
-                good_next = good ? ((good_e == 4'd15) ? good_e : good_e + 4'd1) : 4'd0;
-                bad_next  = bad ? ((bad_e == 4'd15) ? bad_e : bad_e + 4'd1) : 4'd0;
-              end
-              if (rail || (!locked && count_e == ACQUIRE_LAST) ||
-                  (locked && ((window_end && bad && 5'(bad_e) + 5'd1 >= 5'(loss_windows)) || mon_flag))) begin
+              if (rail || (!locked && count_e == ACQUIRE_LAST) || (locked && (one_sided || mon_flag))) begin
                 lose = 1'b1;
-              end else if (window_end && good && !locked && 5'(good_e) + 5'd1 >= 5'(lock_windows)) begin
+              end else if (lock_ready && !locked) begin
                 locked_next = 1'b1;
               end else if (locked && cal_en && !cal_done) begin
+                // the first step goes away from an acquisition rail, where a step the other way
+                // could not move the bank
                 state_next  = CALIBRATE;
                 second_next = 1'b0;
                 step        = 1'b1;
-                step_up     = (whole >= 6'd32);
+                step_up     = (acq_code == 7'd0) || (acq_code != CODE_TOP && whole >= 6'd32);
               end else if (recentre_en && 7'(whole) > 7'd32 + window_half && acq_code < CODE_TOP) begin
                 state_next = RECENTRE;
                 step       = 1'b1;
@@ -688,7 +676,7 @@ module pucon_ctrl #(
             RECENTRE: begin
               count_next = count_e + 14'd1;
               accumulate = averaged;
-              if (rail || (locked && mon_flag)) begin
+              if (rail || (locked && (one_sided || mon_flag))) begin
                 lose = 1'b1;
               end else if (count_e == RECENTRE_LAST) begin
                 ratio_store = accept_recentre;
@@ -699,7 +687,7 @@ module pucon_ctrl #(
             default: begin
               count_next = count_e + 14'd1;
               accumulate = averaged;
-              if (locked && mon_flag) begin
+              if (locked && (one_sided || mon_flag)) begin
                 lose = 1'b1;
               end else if (count_e == CAL_LAST) begin
                 ratio_store = accept_cal;
@@ -768,9 +756,7 @@ module pucon_ctrl #(
               acq_window_sum_next = '0;
               acq_strayed_next  = 1'b0;
               count_next        = '0;
-              window_next       = '0;
-              changes_next      = '0;
-              in_range_next     = 1'b1;
+              window_clear      = 1'b1;
             end else if (timeout) begin
               state_next    = FAIL;
               cal_fail_next = 1'b1;
@@ -885,12 +871,8 @@ module pucon_ctrl #(
       locked_next       = 1'b0;
       sd_acc_next       = '0;
       step_pending_next = 1'b0;
-      // the window goes on in SETTLE, and the change of state clears it elsewhere
-      window_next       = window_end ? 6'd0 : window_e + 6'd1;
-      changes_next      = window_end ? 7'd0 : changes_total;
-      in_range_next     = window_end || in_range_total;
-      good_next         = good_e;
-      bad_next          = bad_e;
+      // the window goes on in SETTLE, and the change of state clears it in the lock detector
+      window_clear      = 1'b0;
     end
   end
 
@@ -900,7 +882,7 @@ module pucon_ctrl #(
   // and the group holds otherwise, so that most registers need no hold multiplexer.
   logic clk_hold, clk_ctrl, clk_gains, clk_preset, clk_lockcfg, clk_search, clk_ratio_up, clk_ratio_down;
   logic clk_phase, clk_mark, clk_divider, clk_steps, clk_error, clk_jump;
-  logic clk_acquire, clk_step, clk_sum, clk_windows, clk_lock, clk_freq, clk_bus;
+  logic clk_acquire, clk_step, clk_sum, clk_bus;
   logic acquire_enable;
 
   assign acquire_enable = (state == SETTLE || state == SEARCH || state == ACQUIRE || state == MANUAL ||
@@ -933,13 +915,6 @@ module pucon_ctrl #(
   // that the decision loads, so that these gates wait on no decision.
   pucon_clock_gate gate_step (.clk(clk_ref), .enable(step_pending && !restart), .gated(clk_step));
   pucon_clock_gate gate_sum (.clk(clk_ref), .enable((accumulate || step_pending) && !restart), .gated(clk_sum));
-  pucon_clock_gate gate_windows (
-      .clk   (clk_ref),
-      .enable((state == TRACK2 && window_end) || fresh),
-      .gated (clk_windows)
-  );
-  pucon_clock_gate gate_lock (.clk(clk_ref), .enable(lock_rise), .gated(clk_lock));
-  pucon_clock_gate gate_freq (.clk(clk_ref), .enable(ref_count[13:0] == 14'h3fff), .gated(clk_freq));
   pucon_clock_gate gate_bus (.clk(clk_ref), .enable(setup || pready), .gated(clk_bus));
 
   // registers on the running clock
@@ -955,19 +930,7 @@ module pucon_ctrl #(
       step_pending <= 1'b0;
       pending_up   <= 1'b0;
       second       <= 1'b0;
-
-      early_last   <= 1'b0;
-      window       <= '0;
-      changes      <= '0;
-      in_range     <= 1'b1;
       fb_last      <= '0;
-
-      gray_meta    <= '0;
-      gray_sync    <= '0;
-      ref_count    <= '0;
-      mon_flag     <= 1'b0;
-      ref_lost     <= 1'b0;
-      lost_sync    <= '0;
     end else begin
       state        <= state_next;
       gear2        <= (state_next == TRACK2);
@@ -979,27 +942,7 @@ module pucon_ctrl #(
       step_pending <= step_pending_next;
       pending_up   <= step_up;
       second       <= second_next;
-
-      early_last   <= early;
-      window       <= window_next;
-      changes      <= changes_next;
-      in_range     <= in_range_next;
       fb_last      <= fb_sync;
-
-      // monitor
-      gray_meta    <= fb_gray;
-      gray_sync    <= gray_meta;
-      ref_count    <= ref_count + 16'd1;
-      lost_sync    <= {lost_sync[0], fb_ref_lost};
-      if (lock_rise) begin
-        mon_flag <= 1'b0;
-        ref_lost <= 1'b0;
-      end else begin
-        if ((armed && slipped) || lost_sync[1])
-          mon_flag <= 1'b1;
-        if (lost_sync[1])
-          ref_lost <= 1'b1;
-      end
     end
   end
 
@@ -1050,8 +993,8 @@ module pucon_ctrl #(
     else             preset <= pwdata[22:0] & 23'h7f7f7f;
 
   always_ff @(posedge clk_lockcfg or negedge rst_sync_n)
-    if (!rst_sync_n) lockcfg <= LOCKCFG_RESET[29:0] & 30'h3fff3f3f;
-    else             lockcfg <= pwdata[29:0] & 30'h3fff3f3f;
+    if (!rst_sync_n) lockcfg <= LOCKCFG_RESET[29:0] & 30'h3f0f3f3f;
+    else             lockcfg <= pwdata[29:0] & 30'h3f0f3f3f;
 
   always_ff @(posedge clk_search or negedge rst_sync_n)
     if (!rst_sync_n) search <= SEARCH_RESET[7:0];
@@ -1150,7 +1093,7 @@ module pucon_ctrl #(
       acq_strayed    <= acq_strayed_next;
       acq_total_up   <= acq_total_up_next;
       acq_total_down <= acq_total_down_next;
-      fb_target      <= ((window_e == 6'd0) ? fb_last : fb_target) + 16'd1;
+      fb_target      <= (window_start ? fb_last : fb_target) + 16'd1;
       gap_ok         <= (fb_moved < 16'd3);
     end
   end
@@ -1169,39 +1112,6 @@ module pucon_ctrl #(
   always_ff @(posedge clk_sum or negedge rst_sync_n)
     if (!rst_sync_n) sum <= '0;
     else             sum <= step_pending ? 24'd0 : sum + 24'(base);
-
-  // lock window counts
-  always_ff @(posedge clk_windows or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      good_windows <= '0;
-      bad_windows  <= '0;
-    end else begin
-      good_windows <= good_next;
-      bad_windows  <= bad_next;
-    end
-  end
-
-  // slip reference, taken at each rise of locked
-  always_ff @(posedge clk_lock or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      d0    <= '0;
-      armed <= 1'b0;
-    end else begin
-      d0    <= gap;
-      armed <= 1'b1;
-    end
-  end
-
-  // frequency error over 2^14 reference cycles
-  always_ff @(posedge clk_freq or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      freq_mark <= '0;
-      freq_err  <= '0;
-    end else begin
-      freq_err  <= {1'b0, fb_sync - freq_mark} - 17'h4000;
-      freq_mark <= fb_sync;
-    end
-  end
 
   // apb, clocked in the setup phase and the cycle after it
   always_ff @(posedge clk_bus or negedge rst_sync_n) begin

@@ -164,7 +164,7 @@ module tb_pucon_ctrl;
     read_ok(RECENTRE, value);
     check(value == 32'h7000_7000, $sformatf("RECENTRE resets to 28.0 both ways, read 0x%h", value));
     read_ok(LOCKCFG, value);
-    check(value == 32'h0834_0208, $sformatf("LOCKCFG reset, read 0x%h", value));
+    check(value == 32'h0804_2808, $sformatf("LOCKCFG reset, read 0x%h", value));
     read_ok(SEARCH, value);
     check(value == 32'h2e, $sformatf("SEARCH reset, read 0x%h", value));
     read_ok(STATUS, value);
@@ -183,10 +183,18 @@ module tb_pucon_ctrl;
     write_ok(GAINS, 32'hffff_ffff);
     read_ok(GAINS, value);
     check(value == 32'h0fff_ffff, $sformatf("GAINS keeps only its fields, read 0x%h", value));
-    write_ok(LOCKCFG, 32'hffff_ffff);
+    write_ok(LOCKCFG, 32'hffff_e8ff);
     read_ok(LOCKCFG, value);
-    check(value == 32'h3fff_3f3f, $sformatf("LOCKCFG keeps only its fields, read 0x%h", value));
-    write_ok(LOCKCFG, 32'h0834_0208);
+    check(value == 32'h3f0f_283f, $sformatf("LOCKCFG keeps only its fields, read 0x%h", value));
+    write_ok(LOCKCFG, 32'h0804_2808);
+
+    // LOSS_RUN outside 24 to 48 is refused and changes nothing
+    apb_write(LOCKCFG, 32'h0804_1708, error);
+    check(error, "LOSS_RUN 23 gives pslverr");
+    apb_write(LOCKCFG, 32'h0804_3108, error);
+    check(error, "LOSS_RUN 49 gives pslverr");
+    read_ok(LOCKCFG, value);
+    check(value == 32'h0804_2808, $sformatf("refused LOCKCFG writes change nothing, read 0x%h", value));
 
     // manual mode drives the decoded presets
     write_ok(PRESET, {9'd0, 7'd50, 1'b0, 7'd20, 1'b0, 7'd45});
@@ -246,7 +254,7 @@ module tb_pucon_ctrl;
                     output_sum));
     check(code_sum % 1024 != 0, "the mean code keeps a fraction");
 
-    // lock, then a slip of two feedback edges raises the monitor flag and loses lock
+    // lock, then a slip of one feedback edge raises the monitor flag and loses lock
     write_ok(GAINS, 32'h0000_328d);
     write_ok(CTRL, CTRL_MANUAL);
     write_ok(CTRL, CTRL_WARM);
@@ -256,12 +264,24 @@ module tb_pucon_ctrl;
     read_ok(MONITOR, value);
     check(value == 0, $sformatf("slip count zero in lock, read %0d", $signed(value)));
     check(!mon_flag, "no monitor flag in lock");
-    extra_edges = 2;
+    extra_edges = 1;
     repeat (8) @(posedge clk_ref);
-    check(mon_flag, "two extra feedback edges raise mon_flag");
+    check(mon_flag, "one extra feedback edge raises mon_flag");
     check(!locked, "the monitor flag loses lock");
     read_ok(STATUS, value);
     check(value[23:16] == 8'd1 && value[9], "one loss, relocking");
+
+    // a stuck detector loses lock through the one-sided test alone
+    write_ok(CTRL, CTRL_MANUAL);
+    write_ok(CTRL, CTRL_WARM);
+    repeat (300) @(posedge clk_ref);
+    check(locked && !mon_flag, "locked again after a warm start");
+    dither = 1'b0;
+    repeat (600) @(posedge clk_ref);
+    check(locked, "locked held through 600 equal decisions");
+    repeat (50) @(posedge clk_ref);
+    check(!locked && !mon_flag, "640 equal decisions lose lock without a monitor flag");
+    dither = 1'b1;
 
     // frequency error over 2^14 reference cycles
     write_ok(CTRL, CTRL_MANUAL);

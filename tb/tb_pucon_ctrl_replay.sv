@@ -5,7 +5,7 @@ module tb_pucon_ctrl_replay #(
     parameter logic [31:0] GAINS_RESET    = 32'h0800_328d,
     parameter logic [31:0] PRESET_RESET   = 32'h0020_2028,
     parameter logic [31:0] RECENTRE_RESET = 32'h7000_7000,
-    parameter logic [31:0] LOCKCFG_RESET  = 32'h0834_0208,
+    parameter logic [31:0] LOCKCFG_RESET  = 32'h0804_2808,
     parameter logic [31:0] SEARCH_RESET   = 32'h0000_002e,
     parameter int          BIAS_CYCLES    = 160
 );
@@ -80,7 +80,7 @@ module tb_pucon_ctrl_replay #(
       #0.1;
       $fwrite(outputs, "%h %h %h %h %b %b %b %b %h %b %b %h %h %h %h %h %h\n", pvt, acq, trk, ibias, dco_en, locked,
               cal_fail, mon_flag, prdata, pready, pslverr, dut.state, dut.integral, dut.acq_integral,
-              dut.fb_sync, dut.ref_count, dut.d0);
+              dut.fb_sync, dut.monitor.ref_count, dut.monitor.d0);
       #0.9 clk_ref = 1'b0;
       #1;
       cycles++;

@@ -7,6 +7,8 @@ from pathlib import Path
 import pytest
 
 from model import ctrl
+from model.lock_detect import LockDetect
+from model.monitor import Monitor
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -56,13 +58,12 @@ class Stimulus:
         self.pending += [(1, 0, 1, address, data), (1, 1, 1, address, data)]
 
     def cycle(self, early, edges, rst_n=1):
+        # The replay puts a line's feedback edges after the last falling edge of the reference
+        # and before its rising edge, so the edge sees the count of the lines before.
         bus = self.pending.pop(0) if self.pending else (0, 0, 0, 0, 0)
-        if not rst_n:
-            self.fb_count = 0
-        else:
-            self.fb_count = (self.fb_count + edges) & 0xFFFF
         self.lines.append((rst_n, early, edges) + bus)
         self.twin.step(early, self.fb_count, rst_n, *bus)
+        self.fb_count = 0 if not rst_n else (self.fb_count + edges) & 0xFFFF
 
     def write(self, path):
         with open(path, "w") as handle:
@@ -290,14 +291,15 @@ def test_gray_code_round_trip_and_single_bit_steps():
     assert ctrl.gray(5) == 0b111
 
 
-def test_feedback_count_reaches_the_logic_two_edges_late():
+def test_feedback_count_of_a_falling_edge_reaches_the_logic_at_the_next_edge():
     twin = ctrl.Ctrl(BIAS_CYCLES=10 ** 4)
     for _ in range(3):
         twin.step(0, 0)
-    twin.step(0, 5)
     assert twin.fb_sync == 0
     twin.step(0, 5)
     assert twin.fb_sync == 5
+    twin.step(0, 7)
+    assert twin.fb_sync == 7
 
 
 def test_count_error_is_scaled_to_sixteenths_over_1024_cycles():
@@ -356,8 +358,8 @@ def acquisition_window_end(acq_integral, window_sum, ratio_up, ratio_down):
     twin.reset_sync = 3
     twin.state = ctrl.ACQUIRE
     twin.count = 1023
-    twin.window = 63
-    twin.changes = 12
+    twin.lock.window = 63
+    twin.lock.changes = 12
     twin.acq_integral = acq_integral
     twin.acq_mark = acq_integral >> 10
     twin.acq_window_sum = window_sum
@@ -383,7 +385,7 @@ def test_hand_over_rounds_the_mean_bank_code_and_presets_the_remainder(window_su
 
 def test_hand_over_waits_for_the_settling_test():
     twin = acquisition_window_end(int(31.5 * ctrl.ONE), 1933, 20 << 10, 36 << 10)
-    twin.changes = 3
+    twin.lock.changes = 3
     twin.step(1, 0)
     assert twin.state == ctrl.ACQUIRE
     assert twin.acq_window_sum == 0
@@ -424,6 +426,12 @@ def test_bus_errors():
     assert ctrl.Ctrl.bus_error(ctrl.STATUS, 1)
     assert not ctrl.Ctrl.bus_error(ctrl.STATUS, 0)
     assert not ctrl.Ctrl.bus_error(ctrl.SEARCH_REG, 1)
+    # LOSS_RUN is refused outside 24 to 48, on writes only
+    assert not ctrl.Ctrl.bus_error(ctrl.LOCKCFG, 1, ctrl.LOCKCFG_DEFAULT)
+    for run, refused in ((23, True), (24, False), (48, False), (49, True), (0, True)):
+        word = (ctrl.LOCKCFG_DEFAULT & ~(0x3F << 8)) | (run << 8)
+        assert ctrl.Ctrl.bus_error(ctrl.LOCKCFG, 1, word) == refused
+        assert not ctrl.Ctrl.bus_error(ctrl.LOCKCFG, 0, word)
 
 
 def test_a_garbled_stimulus_fails(tmp_path):
@@ -453,3 +461,60 @@ def test_kp_quarter_bit():
         with pytest.raises(ValueError):
             ctrl.kp_fields(wrong)
     assert ctrl.kp_text(ctrl.GEAR2_KP_LOG2) == "2^-3 x 1.25"
+
+
+# the lock detector's one-sided test and the monitor's slip count
+
+def equal_decisions_to_loss(level, config=ctrl.LOCKCFG_DEFAULT):
+    """Decisions of one level in a row, after alternating ones that end on
+    that level, until the one-sided test fires. The run counts its first."""
+    lock = LockDetect()
+    for n in range(9):
+        decision = (n + level) % 2
+        lock.decide(decision, 32, config)
+        lock.commit(decision, 0, 0, 0)
+    assert lock.early_last == level
+    for run in range(2, 2000):
+        lock.decide(level, 32, config)
+        if lock.one_sided:
+            return run
+        lock.commit(level, 0, 0, 0)
+    return None
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_one_sided_test_fires_on_the_640th_equal_decision(level):
+    assert equal_decisions_to_loss(level) == 16 * ctrl.LOSS_RUN_DEFAULT == 640
+    shorter = (ctrl.LOCKCFG_DEFAULT & ~(0x3F << 8)) | (ctrl.LOSS_RUN_LOW << 8)
+    assert equal_decisions_to_loss(level, shorter) == 384
+
+
+def test_a_sign_change_restarts_the_run_and_a_change_of_state_does_not():
+    lock = LockDetect()
+    for n in range(700):
+        decision = 1 if n != 400 else 0
+        lock.decide(decision, 32, ctrl.LOCKCFG_DEFAULT)
+        assert not lock.one_sided
+        lock.commit(decision, n == 200, 0, n == 300)
+    assert lock.run == 700 - 401
+
+
+def monitor_in_lock(extra_at=None, extra=0, cycles=40):
+    """The monitor with one feedback edge a cycle, locked at cycle 4, and
+    extra edges counted from cycle extra_at on. Returns mon_flag by cycle."""
+    monitor = Monitor()
+    flags = []
+    count = 0
+    for n in range(cycles):
+        count += 1 + (extra if n == extra_at else 0)
+        monitor.commit(count, n == 4)
+        flags.append(monitor.mon_flag)
+    return flags
+
+
+def test_monitor_flags_a_slip_of_one_count_either_way():
+    assert not any(monitor_in_lock())
+    for extra in (1, -1):
+        flags = monitor_in_lock(20, extra)
+        # the count of a falling edge is seen at the next rising edge, and the flag a rising edge later
+        assert not any(flags[:21]) and all(flags[21:])

@@ -113,9 +113,22 @@ def test_negative_power_fails(flow):
 # final metrics
 
 def test_cell_count_and_area(flow):
-    metrics = {"finish__design__instance__count": 15234, "finish__design__core__area": 128400.5}
+    metrics = {"finish__design__instance__count": 15234, "finish__design__core__area": 128400.5,
+               "finish__design__die__area": 135000.0, "finish__design__instance__area": 80238.2,
+               "finish__design__instance__area__class:fill_cell": 59978.8,
+               "finish__design__instance__area__class:tap_cell": 2347.25}
     assert flow.cell_count(metrics) == 15234
     assert flow.core_area_um2(metrics) == pytest.approx(128400.5)
+    assert flow.die_area_um2(metrics) == pytest.approx(135000.0)
+    assert flow.logic_area_um2(metrics) == pytest.approx(17912.15)
+
+
+def test_logic_area_without_the_fill_class_fails(flow):
+    metrics = {"finish__design__instance__area": 80238.2, "finish__design__instance__area__class:tap_cell": 2347.25}
+    with pytest.raises(flow.ReportError):
+        flow.logic_area_um2(metrics)
+    with pytest.raises(flow.ReportError):
+        flow.die_area_um2({"finish__design__die__area": "nan"})
 
 
 def test_metrics_without_cell_count_fail(flow):
@@ -200,7 +213,7 @@ def test_short_or_unknown_outputs_differ(activity, seen):
     assert activity.first_difference(lines, seen) is not None
 
 
-def test_recorder_keeps_edges_per_cycle_and_refuses_a_jump(activity):
+def test_recorder_gives_each_line_the_edges_that_the_next_edge_counts(activity):
     class Twin:
         def __init__(self):
             from model import ctrl
@@ -211,15 +224,19 @@ def test_recorder_keeps_edges_per_cycle_and_refuses_a_jump(activity):
             self.ctrl.step(early, count)
             return 0, 0, 0
 
-    recorder = activity.Recorder(Twin())
-    recorder.edge(True, 1)
-    recorder.edge(False, 3)
-    assert [line[:3] for line in recorder.lines] == [(1, 1, 1), (1, 0, 2)]
-    assert len(recorder.expected) == 2
+    twin = Twin()
+    recorder = activity.Recorder(twin)
+    recorder.edge(True, 5)
+    recorder.edge(False, 6)
+    recorder.edge(True, 8)
+    assert [line[:3] for line in recorder.lines] == [(1, 1, 1), (1, 0, 2), (1, 1, 0)]
+    assert len(recorder.expected) == 3
+    # the counts run from the first edge's
+    assert twin.ctrl.fb_sync == 8 - 5
     with pytest.raises(activity.ActivityError):
-        recorder.edge(True, 3 + activity.MAX_EDGES + 1)
+        recorder.edge(True, 8 + activity.MAX_EDGES + 1)
     with pytest.raises(activity.ActivityError):
-        recorder.edge(True, 2)
+        recorder.edge(True, 7)
 
 
 def test_stimulus_lines_match_the_testbench(activity, tmp_path):

@@ -147,15 +147,14 @@ def test_linear_dco_is_f_dco_at_the_presets_and_falls_with_the_code():
         pll_bench.linear_dco(-60e3, presets)
 
 
-def test_settle_resets_match_the_step_response_and_have_no_loss_test():
+def test_settle_resets_match_the_step_response_and_keep_the_shipping_lock_detector():
     resets = pll_bench.settle_resets(loop.Presets(41, 30, 20))
     assert resets["CTRL_RESET"] == ctrl.ctrl_word(mode=1, cal_en=0, recentre_en=0)
     assert (resets["GAINS_RESET"] >> 16) == 0
     assert resets["GAINS_RESET"] & 0xFFFF == ctrl.gains_word(*model_run.GEAR2) & 0xFFFF
     assert (resets["GAINS_RESET"] & 0xF) == 0xD  # KP 2^-3 with the quarter bit
     assert resets["PRESET_RESET"] == (20 << 16) | (30 << 8) | 41
-    assert (resets["LOCKCFG_RESET"] >> 8) & 0x3F == 0
-    assert resets["LOCKCFG_RESET"] & 0x3F == ctrl.LOCKCFG_DEFAULT & 0x3F
+    assert resets["LOCKCFG_RESET"] == ctrl.LOCKCFG_DEFAULT
 
 
 def test_settle_wrapper_compiles_with_its_reset_values(tmp_path):

@@ -17,9 +17,13 @@ TEMP = 27.0
 SEED = 7
 
 SETTLE, ACQUIRE, TRACK1, TRACK2 = twin_model.SETTLE, twin_model.ACQUIRE, twin_model.TRACK1, twin_model.TRACK2
+CALIBRATE = twin_model.CALIBRATE
 
 LOCK_LIMIT = 8000                     # 100 us
 MONITOR_LIMIT = 800                   # 10 us
+LOSS_LIMIT = 800                      # a real loss deasserts locked within 10 us
+CALIBRATION_CYCLES = 2 * (twin_model.CAL_SETTLE + twin_model.CAL_AVERAGE)
+AFTER_CALIBRATION = 2048
 
 # bias settle, band search and three acquisition gears, with margin
 CAL_FAIL_LIMIT = 160 + 1900 + 3 * 16384 + 1200
@@ -99,6 +103,24 @@ def first(values, start=0, value=1):
         if values[index] == value:
             return index
     return None
+
+
+class Calibrated:
+    """Stop condition: every lane has finished its ratio calibration.
+    at[lane] is the cycle from the release at which cal_done rose."""
+
+    def __init__(self, lanes):
+        self.at = [None] * lanes
+
+    def __call__(self, bench):
+        now = bench.since_release()
+        for lane, values in enumerate(bench.internal["cal_done"]):
+            if self.at[lane] is None and values and values[-1]:
+                self.at[lane] = now
+        return all(at is not None for at in self.at)
+
+    def lasted(self, bench, cycles):
+        return all(at is not None and bench.since_release() - at >= cycles for at in self.at)
 
 
 class Relocked:
@@ -193,17 +215,22 @@ async def cold_start(bench):
     offsets[0] = offsets[1] = step / 2
     phases[0], phases[1] = 0.0, -1e-12
 
-    bench.watch = ("state",)
+    bench.watch = ("state", "cal_done")
     await bench.reset(Plants(params, lanes, phases, offsets, seed=SEED))
     await bench.run(LOCK_LIMIT + 1, until=all_locked)
-    await bench.run(200)
+
+    # every lane followed through its ratio calibration and AFTER_CALIBRATION cycles more
+    calibrated = Calibrated(lanes)
+    await bench.run(CALIBRATION_CYCLES + AFTER_CALIBRATION + 200,
+                    until=lambda bench: calibrated(bench) and calibrated.lasted(bench, AFTER_CALIBRATION))
 
     trace = bench.trace
     times = []
+    falls = 0
     for lane in range(lanes):
         # trace entry k holds the outputs after edge k + 1 from the release
-        when = first(trace["locked"][lane])
-        when = None if when is None else when + 1
+        locked_at = first(trace["locked"][lane])
+        when = None if locked_at is None else locked_at + 1
         label = f"lane {lane} offset {offsets[lane] / 1e6:+.2f} MHz phase {phases[lane] * 1e12:+.0f} ps"
         if when is None:
             detail = "never locked, " + state_path(bench, lane)
@@ -211,11 +238,20 @@ async def cold_start(bench):
             detail = f"locked {when} cycles after release"
         bench.checks.check(f"locked within 100 us, {label}", when is not None and when <= LOCK_LIMIT, detail)
         bench.checks.check(f"no cal_fail, {label}", not any(trace["cal_fail"][lane]))
+        done = calibrated.at[lane]
+        bench.checks.check(f"calibrated and followed {AFTER_CALIBRATION} cycles more, {label}",
+                           done is not None and bench.since_release() - done >= AFTER_CALIBRATION,
+                           f"calibration done at {done}, run ended at {bench.since_release()}")
+        held = held_from(trace["locked"][lane], locked_at)
+        falls += when is not None and not held
+        bench.checks.check(f"locked held once asserted, {label}", held,
+                           f"locked at {when}, fell at {first(trace['locked'][lane], locked_at or 0, 0)}")
         if when is not None:
             times.append(when)
     if times:
         bench.checks.figures["lock_us_worst_of_locked"] = max(times) * T_REF_US
     bench.checks.figures["lanes_unlocked"] = lanes - len(times)
+    bench.checks.figures["lock_falls"] = falls
     bench.checks.figures["false_flags"] = sum(false_flags(bench, lane) for lane in range(lanes))
 
 
@@ -459,12 +495,15 @@ async def relock(bench):
 
 # 7. the monitor: a 0.5% error on a locked loop, and the temperature ramp
 
-@case
-async def monitor_detect(bench):
+async def frequency_errors(bench, errors):
+    """Warm-starts and calibrates every lane, then gives each its
+    frequency error, 37 cycles after the lane before. From its step on, a
+    lane's DCO runs that share off 2.56 GHz whatever codes the loop sets, so
+    the error persists as a dead bank driver would leave it. A lane whose
+    error is zero keeps its DCO. Returns {cycle of the step: lane}."""
     params = load_params()
     dco = Dco(params)
     lanes = bench.lanes
-    signs = [1, -1] * (lanes // 2)
     offset = dco.offset(40, 32, 32)
     plants = Plants(params, lanes, 1.5e-12 * np.arange(lanes), offset, seed=SEED)
     await bench.reset(plants)
@@ -476,18 +515,24 @@ async def monitor_detect(bench):
     steps = {base + 1 + 37 * lane: lane for lane in range(lanes)}
     pinned = [False] * lanes
 
-    # From its step on, a lane's DCO runs 0.5% off whatever codes the loop
-    # sets, so the error persists as a dead bank driver would leave it.
     def error(bench, pins):
         lane = steps.get(bench.since_release())
         if lane is not None:
-            pinned[lane] = True
+            pinned[lane] = bool(errors[lane])
         for lane, pin in enumerate(pins):
             if pinned[lane]:
-                wanted = F_TARGET * (1 + 0.005 * signs[lane])
+                wanted = F_TARGET * (1 + errors[lane])
                 plants.set_offset(lane, wanted - dco.frequency(pin.pvt, pin.acq, pin.trk, TEMP))
 
     bench.adjust = error
+    return steps
+
+
+@case
+async def monitor_detect(bench):
+    lanes = bench.lanes
+    signs = [1, -1] * (lanes // 2)
+    steps = await frequency_errors(bench, [0.005 * sign for sign in signs])
     await bench.run(37 * lanes + MONITOR_LIMIT + 400)
     trace = bench.trace
     worst = 0
@@ -505,6 +550,149 @@ async def monitor_detect(bench):
         flags += flag_rises(trace["mon_flag"][lane][:start], trace["locked"][lane][:start])
     bench.checks.figures["detect_us_worst"] = worst * T_REF_US
     bench.checks.figures["false_flags"] = flags
+
+
+# 7b. a detector stuck high or low in lock, in gear 2 and during calibration
+
+@case
+async def stuck_detector(bench):
+    params = load_params()
+    dco = Dco(params)
+    lanes = bench.lanes
+    # cycles from each lane's first lock to its stick, the stuck level, and where that falls
+    plan = [(2000, 1, "high in gear 2"), (2000, 0, "low in gear 2"),
+            (200, 1, "high early in the first calibration step"), (200, 0, "low early in the first calibration step"),
+            (700, 1, "high late in the first calibration step"), (700, 0, "low late in the first calibration step"),
+            (1000, 1, "high in the second calibration step"), (1000, 0, "low in the second calibration step")]
+    plan = plan[:lanes]
+    offset = dco.offset(40, 32, 32)
+    plants = Plants(params, lanes, 2e-12 * np.arange(lanes), offset, seed=SEED)
+    bench.watch = ("state",)
+    await bench.reset(plants)
+    await warm_start(bench, [(40, 32, 32)] * lanes, cal_en=1)
+    locked_at = [None] * lanes
+    stuck_at = [None] * lanes
+
+    # From its stick on, a lane's detector gives one level whatever the phase.
+    def stick(bench):
+        now = bench.since_release()
+        for lane, pin in enumerate(bench.pins):
+            if locked_at[lane] is None and pin.locked:
+                locked_at[lane] = now
+            if locked_at[lane] is not None and stuck_at[lane] is None and now - locked_at[lane] >= plan[lane][0]:
+                stuck_at[lane] = now
+                bench.stuck[lane] = plan[lane][1]
+
+    bench.hooks.append(stick)
+    await bench.run(6000 + max(delay for delay, _, _ in plan),
+                    until=lambda bench: all(at is not None for at in stuck_at))
+    await bench.run(LOSS_LIMIT + 100)
+    bench.hooks.remove(stick)
+
+    trace, states = bench.trace, bench.internal["state"]
+    worst = 0
+    for lane, (delay, level, where) in enumerate(plan):
+        label = f"lane {lane} stuck {where}"
+        at = stuck_at[lane]
+        if not bench.checks.check(f"locked when the detector sticks, {label}",
+                                  at is not None and trace["locked"][lane][at - 1] == 1):
+            worst = float("inf")
+            continue
+        expected = TRACK2 if "gear 2" in where else CALIBRATE
+        bench.checks.check(f"stuck in the intended state, {label}", states[lane][at - 1] == expected,
+                           f"state {twin_model.STATE_NAMES[states[lane][at - 1]]}")
+        # entry k of the trace follows edge k + 1, so the fall is counted from the stick's own cycle
+        fall = detection_cycles([1 - value for value in trace["locked"][lane]], at - 1)
+        bench.checks.check(f"locked falls within 10 us, {label}", fall is not None and fall <= LOSS_LIMIT,
+                           f"{fall} cycles")
+        worst = max(worst, fall if fall is not None else float("inf"))
+        bench.checks.figures[f"stuck_cycles_{lane}"] = fall if fall is not None else float("inf")
+    bench.checks.figures["stuck_detect_us_worst"] = worst * T_REF_US
+    bench.checks.figures["false_flags"] = sum(false_flags(bench, lane, 0, stuck_at[lane])
+                                              for lane in range(lanes) if stuck_at[lane] is not None)
+
+
+# 7c. sudden frequency errors that the loop can't follow, below the specified 0.5%
+
+@case
+async def frequency_loss(bench):
+    lanes = bench.lanes
+    # the last lane keeps its DCO and must keep lock
+    errors = [0.001, -0.001, 0.002, -0.002, 0.003, -0.003, 0.0][:lanes]
+    steps = await frequency_errors(bench, errors)
+    await bench.run(37 * lanes + LOSS_LIMIT + 400)
+    trace = bench.trace
+    worst = {}
+    flags = 0
+    for applied, lane in steps.items():
+        size = abs(errors[lane]) * 100
+        label = f"lane {lane} error {errors[lane] * 100:+.1f}%"
+        start = applied - 1
+        if not size:
+            bench.checks.check(f"locked held without an error, {label}", held_from(trace["locked"][lane], start))
+            flags += flag_rises(trace["mon_flag"][lane], trace["locked"][lane])
+            continue
+        if not bench.checks.check(f"locked when the error appears, {label}", trace["locked"][lane][start] == 1):
+            worst[size] = float("inf")
+            continue
+        fall = detection_cycles([1 - value for value in trace["locked"][lane]], start)
+        bench.checks.check(f"locked falls within 10 us, {label}", fall is not None and fall <= LOSS_LIMIT,
+                           f"{fall} cycles")
+        cycles = fall if fall is not None else float("inf")
+        worst[size] = max(worst.get(size, 0), cycles)
+        flags += flag_rises(trace["mon_flag"][lane][:start], trace["locked"][lane][:start])
+    for size, cycles in worst.items():
+        bench.checks.figures[f"loss_us_{size:.1f}pct".replace(".", "p")] = cycles * T_REF_US
+    bench.checks.figures["false_flags"] = flags
+
+
+# 7d. ratio calibration entered at each acquisition rail
+
+@case
+async def calibration_rail(bench):
+    params = load_params()
+    dco = Dco(params)
+    lanes = bench.lanes
+    # at the top rail the plain rule would step up first, at the bottom one down first
+    starts = [(64, 32.5), (0, 31.5)][:lanes]
+    offsets = [dco.offset(40, acq, integral) for acq, integral in starts]
+    plants = Plants(params, lanes, 1e-12 * np.arange(lanes), offsets, seed=SEED)
+    bench.watch = ("cal_done",)
+    await bench.reset(plants)
+    await warm_start(bench, [(40, acq, int(integral)) for acq, integral in starts], cal_en=1, recentre_en=0)
+
+    def done(bench):
+        return all(trace and trace[-1] for trace in bench.internal["cal_done"])
+
+    await bench.run(12000, until=done)
+    await bench.run(100)
+    trace = bench.trace
+    for lane, (acq, integral) in enumerate(starts):
+        away = -1 if acq == 64 else 1
+        label = f"lane {lane} acquisition code {acq}, I {integral}"
+        locked_at = first(trace["locked"][lane])
+        finished = first(bench.internal["cal_done"][lane])
+        bench.checks.check(f"calibration done, {label}", finished is not None)
+        bench.checks.check(f"locked held through calibration, {label}", held_from(trace["locked"][lane], locked_at),
+                           f"locked at {locked_at}, dropped at {first(trace['locked'][lane], locked_at or 0, 0)}")
+        codes = trace["acq"][lane][locked_at or 0:]
+        moves = [codes[k] - codes[k - 1] for k in range(1, len(codes)) if codes[k] != codes[k - 1]]
+        bench.checks.check(f"first step away from the rail and back, {label}", moves == [away, -away],
+                           f"steps {moves}")
+        word = await bench.read_value("RECENTRE", lane)
+        measured_up, measured_down = (word & 0xFFFF) / ONE, (word >> 16) / ONE
+        if away > 0:
+            true_up = dco.ratio(40, acq, acq + 1, integral)
+            true_down = dco.ratio(40, acq + 1, acq, integral - true_up)
+        else:
+            true_down = dco.ratio(40, acq, acq - 1, integral)
+            true_up = dco.ratio(40, acq - 1, acq, integral + true_down)
+        for name, measured, true in (("up", measured_up, true_up), ("down", measured_down, true_down)):
+            bench.checks.check(f"ratio {name} within 10%, {label}",
+                               finished is not None and abs(measured - true) <= 0.1 * true,
+                               f"read {measured:.2f}, plant {true:.2f}, calibrated {finished is not None}")
+            bench.checks.figures[f"ratio_{name}_error_pct_{lane}"] = 100 * (measured - true) / true
+    bench.checks.figures["false_flags"] = sum(false_flags(bench, lane) for lane in range(lanes))
 
 
 async def ramp(bench, cycles):
@@ -644,7 +832,8 @@ async def mean_code(bench):
 
 RW = {"CTRL": (0x00, 0x99, 0xFF), "GAINS": (0x04, 0x0800_328D, 0x0FFF_FFFF),
       "PRESET": (0x08, 0x0020_2028, 0x007F_7F7F), "RECENTRE": (0x0C, 0x7000_7000, 0xFFFF_FFFF),
-      "LOCKCFG": (0x10, 0x0834_0208, 0x3FFF_3F3F), "SEARCH": (0x14, 0x2E, 0xFF)}
+      "LOCKCFG": (0x10, 0x0804_2808, 0x3F0F_3F3F), "SEARCH": (0x14, 0x2E, 0xFF)}
+LOSS_RUN_FIELD = 0x3F << 8
 RO = {"STATUS": 0x18, "CODES": 0x1C, "FREQ_ERR": 0x20, "MONITOR": 0x24, "INTEGRAL": 0x28}
 
 
@@ -671,11 +860,23 @@ async def registers(bench):
     for name, (address, reset, mask) in RW.items():
         for pattern in (0xFFFF_FFFF, 0x0000_0000, 0xA5A5_A5A5, 0x5A5A_5A5A):
             value = pattern & ~0x101 if name == "CTRL" else pattern
+            if name == "LOCKCFG":
+                # LOSS_RUN at each end of its range, 24 and 48, in place of the pattern's bits
+                value = (value & ~LOSS_RUN_FIELD) | ((twin_model.LOSS_RUN_LOW if pattern & 0x100 else
+                                                      twin_model.LOSS_RUN_HIGH) << 8)
             error = (await bench.write(address, value))[0]
             read, read_error = await bench.read(address)
             checks.check(f"{name} holds {value:#010x}", not error and not read_error and read == value & mask,
                          f"read {read:#010x}")
         await bench.write(address, reset & ~1 if name == "CTRL" else reset)
+
+    # LOSS_RUN outside its range is refused and changes nothing
+    for run in (twin_model.LOSS_RUN_LOW - 1, twin_model.LOSS_RUN_HIGH + 1, 0, 63):
+        value = (RW["LOCKCFG"][1] & ~LOSS_RUN_FIELD) | run << 8
+        error = (await bench.write("LOCKCFG", value))[0]
+        read, _ = await bench.read("LOCKCFG")
+        checks.check(f"LOSS_RUN {run} refused with pslverr", error == 1 and read == RW["LOCKCFG"][1],
+                     f"error {error}, read {read:#010x}")
 
     # read-only registers refuse writes
     for name, address in RO.items():

@@ -30,9 +30,11 @@ CHAINED = 64
 # whole pins words kept decoded; a few lanes in lock repeat a few hundred
 BUS_WORDS = 4096
 
-# internal registers that the twin cases compare with the twin's
-COMPARED = ("state", "integral", "acq_integral", "sd_acc", "gray_sync", "ref_count", "d0", "prdata", "pready",
-            "pslverr")
+# internal registers that the twin cases compare with the twin's, by their path in pucon_ctrl
+COMPARED = ("state", "integral", "acq_integral", "sd_acc", "monitor.gray_sync", "monitor.ref_count", "monitor.d0",
+            "prdata", "pready", "pslverr")
+# the monitor samples the feedback count on the reference's falling edge
+HALF_PS = T_REF_PS // 2
 
 REGISTERS = {"CTRL": 0x00, "GAINS": 0x04, "PRESET": 0x08, "RECENTRE": 0x0C, "LOCKCFG": 0x10,
              "SEARCH": 0x14, "STATUS": 0x18, "CODES": 0x1C, "FREQ_ERR": 0x20, "MONITOR": 0x24,
@@ -131,6 +133,8 @@ class Bench:
         self.plant = None
         self.stimulus = None
         self.adjust = None
+        # lanes whose detector is stuck, and at which level
+        self.stuck = {}
         self.twins = None
         self.watch = ()
         self.temp = 27.0
@@ -172,7 +176,12 @@ class Bench:
     def _ctrl_handles(self, name):
         handles = self.internal_handles.get(name)
         if handles is None:
-            handles = [getattr(self.controller(lane), name)._handle for lane in range(self.lanes)]
+            handles = []
+            for lane in range(self.lanes):
+                handle = self.controller(lane)
+                for part in name.split("."):
+                    handle = getattr(handle, part)
+                handles.append(handle._handle)
             self.internal_handles[name] = handles
         return handles
 
@@ -181,6 +190,7 @@ class Bench:
         self.pending = [[] for _ in range(lanes)]
         self.decisions = [deque([0, 0], maxlen=2) for _ in range(lanes)]
         self.fb_total = [0] * lanes
+        self.fb_half = [0] * lanes
         self.trace = {name: [[] for _ in range(lanes)]
                       for name in ("pvt", "acq", "trk", "locked", "cal_fail", "mon_flag", "early")}
         self.internal = {name: [[] for _ in range(lanes)] for name in self.watch}
@@ -275,10 +285,10 @@ class Bench:
             self.decoded_bus[text] = pins
         return pins
 
-    def _compare(self, lane, pins, used, fb_before, bus):
+    def _compare(self, lane, pins, used, fb_half, bus):
         twin = self.twins[lane]
         psel, penable, pwrite, paddr, pwdata = bus
-        twin.step(used, fb_before, self.rst_level_before, (psel >> lane) & 1, penable, pwrite, paddr, pwdata)
+        twin.step(used, fb_half, self.rst_level_before, (psel >> lane) & 1, penable, pwrite, paddr, pwdata)
         expected = twin_pins(twin)
         seen = {}
         if pins is None:
@@ -291,8 +301,9 @@ class Bench:
         for name in COMPARED:
             text = self._ctrl_handles(name)[lane].get_signal_val_binstr()
             value = int(text, 2) if text.count("0") + text.count("1") == len(text) else text.lower()
-            if value != getattr(twin, name):
-                seen[name] = (getattr(twin, name), value)
+            expected_value = getattr(twin, name.split(".")[-1])
+            if value != expected_value:
+                seen[name] = (expected_value, value)
         if seen:
             self.mismatch_cycles[lane] += 1
             if len(self.mismatches[lane]) < 4:
@@ -317,12 +328,11 @@ class Bench:
             pins = [None] * lanes
         self.pins = pins
 
-        # the decision that each lane took at this edge, and its feedback count
+        # the decision that each lane took at this edge, and its feedback count at the falling edge before
         decisions = self.decisions
         if self.twins is not None:
-            fb_before = list(self.fb_total)
             for lane in range(lanes):
-                self._compare(lane, pins if known else None, decisions[lane][0], fb_before[lane], bus)
+                self._compare(lane, pins if known else None, decisions[lane][0], self.fb_half[lane], bus)
 
         drive = None
         gated = False
@@ -339,6 +349,7 @@ class Bench:
 
         sample = 0
         pending = self.pending
+        fb_half = self.fb_half
         if drive is not None:
             counts = delays = widths = 0
             fb_total = self.fb_total
@@ -346,6 +357,7 @@ class Bench:
                 early, times, frequency = drive[lane]
                 if gated and not pins[lane].dco_en:
                     early, times, frequency = False, (), None
+                early = self.stuck.get(lane, early)
                 now, pending[lane] = edge_delays(times, pending[lane])
                 count = len(now)
                 if count > 3:
@@ -357,6 +369,7 @@ class Bench:
                 widths |= width << (16 * lane)
                 if early:
                     sample |= 1 << lane
+                fb_half[lane] = (fb_total[lane] + sum(delay < HALF_PS for delay in now)) & 0xFFFF
                 fb_total[lane] = (fb_total[lane] + count) & 0xFFFF
 
             # the launch count goes last, because its change schedules the feedback edges
@@ -368,6 +381,7 @@ class Bench:
         else:
             for waiting in pending:
                 waiting.clear()
+            fb_half[:] = self.fb_total
         self._put("sample", sample)
 
         if self.record and level_before and known:
