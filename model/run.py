@@ -1,4 +1,5 @@
 import argparse
+import contextlib
 import json
 import math
 import os
@@ -28,7 +29,11 @@ SLEW_MARGIN = 4.0
 LOCK_PHASES = 8
 LOCK_OFFSETS = 8
 LOCK_LIMIT = 16000
-CALIBRATION_CYCLES = 2048
+# both calibration steps, then the cycles that the cold start is followed for after them
+CALIBRATION_CYCLES = 2 * (ctrl.CAL_SETTLE + ctrl.CAL_AVERAGE)
+AFTER_CALIBRATION = 2048
+# the one-sided test of the lock detector, in equal decisions in a row
+LOSS_RUN_CYCLES = 16 * ctrl.LOSS_RUN_DEFAULT
 RAMP_CYCLES = 800000
 RAMP_START_LIMIT = 30000
 RAMP_ERROR = 0.10
@@ -246,6 +251,17 @@ def measured_transfer(params, temp, kp_log2, ki_log2, measure=None):
     return tones, transfer
 
 
+def output_edge_jitter(params, band=noise.BAND, carrier=F_OUT):
+    """rms jitter (s) over band of the output's own edges at carrier, from
+    the white jitter of tank_buffer and div2, which the plant's output phase
+    leaves out. Each white source of rms sigma a edge has the one-sided
+    density 2 sigma^2 / carrier."""
+    width = band[1] - band[0]
+    if not width > 0:
+        raise ValueError("the band must have a positive width")
+    return math.sqrt(sum(2 * params.blocks[name].jitter ** 2 / carrier * width for name in ("tank_buffer", "div2")))
+
+
 def jitter_time_domain(params, temp, kp_log2, ki_log2, lanes=4, cycles=NOISE_CYCLES, segment=NOISE_SEGMENT):
     """rms of the output phase of the noisy loop over the band, from the
     plant's DCO phase alone (the output buffers' own edges are not in it)."""
@@ -305,36 +321,76 @@ def cold_twin(**overrides):
     return loop.Twin(**resets)
 
 
+class LockRecord:
+    """Falls of locked, and the longest run of equal decisions made while
+    locked, from the locked flag and the decision of each edge in turn. A
+    run counts the decisions of one sign in a row, the first included, and
+    ends where locked is low."""
+
+    def __init__(self):
+        self.falls = 0
+        self.longest = 0
+        self.run = 0
+        self.last = None
+        self.locked = False
+
+    def edge(self, locked, early):
+        locked, early = bool(locked), bool(early)
+        if self.locked and not locked:
+            self.falls += 1
+        if locked:
+            self.run = self.run + 1 if self.run and early == self.last else 1
+            if self.run > self.longest:
+                self.longest = self.run
+        else:
+            self.run = 0
+        self.last = early
+        self.locked = locked
+
+
+def cold_start_temperatures(temp):
+    """(temperature, grid shift) of the cold starts: the corner's own
+    temperature on the bench's grid, and each end of the range on a grid
+    shifted by half a step, so that the ends meet start phases and DCO
+    offsets that the corner's lanes do not."""
+    return [(float(temp), 0.0)] + [(float(end), 0.5) for end in parameters.TEMPERATURES]
+
+
 def lock_time(params, temp, phases=LOCK_PHASES, offsets=LOCK_OFFSETS, limit=LOCK_LIMIT,
-              after=CALIBRATION_CYCLES, seed=SEED):
+              after=AFTER_CALIBRATION, seed=SEED, shift=0.0):
     """Cold start, band search included, over start phases and DCO offsets
-    spread across one PVT step. Each lane runs on to cover ratio
-    calibration, and the peak phase error and any drop of locked after
-    the first lock are kept."""
+    spread across one PVT step, both grids moved by shift of their step.
+    Each lane runs on through ratio calibration and after cycles more, and
+    keeps the peak phase error, the falls of locked and the longest run of
+    equal decisions from the first lock on."""
     pvt, acq, trk = lock_codes(params, temp)
     lsb = float(params.dco.frequency(pvt, acq, trk, temp) - params.dco.frequency(pvt + 1, acq, trk, temp))
     lanes = []
-    for i, offset in enumerate((np.arange(offsets) / offsets - 0.5) * lsb):
-        for j, phase in enumerate((np.arange(phases) / phases - 0.5) * T_REF):
+    for i, offset in enumerate(((np.arange(offsets) + shift) / offsets - 0.5) * lsb):
+        for j, phase in enumerate(((np.arange(phases) + shift) / phases - 0.5) * T_REF):
             plant = SinglePlant(params, phase=phase, offset=offset, noise_on=True, seed=seed + 97 * i + j)
             twin = cold_twin()
-            state = {"lock": None, "peak": 0.0, "dropped": False}
+            calibrate = (twin.ctrl.ctrl >> 3) & 1
+            record = LockRecord()
+            state = {"lock": None, "end": None, "peak": 0.0}
 
-            def watch(k, result, controller, state=state):
+            def watch(k, result, controller, state=state, record=record, calibrate=calibrate):
                 c = controller.ctrl
                 if state["lock"] is None:
-                    if c.locked:
-                        state["lock"] = k + 1
-                    return False
+                    if not c.locked:
+                        return False
+                    state["lock"] = k + 1
+                record.edge(c.locked, c.early_last)
                 state["peak"] = max(state["peak"], abs(result[3]))
-                if not c.locked:
-                    state["dropped"] = True
-                return k + 1 >= state["lock"] + after
+                if state["end"] is None and (c.cal_done or not calibrate):
+                    state["end"] = k + 1 + after
+                return state["end"] is not None and k + 1 >= state["end"]
 
-            loop.SingleLoop(plant, twin).run(limit + after, temp, watch=watch, record=False)
-            lanes.append({"offset_hz": float(offset), "phase_s": float(phase),
+            loop.SingleLoop(plant, twin).run(limit + CALIBRATION_CYCLES + after, temp, watch=watch, record=False)
+            lanes.append({"temp": float(temp), "offset_hz": float(offset), "phase_s": float(phase),
                           "lock_us": math.inf if state["lock"] is None else state["lock"] * T_REF * 1e6,
-                          "calibration_peak_ps": state["peak"] * 1e12, "dropped": state["dropped"],
+                          "calibration_peak_ps": state["peak"] * 1e12, "falls": record.falls,
+                          "longest_run": record.longest, "followed": state["end"] is not None,
                           "cal_done": bool(twin.ctrl.cal_done), "cal_fail": bool(twin.ctrl.cal_fail)})
     return lanes
 
@@ -356,14 +412,16 @@ def ramp(params, start, stop, resets=None, cycles=RAMP_CYCLES, seed=SEED, offset
     run.run(RAMP_START_LIMIT, start, watch=ready, record=False)
     if not ready(0, None, twin):
         return {"ready": False, "slips": math.inf, "peak_ps": math.inf, "losses": twin.ctrl.losses,
-                "mon_flag": bool(twin.ctrl.mon_flag), "recentrings": 0,
+                "falls": math.inf, "longest_run": math.inf, "mon_flag": bool(twin.ctrl.mon_flag), "recentrings": 0,
                 "ratio": (twin.ctrl.ratio_up / 1024, twin.ctrl.ratio_down / 1024)}
 
     losses = twin.ctrl.losses
     state = {"edges": 0, "peak": 0.0, "mon_flag": 0, "recentrings": 0, "last": twin.ctrl.state}
+    record = LockRecord()
 
     def watch(k, result, controller):
         c = controller.ctrl
+        record.edge(c.locked, c.early_last)
         state["edges"] += result[1]
         error = abs(result[3])
         if error > state["peak"]:
@@ -377,20 +435,21 @@ def ramp(params, start, stop, resets=None, cycles=RAMP_CYCLES, seed=SEED, offset
     slope = (stop - start) / cycles
     run.run(cycles, lambda k: start + slope * k, watch=watch, record=False)
     return {"ready": True, "slips": abs(state["edges"] - cycles), "peak_ps": state["peak"] * 1e12,
-            "losses": twin.ctrl.losses - losses, "mon_flag": bool(state["mon_flag"]),
+            "losses": twin.ctrl.losses - losses, "falls": record.falls, "longest_run": record.longest,
+            "mon_flag": bool(state["mon_flag"]),
             "recentrings": state["recentrings"],
             "ratio": (twin.ctrl.ratio_up / 1024, twin.ctrl.ratio_down / 1024)}
 
 
-def ramps(params, cycles=RAMP_CYCLES, error=RAMP_ERROR, workers=RAMP_WORKERS):
+def ramps(params, cycles=RAMP_CYCLES, error=RAMP_ERROR, workers=RAMP_WORKERS, pool=None):
     """The ramp from each end with R calibrated, then with calibration off
     and R preset 10% above and below the calibrated value. The ramps are
     independent runs with their own seeded plants, so they run in worker
-    processes side by side: the two calibrated ones, then the four whose R
-    comes from them."""
+    processes side by side, in pool or one of workers processes: the two
+    calibrated ones, then the four whose R comes from them."""
     cold, hot = parameters.TEMPERATURES
     ends = ((cold, hot), (hot, cold))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with contextlib.nullcontext(pool) if pool is not None else ProcessPoolExecutor(max_workers=workers) as pool:
         calibrated = [pool.submit(ramp, params, start, stop, cycles=cycles) for start, stop in ends]
         jobs = []
         for (start, stop), job in zip(ends, calibrated):
@@ -414,11 +473,9 @@ def step_response(params, temp, presets=None, start_error=20e-12, step=20e-12, h
     default 2.56 GHz lies exactly at them. The first cycles include the
     twin's reset and bias settle.
 
-    Calibration and re-centring are off, and so is the loss test of the
-    lock detector (LOSS_CHANGES 0), because gear 2 needs about 300 cycles
-    to take out 20 ps and three quiet windows in that time would send the
-    twin back to acquisition gear. resets overrides any register reset
-    value."""
+    Calibration and re-centring are off, and the lock detector keeps its
+    shipping thresholds: its one-sided test is longer than the recovery of
+    the step. resets overrides any register reset value."""
     codes = tuple(presets) if presets is not None else lock_codes(params, temp)
     if offset is None:
         offset = F_DCO - float(params.dco.frequency(*codes, temp))
@@ -428,7 +485,7 @@ def step_response(params, temp, presets=None, start_error=20e-12, step=20e-12, h
     registers = {"CTRL_RESET": ctrl.ctrl_word(mode=1, cal_en=0, recentre_en=0),
                  "GAINS_RESET": ctrl.gains_word(kp2=gains[0], ki2=gains[1], gear1_cycles=0),
                  "PRESET_RESET": ctrl.preset_word(*codes),
-                 "LOCKCFG_RESET": ctrl.LOCKCFG_DEFAULT & ~(0x3F << 8)}
+                 "LOCKCFG_RESET": ctrl.LOCKCFG_DEFAULT}
     registers.update(resets or {})
     twin = loop.Twin(**registers)
     states = []
@@ -446,7 +503,7 @@ def step_response(params, temp, presets=None, start_error=20e-12, step=20e-12, h
     band = max(0.1 * abs(step), 1e-12)
     inside = np.nonzero(np.abs(error[hold:]) <= band)[0]
     recovery = int(inside[0]) if inside.size else None
-    return {"error_ps": (error * 1e12).tolist(), "pvt": trace.pvt[:, 0].tolist(),
+    return {"error_ps": (error * 1e12).tolist(), "pvt": trace.pvt[:, 0].tolist(), "losses": twin.ctrl.losses,
             "acq": trace.acq[:, 0].tolist(), "trk": trace.trk[:, 0].tolist(), "step_cycle": hold,
             "gear2_cycle": start_cycle, "recovery_cycles": recovery, "presets": list(codes)}
 
@@ -515,27 +572,37 @@ def run(params, corner, gains=GEAR2, ramp_cycles=RAMP_CYCLES, out=sys.stdout):
     kp, ki = gains
     began = cpu_seconds()
 
-    linear = linear_analysis(params, temp, kp, ki)
-    tones, transfer = measured_transfer(params, temp, kp, ki)
-    measured = noise.corner(tones, transfer)
-    simulated_jitter = jitter_time_domain(params, temp, kp, ki)
-    error, output = noiseless_error(params, temp, kp, ki)
-    spur_dbc = spur(params, temp, kp, ki, output=output)
-    locks = lock_time(params, temp)
-    ramp_runs = ramps(params, ramp_cycles)
+    # the cold starts and the ramps, most of the model's time, in worker processes beside the rest
+    with ProcessPoolExecutor(max_workers=RAMP_WORKERS) as pool:
+        lock_jobs = [pool.submit(lock_time, params, start, shift=shift, seed=SEED + 1000 * n)
+                     for n, (start, shift) in enumerate(cold_start_temperatures(temp))]
+        linear = linear_analysis(params, temp, kp, ki)
+        tones, transfer = measured_transfer(params, temp, kp, ki)
+        measured = noise.corner(tones, transfer)
+        simulated_jitter = jitter_time_domain(params, temp, kp, ki)
+        error, output = noiseless_error(params, temp, kp, ki)
+        spur_dbc = spur(params, temp, kp, ki, output=output)
+        response = step_response(params, temp, gains=gains)
+        ramp_runs = ramps(params, ramp_cycles, pool=pool)
+        locks = [lane for job in lock_jobs for lane in job.result()]
     worst_lock = worst_of(locks, key=lambda lane: lane["lock_us"])
     worst_slips = worst_of(ramp_runs, key=lambda r: r["slips"])
     worst_peak = worst_of(ramp_runs, key=lambda r: r["peak_ps"])
-    response = step_response(params, temp, gains=gains)
+    longest_run = max([lane["longest_run"] for lane in locks] + [r["longest_run"] for r in ramp_runs])
+    edges = output_edge_jitter(params)
+    with_edges = math.hypot(simulated_jitter, edges)
 
     result = {
         "corner": corner if isinstance(corner, str) else params.corner,
         "temp": temp,
         "gains": {"kp_log2": kp, "ki_log2": ki},
-        "jitter_ps": linear.total * 1e12,
+        "jitter_ps": max(linear.total, with_edges) * 1e12,
+        "jitter_linear_ps": linear.total * 1e12,
         "jitter_shares_ps": {name: value * 1e12 for name, value in linear.shares.items()},
         "jitter_groups_ps": {name: value * 1e12 for name, value in grouped_shares(linear.shares).items()},
         "jitter_time_domain_ps": simulated_jitter * 1e12,
+        "jitter_output_edges_ps": edges * 1e12,
+        "jitter_time_domain_edges_ps": with_edges * 1e12,
         "detector_jitter_ps": linear.sigma * 1e12,
         "noiseless_error_rms_ps": float(np.std(error)) * 1e12,
         "spur_dbc": spur_dbc,
@@ -546,10 +613,15 @@ def run(params, corner, gains=GEAR2, ramp_cycles=RAMP_CYCLES, out=sys.stdout):
         "lock_us": worst_lock["lock_us"],
         "lock_lanes": locks,
         "calibration_peak_ps": max(lane["calibration_peak_ps"] for lane in locks),
-        "calibration_dropped": sum(lane["dropped"] for lane in locks),
+        # a lane never locked, or never followed to its end, counts as a drop
+        "lock_drops": sum(lane["falls"] > 0 or not lane["followed"] for lane in locks),
         "ramp_slips": worst_slips["slips"],
         "ramp_phase_ps": worst_peak["peak_ps"],
+        "ramp_lock_drops": sum(r["falls"] for r in ramp_runs),
         "ramp_runs": ramp_runs,
+        "longest_run": longest_run,
+        "loss_run": LOSS_RUN_CYCLES,
+        "loss_run_margin": LOSS_RUN_CYCLES / longest_run,
         "step": response,
         "cpu_s": cpu_seconds() - began,
         "note": noise.NOTE,
@@ -561,11 +633,15 @@ def run(params, corner, gains=GEAR2, ramp_cycles=RAMP_CYCLES, out=sys.stdout):
 def report(result, out=sys.stdout):
     print(f"model at {result['corner']} ({result['temp']:g} C), gear 2 kp {ctrl.kp_text(result['gains']['kp_log2'])} "
           f"ki 2^-{result['gains']['ki_log2']}", file=out)
-    print(f"  jitter {result['jitter_ps']:.3f} ps rms, 10 kHz to 40 MHz at 1.28 GHz, {noise.NOTE}", file=out)
+    print(f"  jitter {result['jitter_ps']:.3f} ps rms, 10 kHz to 40 MHz at 1.28 GHz, the larger of the two "
+          f"below, {noise.NOTE}", file=out)
+    print(f"  jitter of the loop linearised about its bang-bang gain: {result['jitter_linear_ps']:.3f} ps, "
+          f"of which", file=out)
     for name, value in result["jitter_shares_ps"].items():
         print(f"    {name:14s} {value:7.3f} ps", file=out)
-    print(f"  jitter of the output phase of the noisy time-domain loop, without the output buffers' own edges: "
-          f"{result['jitter_time_domain_ps']:.3f} ps (same kind of estimate)", file=out)
+    print(f"  jitter of the output phase of the noisy time-domain loop: {result['jitter_time_domain_ps']:.3f} ps, "
+          f"with the output buffers' own edges ({result['jitter_output_edges_ps']:.3f} ps) "
+          f"{result['jitter_time_domain_edges_ps']:.3f} ps (same kind of estimate)", file=out)
     print(f"  rms phase error of the noiseless loop (not random jitter): {result['noiseless_error_rms_ps']:.3f} ps",
           file=out)
     print(f"  spur {result['spur_dbc']:.1f} dBc from the code updates alone, since the model holds no supply or "
@@ -573,13 +649,23 @@ def report(result, out=sys.stdout):
     print(f"  bandwidth {result['bandwidth_mhz']:.2f} MHz with "
           f"{result['peaking_db']:.2f} dB peaking (linearised {result['bandwidth_linear_mhz']:.2f} MHz, "
           f"{result['peaking_linear_db']:.2f} dB)", file=out)
-    print(f"  lock {result['lock_us']:.1f} us worst of {len(result['lock_lanes'])} cold starts, "
-          f"calibration peak {result['calibration_peak_ps']:.1f} ps, locked dropped in "
-          f"{result['calibration_dropped']}", file=out)
+    lanes = result["lock_lanes"]
+    for temp in dict.fromkeys(lane["temp"] for lane in lanes):
+        at = [lane for lane in lanes if lane["temp"] == temp]
+        print(f"  cold start at {temp:g} C: lock {max(lane['lock_us'] for lane in at):.1f} us worst of {len(at)} "
+              f"lanes, peak after lock {max(lane['calibration_peak_ps'] for lane in at):.1f} ps, locked fell in "
+              f"{sum(lane['falls'] > 0 for lane in at)}, not followed to the end in "
+              f"{sum(not lane['followed'] for lane in at)}, longest run "
+              f"{max(lane['longest_run'] for lane in at)}", file=out)
+    print(f"  lock {result['lock_us']:.1f} us worst of {len(lanes)} cold starts, lanes in which locked fell "
+          f"{result['lock_drops']}", file=out)
     for r in result["ramp_runs"]:
         ready = "" if r["ready"] else ", never locked before the ramp"
         print(f"  ramp {r['case']}: slips {r['slips']}, peak {r['peak_ps']:.1f} ps, re-centrings "
-              f"{r['recentrings']}, losses {r['losses']}, monitor flag {int(r['mon_flag'])}{ready}", file=out)
+              f"{r['recentrings']}, falls of locked {r['falls']}, longest run {r['longest_run']}, "
+              f"monitor flag {int(r['mon_flag'])}{ready}", file=out)
+    print(f"  longest run of equal decisions while locked {result['longest_run']}, against the one-sided "
+          f"test's {result['loss_run']} ({result['loss_run_margin']:.2f} times)", file=out)
     print(f"  cpu {result['cpu_s']:.0f} s", file=out)
 
 

@@ -174,3 +174,50 @@ def test_a_loop_inside_the_tones_is_measured_once():
     tones, transfer = run.measured_transfer(None, 27.0, -3, 8, measure=_first_order(1.2e6, calls))
     assert len(calls) == 1
     assert noise.corner(tones, transfer) == pytest.approx(1.2e6, rel=0.05)
+
+
+# falls of locked and the longest run of equal decisions
+
+def record_of(locked, early):
+    record = run.LockRecord()
+    for level, decision in zip(locked, early):
+        record.edge(level, decision)
+    return record
+
+
+def test_longest_run_counts_equal_decisions_while_locked():
+    # runs of 3 ones, 1 zero and 5 ones, all locked
+    record = record_of([1] * 9, [1, 1, 1, 0, 1, 1, 1, 1, 1])
+    assert record.longest == 5 and record.falls == 0
+    # the same runs the other way round give the same longest run
+    record = record_of([1] * 9, [1, 1, 1, 1, 1, 0, 1, 1, 1])
+    assert record.longest == 5
+    # a run of zeros is as long as a run of ones
+    assert record_of([1] * 6, [0] * 6).longest == 6
+
+
+def test_a_run_stops_where_locked_is_low():
+    record = record_of([1, 1, 0, 1, 1, 1], [1] * 6)
+    assert record.longest == 3 and record.falls == 1
+    assert record_of([0, 0, 0], [1, 1, 1]).longest == 0
+
+
+def test_falls_count_each_drop_of_locked():
+    assert record_of([1, 0, 1, 0, 0, 1], [0, 1] * 3).falls == 2
+    assert record_of([0, 1, 1], [0, 1, 0]).falls == 0
+
+
+def test_output_edge_jitter_of_known_edges(typical):
+    # two white sources of 0.2 ps and 0.1 ps an edge at 1.28 GHz over 10 kHz to 40 MHz:
+    # sqrt(2 (0.04 + 0.01) ps^2 x 39.99 MHz / 1.28 GHz) = 0.0559 ps
+    blocks = dict(typical.blocks)
+    blocks["tank_buffer"] = parameters.Block(0.2e-12, 0.0)
+    blocks["div2"] = parameters.Block(0.1e-12, 0.0)
+    known = replace(typical, blocks=blocks)
+    assert run.output_edge_jitter(known) == pytest.approx(0.05590e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        run.output_edge_jitter(known, band=(1e6, 1e6))
+
+
+def test_cold_starts_cover_the_corner_and_both_ends():
+    assert run.cold_start_temperatures(27.0) == [(27.0, 0.0), (-40.0, 0.5), (125.0, 0.5)]
