@@ -129,11 +129,26 @@ def cell_count(metrics):
     return int(metrics[key])
 
 
-def core_area_um2(metrics):
-    key = "finish__design__core__area"
+def metric(metrics, key):
     if key not in metrics:
         raise ReportError(f"the final metrics have no {key}")
-    return float(metrics[key])
+    return number(str(metrics[key]), key)
+
+
+def core_area_um2(metrics):
+    return metric(metrics, "finish__design__core__area")
+
+
+def die_area_um2(metrics):
+    return metric(metrics, "finish__design__die__area")
+
+
+def logic_area_um2(metrics):
+    """Area of the instances that are logic, without the fill and tap cells, which fill the
+    rows whatever the design holds."""
+    return (metric(metrics, "finish__design__instance__area") -
+            metric(metrics, "finish__design__instance__area__class:fill_cell") -
+            metric(metrics, "finish__design__instance__area__class:tap_cell"))
 
 
 # flow
@@ -252,7 +267,9 @@ def main():
     try:
         metrics = json.loads(read_report(logs / "6_report.json"))
         print(f"cells = {cell_count(metrics)}")
+        print(f"cell area without fill and taps = {logic_area_um2(metrics):.0f} um2")
         print(f"core area = {core_area_um2(metrics):.0f} um2")
+        print(f"die area = {die_area_um2(metrics):.0f} um2")
     except (ReportError, json.JSONDecodeError) as error:
         print(f"cell count not read ({error})")
         failed.append("cells")
