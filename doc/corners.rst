@@ -1,12 +1,16 @@
 Corners and crossings
 =====================
 
-The sign-off runs every bench at three corners: tt at 1.8 V and 27 °C, ss at
-1.71 V and 125 °C with high resistors and capacitors, and ff at 1.89 V and
-−40 °C with low resistors and capacitors. The DCO rows are also held at −40 and
-125 °C of each corner. The specification's ranges allow further crossings,
-which CI does not hold. Each block's shortest bench was run once at each of
-them, outside CI. The DCO runs hold the drawn core as signoff extracts it
+The sign-off runs its analog benches and the model at three corners: tt at
+1.8 V and 27 °C, ss at 1.71 V and 125 °C with high resistors and capacitors,
+and ff at 1.89 V and −40 °C with low resistors and capacitors. The DCO rows
+are also held at −40 and 125 °C of each corner, so the dco bench's ss run at
+−40 °C is the slow-and-cold crossing below. The logic bench and the logic's
+flow run at no analog corner: the logic bench steps the RTL against the
+model's typical plant, and the flow times the logic at its own slow and fast
+library corners. The specification's ranges allow the further crossings
+below, which CI does not hold. Each block's shortest bench was run once at
+each of them, outside CI. The DCO runs hold the drawn core as signoff extracts it
 (``signoff extract signoff/dco_core.toml dco_core``) and every other block as
 its schematic. The clock path runs are on the schematic. Estimated wire loads
 outside the core follow the passives (``wire`` 1.1 with high and 0.9 with low

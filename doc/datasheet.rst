@@ -155,7 +155,8 @@ register map of the controller logic document.
    * - 0x10
      - LOCKCFG
      - RW
-     - sign changes and windows of the lock and loss tests, rail margin
+     - sign changes and windows of the lock test, length of the one-sided
+       loss test, rail margin
    * - 0x14
      - SEARCH
      - RW
@@ -197,10 +198,16 @@ integral moves back by the calibrated ratio, so temperature is followed
 without a slip. A warm start loads preset codes and enters tracking directly,
 and manual mode holds the preset codes with the loop open.
 
-Lock is lost on three windows with fewer than two decisions changing sign,
-a tracking code at a rail or a monitor flag. A loss returns to the
-acquisition gear from the current codes, and a second loss without a lock
-between restarts the band search. At power-up without a reference the reset
+Once asserted, ``locked`` stays up through ratio calibration, re-centring
+and the specified temperature drift, and falls only on a real loss: 640
+decisions of the detector in a row with one sign (a detector stuck high or
+low, within 8.0 µs), a tracking code at a rail outside calibration, or a
+monitor flag. The monitor counts the feedback against the reference on the
+reference's falling edge, half a period from the lock point, and flags a
+slip of one count, so a frequency error that the loop can't follow lowers
+``locked`` within 10 µs down to 0.1% (6.3 µs at 0.1% and 1.3 µs at 0.5% in
+the logic bench). A loss returns to the acquisition gear from the current
+codes, and a second loss without a lock between restarts the band search. At power-up without a reference the reset
 is never released, because it is released on the reference clock, so the
 DCO stays off and ``locked`` stays low.
 

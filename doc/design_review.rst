@@ -317,9 +317,13 @@ belong to work that is not built yet. Where a locked row holds such a finding, t
      - ``locked`` fell about 190 cycles after ratio calibration handed back
        to gear 2, in a few cold starts outside the bench's lanes.
      - no row held it
-     - The end of calibration gets gear 2 a settling time with the loss test
-       held. Not built yet.
-     - ``model.lock_drops`` (pending).
+     - The loss test is a count of 640 equal decisions in a row, longer than
+       the runs that the hand-over from gear 1 leaves, and it stays live
+       through calibration, so no settling time follows it
+       (``doc/failures/ctrl-lock-fall-after-calibration.rst``).
+     - ``model.lock_drops`` over 192 cold-start lanes at the corner's
+       temperature and at both ends of the range, and the logic bench's
+       ``cold_start``, followed through calibration and 2,048 cycles.
    * - R21
      - The transistor loop decks start the DCO with the bias's start-up path
        idle, so its frequency drifts for microseconds.
@@ -327,3 +331,140 @@ belong to work that is not built yet. Where a locked row holds such a finding, t
      - The decks start the DCO as the chip does. Not built yet.
      - The loop bench's transistor run, and the DCO's settling time after
        ``en`` rises.
+
+Review of the signed-off specification
+--------------------------------------
+
+Findings R22 to R26 come from the review of the whole specification signed
+off at commit 7b92668: its ``.ci/run`` on a clean clone, the sign-off's own
+model reports, and runs outside CI. Findings R27 to R31 come from a reading
+of the plan with those changes, and R32 to R37 from a reading of the
+controller's RTL, register map and constraints as built at 7b92668. The rows
+marked not built yet belong to later work, each with its row or part in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R22
+     - At ff ``locked`` fell 7 to 11 times in each of the six ramps with the
+       phase error within about ±6 ps, on three windows with fewer than two
+       sign changes, and the recoveries made the ramp's 31 ps peaks.
+     - no row held it; new row ``ramp_lock_drops``
+     - The one-sided test counts equal decisions in a row, 640 by default
+       (LOSS_RUN), 2.45 times the longest run that a locked loop made at ff.
+       The datasheet's sentence on the ramp is corrected
+       (``doc/failures/ctrl-lock-false-loss-on-noise.rst``).
+     - ``model.ramp_lock_drops``, the model's longest run and margin at
+       every corner, and the logic bench's ``temperature_ramp`` and
+       ``stuck_detector``.
+   * - R23
+     - The jitter rows took the linearised loop, 18% under the noisy
+       time-domain loop at ff.
+     - understates ``jitter``
+     - ``jitter_ps`` is the larger of the linearised figure and the
+       time-domain figure with the output buffers' edges added.
+     - ``model.jitter_ps``, ``jitter_linear_ps`` and
+       ``jitter_time_domain_edges_ps`` at every corner, and the rows
+       ``jitter``, ``jitter_stretch`` and ``jitter_goal``.
+   * - R24
+     - The SDC's crossing constraints find no cell in a plain Yosys
+       synthesis of the one-file SystemVerilog.
+     - the views
+     - One synchroniser module a crossing, found through its hierarchy. Not
+       built yet.
+     - ``make views`` timing that synthesis under the SDC (later work).
+   * - R25
+     - CI needs about 244 processor-minutes, more than a 2-core machine
+       gives in 120 minutes.
+     - CI
+     - The model bench, the dco bench and the settling run are cut. Not
+       built yet.
+     - The README's wall and processor time (later work).
+   * - R26
+     - The README followed its results with the history of runs against
+       earlier commits.
+     - the README
+     - That history is in the notes of the changes that moved the figures,
+       and the README keeps the IP, its results with their run, its commands
+       and its layout.
+     - Reading the README.
+   * - R27
+     - A faster gear keyed on runs of equal decisions fires on noise at ff,
+       and with gear 1's KI makes the loop hunt.
+     - ``jitter`` at ff
+     - The faster gear raises KP only. Not built yet.
+     - The model's time-domain jitter at ff with the faster gear in, and
+       ``supply_step`` (pending).
+   * - R28
+     - ``locked`` stays high while the reference is stopped.
+     - ``ref_loss_detect``
+     - ``locked`` at the pin is cleared by the feedback domain's ``ref_lost``.
+       Not built yet.
+     - The loss lanes of the logic bench (pending).
+   * - R29
+     - A one-sided test of several hundred cycles misses frequency errors of
+       0.1 to 0.3% that beat faster than it, and the monitor's two counts
+       took more than 10 µs below 0.3%.
+     - a late fall of ``locked``
+     - The monitor samples the feedback count on the falling edge, half a
+       period from the lock point, and one count is a real slip.
+     - The logic bench's ``frequency_loss`` (±0.1, ±0.2 and ±0.3%, each
+       required within 10 µs) and ``monitor_detect``.
+   * - R30
+     - A detector stuck during ratio calibration was caught by no test for
+       up to 200 µs.
+     - a late fall of ``locked``
+     - The one-sided test stays live through both calibration steps, and
+       calibration ends on its cycle count.
+     - The logic bench's ``stuck_detector``, whose lanes stick in gear 2 and
+       early and late in both calibration steps.
+   * - R31
+     - Moved to the core's row, the capacitor fault would move no model row.
+     - the specification's faults
+     - The fault stays on ``bandwidth``.
+     - The faults check of ``signoff/pucon.toml``.
+   * - R32
+     - ``early`` leaves the detector's latch after the falling edge, but the
+       SDC times it from the rising edge.
+     - ``setup_slow``
+     - ``early`` is constrained from the falling edge with the latch's delay.
+       Not built yet.
+     - The flow's slack rows under that constraint (later work).
+   * - R33
+     - Calibration at an acquisition rail moved I by the ratio while the
+       code stayed: about 1 ns of phase error with ``locked`` held, and a
+       wrong ratio stored.
+     - ``ramp_phase``
+     - The first step goes away from a rail, and I moves only with the code
+       (``doc/failures/ctrl-calibration-step-into-rail.rst``).
+     - The logic bench's ``calibration_rail``, at codes 64 and 0.
+   * - R34
+     - A RESTART write with ENABLE clear pulses ``dco_en`` for a cycle.
+     - the register map
+     - RESTART goes to SETTLE only with ENABLE set. Not built yet.
+     - A unit case (later work).
+   * - R35
+     - A RECENTRE write during a re-centring or calibration window is
+       overwritten by the measurement.
+     - the register map
+     - A write cancels the pending store. Not built yet.
+     - A unit case (later work).
+   * - R36
+     - Leaving MANUAL starts the band search without the bias settle.
+     - count A on an unsettled bias
+     - MANUAL leaves through SETTLE. Not built yet.
+     - A unit case (later work).
+   * - R37
+     - Register values that the bus accepts stop the loop.
+     - a misprogrammed IP fails silently
+     - Each field refused outside its working range. Built for LOSS_RUN
+       alone (24 to 48), the other fields are later work.
+     - The logic bench's ``registers`` and the unit testbench, at 23, 24,
+       48 and 49.

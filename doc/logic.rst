@@ -7,7 +7,10 @@ phase with a PI filter on the tracking bank, re-centres the tracking bank as
 temperature drifts, calibrates the ratio between the two banks, detects lock
 and monitors the output frequency. Everything runs on ``clk_ref`` except the
 feedback counter, which runs on ``fb_clk``. Every output is registered and
-every flop is reset.
+every flop is reset. The lock detector (``pucon_lock_detect``), the monitor
+(``pucon_monitor``), the feedback counter (``pucon_fb_count``), the bank
+decoders and the clock gate are modules of their own, each in its own file
+under ``rtl/``.
 
 Ports
 -----
@@ -57,7 +60,8 @@ Ports
      - the band search found no usable PVT code
    * - ``mon_flag``
      - out
-     - the monitor saw a cycle slip or a loss of reference since lock
+     - the monitor saw a slip of the feedback by half a period or a loss of
+       reference since lock
 
 Sequencer
 ---------
@@ -110,7 +114,7 @@ Sequencer
      - CALIBRATE
      - one acquisition step each way, then the filter
      - KP1, KI1
-     - after 2 × 768 cycles, to TRACK2
+     - after 2 × 768 cycles, to TRACK2, or on a loss, to ACQUIRE
    * - 8
      - MANUAL
      - PRESET codes
@@ -261,13 +265,18 @@ Ratio calibration
 When ``locked`` is first asserted after a start and CAL_EN is set, the
 controller enters CALIBRATE. It steps the acquisition code up first when
 ``floor(I)`` is 32 or more and down first otherwise, moving I by the current
-ratio of that direction in the same cycle, as re-centring does. After 512
+ratio of that direction in the same cycle, as re-centring does. At an
+acquisition rail the first step goes away from the rail whatever
+``floor(I)``, and I moves by a ratio only in a cycle in which the bank code
+moves. After 512
 cycles of settling, I is averaged over 256 cycles, and the change from I
 just before the step is written to RATIO_UP or RATIO_DOWN when it lies
 between 4 and 60 codes. The acquisition code is then stepped back the other
 way and the other ratio is measured the same way. Calibration runs in gear 1
-with the sign-change and rail tests of the lock detector held, so ``locked``
-stays asserted, and re-centring waits until it ends. CAL_DONE is set at the
+with the rail test of the lock detector held, so ``locked`` stays asserted
+while a step takes the tracking code near a rail, and re-centring waits until
+it ends. The one-sided test and the monitor stay live, so a stuck detector
+or a slip during calibration still loses lock. CAL_DONE is set at the
 end and cleared by the next start. A write to RECENTRE in the cycle that
 stores a measurement takes precedence.
 
@@ -277,18 +286,27 @@ Lock detector
 Windows of 64 cycles run in every state and restart at every change of
 state. In each window the detector counts the sign changes of ``early`` and
 checks that the tracking code stays within MARGIN..64-MARGIN (8..56). A
-window is good with LOCK_CHANGES sign changes or more and the code inside,
-and bad with fewer than LOSS_CHANGES.
-
+window is good with LOCK_CHANGES sign changes or more and the code inside.
 In TRACK2, ``locked`` is asserted at the end of the LOCK_WINDOWS-th
-consecutive good window (4 windows, 256 cycles). While ``locked`` is
-asserted, LOSS_WINDOWS consecutive bad windows or a monitor flag lose lock. A
-tracking code at 0 or 64 is a loss whether or not ``locked`` is asserted, and
-so is a stay of 16,384 cycles in TRACK2 without lock. Before lock the window
-test is not applied, because gear 2 recovering a phase error of 20 ps sees no
-sign change for about 300 cycles. During RECENTRE only the rail and monitor
-tests apply, and during CALIBRATE only the monitor test. A loss deasserts
-``locked``, counts in LOSSES and sets RELOCK.
+consecutive good window (4 windows, 256 cycles).
+
+The one-sided test counts the decisions of one sign in a row. The count runs
+in every state and is not cleared by a change of state, so a detector that
+sticks across a re-centring or a calibration step is still caught. While
+``locked`` is asserted, LOSS_RUN × 16 equal decisions in a row (640 by
+default) lose lock in TRACK2, RECENTRE and CALIBRATE alike, and so does a
+monitor flag. A locked loop at ff makes runs of 200 equal decisions and more
+on noise and drift alone, which the model bench prints as its longest run
+beside the test's margin over it. A detector stuck high or low therefore
+deasserts ``locked`` 640 cycles after its last change at most, 8.0 µs.
+
+A tracking code at 0 or 64 is a loss in TRACK2 and RECENTRE whether or not
+``locked`` is asserted, and so is a stay of 16,384 cycles in TRACK2 without
+lock. CALIBRATE holds the rail test, because a calibration step takes the
+tracking code near a rail. Before lock only the rail test and the time-out
+apply, because gear 2 recovering a phase error of 20 ps makes no sign change
+for about 300 cycles. A loss deasserts ``locked``, counts in LOSSES and sets
+RELOCK.
 The acquisition gear then restarts from the current acquisition code with the
 tracking code at 32, and the 28..36 test is not applied. A second loss before
 ``locked`` returns, or a time-out of the relocking acquisition gear, restarts
@@ -298,10 +316,14 @@ Monitor
 -------
 
 The feedback counter in the ``fb_clk`` domain is a 16-bit binary count with a
-Gray-coded copy, which two flops on ``clk_ref`` synchronise. Its reset is
-``rst_n`` without a synchroniser, because a recovery violation can only shift
-the count by one and every use takes a difference. The reference counter
-counts ``clk_ref`` cycles.
+Gray-coded copy. ``pucon_monitor`` takes the Gray count into its first flop
+(``gray_meta``) on the falling edge of ``clk_ref`` and into its second
+(``gray_sync``) on the next rising edge. In lock the feedback edges lie near
+the rising edges, half a period from every sample, so each synchronised count
+is exact. Out of lock a sample may land on a Gray step and read the count or
+its neighbour. The counter's reset is ``rst_n`` without a synchroniser,
+because a recovery violation can only shift the count by one and every use
+takes a difference. The reference counter counts ``clk_ref`` cycles.
 
 .. list-table::
    :header-rows: 1
@@ -312,8 +334,10 @@ counts ``clk_ref`` cycles.
      - ``(fb count - ref count) - D0``, 16-bit two's complement. D0 is taken
        at every rising edge of ``locked``.
    * - ``mon_flag``
-     - asserted when ``|D|`` reaches 2 after the first lock, or when a loss of
-       reference is seen. Cleared at every rising edge of ``locked``.
+     - asserted when ``|D|`` reaches 1 after the first lock, that is when the
+       feedback has moved half a reference period from where ``locked``
+       rose, or when a loss of reference is seen. Cleared at every rising
+       edge of ``locked``.
    * - FREQ_ERR
      - feedback edges over 2^14 reference cycles less 2^14, updated every 2^14
        cycles
@@ -321,8 +345,9 @@ counts ``clk_ref`` cycles.
      - the feedback domain counted 32 of its edges without a change of the
        reference counter's bit 2, which toggles every 4 reference cycles
 
-A slip of one count can appear between two reads because the synchroniser
-may sample the counter on its edge in lock, so the flag needs two.
+A frequency error of 0.5% raises the flag about 100 cycles after it appears
+(1.3 µs), and one of 0.1% about 500 cycles after (6.3 µs). A locked loop's
+phase error stays within tens of picoseconds, far from the half period.
 
 Register map
 ------------
@@ -330,8 +355,9 @@ Register map
 The registers are 32-bit words at byte addresses on ``paddr[5:0]``. A transfer
 completes in its first access phase (``pready`` is high in every access phase).
 ``pslverr`` is asserted for an address that is not in the table, an address
-that is not word aligned, and a write to a read-only register. Such a write
-changes nothing and such a read returns zero. Bits not listed read as zero.
+that is not word aligned, a write to a read-only register, and a LOCKCFG
+write whose LOSS_RUN lies outside 24 to 48. Such a write changes nothing and
+such a read returns zero. Bits not listed read as zero.
 Every reset value is a parameter of ``pucon_ctrl`` named after its register
 (``CTRL_RESET``, ``GAINS_RESET``, ``PRESET_RESET``, ``RECENTRE_RESET``,
 ``LOCKCFG_RESET``, ``SEARCH_RESET``), so a testbench can start the controller in
@@ -474,22 +500,19 @@ shipping gains.
      - least sign changes in a good window
    * -
      -
-     - ``[13:8]`` LOSS_CHANGES
-     - 2
+     - ``[13:8]`` LOSS_RUN
+     - 40
      - RW
-     - a window with fewer sign changes is bad
+     - the one-sided test, in 16 equal decisions in a row (40 is 640). A
+       write outside 24 to 48 is refused: below 24 (384) the test comes
+       within 1.5 times of the runs that a locked loop makes at ff, and above
+       48 (768) a stuck detector is caught later than 10 µs
    * -
      -
      - ``[19:16]`` LOCK_WINDOWS
      - 4
      - RW
      - consecutive good windows that assert ``locked``
-   * -
-     -
-     - ``[23:20]`` LOSS_WINDOWS
-     - 3
-     - RW
-     - consecutive bad windows that lose lock
    * -
      -
      - ``[29:24]`` MARGIN
@@ -626,7 +649,7 @@ Parameters
      - 0x70007000
      - 28.0 tracking codes per acquisition step both ways
    * - ``LOCKCFG_RESET``
-     - 0x08340208
+     - 0x08042808
      - lock detector thresholds of the register table
    * - ``SEARCH_RESET``
      - 0x2e
@@ -675,11 +698,13 @@ Bit-true twin
 -------------
 
 ``model/ctrl.py`` holds ``Ctrl``, a Python twin of ``pucon_ctrl`` with the same
-parameters as keyword arguments. ``Ctrl.step(early, fb_count, rst_n, psel,
-penable, pwrite, paddr, pwdata)`` is one rising edge of ``clk_ref``. Its
-arguments are the levels just before the edge, and ``fb_count`` is the
-feedback domain's binary count since reset, which the twin passes through
-the Gray code and both synchroniser flops itself. After the call the object
+parameters as keyword arguments, and ``model/lock_detect.py`` and
+``model/monitor.py`` the twins of its two sub-blocks. ``Ctrl.step(early,
+fb_count, rst_n, psel, penable, pwrite, paddr, pwdata)`` is one rising edge
+of ``clk_ref``. Its arguments are the levels just before the edge, and
+``fb_count`` is the feedback domain's binary count since reset at the falling
+edge before it, which the twin passes through the Gray code and the
+synchroniser itself. After the call the object
 holds every registered output (``pvt``, ``acq``, ``trk`` as pin words and
 ``pvt_code``, ``acq_code``, ``trk_code`` as integers, ``locked``,
 ``cal_fail``, ``mon_flag``, ``dco_en``, ``ibias``, ``prdata``, ``pready``,
@@ -694,7 +719,8 @@ Logic bench
 The logic bench (``benches/logic.py``, bench ``logic`` of the sign-off) runs
 ``pucon_ctrl`` in Verilator through cocotb against the phase-domain model's
 typical plant. The wrapper ``logic_top`` holds one controller a lane and
-makes the reference clock. At every rising edge the bench reads the pins of
+makes the reference clock. A lane's detector can be held stuck at one level
+whatever the plant's phase. At every rising edge the bench reads the pins of
 every lane, steps the plant one reference cycle on those codes and schedules
 that cycle's feedback edges, timed in picoseconds from the edge. The
 detector's sample reaches ``early`` at the next rising edge, where the
@@ -739,6 +765,18 @@ what it sees beside the other. The ramp is not shortened, because at twice
 the specified rate the lane from 125 °C drops lock at ramp cycle 246,960.
 ``make logic-ramp`` runs the ramp alone.
 
+The cold start follows every lane through its ratio calibration and 2,048
+cycles after it, and like the calibration and ramp cases it fails on any
+fall of ``locked`` once asserted. ``stuck_detector`` holds the detector high
+or low in eight locked lanes, in gear 2, early and late in the first
+calibration step and in the second, and requires ``locked`` to fall within
+10 µs of the stick. ``frequency_loss`` gives six locked lanes a sudden
+frequency error of ±0.1, ±0.2 and ±0.3% that the loop can't follow, requires
+the same, and prints the time to the fall. A seventh lane keeps its DCO and
+must keep lock. ``calibration_rail`` enters calibration with the
+acquisition code at 64 and at 0, and requires the first step away from the
+rail, both ratios within 10% of the plant's and ``locked`` held.
+
 A case whose outcome is already a failure ends early with the failed check
 "case ran to its end". This happens when a lane is not locked before its
 kick, when no lane is locked and calibrated before the ramp, and when every
@@ -754,6 +792,12 @@ a pass.
      - failed checks over every case, and one for each case that did not run
    * - ``monitor_detect_us``
      - the longest time from a 0.5% frequency error to ``mon_flag``, over 8 lanes
+   * - ``stuck_detect_us``
+     - the longest time from a stuck detector to the fall of ``locked``, over
+       8 lanes (no row of its own)
+   * - ``loss_us_0p1pct``, ``loss_us_0p2pct``, ``loss_us_0p3pct``
+     - the longest time from a sudden frequency error of that size to the fall
+       of ``locked``, over both signs (no row of its own)
    * - ``monitor_false_flags``
      - rises of ``mon_flag`` on a locked loop, over every case
    * - ``reset_unknowns``
@@ -806,8 +850,9 @@ Verification
        the hand-over arithmetic with unequal ratios and a residual below 1/4
        acquisition step at eight hand-overs of the cycle model
    * - ``make rtl-test``
-     - the self-checking unit testbench (registers, bus errors, decoders,
-       proportional sign, sigma-delta mean, lock and monitor flag, FREQ_ERR,
+     - the self-checking unit testbench (registers, bus errors, the LOSS_RUN
+       range, decoders, proportional sign, sigma-delta mean, lock, a slip of
+       one feedback edge, the one-sided test on a stuck detector, FREQ_ERR,
        RESTART) and the reset test, which prints ``reset_unknowns``
    * - ``make rtl-lint``, ``make rtl-synth``
      - Verilator with every warning, and Yosys synthesis with ``check -assert``

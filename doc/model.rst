@@ -89,8 +89,9 @@ leaves ``div16`` after every 32 DCO cycles, delayed by the tank buffer and
 dividers and moved by their white jitter. The BBPD compares it with the
 reference edge at its decision point, with a Gaussian aperture, and its latch
 hands the decision to the controller one cycle later. The controller's
-feedback count is the number of feedback edges before each reference edge,
-which the twin passes through its own Gray code and synchroniser.
+feedback count is the number of feedback edges before the falling edge of the
+reference, half a cycle after each reference edge, which the twin passes
+through its own Gray code and synchroniser.
 
 Figures
 -------
@@ -101,6 +102,10 @@ Figures
    * - Figure
      - Method
    * - ``jitter_ps``
+     - the larger of the two figures below. At ff the linearisation misses
+       the noisy loop's jitter by about a sixth, so neither figure alone is
+       taken.
+   * - ``jitter_linear_ps``
      - the loop linearised about its bang-bang gain
        :math:`K_{bb} = \sqrt{2/\pi}/\sigma`, with σ the rms phase error at
        the detector, found by iteration. Reference, buffer, divider and
@@ -111,10 +116,15 @@ Figures
        the closed loop (``scipy.signal.tf2zpk``) is not inside the unit
        circle. The output phase is integrated from 10 kHz to 40 MHz at
        1.28 GHz by Simpson's rule in log frequency
-       (``scipy.integrate.simpson``), and each source's share is printed. A
-       noisy time-domain run checks the total from the Welch spectrum of its
-       output phase (``scipy.signal.welch``, periodic Hann windows of 8192
-       cycles at half overlap).
+       (``scipy.integrate.simpson``), and each source's share is printed.
+   * - ``jitter_time_domain_edges_ps``
+     - the noisy time-domain loop in gear 2 over 32,768 cycles on four lanes,
+       from the Welch spectrum of its output phase (``scipy.signal.welch``,
+       periodic Hann windows of 8192 cycles at half overlap) over the same
+       band, with the white jitter of the output's own edges in ``tank_buffer``
+       and ``div2`` added (2σ²/1.28 GHz over the band, which the plant's
+       output phase leaves out). The figure without those edges is printed as
+       ``jitter_time_domain_ps``.
    * - ``bandwidth_mhz``
      - −3 dB frequency of the jitter transfer from reference to output in
        tracking gear 2, measured on the noisy time-domain loop by a lock-in at
@@ -122,24 +132,40 @@ Figures
        below −3 dB at the lowest tone is measured again from 10 kHz to 1 MHz.
        The corner is the last −3 dB crossing of a monotone cubic (PCHIP)
        through the tones in log frequency, which follows a peaked transfer
-       between sparse tones more closely than straight lines do.
+       between sparse tones more closely than straight lines do. On sample
+       loops the cubic lands within 0.9% of the exact corner, where straight
+       lines missed by up to 4.4%, and against straight lines it moved the
+       bandwidth of the whole sign-off of e2d7338 by −1.0% at tt, −0.7% at
+       ss and +0.1% at ff. Every other figure of the model moved by less
+       than 0.001% from that change alone.
    * - ``spur_dbc``
      - sideband at 80 MHz of the 1.28 GHz output from the noiseless loop's
        output phase at 32 points a cycle. The model holds no supply or
        substrate coupling, so the figure covers the pattern of code updates
        alone.
    * - ``lock_us``
-     - cold start with the twin, band search included, worst of 64 lanes: 8
+     - cold start with the twin, band search included, worst of 192 lanes: 8
        start phases over the reference period and 8 DCO offsets across one
-       PVT step. Each lane runs on through ratio calibration, and a drop of
-       ``locked`` there is counted.
-   * - ``ramp_slips``, ``ramp_phase_ps``
+       PVT step at the corner's temperature, and the same grids shifted by
+       half a step at −40 and at 125 °C, so that the ends of the range meet
+       starts that the corner's lanes do not.
+   * - ``lock_drops``
+     - the lanes of ``lock_us`` in which ``locked`` falls once asserted,
+       followed through ratio calibration and 2,048 cycles after it. A lane
+       that never locks, or is not followed to its end, counts as one.
+   * - ``ramp_slips``, ``ramp_phase_ps``, ``ramp_lock_drops``
      - a cold start at one end of the range, lock and calibration, then a
        linear ramp to the other end over 800,000 reference cycles (10 ms),
        from each end, with R calibrated and with calibration off and R
        preset 10% above and below. Slips are the net difference of feedback
-       and reference edges, and the peak is the largest phase error at the
-       detector.
+       and reference edges, the peak is the largest phase error at the
+       detector, and ``ramp_lock_drops`` counts the falls of ``locked`` over
+       the six ramps.
+   * - ``longest_run_cycles``, ``loss_run_margin``
+     - the longest run of equal decisions that the controller takes while
+       ``locked`` is asserted, over the ramps and the cold starts after their
+       first lock, and the lock detector's one-sided test (640 equal
+       decisions by default, ``loss_run_cycles``) over it.
 
 ``doc/phase_noise_plot.py`` draws the single-sideband phase noise of the
 1.28 GHz output from 10 kHz to 40 MHz, in total and for each group of

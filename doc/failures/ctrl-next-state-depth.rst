@@ -72,5 +72,18 @@ accept tests are each the sign of one sum. With these, and the repair
 margins of ``doc/flow.rst``, every flow row is met. The logic bench passes
 with the RTL and the twin in step over its 40,000 compared cycles, and the
 routed netlist's outputs equal the twin's over 4,096 locked cycles in the
-flow's own power step. The changes moved the model's figures at the typical
-corner as the README records.
+flow's own power step.
+
+The changes moved the model's figures. Against the whole sign-off of
+e2d7338, that of d0d6c8e gave peak phase errors through the ramp of 7.3,
+24.3 and 31.3 ps at tt, ss and ff against 6.8, 27.0 and 31.0 ps, and a peak
+through ratio calibration at tt of 17.0 against 14.2 ps, because the
+acquisition steps are taken one cycle after their decision, which changes
+the noise that each seeded run meets after its first step. The lock times
+did not move. In ten more ramps at tt with other seeds, run outside the
+sign-off with each controller, the peak lay between 4.2 and 7.4 ps, except
+one run of the retimed controller that dropped ``locked`` at ramp cycle
+716,284 on the loss test of three quiet windows, went back to the
+acquisition gear and peaked at 19.5 ps without a slip. That loss test was
+replaced later (the note "pucon_ctrl: the loss test tripped on a locked
+loop at ff").

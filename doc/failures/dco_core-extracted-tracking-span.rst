@@ -40,3 +40,44 @@ with every bank on, above the 2.475 GHz that keeps 1% under the range's
 wiring itself was left as drawn: the unit's column is set by the 1.34 µm
 spacing of a MIM to unrelated metal3, and shortening the run would mean
 moving the switch between the two capacitors.
+
+The loop followed the core through these changes. At tt, the schematic (the
+whole sign-off of fcf5217), the first extraction before the fix (``signoff
+sim signoff/pucon.toml dco --corner tt`` only) and the core as built (the
+``.ci/run`` of e2d7338) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt
+     - Schematic
+     - Extracted, first
+     - Extracted, as built
+   * - Largest tracking step, −40 / 125 °C (kHz)
+     - 78.8 / 72.8
+     - 59.0 / 53.7
+     - 66.9 / 60.3
+   * - Tracking span in acquisition steps, −40 / 125 °C
+     - 2.42 / 2.30
+     - 1.89 / 1.76
+     - 2.42 / 2.23
+   * - Centre at the middle codes, −40 / 125 °C (GHz)
+     - not printed
+     - 2.531 / 2.509
+     - 2.562 / 2.540
+   * - Loop bandwidth in gear 2 (MHz)
+     - 1.46
+     - not run
+     - 1.22
+   * - Integrated jitter (ps, estimate)
+     - 0.345
+     - not run
+     - 0.358
+   * - Model against transistors
+     - 5.39%
+     - not run
+     - 1.43%
+   * - Analog power in lock (mW)
+     - 8.03
+     - not run
+     - 8.04

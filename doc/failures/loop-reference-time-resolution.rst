@@ -38,4 +38,7 @@ two that differ lie at least 10 fs apart. Reference edges keep 0.01 ps past
 that the manual release falls on a reference edge exactly. With the grid and
 the settling run's largest step back at 20 ps, ``signoff sim signoff/pucon.toml
 loop --corner tt`` ran through without a step failure: locked 1, model error
-2.31%, 0.54 s a settling cycle, 1,260 s for the bench.
+2.31%, 0.54 s a settling cycle, 1,260 s for the bench. In the whole sign-off
+of fcf5217 the settling run and the model differed by at most 0.67 ps from
+one cycle to the next at tt, where the earlier run had the −3.0 ps jump at
+cycle 795.

@@ -78,6 +78,19 @@ the cost at equal speed. The settling run moved its start error
 by 0.03 ps and its recovery by none; the model's recovery moved by two
 cycles, so ``model_error_pct`` went from 1.43 to 2.88% at tt.
 
+KLU moved the model's parameters by at most 6e-9 of their value (the ff
+model bench against the default solver). On the same model code the two ff
+parameter files alone gave bandwidths 0.4% apart and ramp peaks 1.1 ps
+apart, because a seeded noisy run of the bang-bang loop meets another
+sequence of decisions after any change. Against the whole sign-off of
+d0d6c8e, that of bc39cf7 moved the model's bandwidth by at most 0.4% (ff),
+its peaking at ff from 2.17 to 2.14 dB, its peak phase error through the
+ramp from 7.3 to 7.1 ps at tt, from 24.3 to 19.1 ps at ss and from 31.3 to
+32.4 ps at ff, and ``model_error_pct`` from 1.43 to 2.88% at tt and from
+3.24 to 3.93% at ff. The figures of the dco, duty, logic and flow benches,
+the analog power, and the model's jitter, spur and lock times stayed the
+same to the digits that the README prints.
+
 The whole ``.ci/run`` of bc39cf7 on a clean clone then took 55.6 minutes
 (3,333 s): the spec check 2,518 s and the faults check 761 s, with the
 tests beside them. Every run of the spec check had started 2.5 minutes in,
