@@ -78,7 +78,8 @@ The analog part is the subcircuit ``pucon_analog`` and the logic part is
      - the band search found no usable PVT code
    * - ``mon_flag``
      - out
-     - the monitor saw a cycle slip or a loss of reference since lock
+     - the monitor saw the feedback slip by half a period, or a loss of
+       reference, since lock
 
 .. list-table:: Pins between the two parts
    :header-rows: 1
@@ -199,14 +200,17 @@ without a slip. A warm start loads preset codes and enters tracking directly,
 and manual mode holds the preset codes with the loop open.
 
 Once asserted, ``locked`` stays up through ratio calibration, re-centring
-and the specified temperature drift, and falls only on a real loss: 640
+and the specified temperature drift (no fall in 192 cold starts and six
+ramps at each corner in the model of the whole sign-off of e3cc7fe), and
+falls only on a real loss: 640
 decisions of the detector in a row with one sign (a detector stuck high or
 low, within 8.0 µs), a tracking code at a rail outside calibration, or a
 monitor flag. The monitor counts the feedback against the reference on the
 reference's falling edge, half a period from the lock point, and flags a
 slip of one count, so a frequency error that the loop can't follow lowers
 ``locked`` within 10 µs down to 0.1% (6.3 µs at 0.1% and 1.3 µs at 0.5% in
-the logic bench). A loss returns to the acquisition gear from the current
+the logic bench of the whole sign-off of e3cc7fe, RTL against the model's
+typical plant). A loss returns to the acquisition gear from the current
 codes, and a second loss without a lock between restarts the band search. At power-up without a reference the reset
 is never released, because it is released on the reference clock, so the
 DCO stays off and ``locked`` stays low.
@@ -235,7 +239,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole sign-off, ``.ci/run`` on a clean
-clone of commit bc39cf7 with an empty HOME. The Source column says whether a figure comes
+clone of commit e3cc7fe with an empty HOME. The Source column says whether a figure comes
 from benches that simulate the extracted ``dco_core`` (extracted), from
 schematics only (schematic), from the phase-domain model (model), from RTL
 simulation against the model's plant (RTL) or from the routed logic
@@ -331,12 +335,29 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
      - 49.63 to 51.82
      - 48.68 to 49.70
      - %
-   * - Integrated jitter, 10 kHz to 40 MHz, estimate (``model``)
+   * - Integrated jitter, 10 kHz to 40 MHz, estimate, the larger of the two
+       below (``model``)
      - ≤ 2.0 (stretch 1.5)
+     - model
+     - 0.369
+     - 0.251
+     - 0.722
+     - ps rms
+   * - Integrated jitter of the loop linearised about its bang-bang gain,
+       estimate (``model``)
+     -
      - model
      - 0.358
      - 0.251
      - 0.610
+     - ps rms
+   * - Integrated jitter of the noisy time-domain loop with the output's own
+       edges, estimate (``model``)
+     -
+     - model
+     - 0.369
+     - 0.251
+     - 0.722
      - ps rms
    * - Reference spur, estimate (``model``)
      - ≤ −40
@@ -359,13 +380,22 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
      - 1.93
      - 2.14
      - dB
-   * - Cold-start lock time, band search included (``model``)
+   * - Cold-start lock time, band search included, 192 lanes at the corner's
+       temperature and at −40 and 125 °C (``model``)
      - ≤ 100
      - model
      - 51.3
-     - 43.3
-     - 57.7
+     - 44.9
+     - 60.9
      - µs
+   * - Cold-start lanes in which ``locked`` falls once asserted, through
+       calibration and 2,048 cycles after (``model``)
+     - 0
+     - model
+     - 0
+     - 0
+     - 0
+     - lanes
    * - Cycle slips through the temperature ramp (``model``)
      - 0
      - model
@@ -376,10 +406,25 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Peak phase error through the ramp (``model``)
      - ≤ 100
      - model
-     - 7.1
+     - 5.1
      - 19.1
-     - 32.4
+     - 9.7
      - ps
+   * - Falls of ``locked`` over the six ramps (``model``)
+     - 0
+     - model
+     - 0
+     - 0
+     - 0
+     -
+   * - Longest run of equal decisions while locked, ramps and cold starts
+       (``model``)
+     -
+     - model
+     - 184
+     - 150
+     - 261
+     - decisions
 
 .. list-table:: Logic part
    :header-rows: 1
@@ -396,7 +441,17 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Time from a 0.5% frequency error to ``mon_flag`` (``logic``)
      - ≤ 10 µs
      - RTL
-     - 5.04 µs
+     - 1.28 µs
+   * - Time from a stuck detector to the fall of ``locked``, 8 lanes in gear 2
+       and in calibration (``logic``)
+     -
+     - RTL
+     - 8.03 µs
+   * - Time from a sudden frequency error of 0.1, 0.2 and 0.3% to the fall of
+       ``locked`` (``logic``)
+     -
+     - RTL
+     - 6.30, 3.16 and 2.13 µs
    * - ``mon_flag`` rises on a locked loop (``logic``)
      - 0
      - RTL
@@ -408,19 +463,19 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Worst setup slack, ``ss_100C_1v60``, 5% derate (``flow``)
      - ≥ 0
      - routed
-     - 0.783 ns
+     - 1.070 ns
    * - Worst hold slack, ``ss_100C_1v60``, 5% derate (``flow``)
      - ≥ 0
      - routed
-     - 0.317 ns
+     - 0.257 ns
    * - Worst setup slack, ``ff_n40C_1v95``, 5% derate (``flow``)
      - ≥ 0
      - routed
-     - 4.599 ns
+     - 4.457 ns
    * - Worst hold slack, ``ff_n40C_1v95``, 5% derate (``flow``)
      - ≥ 0
      - routed
-     - 0.095 ns
+     - 0.086 ns
    * - Router and antenna violations (``flow``)
      - 0
      - routed
@@ -428,23 +483,30 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Logic power in lock, ``tt_025C_1v80``, simulated activity (``flow``)
      - ≤ 5 mW
      - routed
-     - 3.51 mW
+     - 3.50 mW
    * - Logic power under OpenSTA's default activity (``flow``, no row)
      -
      - routed
-     - 7.08 mW
-   * - Logic area: instances, fill and taps included / die (``flow``)
+     - 7.85 mW
+   * - Logic cell area without fill and tap cells (``flow``)
      -
      - routed
-     - 13,374 / 149,877 µm²
+     - 17,912 µm²
+   * - Logic die area, and its instances with fill and taps (``flow``)
+     -
+     - routed
+     - 146,555 µm², 12,928 instances
 
-The analog power and the logic power add to 11.55 mW at the
+The analog power and the logic power add to 11.54 mW at the
 typical corner, against the 50 mW of the specification. The jitter, spur,
 bandwidth and peaking are estimates of the model from simulated
-sensitivities and device noise. At tt the largest shares of the jitter are
-the DCO tail (0.26 ps), the bias mirror's noise near dc through its gate
-filter (0.15 ps), the sigma-delta (0.10 ps), the limit cycle (0.10 ps) and
-the reference (0.09 ps).
+sensitivities and device noise. The jitter row takes the larger of the
+linearised loop and the noisy time-domain loop with the output's own edges,
+which at ff is the time-domain figure, 18% above the linearised one. At tt
+the largest shares of the linearised jitter are the DCO tail (0.26 ps), the
+bias mirror's noise near dc through its gate filter (0.15 ps), the
+sigma-delta (0.10 ps), the limit cycle (0.10 ps) and the reference
+(0.09 ps).
 
 Plots
 -----
@@ -459,7 +521,7 @@ sign-off run named in its caption.
    over the PVT codes, over the acquisition codes and over the tracking
    codes, each with the other banks at fixed codes, and with every bank off
    and on. ``dco_core`` extracted, the other blocks their schematics. Drawn
-   by ``doc/tuning_plot.py`` from the ``dco`` runs of the whole sign-off of bc39cf7.
+   by ``doc/tuning_plot.py`` from the ``dco`` runs of the whole sign-off of e3cc7fe.
 
 .. figure:: lock_transient.png
    :width: 100%
@@ -470,7 +532,7 @@ sign-off run named in its caption.
    20 ps at cycle 1,024, with the model's noiseless run of the same step.
    Right: the whole transistor deck in tracking gear 1 over ten reference
    cycles, started 20 ps late, its skew at the detector's pins and the DCO's
-   offset. Drawn by ``doc/plots.py`` from the ``loop`` run of the whole sign-off of bc39cf7.
+   offset. Drawn by ``doc/plots.py`` from the ``loop`` run of the whole sign-off of e3cc7fe.
 
 .. figure:: phase_noise.png
    :width: 100%
@@ -478,7 +540,7 @@ sign-off run named in its caption.
    Output phase noise at 1.28 GHz by source at the typical corner, an
    estimate of the model from simulated sensitivities and device noise.
    Drawn by ``doc/phase_noise_plot.py`` from the model parameters that the
-   ``model`` bench of the whole sign-off of bc39cf7 wrote.
+   ``model`` bench of the whole sign-off of e3cc7fe wrote.
 
 .. figure:: dco_core_layout.png
    :width: 70%
@@ -534,14 +596,15 @@ simulation, and the following is not verified:
   the model's plant. On transistors the closed loop runs ten reference
   cycles from lock; the settling run holds the transistor buffer and
   detector with a behavioural oscillator and dividers.
-- The DCO follows its supply (about −97 MHz/V at the typical corner, through
-  the bias). The model holds no supply path, so a supply step while locked
-  is not covered by any row of this sheet.
-- In runs of the model's cold start outside the sign-off, at start phases
-  and DCO offsets that the bench does not use, ``locked`` fell in a few lanes
-  three lock windows after ratio calibration. The temperature ramp keeps
-  lock at the specified rate, and at twice that rate the lane from 125 °C
-  drops lock.
+- The DCO follows its supply, mostly through the bias: at the typical
+  corner about −97 MHz/V at −40 °C and −59 MHz/V at 125 °C (the dco bench at
+  1.71, 1.80 and 1.89 V, run outside the sign-off). The model holds no supply
+  path, so a supply step while locked is not covered by any row of this
+  sheet.
+- The one-sided loss test's margin over the runs of a locked loop (2.45 at
+  ff) comes from the model's noise estimates, 192 cold starts and six ramps
+  a corner. A supply step is not in those runs, and the runs that it makes
+  are not known (see the bullet on the supply).
 - The logic is timed after routing at two library corners with a 5% derate,
   and its power is OpenSTA's estimate at the typical library corner from the
   simulated activity of the routed netlist in lock, with a vectorless figure

@@ -264,10 +264,12 @@ belong to work that is not built yet. Where a locked row holds such a finding, t
        under the planted ``logic_kp_sign`` fault the logic bench passed its
        30-minute allowance, so the fault was not caught.
      - CI
-     - The logic bench is cut, checking no less: 153 s alone, 751 s (42% of
-       its allowance) and 596 s under the fault in the whole sign-off of
-       bc39cf7, where every bench shares the cores. The CI run is cut from
-       77 to 55.6 minutes on this machine
+     - The logic bench is cut, checking no less: 751 s (42% of its
+       allowance) and 596 s under the fault in the whole sign-off of
+       bc39cf7, and with three more cases 522 s (29%) and 362 s (20%) in
+       that of e3cc7fe, where every bench shares the cores. On a machine
+       twice as slow that is still more than a third. The CI run is cut
+       from 77 to 55.6 minutes on this machine
        (``doc/failures/signoff-wall-time.rst``). The settling run's length
        follows the shipping sequence in later work.
      - The logic bench prints its wall time and each case's, the README the

@@ -70,8 +70,9 @@ Every minimum delay is zero. Inputs are driven by ``buf_2`` and outputs
 load 20 fF. Setup uncertainty is 0.2 ns and hold uncertainty 0.05 ns.
 
 Only the feedback counter runs on ``fb_clk``. Its count crosses to
-``clk_ref`` as a Gray count through two flops (``gray_meta``,
-``gray_sync``), its loss flag through ``lost_sync``, and bit 2 of the
+``clk_ref`` as a Gray count through two flops of the monitor
+(``monitor.gray_meta`` on the falling edge, ``monitor.gray_sync`` on the
+rising one), its loss flag through ``monitor.lost_sync``, and bit 2 of the
 reference count crosses back through ``feedback.phase_sync``. Each crossing
 keeps a maximum delay of 40% of the period with clock latency ignored, and
 its hold check is removed. The Gray bits are bounded rather than cut: when
@@ -87,8 +88,8 @@ script leave ripple carries (``doc/failures/flow-ripple-adders.rst``).
 
 Once the clock tree is built, each port's budget counts from the clock pin
 of a register that takes or gives the port (``state[0]`` for the APB inputs,
-``pready`` for its outputs, ``early_last`` for ``early`` and ``trk[0]`` for
-the bank outputs), as the SoC's registers beside the same tree would see
+``pready`` for its outputs, ``lock_detect.early_last`` for ``early`` and
+``trk[0]`` for the bank outputs), as the SoC's registers beside the same tree would see
 it. Counted from the clock's root, an input's hold check gained the whole
 latency of the tree and the hold repair put delay cells on ``early``.
 
@@ -139,10 +140,9 @@ follows), which counts every register group as running; it is no row.
 Results
 -------
 
-One run of ``python3 flow/run.py`` outside the sign-off, with the RTL and
-configuration committed with this document, while two other flow runs
-shared the machine (bench time 1,660 s). Figures from the routed layout
-with its extracted parasitics:
+The flow bench of the whole sign-off of e3cc7fe, on 4 threads, sharing the
+machine with every other bench of the spec check (bench time 1,349 s).
+Figures from the routed layout with its extracted parasitics:
 
 .. list-table::
    :header-rows: 1
@@ -152,44 +152,40 @@ with its extracted parasitics:
      - Value
    * - ``setup_slack_slow_ns``
      - ≥ 0
-     - 0.783
+     - 1.070
    * - ``hold_slack_slow_ns``
      - ≥ 0
-     - 0.317
+     - 0.257
    * - ``setup_slack_fast_ns``
      - ≥ 0
-     - 4.599
+     - 4.457
    * - ``hold_slack_fast_ns``
      - ≥ 0
-     - 0.095
+     - 0.086
    * - ``route_violations`` (router and antenna)
      - 0
      - 0 and 0
    * - ``power_mw``, in lock (sequential, combinational, clock)
      - ≤ 5
-     - 3.51 (0.91, 0.96, 1.64)
+     - 3.50 (0.94, 0.96, 1.60)
    * - ``power_vectorless_mw``
      -
-     - 7.08
+     - 7.85
+   * - cell area without fill and tap cells (µm²)
+     -
+     - 17,912
    * - instances, fill and taps included
      -
-     - 13,374
+     - 12,928
    * - die area (µm²)
      -
-     - 149,877
+     - 146,555
    * - nets annotated by the simulation
      -
-     - 11,224 of 11,226
+     - 10,830 of 10,832
 
-Detailed routing took 10.5 minutes of the run and the antenna pass of the
-router 3 minutes more, global routing with its repair 6.4 minutes. The whole
-sign-off of bc39cf7, on 4 threads, gave the same figures to the last printed
-digit in a bench time of 2,358 s, sharing the machine with every other bench
-of the spec check. There the flow started 2.5 minutes after the first bench,
-once the duty runs were through, and it ended last of the spec check's
-benches, 6 minutes after the loop bench. Its detailed routing took 8.5
-minutes, 1,635 s of processor time on its 4 threads, mostly once the other
-benches had ended.
+Detailed routing took 3.2 minutes of the run, 620 s of processor time on
+its 4 threads.
 
 Attempts
 --------

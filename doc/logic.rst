@@ -815,22 +815,23 @@ the sign of the proportional path flipped, as the planted fault
 ``logic_kp_sign`` does, the two simulators again gave the same results on
 the first and the last of those states.
 
-In one run of ``signoff sim signoff/pucon.toml logic`` on this machine,
-every check passed in a bench time of 153 s, and the command took 155 s. The
-build steps took 127 s summed over both workers, 64 s of it for the 64-lane
-model, the ramp simulators 42 s and 45 s, and the cold start 31 s. On the
-same tree ``benches/logic.py --simulator icarus`` took 391 s. With the sign
-of the proportional path flipped, the bench reported 135 failed checks in
-147 s, and in Icarus in 226 s. In one run of ``make logic-ramp`` the ramp
-alone passed its six checks in 74 s. In the whole sign-off of bc39cf7,
-sharing the eight cores with every other bench, the bench passed in 751 s,
-of which the build steps took 648 s summed over both workers (286 s for the
-64-lane model) and the ramp's simulators 191 s and 222 s, and under the
-planted fault it reported 135 failed checks in 596 s, beside the model
-bench's three runs under the capacitor fault. Those times are 42% and 33%
-of the bench's 30-minute allowance, not the third of it on a machine twice
-as slow that the bench is meant to fit. These figures come from RTL
-simulation against the model.
+In one run of ``benches/logic.py`` on this machine with nothing else
+running, every check of the fifteen cases passed in a bench time of 110 s:
+the build steps took 96 s summed over both workers, 41 s of it for the
+64-lane model, the ramp simulators 26 s and 24 s, and the cold start,
+followed through calibration, 30 s. On a copy with the sign of the
+proportional path flipped, as the planted fault ``logic_kp_sign`` does, it
+reported 288 failed checks in 147 s, beside a flow and a loop bench. In the
+whole sign-off of e3cc7fe, sharing the eight cores with every other bench,
+the bench passed in 522 s, of which the build steps took 437 s summed over
+both workers (190 s for the 64-lane model), the ramp's simulators 131 s and
+128 s and the cold start 159 s, and under the planted fault it reported 288
+failed checks in 362 s. Those times are 29% and 20% of the bench's 30-minute
+allowance. On this RTL ``benches/logic.py --simulator icarus`` passed every
+check in a bench time of 199 s, and ``--compare`` found its 16 case results
+equal to Verilator's, digests included (Verilator's ``monitor_detect`` and
+``frequency_loss`` from a second run after the two cases came to share
+their set-up). These figures come from RTL simulation against the model.
 
 Verification
 ------------

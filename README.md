@@ -33,7 +33,7 @@ the range is −40 to 125 °C.
 ## Results
 
 Every figure below was made by one whole sign-off, `.ci/run` on a clean clone
-of commit bc39cf7 with an empty HOME, on this machine, in which `dco_core` is
+of commit e3cc7fe with an empty HOME, on this machine, in which `dco_core` is
 Magic's capacitance-only extraction of its drawing and every other block is its
 schematic. "Extracted" in the table marks the rows whose benches hold the
 drawn core, "schematic" those that hold none of it, and "model" the
@@ -59,12 +59,17 @@ transistors.
 | Tracking span in acquisition steps, −40 / 125 °C | ≥ 2 | extracted | 2.42 / 2.23 | 2.40 / 2.23 | 2.45 / 2.34 |
 | Acquisition half range over the drift (`dco.drift_cover`) | ≥ 1.25 | extracted | 2.05 | 1.49 | 4.18 |
 | Centre drift, −40 to 125 °C (no row) | | extracted | −22.5 MHz | −34.1 MHz | −10.3 MHz |
-| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz | ≤ 2.0 ps (stretch 1.5) | model | 0.358 ps | 0.251 ps | 0.610 ps |
+| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz, the larger of the two below (`model.jitter_ps`) | ≤ 2.0 ps (stretch 1.5) | model | 0.369 ps | 0.251 ps | 0.722 ps |
+| Integrated jitter of the loop linearised about its bang-bang gain (no row) | | model | 0.358 ps | 0.251 ps | 0.610 ps |
+| Integrated jitter of the noisy time-domain loop, output edges added (no row) | | model | 0.369 ps | 0.251 ps | 0.722 ps |
 | Reference spur | ≤ −40 dBc | model | −147.2 dBc | −148.2 dBc | −150.5 dBc |
 | Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.20 MHz (1.87 dB) | 1.28 MHz (1.93 dB) | 0.82 MHz (2.14 dB) |
-| Cold-start lock, band search included | ≤ 100 µs | model | 51.3 µs | 43.3 µs | 57.7 µs |
+| Cold-start lock, band search included, 192 lanes at the corner and both ends | ≤ 100 µs | model | 51.3 µs | 44.9 µs | 60.9 µs |
+| Cold-start lanes in which `locked` falls once asserted (`model.lock_drops`) | 0 | model | 0 | 0 | 0 |
 | Cycle slips through the ramp | 0 | model | 0 | 0 | 0 |
-| Peak phase error through the ramp | ≤ 100 ps | model | 7.1 ps | 19.1 ps | 32.4 ps |
+| Peak phase error through the ramp | ≤ 100 ps | model | 5.1 ps | 19.1 ps | 9.7 ps |
+| Falls of `locked` over the six ramps (`model.ramp_lock_drops`) | 0 | model | 0 | 0 | 0 |
+| Longest run of equal decisions while locked, and the loss test's 640 over it (no row) | | model | 184 (3.48) | 150 (4.27) | 261 (2.45) |
 | Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.34% | 49.63 to 51.82% | 48.68 to 49.70% |
 
 The logic rows come from the logic bench (`benches/logic.py`, no corner),
@@ -78,55 +83,33 @@ at `tt_025C_1v80` under the activity of the routed netlist simulated in lock.
 | Row | Limit | Source | Figure |
 |---|---|---|---|
 | Failed checks (`logic.failures`) | 0 | RTL | 0 |
-| Monitor flags a 0.5% frequency error (`logic.monitor_detect_us`) | ≤ 10 µs | RTL | 5.04 µs |
+| Monitor flags a 0.5% frequency error (`logic.monitor_detect_us`) | ≤ 10 µs | RTL | 1.28 µs |
 | Monitor flags on a locked loop (`logic.monitor_false_flags`) | 0 | RTL | 0 |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 | RTL | 0 |
-| Setup slack at the slow corner (`flow.setup_slack_slow_ns`) | ≥ 0 | routed | 0.783 ns |
-| Hold slack at the slow corner (`flow.hold_slack_slow_ns`) | ≥ 0 | routed | 0.317 ns |
-| Setup slack at the fast corner (`flow.setup_slack_fast_ns`) | ≥ 0 | routed | 4.599 ns |
-| Hold slack at the fast corner (`flow.hold_slack_fast_ns`) | ≥ 0 | routed | 0.095 ns |
+| A stuck detector to the fall of `locked`, 8 lanes (`logic.stuck_detect_us`, no row) | | RTL | 8.03 µs |
+| A sudden frequency error of 0.1 / 0.2 / 0.3% to the fall of `locked` (`logic.loss_us_*`, no row) | | RTL | 6.30 / 3.16 / 2.13 µs |
+| Setup slack at the slow corner (`flow.setup_slack_slow_ns`) | ≥ 0 | routed | 1.070 ns |
+| Hold slack at the slow corner (`flow.hold_slack_slow_ns`) | ≥ 0 | routed | 0.257 ns |
+| Setup slack at the fast corner (`flow.setup_slack_fast_ns`) | ≥ 0 | routed | 4.457 ns |
+| Hold slack at the fast corner (`flow.hold_slack_fast_ns`) | ≥ 0 | routed | 0.086 ns |
 | Router and antenna violations (`flow.route_violations`) | 0 | routed | 0 |
-| Logic power in lock at tt (`flow.power_mw`) | ≤ 5 mW | routed | 3.51 mW (7.08 mW under OpenSTA's default activity, no row) |
+| Logic power in lock at tt (`flow.power_mw`) | ≤ 5 mW | routed | 3.50 mW (7.85 mW under OpenSTA's default activity, no row) |
 
 The stretch rows are printed with their figures: the integrated jitter of
-0.610 ps at ff meets `jitter_stretch` (1.5 ps) and misses `jitter_goal`
+0.722 ps at ff meets `jitter_stretch` (1.5 ps) and misses `jitter_goal`
 (0.5 ps), which gates nothing.
 
-Against the run of d0d6c8e, the figures of the dco, duty, logic and flow
-benches, the analog power, and the model's jitter, spur and lock times are
-the same to the digits printed here. The model's bandwidth moved by at most
-0.4% (ff), its peaking at ff from 2.17 to 2.14 dB, its peak phase error
-through the ramp from 7.3 to 7.1 ps at tt, from 24.3 to 19.1 ps at ss and
-from 31.3 to 32.4 ps at ff, and `model_error_pct` from 1.43 to 2.88% at tt
-and from 3.24 to 3.93% at ff. The oscillator's runs now use KLU
-(`doc/failures/signoff-wall-time.rst`), and the model parameters of the ff
-model bench differed from those of the default solver by at most 6e-9 of
-their value; on the same model code the two parameter files alone gave
-bandwidths 0.4% apart and ramp peaks 1.1 ps apart at ff, because a seeded
-noisy run of the bang-bang loop meets another sequence of decisions after
-any change. The settling run, without the dac bridges that nothing read,
-moved its start error by 0.03 ps at tt and the model's recovery by two
-cycles.
+`locked` stays asserted through ratio calibration, re-centring and the
+specified temperature ramp at every corner, and falls only on a real loss.
+The lock detector loses lock on 640 equal decisions of the detector in a
+row, 2.45 times the longest run that a locked loop made in the model at ff
+and more at tt and ss, so a stuck detector deasserts `locked` within
+8.03 µs. The monitor takes the feedback count on the reference's falling
+edge and flags a slip of one count, which catches a frequency error that
+the loop can't follow: in the logic bench a sudden error of 0.1% lowered
+`locked` within 6.30 µs, and one of 0.5% raised the flag within 1.28 µs.
 
-Against the run of e2d7338, the model's bandwidth moved by −1.0% at tt, −0.7%
-at ss and +0.1% at ff, because the model now takes the −3 dB corner of its
-measured closed-loop transfer by a monotone cubic through the measured tones
-(SciPy's PCHIP) instead of a straight line (`doc/model.rst`). Every other
-figure of the model moved by less than 0.001% from that change alone. The
-peak phase error through the ramp moved from 6.8 to 7.3 ps at tt, from 27.0 to
-24.3 ps at ss and from 31.0 to 31.3 ps at ff, and the peak through ratio
-calibration at tt from 14.2 to 17.0 ps, because the controller's
-acquisition steps are now taken one cycle after their decision
-(`doc/failures/ctrl-next-state-depth.rst`), which changes the noise
-realisation that each seeded run meets after its first step. The lock times
-did not move. In ten more ramps at tt with other seeds, run outside the
-sign-off with each controller, the peak lay between 4.2 and 7.4 ps, except
-one run of the retimed controller that dropped `locked` at ramp cycle
-716,284, went back to the acquisition gear and peaked at 19.5 ps without a
-slip. Lock held through such drift is later work (`lock_drops` in
-`signoff/pending`).
-
-The largest shares of the jitter at tt are the DCO tail (0.26 ps), the bias
+The largest shares of the linearised jitter at tt are the DCO tail (0.26 ps), the bias
 mirror's noise near dc through its gate filter (0.15 ps), the sigma-delta
 (0.10 ps), the limit cycle (0.10 ps) and the reference (0.09 ps). At ff the
 tail (0.50 ps) and the bias mirror (0.30 ps) lead. The spur figure covers the pattern of code updates
@@ -134,16 +117,7 @@ alone, because the model holds no supply or substrate coupling. The gains of
 tracking gear 2 (KP 1.25 · 2^−3, KI 2^−8) are the model's choice over the
 three corners, listed in `doc/gear2_gains.txt`. Once the bias noise near dc
 was counted, no power-of-two pair kept the peaking under the plan's 3 dB at
-ff, so KP gained a quarter bit
-(`doc/failures/ctrl-gear2-peaking-at-ff.rst`), and the re-centring window
-was mended for a ratio preset 40% low
-(`doc/failures/ctrl-recentre-window-low-ratio.rst`).
-
-Every PWL of the loop decks is written on one 10 fs grid, so reference
-edges past 10 µs keep their place (`doc/failures/loop-reference-time-resolution.rst`).
-In the whole sign-off of fcf5217 the settling run and the model differed by
-at most 0.67 ps from one cycle to the next at tt, where an earlier run had a
-−3.0 ps jump at cycle 795.
+ff, so KP has a quarter bit (`doc/failures/ctrl-gear2-peaking-at-ff.rst`).
 
 Outside CI the blocks were also run at the crossings that the specification's
 ranges allow. Every DCO and clock-path row held there, as `doc/corners.rst`
@@ -183,30 +157,6 @@ row reads:
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | Largest tracking step at the tank, −40 / 125 °C (`core.fine_step_af`) | 15 to 150 aF | extracted | 123.1 / 112.5 aF | 143.2 / 116.6 aF | 97.9 / 94.1 aF |
-
-The extraction moved the rows. The plate node of each tracking unit carries
-about 1.75 fF of wiring to ground and each tap about 21 fF, which cut the
-tracking step by a quarter and the tracking span under two acquisition
-steps, and the extra tank capacitance moved the middle codes from the
-2.56 GHz that the centring capacitor was sized for to about 2.52 GHz at
-27 °C (`doc/failures/dco_core-extracted-tracking-span.rst`). The series
-capacitors grew from 9.9 to 11.0 µm, the acquisition plates shrank from 2.5
-to 2.35 µm and the centring capacitor from 20.81 to 20.35 µm. The table
-holds the schematic (whole sign-off of fcf5217), the first extraction before
-those changes (`signoff sim signoff/pucon.toml dco --corner tt` only) and the
-core as built (the `.ci/run` of e2d7338, whose DCO figures and power the run
-of bc39cf7 above repeats; its bandwidth predates the model's move to SciPy,
-and its model agreement the settling deck's change in bc39cf7).
-
-| Figure, tt | Schematic | Extracted, first | Extracted, as built |
-|---|---|---|---|
-| Largest tracking step, −40 / 125 °C (kHz) | 78.8 / 72.8 | 59.0 / 53.7 | 66.9 / 60.3 |
-| Tracking span in acquisition steps, −40 / 125 °C | 2.42 / 2.30 | 1.89 / 1.76 | 2.42 / 2.23 |
-| Centre at the middle codes, −40 / 125 °C (GHz) | not printed | 2.531 / 2.509 | 2.562 / 2.540 |
-| Loop bandwidth in gear 2 (MHz) | 1.46 | not run | 1.22 |
-| Integrated jitter (ps, estimate) | 0.345 | not run | 0.358 |
-| Model against transistors | 5.39% | not run | 1.43% |
-| Analog power in lock (mW) | 8.03 | not run | 8.04 |
 
 ## Set-up
 
@@ -249,8 +199,8 @@ sign-off prints its own verdict:
 
 ## The loop bench
 
-The whole transistor deck, with the extracted core and on KLU, costs 31.0,
-29.2 and 32.2 s of ngspice's transient analysis time a reference cycle at
+The whole transistor deck, with the extracted core and on KLU, costs 12.1,
+11.3 and 13.2 s of ngspice's transient analysis time a reference cycle at
 tt, ss and ff (the loop bench's `seconds_per_cycle` in the run of the
 results above, with the other benches sharing the machine), so the loop bench uses the
 two-run form that the specification allows, and each of its figures names
@@ -267,9 +217,9 @@ corner, and they run side by side.
    at the BBPD within ±10 ps of the detector's decision point, at least 8
    sign changes of its decisions, and equal reference and feedback counts.
    Gear 2 needs 450 to 700 cycles to settle a 20 ps start into its limit
-   cycle in a noiseless run, hence the hold. The controller's loss test is
-   off in this run, because the recovery after the step is one-sided for
-   longer than three windows.
+   cycle in a noiseless run, hence the hold. The controller runs with its
+   shipping lock detector: the recovery after the step is one-sided for a
+   few hundred cycles, under the 640 equal decisions that lose lock.
 2. The transistor run takes every analog block as transistors with the RTL in
    the loop, started in lock 20 ps late in tracking gear 1. Over ten
    reference cycles it must count ten feedback edges, and the loop must
@@ -293,33 +243,31 @@ function and device noise, and the delay and jitter of the buffers, dividers
 and detector, writes them into the run folder as the model's parameter file,
 and runs the model (`doc/model.rst`).
 
-Wall times in that whole sign-off, on this machine's 8 cores. The whole
-`.ci/run` took 55.6 minutes (3,333 s) from its start, under the 60 minutes
-that CI is kept to: a minute to install and build, the sign-off's spec check
-2,518 s and its faults check 761 s. The tests ran beside the sign-off
-(pytest 767 s, sharing the cores). `signoff run -j 24` started every bench
-run of the spec check within 2.5 minutes, once its 48 duty runs were
-through, and every run then shared the cores with all the others, so a
-bench's wall time here is two to five times its time alone: run alone at
-one corner, the loop bench took 1,016 s at tt, the model bench 324 s at ff
-and the dco bench 315 s at tt and −40 °C
-(`doc/failures/signoff-wall-time.rst`, which also says what took the time
-before). The settling run's length is later work (finding R13 of
-`doc/design_review.rst`).
+Wall and processor times in that whole sign-off, on this machine's 8
+cores. The whole `.ci/run` took 30.9 minutes (1,856 s) from its start and
+225.6 minutes (13,537 s) of processor time, summed over every process that
+it started and waited for, as it prints on its last line: about a minute to
+install and build, the sign-off's spec check 1,438 s and its faults check
+388 s. The tests ran beside the sign-off (pytest 403 s, sharing the cores).
+On a machine of this kind with 2 cores the same processor time needs at
+least 113 minutes, close to CI's 120, and cutting it is later work (finding
+R25 of `doc/design_review.rst`). Every run of the spec check shares the
+cores with all the others, so a bench's wall time here is two to five
+times its time alone.
 
-| Bench | Wall time | What dominates |
-|---|---|---|
-| `loop` (`seconds`), tt / ss / ff | 1,966 / 1,921 / 2,053 s | the DCO runs for the preset codes, beside the detector's, then the settling run's 2,053 cycles (907 / 891 / 870 s, 0.42 to 0.43 s of processor a cycle) beside the transistor run's ten cycles (921 / 859 / 907 s) |
-| `model` (`seconds`), tt / ss / ff | 1,220 / 1,235 / 1,318 s | the DCO noise estimate's kicked transients of the extracted core, beside the tuning and block runs |
-| `dco`, one temperature (`seconds`) | 1,544 to 1,610 s | the AC sweep and the anchoring transients at both temperatures |
-| `flow` (`bench time`) | 2,358 s | global and detailed routing on 4 threads; it started 2.5 minutes after the first bench and ended last, 6 minutes after the loop bench |
-| `logic` (`bench time`) | 751 s | the Verilator builds (648 s summed over both workers, 286 s for the 64-lane model) and the temperature ramp's 800,000 cycles (191 s and 222 s) |
-| `core` of `signoff/dco_core.toml`, one temperature | about 3 s | |
-| the three planted faults of `signoff/pucon.toml`, after the benches | 761 s | the model bench again at three corners (717 to 748 s), beside the faulted logic bench (596 s) |
+| Bench | Wall time | Share of its `minutes` | What dominates |
+|---|---|---|---|
+| `loop` (`seconds`), tt / ss / ff | 1,211 / 1,211 / 1,265 s | 21% of 100 | the DCO runs for the preset codes, beside the detector's, then the settling run's 2,053 cycles (497 / 498 / 471 s, 0.23 to 0.24 s of processor a cycle) beside the transistor run's ten cycles (412 / 392 / 380 s) |
+| `model` (`seconds`), tt / ss / ff | 795 / 794 / 823 s | 23% of 60 | the DCO noise estimate's kicked transients of the extracted core, beside the tuning and block runs; the model itself 136 to 140 s of processor |
+| `dco`, one temperature (`seconds`) | 961 to 986 s | 37% of 45 | the AC sweep and the anchoring transients at both temperatures |
+| `flow` (`bench time`) | 1,349 s | 25% of 90 | global and detailed routing on 4 threads |
+| `logic` (`bench time`) | 522 s | 29% of 30 | the Verilator builds (437 s summed over both workers, 190 s for the 64-lane model), the temperature ramp's 800,000 cycles (131 s and 128 s) and the 64-lane cold start followed through calibration (159 s) |
+| `core` of `signoff/dco_core.toml`, one temperature | about 3 s | | |
+| the three planted faults of `signoff/pucon.toml`, after the benches | 388 s | | the model bench again at three corners (372 to 381 s, 11% of 60), beside the faulted logic bench (362 s, 20% of 30) |
 
-The logic bench took 42% of its 30-minute allowance here, and 33% under its
-planted fault, so on a machine twice as slow and as busy it would not fit
-in a third of its allowance, though it would finish inside it.
+The dco bench took 37% of its allowance, more than the third that leaves
+room for a machine twice as slow under the same load. Its sweeps are cut in
+later work with the rest of the processor time.
 
 ## Repository
 
@@ -328,11 +276,11 @@ in a third of its allowance, though it would finish inside it.
 | `spice/` | one hand-written subcircuit a block, and the parents `dco` and `pucon_analog` |
 | `layout/` | the gdstk drawing of `dco_core` and the writer and checks of the integration views |
 | `benches/` | sign-off benches (`dco.py`, `core.py`, `pll.py`, `logic.py`, `duty.sp`), the logic bench's cocotb cases, crossing runs, block check decks, the behavioural loop, d_cosim wrappers |
-| `rtl/` | `pucon_ctrl`, its feedback counter, the bank decoders and its clock gate |
+| `rtl/` | `pucon_ctrl`, its lock detector, monitor and feedback counter, the bank decoders and its clock gate |
 | `flow/` | the logic's run through the stock OpenROAD flow: script, configuration, SDC, hooks, and the activity and power step |
 | `tb/` | self-checking Icarus testbenches of the controller, its reset test, the replay bench for the twin and the routed netlist's activity bench |
 | `pucon/` | measurement code and the bench libraries |
-| `model/` | the phase-domain model, the controller's bit-true twin, and cycle models of the plan's cases |
+| `model/` | the phase-domain model, the bit-true twins of the controller and of its lock detector and monitor, and cycle models of the plan's cases |
 | `sizing/` | gm/ID and delay tables, DCO sizing |
 | `signoff/` | the configurations of the IP and of the drawn core, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review, the logic, its flow, the model, corners and crossings, the integration views, the plot scripts and plots, and a note for each design failure |
@@ -342,7 +290,7 @@ in a third of its allowance, though it would finish inside it.
 
 | Fault | Patch | Caught by | In the run above |
 |---|---|---|---|
-| proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` | 135 failed checks |
+| proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` | 288 failed checks |
 | the NMOS of the second out_buffer stage entered as 28.5 µm for 2.85 µm | `tests/faults/duty_out_buffer.patch` | `duty` | 60.3 to 78.5% |
 | tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.27 / 0.55 / 0.10 MHz at tt / ss / ff |
 | the via from `trk21` to its switch gate left out of the drawing | `tests/faults/layout_switch_via.patch` | LVS of `signoff/dco_core.toml` | `trk21` lacks one nfet_01v8 gate |
@@ -360,7 +308,6 @@ Its plots are drawn by `doc/tuning_plot.py`, `doc/plots.py`,
 
 Everything not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints. Every row of the specification is met;
-the list holds the work that follows it: the supply-step and lock-through-
-calibration rows, the 640 MHz output (`div4` and its duty and skew rows),
-loss of reference, and the drawn acquisition and PVT banks with their own
-configurations.
+the list holds the work that follows it: the supply-step row, the 640 MHz
+output (`div4` and its duty and skew rows), loss of reference, and the drawn
+acquisition and PVT banks with their own configurations.
