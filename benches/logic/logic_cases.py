@@ -432,22 +432,30 @@ async def ratio_calibration(bench):
         bench.checks.check(f"calibration done, {label}", finished is not None)
         bench.checks.check(f"locked held through calibration, {label}", held_from(trace["locked"][lane], locked_at),
                            f"locked at {locked_at}, dropped at {first(trace['locked'][lane], locked_at or 0, 0)}")
-        word = await bench.read_value("RECENTRE", lane)
-        measured_up, measured_down = (word & 0xFFFF) / ONE, (word >> 16) / ONE
-        integral = start + 0.5
-        if start >= 32:
-            true_up = dco.ratio(40, 32, 33, integral)
-            true_down = dco.ratio(40, 33, 32, integral - true_up)
-        else:
-            true_down = dco.ratio(40, 32, 31, integral)
-            true_up = dco.ratio(40, 31, 32, integral + true_down)
-        for name, measured, true in (("up", measured_up, true_up), ("down", measured_down, true_down)):
-            # without a calibration the register holds its preset, which proves nothing
-            bench.checks.check(f"ratio {name} within 10%, {label}",
-                               finished is not None and abs(measured - true) <= 0.1 * true,
-                               f"read {measured:.2f}, plant {true:.2f}, calibrated {finished is not None}")
-            bench.checks.figures[f"ratio_{name}_error_pct_{lane}"] = 100 * (measured - true) / true
+        await check_ratios(bench, lane, label, finished is not None, plant_ratios(dco, 32, start + 0.5, start >= 32))
     bench.checks.figures["false_flags"] = sum(false_flags(bench, lane) for lane in range(lanes))
+
+
+def plant_ratios(dco, acq, integral, up_first):
+    """The plant's ratios (up, down) that a calibration measures from
+    acquisition code acq at the mean tracking code integral, stepping up
+    first or down first and back."""
+    if up_first:
+        up = dco.ratio(40, acq, acq + 1, integral)
+        return up, dco.ratio(40, acq + 1, acq, integral - up)
+    down = dco.ratio(40, acq, acq - 1, integral)
+    return dco.ratio(40, acq - 1, acq, integral + down), down
+
+
+async def check_ratios(bench, lane, label, calibrated, ratios):
+    """Checks the lane's RECENTRE register against the plant's ratios."""
+    word = await bench.read_value("RECENTRE", lane)
+    measured = ((word & 0xFFFF) / ONE, (word >> 16) / ONE)
+    for name, read, true in zip(("up", "down"), measured, ratios):
+        # without a calibration the register holds its preset, which proves nothing
+        bench.checks.check(f"ratio {name} within 10%, {label}", calibrated and abs(read - true) <= 0.1 * true,
+                           f"read {read:.2f}, plant {true:.2f}, calibrated {calibrated}")
+        bench.checks.figures[f"ratio_{name}_error_pct_{lane}"] = 100 * (read - true) / true
 
 
 # 6. relock after a forced loss
@@ -679,19 +687,7 @@ async def calibration_rail(bench):
         moves = [codes[k] - codes[k - 1] for k in range(1, len(codes)) if codes[k] != codes[k - 1]]
         bench.checks.check(f"first step away from the rail and back, {label}", moves == [away, -away],
                            f"steps {moves}")
-        word = await bench.read_value("RECENTRE", lane)
-        measured_up, measured_down = (word & 0xFFFF) / ONE, (word >> 16) / ONE
-        if away > 0:
-            true_up = dco.ratio(40, acq, acq + 1, integral)
-            true_down = dco.ratio(40, acq + 1, acq, integral - true_up)
-        else:
-            true_down = dco.ratio(40, acq, acq - 1, integral)
-            true_up = dco.ratio(40, acq - 1, acq, integral + true_down)
-        for name, measured, true in (("up", measured_up, true_up), ("down", measured_down, true_down)):
-            bench.checks.check(f"ratio {name} within 10%, {label}",
-                               finished is not None and abs(measured - true) <= 0.1 * true,
-                               f"read {measured:.2f}, plant {true:.2f}, calibrated {finished is not None}")
-            bench.checks.figures[f"ratio_{name}_error_pct_{lane}"] = 100 * (measured - true) / true
+        await check_ratios(bench, lane, label, finished is not None, plant_ratios(dco, acq, integral, away > 0))
     bench.checks.figures["false_flags"] = sum(false_flags(bench, lane) for lane in range(lanes))
 
 
