@@ -348,8 +348,8 @@ class Ctrl:
         e = 1 if early else -1
         monitor = self.monitor
         mon_flag = monitor.mon_flag
-        gap = monitor.gap
         fb_sync = monitor.fb_sync
+        gap = (fb_sync - monitor.ref_count) & 0xFFFF
 
         # apb
         write = psel and penable and self.pready and pwrite and not self.pslverr

@@ -9,6 +9,12 @@ from model.params import T_REF
 HALF_PERIOD = T_REF / 2
 
 
+def falling_edge_count(edges, times):
+    """The feedback count at the falling edge of a cycle, from the count
+    before the cycle and the arrival times (s) of the cycle's edges."""
+    return edges + sum(time < HALF_PERIOD for time in times)
+
+
 @dataclass
 class Trace:
     """Per-cycle records of a closed-loop run, cycles along the first axis
@@ -134,9 +140,7 @@ class SingleLoop:
                 trk_list.append(trk)
                 early_list.append(early)
                 count_list.append(count)
-            half = edges
-            for time in times:
-                half += time < HALF_PERIOD
+            half = falling_edge_count(edges, times)
             edges += count
             samples.append(early)
             pvt, acq, trk = controller.edge(samples[0], half)

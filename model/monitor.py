@@ -27,8 +27,9 @@ class Monitor:
         self.reset()
 
     def reset(self):
-        self.gray_meta = 0
         self.gray_sync = 0
+        # gray_sync decoded, kept beside it so that an edge decodes the count once
+        self.fb_sync = 0
         self.ref_count = 0
         self.d0 = 0
         self.armed = 0
@@ -36,10 +37,6 @@ class Monitor:
         self.ref_lost = 0
         self.freq_mark = 0
         self.freq_err = 0
-
-    @property
-    def fb_sync(self):
-        return binary(self.gray_sync)
 
     @property
     def gap(self):
@@ -51,8 +48,9 @@ class Monitor:
 
     def commit(self, fb_count, lock_rise):
         """One rising edge. fb_count is the feedback count at the falling edge
-        before it, which the edge moves on from gray_meta to gray_sync."""
-        fb_sync = binary(self.gray_sync)
+        before it, which the edge moves on from the first synchroniser flop to
+        gray_sync."""
+        fb_sync = self.fb_sync
         if lock_rise:
             self.d0 = (fb_sync - self.ref_count) & 0xFFFF
             self.mon_flag = 0
@@ -64,5 +62,5 @@ class Monitor:
             self.freq_err = ((fb_sync - self.freq_mark) & 0xFFFF) - FREQ_PERIOD
             self.freq_mark = fb_sync
         self.ref_count = (self.ref_count + 1) & 0xFFFF
-        self.gray_meta = gray(fb_count & 0xFFFF)
-        self.gray_sync = self.gray_meta
+        self.gray_sync = gray(fb_count & 0xFFFF)
+        self.fb_sync = binary(self.gray_sync)

@@ -17,7 +17,7 @@ import numpy as np
 from model import ctrl
 from model import params as parameters
 from model import run as model_run
-from model.loop import HALF_PERIOD
+from model.loop import falling_edge_count
 from model.params import F_DCO
 from model.plant import SinglePlant
 from pucon import blocks, dco, dco_noise, loop
@@ -274,7 +274,7 @@ def wrapper_twin_codes(params, temp, presets, start_error, offset, cycles=TRANSI
         codes.append(int(trk))
         early, count, times, error, _, _ = plant.step(pvt, acq, trk, temp)
         errors.append(error)
-        half = edges + sum(time < HALF_PERIOD for time in times)
+        half = falling_edge_count(edges, times)
         edges += count
         samples.append(early)
         edge(samples[0], half, False)
