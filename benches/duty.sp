@@ -36,6 +36,8 @@ meas tran fall1 when v(clk_out)=half fall=1 td=rise1
 meas tran rise5 when v(clk_out)=half rise=5 td=4n
 let duty_pct = 100*(fall1 - rise1)/((rise5 - rise1)/4)
 print duty_pct
+* the bench's own processor time
+rusage trantime
 .endc
 
 .end

@@ -12,7 +12,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE / "logic"))
+sys.path.insert(0, str(ROOT))
 
+from pucon import usage  # noqa: E402
 from logic_measure import ReportError, compare_results, load_case, merge_parts, parse_figures  # noqa: E402
 
 # case, lanes
@@ -431,6 +433,7 @@ def main(argv=None):
     print(f"bench time: {time.monotonic() - started:.0f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(usage.processor_line())
 
     missing = [name for name in ("monitor_detect_us", "monitor_false_flags", "reset_unknowns") if name not in figures]
     if broken or missing:

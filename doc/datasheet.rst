@@ -96,7 +96,8 @@ The analog part is the subcircuit ``pucon_analog`` and the logic part is
      - divided feedback, 80 MHz in lock
    * - ``early``
      - ``early``
-     - phase detector decision, high when the feedback was early
+     - phase detector decision, high when the feedback was early, leaving
+       the detector's latch after the falling edge of ``ref_clk``
    * - ``pvt0`` to ``pvt7``
      - ``pvt[7:0]``
      - PVT bank cells
@@ -112,6 +113,15 @@ The analog part is the subcircuit ``pucon_analog`` and the logic part is
    * - ``en``
      - ``dco_en``
      - bias and DCO enable
+
+The detector's last stage is a latch open while the reference is low, so
+``early`` changes 0.10 to 0.22 ns after the falling edge of ``ref_clk`` at
+the three corners, and ``pucon_ctrl`` takes it at the next rising edge. The
+SDC launches ``early`` from the falling edge of ``clk_ref`` at the clock's
+root with 0.05 to 0.4 ns, so the wire from the analog part to the logic and
+the SoC's clock tree are timed as the silicon launches the decision. The
+tracking gears act on it through one more flop, two reference cycles after
+the sample.
 
 The logic part gates the clocks of its register groups through one module,
 ``pucon_clock_gate``. Synthesised with ``PUCON_CLOCK_GATE_CELL`` defined, as

@@ -56,8 +56,9 @@ it is a fraction of the period with the assumption it stands for.
      - output, 40% of the period
      - the SoC captures them on ``clk_ref``
    * - ``early``
-     - input, 10% of the period
-     - the phase detector is a flop on the same reference clock
+     - input, 0.05 to 0.4 ns after the falling edge
+     - the phase detector's last stage is a latch open while the reference
+       is low, clocked from the net that drives ``clk_ref``
    * - ``pvt``, ``acq``, ``trk``, ``ibias``, ``dco_en``, flags
      - output, 40% of the period
      - a new code settles within 60% of the period, ahead of the next
@@ -66,7 +67,7 @@ it is a fraction of the period with the assumption it stands for.
      - at most 40% of the period, no removal check
      - asserted asynchronously, released through two flops on ``clk_ref``
 
-Every minimum delay is zero. Inputs are driven by ``buf_2`` and outputs
+Every minimum delay but that of ``early`` is zero. Inputs are driven by ``buf_2`` and outputs
 load 20 fF. Setup uncertainty is 0.2 ns and hold uncertainty 0.05 ns.
 
 Only the feedback counter runs on ``fb_clk``. Its count crosses to
@@ -86,12 +87,19 @@ Synthesis keeps adders in gates (``ADDER_MAP_FILE`` empty, ``ABC_AREA = 1``,
 ``SYNTH_ARGS = -noabc``), because the kit's full-adder cells and ABC's speed
 script leave ripple carries (``doc/failures/flow-ripple-adders.rst``).
 
-Once the clock tree is built, each port's budget counts from the clock pin
-of a register that takes or gives the port (``state[0]`` for the APB inputs,
-``pready`` for its outputs, ``lock_detect.early_last`` for ``early`` and
-``trk[0]`` for the bank outputs), as the SoC's registers beside the same tree would see
-it. Counted from the clock's root, an input's hold check gained the whole
-latency of the tree and the hold repair put delay cells on ``early``.
+Once the clock tree is built, the budgets of the bus and bank ports count
+from the clock pin of a register that takes or gives the port (``state[0]``
+for the APB inputs, ``pready`` for its outputs and ``trk[0]`` for the bank
+outputs), as the SoC's registers beside the same tree would see it. Counted
+from the clock's root, an input's hold check gains the whole latency of the
+tree. ``early`` is the exception: the detector's latch is clocked at the
+root, so its budget counts from the falling edge there, and the logic keeps
+half a period less the latch delay and plus the tree's latency. The
+tracking filter and the lock detector take ``early`` through the flop
+``early_held``, and the acquisition gear's sequencer is built for both
+values of ``early``, which selects one next state at the registers
+(``doc/failures/ctrl-early-half-period.rst``). The loop and model benches
+stop when the detector's measured latch delay leaves the SDC's window.
 
 The register groups of ``pucon_ctrl`` sit behind 21 integrated clock gates
 (``pucon_clock_gate``, the kit's ``dlclkp_1`` under

@@ -32,7 +32,8 @@ Ports
      - divided feedback, 80 MHz in lock, counted in its own domain
    * - ``early``
      - in
-     - BBPD decision, high when feedback was early, stable at the rising edge
+     - BBPD decision, high when feedback was early, from the detector's
+       latch 0.05 to 0.4 ns after the falling edge
    * - ``psel``, ``penable``, ``pwrite``, ``paddr[5:0]``, ``pwdata[31:0]``
      - in
      - APB3 requester signals on ``clk_ref``
@@ -209,7 +210,11 @@ PI filter
 
 The decision is ``e = +1`` when ``early`` is high and ``e = -1`` otherwise. A
 higher code adds capacitance and lowers the frequency, so an early feedback
-edge raises the code.
+edge raises the code. The tracking gears take the decision from
+``early_held``, a flop that samples ``early`` at every rising edge, so a
+decision moves the tracking code two edges after the one that sampled it
+(``doc/failures/ctrl-early-half-period.rst``). The acquisition gear acts on
+``early`` itself, one edge after the sample.
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +289,7 @@ Lock detector
 -------------
 
 Windows of 64 cycles run in every state and restart at every change of
-state. In each window the detector counts the sign changes of ``early`` and
+state. In each window the detector counts the sign changes of ``early_held`` and
 checks that the tracking code stays within MARGIN..64-MARGIN (8..56). A
 window is good with LOCK_CHANGES sign changes or more and the code inside.
 In TRACK2, ``locked`` is asserted at the end of the LOCK_WINDOWS-th

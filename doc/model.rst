@@ -88,7 +88,10 @@ the controller drove after the previous reference edge. A feedback edge
 leaves ``div16`` after every 32 DCO cycles, delayed by the tank buffer and
 dividers and moved by their white jitter. The BBPD compares it with the
 reference edge at its decision point, with a Gaussian aperture, and its latch
-hands the decision to the controller one cycle later. The controller's
+hands the decision to the controller one cycle later. The twin's tracking
+gears and lock detector take it one cycle later again, through the flop
+``early_held``, and the linearised loop and the tracking filter of the
+noise runs (``model/stand_in.py``) count the same cycle. The controller's
 feedback count is the number of feedback edges before the falling edge of the
 reference, half a cycle after each reference edge, which the twin passes
 through its own Gray code and synchroniser.
@@ -195,9 +198,21 @@ simulated sensitivities and device noise.
 Step response
 -------------
 
-The loop bench compares the model with the settling run on the loop's
-response to a 20 ps reference step in tracking gear 2. The model then runs
-noiseless, with the tracking gain, decision point and loop delay that the
-loop bench measures at its corner, from the same warm start, and the recovery
-time and the phase trajectory are compared. The first ten cycles of the
+The step response follows the sequence that ships: a warm start in tracking
+gear 1 with the feedback 20 ps late, gear 2 from gear 1's window test, a
+20 ps reference step once gear 2 has held a lock window, and the end once
+the step is recovered and a window is held again. A window holds when, over
+64 cycles, the phase error stays within ±10 ps and the decisions change sign
+at least 8 times. Run noiseless, the model gives the cycle at which gear 2
+first holds a window and the first window held after the recovery, and each
+is moved later by a margin, the larger of 64 cycles and a quarter of the
+cycles before it: the step's cycle and the run's length. The run may hold at
+most 1,280 reference cycles with the loop bench's alignment, and
+``step_response`` stops with an error when it would need more.
+
+The loop bench first runs that sequence in the model with the tracking
+gain, decision point and loop delay that it measures at its corner, and
+takes the step's cycle and the length for its settling run. After the
+settling run the model runs the same plan again from the settling run's own
+start error, and the recovery time and the phase trajectory are compared. The first ten cycles of the
 transistor run in gear 1 are held to the model's first ten, code for code.

@@ -20,7 +20,8 @@ fails its check is never left behind.
      - Contents
      - Made by
    * - ``pucon_ctrl.sdc``
-     - timing constraints of ``pucon_ctrl``
+     - timing constraints of ``pucon_ctrl``, with ``early`` launched from the
+       falling edge of ``clk_ref`` at the clock's root, 0.05 to 0.4 ns after it
      - copied unchanged from ``flow/pucon_ctrl.sdc``, the constraints of the
        logic's OpenROAD flow
    * - ``pucon_analog.spice``

@@ -20,10 +20,10 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 set_load 0.02 [all_outputs]
 
-# Once the clock tree is built, each port's budget counts from the clock at a register that
-# takes or gives it, as the SoC's registers beside the same tree would see it, and not from the
-# clock's root. Counted from the root, an input's hold check gains the whole latency of the tree,
-# and the flow's hold repair put delay cells on early, its setup paths' head.
+# Once the clock tree is built, the bus and bank ports' budgets count from the clock at a
+# register that takes or gives them, as the SoC's registers beside the same tree would see them,
+# and not from the clock's root. Counted from the root, an input's hold check gains the whole
+# latency of the tree.
 proc port_reference {cells} {
   if {![info exists ::clock_tree_built] || !$::clock_tree_built} {
     return {}
@@ -36,7 +36,6 @@ proc port_reference {cells} {
 }
 set apb_in_reference [port_reference {state[0]*}]
 set apb_out_reference [port_reference pready*]
-set early_reference [port_reference lock_detect.early_last*]
 set bank_reference [port_reference {trk[0]*}]
 
 # The APB requester is a register on clk_ref in the SoC, and its clock-to-output and
@@ -49,10 +48,11 @@ set_input_delay -min 0 -clock clk_ref {*}$apb_in_reference $apb_inputs
 set_output_delay -max [expr 0.4 * $period] -clock clk_ref {*}$apb_out_reference $apb_outputs
 set_output_delay -min 0 -clock clk_ref {*}$apb_out_reference $apb_outputs
 
-# The phase detector is a flop on the same reference clock beside the logic, so early
-# settles within 10% of the period.
-set_input_delay -max [expr 0.1 * $period] -clock clk_ref {*}$early_reference [get_ports early]
-set_input_delay -min 0 -clock clk_ref {*}$early_reference [get_ports early]
+# The phase detector's last stage is a latch open while the reference is low, and its clock is
+# the net that drives clk_ref, so early is launched from the falling edge at the clock's root.
+# The latch passed the decision 0.10 to 0.22 ns after that edge at tt, ss and ff (loop bench).
+set_input_delay -max 0.4 -clock clk_ref -clock_fall [get_ports early]
+set_input_delay -min 0.05 -clock clk_ref -clock_fall [get_ports early]
 
 # The bank switches and the bias have no clock. A new code must settle within 60% of
 # the period, ahead of the next phase decision.

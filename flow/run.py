@@ -13,6 +13,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
+
+from pucon import usage  # noqa: E402
 DESIGN = "pucon_ctrl"
 PLATFORM = "sky130hd"
 TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -275,6 +277,7 @@ def main():
         failed.append("cells")
 
     print(f"bench time: {time.monotonic() - started:.0f} s")
+    print(usage.processor_line())
     for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
         if name in figures:
             print(f"{name} = {figures[name]:.4f}")

@@ -30,6 +30,11 @@ GEAR2_KI_LOG2 = 8
 GEAR1_KP_LOG2 = 2
 GEAR1_KI_LOG2 = 3
 GEAR1_CYCLES = 2048
+# the tracking gears and the lock detector take early from a flop on the reference clock
+HELD_CYCLES = 1
+# gear 2 starts from the mean of I over gear 1's last 8 cycles
+MEAN_LOG2 = 3
+MEAN_CYCLES = 1 << MEAN_LOG2
 PRESET_DEFAULT = (32 << 16) | (32 << 8) | 40
 RATIO_DEFAULT = 28 << 10
 # LOSS_RUN in 16 cycles: 640 equal decisions in a row lose lock, and writes outside 24 to 48
@@ -206,6 +211,7 @@ class Ctrl:
         self.second = 0
         self.i_pre = 0
         self.sum = 0
+        self.early_held = 0
         self.step_pending = 0
 
         self.monitor = Monitor()
@@ -346,6 +352,8 @@ class Ctrl:
         count = self.count
         locked = self.locked
         e = 1 if early else -1
+        held = self.early_held
+        e_held = 1 if held else -1
         monitor = self.monitor
         mon_flag = monitor.mon_flag
         fb_sync = monitor.fb_sync
@@ -398,7 +406,7 @@ class Ctrl:
 
         # lock detector
         lock = self.lock
-        lock.decide(early, self.trk_code, lockcfg)
+        lock.decide(held, self.trk_code, lockcfg)
         window_end = lock.window_end
         changes_total = lock.changes_total
         rail = lock.rail
@@ -443,7 +451,7 @@ class Ctrl:
                     moved = -ratio_up if self.acq_code < CODE_TOP else 0
                 else:
                     moved = ratio_down if self.acq_code > 0 else 0
-            integral_next = clamp(self.integral + e * ki + moved, 0, INTEGRAL_TOP)
+            integral_next = clamp(self.integral + e_held * ki + moved, 0, INTEGRAL_TOP)
             base = integral_next
             whole = base >> 10
 
@@ -466,7 +474,13 @@ class Ctrl:
                     step_up = 0
             elif state == TRACK1:
                 count_next = count + 1
-                if (window_end and lock.good and not gear1_fixed) or count + 1 >= gear1_cycles:
+                # I summed over the last cycles of each window, so that gear 2 starts from the
+                # mean of gear 1's limit cycle rather than from wherever the cycle left I
+                sum_next = base if count % 64 == 64 - MEAN_CYCLES else (self.sum + base) & 0xFFFFFF
+                if window_end and lock.good and not gear1_fixed:
+                    state_next = TRACK2
+                    integral_next = (self.sum + base) >> MEAN_LOG2
+                elif count + 1 >= gear1_cycles:
                     state_next = TRACK2
             elif state == RECENTRE:
                 count_next = count + 1
@@ -679,7 +693,7 @@ class Ctrl:
         if load_trk >= 0:
             trk_next = load_trk
         elif filter_on:
-            y = integral_next + e * kp
+            y = base + e_held * kp
             total = self.sd_acc + (y & 1023)
             sd_acc_next = total & 1023
             trk_next = clamp((y >> 10) + (total >> 10), 0, CODE_TOP)
@@ -721,7 +735,7 @@ class Ctrl:
         self.integral = integral_next
         self.acq_integral = acq_integral_next
         self.sd_acc = sd_acc_next
-        lock.commit(early, window_clear, state == TRACK2 and enable and not manual and not restart, fresh)
+        lock.commit(held, window_clear, state == TRACK2 and enable and not manual and not restart, fresh)
         self.acq_mark = acq_mark_next
         self.acq_window_sum = acq_window_sum_next
         self.acq_strayed = acq_strayed_next
@@ -741,6 +755,7 @@ class Ctrl:
         self.second = second_next
         self.i_pre = i_pre_next
         self.sum = sum_next
+        self.early_held = early
         self.step_pending = step_pending_next
         self.recentre = recentre_next
         if pvt_next != self.pvt_code:

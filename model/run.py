@@ -39,7 +39,21 @@ RAMP_START_LIMIT = 30000
 RAMP_ERROR = 0.10
 # worker processes for the six ramps, which are most of the model's run time
 RAMP_WORKERS = 4
-STEP_HOLD = 512
+# the settling sequence's lock window, as the loop bench judges it
+STEP_WINDOW = 64
+STEP_LIMIT = 10e-12
+STEP_CHANGES = 8
+STEP_MARGIN = 0.25
+# Gear 2 is settled once it has also taken up the residue of gear 1's integral. Gear 1's
+# limit cycle hands over at a point that differs between the model and the settling run,
+# and a step taken within the lock window but before that residue is gone compares the two
+# residues rather than the two responses.
+STEP_SETTLED = 2e-12
+# the settling run's oscillator has no bias to wait for
+STEP_BIAS_CYCLES = 1
+# The settling run holds at most 1,280 reference cycles, and the loop bench's alignment and its
+# last edge take seven of them.
+STEP_CYCLES = 1280 - 7
 TONE_CYCLES = 32768
 TONE_SETTLE = 4096
 NOISE_CYCLES = 32768
@@ -124,7 +138,7 @@ def linear_analysis(params, temp, kp_log2, ki_log2, points=1500):
     f = np.geomspace(10.0, F_REF / 2, points)
     g = phase_per_code(p, temp)
     kp, ki = 2.0 ** kp_log2, 2.0 ** -ki_log2
-    delay = p.loop.delay_cycles + 1
+    delay = p.loop.delay_cycles + 1 + ctrl.HELD_CYCLES
 
     def white(sigma):
         return np.full_like(f, 2 * sigma ** 2 / F_REF)
@@ -465,47 +479,101 @@ def ramps(params, cycles=RAMP_CYCLES, error=RAMP_ERROR, workers=RAMP_WORKERS, po
     return results
 
 
-def step_response(params, temp, presets=None, start_error=20e-12, step=20e-12, hold=STEP_HOLD, offset=None,
-                  gains=GEAR2, resets=None):
-    """Noiseless response of the twin, warm-started in gear 2 at presets
-    with feedback start_error late, to a reference step of step after hold
-    cycles. offset is the DCO frequency error at the presets (Hz), and by
-    default 2.56 GHz lies exactly at them. The first cycles include the
-    twin's reset and bias settle.
+def window_held(error, early, end, window=STEP_WINDOW, limit=STEP_LIMIT):
+    """Whether the window of cycles before end keeps the phase error within
+    limit and the decisions change sign at least STEP_CHANGES times, the
+    settling run's own lock test with its limit by default."""
+    if end < window or end > len(error):
+        return False
+    inside = np.abs(np.asarray(error[end - window:end])) <= limit
+    decisions = np.asarray(early[end - window:end], dtype=bool)
+    return bool(inside.all() and np.count_nonzero(decisions[1:] != decisions[:-1]) >= STEP_CHANGES)
 
+
+def first_window(error, early, start, allowed=None, window=STEP_WINDOW, limit=STEP_LIMIT):
+    """The first end, at start or later, of a window that holds within
+    limit, whose cycles allowed (a boolean a cycle) all admit, or None."""
+    for end in range(max(start, window), len(error) + 1):
+        if (allowed is None or all(allowed[end - window:end])) and window_held(error, early, end, window, limit):
+            return end
+    return None
+
+
+def with_margin(cycle, since, margin=STEP_MARGIN, window=STEP_WINDOW):
+    """cycle moved later by the larger of one lock window and a share
+    margin of the cycles from since to it."""
+    return cycle + max(window, math.ceil(margin * (cycle - since)))
+
+
+def step_response(params, temp, presets=None, start_error=20e-12, step=20e-12, plan=None, offset=None,
+                  gains=GEAR2, resets=None, limit=STEP_CYCLES):
+    """Noiseless response of the twin in the settling sequence: a warm start
+    in gear 1 at presets with the feedback start_error late, gear 2 from the
+    window test, a reference step of step once gear 2 has held a lock window,
+    and the end once the step is recovered and a window held again. offset is
+    the DCO frequency error at the presets (Hz), and by default 2.56 GHz lies
+    exactly at them. The first cycles include the twin's reset and one
+    cycle of bias settle.
+
+    Without plan, the step's cycle and the run's length come from this run
+    with margins (with_margin), and the run may take at most limit cycles.
+    plan = {"step_cycle": ..., "cycles": ...} runs that sequence as given.
     Calibration and re-centring are off, and the lock detector keeps its
-    shipping thresholds: its one-sided test is longer than the recovery of
-    the step. resets overrides any register reset value."""
+    shipping thresholds. resets overrides any register reset value."""
     codes = tuple(presets) if presets is not None else lock_codes(params, temp)
     if offset is None:
         offset = F_DCO - float(params.dco.frequency(*codes, temp))
     else:
         offset = F_DCO - float(params.dco.frequency(*codes, temp)) + offset
-    plant = SinglePlant(params, phase=start_error, offset=offset, noise_on=False)
     registers = {"CTRL_RESET": ctrl.ctrl_word(mode=1, cal_en=0, recentre_en=0),
-                 "GAINS_RESET": ctrl.gains_word(kp2=gains[0], ki2=gains[1], gear1_cycles=0),
+                 "GAINS_RESET": ctrl.gains_word(kp2=gains[0], ki2=gains[1]),
                  "PRESET_RESET": ctrl.preset_word(*codes),
-                 "LOCKCFG_RESET": ctrl.LOCKCFG_DEFAULT}
+                 "LOCKCFG_RESET": ctrl.LOCKCFG_DEFAULT, "BIAS_CYCLES": STEP_BIAS_CYCLES}
     registers.update(resets or {})
-    twin = loop.Twin(**registers)
-    states = []
 
-    def watch(k, result, controller):
-        states.append(controller.ctrl.state)
-        return False
+    def sequence(cycles, step_cycle):
+        plant = SinglePlant(params, phase=start_error, offset=offset, noise_on=False)
+        twin = loop.Twin(**registers)
+        states = []
 
-    start_cycle = None
-    trace = loop.SingleLoop(plant, twin).run(2 * hold, temp, shift={hold: step}, watch=watch)
-    error = trace.error[:, 0]
-    gear2 = [k for k, s in enumerate(states) if s == ctrl.TRACK2]
-    if gear2:
-        start_cycle = gear2[0]
+        def watch(k, result, controller):
+            states.append(controller.ctrl.state)
+            return False
+
+        shift = {step_cycle: step} if step_cycle is not None else {}
+        trace = loop.SingleLoop(plant, twin).run(cycles, temp, shift=shift, watch=watch)
+        return trace.error[:, 0], trace.early[:, 0].astype(bool), np.array(states), trace, twin
+
+    if plan is None:
+        error, early, states, _, _ = sequence(limit, None)
+        settled = first_window(error, early, 0, states == ctrl.TRACK2, limit=STEP_SETTLED)
+        if settled is None:
+            raise ValueError(f"gear 2 held no lock window in {limit} cycles")
+        step_cycle = with_margin(settled, 0)
+        if step_cycle >= limit:
+            raise ValueError(f"the step at cycle {step_cycle} lies beyond the {limit} cycles of the run")
+        error, early, states, trace, twin = sequence(limit, step_cycle)
+        back = np.flatnonzero(np.sign(error[step_cycle:]) == np.sign(step))
+        if back.size == 0:
+            raise ValueError(f"the step was not recovered in {limit} cycles")
+        recovered = step_cycle + int(back[0])
+        end = first_window(error, early, recovered + 1)
+        if end is None:
+            raise ValueError(f"no lock window after the step's recovery in {limit} cycles")
+        plan = {"step_cycle": step_cycle, "cycles": with_margin(end, step_cycle), "settled_cycle": settled,
+                "end_cycle": end}
+        if plan["cycles"] > limit:
+            raise ValueError(f"the sequence needs {plan['cycles']} cycles, more than {limit}")
+    error, early, states, trace, twin = sequence(plan["cycles"], plan["step_cycle"])
+    gear2 = np.flatnonzero(states == ctrl.TRACK2)
+    step_cycle = plan["step_cycle"]
     band = max(0.1 * abs(step), 1e-12)
-    inside = np.nonzero(np.abs(error[hold:]) <= band)[0]
-    recovery = int(inside[0]) if inside.size else None
+    inside = np.nonzero(np.abs(error[step_cycle:]) <= band)[0]
     return {"error_ps": (error * 1e12).tolist(), "pvt": trace.pvt[:, 0].tolist(), "losses": twin.ctrl.losses,
-            "acq": trace.acq[:, 0].tolist(), "trk": trace.trk[:, 0].tolist(), "step_cycle": hold,
-            "gear2_cycle": start_cycle, "recovery_cycles": recovery, "presets": list(codes)}
+            "acq": trace.acq[:, 0].tolist(), "trk": trace.trk[:, 0].tolist(), "step_cycle": step_cycle,
+            "cycles": plan["cycles"], "plan": dict(plan),
+            "gear2_cycle": int(gear2[0]) if gear2.size else None,
+            "recovery_cycles": int(inside[0]) if inside.size else None, "presets": list(codes)}
 
 
 # gear 2 gains

@@ -29,9 +29,11 @@ class TrackingFilter:
         self.acq = np.full(lanes, acq)
         self.dither = dither
         self.trk = np.clip(self.integral >> FRACTION_BITS, 0, CODE_TOP)
+        self.held = np.zeros(lanes, dtype=bool)
 
     def edge(self, early, count=None):
-        sign = np.where(np.asarray(early, dtype=bool), 1, -1)
+        sign = np.where(self.held, 1, -1)
+        self.held = np.broadcast_to(np.asarray(early, dtype=bool), (self.lanes,)).copy()
         self.integral = np.clip(self.integral + sign * self.ki, 0, INTEGRAL_TOP)
         output = self.integral + sign * self.kp
         whole = output >> FRACTION_BITS

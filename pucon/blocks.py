@@ -423,13 +423,17 @@ def ref_buffer(corner, folder, timeout):
     return measured(corner, bench, "ref_buffer", folder, timeout, delay)
 
 
-def bbpd(corner, folder, timeout):
+def bbpd(corner, folder, timeout, detector=None):
     """Decision point from the skew sweep of the loop bench, delay from
     alternate early and late feedback edges, and the aperture as the d
     stage's noise over its slope (jitter of x at its trip point, with ck low
-    so that x follows d)."""
+    so that x follows d). detector(), when given, returns the decision point
+    and the ref_buffer delay of a sweep already run at the corner."""
     folder = Path(folder)
-    decision, reference_delay = loop.bbpd_offset(corner, folder / "decision", timeout)
+    if detector is None:
+        decision, reference_delay = loop.bbpd_offset(corner, folder / "decision", timeout)
+    else:
+        decision, reference_delay = detector()
 
     # alternate decisions, far from the decision point
     offsets = [decision + sign * BBPD_SKEW for sign in (-1, 1, -1, 1, -1, 1)]
@@ -467,11 +471,12 @@ FIGURES = {
 }
 
 
-def measure_blocks(corner, folder, timeout):
+def measure_blocks(corner, folder, timeout, detector=None):
     """Every block at the corner, one after another, with the figures that
-    the phase-domain model reads."""
+    the phase-domain model reads. detector is handed to bbpd."""
     folder = Path(folder)
-    functions = {"tank_buffer": tank_buffer, "div2": div2, "div16": div16, "ref_buffer": ref_buffer, "bbpd": bbpd}
+    functions = {"tank_buffer": tank_buffer, "div2": div2, "div16": div16, "ref_buffer": ref_buffer,
+                 "bbpd": lambda *args: bbpd(*args, detector=detector)}
     results = {}
     for name, keys in FIGURES.items():
         figures = functions[name](corner, folder / name, timeout)

@@ -26,6 +26,7 @@ F_NOM = F_REF * RATIO
 
 CELLS = {"pvt": 8, "acq": 64, "trk": 64}
 PARENTS = [ROOT / "spice" / "dco.spice", ROOT / "spice" / "pucon_analog.spice"]
+SDC = ROOT / "flow" / "pucon_ctrl.sdc"
 REF_EDGE = 60e-12
 REF_IMPEDANCE = 50.0
 REF_PAD = 100e-15
@@ -40,8 +41,7 @@ RESET_RELEASE = 0.5e-9
 # the controller holds the presets from the third reference edge on
 START_RELEASE = FIRST_EDGE + 3.5 * T_REF
 ALIGN_CYCLE = 5
-# gear 2 takes 450 to 700 cycles to settle a 20 ps error into its fast limit cycle in a
-# noiseless run, so each hold leaves it about 300 cycles more than that
+# holds before and after the step of the all-behavioural loop, which has no plan from the model
 HOLD_BEFORE_STEP = 1024
 HOLD_AFTER_STEP = 1024
 
@@ -449,9 +449,9 @@ def bbpd_offset(corner, folder, timeout):
     return centre, rough_delay
 
 
-def latch_delay(t, ref_clk, early, vdd):
-    """Longest delay from a falling edge of ref_clk to the next change of the
-    detector's output, read over a run."""
+def latch_delays(t, ref_clk, early, vdd):
+    """Shortest and longest delay from a falling edge of ref_clk to the next
+    change of the detector's output, read over a run."""
     falls = measure.crossings(t, ref_clk, vdd / 2, edge="fall")
     changes = np.sort(np.concatenate([measure.crossings(t, early, vdd / 2, edge) for edge in ("rise", "fall")]))
     delays = []
@@ -461,7 +461,40 @@ def latch_delay(t, ref_clk, early, vdd):
             delays.append(change - before[-1])
     if not delays:
         raise RuntimeError("the detector's output never changed after a falling reference edge")
-    return float(np.max(delays))
+    return float(np.min(delays)), float(np.max(delays))
+
+
+def latch_delay(t, ref_clk, early, vdd):
+    """Longest delay from a falling edge of ref_clk to the next change of the
+    detector's output, read over a run."""
+    return latch_delays(t, ref_clk, early, vdd)[1]
+
+
+EARLY_DELAY = re.compile(r"^set_input_delay\s+-(max|min)\s+(\S+)\s+(.*)\[get_ports early\]\s*$")
+
+
+def early_window(sdc_text):
+    """The shortest and longest delay of early after the falling edge of
+    clk_ref that the SDC gives the logic (s)."""
+    window = {}
+    for line in sdc_text.splitlines():
+        match = EARLY_DELAY.match(line.strip())
+        if not match:
+            continue
+        kind, value, options = match.groups()
+        if options.split() != ["-clock", "clk_ref", "-clock_fall"]:
+            raise ValueError(f"early is not timed from the falling edge of clk_ref: '{line.strip()}'")
+        if kind in window:
+            raise ValueError(f"the SDC gives early two {kind} delays")
+        try:
+            window[kind] = float(value) * 1e-9
+        except ValueError:
+            raise ValueError(f"the SDC's {kind} delay of early is not a number: '{value}'") from None
+    if set(window) != {"min", "max"}:
+        raise ValueError("the SDC lacks the min or the max delay of early")
+    if not 0 <= window["min"] <= window["max"] < T_REF / 2:
+        raise ValueError(f"the SDC's delays of early, {window['min']} and {window['max']} s, are out of order")
+    return window["min"], window["max"]
 
 
 def delay_cycles(latch, period=T_REF):
@@ -473,13 +506,19 @@ def delay_cycles(latch, period=T_REF):
     return int(math.floor((period / 2 + latch) / period)) + 1
 
 
-def bbpd_figures(corner, folder, timeout):
+def bbpd_figures(corner, folder, timeout, sdc=SDC):
     """Decision point and ref_buffer delay from the offset sweep, and the latch
-    delay and loop delay in cycles read from the sweep's last run."""
+    delays and loop delay in cycles read from the sweep's last run. The
+    latch's delays must lie inside the window that the logic's SDC gives
+    early, which sets both its setup and its hold check."""
     point, reference = bbpd_offset(corner, folder, timeout)
     run = spice.read_wrdata(Path(folder) / f"bbpd_offset_{OFFSET_STAGES - 1}.dat")
-    latch = latch_delay(run["time"], run["v(ref_clk)"], run["v(early)"], corner.vdd)
-    return {"decision_point": point, "ref_delay": reference, "latch_delay": latch,
+    shortest, latch = latch_delays(run["time"], run["v(ref_clk)"], run["v(early)"], corner.vdd)
+    low, high = early_window(Path(sdc).read_text())
+    if not low <= shortest <= latch <= high:
+        raise RuntimeError(f"early left the detector's latch {shortest * 1e12:.0f} to {latch * 1e12:.0f} ps after "
+                           f"the falling edge, outside the {low * 1e12:.0f} to {high * 1e12:.0f} ps of the SDC")
+    return {"decision_point": point, "ref_delay": reference, "latch_delay": latch, "latch_shortest": shortest,
             "delay_cycles": delay_cycles(latch)}
 
 
@@ -694,7 +733,7 @@ def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_st
             "start_error": trace[0], "decision_point": point, "cycles": trace[1:],
             "decisions": decisions(t, run["v(early)"], ref_edges[1:], vdd),
             "codes": np.interp(ref_edges[:-1] + 0.9 * T_REF, t, run["v(code)"]),
-            "step_index": hold, "cpu_seconds": transient_seconds(run.log)}
+            "step_index": hold, "cpu_seconds": transient_seconds(run.log), "cycles_run": stop / T_REF}
 
 
 def behavioural_deck(vdd, vvp, rising, falling, fit, manual_release, stop, max_step):

@@ -20,10 +20,12 @@ from model import run as model_run
 from model.loop import falling_edge_count
 from model.params import F_DCO
 from model.plant import SinglePlant
-from pucon import blocks, dco, dco_noise, loop
+from pucon import blocks, dco, dco_noise, loop, usage
 
 TIMEOUT = 2400
 SETTLE_TIMEOUT = 3600
+# the settling run's length in reference cycles, its alignment included
+SETTLE_LIMIT = 1280
 TRANSISTOR_CYCLES = loop.TRANSISTOR_CYCLES
 
 # A figure that is not finite is printed as this, which fails every max row.
@@ -171,7 +173,7 @@ def settle_resets(presets, gains=model_run.GEAR2):
     model's step response takes as well."""
     return {
         "CTRL_RESET": ctrl.ctrl_word(mode=1, cal_en=0, recentre_en=0),
-        "GAINS_RESET": ctrl.gains_word(kp2=gains[0], ki2=gains[1], gear1_cycles=0),
+        "GAINS_RESET": ctrl.gains_word(kp2=gains[0], ki2=gains[1]),
         "PRESET_RESET": ctrl.preset_word(presets.pvt, presets.acq, presets.trk),
         "RECENTRE_RESET": ctrl.RECENTRE_DEFAULT,
         "LOCKCFG_RESET": ctrl.LOCKCFG_DEFAULT,
@@ -336,10 +338,16 @@ def model_parameters(corner, folder, timeout=TIMEOUT, workers=PARAMETER_WORKERS)
         # longest first, so that the shorter ones fill in beside it
         noise_job = pool.submit(dco_noise.estimate, setup, folder / "dco_noise")
         dco_jobs = [pool.submit(dco_at, corner, folder, temp) for temp in parameters.TEMPERATURES]
-        blocks_job = pool.submit(blocks.measure_blocks, corner, folder / "blocks", timeout)
         # The model counts the detector's delay from the latch edge, half a cycle
-        # after the sample, where the block bench counts it from the sample.
+        # after the sample, where the block bench counts it from the sample. The block bench
+        # takes the decision point from the same sweep, which it reaches last.
         detector_job = pool.submit(loop.bbpd_figures, corner, folder / "loop_delay", timeout)
+
+        def detector():
+            found = detector_job.result()
+            return found["decision_point"], found["ref_delay"]
+
+        blocks_job = pool.submit(blocks.measure_blocks, corner, folder / "blocks", timeout, detector)
         # a failed job raises here, and the pool waits for the others before it leaves
         measured, detector = blocks_job.result(), detector_job.result()
         dco_found = parameters.Dco(*(job.result() for job in dco_jobs))
@@ -405,9 +413,17 @@ def loop_bench(corner, folder):
     settle_presets, f_settle = loop.centre_codes(presets, found["f_hz"], gain, acq_gain)
     resets = settle_resets(settle_presets)
 
+    # the step's cycle and the run's length from the model's noiseless run of the same sequence
+    params = step_params(gain, settle_presets, point, detector["delay_cycles"], detector["latch_delay"],
+                         corner.name)
+    codes = (settle_presets.pvt, settle_presets.acq, settle_presets.trk)
+    plan = model_run.step_response(params, corner.temp, presets=codes, start_error=loop.START_ERROR,
+                                   step=loop.REFERENCE_STEP, offset=f_settle - F_DCO, resets=resets)["plan"]
+
     def settle():
         return loop.settling_run(corner, folder / "settle", settle_presets, f_settle, gain, point, SETTLE_TIMEOUT,
-                                 logic=lambda where: build_settle_logic(where, resets))
+                                 logic=lambda where: build_settle_logic(where, resets), hold=plan["step_cycle"],
+                                 after=plan["cycles"] - plan["step_cycle"])
 
     def transistors():
         return loop.transistor_runs(corner, folder / "transistor", presets, gain, acq_gain, point, TIMEOUT)
@@ -415,18 +431,17 @@ def loop_bench(corner, folder):
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job, transistor_job = pool.submit(settle), pool.submit(transistors)
         settling, transistor = settle_job.result(), transistor_job.result()
+    if settling["cycles_run"] > SETTLE_LIMIT:
+        raise RuntimeError(f"the settling run took {settling['cycles_run']:.1f} reference cycles, "
+                           f"more than {SETTLE_LIMIT}")
 
     locked = (settling["hold"]["ok"] and settling["end"]["ok"]
               and transistor["count_ok"] and transistor["sign_ok"])
 
-    # the model from the same starts, with the measured gain, decision point and loop delay
-    params = step_params(gain, settle_presets, point, detector["delay_cycles"], detector["latch_delay"],
-                         corner.name)
+    # the model from the settling run's own start error, with the measured gain, decision point and loop delay
     hold = settling["step_index"]
-    response = model_run.step_response(params, corner.temp, presets=(settle_presets.pvt, settle_presets.acq,
-                                                                     settle_presets.trk),
-                                       start_error=settling["start_error"], step=loop.REFERENCE_STEP, hold=hold,
-                                       offset=f_settle - F_DCO, resets=resets)
+    response = model_run.step_response(params, corner.temp, presets=codes, start_error=settling["start_error"],
+                                       step=loop.REFERENCE_STEP, plan=plan, offset=f_settle - F_DCO, resets=resets)
     model_error = np.array(response["error_ps"]) * 1e-12
     settle_error = settling["cycles"][:model_error.size]
     try:
@@ -469,6 +484,10 @@ def loop_bench(corner, folder):
         "rms_difference_ps": agreement["rms_difference_ps"],
         "transistor_code_mismatches": mismatches,
         "model_gear2_cycle": response["gear2_cycle"] if response["gear2_cycle"] is not None else math.inf,
+        "settle_cycles": settling["cycles_run"],
+        "settle_step_cycle": plan["step_cycle"],
+        "model_settled_cycle": plan["settled_cycle"],
+        "model_end_cycle": plan["end_cycle"],
         "settle_hold_ok": int(settling["hold"]["ok"]),
         "settle_end_ok": int(settling["end"]["ok"]),
         "settle_peak_hold_ps": np.max(np.abs(settling["hold"]["errors"])) * 1e12,
@@ -488,6 +507,7 @@ def loop_bench(corner, folder):
         "transistor_code_end": transistor["codes"][-1],
         "bbpd_offset_ps": point * 1e12,
         "bbpd_latch_delay_ps": detector["latch_delay"] * 1e12,
+        "bbpd_latch_shortest_ps": detector["latch_shortest"] * 1e12,
         "loop_delay_cycles": detector["delay_cycles"],
         "preset_pvt": centred.pvt,
         "preset_acq": centred.acq,
@@ -510,4 +530,5 @@ def main(argv=None):
     figures = model_bench(corner, folder) if argv[0] == "model" else loop_bench(corner, folder)
     for line in figure_lines(figures):
         print(line)
+    print(usage.processor_line())
     return 0

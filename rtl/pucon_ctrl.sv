@@ -132,6 +132,7 @@ module pucon_ctrl #(
   localparam logic [15:0] TRK_INTEGRAL_RESET = code_integral(PRESET_TRK_RESET);
   localparam logic [15:0] ACQ_INTEGRAL_RESET = code_integral(PRESET_ACQ_RESET);
 
+  logic       early_held;
   logic [1:0] reset_sync;
   logic       rst_sync_n;
 
@@ -339,7 +340,7 @@ module pucon_ctrl #(
   pucon_lock_detect lock_detect (
       .clk_ref      (clk_ref),
       .rst_n        (rst_sync_n),
-      .early        (early),
+      .early        (early_held),
       .fresh        (fresh),
       .clear        (window_clear),
       .count_windows(windows_counted),
@@ -378,10 +379,10 @@ module pucon_ctrl #(
   // A step decided on the last edge moves I by its ratio on this edge, in the same sum as KI
   // and under one saturation. Each subtrahend enters the sums inverted with a carry of one, so
   // that no negation waits ahead of them.
-  assign kp_term     = early ? 19'(kp) : ~19'(kp);
-  assign kp_carry    = !early;
-  assign ki_term     = early ? 19'(ki) : ~19'(ki);
-  assign ki_carry    = !early;
+  assign kp_term     = early_held ? 19'(kp) : ~19'(kp);
+  assign kp_carry    = !early_held;
+  assign ki_term     = early_held ? 19'(ki) : ~19'(ki);
+  assign ki_carry    = !early_held;
   // I moves by the ratio only when the bank code moves, and not for a step at a rail
   logic step_moves;
   assign step_moves  = step_pending && (pending_up ? (acq_code != CODE_TOP) : (acq_code != 7'd0));
@@ -405,13 +406,12 @@ module pucon_ctrl #(
   assign code_filter = (code_sum < 0) ? 7'd0 : (code_sum > 9'sd64) ? CODE_TOP : 7'(code_sum);
 
   // acquisition gear, both decisions
-  logic [7:0]  acq_upper, acq_upper_next;
+  logic [7:0]  acq_upper;
   logic [15:0] acq_integral_up, acq_integral_down;
   logic [5:0]  whole_up, whole_down;
   logic [6:0]  acq_up, acq_down;
-  logic [12:0] code_total_up, code_total_down, code_total;
+  logic [12:0] code_total_up, code_total_down;
   logic        strayed_up, strayed_down;
-  logic [12:0] total_ordinary;
   logic [12:0] acq_total_up_next, acq_total_down_next;
 
   assign acq_upper         = acq_integral[15:8];
@@ -423,7 +423,6 @@ module pucon_ctrl #(
   assign acq_down          = code_below(acq_upper);
   assign code_total_up     = acq_sum_e + 13'(acq_up);
   assign code_total_down   = acq_sum_e + 13'(acq_down);
-  assign code_total        = early ? code_total_up : code_total_down;
   assign strayed_up   = acq_strayed_e || ((whole_up > acq_mark_e) ? (whole_up - acq_mark_e > 6'd1)
                                                                   : (acq_mark_e - whole_up > 6'd1));
   assign strayed_down = acq_strayed_e || ((whole_down > acq_mark_e) ? (whole_down - acq_mark_e > 6'd1)
@@ -433,29 +432,19 @@ module pucon_ctrl #(
   // ordinary cycle of the gear leaves them. They are used only at a window end or a time-out,
   // which an ordinary cycle of the gear always precedes, and they keep the rounding and the
   // hand-over product off the adders.
-  assign acq_upper_next      = early ? acq_integral_up[15:8] : acq_integral_down[15:8];
-  assign total_ordinary      = window_end ? 13'd0 : code_total;
-  assign acq_total_up_next   = total_ordinary + 13'(code_above(acq_upper_next)) + 13'd32;
-  assign acq_total_down_next = total_ordinary + 13'(code_below(acq_upper_next)) + 13'd32;
 
   logic [5:0]  fraction_up, fraction_down;
-  logic [6:0]  rounded;
   logic [15:0] factor_wide;
   logic signed [6:0]  factor_narrow;
   logic signed [22:0] product, product_down;
-  logic [15:0] handover_scaled;
-  logic [15:0] handover_integral;
 
   // The rounded code is the upper bits of the biased total, and the total less 64 times that
   // code is its low six bits with bit 5 inverted, taken as signed, -32 to 31. The product with
   // the ratio of its sign is made for both decisions, so that early picks the product.
-  assign rounded       = early ? acq_total_up[12:6] : acq_total_down[12:6];
   assign fraction_up   = {~acq_total_up[5], acq_total_up[4:0]};
   assign fraction_down = {~acq_total_down[5], acq_total_down[4:0]};
   assign product_down  = $signed({1'b0, fraction_down[5] ? ratio_down : ratio_up}) *
                          $signed({fraction_down[5], fraction_down});
-  assign handover_scaled   = early ? 16'(product >>> 6) : 16'(product_down >>> 6);
-  assign handover_integral = INTEGRAL_CENTRE + handover_scaled;
 
   // the other product's multiplier also makes the band search's dividend
   assign factor_wide   = (state == SEARCH) ? quotient[15:0] : (fraction_up[5] ? ratio_down : ratio_up);
@@ -561,320 +550,429 @@ module pucon_ctrl #(
   assign averaged        = (state == RECENTRE) ? (count_e >= RECENTRE_FIRST && count_e < RECENTRE_LAST)
                                                : (count_e >= CAL_FIRST && count_e < CAL_LAST);
 
+  // Gear 1 sums I over the last eight cycles of each window, and gear 2 starts from their mean
+  // rather than from wherever gear 1's limit cycle left I. The windows restart with the state,
+  // so the count gives the place in the window.
+  logic        mean_start;
+  logic [15:0] gear1_mean;
+
+  assign mean_start = state == TRACK1 && count_e[5:0] == 6'd56;
+  assign gear1_mean = 16'((19'(sum[18:0]) + 19'(integral_filter)) >> 3);
+
   // sequencer, filters and band search
-  logic               start, search_start, lose, filter_on, load_trk, handover, step;
-  logic               accumulate, ratio_store;
-  logic               step_up, timeout, strayed, settled, miss, up;
-  logic [6:0]         trk_load;
-  logic [15:0]        base;
-  logic [5:0]         whole;
+  logic accumulate;
+  logic [15:0] base;
+  logic lose;
+  logic ratio_store;
+  logic step_up;
 
-  always @* begin
-    state_next        = state;
-    count_next        = count_e;
-    locked_next       = locked;
-    cal_fail_next     = cal_fail;
-    cal_done_next     = cal_done;
-    relock_next       = relock;
-    retries_next      = retries;
-    losses_next       = losses;
-    pvt_next          = pvt_code;
-    acq_next          = acq_code;
-    trk_next          = trk_code;
-    integral_next     = integral;
-    acq_integral_next = acq_integral;
-    sd_acc_next       = '0;
-    acq_mark_next     = acq_mark_e;
-    acq_window_sum_next = '0;
-    acq_strayed_next  = 1'b0;
-    window_clear      = 1'b0;
-    phase_next        = phase_e;
-    second_next       = second;
-    step_pending_next = 1'b0;
+  // The sequencer is built once for each outcome of early, which then picks one next state, so
+  // that early meets the registers through a multiplexer. The detector's latch passes its
+  // decision half a period after the rising edge, which leaves too little time for the
+  // sequencer's own depth.
+  /* verilator lint_off VARHIDDEN */
+  for (genvar outcome = 0; outcome < 2; outcome++) begin : decided
+    localparam logic sampled = 1'(outcome);
 
-    start        = 1'b0;
-    search_start = 1'b0;
-    lose         = 1'b0;
-    filter_on    = 1'b0;
-    load_trk     = 1'b0;
-    trk_load     = '0;
-    handover     = 1'b0;
-    step         = 1'b0;
-    accumulate   = 1'b0;
-    ratio_store  = 1'b0;
-    step_up      = 1'b0;
-    timeout      = 1'b0;
-    strayed      = 1'b0;
-    settled      = 1'b0;
-    miss         = 1'b0;
-    up           = 1'b0;
-    base         = integral_filter;
-    whole        = integral_filter[15:10];
+    logic accumulate;
+    logic [15:0] acq_integral_next;
+    logic [5:0] acq_mark_next;
+    logic [6:0] acq_next;
+    logic acq_strayed_next;
+    logic [12:0] acq_total_down_next;
+    logic [12:0] acq_total_up_next;
+    logic [7:0] acq_upper_next;
+    logic [12:0] acq_window_sum_next;
+    logic [15:0] base;
+    logic cal_done_next;
+    logic cal_fail_next;
+    logic [12:0] code_total;
+    logic [13:0] count_next;
+    logic filter_on;
+    logic handover;
+    logic [15:0] handover_integral;
+    logic [15:0] handover_scaled;
+    logic [15:0] integral_next;
+    logic load_trk;
+    logic locked_next;
+    logic lose;
+    logic [7:0] losses_next;
+    logic miss;
+    logic [2:0] phase_next;
+    logic [6:0] pvt_next;
+    logic ratio_store;
+    logic relock_next;
+    logic [1:0] retries_next;
+    logic [6:0] rounded;
+    logic [9:0] sd_acc_next;
+    logic search_start;
+    logic second_next;
+    logic settled;
+    logic start;
+    logic [3:0] state_next;
+    logic step;
+    logic step_pending_next;
+    logic step_up;
+    logic strayed;
+    logic timeout;
+    logic [12:0] total_ordinary;
+    logic [6:0] trk_load;
+    logic [6:0] trk_next;
+    logic up;
+    logic [5:0] whole;
+    logic window_clear;
 
-    if (!enable) begin
-      state_next  = OFF;
-      locked_next = 1'b0;
-    end else if (manual) begin
-      state_next        = MANUAL;
-      locked_next       = 1'b0;
-      pvt_next          = preset_pvt;
-      acq_next          = preset_acq;
-      load_trk          = 1'b1;
-      trk_load          = preset_trk;
-      integral_next     = code_integral(preset_trk);
-      acq_integral_next = code_integral(preset_acq);
-    end else begin
-      case (state)
-        OFF: begin
-          state_next = SETTLE;
-          count_next = '0;
-        end
+    assign code_total        = sampled ? code_total_up : code_total_down;
+    assign acq_upper_next      = sampled ? acq_integral_up[15:8] : acq_integral_down[15:8];
+    assign total_ordinary      = window_end ? 13'd0 : code_total;
+    assign acq_total_up_next   = total_ordinary + 13'(code_above(acq_upper_next)) + 13'd32;
+    assign acq_total_down_next = total_ordinary + 13'(code_below(acq_upper_next)) + 13'd32;
+    assign rounded       = sampled ? acq_total_up[12:6] : acq_total_down[12:6];
+    assign handover_scaled   = sampled ? 16'(product >>> 6) : 16'(product_down >>> 6);
+    assign handover_integral = INTEGRAL_CENTRE + handover_scaled;
 
-        SETTLE: begin
-          count_next = count_e + 14'd1;
-          if (32'(count_e) >= BIAS_CYCLES - 1)
-            start = 1'b1;
-        end
+    always @* begin
+      state_next        = state;
+      count_next        = count_e;
+      locked_next       = locked;
+      cal_fail_next     = cal_fail;
+      cal_done_next     = cal_done;
+      relock_next       = relock;
+      retries_next      = retries;
+      losses_next       = losses;
+      pvt_next          = pvt_code;
+      acq_next          = acq_code;
+      trk_next          = trk_code;
+      integral_next     = integral;
+      acq_integral_next = acq_integral;
+      sd_acc_next       = '0;
+      acq_mark_next     = acq_mark_e;
+      acq_window_sum_next = '0;
+      acq_strayed_next  = 1'b0;
+      window_clear      = 1'b0;
+      phase_next        = phase_e;
+      second_next       = second;
+      step_pending_next = 1'b0;
 
-        MANUAL: start = 1'b1;
+      start        = 1'b0;
+      search_start = 1'b0;
+      lose         = 1'b0;
+      filter_on    = 1'b0;
+      load_trk     = 1'b0;
+      trk_load     = '0;
+      handover     = 1'b0;
+      step         = 1'b0;
+      accumulate   = 1'b0;
+      ratio_store  = 1'b0;
+      step_up      = 1'b0;
+      timeout      = 1'b0;
+      strayed      = 1'b0;
+      settled      = 1'b0;
+      miss         = 1'b0;
+      up           = 1'b0;
+      base         = integral_filter;
+      whole        = integral_filter[15:10];
 
-        TRACK1, TRACK2, RECENTRE, CALIBRATE: begin
-          filter_on     = 1'b1;
-          integral_next = integral_filter;
-
-          case (state)
-            TRACK2: begin
-              count_next = locked ? 14'd0 : count_e + 14'd1;
-              if (rail || (!locked && count_e == ACQUIRE_LAST) || (locked && (one_sided || mon_flag))) begin
-                lose = 1'b1;
-              end else if (lock_ready && !locked) begin
-                locked_next = 1'b1;
-              end else if (locked && cal_en && !cal_done) begin
-                // the first step goes away from an acquisition rail, where a step the other way
-                // could not move the bank
-                state_next  = CALIBRATE;
-                second_next = 1'b0;
-                step        = 1'b1;
-                step_up     = (acq_code == 7'd0) || (acq_code != CODE_TOP && whole >= 6'd32);
-              end else if (recentre_en && 7'(whole) > 7'd32 + window_half && acq_code < CODE_TOP) begin
-                state_next = RECENTRE;
-                step       = 1'b1;
-                step_up    = 1'b1;
-              end else if (recentre_en && window_half < 7'd32 && 7'(whole) < 7'd32 - window_half && acq_code > 7'd0) begin
-                state_next = RECENTRE;
-                step       = 1'b1;
-                step_up    = 1'b0;
-              end
-            end
-
-            TRACK1: begin
-              count_next = count_e + 14'd1;
-              if ((window_end && good && !gear1_fixed) || 15'(count_e) + 15'd1 >= 15'(gear1_cycles))
-                state_next = TRACK2;
-            end
-
-            RECENTRE: begin
-              count_next = count_e + 14'd1;
-              accumulate = averaged;
-              if (rail || (locked && (one_sided || mon_flag))) begin
-                lose = 1'b1;
-              end else if (count_e == RECENTRE_LAST) begin
-                ratio_store = accept_recentre;
-                state_next  = TRACK2;
-              end
-            end
-
-            default: begin
-              count_next = count_e + 14'd1;
-              accumulate = averaged;
-              if (locked && (one_sided || mon_flag)) begin
-                lose = 1'b1;
-              end else if (count_e == CAL_LAST) begin
-                ratio_store = accept_cal;
-                if (second) begin
-                  state_next    = TRACK2;
-                  cal_done_next = 1'b1;
-                end else begin
-                  second_next = 1'b1;
-                  step        = 1'b1;
-                  step_up     = !direction_up;
-                end
-              end
-            end
-          endcase
-
-          // An acquisition step is decided here and taken on the next edge, where the bank
-          // code and I move together.
-          if (step && !lose) begin
-            count_next        = '0;
-            step_pending_next = 1'b1;
-          end
-          if (step_pending && !lose) begin
-            if (pending_up)
-              acq_next = (acq_code == CODE_TOP) ? CODE_TOP : acq_code + 7'd1;
-            else
-              acq_next = (acq_code == 7'd0) ? 7'd0 : acq_code - 7'd1;
-          end
-        end
-
-        ACQUIRE: begin
-          count_next        = count_e + 14'd1;
-          acq_integral_next = early ? acq_integral_up : acq_integral_down;
-          whole             = early ? whole_up : whole_down;
-          acq_next          = early ? acq_up : acq_down;
-          acq_window_sum_next = window_end ? 13'd0 : code_total;
-          strayed           = early ? strayed_up : strayed_down;
-          acq_strayed_next  = window_end ? 1'b0 : strayed;
-
-          timeout = (count_e == ACQUIRE_LAST);
-          if (window_end) begin
-            settled = (changes_total >= 7'(lock_changes)) && !strayed && gap_ok;
-            acq_mark_next = whole;
-          end
-
-          // the bank code averaged over the window, because the integral's own mean sits
-          // about 3/8 code above the centring code (floor plus quarter-code steps)
-          if (settled || timeout) begin
-            up   = (rounded > CODE_CENTRE);
-            miss = timeout || (rounded < ACQUIRE_LOW) || (rounded > ACQUIRE_HIGH);
-            if (relock) begin
-              if (timeout)
-                search_start = 1'b1;
-              else
-                handover = 1'b1;
-            end else if (!miss) begin
-              handover = 1'b1;
-            end else if ((up && pvt_code == PVT_TOP) || (!up && pvt_code == 7'd0)) begin
-              state_next    = FAIL;
-              cal_fail_next = 1'b1;
-            end else if (retries < ACQUIRE_RETRIES) begin
-              pvt_next          = up ? pvt_code + 7'd1 : pvt_code - 7'd1;
-              retries_next      = retries + 2'd1;
-              acq_integral_next = INTEGRAL_CENTRE;
-              acq_next          = CODE_CENTRE;
-              acq_mark_next     = 6'd32;
-              acq_window_sum_next = '0;
-              acq_strayed_next  = 1'b0;
-              count_next        = '0;
-              window_clear      = 1'b1;
-            end else if (timeout) begin
-              state_next    = FAIL;
-              cal_fail_next = 1'b1;
-            end else begin
-              handover = 1'b1;
-            end
-
-            // hand-over to tracking
-            if (handover) begin
-              integral_next = handover_integral;
-              acq_next      = rounded;
-              load_trk      = 1'b1;
-              trk_load      = {1'b0, handover_integral[15:10]};
-              state_next    = (gear1_cycles != 12'd0) ? TRACK1 : TRACK2;
-              count_next    = '0;
-            end
-          end
-        end
-
-        SEARCH: begin
-          count_next = count_e + 14'd1;
-          if (count_end || divide_done) begin
-            phase_next = phase_e + 3'd1;
-            count_next = '0;
-          end
-          if (divide_done)
-            pvt_next = pvt_divided;
-          if (count_end_c) begin
-            if (move_down)
-              pvt_next = (pvt_code == 7'd0) ? 7'd0 : pvt_code - 7'd1;
-            else if (move_up)
-              pvt_next = (pvt_code == PVT_TOP) ? PVT_TOP : pvt_code + 7'd1;
-            state_next        = ACQUIRE;
-            acq_integral_next = INTEGRAL_CENTRE;
-            acq_next          = CODE_CENTRE;
-          end
-        end
-
-        default: cal_fail_next = 1'b1;
-      endcase
-    end
-
-    // losses and starts
-    if (lose) begin
-      locked_next = 1'b0;
-      losses_next = (losses == 8'hff) ? losses : losses + 8'd1;
-      if (relock) begin
-        search_start = 1'b1;
-      end else begin
-        state_next        = ACQUIRE;
-        relock_next       = 1'b1;
-        count_next        = '0;
-        acq_next          = acq_code;
-        acq_integral_next = code_integral(acq_code);
-        integral_next     = INTEGRAL_CENTRE;
-        load_trk          = 1'b1;
-        trk_load          = CODE_CENTRE;
-      end
-    end
-
-    if (start) begin
-      locked_next   = 1'b0;
-      cal_fail_next = 1'b0;
-      cal_done_next = 1'b0;
-      relock_next   = 1'b0;
-      retries_next  = '0;
-      count_next    = '0;
-      if (warm) begin
+      if (!enable) begin
+        state_next  = OFF;
+        locked_next = 1'b0;
+      end else if (manual) begin
+        state_next        = MANUAL;
+        locked_next       = 1'b0;
         pvt_next          = preset_pvt;
         acq_next          = preset_acq;
         load_trk          = 1'b1;
         trk_load          = preset_trk;
         integral_next     = code_integral(preset_trk);
         acq_integral_next = code_integral(preset_acq);
-        state_next        = (gear1_cycles != 12'd0) ? TRACK1 : TRACK2;
       end else begin
-        search_start = 1'b1;
+        case (state)
+          OFF: begin
+            state_next = SETTLE;
+            count_next = '0;
+          end
+
+          SETTLE: begin
+            count_next = count_e + 14'd1;
+            if (32'(count_e) >= BIAS_CYCLES - 1)
+              start = 1'b1;
+          end
+
+          MANUAL: start = 1'b1;
+
+          TRACK1, TRACK2, RECENTRE, CALIBRATE: begin
+            filter_on     = 1'b1;
+            integral_next = integral_filter;
+
+            case (state)
+              TRACK2: begin
+                count_next = locked ? 14'd0 : count_e + 14'd1;
+                if (rail || (!locked && count_e == ACQUIRE_LAST) || (locked && (one_sided || mon_flag))) begin
+                  lose = 1'b1;
+                end else if (lock_ready && !locked) begin
+                  locked_next = 1'b1;
+                end else if (locked && cal_en && !cal_done) begin
+                  // the first step goes away from an acquisition rail, where a step the other way
+                  // could not move the bank
+                  state_next  = CALIBRATE;
+                  second_next = 1'b0;
+                  step        = 1'b1;
+                  step_up     = (acq_code == 7'd0) || (acq_code != CODE_TOP && whole >= 6'd32);
+                end else if (recentre_en && 7'(whole) > 7'd32 + window_half && acq_code < CODE_TOP) begin
+                  state_next = RECENTRE;
+                  step       = 1'b1;
+                  step_up    = 1'b1;
+                end else if (recentre_en && window_half < 7'd32 && 7'(whole) < 7'd32 - window_half && acq_code > 7'd0) begin
+                  state_next = RECENTRE;
+                  step       = 1'b1;
+                  step_up    = 1'b0;
+                end
+              end
+
+              TRACK1: begin
+                count_next = count_e + 14'd1;
+                accumulate = 1'b1;
+                if (window_end && good && !gear1_fixed) begin
+                  state_next    = TRACK2;
+                  integral_next = gear1_mean;
+                end else if (15'(count_e) + 15'd1 >= 15'(gear1_cycles)) begin
+                  state_next = TRACK2;
+                end
+              end
+
+              RECENTRE: begin
+                count_next = count_e + 14'd1;
+                accumulate = averaged;
+                if (rail || (locked && (one_sided || mon_flag))) begin
+                  lose = 1'b1;
+                end else if (count_e == RECENTRE_LAST) begin
+                  ratio_store = accept_recentre;
+                  state_next  = TRACK2;
+                end
+              end
+
+              default: begin
+                count_next = count_e + 14'd1;
+                accumulate = averaged;
+                if (locked && (one_sided || mon_flag)) begin
+                  lose = 1'b1;
+                end else if (count_e == CAL_LAST) begin
+                  ratio_store = accept_cal;
+                  if (second) begin
+                    state_next    = TRACK2;
+                    cal_done_next = 1'b1;
+                  end else begin
+                    second_next = 1'b1;
+                    step        = 1'b1;
+                    step_up     = !direction_up;
+                  end
+                end
+              end
+            endcase
+
+            // An acquisition step is decided here and taken on the next edge, where the bank
+            // code and I move together.
+            if (step && !lose) begin
+              count_next        = '0;
+              step_pending_next = 1'b1;
+            end
+            if (step_pending && !lose) begin
+              if (pending_up)
+                acq_next = (acq_code == CODE_TOP) ? CODE_TOP : acq_code + 7'd1;
+              else
+                acq_next = (acq_code == 7'd0) ? 7'd0 : acq_code - 7'd1;
+            end
+          end
+
+          ACQUIRE: begin
+            count_next        = count_e + 14'd1;
+            acq_integral_next = sampled ? acq_integral_up : acq_integral_down;
+            whole             = sampled ? whole_up : whole_down;
+            acq_next          = sampled ? acq_up : acq_down;
+            acq_window_sum_next = window_end ? 13'd0 : code_total;
+            strayed           = sampled ? strayed_up : strayed_down;
+            acq_strayed_next  = window_end ? 1'b0 : strayed;
+
+            timeout = (count_e == ACQUIRE_LAST);
+            if (window_end) begin
+              settled = (changes_total >= 7'(lock_changes)) && !strayed && gap_ok;
+              acq_mark_next = whole;
+            end
+
+            // the bank code averaged over the window, because the integral's own mean sits
+            // about 3/8 code above the centring code (floor plus quarter-code steps)
+            if (settled || timeout) begin
+              up   = (rounded > CODE_CENTRE);
+              miss = timeout || (rounded < ACQUIRE_LOW) || (rounded > ACQUIRE_HIGH);
+              if (relock) begin
+                if (timeout)
+                  search_start = 1'b1;
+                else
+                  handover = 1'b1;
+              end else if (!miss) begin
+                handover = 1'b1;
+              end else if ((up && pvt_code == PVT_TOP) || (!up && pvt_code == 7'd0)) begin
+                state_next    = FAIL;
+                cal_fail_next = 1'b1;
+              end else if (retries < ACQUIRE_RETRIES) begin
+                pvt_next          = up ? pvt_code + 7'd1 : pvt_code - 7'd1;
+                retries_next      = retries + 2'd1;
+                acq_integral_next = INTEGRAL_CENTRE;
+                acq_next          = CODE_CENTRE;
+                acq_mark_next     = 6'd32;
+                acq_window_sum_next = '0;
+                acq_strayed_next  = 1'b0;
+                count_next        = '0;
+                window_clear      = 1'b1;
+              end else if (timeout) begin
+                state_next    = FAIL;
+                cal_fail_next = 1'b1;
+              end else begin
+                handover = 1'b1;
+              end
+
+              // hand-over to tracking
+              if (handover) begin
+                integral_next = handover_integral;
+                acq_next      = rounded;
+                load_trk      = 1'b1;
+                trk_load      = {1'b0, handover_integral[15:10]};
+                state_next    = (gear1_cycles != 12'd0) ? TRACK1 : TRACK2;
+                count_next    = '0;
+              end
+            end
+          end
+
+          SEARCH: begin
+            count_next = count_e + 14'd1;
+            if (count_end || divide_done) begin
+              phase_next = phase_e + 3'd1;
+              count_next = '0;
+            end
+            if (divide_done)
+              pvt_next = pvt_divided;
+            if (count_end_c) begin
+              if (move_down)
+                pvt_next = (pvt_code == 7'd0) ? 7'd0 : pvt_code - 7'd1;
+              else if (move_up)
+                pvt_next = (pvt_code == PVT_TOP) ? PVT_TOP : pvt_code + 7'd1;
+              state_next        = ACQUIRE;
+              acq_integral_next = INTEGRAL_CENTRE;
+              acq_next          = CODE_CENTRE;
+            end
+          end
+
+          default: cal_fail_next = 1'b1;
+        endcase
+      end
+
+      // losses and starts
+      if (lose) begin
+        locked_next = 1'b0;
+        losses_next = (losses == 8'hff) ? losses : losses + 8'd1;
+        if (relock) begin
+          search_start = 1'b1;
+        end else begin
+          state_next        = ACQUIRE;
+          relock_next       = 1'b1;
+          count_next        = '0;
+          acq_next          = acq_code;
+          acq_integral_next = code_integral(acq_code);
+          integral_next     = INTEGRAL_CENTRE;
+          load_trk          = 1'b1;
+          trk_load          = CODE_CENTRE;
+        end
+      end
+
+      if (start) begin
+        locked_next   = 1'b0;
+        cal_fail_next = 1'b0;
+        cal_done_next = 1'b0;
+        relock_next   = 1'b0;
+        retries_next  = '0;
+        count_next    = '0;
+        if (warm) begin
+          pvt_next          = preset_pvt;
+          acq_next          = preset_acq;
+          load_trk          = 1'b1;
+          trk_load          = preset_trk;
+          integral_next     = code_integral(preset_trk);
+          acq_integral_next = code_integral(preset_acq);
+          state_next        = (gear1_cycles != 12'd0) ? TRACK1 : TRACK2;
+        end else begin
+          search_start = 1'b1;
+        end
+      end
+
+      if (search_start) begin
+        state_next        = SEARCH;
+        count_next        = '0;
+        locked_next       = 1'b0;
+        relock_next       = 1'b0;
+        retries_next      = '0;
+        pvt_next          = PVT_CENTRE;
+        acq_next          = CODE_CENTRE;
+        acq_integral_next = INTEGRAL_CENTRE;
+        integral_next     = INTEGRAL_CENTRE;
+        load_trk          = 1'b1;
+        trk_load          = CODE_CENTRE;
+      end
+
+      if (locked_next)
+        relock_next = 1'b0;
+
+      // tracking code through the sigma-delta
+      if (load_trk) begin
+        trk_next = trk_load;
+      end else if (filter_on) begin
+        sd_acc_next = y[9:0];
+        trk_next    = code_filter;
+      end
+
+      // A restart write is applied last, over the whole next state, because the bus arrives
+      // late in the cycle: the state goes to SETTLE and everything else holds. Every register that
+      // holds does so by its clock gate, which a restart turns off.
+      if (restart) begin
+        state_next        = SETTLE;
+        count_next        = '0;
+        locked_next       = 1'b0;
+        sd_acc_next       = '0;
+        step_pending_next = 1'b0;
+        // the window goes on in SETTLE, and the change of state clears it in the lock detector
+        window_clear      = 1'b0;
       end
     end
-
-    if (search_start) begin
-      state_next        = SEARCH;
-      count_next        = '0;
-      locked_next       = 1'b0;
-      relock_next       = 1'b0;
-      retries_next      = '0;
-      pvt_next          = PVT_CENTRE;
-      acq_next          = CODE_CENTRE;
-      acq_integral_next = INTEGRAL_CENTRE;
-      integral_next     = INTEGRAL_CENTRE;
-      load_trk          = 1'b1;
-      trk_load          = CODE_CENTRE;
-    end
-
-    if (locked_next)
-      relock_next = 1'b0;
-
-    // tracking code through the sigma-delta
-    if (load_trk) begin
-      trk_next = trk_load;
-    end else if (filter_on) begin
-      sd_acc_next = y[9:0];
-      trk_next    = code_filter;
-    end
-
-    // A restart write is applied last, over the whole next state, because the bus arrives
-    // late in the cycle: the state goes to SETTLE and everything else holds. Every register that
-    // holds does so by its clock gate, which a restart turns off.
-    if (restart) begin
-      state_next        = SETTLE;
-      count_next        = '0;
-      locked_next       = 1'b0;
-      sd_acc_next       = '0;
-      step_pending_next = 1'b0;
-      // the window goes on in SETTLE, and the change of state clears it in the lock detector
-      window_clear      = 1'b0;
-    end
   end
+  /* verilator lint_on VARHIDDEN */
+
+  assign accumulate          = early ? decided[1].accumulate : decided[0].accumulate;
+  assign acq_integral_next   = early ? decided[1].acq_integral_next : decided[0].acq_integral_next;
+  assign acq_mark_next       = early ? decided[1].acq_mark_next : decided[0].acq_mark_next;
+  assign acq_next            = early ? decided[1].acq_next : decided[0].acq_next;
+  assign acq_strayed_next    = early ? decided[1].acq_strayed_next : decided[0].acq_strayed_next;
+  assign acq_total_down_next = early ? decided[1].acq_total_down_next : decided[0].acq_total_down_next;
+  assign acq_total_up_next   = early ? decided[1].acq_total_up_next : decided[0].acq_total_up_next;
+  assign acq_window_sum_next = early ? decided[1].acq_window_sum_next : decided[0].acq_window_sum_next;
+  assign base                = early ? decided[1].base : decided[0].base;
+  assign cal_done_next       = early ? decided[1].cal_done_next : decided[0].cal_done_next;
+  assign cal_fail_next       = early ? decided[1].cal_fail_next : decided[0].cal_fail_next;
+  assign count_next          = early ? decided[1].count_next : decided[0].count_next;
+  assign integral_next       = early ? decided[1].integral_next : decided[0].integral_next;
+  assign locked_next         = early ? decided[1].locked_next : decided[0].locked_next;
+  assign lose                = early ? decided[1].lose : decided[0].lose;
+  assign losses_next         = early ? decided[1].losses_next : decided[0].losses_next;
+  assign phase_next          = early ? decided[1].phase_next : decided[0].phase_next;
+  assign pvt_next            = early ? decided[1].pvt_next : decided[0].pvt_next;
+  assign ratio_store         = early ? decided[1].ratio_store : decided[0].ratio_store;
+  assign relock_next         = early ? decided[1].relock_next : decided[0].relock_next;
+  assign retries_next        = early ? decided[1].retries_next : decided[0].retries_next;
+  assign sd_acc_next         = early ? decided[1].sd_acc_next : decided[0].sd_acc_next;
+  assign second_next         = early ? decided[1].second_next : decided[0].second_next;
+  assign state_next          = early ? decided[1].state_next : decided[0].state_next;
+  assign step_pending_next   = early ? decided[1].step_pending_next : decided[0].step_pending_next;
+  assign step_up             = early ? decided[1].step_up : decided[0].step_up;
+  assign trk_next            = early ? decided[1].trk_next : decided[0].trk_next;
+  assign window_clear        = early ? decided[1].window_clear : decided[0].window_clear;
 
   assign lock_rise = locked_next && !locked;
 
@@ -931,6 +1029,7 @@ module pucon_ctrl #(
       pending_up   <= 1'b0;
       second       <= 1'b0;
       fb_last      <= '0;
+      early_held   <= 1'b0;
     end else begin
       state        <= state_next;
       gear2        <= (state_next == TRACK2);
@@ -943,6 +1042,7 @@ module pucon_ctrl #(
       pending_up   <= step_up;
       second       <= second_next;
       fb_last      <= fb_sync;
+      early_held   <= early;
     end
   end
 
@@ -1111,7 +1211,7 @@ module pucon_ctrl #(
 
   always_ff @(posedge clk_sum or negedge rst_sync_n)
     if (!rst_sync_n) sum <= '0;
-    else             sum <= step_pending ? 24'd0 : sum + 24'(base);
+    else             sum <= step_pending ? 24'd0 : mean_start ? 24'(base) : sum + 24'(base);
 
   // apb, clocked in the setup phase and the cycle after it
   always_ff @(posedge clk_bus or negedge rst_sync_n) begin

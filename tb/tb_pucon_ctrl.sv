@@ -148,6 +148,7 @@ module tb_pucon_ctrl;
   bit          error;
   longint      code_sum, output_sum;
   int          high_code, low_code;
+  bit          taken;
 
   initial begin
     #2 rst_n = 1'b0;
@@ -220,13 +221,16 @@ module tb_pucon_ctrl;
     repeat (100) @(posedge clk_ref);
     high_code = 0;
     low_code = 0;
+    taken = early;
+    // the filter acts on the decision that the edge before took
     repeat (32) begin
       @(posedge clk_ref);
       #0.1;
-      if (early)
+      if (taken)
         high_code += code_of(trk);
       else
         low_code += code_of(trk);
+      taken = early;
     end
     check(dut.state == TRACK1, "warm start in tracking gear 1");
     check(high_code - low_code >= 16 * 7 && high_code - low_code <= 16 * 9,
@@ -242,12 +246,14 @@ module tb_pucon_ctrl;
     check(dut.state == TRACK2, "warm start with gear 1 length zero enters gear 2");
     code_sum = 0;
     output_sum = 0;
+    taken = early;
     for (int n = 0; n < 1024; n++) begin
       @(negedge clk_ref) early = (n % 4 != 0);
       @(posedge clk_ref);
       #0.1;
       code_sum += code_of(trk);
-      output_sum += early ? dut.integral + 128 : dut.integral - 128;
+      output_sum += taken ? dut.integral + 128 : dut.integral - 128;
+      taken = early;
     end
     check(code_sum * 1024 - output_sum < 1024 && output_sum - code_sum * 1024 < 1024,
           $sformatf("mean tracking code equals y over 1,024 cycles (%0d against %0d / 1024)", code_sum,

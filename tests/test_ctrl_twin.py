@@ -256,12 +256,15 @@ def test_sigma_delta_mean_equals_the_filter_output():
         twin.step(0, count)
     assert twin.state == ctrl.TRACK2
     codes = outputs = 0
+    taken = 0
     for n in range(1024):
         early = int(n % 4 != 0)
         count += 1
         twin.step(early, count)
+        # the filter acts on the decision that the edge before took
         codes += twin.trk_code
-        outputs += twin.integral + (1 if early else -1) * (ctrl.ONE >> 3)
+        outputs += twin.integral + (1 if taken else -1) * (ctrl.ONE >> 3)
+        taken = early
     # the accumulator starts at zero, so the sums differ by less than one code
     assert twin.state == ctrl.TRACK2 and twin.losses == 0
     assert abs(codes * ctrl.ONE - outputs) < ctrl.ONE

@@ -208,6 +208,39 @@ def test_latch_delay_is_read_from_the_falling_reference_edge():
     assert loop.latch_delay(t, ref, early, VDD) == pytest.approx(150e-12, abs=2e-12)
 
 
+def test_latch_delays_give_the_shortest_and_longest_in_either_order():
+    t = trace(count=4)
+    ref_edges = 1e-9 + T * np.arange(4)
+    ref = square(t, ref_edges)
+    for first, second in ((150e-12, 90e-12), (90e-12, 150e-12)):
+        early = np.zeros_like(t)
+        early[(t >= ref_edges[0] + T / 2 + first) & (t < ref_edges[2] + T / 2 + second)] = VDD
+        assert loop.latch_delays(t, ref, early, VDD) == pytest.approx((90e-12, 150e-12), abs=2e-12)
+
+
+EARLY_SDC = """set_input_delay -max 0.4 -clock clk_ref -clock_fall [get_ports early]
+set_input_delay -min 0.05 -clock clk_ref -clock_fall [get_ports early]
+"""
+
+
+def test_early_window_reads_the_falling_edge_delays():
+    assert loop.early_window(EARLY_SDC) == pytest.approx((0.05e-9, 0.4e-9))
+    assert loop.early_window(loop.SDC.read_text())[0] <= loop.early_window(loop.SDC.read_text())[1]
+
+
+@pytest.mark.parametrize("text", [
+    EARLY_SDC.replace(" -clock_fall", ""),
+    EARLY_SDC.splitlines()[0],
+    EARLY_SDC + EARLY_SDC.splitlines()[1],
+    EARLY_SDC.replace("0.05", "five"),
+    EARLY_SDC.replace("0.05", "0.5"),
+    "",
+])
+def test_early_window_refuses_a_garbled_sdc(text):
+    with pytest.raises(ValueError):
+        loop.early_window(text)
+
+
 def test_latch_delay_without_a_change_fails():
     t = trace(count=4)
     ref = square(t, 1e-9 + T * np.arange(4))

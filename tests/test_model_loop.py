@@ -87,16 +87,47 @@ def test_time_domain_transfer_follows_the_linear_loop(typical):
     assert transfer == pytest.approx(np.abs(closed), rel=0.2)
 
 
-def test_step_response_starts_and_steps(typical):
+def test_step_response_follows_the_settling_sequence(typical):
     response = run.step_response(typical, 27.0)
     error = np.array(response["error_ps"])
-    start = response["gear2_cycle"]
+    plan = response["plan"]
+    step = plan["step_cycle"]
     assert error[0] == pytest.approx(20.0, abs=1e-6)
-    assert np.all(error[:start] == error[0])
-    assert error[512] == pytest.approx(error[511] - 20.0, abs=1.0)
-    assert np.any(error[start:512] < 0)
-    assert np.abs(error[448:512]).max() < 15.0
-    assert len(response["trk"]) == 1024
+    assert response["gear2_cycle"] > 0
+    assert plan["settled_cycle"] >= response["gear2_cycle"] + run.STEP_WINDOW
+    assert step == run.with_margin(plan["settled_cycle"], 0)
+    assert np.abs(error[step - run.STEP_WINDOW:step]).max() <= 10.0
+    assert error[step] == pytest.approx(error[step - 1] - 20.0, abs=1.0)
+    assert len(error) == plan["cycles"] <= run.STEP_CYCLES
+    again = run.step_response(typical, 27.0, plan=plan)
+    assert again["error_ps"] == response["error_ps"]
+
+
+def test_window_held_needs_the_limit_and_the_sign_changes():
+    error = np.full(100, 5e-12)
+    early = np.arange(100) % 2 == 0
+    assert run.window_held(error, early, 100)
+    assert not run.window_held(error, early, 63)
+    error[70] = 11e-12
+    assert not run.window_held(error, early, 100)
+    assert run.window_held(error, early, 70)
+    assert not run.window_held(np.full(100, 5e-12), np.arange(100) < 95, 100)
+
+
+def test_first_window_waits_for_the_allowed_cycles():
+    error = np.full(200, 1e-12)
+    early = np.arange(200) % 2 == 0
+    assert run.first_window(error, early, 0) == 64
+    allowed = np.arange(200) >= 50
+    assert run.first_window(error, early, 0, allowed) == 114
+    assert run.first_window(error, early, 150) == 150
+    assert run.first_window(error, np.zeros(200, dtype=bool), 0) is None
+
+
+def test_margin_is_a_window_or_a_quarter():
+    assert run.with_margin(100, 0) == 164
+    assert run.with_margin(1000, 200) == 1200
+    assert run.with_margin(1001, 200) == 1202
 
 
 def test_cold_start_locks(typical):

@@ -150,7 +150,7 @@ def test_linear_dco_is_f_dco_at_the_presets_and_falls_with_the_code():
 def test_settle_resets_match_the_step_response_and_keep_the_shipping_lock_detector():
     resets = pll_bench.settle_resets(loop.Presets(41, 30, 20))
     assert resets["CTRL_RESET"] == ctrl.ctrl_word(mode=1, cal_en=0, recentre_en=0)
-    assert (resets["GAINS_RESET"] >> 16) == 0
+    assert (resets["GAINS_RESET"] >> 16) == ctrl.GEAR1_CYCLES
     assert resets["GAINS_RESET"] & 0xFFFF == ctrl.gains_word(*model_run.GEAR2) & 0xFFFF
     assert (resets["GAINS_RESET"] & 0xF) == 0xD  # KP 2^-3 with the quarter bit
     assert resets["PRESET_RESET"] == (20 << 16) | (30 << 8) | 41

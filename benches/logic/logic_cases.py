@@ -802,13 +802,14 @@ async def mean_code(bench):
         bench.checks.check(f"locked in gear 2 throughout, {label}",
                            all(value == TRACK2 for value in state) and all(bench.trace["locked"][lane][snapshot:last]))
 
-        # a read returns I as it stood after the last edge before the transfer
+        # A read returns I as it stood after the last edge before the transfer. The filter acts
+        # on the decision that the controller took at the edge before.
         early = bench.trace["early"][lane]
         codes = bench.trace["trk"][lane]
         integral = first_integral
         targets = []
         for k in range(snapshot, last):
-            e = 1 if early[k] else -1
+            e = 1 if early[k - 1] else -1
             integral = min(max(integral + e * ki, 0), 0xFFFF)
             targets.append((integral + e * kp) / ONE)
         measured = codes[snapshot:last]

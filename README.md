@@ -210,24 +210,27 @@ corner, and they run side by side.
 
 1. The settling run places a behavioural oscillator and dividers, fitted at
    the corner, around the transistor `ref_buffer` and `bbpd` and the RTL of
-   `pucon_ctrl` through d_cosim. It warm-starts in tracking gear 2, the gear
-   that ships, with the feedback 20 ps late, holds for 1,024 cycles, steps the
-   reference by 20 ps and holds for 1,024 more. `locked` requires, over the
-   last 64 cycles before the step and the last 64 at the end, a phase error
-   at the BBPD within ±10 ps of the detector's decision point, at least 8
-   sign changes of its decisions, and equal reference and feedback counts.
-   Gear 2 needs 450 to 700 cycles to settle a 20 ps start into its limit
-   cycle in a noiseless run, hence the hold. The controller runs with its
-   shipping lock detector: the recovery after the step is one-sided for a
-   few hundred cycles, under the 640 equal decisions that lose lock.
+   `pucon_ctrl` through d_cosim, and follows the sequence that ships. It
+   warm-starts in tracking gear 1 with the feedback 20 ps late, goes on to
+   gear 2 on gear 1's window test, steps the reference by 20 ps once gear 2
+   has held a lock window, and ends once the step is recovered and a window
+   is held again. The step's cycle and the run's length come from the
+   model's noiseless run of the same sequence at the corner, each with a
+   margin of a quarter of the cycles before it and at least 64, and the run
+   holds at most 1,280 reference cycles (`settle_cycles`). `locked` requires,
+   over the last 64 cycles before the step and the last 64 at the end, a
+   phase error at the BBPD within ±10 ps of the detector's decision point,
+   at least 8 sign changes of its decisions, and equal reference and
+   feedback counts. The controller runs with its shipping lock detector.
 2. The transistor run takes every analog block as transistors with the RTL in
    the loop, started in lock 20 ps late in tracking gear 1. Over ten
    reference cycles it must count ten feedback edges, and the loop must
    correct in the right direction (tracking code down, DCO frequency up,
    phase error smaller).
 
-The model then runs the same step from the same start, noiseless, with the
-tracking gain, decision point and loop delay that the bench measured.
+The model then runs the same plan from the settling run's own start error,
+noiseless, with the tracking gain, decision point and loop delay that the
+bench measured.
 `model_error_pct` is the larger of the difference in recovery time (cycles
 from the step to the first cycle whose phase error is back on the side that
 the step took it from) and the rms
