@@ -942,8 +942,23 @@ module pucon_ctrl #(
         window_clear      = 1'b0;
       end
     end
+
+    // bank cells decoded before the choice, so that early meets the bank registers
+    logic [63:0] acq_cells, trk_cells;
+    logic [7:0]  pvt_cells;
+
+    assign acq_cells = therm_cells(acq_next);
+    assign trk_cells = therm_cells(trk_next);
+    assign pvt_cells = pvt_map(pvt_next);
   end
   /* verilator lint_on VARHIDDEN */
+
+  logic [63:0] acq_cells_next, trk_cells_next;
+  logic [7:0]  pvt_cells_next;
+
+  assign acq_cells_next = early ? decided[1].acq_cells : decided[0].acq_cells;
+  assign trk_cells_next = early ? decided[1].trk_cells : decided[0].trk_cells;
+  assign pvt_cells_next = early ? decided[1].pvt_cells : decided[0].pvt_cells;
 
   assign accumulate          = early ? decided[1].accumulate : decided[0].accumulate;
   assign acq_integral_next   = early ? decided[1].acq_integral_next : decided[0].acq_integral_next;
@@ -1063,7 +1078,7 @@ module pucon_ctrl #(
       losses   <= losses_next;
       trk_code <= trk_next;
       integral <= integral_next;
-      trk      <= therm_cells(trk_next);
+      trk      <= trk_cells_next;
     end
   end
 
@@ -1186,8 +1201,8 @@ module pucon_ctrl #(
       pvt_code       <= pvt_next;
       acq_code       <= acq_next;
       acq_integral   <= acq_integral_next;
-      pvt            <= pvt_map(pvt_next);
-      acq            <= therm_cells(acq_next);
+      pvt            <= pvt_cells_next;
+      acq            <= acq_cells_next;
       acq_mark       <= acq_mark_next;
       acq_window_sum <= acq_window_sum_next;
       acq_strayed    <= acq_strayed_next;
