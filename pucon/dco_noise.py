@@ -44,6 +44,7 @@ SOURCES = (
 NOISE_NAME = re.compile(r"^onoise[._](?:[a-z]\.)?(?P<path>.+)$")
 TOTALS = ("onoise_spectrum", "inoise_spectrum", "onoise_total", "inoise_total")
 FLICKER_SUFFIX = re.compile(r"[._]1overf$")
+SOURCE_STEPPING = "Starting source stepping"
 
 
 # hajimiri-lee
@@ -197,22 +198,63 @@ def peak_amplitude(t, v, start, stop):
     return float(np.median(peaks))
 
 
-# noise prints
+# noise sweeps
 
-def noise_densities(text, source="noise print"):
+def noise_table(path, frequencies):
+    """Every vector of ngspice's noise1 plot at each of frequencies, one
+    dict of name to value a frequency, from the plot written by wrdata
+    with wr_singlescale and wr_vecnames (wrdata file all). A missing,
+    truncated or garbled file raises, as does a frequency the file does
+    not hold once."""
+    path = Path(path)
+    text = path.read_text()
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: last line is incomplete, so the file may be truncated")
+    lines = text.rstrip().splitlines()
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no data rows")
+
+    # the scale comes first, and all writes it once more as a vector
+    names = lines[0].split()
+    if names[:2] != ["frequency", "frequency"]:
+        raise ValueError(f"{path}: the header does not begin with the frequency scale and vector")
+    names = names[1:]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: a vector appears more than once")
+    try:
+        data = np.loadtxt(lines[1:], dtype=float, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: garbled data ({error})") from None
+    if data.shape[1] != len(names) + 1:
+        raise ValueError(f"{path}: {data.shape[1]} data columns under {len(names) + 1} names")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: data contains a non-finite value")
+
+    rows = []
+    for frequency in frequencies:
+        found = np.flatnonzero(np.isclose(data[:, 0], frequency, rtol=1e-9, atol=0))
+        if found.size != 1:
+            raise ValueError(f"{path}: {found.size} rows at {frequency:g} Hz")
+        rows.append(dict(zip(names, data[found[0], 1:])))
+    return rows
+
+
+def noise_densities(values, source="noise sweep"):
     """Output noise density of each device, its flicker part and the totals
-    from a print of ngspice's noise1 plot at one frequency. Returns
-    (frequency, output total, input-referred total, {device: (total,
-    flicker)}) in V/sqrt(Hz) and A/sqrt(Hz). The squared device totals must
-    add up to the output total."""
-    values = spice.measures(text, required=("frequency", "onoise_spectrum", "inoise_spectrum"))
+    from the vectors of ngspice's noise1 plot at one frequency (a row of
+    noise_table). Returns (frequency, output total, input-referred total,
+    {device: (total, flicker)}) in V/sqrt(Hz) and A/sqrt(Hz). The squared
+    device totals must add up to the output total."""
+    missing = [name for name in ("frequency", "onoise_spectrum", "inoise_spectrum") if name not in values]
+    if missing:
+        raise ValueError(f"{source}: no {', '.join(missing)}")
     names = {}
     for name, value in values.items():
         match = NOISE_NAME.match(name)
         if match and name not in TOTALS:
             names[match["path"]] = value
     if not names:
-        raise ValueError(f"{source}: no device noise in the print")
+        raise ValueError(f"{source}: no device noise")
 
     devices = {}
     for path, value in names.items():
@@ -372,7 +414,8 @@ def _control(lines):
 def prerun(cards, folder, stop=PRERUN, step=dco.STEP):
     """Differential tank capacitance at the operating point, fitted with the
     coil's inductance to the impedance from 0.8 to 1.25 times F_AC, then
-    the start-up transient of both tank nodes."""
+    the start-up transient of both tank nodes, and whether the operating
+    point needed source stepping."""
     control = _control([
         f"ac lin 5 {0.8 * dco.F_AC} {1.25 * dco.F_AC}",
         "let zr = real(v(outp)-v(outn))",
@@ -386,14 +429,14 @@ def prerun(cards, folder, stop=PRERUN, step=dco.STEP):
     folder = Path(folder)
     for stale in ("ac.txt", "start.txt"):
         (folder / stale).unlink(missing_ok=True)
-    spice.run("\n".join(cards + [dco.KLU, ""] + control), folder, timeout_s=TIMEOUT)
+    log = spice.run("\n".join(cards + [dco.KLU, ""] + control), folder, timeout_s=TIMEOUT)
     impedance = spice.read_wrdata(folder / "ac.txt")
     if not {"frequency", "zr", "zi"} <= impedance.keys() or impedance["frequency"].size < 3:
         raise ValueError(f"{folder}: the tank impedance sweep is incomplete")
     capacitance, _ = measure.tank_from_ac(impedance["frequency"], np.ones(impedance["zr"].size),
                                           impedance["zr"] + 1j * impedance["zi"])
     data = spice.read_wrdata(folder / "start.txt")
-    return capacitance, data["time"], data["v(outp)"], data["v(outn)"]
+    return capacitance, data["time"], data["v(outp)"], data["v(outn)"], SOURCE_STEPPING in log
 
 
 def kicked_run(cards, folder, kicks, charge, stop, step=dco.STEP):
@@ -432,25 +475,49 @@ def noise_run(cards, folder, bias, frequencies):
     tank's own probe source (iprobe) as the input. Returns
     result[point][frequency index] as from noise_densities."""
     folder = Path(folder)
+    sweep = sweep_card(frequencies)
     lines = []
     for index, (vp, vn) in enumerate(bias):
-        lines += [f"alter vforcep dc = {vp:.6f}", f"alter vforcen dc = {vn:.6f}"]
-        for slot, frequency in enumerate(frequencies):
-            name = f"noise_{index}_{slot}.txt"
-            (folder / name).unlink(missing_ok=True)
-            lines += [f"noise v(outp,outn) iprobe lin 1 {frequency:.6e} {frequency:.6e} 1",
-                      "setplot noise1", f"print all > {name}", "destroy all"]
+        name = f"noise_{index}.txt"
+        (folder / name).unlink(missing_ok=True)
+        lines += [f"alter vforcep dc = {vp:.6f}", f"alter vforcen dc = {vn:.6f}",
+                  f"noise v(outp,outn) iprobe {sweep} 1", "setplot noise1", f"wrdata {name} all", "destroy all"]
     # the default solver, since KLU breaks the noise analysis
     spice.run("\n".join(cards + [""] + forcing_cards() + [""] + _control(lines)), folder, timeout_s=TIMEOUT)
-    return [[noise_densities((folder / f"noise_{index}_{slot}.txt").read_text(), f"bias point {index}")
-             for slot in range(len(frequencies))] for index in range(len(bias))]
+    return [[noise_densities(values, f"bias point {index}")
+             for values in noise_table(folder / f"noise_{index}.txt", frequencies)]
+            for index in range(len(bias))]
+
+
+def sweep_card(frequencies):
+    """A linear sweep through frequencies, which must be evenly spaced, so
+    that one noise analysis, and one operating point, serves them all."""
+    ordered = np.sort(np.asarray(frequencies, dtype=float))
+    if ordered.size == 0 or not ordered[0] > 0 or np.any(np.diff(ordered) <= 0):
+        raise ValueError(f"noise frequencies must be distinct and positive, got {frequencies}")
+    if ordered.size > 2 and not np.allclose(np.diff(ordered), ordered[1] - ordered[0], rtol=1e-9, atol=0):
+        raise ValueError(f"noise frequencies must be evenly spaced, got {frequencies}")
+    return f"lin {ordered.size} {ordered[0]:.6e} {ordered[-1]:.6e}"
 
 
 def shared_injections(terminals):
-    """Each distinct ordered pair of terminals once, and the column of each device's pair, because
-    devices across the same two nodes (the fingers of a drawn device) share one injection."""
-    unique = list(dict.fromkeys(tuple(pair) for pair in terminals))
-    return unique, [unique.index(tuple(pair)) for pair in terminals]
+    """Each distinct pair of terminals once, in the direction first met, and the column and
+    direction (+1 or -1) of each device's pair. Devices across the same two nodes (the fingers of a
+    drawn device, or a device drawn the other way round) share one injection, because the transfer
+    of a current across b and a is exactly that across a and b negated."""
+    unique, columns, directions = [], [], []
+    for first, second in terminals:
+        if (first, second) in unique:
+            columns.append(unique.index((first, second)))
+            directions.append(1)
+        elif (second, first) in unique:
+            columns.append(unique.index((second, first)))
+            directions.append(-1)
+        else:
+            unique.append((first, second))
+            columns.append(len(unique) - 1)
+            directions.append(1)
+    return unique, columns, directions
 
 
 def injection_run(cards, folder, bias, terminals, frequency=OFFSET):
@@ -606,7 +673,7 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
 
     # the bias points come from the last cycle of the start-up run, while the tail bias is still
     # creeping, so they can differ slightly from the swing during the later kicks
-    capacitance, t, vp, vn = prerun(cards, folder / "start")
+    capacitance, t, vp, vn, stepped = prerun(cards, folder / "start")
     frequency, _ = dco.tank_frequency(t, vp - vn)
     bias_phases, bias, period = cycle_bias(t, vp, vn, points)
     times = kick_times(period, kicks)
@@ -614,22 +681,29 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
     stop = end + period
     top = top_instances("\n".join(cards))
 
+    # Where plain newton fails at the start-up run's operating point (the cold corners, see
+    # deck_cards), it fails at every bias point as well, and source stepping then starts from
+    # its last iterate. Going straight to source stepping reaches the same points in half the
+    # iterations.
+    point_cards = cards + [".options noopiter"] if stepped else cards
+
     # The noise run is short beside the two kicked runs, and the sign injections, which need its
     # densities, follow it in parts while the kicked runs go on. Each ngspice keeps one thread.
     with ThreadPoolExecutor(max_workers=2 + INJECTION_PARTS) as pool:
         plus = pool.submit(kicked_run, cards, folder / "plus", times, KICK_CHARGE, stop)
         minus = pool.submit(kicked_run, cards, folder / "minus", times, -KICK_CHARGE, stop)
-        points_noise = noise_run(cards, folder / "noise", bias, [dco.F_AC, OFFSET])
+        points_noise = noise_run(point_cards, folder / "noise", bias, [dco.F_AC, OFFSET])
         white, flicker, low_white = device_densities(points_noise, points)
         chosen, terminals = sign_devices(white, flicker, low_white, cells, top)
         signs = {}
         if chosen:
-            unique, columns = shared_injections(terminals)
-            parts = [pool.submit(injection_run, cards, folder / "injection" / f"part_{k}", bias[first:last],
+            unique, columns, directions = shared_injections(terminals)
+            parts = [pool.submit(injection_run, point_cards, folder / "injection" / f"part_{k}", bias[first:last],
                                  unique)
                      for k, (first, last) in enumerate(injection_parts(len(bias)))]
             transfer = np.vstack([part.result() for part in parts])
-            signs = {device: np.sign(transfer[:, column]) for device, column in zip(chosen, columns)}
+            signs = {device: direction * np.sign(transfer[:, column])
+                     for device, column, direction in zip(chosen, columns, directions)}
         (t_plus, v_plus), (t_minus, v_minus) = plus.result(), minus.result()
 
     phases, per_coulomb = isf_from_runs(t_plus, v_plus, t_minus, v_minus, times, KICK_CHARGE, period, end)

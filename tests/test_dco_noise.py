@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pucon import dco, dco_noise, spice
+from pucon import dco, dco_noise
 
 CASES = Path(__file__).parent / "cases" / "dco_noise"
 
@@ -222,30 +222,63 @@ def test_source_grouping():
     assert dco_noise.source_of("rp") == "other"
 
 
-# noise prints
+# noise sweeps
 
-def test_noise_print_read():
-    frequency, total, referred, devices = dco_noise.noise_densities((CASES / "noise_print.txt").read_text())
+SWEEP = CASES / "noise_sweep.txt"
+
+
+def test_noise_sweep_read_in_the_order_asked():
+    high, low = dco_noise.noise_table(SWEEP, [2.56e9, 1e6])
+    frequency, total, referred, devices = dco_noise.noise_densities(high)
     assert frequency == pytest.approx(2.56e9)
     assert total / referred == pytest.approx(3.2, rel=1e-8)
     assert devices == {TAIL: pytest.approx((5e-10, 3e-10)), COIL: pytest.approx((1.3e-9, 5e-10))}
+    frequency, total, referred, devices = dco_noise.noise_densities(low)
+    assert frequency == pytest.approx(1e6)
+    assert total == pytest.approx(2.5e-9)
+    assert devices == {TAIL: pytest.approx((2e-9, 1.6e-9)), COIL: pytest.approx((1.5e-9, 0.0))}
 
 
-@pytest.mark.parametrize("name", ["noise_print_no_device_total.txt", "noise_print_truncated.txt"])
-def test_incomplete_noise_print_fails(name):
-    with pytest.raises((ValueError, spice.SpiceError)):
-        dco_noise.noise_densities((CASES / name).read_text())
+def _damaged(tmp_path, damage):
+    lines = SWEEP.read_text().splitlines(keepends=True)
+    path = tmp_path / "noise.txt"
+    path.write_text("".join(damage(lines)))
+    return path
 
 
-@pytest.mark.parametrize("name", ["noise_print_nan.txt", "noise_print_no_total.txt"])
-def test_noise_print_without_total_fails(name):
-    with pytest.raises(spice.SpiceError):
-        dco_noise.noise_densities((CASES / name).read_text())
+@pytest.mark.parametrize("damage", [
+    lambda lines: lines[:2] + [lines[2][:60]],
+    lambda lines: [],
+    lambda lines: lines[:1],
+    lambda lines: [lines[0].replace("frequency ", "", 1)] + lines[1:],
+    lambda lines: [lines[0]] + [line.replace("1.5000000000e-09", "nan", 1) for line in lines[1:]],
+    lambda lines: [lines[0]] + [line.rsplit(" ", 1)[0] + "\n" for line in lines[1:]],
+    lambda lines: [lines[0], lines[1], lines[1]],
+])
+def test_garbled_noise_sweep_fails(tmp_path, damage):
+    with pytest.raises(ValueError):
+        dco_noise.noise_table(_damaged(tmp_path, damage), [2.56e9, 1e6])
 
 
-def test_empty_noise_print_fails():
-    with pytest.raises(spice.SpiceError):
-        dco_noise.noise_densities("")
+def test_noise_sweep_without_the_frequency_asked_fails():
+    with pytest.raises(ValueError):
+        dco_noise.noise_table(SWEEP, [2.56e9, 2e6])
+
+
+@pytest.mark.parametrize("name", ["onoise_spectrum", "inoise_spectrum", "onoise_r.xdco.xcoil.rloss"])
+def test_noise_without_a_total_fails(name):
+    (values,) = dco_noise.noise_table(SWEEP, [2.56e9])
+    del values[name]
+    with pytest.raises(ValueError):
+        dco_noise.noise_densities(values)
+
+
+def test_sweep_card_covers_the_frequencies_in_one_sweep():
+    assert dco_noise.sweep_card([2.56e9, 1e6]) == "lin 2 1.000000e+06 2.560000e+09"
+    assert dco_noise.sweep_card([1e6]) == "lin 1 1.000000e+06 1.000000e+06"
+    for frequencies in ([], [1e6, 1e6], [0.0, 1e6], [1e6, 2e6, 4e6]):
+        with pytest.raises(ValueError):
+            dco_noise.sweep_card(frequencies)
 
 
 # hierarchy
@@ -424,12 +457,13 @@ def test_source_levels_take_roles_before_names():
     assert set(named) == {"tail"} and named["tail"] == plain["banks"]
 
 
-def test_shared_injections_keep_order_and_direction():
-    terminals = [("outp", "vdd"), ("tail", "0"), ("outp", "vdd"), ("vdd", "outp"), ("tail", "0")]
-    unique, columns = dco_noise.shared_injections(terminals)
-    assert unique == [("outp", "vdd"), ("tail", "0"), ("vdd", "outp")]
-    assert columns == [0, 1, 0, 2, 1]
-    assert dco_noise.shared_injections([]) == ([], [])
+def test_shared_injections_keep_order_and_fold_direction():
+    terminals = [("outp", "vdd"), ("tail", "0"), ("outp", "vdd"), ("vdd", "outp"), ("0", "tail"), ("outp", "tail")]
+    unique, columns, directions = dco_noise.shared_injections(terminals)
+    assert unique == [("outp", "vdd"), ("tail", "0"), ("outp", "tail")]
+    assert columns == [0, 1, 0, 0, 1, 2]
+    assert directions == [1, 1, 1, -1, -1, 1]
+    assert dco_noise.shared_injections([]) == ([], [], [])
 
 
 def test_injection_parts_cover_every_bias_point_once_in_order():
