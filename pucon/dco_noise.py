@@ -681,9 +681,9 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
     stop = end + period
     top = top_instances("\n".join(cards))
 
-    # Where plain newton fails at the start-up run's operating point (the cold corners, see
-    # deck_cards), it fails at every bias point as well, and source stepping then starts from
-    # its last iterate. Going straight to source stepping reaches the same points in half the
+    # Where plain newton fails at the start-up run's operating point (the cold corner, see
+    # deck_cards), it fails at the bias points too, and source stepping follows 30 lost
+    # iterations. Going straight to source stepping there gives the same points in half the
     # iterations.
     point_cards = cards + [".options noopiter"] if stepped else cards
 

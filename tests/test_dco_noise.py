@@ -375,14 +375,33 @@ def with_kit_device():
     ]
 
 
+def _same_noise(found, expected, rel=1e-8):
+    assert found[:3] == pytest.approx(expected[:3], rel=rel)
+    assert found[3].keys() == expected[3].keys()
+    for device, densities in expected[3].items():
+        assert found[3][device] == pytest.approx(densities, rel=rel, abs=1e-30)
+
+
 def test_kit_device_noise_and_terminals(with_kit_device, tmp_path):
     top = dco_noise.top_instances("\n".join(with_kit_device))
     assert dco_noise.device_terminals(SOURCE, {}, top) == ("outp", "supply")
 
-    (points,) = dco_noise.noise_run(with_kit_device, tmp_path, [(0.3, -0.3)], [1e6])
-    _, total, referred, devices = points[0]
+    bias = [(0.3, -0.3)]
+    (alone,) = dco_noise.noise_run(with_kit_device, tmp_path / "alone", bias, [1e6])
+    _, total, referred, devices = alone[0]
     assert devices[SOURCE][1] > 0
     assert devices["rp"][1] == 0
+
+    # one sweep through both frequencies gives each as a run of its own would
+    (sweep,) = dco_noise.noise_run(with_kit_device, tmp_path / "sweep", bias, [2.56e9, 1e6])
+    assert [point[0] for point in sweep] == pytest.approx([2.56e9, 1e6])
+    _same_noise(sweep[1], alone[0])
+
+    # plain newton converges here, so source stepping ends at another point within its tolerance
+    (direct,) = dco_noise.noise_run(with_kit_device + [".options noopiter"], tmp_path / "direct", bias,
+                                    [2.56e9, 1e6])
+    for found, expected in zip(direct, sweep):
+        _same_noise(found, expected, rel=1e-4)
 
 
 def test_kit_device_flicker_sign(with_kit_device, tmp_path):
