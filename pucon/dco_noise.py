@@ -618,7 +618,7 @@ def injection_parts(count, parts=None):
 
 def device_densities(points_noise, points):
     """Per-device densities referred to a current across the tank, from the
-    noise prints at the oscillation frequency and at offset of each bias
+    noise at the oscillation frequency and at offset of each bias
     point: thermal at the oscillation frequency, and flicker and thermal
     at offset, each an array over the bias points."""
     white, flicker, low_white = {}, {}, {}
@@ -633,7 +633,7 @@ def device_densities(points_noise, points):
             low_white.setdefault(device, np.zeros(points))[index] = (max(total ** 2 - flick ** 2, 0.0)
                                                                      * (in_low / out_low) ** 2)
     if white.keys() != flicker.keys():
-        raise ValueError("the noise prints at the two frequencies list different devices")
+        raise ValueError("the noise at the two frequencies lists different devices")
     return white, flicker, low_white
 
 
