@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pucon import core, dco  # noqa: E402
+from pucon import core, dco, usage  # noqa: E402
 
 
 def main():
@@ -15,6 +15,7 @@ def main():
     figures["c_trk0_ff"] = capacitances[0] * 1e15
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(usage.processor_line())
 
 
 if __name__ == "__main__":

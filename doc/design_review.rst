@@ -270,8 +270,9 @@ belong to work that is not built yet. Where a locked row holds such a finding, t
        that of e3cc7fe, where every bench shares the cores. On a machine
        twice as slow that is still more than a third. The CI run is cut
        from 77 to 55.6 minutes on this machine
-       (``doc/failures/signoff-wall-time.rst``). The settling run's length
-       follows the shipping sequence in later work.
+       (``doc/failures/signoff-wall-time.rst``). The settling run follows
+       the shipping sequence in at most 1,280 cycles (R19), and each
+       settling deck saves only the vectors that the bench reads.
      - The logic bench prints its wall time and each case's, the README the
        CI wall time.
    * - R14
@@ -312,9 +313,16 @@ belong to work that is not built yet. Where a locked row holds such a finding, t
      - A settling run of 1,024 cycles is shorter than the sequence's own
        worst case.
      - lock_tt, lock_corners
-     - The step and the run's length come from the model's noiseless run of
-       the same sequence. Not built yet.
-     - ``loop.locked`` and ``loop.model_error_pct`` with the shorter run.
+     - The settling run warm-starts in gear 1 and goes on to gear 2 on the
+       window test. The step's cycle and the run's length come from the
+       model's noiseless run of the same sequence at the corner, with a
+       margin of a quarter and at least 64 cycles each, and the step waits
+       until gear 2 has also taken up gear 1's residue (within ±2 ps over a
+       window). Gear 2 now starts from the mean of I over gear 1's last
+       eight cycles, which cut that residue from up to 12 ps to about 5 ps
+       in the model. The run is at most 1,280 cycles (``settle_cycles``).
+     - ``loop.locked`` and ``loop.model_error_pct`` at every corner, and
+       ``settle_cycles``, in the whole sign-off.
    * - R20
      - ``locked`` fell about 190 cycles after ratio calibration handed back
        to gear 2, in a few cold starts outside the bench's lanes.
@@ -386,9 +394,14 @@ marked not built yet belong to later work, each with its row or part in
      - CI needs about 244 processor-minutes, more than a 2-core machine
        gives in 120 minutes.
      - CI
-     - The model bench, the dco bench and the settling run are cut. Not
-       built yet.
-     - The README's wall and processor time (later work).
+     - The settling run is cut to the shipping sequence, the model bench
+       runs the detector's offset sweep once where it ran it twice, and the
+       noise estimate runs fewer operating points for the same figures.
+       The dco bench's sweeps and anchoring transients were searched and
+       kept: no change cut them without moving a figure. Each bench prints
+       its processor time (``processor_s``), and ``.ci/run`` prints its own
+       beside its wall time.
+     - The README's wall and processor time, from the whole sign-off.
    * - R26
      - The README followed its results with the history of runs against
        earlier commits.
@@ -436,9 +449,16 @@ marked not built yet belong to later work, each with its row or part in
      - ``early`` leaves the detector's latch after the falling edge, but the
        SDC times it from the rising edge.
      - ``setup_slow``
-     - ``early`` is constrained from the falling edge with the latch's delay.
-       Not built yet.
-     - The flow's slack rows under that constraint (later work).
+     - ``early`` is constrained from the falling edge at the clock's root,
+       0.05 to 0.4 ns. The latch stays on the low half, because the sampler
+       has no regeneration. The tracking gears and lock detector take
+       ``early`` through one flop, two cycles of loop delay that the model
+       follows, and the acquisition gear's sequencer is built for both
+       outcomes of ``early`` (``doc/failures/ctrl-early-half-period.rst``).
+       The loop and model benches stop when the measured latch delay leaves
+       the SDC's window.
+     - The flow's four slack rows under that constraint, and the loop
+       bench's ``bbpd_latch_shortest_ps`` and ``bbpd_latch_delay_ps``.
    * - R33
      - Calibration at an acquisition rail moved I by the ratio while the
        code stayed: about 1 ns of phase error with ``locked`` held, and a

@@ -38,6 +38,15 @@ def transistor_trace(folder):
     return np.array(skew), np.array(code), np.array(frequency)
 
 
+def step_cycle(folder):
+    """The settling run's step cycle, from the figures that the bench printed."""
+    found = [line.split("=")[1] for line in (folder / "command.log").read_text().splitlines()
+             if line.startswith("settle_step_cycle =")]
+    if len(found) != 1:
+        raise ValueError(f"{folder / 'command.log'} gives no single settle_step_cycle")
+    return int(float(found[0]))
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: python3 doc/plots.py RUN_FOLDER RUN_NAME")
@@ -52,11 +61,11 @@ def main():
     axes[0].plot(np.arange(len(settle)), settle, lw=0.9, label="settling run")
     axes[0].plot(np.arange(len(model)), model, lw=0.7, ls="--", color="tab:orange", label="model, noiseless")
     axes[0].legend(fontsize=7, loc="upper right")
-    axes[0].axvline(loop.HOLD_BEFORE_STEP, color="grey", lw=0.6, ls="--")
+    axes[0].axvline(step_cycle(folder), color="grey", lw=0.6, ls="--")
     axes[0].axhspan(-10, 10, color="green", alpha=0.08)
     axes[0].set_xlabel("reference cycle")
     axes[0].set_ylabel("phase error at the BBPD (ps)")
-    axes[0].set_title("tracking gear 2: behavioural DCO and dividers", fontsize=9)
+    axes[0].set_title("tracking gears 1 and 2: behavioural DCO and dividers", fontsize=9)
 
     cycles = np.arange(len(skew))
     axes[1].plot(cycles, skew * 1e12, "o-", ms=3, label="fb less ref_clk (ps)")
