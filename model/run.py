@@ -650,7 +650,8 @@ def run(params, corner, gains=GEAR2, ramp_cycles=RAMP_CYCLES, out=sys.stdout):
         simulated_jitter = jitter_time_domain(params, temp, kp, ki)
         error, output = noiseless_error(params, temp, kp, ki)
         spur_dbc = spur(params, temp, kp, ki, output=output)
-        response = step_response(params, temp, gains=gains)
+        # the loop bench holds the sequence to its 1,280 cycles, and the model reports it however long
+        response = step_response(params, temp, gains=gains, limit=4 * STEP_CYCLES)
         ramp_runs = ramps(params, ramp_cycles, pool=pool)
         locks = [lane for job in lock_jobs for lane in job.result()]
     worst_lock = worst_of(locks, key=lambda lane: lane["lock_us"])
