@@ -25,7 +25,10 @@ export ABC_AREA = 1
 # Sklansky carry trees keep the depth of Kogge-Stone with half its cells.
 export SYNTH_OPERATIONS_ARGS = -extra-map $(shell yosys-config --datdir)/choices/sklansky.v
 
-export CORE_UTILIZATION = 45
+# At 45% and at 43%, with the acquisition sequencer built twice, the timing repair on the global
+# routes stopped with GRT-0183 (heap underflow in 3D maze routing) on a clock net, a failure of
+# this OpenROAD's global router. At 40% the routes complete.
+export CORE_UTILIZATION = 40
 # The grid's last met4 stripe can fall on the core's edge, and with the stock 1 um margin its
 # met3 via pads sat within spacing of the pins on the die's edge, three shorts that the router
 # could not clear; 3 um keeps the pins clear of the stripe.
