@@ -49,6 +49,8 @@ STEP_MARGIN = 0.25
 # and a step taken within the lock window but before that residue is gone compares the two
 # residues rather than the two responses.
 STEP_SETTLED = 2e-12
+# start errors about the nominal one over which the plan takes its worst case
+STEP_SPREAD = tuple(np.arange(-2e-12, 2.01e-12, 0.5e-12))
 # the settling run's oscillator has no bias to wait for
 STEP_BIAS_CYCLES = 1
 # The settling run holds at most 1,280 reference cycles, and the loop bench's alignment and its
@@ -505,18 +507,54 @@ def with_margin(cycle, since, margin=STEP_MARGIN, window=STEP_WINDOW):
     return cycle + max(window, math.ceil(margin * (cycle - since)))
 
 
+def sequence_plan(sequence, start_error, step, limit, spread=STEP_SPREAD):
+    """The step's cycle and the run's length of the settling sequence, from
+    noiseless runs at start errors spread about start_error: where gear 1
+    hands over to gear 2 depends sensitively on the start, so the latest
+    settling of gear 2 and the longest time from the step to a window held
+    again are taken, each with its margin. sequence(cycles, step_cycle,
+    start) gives the error, the decisions and the states of one run."""
+    starts = [start_error + delta for delta in spread]
+    settled = []
+    for start in starts:
+        error, early, states, _, _ = sequence(limit, None, start)
+        found = first_window(error, early, 0, states == ctrl.TRACK2, limit=STEP_SETTLED)
+        if found is None:
+            raise ValueError(f"gear 2 did not settle in {limit} cycles from a {start * 1e12:.1f} ps start")
+        settled.append(found)
+    step_cycle = with_margin(max(settled), 0)
+    if step_cycle >= limit:
+        raise ValueError(f"the step at cycle {step_cycle} lies beyond the {limit} cycles of the run")
+    ends = []
+    for start in starts:
+        error, early, _, _, _ = sequence(limit, step_cycle, start)
+        back = np.flatnonzero(np.sign(error[step_cycle:]) == np.sign(step))
+        if back.size == 0:
+            raise ValueError(f"the step was not recovered in {limit} cycles from a {start * 1e12:.1f} ps start")
+        end = first_window(error, early, step_cycle + int(back[0]) + 1)
+        if end is None:
+            raise ValueError(f"no lock window after the step's recovery in {limit} cycles")
+        ends.append(end)
+    plan = {"step_cycle": step_cycle, "cycles": with_margin(max(ends), step_cycle), "settled_cycle": max(settled),
+            "end_cycle": max(ends)}
+    if plan["cycles"] > limit:
+        raise ValueError(f"the sequence needs {plan['cycles']} cycles, more than {limit}")
+    return plan
+
+
 def step_response(params, temp, presets=None, start_error=20e-12, step=20e-12, plan=None, offset=None,
                   gains=GEAR2, resets=None, limit=STEP_CYCLES):
     """Noiseless response of the twin in the settling sequence: a warm start
     in gear 1 at presets with the feedback start_error late, gear 2 from the
-    window test, a reference step of step once gear 2 has held a lock window,
-    and the end once the step is recovered and a window held again. offset is
+    window test, a reference step of step once gear 2 has settled, and the
+    end once the step is recovered and a lock window held again. offset is
     the DCO frequency error at the presets (Hz), and by default 2.56 GHz lies
     exactly at them. The first cycles include the twin's reset and one
     cycle of bias settle.
 
-    Without plan, the step's cycle and the run's length come from this run
-    with margins (with_margin), and the run may take at most limit cycles.
+    Without plan, the step's cycle and the run's length come from noiseless
+    runs of the sequence about this start (sequence_plan), and the run may
+    take at most limit cycles.
     plan = {"step_cycle": ..., "cycles": ...} runs that sequence as given.
     Calibration and re-centring are off, and the lock detector keeps its
     shipping thresholds. resets overrides any register reset value."""
@@ -531,8 +569,8 @@ def step_response(params, temp, presets=None, start_error=20e-12, step=20e-12, p
                  "LOCKCFG_RESET": ctrl.LOCKCFG_DEFAULT, "BIAS_CYCLES": STEP_BIAS_CYCLES}
     registers.update(resets or {})
 
-    def sequence(cycles, step_cycle):
-        plant = SinglePlant(params, phase=start_error, offset=offset, noise_on=False)
+    def sequence(cycles, step_cycle, start=start_error):
+        plant = SinglePlant(params, phase=start, offset=offset, noise_on=False)
         twin = loop.Twin(**registers)
         states = []
 
@@ -545,25 +583,7 @@ def step_response(params, temp, presets=None, start_error=20e-12, step=20e-12, p
         return trace.error[:, 0], trace.early[:, 0].astype(bool), np.array(states), trace, twin
 
     if plan is None:
-        error, early, states, _, _ = sequence(limit, None)
-        settled = first_window(error, early, 0, states == ctrl.TRACK2, limit=STEP_SETTLED)
-        if settled is None:
-            raise ValueError(f"gear 2 held no lock window in {limit} cycles")
-        step_cycle = with_margin(settled, 0)
-        if step_cycle >= limit:
-            raise ValueError(f"the step at cycle {step_cycle} lies beyond the {limit} cycles of the run")
-        error, early, states, trace, twin = sequence(limit, step_cycle)
-        back = np.flatnonzero(np.sign(error[step_cycle:]) == np.sign(step))
-        if back.size == 0:
-            raise ValueError(f"the step was not recovered in {limit} cycles")
-        recovered = step_cycle + int(back[0])
-        end = first_window(error, early, recovered + 1)
-        if end is None:
-            raise ValueError(f"no lock window after the step's recovery in {limit} cycles")
-        plan = {"step_cycle": step_cycle, "cycles": with_margin(end, step_cycle), "settled_cycle": settled,
-                "end_cycle": end}
-        if plan["cycles"] > limit:
-            raise ValueError(f"the sequence needs {plan['cycles']} cycles, more than {limit}")
+        plan = sequence_plan(sequence, start_error, step, limit)
     error, early, states, trace, twin = sequence(plan["cycles"], plan["step_cycle"])
     gear2 = np.flatnonzero(states == ctrl.TRACK2)
     step_cycle = plan["step_cycle"]

@@ -252,3 +252,32 @@ def test_output_edge_jitter_of_known_edges(typical):
 
 def test_cold_starts_cover_the_corner_and_both_ends():
     assert run.cold_start_temperatures(27.0) == [(27.0, 0.0), (-40.0, 0.5), (125.0, 0.5)]
+
+
+def fake_sequence(settles, recovers):
+    """A sequence whose error settles at settles[start] and, after a step, comes back at
+    step + recovers[start], with decisions that change sign every cycle once settled."""
+    def sequence(cycles, step_cycle, start):
+        k = np.arange(cycles)
+        error = np.where(k < settles[start], 20e-12, np.where(k % 2 == 0, 0.5e-12, -0.5e-12))
+        if step_cycle is not None:
+            back = step_cycle + recovers[start]
+            error = np.where((k >= step_cycle) & (k < back), -20e-12, error)
+        return error, error > 0, np.full(cycles, ctrl.TRACK2), None, None
+    return sequence
+
+
+def test_sequence_plan_takes_the_worst_start_in_either_order():
+    for settles, recovers in (({1: 100, 2: 300}, {1: 50, 2: 20}), ({1: 300, 2: 100}, {1: 20, 2: 50})):
+        plan = run.sequence_plan(fake_sequence(settles, recovers), 1, 20e-12, 2000, spread=(0, 1))
+        assert plan["settled_cycle"] == 364
+        assert plan["step_cycle"] == 364 + 91
+        assert plan["end_cycle"] == plan["step_cycle"] + 50 + 64
+        assert plan["cycles"] == plan["end_cycle"] + 64
+
+
+def test_sequence_plan_fails_when_the_run_is_too_long():
+    with pytest.raises(ValueError):
+        run.sequence_plan(fake_sequence({1: 900}, {1: 400}), 1, 20e-12, 1280, spread=(0,))
+    with pytest.raises(ValueError):
+        run.sequence_plan(fake_sequence({1: 5000}, {1: 10}), 1, 20e-12, 1280, spread=(0,))
