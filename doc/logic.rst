@@ -248,6 +248,13 @@ fraction of y is added to the accumulator, and the tracking code is
 therefore equals the mean of y, and gains below one step act in full. The
 accumulator is cleared whenever the tracking code is loaded.
 
+Gear 1 sums I over the last eight cycles of each 64-cycle window in the
+re-centring sum register. When a good window ends gear 1, I is loaded with
+the mean of those eight values, so that gear 2 starts from the middle of
+gear 1's limit cycle rather than from wherever the cycle left I
+(``doc/failures/loop-settling-gear1-residue.rst``). After GEAR1_CYCLES
+without a good window, gear 2 starts from I as it stands.
+
 Re-centring
 -----------
 

@@ -145,12 +145,25 @@ def die_area_um2(metrics):
     return metric(metrics, "finish__design__die__area")
 
 
+AREA_CLASS = "finish__design__instance__area__class:"
+# classes that fill the rows whatever the design holds
+FILLER_CLASSES = ("fill_cell", "tap_cell")
+
+
 def logic_area_um2(metrics):
-    """Area of the instances that are logic, without the fill and tap cells, which fill the
-    rows whatever the design holds."""
-    return (metric(metrics, "finish__design__instance__area") -
-            metric(metrics, "finish__design__instance__area__class:fill_cell") -
-            metric(metrics, "finish__design__instance__area__class:tap_cell"))
+    """Area of the instances that are logic, the sum of every instance class but the fill and
+    tap cells. The flow's total instance area leaves the fill cells out and keeps the taps, so
+    the classes without the fill must add up to it."""
+    classes = {key[len(AREA_CLASS):]: metric(metrics, key) for key in metrics if key.startswith(AREA_CLASS)}
+    for name in FILLER_CLASSES:
+        if name not in classes:
+            raise ReportError(f"the final metrics have no {AREA_CLASS}{name}")
+    total = metric(metrics, "finish__design__instance__area")
+    placed = sum(area for name, area in classes.items() if name != "fill_cell")
+    if abs(placed - total) > 1.0:
+        raise ReportError(f"the instance classes without fill add up to {placed:.1f} um2, "
+                          f"not to the total instance area {total:.1f} um2")
+    return sum(area for name, area in classes.items() if name not in FILLER_CLASSES)
 
 
 # flow

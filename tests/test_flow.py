@@ -112,21 +112,39 @@ def test_negative_power_fails(flow):
 
 # final metrics
 
+AREAS = {"fill_cell": 78298.8, "tap_cell": 2738.88, "antenna_cell": 505.485, "clock_buffer": 3656.01,
+         "timing_repair_buffer": 10168.5, "inverter": 6266.01, "clock_inverter": 729.45, "clock_gate_cell": 367.853,
+         "sequential_cell": 20885.0, "multi_input_combinational_cell": 41746.3}
+
+
+def area_metrics(**changes):
+    metrics = {f"finish__design__instance__area__class:{name}": area for name, area in AREAS.items()}
+    metrics["finish__design__instance__area"] = 87063.5
+    metrics.update(changes)
+    return metrics
+
+
 def test_cell_count_and_area(flow):
-    metrics = {"finish__design__instance__count": 15234, "finish__design__core__area": 128400.5,
-               "finish__design__die__area": 135000.0, "finish__design__instance__area": 80238.2,
-               "finish__design__instance__area__class:fill_cell": 59978.8,
-               "finish__design__instance__area__class:tap_cell": 2347.25}
+    metrics = dict(area_metrics(), **{"finish__design__instance__count": 15234, "finish__design__core__area": 128400.5,
+                                      "finish__design__die__area": 135000.0})
     assert flow.cell_count(metrics) == 15234
     assert flow.core_area_um2(metrics) == pytest.approx(128400.5)
     assert flow.die_area_um2(metrics) == pytest.approx(135000.0)
-    assert flow.logic_area_um2(metrics) == pytest.approx(17912.15)
+    # the classes of a finished run, whose total instance area leaves the fill out
+    assert flow.logic_area_um2(metrics) == pytest.approx(84324.6, abs=0.1)
 
 
 def test_logic_area_without_the_fill_class_fails(flow):
-    metrics = {"finish__design__instance__area": 80238.2, "finish__design__instance__area__class:tap_cell": 2347.25}
+    metrics = area_metrics()
+    del metrics["finish__design__instance__area__class:fill_cell"]
     with pytest.raises(flow.ReportError):
         flow.logic_area_um2(metrics)
+
+
+def test_logic_area_fails_when_the_classes_do_not_add_up(flow):
+    for total in (87063.5 + 78298.8, 87063.5 - 2738.88):
+        with pytest.raises(flow.ReportError):
+            flow.logic_area_um2(area_metrics(**{"finish__design__instance__area": total}))
     with pytest.raises(flow.ReportError):
         flow.die_area_um2({"finish__design__die__area": "nan"})
 

@@ -57,9 +57,12 @@ benches stop with an error when the detector's measured latch delays leave
 that window. The synthesised worst slack from ``early`` at ``ss_100C_1v60``
 went from −2.5 ns to +1.75 ns on ideal clocks, for 2% more cell area.
 
-Model at tt and ff on the parameters of the block benches of this tree,
-with the extra cycle (model runs outside CI, before the whole sign-off):
-jitter 0.369 to 0.387 ps and 0.722 to 0.759 ps, bandwidth 1.20 to 1.31 MHz
-and 0.82 to 0.82 MHz, worst cold start 51.3 to 51.3 µs and 60.9 to 60.9 µs,
-no fall of ``locked`` in the cold starts or the ramps, longest run of equal
-decisions while locked 184 to 205 and 261 to 286.
+The model at tt and ff, on the parameters that the model bench measured at
+b1beb74 and with this change and the mean hand-over of
+``doc/failures/loop-settling-gear1-residue.rst`` (``python3 -m model.run``
+outside CI): jitter 0.369 to 0.387 ps and 0.722 to 0.759 ps, bandwidth 1.20
+to 1.31 MHz and 0.82 to 0.82 MHz, worst cold start 51.3 to 51.3 µs and 60.9
+to 60.9 µs, no fall of ``locked`` in the cold starts or the ramps, and the
+longest run of equal decisions while locked 184 to 312 and 261 to 322,
+against the one-sided test's 640. With the acquisition gear on two cycles
+as well, the worst cold start at tt took 243 µs and some lanes never locked.
