@@ -211,7 +211,7 @@ and manual mode holds the preset codes with the loop open.
 
 Once asserted, ``locked`` stays up through ratio calibration, re-centring
 and the specified temperature drift (no fall in 192 cold starts and six
-ramps at each corner in the model of the whole sign-off of e3cc7fe), and
+ramps at each corner in the model of the whole sign-off of 8966803), and
 falls only on a real loss: 640
 decisions of the detector in a row with one sign (a detector stuck high or
 low, within 8.0 µs), a tracking code at a rail outside calibration, or a
@@ -219,7 +219,7 @@ monitor flag. The monitor counts the feedback against the reference on the
 reference's falling edge, half a period from the lock point, and flags a
 slip of one count, so a frequency error that the loop can't follow lowers
 ``locked`` within 10 µs down to 0.1% (6.3 µs at 0.1% and 1.3 µs at 0.5% in
-the logic bench of the whole sign-off of e3cc7fe, RTL against the model's
+the logic bench of the whole sign-off of 8966803, RTL against the model's
 typical plant). A loss returns to the acquisition gear from the current
 codes, and a second loss without a lock between restarts the band search. At power-up without a reference the reset
 is never released, because it is released on the reference clock, so the
@@ -249,7 +249,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole sign-off, ``.ci/run`` on a clean
-clone of commit e3cc7fe with an empty HOME. The Source column says whether a figure comes
+clone of commit 8966803 with an empty HOME. The Source column says whether a figure comes
 from benches that simulate the extracted ``dco_core`` (extracted), from
 schematics only (schematic), from the phase-domain model (model), from RTL
 simulation against the model's plant (RTL) or from the routed logic
@@ -327,9 +327,9 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Model against the settling run (``loop``)
      - ≤ 20
      - extracted, model
-     - 2.88
-     - 4.19
-     - 3.93
+     - 1.37
+     - 5.98
+     - 2.50
      - %
    * - Analog power in lock, ``clk_out`` into 250 fF (``loop``)
      - ≤ 45 at tt
@@ -349,25 +349,25 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
        below (``model``)
      - ≤ 2.0 (stretch 1.5)
      - model
-     - 0.369
-     - 0.251
-     - 0.722
+     - 0.387
+     - 0.260
+     - 0.760
      - ps rms
    * - Integrated jitter of the loop linearised about its bang-bang gain,
        estimate (``model``)
      -
      - model
-     - 0.358
-     - 0.251
-     - 0.610
+     - 0.377
+     - 0.260
+     - 0.648
      - ps rms
    * - Integrated jitter of the noisy time-domain loop with the output's own
        edges, estimate (``model``)
      -
      - model
-     - 0.369
-     - 0.251
-     - 0.722
+     - 0.387
+     - 0.259
+     - 0.760
      - ps rms
    * - Reference spur, estimate (``model``)
      - ≤ −40
@@ -379,23 +379,23 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Loop bandwidth in gear 2, estimate (``model``)
      - 0.5 to 2.0
      - model
-     - 1.20
-     - 1.28
+     - 1.31
+     - 1.36
      - 0.82
      - MHz
    * - Jitter peaking in gear 2, estimate (``model``)
      -
      - model
-     - 1.87
-     - 1.93
-     - 2.14
+     - 2.13
+     - 2.08
+     - 2.19
      - dB
    * - Cold-start lock time, band search included, 192 lanes at the corner's
        temperature and at −40 and 125 °C (``model``)
      - ≤ 100
      - model
      - 51.3
-     - 44.9
+     - 45.7
      - 60.9
      - µs
    * - Cold-start lanes in which ``locked`` falls once asserted, through
@@ -416,9 +416,9 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Peak phase error through the ramp (``model``)
      - ≤ 100
      - model
-     - 5.1
-     - 19.1
-     - 9.7
+     - 17.1
+     - 30.8
+     - 15.6
      - ps
    * - Falls of ``locked`` over the six ramps (``model``)
      - 0
@@ -431,9 +431,9 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
        (``model``)
      -
      - model
-     - 184
-     - 150
-     - 261
+     - 312
+     - 229
+     - 322
      - decisions
 
 .. list-table:: Logic part
@@ -473,19 +473,19 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Worst setup slack, ``ss_100C_1v60``, 5% derate (``flow``)
      - ≥ 0
      - routed
-     - 1.070 ns
+     - 0.545 ns
    * - Worst hold slack, ``ss_100C_1v60``, 5% derate (``flow``)
      - ≥ 0
      - routed
-     - 0.257 ns
+     - 0.290 ns
    * - Worst setup slack, ``ff_n40C_1v95``, 5% derate (``flow``)
      - ≥ 0
      - routed
-     - 4.457 ns
+     - 4.474 ns
    * - Worst hold slack, ``ff_n40C_1v95``, 5% derate (``flow``)
      - ≥ 0
      - routed
-     - 0.086 ns
+     - 0.099 ns
    * - Router and antenna violations (``flow``)
      - 0
      - routed
@@ -493,21 +493,21 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Logic power in lock, ``tt_025C_1v80``, simulated activity (``flow``)
      - ≤ 5 mW
      - routed
-     - 3.50 mW
+     - 3.43 mW
    * - Logic power under OpenSTA's default activity (``flow``, no row)
      -
      - routed
-     - 7.85 mW
+     - 5.10 mW
    * - Logic cell area without fill and tap cells (``flow``)
      -
      - routed
-     - 17,912 µm²
+     - 84,325 µm²
    * - Logic die area, and its instances with fill and taps (``flow``)
      -
      - routed
-     - 146,555 µm², 12,928 instances
+     - 171,901 µm², 14,467 instances
 
-The analog power and the logic power add to 11.54 mW at the
+The analog power and the logic power add to 11.47 mW at the
 typical corner, against the 50 mW of the specification. The jitter, spur,
 bandwidth and peaking are estimates of the model from simulated
 sensitivities and device noise. The jitter row takes the larger of the
@@ -531,18 +531,19 @@ sign-off run named in its caption.
    over the PVT codes, over the acquisition codes and over the tracking
    codes, each with the other banks at fixed codes, and with every bank off
    and on. ``dco_core`` extracted, the other blocks their schematics. Drawn
-   by ``doc/tuning_plot.py`` from the ``dco`` runs of the whole sign-off of e3cc7fe.
+   by ``doc/tuning_plot.py`` from the ``dco`` runs of the whole sign-off of 8966803.
 
 .. figure:: lock_transient.png
    :width: 100%
 
-   Loop bench at the typical corner. Left: the settling run in tracking
-   gear 2 (transistor reference buffer and detector, behavioural oscillator
-   and dividers, the RTL through d_cosim), started 20 ps late and stepped by
-   20 ps at cycle 1,024, with the model's noiseless run of the same step.
+   Loop bench at the typical corner. Left: the settling run (transistor
+   reference buffer and detector, behavioural oscillator and dividers, the
+   RTL through d_cosim), started 20 ps late in tracking gear 1, in gear 2
+   from its window test, and stepped by 20 ps at cycle 404, with the model's
+   noiseless run of the same sequence.
    Right: the whole transistor deck in tracking gear 1 over ten reference
    cycles, started 20 ps late, its skew at the detector's pins and the DCO's
-   offset. Drawn by ``doc/plots.py`` from the ``loop`` run of the whole sign-off of e3cc7fe.
+   offset. Drawn by ``doc/plots.py`` from the ``loop`` run of the whole sign-off of 8966803.
 
 .. figure:: phase_noise.png
    :width: 100%
@@ -550,7 +551,7 @@ sign-off run named in its caption.
    Output phase noise at 1.28 GHz by source at the typical corner, an
    estimate of the model from simulated sensitivities and device noise.
    Drawn by ``doc/phase_noise_plot.py`` from the model parameters that the
-   ``model`` bench of the whole sign-off of e3cc7fe wrote.
+   ``model`` bench of the whole sign-off of 8966803 wrote.
 
 .. figure:: dco_core_layout.png
    :width: 70%
@@ -611,7 +612,7 @@ simulation, and the following is not verified:
   1.71, 1.80 and 1.89 V, run outside the sign-off). The model holds no supply
   path, so a supply step while locked is not covered by any row of this
   sheet.
-- The one-sided loss test's margin over the runs of a locked loop (2.45 at
+- The one-sided loss test's margin over the runs of a locked loop (1.99 at
   ff) comes from the model's noise estimates, 192 cold starts and six ramps
   a corner. A supply step is not in those runs, and the runs that it makes
   are not known (see the bullet on the supply).

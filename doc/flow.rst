@@ -148,8 +148,8 @@ follows), which counts every register group as running; it is no row.
 Results
 -------
 
-The flow bench of the whole sign-off of e3cc7fe, on 4 threads, sharing the
-machine with every other bench of the spec check (bench time 1,349 s).
+The flow bench of the whole sign-off of 8966803, on 4 threads, sharing the
+machine with every other bench of the spec check (bench time BENCHTIME s).
 Figures from the routed layout with its extracted parasitics:
 
 .. list-table::
@@ -160,40 +160,43 @@ Figures from the routed layout with its extracted parasitics:
      - Value
    * - ``setup_slack_slow_ns``
      - ≥ 0
-     - 1.070
+     - 0.545
    * - ``hold_slack_slow_ns``
      - ≥ 0
-     - 0.257
+     - 0.290
    * - ``setup_slack_fast_ns``
      - ≥ 0
-     - 4.457
+     - 4.474
    * - ``hold_slack_fast_ns``
      - ≥ 0
-     - 0.086
+     - 0.099
    * - ``route_violations`` (router and antenna)
      - 0
      - 0 and 0
    * - ``power_mw``, in lock (sequential, combinational, clock)
      - ≤ 5
-     - 3.50 (0.94, 0.96, 1.60)
+     - 3.43 (0.95, 0.84, 1.65)
    * - ``power_vectorless_mw``
      -
-     - 7.85
+     - 5.10
    * - cell area without fill and tap cells (µm²)
      -
-     - 17,912
+     - 84,325
    * - instances, fill and taps included
      -
-     - 12,928
+     - 14,467
    * - die area (µm²)
      -
-     - 146,555
+     - 171,901
    * - nets annotated by the simulation
      -
-     - 10,830 of 10,832
+     - 12,046 of 12,048
 
-Detailed routing took 3.2 minutes of the run, 620 s of processor time on
-its 4 threads.
+The flow's total instance area leaves the fill cells out, so the cell area
+is the sum of every instance class but the fill and tap cells. The figure
+printed before 8966803 subtracted the fill a second time and understated
+the area about fourfold (17,912 µm² at e3cc7fe, where the classes give about
+77,900 µm²).
 
 Attempts
 --------

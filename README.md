@@ -33,7 +33,7 @@ the range is −40 to 125 °C.
 ## Results
 
 Every figure below was made by one whole sign-off, `.ci/run` on a clean clone
-of commit e3cc7fe with an empty HOME, on this machine, in which `dco_core` is
+of commit 8966803 with an empty HOME, on this machine, in which `dco_core` is
 Magic's capacitance-only extraction of its drawing and every other block is its
 schematic. "Extracted" in the table marks the rows whose benches hold the
 drawn core, "schematic" those that hold none of it, and "model" the
@@ -50,7 +50,7 @@ transistors.
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | Loop locks on transistors (`loop.locked`) | 1 | extracted | 1 | 1 | 1 |
-| Model against transistors (`loop.model_error_pct`) | ≤ 20% | extracted and model | 2.88% | 4.19% | 3.93% |
+| Model against transistors (`loop.model_error_pct`) | ≤ 20% | extracted and model | 1.37% | 5.98% | 2.50% |
 | Analog power in lock (`loop.power_mw`) | ≤ 45 mW | extracted | 8.04 mW | 6.20 mW | 10.47 mW |
 | DCO lowest frequency, −40 / 125 °C (GHz) | ≤ 2.50 | extracted | 2.3010 / 2.2803 | 2.1800 / 2.1518 | 2.4110 / 2.4022 |
 | DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | extracted | 2.9378 / 2.9070 | 2.8672 / 2.8244 | 3.0047 / 2.9893 |
@@ -59,17 +59,17 @@ transistors.
 | Tracking span in acquisition steps, −40 / 125 °C | ≥ 2 | extracted | 2.42 / 2.23 | 2.40 / 2.23 | 2.45 / 2.34 |
 | Acquisition half range over the drift (`dco.drift_cover`) | ≥ 1.25 | extracted | 2.05 | 1.49 | 4.18 |
 | Centre drift, −40 to 125 °C (no row) | | extracted | −22.5 MHz | −34.1 MHz | −10.3 MHz |
-| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz, the larger of the two below (`model.jitter_ps`) | ≤ 2.0 ps (stretch 1.5) | model | 0.369 ps | 0.251 ps | 0.722 ps |
-| Integrated jitter of the loop linearised about its bang-bang gain (no row) | | model | 0.358 ps | 0.251 ps | 0.610 ps |
-| Integrated jitter of the noisy time-domain loop, output edges added (no row) | | model | 0.369 ps | 0.251 ps | 0.722 ps |
+| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz, the larger of the two below (`model.jitter_ps`) | ≤ 2.0 ps (stretch 1.5) | model | 0.387 ps | 0.260 ps | 0.760 ps |
+| Integrated jitter of the loop linearised about its bang-bang gain (no row) | | model | 0.377 ps | 0.260 ps | 0.648 ps |
+| Integrated jitter of the noisy time-domain loop, output edges added (no row) | | model | 0.387 ps | 0.259 ps | 0.760 ps |
 | Reference spur | ≤ −40 dBc | model | −147.2 dBc | −148.2 dBc | −150.5 dBc |
-| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.20 MHz (1.87 dB) | 1.28 MHz (1.93 dB) | 0.82 MHz (2.14 dB) |
-| Cold-start lock, band search included, 192 lanes at the corner and both ends | ≤ 100 µs | model | 51.3 µs | 44.9 µs | 60.9 µs |
+| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.31 MHz (2.13 dB) | 1.36 MHz (2.08 dB) | 0.82 MHz (2.19 dB) |
+| Cold-start lock, band search included, 192 lanes at the corner and both ends | ≤ 100 µs | model | 51.3 µs | 45.7 µs | 60.9 µs |
 | Cold-start lanes in which `locked` falls once asserted (`model.lock_drops`) | 0 | model | 0 | 0 | 0 |
 | Cycle slips through the ramp | 0 | model | 0 | 0 | 0 |
-| Peak phase error through the ramp | ≤ 100 ps | model | 5.1 ps | 19.1 ps | 9.7 ps |
+| Peak phase error through the ramp | ≤ 100 ps | model | 17.1 ps | 30.8 ps | 15.6 ps |
 | Falls of `locked` over the six ramps (`model.ramp_lock_drops`) | 0 | model | 0 | 0 | 0 |
-| Longest run of equal decisions while locked, and the loss test's 640 over it (no row) | | model | 184 (3.48) | 150 (4.27) | 261 (2.45) |
+| Longest run of equal decisions while locked, and the loss test's 640 over it (no row) | | model | 312 (2.05) | 229 (2.79) | 322 (1.99) |
 | Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.34% | 49.63 to 51.82% | 48.68 to 49.70% |
 
 The logic rows come from the logic bench (`benches/logic.py`, no corner),
@@ -88,31 +88,31 @@ at `tt_025C_1v80` under the activity of the routed netlist simulated in lock.
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 | RTL | 0 |
 | A stuck detector to the fall of `locked`, 8 lanes (`logic.stuck_detect_us`, no row) | | RTL | 8.03 µs |
 | A sudden frequency error of 0.1 / 0.2 / 0.3% to the fall of `locked` (`logic.loss_us_*`, no row) | | RTL | 6.30 / 3.16 / 2.13 µs |
-| Setup slack at the slow corner (`flow.setup_slack_slow_ns`) | ≥ 0 | routed | 1.070 ns |
-| Hold slack at the slow corner (`flow.hold_slack_slow_ns`) | ≥ 0 | routed | 0.257 ns |
-| Setup slack at the fast corner (`flow.setup_slack_fast_ns`) | ≥ 0 | routed | 4.457 ns |
-| Hold slack at the fast corner (`flow.hold_slack_fast_ns`) | ≥ 0 | routed | 0.086 ns |
+| Setup slack at the slow corner (`flow.setup_slack_slow_ns`) | ≥ 0 | routed | 0.545 ns |
+| Hold slack at the slow corner (`flow.hold_slack_slow_ns`) | ≥ 0 | routed | 0.290 ns |
+| Setup slack at the fast corner (`flow.setup_slack_fast_ns`) | ≥ 0 | routed | 4.474 ns |
+| Hold slack at the fast corner (`flow.hold_slack_fast_ns`) | ≥ 0 | routed | 0.099 ns |
 | Router and antenna violations (`flow.route_violations`) | 0 | routed | 0 |
-| Logic power in lock at tt (`flow.power_mw`) | ≤ 5 mW | routed | 3.50 mW (7.85 mW under OpenSTA's default activity, no row) |
+| Logic power in lock at tt (`flow.power_mw`) | ≤ 5 mW | routed | 3.43 mW (5.10 mW under OpenSTA's default activity, no row) |
 
 The stretch rows are printed with their figures: the integrated jitter of
-0.722 ps at ff meets `jitter_stretch` (1.5 ps) and misses `jitter_goal`
+0.760 ps at ff meets `jitter_stretch` (1.5 ps) and misses `jitter_goal`
 (0.5 ps), which gates nothing.
 
 `locked` stays asserted through ratio calibration, re-centring and the
 specified temperature ramp at every corner, and falls only on a real loss.
 The lock detector loses lock on 640 equal decisions of the detector in a
-row, 2.45 times the longest run that a locked loop made in the model at ff
+row, 1.99 times the longest run that a locked loop made in the model at ff
 and more at tt and ss, so a stuck detector deasserts `locked` within
 8.03 µs. The monitor takes the feedback count on the reference's falling
 edge and flags a slip of one count, which catches a frequency error that
 the loop can't follow: in the logic bench a sudden error of 0.1% lowered
 `locked` within 6.30 µs, and one of 0.5% raised the flag within 1.28 µs.
 
-The largest shares of the linearised jitter at tt are the DCO tail (0.26 ps), the bias
-mirror's noise near dc through its gate filter (0.15 ps), the sigma-delta
-(0.10 ps), the limit cycle (0.10 ps) and the reference (0.09 ps). At ff the
-tail (0.50 ps) and the bias mirror (0.30 ps) lead. The spur figure covers the pattern of code updates
+The largest shares of the linearised jitter at tt are the DCO tail (0.28 ps), the bias
+mirror's noise near dc through its gate filter (0.16 ps), the limit cycle
+(0.10 ps), the sigma-delta (0.10 ps) and the reference (0.09 ps). At ff the
+tail (0.53 ps) and the bias mirror (0.32 ps) lead. The spur figure covers the pattern of code updates
 alone, because the model holds no supply or substrate coupling. The gains of
 tracking gear 2 (KP 1.25 · 2^−3, KI 2^−8) are the model's choice over the
 three corners, listed in `doc/gear2_gains.txt`. Once the bias noise near dc
@@ -247,30 +247,37 @@ and detector, writes them into the run folder as the model's parameter file,
 and runs the model (`doc/model.rst`).
 
 Wall and processor times in that whole sign-off, on this machine's 8
-cores. The whole `.ci/run` took 30.9 minutes (1,856 s) from its start and
-225.6 minutes (13,537 s) of processor time, summed over every process that
+cores. The whole `.ci/run` took 54.5 minutes (3,273 s) from its start and
+383.3 minutes (23,000 s) of processor time, summed over every process that
 it started and waited for, as it prints on its last line: about a minute to
-install and build, the sign-off's spec check 1,438 s and its faults check
-388 s. The tests ran beside the sign-off (pytest 403 s, sharing the cores).
-On a machine of this kind with 2 cores the same processor time needs at
-least 113 minutes, close to CI's 120, and cutting it is later work (finding
-R25 of `doc/design_review.rst`). Every run of the spec check shares the
-cores with all the others, so a bench's wall time here is two to five
-times its time alone.
+install and build, the sign-off's spec check 2,538 s and its faults check
+688 s. The tests ran beside the sign-off (pytest 1,108 s, sharing the
+cores). Each bench prints its own processor time (`processor_s`). The
+processor time did not fall with this change: the settling run is half as
+long, but its d_cosim now evaluates the acquisition sequencer twice
+(0.51 to 0.54 s of processor a cycle, where one copy took 0.24), and the
+flow routes a larger controller. On a machine of this kind with 2 cores the
+same processor time needs more than CI's 120 minutes, so cutting it stays
+open (`ci-processor-time` in `signoff/pending`, finding R25 of
+`doc/design_review.rst`). Every run of the spec check shares the cores with
+all the others (a load average above 30), so a bench's wall time here is
+two to five times its time alone.
 
-| Bench | Wall time | Share of its `minutes` | What dominates |
-|---|---|---|---|
-| `loop` (`seconds`), tt / ss / ff | 1,211 / 1,211 / 1,265 s | 21% of 100 | the DCO runs for the preset codes, beside the detector's, then the settling run's 2,053 cycles (497 / 498 / 471 s, 0.23 to 0.24 s of processor a cycle) beside the transistor run's ten cycles (412 / 392 / 380 s) |
-| `model` (`seconds`), tt / ss / ff | 795 / 794 / 823 s | 23% of 60 | the DCO noise estimate's kicked transients of the extracted core, beside the tuning and block runs; the model itself 136 to 140 s of processor |
-| `dco`, one temperature (`seconds`) | 961 to 986 s | 37% of 45 | the AC sweep and the anchoring transients at both temperatures |
-| `flow` (`bench time`) | 1,349 s | 25% of 90 | global and detailed routing on 4 threads |
-| `logic` (`bench time`) | 522 s | 29% of 30 | the Verilator builds (437 s summed over both workers, 190 s for the 64-lane model), the temperature ramp's 800,000 cycles (131 s and 128 s) and the 64-lane cold start followed through calibration (159 s) |
-| `core` of `signoff/dco_core.toml`, one temperature | about 3 s | | |
-| the three planted faults of `signoff/pucon.toml`, after the benches | 388 s | | the model bench again at three corners (372 to 381 s, 11% of 60), beside the faulted logic bench (362 s, 20% of 30) |
+| Bench | Wall time | Processor time | Share of its `minutes` | What dominates |
+|---|---|---|---|---|
+| `loop` (`seconds`), tt / ss / ff | 1,999 / 1,942 / 2,097 s | 1,426 / 1,358 / 1,599 s | 35% of 100 | the DCO runs for the preset codes, beside the detector's, then the settling run's 1,044 / 1,113 / 1,185 cycles (579 / 581 / 620 s) beside the transistor run's ten cycles (923 / 872 / 943 s) |
+| `model` (`seconds`), tt / ss / ff | 1,293 / 1,285 / 1,279 s | 1,464 / 1,442 / 1,620 s | 36% of 60 | the DCO tuning runs at both temperatures and the noise estimate's kicked transients of the extracted core; the model itself 280 to 288 s of processor |
+| `dco`, one temperature (`seconds`) | 1,583 to 1,679 s | 535 to 612 s | 62% of 45 | the anchoring transients and the AC sweep at both temperatures |
+| `flow` (`bench time`) | 2,378 s | 3,609 s | 44% of 90 | the timing repair on the global routes and detailed routing on 4 threads |
+| `logic` (`bench time`) | 947 s | 536 s | 53% of 30 | the Verilator builds (857 s summed over the steps), the temperature ramp and the 64-lane cold start |
+| the three planted faults of `signoff/pucon.toml`, after the benches | 688 s | | | the model bench again at three corners (658 to 678 s, 1,239 to 1,423 s of processor each), beside the faulted logic bench (675 s) |
 
-The dco bench took 37% of its allowance, more than the third that leaves
-room for a machine twice as slow under the same load. Its sweeps are cut in
-later work with the rest of the processor time.
+The dco bench took 62% of its allowance and the logic bench 53%, more than
+the third that leaves room for a machine twice as slow under the same load.
+The dco bench's sweeps and anchoring transients were searched for a cut
+that keeps every figure, and none was found (the operating points of the
+sweep at −40 °C fall back to source stepping, and the transients are set by
+their fixed step).
 
 ## Repository
 
