@@ -55,7 +55,8 @@ STEP_SPREAD = tuple(np.arange(-2e-12, 2.01e-12, 0.5e-12))
 STEP_BIAS_CYCLES = 1
 # The settling run holds at most 1,280 reference cycles, and the loop bench's alignment and its
 # last edge take seven of them.
-STEP_CYCLES = 1280 - 7
+SETTLE_RUN_CYCLES = 1280
+STEP_CYCLES = SETTLE_RUN_CYCLES - 7
 TONE_CYCLES = 32768
 TONE_SETTLE = 4096
 NOISE_CYCLES = 32768

@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import run as model_run
 from pucon import measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,13 +51,14 @@ HOLD_AFTER_STEP = 1024
 # It needs every PWL on one time grid (spice.pwl), or a reference edge and the manual release
 # meant as one instant become two breakpoints a few 1e-21 s apart.
 SETTLE_STEP = 20e-12
-WINDOW = 64
+# the lock window, the test that the model's plan of the settling run uses as well
+WINDOW = model_run.STEP_WINDOW
 TRANSISTOR_CYCLES = 10
 
 START_ERROR = 20e-12
 REFERENCE_STEP = 20e-12
-LOCK_LIMIT = 10e-12
-MIN_SIGN_CHANGES = 8
+LOCK_LIMIT = model_run.STEP_LIMIT
+MIN_SIGN_CHANGES = model_run.STEP_CHANGES
 OFFSET_STAGES = 4
 
 
@@ -462,12 +464,6 @@ def latch_delays(t, ref_clk, early, vdd):
     if not delays:
         raise RuntimeError("the detector's output never changed after a falling reference edge")
     return float(np.min(delays)), float(np.max(delays))
-
-
-def latch_delay(t, ref_clk, early, vdd):
-    """Longest delay from a falling edge of ref_clk to the next change of the
-    detector's output, read over a run."""
-    return latch_delays(t, ref_clk, early, vdd)[1]
 
 
 EARLY_DELAY = re.compile(r"^set_input_delay\s+-(max|min)\s+(\S+)\s+(.*)\[get_ports early\]\s*$")

@@ -25,7 +25,7 @@ from pucon import blocks, dco, dco_noise, loop, usage
 TIMEOUT = 2400
 SETTLE_TIMEOUT = 3600
 # the settling run's length in reference cycles, its alignment included
-SETTLE_LIMIT = 1280
+SETTLE_LIMIT = model_run.SETTLE_RUN_CYCLES
 TRANSISTOR_CYCLES = loop.TRANSISTOR_CYCLES
 
 # A figure that is not finite is printed as this, which fails every max row.

@@ -205,7 +205,7 @@ def test_latch_delay_is_read_from_the_falling_reference_edge():
     # one decision changes 150 ps after its falling edge, the other 90 ps after
     early = np.zeros_like(t)
     early[(t >= ref_edges[0] + T / 2 + 150e-12) & (t < ref_edges[2] + T / 2 + 90e-12)] = VDD
-    assert loop.latch_delay(t, ref, early, VDD) == pytest.approx(150e-12, abs=2e-12)
+    assert loop.latch_delays(t, ref, early, VDD)[1] == pytest.approx(150e-12, abs=2e-12)
 
 
 def test_latch_delays_give_the_shortest_and_longest_in_either_order():
@@ -245,7 +245,7 @@ def test_latch_delay_without_a_change_fails():
     t = trace(count=4)
     ref = square(t, 1e-9 + T * np.arange(4))
     with pytest.raises(RuntimeError):
-        loop.latch_delay(t, ref, np.zeros_like(t), VDD)
+        loop.latch_delays(t, ref, np.zeros_like(t), VDD)
 
 
 def test_delay_cycles_count_the_edge_that_first_reads_the_latch():
