@@ -25,8 +25,10 @@ cwhalf clk_half 0 {wire*6f}
 cwfb fb_clk 0 {wire*10f}
 cpd fb_clk 0 5f $ bbpd d pin with its own wire
 
+* 2 ps steps, 195 a tank cycle: against 0.5 ps the duty moved by at most 0.005% at tt, ss and ff
+* (sample 1 at each, sample 7 at tt), for a quarter of the processor time
 .options method=trap
-.tran 0.5p 10n
+.tran 2p 10n
 
 .control
 run

@@ -243,8 +243,9 @@ def stage_jitters(corner, bench, name, folder, run, timeout):
     for index, stage in enumerate(bench.stages, start=1):
         deck = folder / f"{name}_noise_{index}.sp"
         out = folder / f"{name}_noise_{index}.dat"
-        deck.write_text(noise_deck(corner, bench, name, stage, out))
-        log = spice.run(deck, folder, timeout_s=timeout)
+        # the output by its name, since ngspice runs in folder, so that the same session elsewhere is the same deck
+        deck.write_text(noise_deck(corner, bench, name, stage, out.name))
+        log = spice.run(deck, folder, timeout_s=timeout, reuse=True)
         spice.measures(log)
         spectrum = spice.read_wrdata(out)
         if "onoise_spectrum" not in spectrum or "frequency" not in spectrum:

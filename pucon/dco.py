@@ -421,7 +421,7 @@ def run_session(setup, folder, title, states, transients, settle=(), timeout=TIM
         ]
     control += [".endc", ".end"]
 
-    spice.run("\n".join(cards + [""] + control), folder, timeout_s=timeout)
+    spice.run("\n".join(cards + [""] + control), folder, timeout_s=timeout, reuse=True)
     impedances = ac_impedances((folder / "ac.txt").read_text() if states else "", len(states))
     records = [tank_transient(folder / f"tran{i}.txt", code, setup.temp, code in settle)
                for i, code in enumerate(transients)]
@@ -667,20 +667,28 @@ def bench(setup, folder):
     worst, _ = worst_overlap(ranges)
     ends = [Code(worst, BANK_CELLS, CENTRE.trk), Code(worst + 1, 0, CENTRE.trk)]
     _, confirm = run_session(setup, folder / f"overlap_{setup.temp:g}",
-                             f"pucon dco overlap at {setup.temp:g} C", [], ends + list(ACQ_ENDS))
+                             f"pucon dco overlap at {setup.temp:g} C", [], ends)
     margin_map = ranges[worst + 1][0] - ranges[worst][-1]
     margin = (confirm[1].frequency - confirm[0].frequency) * scale
     counts[worst] = overlap_codes(ranges[worst], ranges[worst + 1] + (margin - margin_map))
 
-    # drift and acquisition ends at both temperatures, each scaled to its own settled centre
-    at_temp = {setup.temp: centre.settled}
-    acq_ends = {setup.temp: acquisition_ends(centre, confirm[2:])} if setup.temp in TEMPERATURES else {}
-    for temp in [t for t in TEMPERATURES if t != setup.temp]:
-        other = Setup(setup.header, setup.netlist, setup.vdd, temp)
-        _, records = run_session(other, folder / f"centre_{temp:g}", f"pucon dco centre codes at {temp:g} C",
-                                 [], [CENTRE, *ACQ_ENDS], [CENTRE])
-        at_temp[temp] = records[0].settled
-        acq_ends[temp] = acquisition_ends(records[0], records[1:])
+    # Drift and acquisition ends at both temperatures, each scaled to its own settled centre. At
+    # the other temperature these are the sessions that the bench's run there makes itself (the
+    # sweep and the acquisition ends), so the build simulates each once (pucon.reuse).
+    at_temp, acq_ends = {}, {}
+    for temp in TEMPERATURES:
+        if temp == setup.temp:
+            at_centre = centre
+        else:
+            other = Setup(setup.header, setup.netlist, setup.vdd, temp)
+            at_centre = characterise(other, folder / f"sweep_{temp:g}")["anchored"][CENTRE]
+        _, records = run_session(Setup(setup.header, setup.netlist, setup.vdd, temp),
+                                 folder / f"acq_ends_{temp:g}", f"pucon dco acquisition ends at {temp:g} C", [],
+                                 list(ACQ_ENDS))
+        at_temp[temp] = at_centre.settled
+        acq_ends[temp] = acquisition_ends(at_centre, records)
+    if setup.temp not in at_temp:
+        at_temp[setup.temp] = centre.settled
     drift = at_temp[TEMPERATURES[1]] - at_temp[TEMPERATURES[0]]
 
     # every code of each bank for the datasheet
@@ -725,7 +733,12 @@ def preset_codes(header, netlist, folder, temp, vdd=None):
     vdd = header_vdd(header) if vdd is None else float(vdd)
     setup = Setup(Path(header), Path(netlist), vdd, float(temp))
     folder = Path(folder)
-    found = characterise(setup, folder / "sweep", tracking_group=False, settle_centre=False)
+    # At either end of the temperature range the sweep is the dco bench's own session, which the
+    # build then simulates once (pucon.reuse); its two extra transients change nothing here, since
+    # the map is taken unscaled.
+    shared = setup.temp in TEMPERATURES
+    found = characterise(setup, folder / "sweep", tracking_group=shared, settle_centre=shared)
+    found["map"] = replace(found["map"], scale=1.0)
 
     def nearest(pvt=None):
         if pvt is None:

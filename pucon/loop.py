@@ -364,10 +364,12 @@ def simulate(deck, folder, name, timeout):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / f"{name}.dat"
-    text = deck.replace("@OUT@", str(out))
+    # the output by its name, since ngspice runs in folder, so that the same session in another
+    # folder is the same deck, which an earlier bench of the build may have simulated already
+    text = deck.replace("@OUT@", out.name)
     (folder / f"{name}.sp").write_text(text)
     start = time.monotonic()
-    log = spice.run(folder / f"{name}.sp", folder, timeout_s=timeout)
+    log = spice.run(folder / f"{name}.sp", folder, timeout_s=timeout, reuse=True)
     return Run(spice.read_wrdata(out), log, time.monotonic() - start)
 
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from pucon import reuse as sessions
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -65,7 +67,7 @@ def _last_line(log_text):
     return lines[-1] if lines else "no output"
 
 
-def run(deck, folder, timeout_s=None):
+def run(deck, folder, timeout_s=None, reuse=False):
     """Run ngspice in batch mode on deck and return its log.
 
     deck is the text of a deck (anything with a line break, written to
@@ -76,6 +78,11 @@ def run(deck, folder, timeout_s=None):
     SpiceError is raised on a non-zero exit, on any log line that reports an
     error (see first_error) and when timeout_s seconds pass. Because every
     line is searched, a deck must not echo text containing the word error.
+
+    With reuse, a session that an earlier call in this build simulated (the
+    same deck as ngspice reads it, see pucon.reuse) is not simulated again:
+    its files are copied into folder and its log is returned. A deck that
+    has no key is simulated.
     """
     # deck and start-up file
     folder = Path(folder)
@@ -94,6 +101,23 @@ def run(deck, folder, timeout_s=None):
         raise ValueError(f"timeout_s must be positive, got {timeout_s}")
     (folder / ".spiceinit").write_text(SPICEINIT)
 
+    log_path = folder / (path.stem + ".log")
+
+    def simulate():
+        return _simulate(path, folder, name, log_path, timeout_s)
+
+    if not reuse:
+        return simulate()
+    try:
+        session = sessions.key(path.read_text(), path.parent, SPICEINIT)
+    except sessions.UnkeyedDeck:
+        return simulate()
+    log = sessions.session(session, folder, simulate, leave={path.name, ".spiceinit", log_path.name})
+    log_path.write_text(log)
+    return log
+
+
+def _simulate(path, folder, name, log_path, timeout_s):
     # A process group of its own lets a time-out end ngspice together with anything it started.
     # It stays in the caller's session: where the kernel groups processes by session for
     # scheduling (autogroup), a session of its own gave every ngspice the processor share of
@@ -116,12 +140,12 @@ def run(deck, folder, timeout_s=None):
         os.killpg(process.pid, signal.SIGKILL)
         output, _ = process.communicate()
         log = output.decode(errors="replace")
-        (folder / (path.stem + ".log")).write_text(log)
+        log_path.write_text(log)
         raise SpiceError(f"ngspice timed out after {timeout_s} s on {name}", log) from None
 
     # exit status, then every line
     log = output.decode(errors="replace")
-    (folder / (path.stem + ".log")).write_text(log)
+    log_path.write_text(log)
     error = first_error(log)
     if process.returncode < 0:
         raise SpiceError(f"ngspice was killed by signal {-process.returncode} on {name}: {error or _last_line(log)}", log)
