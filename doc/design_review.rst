@@ -391,17 +391,27 @@ marked not built yet belong to later work, each with its row or part in
        built yet.
      - ``make views`` timing that synthesis under the SDC (later work).
    * - R25
-     - CI needs about 244 processor-minutes, more than a 2-core machine
-       gives in 120 minutes.
+     - CI needs about 244 processor-minutes (350 on this machine), more than
+       a 2-core machine gives in 120 minutes.
      - CI
      - The settling run is cut to the shipping sequence, the model bench
        runs the detector's offset sweep once where it ran it twice, and the
        noise estimate runs fewer operating points for the same figures.
-       The dco bench's sweeps and anchoring transients were searched and
-       kept: no change cut them without moving a figure. Each bench prints
+       A session that the build has simulated is not simulated again
+       (``pucon/reuse.py``, keyed by the deck as ngspice reads it): the
+       model bench's DCO sessions are the dco bench's, the loop bench's
+       preset sweep is the dco bench's at ss and ff, the detector's sweep is
+       shared, the dco bench reads the other temperature's centre from that
+       temperature's own sweep, and under the planted DCO fault the block
+       sessions are the clean run's. The duty deck steps 2 ps where it
+       stepped 0.5 ps (duties moved by at most 0.013%). Each bench prints
        its processor time (``processor_s``), and ``.ci/run`` prints its own
-       beside its wall time.
-     - The README's wall and processor time, from the whole sign-off.
+       beside its wall time. The aim of 150 processor-minutes is not met
+       (pending ``ci-processor-time``).
+     - ``.ci/run`` on clean clones on this machine: 350.2 processor-minutes
+       for 7b92668 (timed by ``/usr/bin/time``), 383.3 for 8966803 and
+       286.3 for a29aa75 (41.1 minutes of wall time); ``tests/test_reuse.py``
+       for the session keys.
    * - R26
      - The README followed its results with the history of runs against
        earlier commits.
@@ -443,8 +453,11 @@ marked not built yet belong to later work, each with its row or part in
    * - R31
      - Moved to the core's row, the capacitor fault would move no model row.
      - the specification's faults
-     - The fault stays on ``bandwidth``.
-     - The faults check of ``signoff/pucon.toml``.
+     - The fault stays on ``bandwidth``. Its three model runs simulate the
+       faulted DCO and read the clean run's block and detector sessions,
+       which do not instantiate the DCO (``pucon/reuse.py``).
+     - The faults check of ``signoff/pucon.toml`` (0.26, 0.56 and 0.08 MHz
+       at tt, ss and ff in the whole sign-off of a29aa75).
    * - R32
      - ``early`` leaves the detector's latch after the falling edge, but the
        SDC times it from the rising edge.

@@ -33,7 +33,7 @@ the range is −40 to 125 °C.
 ## Results
 
 Every figure below was made by one whole sign-off, `.ci/run` on a clean clone
-of commit 8966803 with an empty HOME, on this machine, in which `dco_core` is
+of commit a29aa75 with an empty HOME, on this machine, in which `dco_core` is
 Magic's capacitance-only extraction of its drawing and every other block is its
 schematic. "Extracted" in the table marks the rows whose benches hold the
 drawn core, "schematic" those that hold none of it, and "model" the
@@ -70,7 +70,7 @@ transistors.
 | Peak phase error through the ramp | ≤ 100 ps | model | 17.1 ps | 30.8 ps | 15.6 ps |
 | Falls of `locked` over the six ramps (`model.ramp_lock_drops`) | 0 | model | 0 | 0 | 0 |
 | Longest run of equal decisions while locked, and the loss test's 640 over it (no row) | | model | 312 (2.05) | 229 (2.79) | 322 (1.99) |
-| Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.34% | 49.63 to 51.82% | 48.68 to 49.70% |
+| Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.35% | 49.62 to 51.81% | 48.69 to 49.71% |
 
 The logic rows come from the logic bench (`benches/logic.py`, no corner),
 which steps `pucon_ctrl` in Verilator against the model's typical plant, and
@@ -247,37 +247,56 @@ and detector, writes them into the run folder as the model's parameter file,
 and runs the model (`doc/model.rst`).
 
 Wall and processor times in that whole sign-off, on this machine's 8
-cores. The whole `.ci/run` took 54.5 minutes (3,273 s) from its start and
-383.3 minutes (23,000 s) of processor time, summed over every process that
+cores. The whole `.ci/run` took 41.1 minutes (2,467 s) from its start and
+286.3 minutes (17,180 s) of processor time, summed over every process that
 it started and waited for, as it prints on its last line: about a minute to
-install and build, the sign-off's spec check 2,538 s and its faults check
-688 s. The tests ran beside the sign-off (pytest 1,108 s, sharing the
-cores). Each bench prints its own processor time (`processor_s`). The
-processor time did not fall with this change: the settling run is half as
-long, but its d_cosim now evaluates the acquisition sequencer twice
-(0.51 to 0.54 s of processor a cycle, where one copy took 0.24), and the
-flow routes a larger controller. On a machine of this kind with 2 cores the
-same processor time needs more than CI's 120 minutes, so cutting it stays
-open (`ci-processor-time` in `signoff/pending`, finding R25 of
+install and build, the sign-off's spec check 1,846 s and its faults check
+573 s. The tests ran beside the sign-off (pytest 783 s, sharing the cores).
+Each bench prints its own processor time (`processor_s`). The `.ci/run` of
+7b92668, run on a clean clone on this machine with nothing else running
+and timed by `/usr/bin/time`, took 49.3 minutes and 350.2 minutes of
+processor time, with every bench and fault run (it ended in a failed lock
+check, since the locked limits changed after it); the 244 minutes quoted for
+it in the architecture's section on the settling run came from another
+machine. That of 8966803 took 383.3 minutes here. The cut comes from sessions
+that the build now simulates once (`pucon/reuse.py`): an ngspice session
+whose deck, as ngspice reads it (includes expanded, comments and the title
+left out, the last `.temp`, only the subcircuits that it instantiates), and
+whose simulator and start-up file equal an earlier one's, gets that run's
+files and log. The model bench's DCO sessions at −40 and 125 °C are the dco
+bench's own, the loop bench's preset sweep is the dco bench's at ss and ff,
+the detector's offset sweep is shared by the model and loop benches, the
+dco bench takes the other temperature's centre from that temperature's own
+sweep, and under the planted DCO fault the block sessions, which do not
+instantiate the DCO, are the clean run's. The duty deck steps 2 ps, 195 a
+tank cycle, where it stepped 0.5 ps (the 48 duties moved by at most
+0.013%). Every figure of this run equals that of 8966803 except those 48
+duties and `drift_cover` at 125 °C (2.04666 to 2.04661 at tt). The aim of
+150 minutes is not reached: on a machine of this kind with 2 cores the same
+processor time needs more than CI's 120 minutes, so it stays open
+(`ci-processor-time` in `signoff/pending`, finding R25 of
 `doc/design_review.rst`). Every run of the spec check shares the cores with
-all the others (a load average above 30), so a bench's wall time here is
-two to five times its time alone.
+all the others, so a bench's wall time here is two to five times its time
+alone, and a bench's processor time under that load about one and a half
+times its time alone (the model bench at tt took 606 s of processor alone, with the DCO
+sessions stored, and 926 s here).
 
 | Bench | Wall time | Processor time | Share of its `minutes` | What dominates |
 |---|---|---|---|---|
-| `loop` (`seconds`), tt / ss / ff | 1,999 / 1,942 / 2,097 s | 1,426 / 1,358 / 1,599 s | 35% of 100 | the DCO runs for the preset codes, beside the detector's, then the settling run's 1,044 / 1,113 / 1,185 cycles (579 / 581 / 620 s) beside the transistor run's ten cycles (923 / 872 / 943 s) |
-| `model` (`seconds`), tt / ss / ff | 1,293 / 1,285 / 1,279 s | 1,464 / 1,442 / 1,620 s | 36% of 60 | the DCO tuning runs at both temperatures and the noise estimate's kicked transients of the extracted core; the model itself 280 to 288 s of processor |
-| `dco`, one temperature (`seconds`) | 1,583 to 1,679 s | 535 to 612 s | 62% of 45 | the anchoring transients and the AC sweep at both temperatures |
-| `flow` (`bench time`) | 2,378 s | 3,609 s | 44% of 90 | the timing repair on the global routes and detailed routing on 4 threads |
-| `logic` (`bench time`) | 947 s | 536 s | 53% of 30 | the Verilator builds (857 s summed over the steps), the temperature ramp and the 64-lane cold start |
-| the three planted faults of `signoff/pucon.toml`, after the benches | 688 s | | | the model bench again at three corners (658 to 678 s, 1,239 to 1,423 s of processor each), beside the faulted logic bench (675 s) |
+| `loop` (`seconds`), tt / ss / ff | 1,452 / 1,457 / 1,592 s | 1,216 / 1,035 / 1,167 s | 27% of 100 | the DCO runs for the preset codes, beside the detector's, then the settling run's 1,044 / 1,113 / 1,185 cycles (423 / 383 / 401 s) beside the transistor run's ten cycles (691 / 547 / 636 s) |
+| `model` (`seconds`), tt / ss / ff | 919 / 923 / 907 s | 926 / 952 / 1,075 s | 26% of 60 | the noise estimate's kicked transients of the extracted core, the model itself (251 to 270 s of processor), and the wait for the dco bench's sessions at both temperatures where they are still running |
+| `dco`, one temperature (`seconds`) | 994 to 1,010 s | 298 to 424 s | 37% of 45 | the anchoring transients and the AC sweep at its temperature, and waiting for the run at the other temperature, whose sessions it reads |
+| `flow` (`bench time`) | 1,800 s | 3,064 s | 33% of 90 | detailed routing on 4 threads and the timing repair on the global routes |
+| `logic` (`bench time`) | 667 s | 498 s | 37% of 30 | the Verilator builds (580 s summed over the steps), the temperature ramp and the 64-lane cold start |
+| the three planted faults of `signoff/pucon.toml`, after the benches | 573 s | | | the model bench again at three corners (534 to 564 s, 1,128 to 1,265 s of processor each), beside the faulted logic bench (539 s) |
 
-The dco bench took 62% of its allowance and the logic bench 53%, more than
+The dco bench took 37% of its allowance and the logic bench 37%, more than
 the third that leaves room for a machine twice as slow under the same load.
-The dco bench's sweeps and anchoring transients were searched for a cut
-that keeps every figure, and none was found (the operating points of the
-sweep at −40 °C fall back to source stepping, and the transients are set by
-their fixed step).
+A Verilator build of the controller in the settling run's d_cosim was tried
+outside CI on 100 cycles at tt: 32 s of processor against Icarus's 35 s,
+though its codes did not follow the Icarus run's and that was not pursued.
+The transistor reference buffer and detector set the time step, so the
+settling run keeps Icarus.
 
 ## Repository
 
@@ -302,7 +321,7 @@ their fixed step).
 |---|---|---|---|
 | proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` | 288 failed checks |
 | the NMOS of the second out_buffer stage entered as 28.5 µm for 2.85 µm | `tests/faults/duty_out_buffer.patch` | `duty` | 60.3 to 78.5% |
-| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.27 / 0.55 / 0.10 MHz at tt / ss / ff |
+| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.26 / 0.56 / 0.08 MHz at tt / ss / ff |
 | the via from `trk21` to its switch gate left out of the drawing | `tests/faults/layout_switch_via.patch` | LVS of `signoff/dco_core.toml` | `trk21` lacks one nfet_01v8 gate |
 
 ## Datasheet
