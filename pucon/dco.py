@@ -677,18 +677,13 @@ def bench(setup, folder):
     # sweep and the acquisition ends), so the build simulates each once (pucon.reuse).
     at_temp, acq_ends = {}, {}
     for temp in TEMPERATURES:
-        if temp == setup.temp:
-            at_centre = centre
-        else:
-            other = Setup(setup.header, setup.netlist, setup.vdd, temp)
-            at_centre = characterise(other, folder / f"sweep_{temp:g}")["anchored"][CENTRE]
-        _, records = run_session(Setup(setup.header, setup.netlist, setup.vdd, temp),
-                                 folder / f"acq_ends_{temp:g}", f"pucon dco acquisition ends at {temp:g} C", [],
-                                 list(ACQ_ENDS))
+        there = replace(setup, temp=temp)
+        at_centre = centre if temp == setup.temp else \
+            characterise(there, folder / f"sweep_{temp:g}")["anchored"][CENTRE]
+        _, records = run_session(there, folder / f"acq_ends_{temp:g}", f"pucon dco acquisition ends at {temp:g} C",
+                                 [], list(ACQ_ENDS))
         at_temp[temp] = at_centre.settled
         acq_ends[temp] = acquisition_ends(at_centre, records)
-    if setup.temp not in at_temp:
-        at_temp[setup.temp] = centre.settled
     drift = at_temp[TEMPERATURES[1]] - at_temp[TEMPERATURES[0]]
 
     # every code of each bank for the datasheet

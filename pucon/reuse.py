@@ -179,8 +179,12 @@ def key(text, folder, startup):
 
 
 def _files(folder):
-    return {path.name: (path.stat().st_size, path.stat().st_mtime_ns)
-            for path in Path(folder).iterdir() if path.is_file()}
+    stamps = {}
+    for path in Path(folder).iterdir():
+        if path.is_file():
+            stat = path.stat()
+            stamps[path.name] = (stat.st_size, stat.st_mtime_ns)
+    return stamps
 
 
 def session(name, folder, run, leave=(), store=None):
@@ -204,8 +208,8 @@ def session(name, folder, run, leave=(), store=None):
 
         before = _files(folder)
         log = run()
-        written = [name for name, stamp in _files(folder).items()
-                   if before.get(name) != stamp and name not in leave]
+        written = [file_name for file_name, stamp in _files(folder).items()
+                   if before.get(file_name) != stamp and file_name not in leave]
         entry.parent.mkdir(parents=True, exist_ok=True)
         partial = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=entry.parent))
         for file_name in written:
