@@ -211,7 +211,7 @@ and manual mode holds the preset codes with the loop open.
 
 Once asserted, ``locked`` stays up through ratio calibration, re-centring
 and the specified temperature drift (no fall in 192 cold starts and six
-ramps at each corner in the model of the whole sign-off of a29aa75), and
+ramps at each corner in the model of the whole sign-off of 7d94104), and
 falls only on a real loss: 640
 decisions of the detector in a row with one sign (a detector stuck high or
 low, within 8.0 µs), a tracking code at a rail outside calibration, or a
@@ -219,7 +219,7 @@ monitor flag. The monitor counts the feedback against the reference on the
 reference's falling edge, half a period from the lock point, and flags a
 slip of one count, so a frequency error that the loop can't follow lowers
 ``locked`` within 10 µs down to 0.1% (6.3 µs at 0.1% and 1.3 µs at 0.5% in
-the logic bench of the whole sign-off of a29aa75, RTL against the model's
+the logic bench of the whole sign-off of 7d94104, RTL against the model's
 typical plant). A loss returns to the acquisition gear from the current
 codes, and a second loss without a lock between restarts the band search. At power-up without a reference the reset
 is never released, because it is released on the reference clock, so the
@@ -249,7 +249,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole sign-off, ``.ci/run`` on a clean
-clone of commit a29aa75 with an empty HOME. The Source column says whether a figure comes
+clone of commit 7d94104 with an empty HOME. The Source column says whether a figure comes
 from benches that simulate the extracted ``dco_core`` (extracted), from
 schematics only (schematic), from the phase-domain model (model), from RTL
 simulation against the model's plant (RTL) or from the routed logic
@@ -531,7 +531,7 @@ sign-off run named in its caption.
    over the PVT codes, over the acquisition codes and over the tracking
    codes, each with the other banks at fixed codes, and with every bank off
    and on. ``dco_core`` extracted, the other blocks their schematics. Drawn
-   by ``doc/tuning_plot.py`` from the ``dco`` runs of the whole sign-off of a29aa75.
+   by ``doc/tuning_plot.py`` from the ``dco`` runs of the whole sign-off of 7d94104.
 
 .. figure:: lock_transient.png
    :width: 100%
@@ -543,7 +543,7 @@ sign-off run named in its caption.
    noiseless run of the same sequence.
    Right: the whole transistor deck in tracking gear 1 over ten reference
    cycles, started 20 ps late, its skew at the detector's pins and the DCO's
-   offset. Drawn by ``doc/plots.py`` from the ``loop`` run of the whole sign-off of a29aa75.
+   offset. Drawn by ``doc/plots.py`` from the ``loop`` run of the whole sign-off of 7d94104.
 
 .. figure:: phase_noise.png
    :width: 100%
@@ -551,7 +551,7 @@ sign-off run named in its caption.
    Output phase noise at 1.28 GHz by source at the typical corner, an
    estimate of the model from simulated sensitivities and device noise.
    Drawn by ``doc/phase_noise_plot.py`` from the model parameters that the
-   ``model`` bench of the whole sign-off of a29aa75 wrote.
+   ``model`` bench of the whole sign-off of 7d94104 wrote.
 
 .. figure:: dco_core_layout.png
    :width: 70%

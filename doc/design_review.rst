@@ -410,7 +410,8 @@ marked not built yet belong to later work, each with its row or part in
        (pending ``ci-processor-time``).
      - ``.ci/run`` on clean clones on this machine: 350.2 processor-minutes
        for 7b92668 (timed by ``/usr/bin/time``), 383.3 for 8966803 and
-       286.3 for a29aa75 (41.1 minutes of wall time); ``tests/test_reuse.py``
+       286.3 for a29aa75 and 277.2 for 7d94104 (39.8 minutes of wall
+       time); ``tests/test_reuse.py``
        for the session keys.
    * - R26
      - The README followed its results with the history of runs against
@@ -457,7 +458,7 @@ marked not built yet belong to later work, each with its row or part in
        faulted DCO and read the clean run's block and detector sessions,
        which do not instantiate the DCO (``pucon/reuse.py``).
      - The faults check of ``signoff/pucon.toml`` (0.26, 0.56 and 0.08 MHz
-       at tt, ss and ff in the whole sign-off of a29aa75).
+       at tt, ss and ff in the whole sign-offs of a29aa75 and 7d94104).
    * - R32
      - ``early`` leaves the detector's latch after the falling edge, but the
        SDC times it from the rising edge.

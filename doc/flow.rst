@@ -148,9 +148,9 @@ follows), which counts every register group as running; it is no row.
 Results
 -------
 
-The flow bench of the whole sign-off of a29aa75, on 4 threads, sharing the
-machine with every other bench of the spec check (bench time 1,800 s,
-3,064 s of processor).
+The flow bench of the whole sign-off of 7d94104, on 4 threads, sharing the
+machine with every other bench of the spec check (bench time 1,752 s,
+2,966 s of processor).
 Figures from the routed layout with its extracted parasitics:
 
 .. list-table::

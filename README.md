@@ -33,7 +33,7 @@ the range is −40 to 125 °C.
 ## Results
 
 Every figure below was made by one whole sign-off, `.ci/run` on a clean clone
-of commit a29aa75 with an empty HOME, on this machine, in which `dco_core` is
+of commit 7d94104 with an empty HOME, on this machine, in which `dco_core` is
 Magic's capacitance-only extraction of its drawing and every other block is its
 schematic. "Extracted" in the table marks the rows whose benches hold the
 drawn core, "schematic" those that hold none of it, and "model" the
@@ -247,18 +247,19 @@ and detector, writes them into the run folder as the model's parameter file,
 and runs the model (`doc/model.rst`).
 
 Wall and processor times in that whole sign-off, on this machine's 8
-cores. The whole `.ci/run` took 41.1 minutes (2,467 s) from its start and
-286.3 minutes (17,180 s) of processor time, summed over every process that
+cores. The whole `.ci/run` took 39.8 minutes (2,385 s) from its start and
+277.2 minutes (16,634 s) of processor time, summed over every process that
 it started and waited for, as it prints on its last line: about a minute to
-install and build, the sign-off's spec check 1,846 s and its faults check
-573 s. The tests ran beside the sign-off (pytest 783 s, sharing the cores).
+install and build, the sign-off's spec check 1,794 s and its faults check
+544 s. The tests ran beside the sign-off (pytest 791 s, sharing the cores).
 Each bench prints its own processor time (`processor_s`). The `.ci/run` of
 7b92668, run on a clean clone on this machine with nothing else running
 and timed by `/usr/bin/time`, took 49.3 minutes and 350.2 minutes of
 processor time, with every bench and fault run (it ended in a failed lock
 check, since the locked limits changed after it); the 244 minutes quoted for
 it in the architecture's section on the settling run came from another
-machine. That of 8966803 took 383.3 minutes here. The cut comes from sessions
+machine. That of 8966803 took 383.3 minutes here, and that of a29aa75, which
+made the same figures as this one, 286.3. The cut comes from sessions
 that the build now simulates once (`pucon/reuse.py`): an ngspice session
 whose deck, as ngspice reads it (includes expanded, comments and the title
 left out, the last `.temp`, only the subcircuits that it instantiates), and
@@ -278,19 +279,20 @@ processor time needs more than CI's 120 minutes, so it stays open
 `doc/design_review.rst`). Every run of the spec check shares the cores with
 all the others, so a bench's wall time here is two to five times its time
 alone, and a bench's processor time under that load about one and a half
-times its time alone (the model bench at tt took 606 s of processor alone, with the DCO
-sessions stored, and 926 s here).
+times its time alone (the model bench at tt took 606 s of processor alone in `signoff sim
+signoff/pucon.toml model --corner tt` on the tree of a29aa75, with the DCO
+sessions stored, and 950 s here).
 
 | Bench | Wall time | Processor time | Share of its `minutes` | What dominates |
 |---|---|---|---|---|
-| `loop` (`seconds`), tt / ss / ff | 1,452 / 1,457 / 1,592 s | 1,216 / 1,035 / 1,167 s | 27% of 100 | the DCO runs for the preset codes, beside the detector's, then the settling run's 1,044 / 1,113 / 1,185 cycles (423 / 383 / 401 s) beside the transistor run's ten cycles (691 / 547 / 636 s) |
-| `model` (`seconds`), tt / ss / ff | 919 / 923 / 907 s | 926 / 952 / 1,075 s | 26% of 60 | the noise estimate's kicked transients of the extracted core, the model itself (251 to 270 s of processor), and the wait for the dco bench's sessions at both temperatures where they are still running |
-| `dco`, one temperature (`seconds`) | 994 to 1,010 s | 298 to 424 s | 37% of 45 | the anchoring transients and the AC sweep at its temperature, and waiting for the run at the other temperature, whose sessions it reads |
-| `flow` (`bench time`) | 1,800 s | 3,064 s | 33% of 90 | detailed routing on 4 threads and the timing repair on the global routes |
-| `logic` (`bench time`) | 667 s | 498 s | 37% of 30 | the Verilator builds (580 s summed over the steps), the temperature ramp and the 64-lane cold start |
-| the three planted faults of `signoff/pucon.toml`, after the benches | 573 s | | | the model bench again at three corners (534 to 564 s, 1,128 to 1,265 s of processor each), beside the faulted logic bench (539 s) |
+| `loop` (`seconds`), tt / ss / ff | 1,416 / 1,398 / 1,544 s | 1,127 / 927 / 1,058 s | 26% of 100 | the DCO runs for the preset codes, beside the detector's, then the settling run's 1,044 / 1,113 / 1,185 cycles (369 / 344 / 356 s) beside the transistor run's ten cycles (635 / 529 / 595 s) |
+| `model` (`seconds`), tt / ss / ff | 917 / 933 / 905 s | 950 / 958 / 1,114 s | 26% of 60 | the noise estimate's kicked transients of the extracted core, the model itself (229 to 235 s of processor), and the wait for the dco bench's sessions at both temperatures where they are still running |
+| `dco`, one temperature (`seconds`) | 980 to 982 s | 294 to 402 s | 36% of 45 | the anchoring transients and the AC sweep at its temperature, and waiting for the run at the other temperature, whose sessions it reads |
+| `flow` (`bench time`) | 1,752 s | 2,966 s | 32% of 90 | detailed routing on 4 threads and the timing repair on the global routes |
+| `logic` (`bench time`) | 697 s | 520 s | 39% of 30 | the Verilator builds (598 s summed over the steps), the temperature ramp and the 64-lane cold start |
+| the three planted faults of `signoff/pucon.toml`, after the benches | 544 s | | | the model bench again at three corners (519 to 532 s, 1,085 to 1,226 s of processor each), beside the faulted logic bench (526 s) |
 
-The dco bench took 37% of its allowance and the logic bench 37%, more than
+The dco bench took 36% of its allowance and the logic bench 39%, more than
 the third that leaves room for a machine twice as slow under the same load.
 A Verilator build of the controller in the settling run's d_cosim was tried
 outside CI on 100 cycles at tt: 32 s of processor against Icarus's 35 s,
