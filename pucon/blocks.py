@@ -245,7 +245,7 @@ def stage_jitters(corner, bench, name, folder, run, timeout):
         out = folder / f"{name}_noise_{index}.dat"
         # the output by its name, since ngspice runs in folder, so that the same session elsewhere is the same deck
         deck.write_text(noise_deck(corner, bench, name, stage, out.name))
-        log = spice.run(deck, folder, timeout_s=timeout, reuse=True)
+        log = spice.run(deck, folder, timeout_s=timeout)
         spice.measures(log)
         spectrum = spice.read_wrdata(out)
         if "onoise_spectrum" not in spectrum or "frequency" not in spectrum:

@@ -421,7 +421,7 @@ def run_session(setup, folder, title, states, transients, settle=(), timeout=TIM
         ]
     control += [".endc", ".end"]
 
-    spice.run("\n".join(cards + [""] + control), folder, timeout_s=timeout, reuse=True)
+    spice.run("\n".join(cards + [""] + control), folder, timeout_s=timeout)
     impedances = ac_impedances((folder / "ac.txt").read_text() if states else "", len(states))
     records = [tank_transient(folder / f"tran{i}.txt", code, setup.temp, code in settle)
                for i, code in enumerate(transients)]
@@ -672,9 +672,7 @@ def bench(setup, folder):
     margin = (confirm[1].frequency - confirm[0].frequency) * scale
     counts[worst] = overlap_codes(ranges[worst], ranges[worst + 1] + (margin - margin_map))
 
-    # Drift and acquisition ends at both temperatures, each scaled to its own settled centre. At
-    # the other temperature these are the sessions that the bench's run there makes itself (the
-    # sweep and the acquisition ends), so the build simulates each once (pucon.reuse).
+    # drift and acquisition ends at both temperatures, each scaled to its own settled centre
     at_temp, acq_ends = {}, {}
     for temp in TEMPERATURES:
         there = replace(setup, temp=temp)
@@ -728,9 +726,7 @@ def preset_codes(header, netlist, folder, temp, vdd=None):
     vdd = header_vdd(header) if vdd is None else float(vdd)
     setup = Setup(Path(header), Path(netlist), vdd, float(temp))
     folder = Path(folder)
-    # At either end of the temperature range the sweep is the dco bench's own session, which the
-    # build then simulates once (pucon.reuse); its two extra transients change nothing here, since
-    # the map is taken unscaled.
+    # the map is taken unscaled, so the sweep's settling transients change nothing here
     shared = setup.temp in TEMPERATURES
     found = characterise(setup, folder / "sweep", tracking_group=shared, settle_centre=shared)
     found["map"] = replace(found["map"], scale=1.0)

@@ -369,7 +369,7 @@ def simulate(deck, folder, name, timeout):
     text = deck.replace("@OUT@", out.name)
     (folder / f"{name}.sp").write_text(text)
     start = time.monotonic()
-    log = spice.run(folder / f"{name}.sp", folder, timeout_s=timeout, reuse=True)
+    log = spice.run(folder / f"{name}.sp", folder, timeout_s=timeout)
     return Run(spice.read_wrdata(out), log, time.monotonic() - start)
 
 

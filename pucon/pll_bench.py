@@ -304,9 +304,7 @@ def corner_from_env():
 
 def dco_at(corner, folder, temp):
     """The DCO at one end of the temperature range. The model takes every
-    step from the map and leaves the tracking-group transient unread; the
-    session is the dco bench's own, which the build simulates once
-    (pucon.reuse)."""
+    step from the map and leaves the tracking-group transient unread."""
     setup = dco.Setup(corner.header, corner.netlist, corner.vdd, temp)
     found = dco.characterise(setup, folder / f"dco_{temp:g}")
     return parameters.DcoAtTemperature.from_characterised(temp, raised(found))

@@ -7,8 +7,6 @@ from pathlib import Path
 
 import numpy as np
 
-from pucon import reuse as sessions
-
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -67,7 +65,7 @@ def _last_line(log_text):
     return lines[-1] if lines else "no output"
 
 
-def run(deck, folder, timeout_s=None, reuse=False):
+def run(deck, folder, timeout_s=None):
     """Run ngspice in batch mode on deck and return its log.
 
     deck is the text of a deck (anything with a line break, written to
@@ -78,11 +76,6 @@ def run(deck, folder, timeout_s=None, reuse=False):
     SpiceError is raised on a non-zero exit, on any log line that reports an
     error (see first_error) and when timeout_s seconds pass. Because every
     line is searched, a deck must not echo text containing the word error.
-
-    With reuse, a session that an earlier call in this build simulated (the
-    same deck as ngspice reads it, see pucon.reuse) is not simulated again:
-    its files are copied into folder and its log is returned. A deck that
-    has no key is simulated.
     """
     # deck and start-up file
     folder = Path(folder)
@@ -103,18 +96,7 @@ def run(deck, folder, timeout_s=None, reuse=False):
 
     log_path = folder / (path.stem + ".log")
 
-    def simulate():
-        return _simulate(path, folder, name, log_path, timeout_s)
-
-    if not reuse:
-        return simulate()
-    try:
-        session = sessions.key(path.read_text(), path.parent, SPICEINIT)
-    except sessions.UnkeyedDeck:
-        return simulate()
-    log = sessions.session(session, folder, simulate, leave={path.name, ".spiceinit", log_path.name})
-    log_path.write_text(log)
-    return log
+    return _simulate(path, folder, name, log_path, timeout_s)
 
 
 def _simulate(path, folder, name, log_path, timeout_s):
