@@ -94,14 +94,12 @@ flow: export FLOW_HOME ?= /opt/orfs/flow
 flow: deps
 	$(PYTHON) flow/run.py
 
-# The project's tests and the whole sign-off, side by side: the sign-off is most of an hour
-# of simulation, the tests a few minutes. Each target's output is printed whole once it ends.
-# signoff's -j counts bench runs, not threads, and signoff starts every corner run before the
-# benches with no corners. There are 60 corner runs, 48 of them short duty runs, so at 24 the
-# flow, the longest run of all, starts once the duty runs are through, rather than after the
-# dco runs as well. The model and loop runs hold two to eight ngspice each. The sign-off runs
-# without this make's flags and jobserver, which its own makes must not take.
-SIGNOFF_JOBS ?= 24
+# The project's tests and the whole sign-off, side by side. signoff's -j counts bench runs, not
+# threads, and follows the cores that this process may use (nproc follows taskset), so that each
+# run gets about a core and takes about its time alone, rather than stretching towards its own
+# time-out on a machine with two cores. The sign-off runs without this make's flags and
+# jobserver, which its own makes must not take.
+SIGNOFF_JOBS ?= $(shell nproc)
 UNMAKE := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES
 
 .PHONY: tests signoff-dco-core signoff-pucon
