@@ -563,16 +563,18 @@ def capacitance_map(impedances, slices):
     return cap_map, float(superposition)
 
 
-def characterise(setup, folder, tracking_group=True, settle_centre=True):
+def characterise(setup, folder, tracking_group=True, settle_centre=True, extra=()):
     """AC sweep of every bank plus the transient anchors at setup.temp: every
     bank off, every bank on, the centre codes and, optionally, the centre
     codes with one tracking group more. The map goes through the anchors as
     read 3 to 5 ns after the kick, and with settle_centre it is scaled to the
-    settled frequency of the centre codes."""
+    settled frequency of the centre codes. The codes in extra are run in the
+    same session, read like the anchors, and land in anchored too."""
     states, slices = sweep_states()
     anchors = [ALL_OFF, ALL_ON, CENTRE]
     if tracking_group:
         anchors.append(Code(CENTRE.pvt, CENTRE.acq, CENTRE.trk + TRACKING_GROUP))
+    anchors += [code for code in extra if code not in anchors]
     settle = (CENTRE,) if settle_centre else ()
     impedances, records = run_session(setup, folder, f"pucon dco sweep at {setup.temp:g} C", states, anchors,
                                       settle)
@@ -640,7 +642,7 @@ def bench(setup, folder):
     same at either run."""
     start = time.monotonic()
     folder = Path(folder)
-    found = characterise(setup, folder / f"sweep_{setup.temp:g}")
+    found = characterise(setup, folder / f"sweep_{setup.temp:g}", extra=ACQ_ENDS)
     anchored = found["anchored"]
     centre = anchored[CENTRE]
 
@@ -672,14 +674,17 @@ def bench(setup, folder):
     margin = (confirm[1].frequency - confirm[0].frequency) * scale
     counts[worst] = overlap_codes(ranges[worst], ranges[worst + 1] + (margin - margin_map))
 
-    # drift and acquisition ends at both temperatures, each scaled to its own settled centre
+    # drift and acquisition ends at both temperatures, each scaled to its own settled centre. The
+    # other temperature needs only the centre and the two ends, so it has no sweep of its own.
     at_temp, acq_ends = {}, {}
     for temp in TEMPERATURES:
-        there = replace(setup, temp=temp)
-        at_centre = centre if temp == setup.temp else \
-            characterise(there, folder / f"sweep_{temp:g}")["anchored"][CENTRE]
-        _, records = run_session(there, folder / f"acq_ends_{temp:g}", f"pucon dco acquisition ends at {temp:g} C",
-                                 [], list(ACQ_ENDS))
+        if temp == setup.temp:
+            at_centre, records = centre, [anchored[code] for code in ACQ_ENDS]
+        else:
+            _, records = run_session(replace(setup, temp=temp), folder / f"centre_{temp:g}",
+                                     f"pucon dco centre and acquisition ends at {temp:g} C", [],
+                                     [CENTRE] + list(ACQ_ENDS), [CENTRE])
+            at_centre, records = records[0], records[1:]
         at_temp[temp] = at_centre.settled
         acq_ends[temp] = acquisition_ends(at_centre, records)
     drift = at_temp[TEMPERATURES[1]] - at_temp[TEMPERATURES[0]]
@@ -726,10 +731,8 @@ def preset_codes(header, netlist, folder, temp, vdd=None):
     vdd = header_vdd(header) if vdd is None else float(vdd)
     setup = Setup(Path(header), Path(netlist), vdd, float(temp))
     folder = Path(folder)
-    # the map is taken unscaled, so the sweep's settling transients change nothing here
-    shared = setup.temp in TEMPERATURES
-    found = characterise(setup, folder / "sweep", tracking_group=shared, settle_centre=shared)
-    found["map"] = replace(found["map"], scale=1.0)
+    # the map is taken unscaled and the group is run at the chosen codes below
+    found = characterise(setup, folder / "sweep", tracking_group=False, settle_centre=False)
 
     def nearest(pvt=None):
         if pvt is None:
