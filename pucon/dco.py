@@ -30,7 +30,7 @@ MIN_PERIODS = 3
 
 # the bank plates, the tracking taps and the tail bias drift for tens of ns after start-up,
 # so settled frequencies come from an exponential fitted over a longer run
-LONG = 13e-9
+LONG = 10e-9
 FIT_START = 5e-9
 TAU_LIMITS = (0.2e-9, 50e-9)
 SETTLED_TOLERANCE = 20e-6
