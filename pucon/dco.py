@@ -679,7 +679,7 @@ def bench(setup, folder):
     at_temp, acq_ends = {}, {}
     for temp in TEMPERATURES:
         if temp == setup.temp:
-            at_centre, records = centre, [anchored[code] for code in ACQ_ENDS]
+            at_centre, records = centre, found["transients"]
         else:
             _, records = run_session(replace(setup, temp=temp), folder / f"centre_{temp:g}",
                                      f"pucon dco centre and acquisition ends at {temp:g} C", [],
