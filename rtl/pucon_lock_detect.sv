@@ -57,8 +57,9 @@ module pucon_lock_detect (
 
   // The one-sided test counts equal decisions in a row across every state, so that a
   // detector stuck through a change of state is still caught. Its limit is compared with the
-  // count of the last edge, which leaves early a single gate ahead of the loss.
-  assign run_full  = (10'(run) + 10'd1 >= {loss_run, 4'd0});
+  // count of the last edge, which leaves early a single gate ahead of the loss. The sum keeps
+  // its carry, because at the count's saturation (1,023) a 10-bit sum wraps to zero.
+  assign run_full  = (11'(run) + 11'd1 >= 11'({loss_run, 4'd0}));
   assign one_sided = run_full && !toggled;
 
   always_comb begin
