@@ -37,10 +37,10 @@ MEAN_LOG2 = 3
 MEAN_CYCLES = 1 << MEAN_LOG2
 PRESET_DEFAULT = (32 << 16) | (32 << 8) | 40
 RATIO_DEFAULT = 28 << 10
-# LOSS_RUN in 16 cycles: 640 equal decisions in a row lose lock, and writes outside 24 to 48
-# are refused
+# LOSS_RUN in 16 cycles: 640 equal decisions in a row lose lock. A write below the reset value
+# or above 48 is refused, and so is one with LOCK_CHANGES of zero.
 LOSS_RUN_DEFAULT = 40
-LOSS_RUN_LOW, LOSS_RUN_HIGH = 24, 48
+LOSS_RUN_LOW, LOSS_RUN_HIGH = LOSS_RUN_DEFAULT, 48
 LOCKCFG_DEFAULT = (8 << 24) | (4 << 16) | (LOSS_RUN_DEFAULT << 8) | 8
 SEARCH_DEFAULT = 46
 BIAS_CYCLES = 160
@@ -316,7 +316,9 @@ class Ctrl:
         word = address >> 2
         if (address & 3) != 0 or word > 10 or (write and word >= 6):
             return True
-        return bool(write and address == LOCKCFG and not LOSS_RUN_LOW <= (data >> 8) & 0x3F <= LOSS_RUN_HIGH)
+        if not (write and address == LOCKCFG):
+            return False
+        return not LOSS_RUN_LOW <= (data >> 8) & 0x3F <= LOSS_RUN_HIGH or data & 0x3F == 0
 
     # One call is one rising edge of clk_ref, with the levels just before it.
     # fb_count is the feedback domain's binary count since reset at the falling
@@ -457,15 +459,23 @@ class Ctrl:
 
             if state == TRACK2:
                 count_next = 0 if locked else count + 1
+                # a calibration step must leave I, moved by its ratio, within 0 to 64, tested on
+                # I before this edge
+                calibrating = locked and cal_en and not self.cal_done
+                if calibrating:
+                    up_fits = self.acq_code < CODE_TOP and self.integral >= ratio_up
+                    down_fits = self.acq_code > 0 and self.integral + ratio_down <= INTEGRAL_TOP
+                    calibrating = up_fits or down_fits
                 if rail or (not locked and count == ACQUIRE_CYCLES - 1) or lost:
                     lose = 1
                 elif lock.lock_ready and not locked:
                     locked_next = 1
-                elif locked and cal_en and not self.cal_done:
-                    # away from an acquisition rail first
+                elif calibrating:
+                    # up first from floor(I) of 32, unless only down fits; where neither fits,
+                    # calibration waits in gear 2 with re-centring live
                     state_next = CALIBRATE
                     second_next = 0
-                    step_up = int(self.acq_code == 0 or (self.acq_code < CODE_TOP and whole >= 32))
+                    step_up = int(up_fits and (whole >= 32 or not down_fits))
                 elif recentre_en and whole > 32 + half and self.acq_code < CODE_TOP:
                     state_next = RECENTRE
                     step_up = 1

@@ -72,9 +72,10 @@ module pucon_ctrl #(
   localparam logic [13:0] CAL_LAST        = 14'd767;
   localparam logic signed [17:0] CAL_LOW  = 18'sd4096;
   localparam logic signed [17:0] CAL_HIGH = 18'sd61440;
-  // LOSS_RUN, in 16 cycles: above the longest run of equal decisions that a locked loop makes
-  // at any corner, and short enough that a stuck detector loses lock within 10 us
-  localparam logic [5:0]  LOSS_RUN_LOW  = 6'd24;
+  // LOSS_RUN, in 16 cycles: no shorter than the reset value, the only length shown to hold
+  // on a locked loop at every corner so far, and short enough that a stuck detector loses
+  // lock within 10 us
+  localparam logic [5:0]  LOSS_RUN_LOW  = 6'd40;
   localparam logic [5:0]  LOSS_RUN_HIGH = 6'd48;
 
   // Steps of the band search after a count of A or B, on the phase counter: the error, the
@@ -292,11 +293,12 @@ module pucon_ctrl #(
   assign write_lockcfg  = write && paddr == ADDR_LOCKCFG;
   assign write_search   = write && paddr == ADDR_SEARCH;
   assign restart = write_ctrl && pwdata[8];
-  // a LOCKCFG write whose LOSS_RUN lies outside the range in which the loop works is refused
-  logic loss_run_refused;
-  assign loss_run_refused = (pwdata[13:8] < LOSS_RUN_LOW) || (pwdata[13:8] > LOSS_RUN_HIGH);
+  // a LOCKCFG write with LOSS_RUN outside its range or LOCK_CHANGES of zero is refused
+  logic lockcfg_refused;
+  assign lockcfg_refused = (pwdata[13:8] < LOSS_RUN_LOW) || (pwdata[13:8] > LOSS_RUN_HIGH) ||
+                           (pwdata[5:0] == 6'd0);
   assign bus_error = (paddr[1:0] != 2'd0) || (paddr[5:2] > 4'd10) || (pwrite && paddr[5:2] >= 4'd6) ||
-                     (pwrite && paddr == ADDR_LOCKCFG && loss_run_refused);
+                     (pwrite && paddr == ADDR_LOCKCFG && lockcfg_refused);
 
   always @* begin
     case (paddr[5:2])
@@ -388,6 +390,12 @@ module pucon_ctrl #(
   assign step_moves  = step_pending && (pending_up ? (acq_code != CODE_TOP) : (acq_code != 7'd0));
   assign moved_term  = !step_moves ? 19'd0 : pending_up ? ~19'(ratio_up) : 19'(ratio_down);
   assign moved_carry = step_moves && pending_up;
+
+  // Calibration steps only in a direction in which I, moved by that ratio, stays within 0 to 64.
+  // The test takes I before this edge, so that it waits on no adder of the filter.
+  logic cal_up_fits, cal_down_fits;
+  assign cal_up_fits   = (acq_code != CODE_TOP) && (integral >= ratio_up);
+  assign cal_down_fits = (acq_code != 7'd0) && !1'((17'(integral) + 17'(ratio_down)) >> 16);
 
   // The filter output is the saturated integral plus KP and the sigma-delta accumulator. It is
   // summed for the integral inside its range and at either rail at once, and the integral's own
@@ -711,13 +719,14 @@ module pucon_ctrl #(
                   lose = 1'b1;
                 end else if (lock_ready && !locked) begin
                   locked_next = 1'b1;
-                end else if (locked && cal_en && !cal_done) begin
-                  // the first step goes away from an acquisition rail, where a step the other way
-                  // could not move the bank
+                end else if (locked && cal_en && !cal_done && (cal_up_fits || cal_down_fits)) begin
+                  // Up first from floor(I) of 32 or more, unless only the other way fits. Where
+                  // neither fits, at an acquisition rail, calibration waits here with re-centring
+                  // live until the code has left the rail.
                   state_next  = CALIBRATE;
                   second_next = 1'b0;
                   step        = 1'b1;
-                  step_up     = (acq_code == 7'd0) || (acq_code != CODE_TOP && whole >= 6'd32);
+                  step_up     = cal_up_fits && (whole >= 6'd32 || !cal_down_fits);
                 end else if (recentre_en && 7'(whole) > 7'd32 + window_half && acq_code < CODE_TOP) begin
                   state_next = RECENTRE;
                   step       = 1'b1;

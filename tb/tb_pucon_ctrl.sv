@@ -189,11 +189,19 @@ module tb_pucon_ctrl;
     check(value == 32'h3f0f_283f, $sformatf("LOCKCFG keeps only its fields, read 0x%h", value));
     write_ok(LOCKCFG, 32'h0804_2808);
 
-    // LOSS_RUN outside 24 to 48 is refused and changes nothing
-    apb_write(LOCKCFG, 32'h0804_1708, error);
-    check(error, "LOSS_RUN 23 gives pslverr");
+    // LOSS_RUN outside 40 to 48 and LOCK_CHANGES of zero are refused and change nothing
+    write_ok(LOCKCFG, 32'h0804_3001);
+    read_ok(LOCKCFG, value);
+    check(value == 32'h0804_3001, $sformatf("LOSS_RUN 48 and LOCK_CHANGES 1 accepted, read 0x%h", value));
+    write_ok(LOCKCFG, 32'h0804_2808);
+    apb_write(LOCKCFG, 32'h0804_2708, error);
+    check(error, "LOSS_RUN 39 gives pslverr");
+    apb_write(LOCKCFG, 32'h0804_1808, error);
+    check(error, "LOSS_RUN 24 gives pslverr");
     apb_write(LOCKCFG, 32'h0804_3108, error);
     check(error, "LOSS_RUN 49 gives pslverr");
+    apb_write(LOCKCFG, 32'h0804_2800, error);
+    check(error, "LOCK_CHANGES 0 gives pslverr");
     read_ok(LOCKCFG, value);
     check(value == 32'h0804_2808, $sformatf("refused LOCKCFG writes change nothing, read 0x%h", value));
 

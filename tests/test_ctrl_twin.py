@@ -20,9 +20,12 @@ TRK_STEP = 2.4e-5
 class Plant:
     """Feedback phase in reference cycles, from the codes the controller drives."""
 
-    def __init__(self, offset, seed):
+    def __init__(self, offset, seed, mid_cycle=False):
         self.offset = offset
-        self.phase = 0.3
+        # locks with the feedback edges half a cycle from the reference's rising edges, where the
+        # monitor's count is never ambiguous, in place of on them
+        self.mid_cycle = mid_cycle
+        self.phase = 0.49 if mid_cycle else 0.3
         self.random = random.Random(seed)
         self.noise = 0.02
         self.extra = 0.0
@@ -38,7 +41,7 @@ class Plant:
         self.phase += ratio
         edges = int(self.phase) - int(old)
         lead = self.phase - int(self.phase)
-        early = lead < 0.5
+        early = lead >= 0.5 if self.mid_cycle else lead < 0.5
         if self.random.random() < self.noise:
             early = not early
         return int(early), min(edges, 3)
@@ -215,6 +218,69 @@ def test_acquisition_misses_and_band_search_failure_match_the_rtl(tmp_path):
     assert max(line[6] for line in expected) == 1
     assert ctrl.FAIL in {line[11] for line in expected}
     replay(stimulus, expected, "misses", parameters, tmp_path)
+
+
+def test_lock_on_a_run_past_the_count_saturation_matches_the_rtl(tmp_path):
+    # LOCK_CHANGES of zero, which only the reset parameter can set now, lets a stuck detector lock.
+    # The detector sticks through manual mode until the run count saturates at 1,023, and the
+    # warm start that follows must lose lock at the first locked edge.
+    parameters = {"CTRL_RESET": ctrl.ctrl_word(mode=2), "GAINS_RESET": ctrl.gains_word(gear1_cycles=0),
+                  "LOCKCFG_RESET": ctrl.LOCKCFG_DEFAULT & ~0x3F, "BIAS_CYCLES": 20}
+    twin = ctrl.Ctrl(**parameters)
+    stimulus = Stimulus(twin)
+    expected = []
+    runs = []
+    for n in range(2400):
+        if n == 1400:
+            stimulus.queue_write(ctrl.CTRL, ctrl.ctrl_word(mode=1))
+        stimulus.cycle(1, 1, 0 if n < 2 else 1)
+        expected.append(snapshot(twin))
+        runs.append(twin.lock.run)
+    locked = [line[5] for line in expected]
+    rises = [n for n in range(1, len(locked)) if locked[n] and not locked[n - 1]]
+    assert max(runs[:1400]) == 1023 and rises
+    assert all(locked[n + 1] == 0 for n in rises) and twin.losses == len(rises)
+    replay(stimulus, expected, "saturated", parameters, tmp_path)
+
+
+@pytest.mark.parametrize("acq, trk, ramp", [(64, 48, -5e-8), (0, 14, 5e-8)])
+def test_calibration_at_a_rail_waits_until_its_step_fits_and_matches_the_rtl(acq, trk, ramp, tmp_path):
+    # Locked at an acquisition rail with I where the one step that the rail leaves would take I
+    # past its own rail. A drift then moves I toward the middle, and stops when calibration starts.
+    parameters = {"CTRL_RESET": ctrl.ctrl_word(mode=1), "PRESET_RESET": ctrl.preset_word(40, acq, trk),
+                  "BIAS_CYCLES": 20}
+    twin = ctrl.Ctrl(**parameters)
+    plant = Plant(ACQ_STEP * (acq - 32) + TRK_STEP * (trk + 0.5 - 32), seed=9, mid_cycle=True)
+    stimulus = Stimulus(twin)
+    expected = []
+    states = []
+    integrals = []
+    for n in range(20000):
+        plant.ramp = ramp if twin.locked and twin.state == ctrl.TRACK2 and not twin.cal_done else 0.0
+        integrals.append(twin.integral)
+        early, edges = plant.advance(twin)
+        stimulus.cycle(early, edges, 0 if n < 2 else 1)
+        expected.append(snapshot(twin))
+        states.append(twin.state)
+        if twin.cal_done and len(states) > states.index(ctrl.CALIBRATE) + 3000:
+            break
+    locked = [line[5] for line in expected]
+    first_lock = locked.index(1)
+    entered = states.index(ctrl.CALIBRATE)
+    assert twin.cal_done and twin.losses == 0 and all(locked[first_lock:])
+
+    # integrals[n] is I before edge n, on which the step into CALIBRATE was decided
+    if acq == 64:
+        fits = [value + ctrl.RATIO_DEFAULT <= ctrl.INTEGRAL_TOP for value in integrals]
+    else:
+        fits = [value >= ctrl.RATIO_DEFAULT for value in integrals]
+    assert fits[entered] and not any(fits[first_lock:entered])
+    assert entered - first_lock > 1000 and all(state == ctrl.TRACK2 for state in states[first_lock:entered])
+
+    # the one ratio measured away from the rail is the plant's, 27.5 tracking steps
+    measured = twin.ratio_down if acq == 64 else twin.ratio_up
+    assert abs(measured / ctrl.ONE - ACQ_STEP / TRK_STEP) < 1.0
+    replay(stimulus, expected, f"rail_{acq}", parameters, tmp_path)
 
 
 def test_random_traffic_matches_the_rtl(tmp_path):
@@ -429,12 +495,19 @@ def test_bus_errors():
     assert ctrl.Ctrl.bus_error(ctrl.STATUS, 1)
     assert not ctrl.Ctrl.bus_error(ctrl.STATUS, 0)
     assert not ctrl.Ctrl.bus_error(ctrl.SEARCH_REG, 1)
-    # LOSS_RUN is refused outside 24 to 48, on writes only
+    # LOSS_RUN is refused below its reset value of 40 and above 48, on writes only
+    assert ctrl.LOSS_RUN_LOW == ctrl.LOSS_RUN_DEFAULT == (ctrl.LOCKCFG_DEFAULT >> 8) & 0x3F == 40
     assert not ctrl.Ctrl.bus_error(ctrl.LOCKCFG, 1, ctrl.LOCKCFG_DEFAULT)
-    for run, refused in ((23, True), (24, False), (48, False), (49, True), (0, True)):
+    for run, refused in ((39, True), (40, False), (48, False), (49, True), (24, True), (0, True)):
         word = (ctrl.LOCKCFG_DEFAULT & ~(0x3F << 8)) | (run << 8)
         assert ctrl.Ctrl.bus_error(ctrl.LOCKCFG, 1, word) == refused
         assert not ctrl.Ctrl.bus_error(ctrl.LOCKCFG, 0, word)
+    # and so is LOCK_CHANGES of zero
+    for changes, refused in ((0, True), (1, False), (63, False)):
+        word = (ctrl.LOCKCFG_DEFAULT & ~0x3F) | changes
+        assert ctrl.Ctrl.bus_error(ctrl.LOCKCFG, 1, word) == refused
+        assert not ctrl.Ctrl.bus_error(ctrl.LOCKCFG, 0, word)
+    assert not ctrl.Ctrl.bus_error(ctrl.GAINS, 1, ctrl.LOCKCFG_DEFAULT & ~0x3F)
 
 
 def test_a_garbled_stimulus_fails(tmp_path):
@@ -488,8 +561,20 @@ def equal_decisions_to_loss(level, config=ctrl.LOCKCFG_DEFAULT):
 @pytest.mark.parametrize("level", [0, 1])
 def test_one_sided_test_fires_on_the_640th_equal_decision(level):
     assert equal_decisions_to_loss(level) == 16 * ctrl.LOSS_RUN_DEFAULT == 640
-    shorter = (ctrl.LOCKCFG_DEFAULT & ~(0x3F << 8)) | (ctrl.LOSS_RUN_LOW << 8)
-    assert equal_decisions_to_loss(level, shorter) == 384
+    longest = (ctrl.LOCKCFG_DEFAULT & ~(0x3F << 8)) | (ctrl.LOSS_RUN_HIGH << 8)
+    assert equal_decisions_to_loss(level, longest) == 768
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_one_sided_test_holds_at_the_saturated_run(level):
+    lock = LockDetect()
+    for n in range(1500):
+        lock.decide(level, 32, ctrl.LOCKCFG_DEFAULT)
+        assert lock.one_sided == (n >= 639)
+        lock.commit(level, 0, 0, 0)
+    assert lock.run == 1023
+    lock.decide(1 - level, 32, ctrl.LOCKCFG_DEFAULT)
+    assert not lock.one_sided
 
 
 def test_a_sign_change_restarts_the_run_and_a_change_of_state_does_not():
