@@ -29,12 +29,17 @@ CASES = [
     ("relock", 2),
     ("mean_code", 2),
     ("monitor_detect", 8),
-    ("stuck_detector", 8),
+    ("stuck_detector", 9),
     ("frequency_loss", 7),
-    ("calibration_rail", 2),
+    ("calibration_rail", 19),
     ("twin_closed_loop", 2),
     ("temperature_ramp", 2),
 ]
+# Simulations built, by their lanes. A case runs on the smallest that holds its lanes, and the lanes
+# that it leaves out are held in reset with their clocks stopped, which costs the simulator little.
+# The two-lane simulation runs the ramp, and the 64-lane one the cold start and every case of more
+# than two lanes, so that no build is paid for a case of a few seconds.
+BUILDS = (2, 64)
 # The ramp steps 800,000 reference cycles on two lanes, more than twice the lane cycles of all the others
 # together, so it runs in two parts, a lane each, and starts first with the 64-lane cold start after it.
 PARTS = {"temperature_ramp": 2}
@@ -73,6 +78,14 @@ def sources():
 
 def build_folder(folder, lanes):
     return folder / f"build_{lanes}"
+
+
+def build_for(lanes):
+    """The lanes of the simulation that a case of this many lanes runs on."""
+    fits = [width for width in BUILDS if width >= lanes]
+    if lanes < 1 or not fits:
+        raise ValueError(f"no simulation holds a case of {lanes} lanes")
+    return fits[0]
 
 
 def build_icarus(folder, lanes):
@@ -202,14 +215,14 @@ def run_case(folder, simulator, name, lanes, part=None):
     case_folder = folder / label
     case_folder.mkdir(parents=True, exist_ok=True)
     (results / f"{label}.json").unlink(missing_ok=True)
-    environment = {"LOGIC_RESULTS": str(results), **QUICK_IMPORTS, **ONE_THREAD}
+    environment = {"LOGIC_RESULTS": str(results), "LOGIC_LANES": str(lanes), **QUICK_IMPORTS, **ONE_THREAD}
     if part is not None:
         environment["LOGIC_PART"] = str(part)
     plusargs = VERILATOR_PLUSARGS if simulator == "verilator" else []
     started = time.monotonic()
     try:
         runner.test(test_module="logic_cases", hdl_toplevel="logic_top", hdl_toplevel_lang="verilog",
-                    testcase=name, build_dir=build_folder(folder, lanes), test_dir=case_folder, seed=1,
+                    testcase=name, build_dir=build_folder(folder, build_for(lanes)), test_dir=case_folder, seed=1,
                     plusargs=plusargs, log_file=case_folder / "sim.log", extra_env=environment)
     except SystemExit as error:
         raise RuntimeError(f"simulator exited with {error.code}, see {case_folder / 'sim.log'}") from None
@@ -354,16 +367,16 @@ def main(argv=None):
 
     # longest first, each build just before the first case that needs it; the report keeps the order of CASES
     order = sorted(cases, key=lambda item: FIRST.index(item[0]) if item[0] in FIRST else len(FIRST))
-    lane_counts = list(dict.fromkeys(lanes for _, lanes in order))
+    lane_counts = list(dict.fromkeys(build_for(lanes) for _, lanes in order))
     builds = build_jobs(folder, simulator, lane_counts)
     finals = {key[1]: (key, function, needs) for key, function, needs in builds if key[0] == "build"}
     jobs = [job for job in builds if job[0][0] != "build"]
     for name, lanes in order:
-        if lanes in finals:
-            jobs.append(finals.pop(lanes))
+        if build_for(lanes) in finals:
+            jobs.append(finals.pop(build_for(lanes)))
         for part in parts(name):
             jobs.append(((name, part), lambda _, name=name, lanes=lanes, part=part:
-                         run_case(folder, simulator, name, lanes, part), [("build", lanes)]))
+                         run_case(folder, simulator, name, lanes, part), [("build", build_for(lanes))]))
     outcome = run_jobs(jobs, WORKERS)
     steps = [(key, seconds, error) for key, (_, error, seconds) in outcome.items()
              if key[0] in ("verilate", "runtime", "build")]

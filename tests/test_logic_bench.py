@@ -156,6 +156,24 @@ def test_offset_puts_the_target_on_the_codes():
     assert dco.frequency(40, 32, 32.5) == pytest.approx((dco.frequency(40, 32, 32) + dco.frequency(40, 32, 33)) / 2)
 
 
+def test_lock_point_inverts_the_offset():
+    dco = lm.Dco(linear_params())
+    for trk in (8.5, 32.0, 55.25):
+        assert dco.lock_point(40, 32, dco.offset(40, 32, trk)) == pytest.approx(trk)
+    # one acquisition step up lowers the frequency by 1.7 MHz, which 28.33 tracking codes less make up
+    assert dco.lock_point(40, 33, dco.offset(40, 32, 40.5)) == pytest.approx(40.5 - 1.7e6 / 60e3)
+    assert dco.lock_point(40, 31, dco.offset(40, 32, 10.0)) == pytest.approx(10.0 + 1.7e6 / 60e3)
+    # a DCO 120 kHz faster needs two tracking codes more
+    assert dco.lock_point(40, 32, dco.offset(40, 32, 20.0) + 120e3) == pytest.approx(22.0)
+
+
+@pytest.mark.parametrize("trk", [-0.5, 64.5])
+def test_lock_point_beyond_the_tracking_bank_fails(trk):
+    dco = lm.Dco(linear_params())
+    with pytest.raises(ValueError):
+        dco.lock_point(40, 32, dco.offset(40, 32, 32.0) - trk * 60e3 + 32.0 * 60e3)
+
+
 # results and report lines
 
 def case_result(tmp_path, **changes):

@@ -17,7 +17,7 @@ TEMP = 27.0
 SEED = 7
 
 SETTLE, ACQUIRE, TRACK1, TRACK2 = twin_model.SETTLE, twin_model.ACQUIRE, twin_model.TRACK1, twin_model.TRACK2
-CALIBRATE = twin_model.CALIBRATE
+CALIBRATE, RECENTRE = twin_model.CALIBRATE, twin_model.RECENTRE
 
 LOCK_LIMIT = 8000                     # 100 us
 MONITOR_LIMIT = 800                   # 10 us
@@ -560,7 +560,12 @@ async def monitor_detect(bench):
     bench.checks.figures["false_flags"] = flags
 
 
-# 7b. a detector stuck high or low in lock, in gear 2 and during calibration
+# 7b. a detector stuck high or low in lock, in gear 2, during calibration and before a re-centring
+
+# the stuck detector raises I at KI, so a stick this close below a re-centring's threshold
+# crosses it within 16 cycles
+RECENTRE_LEAD = ONE // 16
+
 
 @case
 async def stuck_detector(bench):
@@ -571,29 +576,50 @@ async def stuck_detector(bench):
     plan = [(2000, 1, "high in gear 2"), (2000, 0, "low in gear 2"),
             (200, 1, "high early in the first calibration step"), (200, 0, "low early in the first calibration step"),
             (700, 1, "high late in the first calibration step"), (700, 0, "low late in the first calibration step"),
-            (1000, 1, "high in the second calibration step"), (1000, 0, "low in the second calibration step")]
+            (1000, 1, "high in the second calibration step"), (1000, 0, "low in the second calibration step"),
+            (None, 1, "high just before a re-centring")]
     plan = plan[:lanes]
-    offset = dco.offset(40, 32, 32)
-    plants = Plants(params, lanes, 2e-12 * np.arange(lanes), offset, seed=SEED)
-    bench.watch = ("state",)
+    # The last lane locks high in the tracking bank, and after its calibration its DCO drifts up
+    # until I comes within RECENTRE_LEAD of the threshold of an upward re-centring.
+    presets = [(40, 32, 32) if delay is not None else (40, 32, 44) for delay, _, _ in plan]
+    offsets = [dco.offset(pvt, acq, trk + (0 if trk == 32 else 0.5)) for pvt, acq, trk in presets]
+    plants = Plants(params, lanes, 2e-12 * np.arange(lanes), offsets, seed=SEED)
+    bench.watch = ("state", "cal_done", "integral", "window_half")
     await bench.reset(plants)
-    await warm_start(bench, [(40, 32, 32)] * lanes, cal_en=1)
+    await warm_start(bench, presets, cal_en=1)
     locked_at = [None] * lanes
     stuck_at = [None] * lanes
+    drift = list(offsets)
 
     # From its stick on, a lane's detector gives one level whatever the phase.
     def stick(bench):
         now = bench.since_release()
+        internal = bench.internal
         for lane, pin in enumerate(bench.pins):
             if locked_at[lane] is None and pin.locked:
                 locked_at[lane] = now
-            if locked_at[lane] is not None and stuck_at[lane] is None and now - locked_at[lane] >= plan[lane][0]:
-                stuck_at[lane] = now
-                bench.stuck[lane] = plan[lane][1]
+            if locked_at[lane] is None or stuck_at[lane] is not None:
+                continue
+            delay, level, _ = plan[lane]
+            if delay is None:
+                if not internal["cal_done"][lane][-1] or internal["state"][lane][-1] != TRACK2:
+                    continue
+                threshold = (33 + internal["window_half"][lane][-1]) * ONE
+                if internal["integral"][lane][-1] < threshold - RECENTRE_LEAD:
+                    drift[lane] += WAIT_DRIFT_HZ
+                    plants.set_offset(lane, drift[lane])
+                    continue
+            elif now - locked_at[lane] < delay:
+                continue
+            stuck_at[lane] = now
+            bench.stuck[lane] = level
 
     bench.hooks.append(stick)
-    await bench.run(6000 + max(delay for delay, _, _ in plan),
-                    until=lambda bench: all(at is not None for at in stuck_at))
+    await bench.run(6000, until=lambda bench: all(at is not None for at in locked_at))
+    for lane, (_, _, where) in enumerate(plan):
+        bench.checks.check(f"locked after the warm start, lane {lane} stuck {where}", locked_at[lane] is not None)
+    end_if_failed(bench, "a lane did not lock after its warm start")
+    await bench.run(8000, until=lambda bench: all(at is not None for at in stuck_at))
     await bench.run(LOSS_LIMIT + 100)
     bench.hooks.remove(stick)
 
@@ -606,13 +632,17 @@ async def stuck_detector(bench):
                                   at is not None and trace["locked"][lane][at - 1] == 1):
             worst = float("inf")
             continue
-        expected = TRACK2 if "gear 2" in where else CALIBRATE
+        expected = CALIBRATE if "calibration" in where else TRACK2
         bench.checks.check(f"stuck in the intended state, {label}", states[lane][at - 1] == expected,
                            f"state {twin_model.STATE_NAMES[states[lane][at - 1]]}")
         # entry k of the trace follows edge k + 1, so the fall is counted from the stick's own cycle
         fall = detection_cycles([1 - value for value in trace["locked"][lane]], at - 1)
         bench.checks.check(f"locked falls within 10 us, {label}", fall is not None and fall <= LOSS_LIMIT,
                            f"{fall} cycles")
+        if delay is None:
+            path = states[lane][at - 1:at - 1 + (fall or LOSS_LIMIT)]
+            bench.checks.check(f"re-centred between the stick and the fall, {label}", RECENTRE in path,
+                               f"states {sorted(set(twin_model.STATE_NAMES[value] for value in path))}")
         worst = max(worst, fall if fall is not None else float("inf"))
         bench.checks.figures[f"stuck_cycles_{lane}"] = fall if fall is not None else float("inf")
     bench.checks.figures["stuck_detect_us_worst"] = worst * T_REF_US
@@ -654,40 +684,118 @@ async def frequency_loss(bench):
     bench.checks.figures["false_flags"] = flags
 
 
-# 7d. ratio calibration entered at each acquisition rail
+# 7d. ratio calibration entered at each acquisition rail and away from them
+
+# Lock points (acquisition code, I) at which calibration is first asked for. At a rail the only
+# step that moves the bank leaves the rail, and it fits only where I moved by the register's
+# ratio stays four codes inside 0 to 64. The next eight lanes must wait, and the first two
+# lie within a code of their step's threshold.
+CALIBRATION_STARTS = ([(64, 32.5), (0, 31.5)] + [(64, value) for value in (44.0, 48.0, 52.0, 55.5)]
+                      + [(0, value) for value in (8.5, 12.0, 16.0, 20.0)]
+                      + [(32, whole + 0.5) for whole in range(28, 37)])
+# a waiting lane's DCO drifts toward the middle of the tracking bank until calibration starts
+WAIT_DRIFT_HZ = 150.0
+
+
+def step_fits(acq, integral, ratio):
+    """Whether a calibration step away from an acquisition rail keeps I, in
+    1/1024 code, four codes inside 0 to 64 with the register's ratio."""
+    if acq == 64:
+        return integral + ratio + twin_model.RAIL_ROOM <= 0xFFFF
+    if acq == 0:
+        return integral >= ratio + twin_model.RAIL_ROOM
+    raise ValueError(f"acquisition code {acq} is no rail")
+
 
 @case
 async def calibration_rail(bench):
     params = load_params()
     dco = Dco(params)
     lanes = bench.lanes
-    # at the top rail the plain rule would step up first, at the bottom one down first
-    starts = [(64, 32.5), (0, 31.5)][:lanes]
+    starts = CALIBRATION_STARTS[:lanes]
+    ratio = twin_model.RATIO_DEFAULT
+    presets = [(40, acq, int(integral)) for acq, integral in starts]
     offsets = [dco.offset(40, acq, integral) for acq, integral in starts]
-    plants = Plants(params, lanes, 1e-12 * np.arange(lanes), offsets, seed=SEED)
-    bench.watch = ("cal_done",)
+    waiting = [acq in (0, 64) and not step_fits(acq, int(integral * ONE), ratio) for acq, integral in starts]
+
+    # Until the warm start loads a lane's presets, its DCO is centred on the codes of the bias
+    # settle, so that the lane enters gear 1 with the phase it started with. A DCO 32
+    # acquisition steps off through the settle slips cycles and leaves an arbitrary phase,
+    # which gear 1 then pulls in with swings of I that can reach its rail near a bank's end.
+    settle = dco.offset(40, 32, 32)
+    plants = Plants(params, lanes, 1e-12 * np.arange(lanes), settle, seed=SEED)
+    bench.watch = ("cal_done", "state", "integral")
     await bench.reset(plants)
-    await warm_start(bench, [(40, acq, int(integral)) for acq, integral in starts], cal_en=1, recentre_en=0)
 
-    def done(bench):
-        return all(trace and trace[-1] for trace in bench.internal["cal_done"])
+    # each waiting lane drifts from its lock until it enters calibration, and holds from there
+    drift = list(offsets)
+    loaded = [False] * lanes
+    entered = [None] * lanes
 
-    await bench.run(12000, until=done)
-    await bench.run(100)
-    trace = bench.trace
+    def follow(bench, pins):
+        now = bench.since_release()
+        for lane, pin in enumerate(pins):
+            state = bench.internal["state"][lane]
+            if entered[lane] is None and state and state[-1] == CALIBRATE:
+                entered[lane] = now
+            if waiting[lane] and entered[lane] is None and pin.locked:
+                drift[lane] += WAIT_DRIFT_HZ if starts[lane][0] == 0 else -WAIT_DRIFT_HZ
+            loaded[lane] = loaded[lane] or (pin.pvt, pin.acq, pin.trk) == presets[lane]
+            plants.set_offset(lane, drift[lane] if loaded[lane] else settle)
+
+    bench.adjust = follow
+    await warm_start(bench, presets, cal_en=1, recentre_en=1)
+
+    calibrated = Calibrated(lanes)
+    await bench.run(6000, until=all_locked)
     for lane, (acq, integral) in enumerate(starts):
-        away = -1 if acq == 64 else 1
+        bench.checks.check(f"locked after the warm start, lane {lane} acquisition code {acq}, I {integral}",
+                           any(bench.trace["locked"][lane]))
+    end_if_failed(bench, "a lane did not lock after its warm start")
+    await bench.run(18000, until=lambda bench: calibrated(bench) and calibrated.lasted(bench, AFTER_CALIBRATION))
+    bench.adjust = None
+
+    trace, internal = bench.trace, bench.internal
+    for lane, (acq, integral) in enumerate(starts):
         label = f"lane {lane} acquisition code {acq}, I {integral}"
         locked_at = first(trace["locked"][lane])
-        finished = first(bench.internal["cal_done"][lane])
-        bench.checks.check(f"calibration done, {label}", finished is not None)
+        done = calibrated.at[lane]
+        bench.checks.check(f"calibrated and followed {AFTER_CALIBRATION} cycles more, {label}",
+                           done is not None and bench.since_release() - done >= AFTER_CALIBRATION,
+                           f"calibration done at {done}, run ended at {bench.since_release()}")
         bench.checks.check(f"locked held through calibration, {label}", held_from(trace["locked"][lane], locked_at),
                            f"locked at {locked_at}, dropped at {first(trace['locked'][lane], locked_at or 0, 0)}")
-        codes = trace["acq"][lane][locked_at or 0:]
+        states = internal["state"][lane]
+        entry = first(states, locked_at or 0, CALIBRATE)
+        if not bench.checks.check(f"calibration entered after lock, {label}", locked_at is not None and entry is not None):
+            continue
+
+        # trace entry k follows edge k + 1, so entry - 1 holds I before the edge that decided the step
+        before = internal["integral"][lane][entry - 1]
+        code = trace["acq"][lane][entry - 1]
+        if acq in (0, 64):
+            away = -1 if acq == 64 else 1
+            fits = [step_fits(acq, value, ratio) for value in internal["integral"][lane][locked_at:entry]]
+            bench.checks.check(f"calibration waited in gear 2 until its step fitted, {label}",
+                               code == acq and fits[-1] and not any(fits[:-1])
+                               and all(value == TRACK2 for value in states[locked_at + 1:entry]),
+                               f"entered at {entry} at code {code} with I {before / ONE:.3f}, locked at {locked_at}")
+            if waiting[lane]:
+                bench.checks.figures[f"wait_cycles_{lane}"] = entry - locked_at
+        else:
+            away = 1 if before >> 10 >= 32 else -1
+        codes = trace["acq"][lane][entry - 1:]
         moves = [codes[k] - codes[k - 1] for k in range(1, len(codes)) if codes[k] != codes[k - 1]]
-        bench.checks.check(f"first step away from the rail and back, {label}", moves == [away, -away],
+        bench.checks.check(f"first step {'up' if away > 0 else 'down'} and back, {label}", moves == [away, -away],
                            f"steps {moves}")
-        await check_ratios(bench, lane, label, finished is not None, plant_ratios(dco, acq, integral, away > 0))
+
+        # the plant's ratios about the lock point of the drift's end
+        try:
+            ratios = plant_ratios(dco, code, dco.lock_point(40, code, plants.offset(lane)), away > 0)
+        except ValueError as error:
+            bench.checks.check(f"calibrated about a lock point inside the tracking bank, {label}", False, str(error))
+            continue
+        await check_ratios(bench, lane, label, done is not None, ratios)
     bench.checks.figures["false_flags"] = sum(false_flags(bench, lane) for lane in range(lanes))
 
 
@@ -831,6 +939,7 @@ RW = {"CTRL": (0x00, 0x99, 0xFF), "GAINS": (0x04, 0x0800_328D, 0x0FFF_FFFF),
       "PRESET": (0x08, 0x0020_2028, 0x007F_7F7F), "RECENTRE": (0x0C, 0x7000_7000, 0xFFFF_FFFF),
       "LOCKCFG": (0x10, 0x0804_2808, 0x3F0F_3F3F), "SEARCH": (0x14, 0x2E, 0xFF)}
 LOSS_RUN_FIELD = 0x3F << 8
+LOCK_CHANGES_FIELD = 0x3F
 RO = {"STATUS": 0x18, "CODES": 0x1C, "FREQ_ERR": 0x20, "MONITOR": 0x24, "INTEGRAL": 0x28}
 
 
@@ -858,21 +967,25 @@ async def registers(bench):
         for pattern in (0xFFFF_FFFF, 0x0000_0000, 0xA5A5_A5A5, 0x5A5A_5A5A):
             value = pattern & ~0x101 if name == "CTRL" else pattern
             if name == "LOCKCFG":
-                # LOSS_RUN at each end of its range, 24 and 48, in place of the pattern's bits
+                # LOSS_RUN at each end of its range, 40 and 48, in place of the pattern's bits, and
+                # LOCK_CHANGES of 1 in place of a zero
                 value = (value & ~LOSS_RUN_FIELD) | ((twin_model.LOSS_RUN_LOW if pattern & 0x100 else
                                                       twin_model.LOSS_RUN_HIGH) << 8)
+                value |= 0 if value & LOCK_CHANGES_FIELD else 1
             error = (await bench.write(address, value))[0]
             read, read_error = await bench.read(address)
             checks.check(f"{name} holds {value:#010x}", not error and not read_error and read == value & mask,
                          f"read {read:#010x}")
         await bench.write(address, reset & ~1 if name == "CTRL" else reset)
 
-    # LOSS_RUN outside its range is refused and changes nothing
-    for run in (twin_model.LOSS_RUN_LOW - 1, twin_model.LOSS_RUN_HIGH + 1, 0, 63):
-        value = (RW["LOCKCFG"][1] & ~LOSS_RUN_FIELD) | run << 8
+    # LOSS_RUN outside its range and LOCK_CHANGES of zero are refused and change nothing
+    refused = [(f"LOSS_RUN {run}", (RW["LOCKCFG"][1] & ~LOSS_RUN_FIELD) | run << 8)
+               for run in (twin_model.LOSS_RUN_LOW - 1, twin_model.LOSS_RUN_HIGH + 1, 24, 0, 63)]
+    refused.append(("LOCK_CHANGES 0", RW["LOCKCFG"][1] & ~LOCK_CHANGES_FIELD))
+    for what, value in refused:
         error = (await bench.write("LOCKCFG", value))[0]
         read, _ = await bench.read("LOCKCFG")
-        checks.check(f"LOSS_RUN {run} refused with pslverr", error == 1 and read == RW["LOCKCFG"][1],
+        checks.check(f"{what} refused with pslverr", error == 1 and read == RW["LOCKCFG"][1],
                      f"error {error}, read {read:#010x}")
 
     # read-only registers refuse writes

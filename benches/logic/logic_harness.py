@@ -9,7 +9,7 @@ import numpy as np
 from cocotb import simulator
 from cocotb.triggers import FallingEdge, ReadWrite, RisingEdge, Timer
 
-from logic_measure import T_REF_PS, Checks, PinError, Pins, decode_bus, edge_delays, pvt_code, thermometer_code
+from logic_measure import PINS_WIDTH, T_REF_PS, Checks, PinError, Pins, decode_bus, edge_delays, pvt_code, thermometer_code
 
 ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
@@ -55,6 +55,14 @@ def case_part():
     """The part of a case that runs in several simulators, or None."""
     part = os.environ.get("LOGIC_PART")
     return None if part is None else int(part)
+
+
+def case_lanes(width):
+    """The lanes that a case uses, the first of the simulation's width."""
+    lanes = int(os.environ.get("LOGIC_LANES", width))
+    if not 1 <= lanes <= width:
+        raise ValueError(f"a case of {lanes} lanes does not fit a simulation of {width}")
+    return lanes
 
 
 def case_name(name):
@@ -104,6 +112,9 @@ class Plants:
         else:
             self.singles[lane].offset_single = float(value)
 
+    def offset(self, lane):
+        return float(self.plant.offset[lane]) if self.vector else self.singles[lane].offset_single
+
     def step(self, pvt, acq, trk, temp):
         """Advance one reference cycle. Returns, a lane each, the detector
         sample at the next edge, the feedback edge times and the frequency."""
@@ -128,7 +139,8 @@ class Plants:
 class Bench:
     def __init__(self, dut, case):
         self.dut = dut
-        self.lanes = len(dut.sample)
+        self.width = len(dut.sample)
+        self.lanes = case_lanes(self.width)
         self.checks = Checks(case)
         self.plant = None
         self.stimulus = None
@@ -215,6 +227,8 @@ class Bench:
                      "fb_count", "fb_delay", "fb_width", "rst_n", "wake", "apply"):
             getattr(dut, name).value = 0
         self.written = dict.fromkeys(self.inputs, 0)
+        dut.live.value = (1 << self.lanes) - 1
+        self._apply()
         await Timer(T_REF_PS // 4, unit="ps")
 
     def _apply(self):
@@ -230,11 +244,14 @@ class Bench:
         self._apply()
 
     def park(self, lanes):
-        """Holds the given lanes in reset from the next edge on, and stops
-        their plants, so that a case can follow its other lanes alone."""
+        """Holds the given lanes in reset from the next edge on, stops their
+        clocks from the edge after and their plants, so that a case can follow
+        its other lanes alone."""
         for lane in lanes:
             self.plant.park(lane)
-        self.dut.rst_n.value = sum(1 << lane for lane in range(self.lanes) if lane not in lanes)
+        kept = sum(1 << lane for lane in range(self.lanes) if lane not in lanes)
+        self.dut.rst_n.value = kept
+        self.dut.live.value = kept
         self._apply()
 
     async def reset(self, plant=None, cycles=RESET_CYCLES):
@@ -270,6 +287,8 @@ class Bench:
 
     def _read_pins(self):
         text = self.pins_handle.get_signal_val_binstr()
+        if self.width != self.lanes:
+            text = text[-PINS_WIDTH * self.lanes:]
         self.digest.update(text.encode())
         self.read_cycles += 1
         pins = self.decoded_bus.get(text)

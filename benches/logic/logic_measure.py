@@ -190,6 +190,17 @@ class Dco:
                 return abs(code + (high - goal) / (high - low) - integral)
         raise ValueError(f"{goal / 1e6:.3f} MHz lies outside the tracking bank at acquisition code {acq_to}")
 
+    def lock_point(self, pvt, acq, offset, temp=27.0):
+        """The mean tracking code that brings the DCO with this offset to the
+        target at acquisition code acq."""
+        goal = F_TARGET - offset
+        values = [self.frequency(pvt, acq, code, temp) for code in range(65)]
+        for code in range(64):
+            high, low = values[code], values[code + 1]
+            if low <= goal <= high and high > low:
+                return code + (high - goal) / (high - low)
+        raise ValueError(f"{goal / 1e6:.3f} MHz lies outside the tracking bank at acquisition code {acq}")
+
     def pvt_step(self, pvt=40, temp=27.0):
         dco = self.params.dco
         return float((dco.frequency(pvt - 1, 32, 32, temp) - dco.frequency(pvt + 1, 32, 32, temp)) / 2)

@@ -18,6 +18,7 @@ module logic_top #(
     input  logic [7:0]            apb_lane,
     input  logic                  wake,      // raised by the testbench to resume its test
     input  logic [31:0]           apply,     // counted up by the testbench after it drives the bus or rst_n
+    input  logic [LANES-1:0]      live,      // lanes whose controller is clocked
     output logic [31:0]           prdata,
     output logic [LANES-1:0]      pready,
     output logic [LANES-1:0]      pslverr,
@@ -33,6 +34,7 @@ module logic_top #(
   logic             pwrite_applied;
   logic [5:0]       paddr_applied;
   logic [31:0]      pwdata_applied;
+  logic [LANES-1:0] live_applied;
 
   // The controllers see the bus and rst_n through copies taken when apply changes, in the same
   // time step as the testbench's writes. Verilator evaluates again, at every time step, any logic
@@ -45,6 +47,7 @@ module logic_top #(
     pwrite_applied  = pwrite;
     paddr_applied   = paddr;
     pwdata_applied  = pwdata;
+    live_applied    = live;
   end
 
   always_comb begin
@@ -116,8 +119,18 @@ module logic_top #(
     // simulator is spared a pass through the controller at every fall.
     always @(posedge clk_ref) early[lane] <= sample[lane];
 
+    // A lane that the case leaves out has its clock stopped, so that a simulation built for more
+    // lanes than a case uses costs little more than one built for the case alone.
+    logic clk_lane;
+
+    pucon_clock_gate gate_lane (
+        .clk   (clk_ref),
+        .enable(live_applied[lane]),
+        .gated (clk_lane)
+    );
+
     pucon_ctrl ctrl (
-        .clk_ref (clk_ref),
+        .clk_ref (clk_lane),
         .rst_n   (rst_n_applied[lane]),
         .fb_clk  (fb_clk[lane]),
         .early   (early[lane]),
