@@ -65,6 +65,8 @@ CAL_SETTLE, CAL_AVERAGE = 512, 256
 RECENTRE_WINDOW = range(RECENTRE_CYCLES // 2 - 1, RECENTRE_CYCLES - 1)
 CAL_WINDOW = range(CAL_SETTLE - 1, CAL_SETTLE + CAL_AVERAGE - 1)
 CAL_LOW, CAL_HIGH = 4 << 10, 60 << 10
+# a calibration step away from an acquisition rail keeps I this far inside its own range
+RAIL_ROOM = 4 << 10
 
 
 def kp_fields(kp_log2):
@@ -459,12 +461,14 @@ class Ctrl:
 
             if state == TRACK2:
                 count_next = 0 if locked else count + 1
-                # a calibration step must leave I, moved by its ratio, within 0 to 64, tested on
-                # I before this edge
+                # a calibration step must leave I, moved by its ratio, within 0 to 64, and four
+                # codes inside it for a step away from a rail, tested on I before this edge
                 calibrating = locked and cal_en and not self.cal_done
                 if calibrating:
-                    up_fits = self.acq_code < CODE_TOP and self.integral >= ratio_up
-                    down_fits = self.acq_code > 0 and self.integral + ratio_down <= INTEGRAL_TOP
+                    up_fits = self.acq_code < CODE_TOP and self.integral >= ratio_up + (
+                        RAIL_ROOM if self.acq_code == 0 else 0)
+                    down_fits = self.acq_code > 0 and self.integral + ratio_down + (
+                        RAIL_ROOM if self.acq_code == CODE_TOP else 0) <= INTEGRAL_TOP
                     calibrating = up_fits or down_fits
                 if rail or (not locked and count == ACQUIRE_CYCLES - 1) or lost:
                     lose = 1

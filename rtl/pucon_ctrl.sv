@@ -72,6 +72,7 @@ module pucon_ctrl #(
   localparam logic [13:0] CAL_LAST        = 14'd767;
   localparam logic signed [17:0] CAL_LOW  = 18'sd4096;
   localparam logic signed [17:0] CAL_HIGH = 18'sd61440;
+  localparam logic [17:0] RAIL_ROOM = 18'd4096;
   // LOSS_RUN, in 16 cycles: no shorter than the reset value, the only length shown to hold
   // on a locked loop at every corner so far, and short enough that a stuck detector loses
   // lock within 10 us
@@ -392,10 +393,16 @@ module pucon_ctrl #(
   assign moved_carry = step_moves && pending_up;
 
   // Calibration steps only in a direction in which I, moved by that ratio, stays within 0 to 64.
-  // The test takes I before this edge, so that it waits on no adder of the filter.
+  // The test takes I before this edge, so that it waits on no adder of the filter. A step away
+  // from an acquisition rail must also leave I four codes clear of its own rail, because the
+  // ratio register may still hold its reset value, a code or more below the DCO's own ratio at
+  // the ends of the bank.
   logic cal_up_fits, cal_down_fits;
-  assign cal_up_fits   = (acq_code != CODE_TOP) && (integral >= ratio_up);
-  assign cal_down_fits = (acq_code != 7'd0) && !1'((17'(integral) + 17'(ratio_down)) >> 16);
+  logic [17:0] cal_up_need, cal_down_sum;
+  assign cal_up_need   = 18'(ratio_up) + ((acq_code == 7'd0) ? RAIL_ROOM : 18'd0);
+  assign cal_down_sum  = 18'(integral) + 18'(ratio_down) + ((acq_code == CODE_TOP) ? RAIL_ROOM : 18'd0);
+  assign cal_up_fits   = (acq_code != CODE_TOP) && (18'(integral) >= cal_up_need);
+  assign cal_down_fits = (acq_code != 7'd0) && (cal_down_sum < 18'h10000);
 
   // The filter output is the saturated integral plus KP and the sigma-delta accumulator. It is
   // summed for the integral inside its range and at either rail at once, and the integral's own

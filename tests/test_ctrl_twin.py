@@ -271,9 +271,9 @@ def test_calibration_at_a_rail_waits_until_its_step_fits_and_matches_the_rtl(acq
 
     # integrals[n] is I before edge n, on which the step into CALIBRATE was decided
     if acq == 64:
-        fits = [value + ctrl.RATIO_DEFAULT <= ctrl.INTEGRAL_TOP for value in integrals]
+        fits = [value + ctrl.RATIO_DEFAULT + ctrl.RAIL_ROOM <= ctrl.INTEGRAL_TOP for value in integrals]
     else:
-        fits = [value >= ctrl.RATIO_DEFAULT for value in integrals]
+        fits = [value >= ctrl.RATIO_DEFAULT + ctrl.RAIL_ROOM for value in integrals]
     assert fits[entered] and not any(fits[first_lock:entered])
     assert entered - first_lock > 1000 and all(state == ctrl.TRACK2 for state in states[first_lock:entered])
 
