@@ -274,23 +274,42 @@ preset 40% low or high is still corrected at its first step.
 Ratio calibration
 -----------------
 
-When ``locked`` is first asserted after a start and CAL_EN is set, the
-controller enters CALIBRATE. It steps the acquisition code up first when
-``floor(I)`` is 32 or more and down first otherwise, moving I by the current
-ratio of that direction in the same cycle, as re-centring does. At an
-acquisition rail the first step goes away from the rail whatever
-``floor(I)``, and I moves by a ratio only in a cycle in which the bank code
-moves. After 512
-cycles of settling, I is averaged over 256 cycles, and the change from I
-just before the step is written to RATIO_UP or RATIO_DOWN when it lies
-between 4 and 60 codes. The acquisition code is then stepped back the other
-way and the other ratio is measured the same way. Calibration runs in gear 1
-with the rail test of the lock detector held, so ``locked`` stays asserted
-while a step takes the tracking code near a rail, and re-centring waits until
-it ends. The one-sided test and the monitor stay live, so a stuck detector
-or a slip during calibration still loses lock. CAL_DONE is set at the
-end and cleared by the next start. A write to RECENTRE in the cycle that
-stores a measurement takes precedence.
+Once ``locked`` is asserted after a start and CAL_EN is set, the controller
+enters CALIBRATE at the first edge in gear 2 where a step fits. A step fits
+when I, moved by the ratio of its direction, stays within 0 to 64: a step up
+needs an acquisition code below 64 and I of at least RATIO_UP, and a step
+down a code above 0 and I + RATIO_DOWN below 64. The test takes I as it
+stood before the deciding edge. The first step goes up when ``floor(I)`` is
+32 or more and down otherwise, unless only the other direction fits, and I
+moves by the current ratio of that direction in the same cycle, as
+re-centring does. I moves by a ratio only in a cycle in which the bank code
+moves. After 512 cycles of settling, I is averaged over 256 cycles, and the
+change from I just before the step is written to RATIO_UP or RATIO_DOWN when
+it lies between 4 and 60 codes. The acquisition code is then stepped back
+the other way and the other ratio is measured the same way. The step back
+returns to the code of the first measurement, so it needs no test.
+
+While both ratios are at most 32, one direction always fits away from the
+acquisition rails. At a rail only the step away from it moves the bank, and
+that step must also leave I four codes inside its range, because until the
+first calibration the ratio register holds its reset value of 28, while the
+DCO's own ratio at code 0 of the typical model is 29.2. Where the step does
+not fit (I above 32 at code 64, or below 32 at code 0, with ratios of 28)
+the controller stays in TRACK2, locked and with re-centring live. It
+calibrates at the first edge where drift has brought I to a point where the
+step fits, which comes before a re-centring would leave the rail. A step
+that took I past its own rail would leave gear 1 short of the frequency that
+the new code needs, and ``locked`` would fall on the one-sided test (the
+note "pucon_ctrl: ratio calibration clamped the integral at an acquisition
+rail"). With a ratio above 32 neither direction may fit away from the rails,
+and calibration waits the same way.
+
+Calibration runs in gear 1 with the rail test of the lock detector held, so
+``locked`` stays asserted while a step takes the tracking code near a rail,
+and re-centring waits until it ends. The one-sided test and the monitor stay
+live, so a stuck detector or a slip during calibration still loses lock.
+CAL_DONE is set at the end and cleared by the next start. A write to
+RECENTRE in the cycle that stores a measurement takes precedence.
 
 Lock detector
 -------------
@@ -304,7 +323,9 @@ consecutive good window (4 windows, 256 cycles).
 
 The one-sided test counts the decisions of one sign in a row. The count runs
 in every state and is not cleared by a change of state, so a detector that
-sticks across a re-centring or a calibration step is still caught. While
+sticks across a re-centring or a calibration step is still caught. The count
+saturates at 1,023, and its comparison with the test's length keeps the
+carry, so a saturated count still fails the test. While
 ``locked`` is asserted, LOSS_RUN × 16 equal decisions in a row (640 by
 default) lose lock in TRACK2, RECENTRE and CALIBRATE alike, and so does a
 monitor flag. A locked loop at ff makes runs of 200 equal decisions and more
@@ -368,8 +389,8 @@ The registers are 32-bit words at byte addresses on ``paddr[5:0]``. A transfer
 completes in its first access phase (``pready`` is high in every access phase).
 ``pslverr`` is asserted for an address that is not in the table, an address
 that is not word aligned, a write to a read-only register, and a LOCKCFG
-write whose LOSS_RUN lies outside 24 to 48. Such a write changes nothing and
-such a read returns zero. Bits not listed read as zero.
+write whose LOSS_RUN lies outside 40 to 48 or whose LOCK_CHANGES is zero.
+Such a write changes nothing and such a read returns zero. Bits not listed read as zero.
 Every reset value is a parameter of ``pucon_ctrl`` named after its register
 (``CTRL_RESET``, ``GAINS_RESET``, ``PRESET_RESET``, ``RECENTRE_RESET``,
 ``LOCKCFG_RESET``, ``SEARCH_RESET``), so a testbench can start the controller in
@@ -509,16 +530,17 @@ shipping gains.
      - ``[5:0]`` LOCK_CHANGES
      - 8
      - RW
-     - least sign changes in a good window
+     - least sign changes in a good window, 1 to 63. A write of 0 is refused,
+       because a window without a change would then count as good
    * -
      -
      - ``[13:8]`` LOSS_RUN
      - 40
      - RW
      - the one-sided test, in 16 equal decisions in a row (40 is 640). A
-       write outside 24 to 48 is refused: below 24 (384) the test comes
-       within 1.5 times of the runs that a locked loop makes at ff, and above
-       48 (768) a stuck detector is caught later than 10 µs
+       write outside 40 to 48 is refused. No shorter test than the reset
+       value has yet been shown to meet row ``false_loss`` on a locked loop
+       at ff, and above 48 (768) a stuck detector is caught later than 10 µs
    * -
      -
      - ``[19:16]`` LOCK_WINDOWS
@@ -747,13 +769,18 @@ same time step as the bench's writes. Verilator evaluates any logic fed
 straight from a top-level input again at every time step, and with 64 lanes
 and their feedback edges that cost more than the rest of the model.
 
-Verilator builds one model for each lane count of the cases, with
-``--timing`` for the delays in ``logic_top``. The signals that the bench
-drives or reads are made public in ``benches/logic/logic_top.vlt``. The
-run-time library is compiled once and copied into every model. The two-lane
-model, which runs the ramp, is compiled with ``-O2``. The others run too few
-cycles to repay that, so their C++ is compiled as two units, the top level's
-scheduling with ``-O1`` and the lanes' code without optimisation. The
+Verilator builds two models, one of two lanes and one of 64, with
+``--timing`` for the delays in ``logic_top``. A case runs on the smaller
+model that holds its lanes. The lanes that it leaves out stay in reset, and
+their clocks are stopped through a clock gate in ``logic_top``, so they cost
+the simulator little, and the bench reads and drives the case's own lanes
+alone. A case therefore sees exactly what a model of its own lane count
+would give it. The signals that the bench drives or reads are made public in
+``benches/logic/logic_top.vlt``. The run-time library is compiled once and
+copied into both models. The two-lane model, which runs the ramp, is
+compiled with ``-O2``. The 64-lane model is compiled as two units, the top
+level's scheduling with ``-O1`` and the lanes' code without optimisation,
+because its cases run too few cycles to repay a longer compile. The
 scheduling tests the clock triggers of every lane at every feedback edge of
 any lane, and unoptimised it made a 64-lane cold start that never locks take
 three minutes.
@@ -782,17 +809,34 @@ cycles after it, and like the calibration and ramp cases it fails on any
 fall of ``locked`` once asserted. ``stuck_detector`` holds the detector high
 or low in eight locked lanes, in gear 2, early and late in the first
 calibration step and in the second, and requires ``locked`` to fall within
-10 µs of the stick. ``frequency_loss`` gives six locked lanes a sudden
-frequency error of ±0.1, ±0.2 and ±0.3% that the loop can't follow, requires
-the same, and prints the time to the fall. A seventh lane keeps its DCO and
-must keep lock. ``calibration_rail`` enters calibration with the
-acquisition code at 64 and at 0, and requires the first step away from the
-rail, both ratios within 10% of the plant's and ``locked`` held.
+10 µs of the stick. A ninth lane locks at I of 44.5, and after its
+calibration its DCO drifts up at 150 Hz a cycle until I lies within 1/16
+code of the threshold of an upward re-centring, where its detector sticks
+high. It requires a re-centring between the stick and the fall of
+``locked``, and the fall within 10 µs. ``frequency_loss`` gives six locked
+lanes a sudden frequency error of ±0.1, ±0.2 and ±0.3% that the loop can't
+follow, requires the same, and prints the time to the fall. A seventh lane
+keeps its DCO and must keep lock.
+
+``calibration_rail`` asks for calibration in 19 lanes, each warm-started
+and locked with re-centring enabled. Two lanes start at acquisition code 64
+with I of 32.5 and at code 0 with I of 31.5, where the step away from the
+rail fits at once. Four start at code 64 with I from 44 to 55.5 and four at
+code 0 with I from 9 to 20, where it does not. Their DCOs drift at 150 Hz a
+cycle from lock toward the middle of the tracking bank until calibration
+starts, and hold from there. Nine start at code 32 with ``floor(I)`` from 28
+to 36. Each lane must lock, wait in gear 2 exactly until its step fits (at
+the rails), step first the way the rule gives and back, store both ratios
+within 10% of the plant's about its lock point, and keep ``locked`` through
+calibration and 2,048 cycles after it. At code 0 the lowest start is 9,
+because a lane started at 8.5 dithered to tracking code 7, outside the lock
+detector's margin, and never locked.
 
 A case whose outcome is already a failure ends early with the failed check
 "case ran to its end". This happens when a lane is not locked before its
-kick, when no lane is locked and calibrated before the ramp, and when every
-lane followed through the ramp has dropped lock. A case never ends early on
+kick, when a lane of ``stuck_detector`` or ``calibration_rail`` does not
+lock after its warm start, when no lane is locked and calibrated before the
+ramp, and when every lane followed through the ramp has dropped lock. A case never ends early on
 a pass.
 
 .. list-table::
@@ -855,16 +899,19 @@ Verification
      - Covers
    * - ``tests/test_ctrl_twin.py``
      - the RTL in Icarus against the twin, cycle for cycle on every output
-       and on the state and integrals, over 176,000 cycles in four runs
+       and on the state and integrals, over 201,745 cycles in seven runs
        (cold start around a cycle model of the DCO with a slip, a stuck
        detector, drift and a reset, warm starts and manual mode, acquisition
-       misses and ``cal_fail``, random traffic with resets), a planted output change that
-       must be reported, and known answers for the twin's parts, among them
-       the hand-over arithmetic with unequal ratios and a residual below 1/4
-       acquisition step at eight hand-overs of the cycle model
+       misses and ``cal_fail``, random traffic with resets, a stuck detector
+       whose run count saturates before lock, and calibration asked for at
+       each acquisition rail where its step does not fit until drift has
+       moved I), a planted output change that must be reported, and known
+       answers for the twin's parts, among them the hand-over arithmetic
+       with unequal ratios and a residual below 1/4 acquisition step at
+       eight hand-overs of the cycle model
    * - ``make rtl-test``
      - the self-checking unit testbench (registers, bus errors, the LOSS_RUN
-       range, decoders, proportional sign, sigma-delta mean, lock, a slip of
+       and LOCK_CHANGES ranges, decoders, proportional sign, sigma-delta mean, lock, a slip of
        one feedback edge, the one-sided test on a stuck detector, FREQ_ERR,
        RESTART) and the reset test, which prints ``reset_unknowns``
    * - ``make rtl-lint``, ``make rtl-synth``
