@@ -330,6 +330,42 @@ def test_simulator_is_verilator_unless_chosen(load_script):
         logic.arguments(["--simulator", "nosim"])
 
 
+def test_each_case_runs_on_the_smallest_build_that_holds_it(load_script):
+    logic = load_script("benches/logic.py")
+    assert [logic.build_for(lanes) for lanes in (1, 2, 3, 19, 64)] == [2, 2, 64, 64, 64]
+    assert {logic.build_for(lanes) for _, lanes in logic.CASES} == set(logic.BUILDS)
+    for lanes in (0, 65):
+        with pytest.raises(ValueError):
+            logic.build_for(lanes)
+
+
+def test_case_lanes_come_from_the_environment(monkeypatch):
+    import logic_harness
+
+    monkeypatch.delenv("LOGIC_LANES", raising=False)
+    assert logic_harness.case_lanes(64) == 64
+    monkeypatch.setenv("LOGIC_LANES", "9")
+    assert logic_harness.case_lanes(64) == 9
+    for lanes in ("0", "65"):
+        monkeypatch.setenv("LOGIC_LANES", lanes)
+        with pytest.raises(ValueError):
+            logic_harness.case_lanes(64)
+    monkeypatch.setenv("LOGIC_LANES", "nine")
+    with pytest.raises(ValueError):
+        logic_harness.case_lanes(64)
+
+
+def test_calibration_step_at_a_rail_needs_four_codes_of_room():
+    import logic_cases
+
+    ratio = 28 << 10
+    # I moved by the ratio and the room must stay below 64 at code 64, and at 0 or above at code 0
+    assert logic_cases.step_fits(64, (32 << 10) - 1, ratio) and not logic_cases.step_fits(64, 32 << 10, ratio)
+    assert logic_cases.step_fits(0, 32 << 10, ratio) and not logic_cases.step_fits(0, (32 << 10) - 1, ratio)
+    with pytest.raises(ValueError):
+        logic_cases.step_fits(32, 32 << 10, ratio)
+
+
 # plants of the bench against the model's own
 
 @pytest.fixture
