@@ -819,18 +819,20 @@ follow, requires the same, and prints the time to the fall. A seventh lane
 keeps its DCO and must keep lock.
 
 ``calibration_rail`` asks for calibration in 19 lanes, each warm-started
-and locked with re-centring enabled. Two lanes start at acquisition code 64
-with I of 32.5 and at code 0 with I of 31.5, where the step away from the
-rail fits at once. Four start at code 64 with I from 44 to 55.5 and four at
-code 0 with I from 9 to 20, where it does not. Their DCOs drift at 150 Hz a
-cycle from lock toward the middle of the tracking bank until calibration
-starts, and hold from there. Nine start at code 32 with ``floor(I)`` from 28
-to 36. Each lane must lock, wait in gear 2 exactly until its step fits (at
-the rails), step first the way the rule gives and back, store both ratios
-within 10% of the plant's about its lock point, and keep ``locked`` through
-calibration and 2,048 cycles after it. At code 0 the lowest start is 9,
-because a lane started at 8.5 dithered to tracking code 7, outside the lock
-detector's margin, and never locked.
+and locked with re-centring enabled. Ten start at an acquisition rail, where
+the step away from it does not fit: at code 64 with I of 32.5, 44, 48, 52
+and 55.5, and at code 0 with I of 31.5, 8.5, 12, 16 and 20. Their DCOs drift
+at 150 Hz a cycle from lock toward the middle of the tracking bank until
+calibration starts, and hold from there, which takes 254 to 9,927 cycles.
+Nine start at code 32 with ``floor(I)`` from 28 to 36. Each lane must lock,
+wait in gear 2 exactly until its step fits (at the rails), step first the
+way the rule gives and back, store both ratios within 10% of the plant's
+about its lock point, and keep ``locked`` through calibration and 2,048
+cycles after it. Until the warm start loads a lane's codes, its DCO is
+centred on the codes of the bias settle. A DCO 32 acquisition steps off
+through the settle slips cycles, and a lane at code 0 with I of 8.5 (and in
+another run one with I of 9) then entered gear 1 with an arbitrary phase
+error, swung I to its rail while pulling it in and did not lock.
 
 A case whose outcome is already a failure ends early with the failed check
 "case ran to its end". This happens when a lane is not locked before its
@@ -850,7 +852,7 @@ a pass.
      - the longest time from a 0.5% frequency error to ``mon_flag``, over 8 lanes
    * - ``stuck_detect_us``
      - the longest time from a stuck detector to the fall of ``locked``, over
-       8 lanes (no row of its own)
+       9 lanes (no row of its own)
    * - ``loss_us_0p1pct``, ``loss_us_0p2pct``, ``loss_us_0p3pct``
      - the longest time from a sudden frequency error of that size to the fall
        of ``locked``, over both signs (no row of its own)
@@ -863,31 +865,26 @@ a pass.
 holds a digest of the pins bus over every cycle, and ``--traces`` keeps the
 case's traces of codes, flags and decisions beside it. ``benches/logic.py
 --compare A B`` lists every difference between two folders of results in
-checks, figures, outcome, digest and traces. On three states of the RTL,
-before and after its clock gating, one run in each simulator gave the same
-13 case results (the ramp gives two), with equal digests, and equal traces
-where they were kept, the tracking codes of both twin cases included. With
-the sign of the proportional path flipped, as the planted fault
-``logic_kp_sign`` does, the two simulators again gave the same results on
-the first and the last of those states.
+checks, figures, outcome, digest and traces. On earlier states of the RTL,
+one run in each simulator gave the same case results with equal digests,
+also with the sign of the proportional path flipped as the planted fault
+``logic_kp_sign`` does. Icarus has not been run on the present RTL and
+bench.
 
-In one run of ``benches/logic.py`` on this machine with nothing else
-running, every check of the fifteen cases passed in a bench time of 110 s:
-the build steps took 96 s summed over both workers, 41 s of it for the
-64-lane model, the ramp simulators 26 s and 24 s, and the cold start,
-followed through calibration, 30 s. On a copy with the sign of the
-proportional path flipped, as the planted fault ``logic_kp_sign`` does, it
-reported 288 failed checks in 147 s, beside a flow and a loop bench. In the
-whole sign-off of e3cc7fe, sharing the eight cores with every other bench,
-the bench passed in 522 s, of which the build steps took 437 s summed over
-both workers (190 s for the 64-lane model), the ramp's simulators 131 s and
-128 s and the cold start 159 s, and under the planted fault it reported 288
-failed checks in 362 s. Those times are 29% and 20% of the bench's 30-minute
-allowance. On this RTL ``benches/logic.py --simulator icarus`` passed every
-check in a bench time of 199 s, and ``--compare`` found its 16 case results
-equal to Verilator's, digests included (Verilator's ``monitor_detect`` and
-``frequency_loss`` from a second run after the two cases came to share
-their set-up). These figures come from RTL simulation against the model.
+The bench was run on this machine pinned to one core (``taskset -c 7``),
+with its two workers sharing that core. On commit 070c96b, with a build for
+each of six lane counts, it passed every check in 290.0 s of processor time
+and a bench time of 363 s, and under the planted fault it reported 288
+failed checks in 297.3 s of processor time and a bench time of 306 s. On
+commit 5a98d0b, with its two builds, every check of the fifteen cases passed
+in 217.7 s of processor time and a bench time of 218 s. The build steps took
+151 s summed over both workers (82 s for the 64-lane model), the ramp's
+simulators 50 s and 52 s and the cold start 51 s, in wall time on the shared
+core. Under the planted fault it reported 300 failed checks in 231.5 s of
+processor time and a bench time of 232 s, of which the cold start, which
+never locks, took 131 s. ``--compare`` found the results of the twelve cases
+that kept their lanes equal to those of 070c96b, digests included. These
+figures come from RTL simulation against the model.
 
 Verification
 ------------
