@@ -21,7 +21,7 @@ from logic_measure import ReportError, compare_results, load_case, merge_parts, 
 CASES = [
     ("registers", 1),
     ("twin_open_loop", 1),
-    ("cold_start", 64),
+    ("cold_start", 16),
     ("acquisition_wait", 4),
     ("calibration_fail", 2),
     ("recentre", 2),
@@ -31,18 +31,20 @@ CASES = [
     ("monitor_detect", 8),
     ("stuck_detector", 9),
     ("frequency_loss", 7),
-    ("calibration_rail", 19),
+    ("calibration_rail", 10),
+    ("calibration_middle", 9),
     ("twin_closed_loop", 2),
     ("temperature_ramp", 2),
 ]
 # Simulations built, by their lanes. A case runs on the smallest that holds its lanes, and the lanes
 # that it leaves out are held in reset with their clocks stopped, which costs the simulator little.
-# The two-lane simulation runs the ramp, and the 64-lane one the cold start and every case of more
-# than two lanes, so that no build is paid for a case of a few seconds.
-BUILDS = (2, 64)
+# The two-lane simulation runs the ramp, and the 16-lane one every case of more than two lanes,
+# the cold start's 64 in four parts, so that no build is paid for a case of a few seconds.
+BUILDS = (2, 16)
 # The ramp steps 800,000 reference cycles on two lanes, more than twice the lane cycles of all the others
-# together, so it runs in two parts, a lane each, and starts first with the 64-lane cold start after it.
-PARTS = {"temperature_ramp": 2}
+# together, so it runs in two parts, a lane each, and starts first with the cold start after it. The
+# cold start's 64 lanes run in four parts of 16.
+PARTS = {"temperature_ramp": 2, "cold_start": 4}
 FIRST = ("temperature_ramp", "cold_start")
 WORKERS = 2
 RESET_TIMEOUT = 120

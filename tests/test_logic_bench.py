@@ -313,7 +313,7 @@ def test_cases_chosen_by_name(load_script):
     logic = load_script("benches/logic.py")
     assert logic.arguments([]).case == []
     assert logic.arguments(["--case", "temperature_ramp"]).case == [("temperature_ramp", 2)]
-    assert logic.arguments(["--case", "relock", "--case", "cold_start"]).case == [("relock", 2), ("cold_start", 64)]
+    assert logic.arguments(["--case", "relock", "--case", "cold_start"]).case == [("relock", 2), ("cold_start", 16)]
 
 
 def test_unknown_case_name_fails(load_script):
@@ -332,9 +332,11 @@ def test_simulator_is_verilator_unless_chosen(load_script):
 
 def test_each_case_runs_on_the_smallest_build_that_holds_it(load_script):
     logic = load_script("benches/logic.py")
-    assert [logic.build_for(lanes) for lanes in (1, 2, 3, 19, 64)] == [2, 2, 64, 64, 64]
+    assert [logic.build_for(lanes) for lanes in (1, 2, 3, 9, 16)] == [2, 2, 16, 16, 16]
     assert {logic.build_for(lanes) for _, lanes in logic.CASES} == set(logic.BUILDS)
-    for lanes in (0, 65):
+    # the cold start's parts hold its 64 lanes
+    assert dict(logic.CASES)["cold_start"] * logic.PARTS["cold_start"] == 64
+    for lanes in (0, 17):
         with pytest.raises(ValueError):
             logic.build_for(lanes)
 
@@ -388,6 +390,28 @@ def test_vector_plants_give_each_lane_its_edges(typical_params):
             assert early == bool(cycle.early[lane])
             assert times == pytest.approx(list(cycle.times[lane, :cycle.count[lane]]))
             assert frequency == pytest.approx(cycle.frequency[lane])
+
+
+def test_a_vector_plant_followed_on_some_lanes_gives_them_what_the_whole_bench_gets(typical_params):
+    import logic_harness
+
+    offsets = np.linspace(-2e6, 2e6, 8)
+    whole = logic_harness.Plants(typical_params, 8, 0.0, offsets, seed=3)
+    window = logic_harness.Plants(typical_params, 8, 0.0, offsets, seed=3, follow=[6, 2])
+    assert window.lanes == 2 and window.offset(0) == offsets[6]
+    for trk in (20, 44, 30):
+        codes = [trk + lane for lane in range(8)]
+        every = whole.step([40] * 8, [32] * 8, codes, 27.0)
+        some = window.step([40, 40], [32, 32], [codes[6], codes[2]], 27.0)
+        assert some == [every[6], every[2]]
+    window.set_offset(1, 5e6)
+    assert window.offset(1) == 5e6 and window.plant.offset[2] == 5e6
+    with pytest.raises(ValueError):
+        logic_harness.Plants(typical_params, 8, follow=[8])
+    with pytest.raises(ValueError):
+        logic_harness.Plants(typical_params, 8, follow=[1, 1])
+    with pytest.raises(ValueError):
+        logic_harness.Plants(typical_params, 2, follow=[1])
 
 
 def test_single_plants_take_one_temperature_a_lane(typical_params):

@@ -199,16 +199,25 @@ def locked_before(bench, kick_at, labels):
 
 # 1. cold starts
 
+# The cold start's 64 lanes run as parts of COLD_START_LANES // bench.lanes lanes, each on a
+# plant of all 64 lanes that follows its own, so that every lane meets the noise that it meets
+# beside the other 63.
+COLD_START_LANES = 64
+
+
 @case
 async def cold_start(bench):
     params = load_params()
     dco = Dco(params)
     lanes = bench.lanes
+    first_lane = (case_part() or 0) * lanes
+    if first_lane + lanes > COLD_START_LANES:
+        raise ValueError(f"part {case_part()} of {lanes} lanes lies beyond the cold start's {COLD_START_LANES}")
     step = dco.pvt_step()
     coarse = np.array([-150e6, -90e6, -40e6, -12e6, 0.0, 25e6, 70e6, 140e6])
     fine = step * np.arange(8) / 8
-    offsets = (coarse[:, None] + fine[None, :]).ravel()[:lanes]
-    phases = ((np.arange(lanes) * 0.618034) % 1.0 - 0.5) * 12.5e-9
+    offsets = (coarse[:, None] + fine[None, :]).ravel()
+    phases = ((np.arange(COLD_START_LANES) * 0.618034) % 1.0 - 0.5) * 12.5e-9
 
     # The unlucky starts put the target half a PVT step from a code and the
     # first feedback edge on the detector's decision point.
@@ -216,7 +225,8 @@ async def cold_start(bench):
     phases[0], phases[1] = 0.0, -1e-12
 
     bench.watch = ("state", "cal_done")
-    await bench.reset(Plants(params, lanes, phases, offsets, seed=SEED))
+    await bench.reset(Plants(params, COLD_START_LANES, phases, offsets, seed=SEED,
+                             follow=range(first_lane, first_lane + lanes)))
     await bench.run(LOCK_LIMIT + 1, until=all_locked)
 
     # every lane followed through its ratio calibration and AFTER_CALIBRATION cycles more
@@ -231,7 +241,8 @@ async def cold_start(bench):
         # trace entry k holds the outputs after edge k + 1 from the release
         locked_at = first(trace["locked"][lane])
         when = None if locked_at is None else locked_at + 1
-        label = f"lane {lane} offset {offsets[lane] / 1e6:+.2f} MHz phase {phases[lane] * 1e12:+.0f} ps"
+        number = first_lane + lane
+        label = f"lane {number} offset {offsets[number] / 1e6:+.2f} MHz phase {phases[number] * 1e12:+.0f} ps"
         if when is None:
             detail = "never locked, " + state_path(bench, lane)
         else:
@@ -690,9 +701,9 @@ async def frequency_loss(bench):
 # step that moves the bank leaves the rail, and it fits only where I moved by the register's
 # ratio stays four codes inside 0 to 64. The next eight lanes must wait, and the first two
 # lie within a code of their step's threshold.
-CALIBRATION_STARTS = ([(64, 32.5), (0, 31.5)] + [(64, value) for value in (44.0, 48.0, 52.0, 55.5)]
-                      + [(0, value) for value in (8.5, 12.0, 16.0, 20.0)]
-                      + [(32, whole + 0.5) for whole in range(28, 37)])
+CALIBRATION_RAILS = ([(64, 32.5), (0, 31.5)] + [(64, value) for value in (44.0, 48.0, 52.0, 55.5)]
+                     + [(0, value) for value in (8.5, 12.0, 16.0, 20.0)])
+CALIBRATION_MIDDLE = [(32, whole + 0.5) for whole in range(28, 37)]
 # a waiting lane's DCO drifts toward the middle of the tracking bank until calibration starts
 WAIT_DRIFT_HZ = 150.0
 
@@ -709,10 +720,19 @@ def step_fits(acq, integral, ratio):
 
 @case
 async def calibration_rail(bench):
+    await calibration_entry(bench, CALIBRATION_RAILS)
+
+
+@case
+async def calibration_middle(bench):
+    await calibration_entry(bench, CALIBRATION_MIDDLE)
+
+
+async def calibration_entry(bench, starts):
     params = load_params()
     dco = Dco(params)
     lanes = bench.lanes
-    starts = CALIBRATION_STARTS[:lanes]
+    starts = starts[:lanes]
     ratio = twin_model.RATIO_DEFAULT
     presets = [(40, acq, int(integral)) for acq, integral in starts]
     offsets = [dco.offset(40, acq, integral) for acq, integral in starts]

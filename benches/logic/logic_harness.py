@@ -85,13 +85,28 @@ class Plants:
 
     VECTOR_LANES = 8
 
-    def __init__(self, params, lanes, phase=0.0, offset=0.0, noise_on=True, seed=1):
-        self.lanes = lanes
+    # codes of the vector plant's lanes that no controller follows
+    IDLE_CODES = (40, 32, 32)
+
+    def __init__(self, params, lanes, phase=0.0, offset=0.0, noise_on=True, seed=1, follow=None):
+        """follow picks the lanes of a vector plant that the bench's lanes
+        are, in order. The plant steps every lane, the others on IDLE_CODES,
+        so that each followed lane meets the noise it meets in a bench of all
+        the plant's lanes."""
         phases = np.broadcast_to(np.asarray(phase, dtype=float), (lanes,))
         offsets = np.broadcast_to(np.asarray(offset, dtype=float), (lanes,))
         self.vector = lanes >= self.VECTOR_LANES
+        self.follow = list(range(lanes)) if follow is None else list(follow)
+        if not self.follow or not set(self.follow) <= set(range(lanes)) or len(set(self.follow)) != len(self.follow):
+            raise ValueError(f"lanes {self.follow} are not distinct lanes of a plant of {lanes}")
+        if not self.vector and len(self.follow) != lanes:
+            raise ValueError("only the vector plant follows some of its lanes")
+        self.lanes = len(self.follow)
+        self.plant_lanes = lanes
         if self.vector:
             self.plant = model_plant.Plant(params, lanes, phases, offsets.copy(), noise_on, seed)
+            self.codes = np.array([np.full(lanes, code) for code in self.IDLE_CODES])
+            self.window = np.array(self.follow)
         else:
             self.singles = [model_plant.SinglePlant(params, phases[lane], offsets[lane], noise_on, seed + lane)
                             for lane in range(lanes)]
@@ -108,23 +123,28 @@ class Plants:
 
     def set_offset(self, lane, value):
         if self.vector:
-            self.plant.offset[lane] = value
+            self.plant.offset[self.follow[lane]] = value
         else:
             self.singles[lane].offset_single = float(value)
 
     def offset(self, lane):
-        return float(self.plant.offset[lane]) if self.vector else self.singles[lane].offset_single
+        return float(self.plant.offset[self.follow[lane]]) if self.vector else self.singles[lane].offset_single
 
     def step(self, pvt, acq, trk, temp):
         """Advance one reference cycle. Returns, a lane each, the detector
         sample at the next edge, the feedback edge times and the frequency."""
         self.started = True
         if self.vector:
-            temps = np.broadcast_to(np.asarray(temp, dtype=float), (self.lanes,))
-            cycle = self.plant.step(np.asarray(pvt), np.asarray(acq), np.asarray(trk), temps)
+            temps = np.broadcast_to(np.asarray(temp, dtype=float), (self.plant_lanes,))
+            if self.lanes == self.plant_lanes:
+                codes = (np.asarray(pvt), np.asarray(acq), np.asarray(trk))
+            else:
+                codes = self.codes.copy()
+                codes[:, self.window] = (pvt, acq, trk)
+            cycle = self.plant.step(*codes, temps)
             times, counts = cycle.times.tolist(), cycle.count.tolist()
-            return [(bool(early), times[lane][:counts[lane]], frequency)
-                    for lane, (early, frequency) in enumerate(zip(cycle.early.tolist(), cycle.frequency.tolist()))]
+            early, frequency = cycle.early.tolist(), cycle.frequency.tolist()
+            return [(bool(early[lane]), times[lane][:counts[lane]], frequency[lane]) for lane in self.follow]
         temps = [temp] * self.lanes if isinstance(temp, (int, float)) else temp
         out = []
         for lane, single in enumerate(self.singles):

@@ -17,7 +17,8 @@ PINS_WIDTH = 142
 SEEN_LIMIT = 65536
 
 # figures that several parts of one case give, and how they combine
-PART_FIGURES = {"false_flags": sum, "ramp_cycles": min}
+PART_FIGURES = {"false_flags": sum, "ramp_cycles": min, "lanes_unlocked": sum, "lock_falls": sum,
+                "lock_us_worst_of_locked": max}
 
 
 class PinError(ValueError):
