@@ -769,7 +769,7 @@ same time step as the bench's writes. Verilator evaluates any logic fed
 straight from a top-level input again at every time step, and with 64 lanes
 and their feedback edges that cost more than the rest of the model.
 
-Verilator builds two models, one of two lanes and one of 64, with
+Verilator builds two models, one of two lanes and one of 16, with
 ``--timing`` for the delays in ``logic_top``. A case runs on the smaller
 model that holds its lanes. The lanes that it leaves out stay in reset, and
 their clocks are stopped through a clock gate in ``logic_top``, so they cost
@@ -778,12 +778,17 @@ alone. A case therefore sees exactly what a model of its own lane count
 would give it. The signals that the bench drives or reads are made public in
 ``benches/logic/logic_top.vlt``. The run-time library is compiled once and
 copied into both models. The two-lane model, which runs the ramp, is
-compiled with ``-O2``. The 64-lane model is compiled as two units, the top
+compiled with ``-O2``. The 16-lane model is compiled as two units, the top
 level's scheduling with ``-O1`` and the lanes' code without optimisation,
 because its cases run too few cycles to repay a longer compile. The
 scheduling tests the clock triggers of every lane at every feedback edge of
 any lane, and unoptimised it made a 64-lane cold start that never locks take
-three minutes.
+three minutes. Verilator writes each lane's logic out again, so a model's
+compile grows with its lanes (46 s of processor for 64 lanes against 8.5 s
+for 8), which is why the cold start runs its 64 lanes in four parts of 16. Each
+part steps the model's plant for all 64 lanes, with the 48 that no
+controller follows held on codes 40, 32 and 32, so that each lane meets the
+noise that it meets beside the other 63.
 
 Every variable starts at zero and the seed is fixed
 (``+verilator+rand+reset+0``, ``+verilator+seed+1``), so runs repeat.
@@ -818,13 +823,13 @@ lanes a sudden frequency error of ±0.1, ±0.2 and ±0.3% that the loop can't
 follow, requires the same, and prints the time to the fall. A seventh lane
 keeps its DCO and must keep lock.
 
-``calibration_rail`` asks for calibration in 19 lanes, each warm-started
-and locked with re-centring enabled. Ten start at an acquisition rail, where
-the step away from it does not fit: at code 64 with I of 32.5, 44, 48, 52
-and 55.5, and at code 0 with I of 31.5, 8.5, 12, 16 and 20. Their DCOs drift
-at 150 Hz a cycle from lock toward the middle of the tracking bank until
-calibration starts, and hold from there, which takes 254 to 9,927 cycles.
-Nine start at code 32 with ``floor(I)`` from 28 to 36. Each lane must lock,
+``calibration_rail`` and ``calibration_middle`` ask for calibration in 10
+and 9 lanes, each warm-started and locked with re-centring enabled. The ten
+start at an acquisition rail, where the step away from it does not fit: at
+code 64 with I of 32.5, 44, 48, 52 and 55.5, and at code 0 with I of 31.5,
+8.5, 12, 16 and 20. Their DCOs drift at 150 Hz a cycle from lock toward the
+middle of the tracking bank until calibration starts, and hold from there.
+The nine start at code 32 with ``floor(I)`` from 28 to 36. Each lane must lock,
 wait in gear 2 exactly until its step fits (at the rails), step first the
 way the rule gives and back, store both ratios within 10% of the plant's
 about its lock point, and keep ``locked`` through calibration and 2,048
@@ -836,10 +841,10 @@ error, swung I to its rail while pulling it in and did not lock.
 
 A case whose outcome is already a failure ends early with the failed check
 "case ran to its end". This happens when a lane is not locked before its
-kick, when a lane of ``stuck_detector`` or ``calibration_rail`` does not
-lock after its warm start, when no lane is locked and calibrated before the
-ramp, and when every lane followed through the ramp has dropped lock. A case never ends early on
-a pass.
+kick, when a lane of ``stuck_detector``, ``calibration_rail`` or
+``calibration_middle`` does not lock after its warm start, when no lane is
+locked and calibrated before the ramp, and when every lane followed through
+the ramp has dropped lock. A case never ends early on a pass.
 
 .. list-table::
    :header-rows: 1
@@ -876,14 +881,16 @@ with its two workers sharing that core. On commit 070c96b, with a build for
 each of six lane counts, it passed every check in 290.0 s of processor time
 and a bench time of 363 s, and under the planted fault it reported 288
 failed checks in 297.3 s of processor time and a bench time of 306 s. On
-commit 5a98d0b, with its two builds, every check of the fifteen cases passed
-in 217.7 s of processor time and a bench time of 218 s. The build steps took
-151 s summed over both workers (82 s for the 64-lane model), the ramp's
-simulators 50 s and 52 s and the cold start 51 s, in wall time on the shared
-core. Under the planted fault it reported 300 failed checks in 231.5 s of
-processor time and a bench time of 232 s, of which the cold start, which
-never locks, took 131 s. ``--compare`` found the results of the twelve cases
-that kept their lanes equal to those of 070c96b, digests included. These
+commit 70f8271, with its two builds, every check of the sixteen cases passed
+in 179.6 s of processor time and a bench time of 179 s. The build steps took
+67 s summed over both workers (26 s for the 16-lane model), the ramp's
+simulators 51 s and 52 s and the cold start's four 14 to 19 s each, in wall
+time on the shared core. Under the planted fault it reported 301
+failed checks in 160.3 s of processor time and a bench time of 160 s.
+``--compare`` found the results of the eleven cases that kept their lanes
+equal to those of 070c96b, digests included, and the cold start's 256
+checks were the same and gave the same cycles of lock and of calibration in
+every lane, only the cycle at which each part ended differing. These
 figures come from RTL simulation against the model.
 
 Verification
