@@ -73,9 +73,9 @@ module pucon_ctrl #(
   localparam logic signed [17:0] CAL_LOW  = 18'sd4096;
   localparam logic signed [17:0] CAL_HIGH = 18'sd61440;
   localparam logic [17:0] RAIL_ROOM = 18'd4096;
-  // LOSS_RUN, in 16 cycles: no shorter than the reset value, the only length shown to hold
-  // on a locked loop at every corner so far, and short enough that a stuck detector loses
-  // lock within 10 us
+  // LOSS_RUN, in 16 cycles: no shorter than the reset value, because no shorter test has been
+  // shown to hold a locked loop at ff for the mean time between false losses that the
+  // specification asks, and short enough that a stuck detector loses lock within 10 us
   localparam logic [5:0]  LOSS_RUN_LOW  = 6'd40;
   localparam logic [5:0]  LOSS_RUN_HIGH = 6'd48;
 
@@ -729,7 +729,7 @@ module pucon_ctrl #(
                 end else if (locked && cal_en && !cal_done && (cal_up_fits || cal_down_fits)) begin
                   // Up first from floor(I) of 32 or more, unless only the other way fits. Where
                   // neither fits, at an acquisition rail, calibration waits here with re-centring
-                  // live until the code has left the rail.
+                  // live until drift has brought I to where a step fits.
                   state_next  = CALIBRATE;
                   second_next = 1'b0;
                   step        = 1'b1;
