@@ -41,10 +41,14 @@ inside 0 to 64. In the logic bench's ``calibration_rail`` case the four
 lanes at code 0 then drifted until I reached 28.0, the reset ratio, and
 stepped up. The plant's ratio there is 29.2 tracking codes, so I clamped at
 0, the detector stayed late, and ``locked`` fell on the one-sided test 643
-or 644 cycles after calibration began in every one of them. A step away from a rail now
-leaves I four codes inside its range as well, which covers a ratio register
-still at its reset value. RTL and twin change alike.
+or 644 cycles after calibration began in every one of them. A step away
+from a rail now leaves I four codes inside its range as well, which covers
+a ratio register still at its reset value. RTL and twin change alike.
 
 In the cycle model the fixed controller waited in gear 2 while the drift
 moved I, calibrated at the rail, stored a ratio within one code of 27.5 and
-kept ``locked`` throughout, with the RTL equal to the twin in the replay.
+kept ``locked`` throughout, with the RTL equal to the twin in the replay. In
+the logic bench run of 70f8271, the ten lanes of ``calibration_rail``
+waited 262 to 9,917 cycles, and they and the nine lanes of
+``calibration_middle`` passed all their checks, with ``locked`` held and
+every ratio within -1.2% to +3.4% of the plant's.
