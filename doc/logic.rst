@@ -873,8 +873,11 @@ case's traces of codes, flags and decisions beside it. ``benches/logic.py
 checks, figures, outcome, digest and traces. On earlier states of the RTL,
 one run in each simulator gave the same case results with equal digests,
 also with the sign of the proportional path flipped as the planted fault
-``logic_kp_sign`` does. Icarus has not been run on the present RTL and
-bench.
+``logic_kp_sign`` does. On commit 70f8271 ``--simulator icarus`` passed
+every check in 564.0 s of processor time, and ``--compare`` found its 20
+case results (the ramp and the cold start give one a part) equal to
+Verilator's, digests included. The planted fault has not been run in Icarus
+on that commit.
 
 The bench was run on this machine pinned to one core (``taskset -c 7``),
 with its two workers sharing that core. On commit 070c96b, with a build for
