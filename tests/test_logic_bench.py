@@ -156,6 +156,24 @@ def test_offset_puts_the_target_on_the_codes():
     assert dco.frequency(40, 32, 32.5) == pytest.approx((dco.frequency(40, 32, 32) + dco.frequency(40, 32, 33)) / 2)
 
 
+def test_lock_point_inverts_the_offset():
+    dco = lm.Dco(linear_params())
+    for trk in (8.5, 32.0, 55.25):
+        assert dco.lock_point(40, 32, dco.offset(40, 32, trk)) == pytest.approx(trk)
+    # one acquisition step up lowers the frequency by 1.7 MHz, which 28.33 tracking codes less make up
+    assert dco.lock_point(40, 33, dco.offset(40, 32, 40.5)) == pytest.approx(40.5 - 1.7e6 / 60e3)
+    assert dco.lock_point(40, 31, dco.offset(40, 32, 10.0)) == pytest.approx(10.0 + 1.7e6 / 60e3)
+    # a DCO 120 kHz faster needs two tracking codes more
+    assert dco.lock_point(40, 32, dco.offset(40, 32, 20.0) + 120e3) == pytest.approx(22.0)
+
+
+@pytest.mark.parametrize("trk", [-0.5, 64.5])
+def test_lock_point_beyond_the_tracking_bank_fails(trk):
+    dco = lm.Dco(linear_params())
+    with pytest.raises(ValueError):
+        dco.lock_point(40, 32, dco.offset(40, 32, 32.0) - trk * 60e3 + 32.0 * 60e3)
+
+
 # results and report lines
 
 def case_result(tmp_path, **changes):
@@ -295,7 +313,7 @@ def test_cases_chosen_by_name(load_script):
     logic = load_script("benches/logic.py")
     assert logic.arguments([]).case == []
     assert logic.arguments(["--case", "temperature_ramp"]).case == [("temperature_ramp", 2)]
-    assert logic.arguments(["--case", "relock", "--case", "cold_start"]).case == [("relock", 2), ("cold_start", 64)]
+    assert logic.arguments(["--case", "relock", "--case", "cold_start"]).case == [("relock", 2), ("cold_start", 16)]
 
 
 def test_unknown_case_name_fails(load_script):
@@ -310,6 +328,44 @@ def test_simulator_is_verilator_unless_chosen(load_script):
     assert logic.arguments(["--simulator", "icarus"]).simulator == "icarus"
     with pytest.raises(SystemExit):
         logic.arguments(["--simulator", "nosim"])
+
+
+def test_each_case_runs_on_the_smallest_build_that_holds_it(load_script):
+    logic = load_script("benches/logic.py")
+    assert [logic.build_for(lanes) for lanes in (1, 2, 3, 9, 16)] == [2, 2, 16, 16, 16]
+    assert {logic.build_for(lanes) for _, lanes in logic.CASES} == set(logic.BUILDS)
+    # the cold start's parts hold its 64 lanes
+    assert dict(logic.CASES)["cold_start"] * logic.PARTS["cold_start"] == 64
+    for lanes in (0, 17):
+        with pytest.raises(ValueError):
+            logic.build_for(lanes)
+
+
+def test_case_lanes_come_from_the_environment(monkeypatch):
+    import logic_harness
+
+    monkeypatch.delenv("LOGIC_LANES", raising=False)
+    assert logic_harness.case_lanes(64) == 64
+    monkeypatch.setenv("LOGIC_LANES", "9")
+    assert logic_harness.case_lanes(64) == 9
+    for lanes in ("0", "65"):
+        monkeypatch.setenv("LOGIC_LANES", lanes)
+        with pytest.raises(ValueError):
+            logic_harness.case_lanes(64)
+    monkeypatch.setenv("LOGIC_LANES", "nine")
+    with pytest.raises(ValueError):
+        logic_harness.case_lanes(64)
+
+
+def test_calibration_step_at_a_rail_needs_four_codes_of_room():
+    import logic_cases
+
+    ratio = 28 << 10
+    # I moved by the ratio and the room must stay below 64 at code 64, and at 0 or above at code 0
+    assert logic_cases.step_fits(64, (32 << 10) - 1, ratio) and not logic_cases.step_fits(64, 32 << 10, ratio)
+    assert logic_cases.step_fits(0, 32 << 10, ratio) and not logic_cases.step_fits(0, (32 << 10) - 1, ratio)
+    with pytest.raises(ValueError):
+        logic_cases.step_fits(32, 32 << 10, ratio)
 
 
 # plants of the bench against the model's own
@@ -334,6 +390,28 @@ def test_vector_plants_give_each_lane_its_edges(typical_params):
             assert early == bool(cycle.early[lane])
             assert times == pytest.approx(list(cycle.times[lane, :cycle.count[lane]]))
             assert frequency == pytest.approx(cycle.frequency[lane])
+
+
+def test_a_vector_plant_followed_on_some_lanes_gives_them_what_the_whole_bench_gets(typical_params):
+    import logic_harness
+
+    offsets = np.linspace(-2e6, 2e6, 8)
+    whole = logic_harness.Plants(typical_params, 8, 0.0, offsets, seed=3)
+    window = logic_harness.Plants(typical_params, 8, 0.0, offsets, seed=3, follow=[6, 2])
+    assert window.lanes == 2 and window.offset(0) == offsets[6]
+    for trk in (20, 44, 30):
+        codes = [trk + lane for lane in range(8)]
+        every = whole.step([40] * 8, [32] * 8, codes, 27.0)
+        some = window.step([40, 40], [32, 32], [codes[6], codes[2]], 27.0)
+        assert some == [every[6], every[2]]
+    window.set_offset(1, 5e6)
+    assert window.offset(1) == 5e6 and window.plant.offset[2] == 5e6
+    with pytest.raises(ValueError):
+        logic_harness.Plants(typical_params, 8, follow=[8])
+    with pytest.raises(ValueError):
+        logic_harness.Plants(typical_params, 8, follow=[1, 1])
+    with pytest.raises(ValueError):
+        logic_harness.Plants(typical_params, 2, follow=[1])
 
 
 def test_single_plants_take_one_temperature_a_lane(typical_params):

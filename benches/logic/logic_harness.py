@@ -9,7 +9,7 @@ import numpy as np
 from cocotb import simulator
 from cocotb.triggers import FallingEdge, ReadWrite, RisingEdge, Timer
 
-from logic_measure import T_REF_PS, Checks, PinError, Pins, decode_bus, edge_delays, pvt_code, thermometer_code
+from logic_measure import PINS_WIDTH, T_REF_PS, Checks, PinError, Pins, decode_bus, edge_delays, pvt_code, thermometer_code
 
 ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
@@ -57,6 +57,14 @@ def case_part():
     return None if part is None else int(part)
 
 
+def case_lanes(width):
+    """The lanes that a case uses, the first of the simulation's width."""
+    lanes = int(os.environ.get("LOGIC_LANES", width))
+    if not 1 <= lanes <= width:
+        raise ValueError(f"a case of {lanes} lanes does not fit a simulation of {width}")
+    return lanes
+
+
 def case_name(name):
     return name if case_part() is None else f"{name}.{case_part()}"
 
@@ -77,13 +85,28 @@ class Plants:
 
     VECTOR_LANES = 8
 
-    def __init__(self, params, lanes, phase=0.0, offset=0.0, noise_on=True, seed=1):
-        self.lanes = lanes
+    # codes of the vector plant's lanes that no controller follows
+    IDLE_CODES = (40, 32, 32)
+
+    def __init__(self, params, lanes, phase=0.0, offset=0.0, noise_on=True, seed=1, follow=None):
+        """follow picks the lanes of a vector plant that the bench's lanes
+        are, in order. The plant steps every lane, the others on IDLE_CODES,
+        so that each followed lane meets the noise it meets in a bench of all
+        the plant's lanes."""
         phases = np.broadcast_to(np.asarray(phase, dtype=float), (lanes,))
         offsets = np.broadcast_to(np.asarray(offset, dtype=float), (lanes,))
         self.vector = lanes >= self.VECTOR_LANES
+        self.follow = list(range(lanes)) if follow is None else list(follow)
+        if not self.follow or not set(self.follow) <= set(range(lanes)) or len(set(self.follow)) != len(self.follow):
+            raise ValueError(f"lanes {self.follow} are not distinct lanes of a plant of {lanes}")
+        if not self.vector and len(self.follow) != lanes:
+            raise ValueError("only the vector plant follows some of its lanes")
+        self.lanes = len(self.follow)
+        self.plant_lanes = lanes
         if self.vector:
             self.plant = model_plant.Plant(params, lanes, phases, offsets.copy(), noise_on, seed)
+            self.codes = np.array([np.full(lanes, code) for code in self.IDLE_CODES])
+            self.window = np.array(self.follow)
         else:
             self.singles = [model_plant.SinglePlant(params, phases[lane], offsets[lane], noise_on, seed + lane)
                             for lane in range(lanes)]
@@ -100,20 +123,28 @@ class Plants:
 
     def set_offset(self, lane, value):
         if self.vector:
-            self.plant.offset[lane] = value
+            self.plant.offset[self.follow[lane]] = value
         else:
             self.singles[lane].offset_single = float(value)
+
+    def offset(self, lane):
+        return float(self.plant.offset[self.follow[lane]]) if self.vector else self.singles[lane].offset_single
 
     def step(self, pvt, acq, trk, temp):
         """Advance one reference cycle. Returns, a lane each, the detector
         sample at the next edge, the feedback edge times and the frequency."""
         self.started = True
         if self.vector:
-            temps = np.broadcast_to(np.asarray(temp, dtype=float), (self.lanes,))
-            cycle = self.plant.step(np.asarray(pvt), np.asarray(acq), np.asarray(trk), temps)
+            temps = np.broadcast_to(np.asarray(temp, dtype=float), (self.plant_lanes,))
+            if self.lanes == self.plant_lanes:
+                codes = (np.asarray(pvt), np.asarray(acq), np.asarray(trk))
+            else:
+                codes = self.codes.copy()
+                codes[:, self.window] = (pvt, acq, trk)
+            cycle = self.plant.step(*codes, temps)
             times, counts = cycle.times.tolist(), cycle.count.tolist()
-            return [(bool(early), times[lane][:counts[lane]], frequency)
-                    for lane, (early, frequency) in enumerate(zip(cycle.early.tolist(), cycle.frequency.tolist()))]
+            early, frequency = cycle.early.tolist(), cycle.frequency.tolist()
+            return [(bool(early[lane]), times[lane][:counts[lane]], frequency[lane]) for lane in self.follow]
         temps = [temp] * self.lanes if isinstance(temp, (int, float)) else temp
         out = []
         for lane, single in enumerate(self.singles):
@@ -128,7 +159,8 @@ class Plants:
 class Bench:
     def __init__(self, dut, case):
         self.dut = dut
-        self.lanes = len(dut.sample)
+        self.width = len(dut.sample)
+        self.lanes = case_lanes(self.width)
         self.checks = Checks(case)
         self.plant = None
         self.stimulus = None
@@ -215,6 +247,8 @@ class Bench:
                      "fb_count", "fb_delay", "fb_width", "rst_n", "wake", "apply"):
             getattr(dut, name).value = 0
         self.written = dict.fromkeys(self.inputs, 0)
+        dut.live.value = (1 << self.lanes) - 1
+        self._apply()
         await Timer(T_REF_PS // 4, unit="ps")
 
     def _apply(self):
@@ -230,11 +264,14 @@ class Bench:
         self._apply()
 
     def park(self, lanes):
-        """Holds the given lanes in reset from the next edge on, and stops
-        their plants, so that a case can follow its other lanes alone."""
+        """Holds the given lanes in reset from the next edge on, stops their
+        clocks from the edge after and their plants, so that a case can follow
+        its other lanes alone."""
         for lane in lanes:
             self.plant.park(lane)
-        self.dut.rst_n.value = sum(1 << lane for lane in range(self.lanes) if lane not in lanes)
+        kept = sum(1 << lane for lane in range(self.lanes) if lane not in lanes)
+        self.dut.rst_n.value = kept
+        self.dut.live.value = kept
         self._apply()
 
     async def reset(self, plant=None, cycles=RESET_CYCLES):
@@ -270,6 +307,8 @@ class Bench:
 
     def _read_pins(self):
         text = self.pins_handle.get_signal_val_binstr()
+        if self.width != self.lanes:
+            text = text[-PINS_WIDTH * self.lanes:]
         self.digest.update(text.encode())
         self.read_cycles += 1
         pins = self.decoded_bus.get(text)
