@@ -23,13 +23,19 @@ TRACKING_GROUP = 16
 TIMEOUT = 1200
 
 # transient anchors
+# The tank frequency follows its swing, and the steady swing differs from code to code and from
+# corner to corner, so no single kick starts every code at its own swing. In the bench's runs at
+# tt -40 and ss 125 C on the extracted core, a read over 3 to 4.5 ns differs from the read over 3 to
+# 5 ns by 6 to 76 ppm, and below 2.67 GHz it can hold fewer than MIN_PERIODS whole periods.
 KICK = 40e-3
 SETTLE = 3e-9
 WINDOW = 2e-9
 MIN_PERIODS = 3
 
 # the bank plates, the tracking taps and the tail bias drift for tens of ns after start-up,
-# so settled frequencies come from an exponential fitted over a longer run
+# so settled frequencies come from an exponential fitted over a longer run. In the cold a slower
+# part remains: at tt and ss -40 C a fit over 5 to 10 ns lands 7 to 10 ppm below one over 10 to
+# 20 ns, and a fit that starts at 3 or 4 ns lands 5 to 10 ppm lower still.
 LONG = 10e-9
 FIT_START = 5e-9
 TAU_LIMITS = (0.2e-9, 50e-9)
