@@ -1,0 +1,161 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import ctrl, false_loss, loop, run
+from model import params as parameters
+from model.params import T_REF
+
+TT = "tests/cases/model/params_tt.json"
+
+
+def geometric(p, runs, seed):
+    return false_loss.reached(np.random.default_rng(seed).geometric(p, runs))
+
+
+def true_years(p, runs, seconds, length):
+    return seconds / (runs * (1 - p) ** (length - 1)) / false_loss.SECONDS_A_YEAR
+
+
+def test_reached_counts_every_run_at_every_length_it_passed():
+    assert list(false_loss.reached([1, 1, 2, 3])) == [4, 4, 2, 1]
+    assert list(false_loss.reached([3, 1])) == [2, 2, 1, 1]
+
+
+def test_geometric_tail_bound_lands_below_and_near_the_true_time():
+    p, runs, seconds = 1 / 16, 10 ** 6, 100.0
+    counts = geometric(p, runs, 3)
+    found = false_loss.estimate(counts, seconds, [150, 200])
+    for length in (150, 200):
+        truth = true_years(p, runs, seconds, length)
+        assert truth / 2 < found["years_by_length"][length] <= truth
+    # the worst test length is the shorter one
+    assert found["test_length"] == 150
+    assert found["years"] == found["years_by_length"][150]
+    # a fall of 16/15 a cycle is 7.89 a 32 cycles
+    assert found["fall_first"] == pytest.approx((16 / 15) ** 32, rel=0.15)
+    assert found["counts"][32] == counts[32]
+
+
+def test_bound_scales_with_the_seconds_of_lock():
+    counts = geometric(1 / 16, 10 ** 5, 4)
+    once = false_loss.estimate(counts, 10.0, [150])["years"]
+    twice = false_loss.estimate(counts, 20.0, [150])["years"]
+    assert twice == pytest.approx(2 * once, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(-40.0, 125.0), (125.0, -40.0)])
+def test_worst_temperature_is_the_heavier_tail_in_either_order(order):
+    heavy = false_loss.estimate(geometric(1 / 16, 10 ** 5, 5), 10.0, [160])
+    light = false_loss.estimate(geometric(1 / 12, 10 ** 5, 6), 10.0, [160])
+    assert heavy["years"] < light["years"]
+    for heavy_at in order:
+        light_at = [t for t in order if t != heavy_at][0]
+        estimates = {t: (heavy if t == heavy_at else light) for t in order}
+        temp, worst = false_loss.worst_temperature(estimates)
+        assert temp == heavy_at
+        assert worst is heavy
+        assert estimates[light_at] is light
+
+
+def test_a_tail_that_steepens_is_taken_no_further_than_its_straight_line():
+    lengths = np.arange(0, 120)
+    counts = np.floor(1e6 * np.exp(-0.05 * lengths - 0.001 * lengths ** 2)).astype(np.int64)
+    counts = counts[:np.nonzero(counts)[0][-1] + 1]
+    found = false_loss.estimate(counts, 1.0, [200])
+    assert found["curvature"] < 0
+    first, last = found["fit_lengths"]
+    bins = false_loss.bins(counts, first, 1)
+    straight, covariance, _ = false_loss.fit_tail(bins[0], bins[2], 1.0, curved=False)
+    bound = false_loss.log_bound(straight, covariance, (200 - first) / false_loss.STEP, 1.6448536)
+    assert found["years"] == pytest.approx(math.exp(-bound) / false_loss.SECONDS_A_YEAR, rel=1e-6)
+
+
+def test_a_tail_that_grows_heavier_is_held_where_its_fit_turns_up():
+    lengths = np.arange(0, 70)
+    counts = np.rint(1e6 * np.exp(-0.3 * lengths + 0.002 * lengths ** 2)).astype(np.int64)
+    found = false_loss.estimate(counts, 1.0, [640, 700, 768])
+    assert found["curvature"] > 0
+    years = found["years_by_length"]
+    assert years[700] == pytest.approx(years[768], rel=1e-9)
+    assert years[640] == pytest.approx(years[768], rel=1e-9)
+
+
+def test_a_tail_too_short_to_fit_fails():
+    counts = false_loss.reached([1] * 100 + [2] * 50)
+    with pytest.raises(ValueError, match="too short"):
+        false_loss.estimate(counts, 1.0, [640])
+
+
+@pytest.mark.parametrize("counts", [None, [], [5], [[4, 3], [2, 1]], ["4", "3"], [10, 5, np.nan], [10, 5, 6],
+                                    [10, -1, 0], [10, 5.5, 2]])
+def test_missing_or_garbled_counts_fail(counts):
+    with pytest.raises(ValueError):
+        false_loss.estimate(counts, 1.0, [640])
+
+
+@pytest.mark.parametrize("seconds", [0.0, -1.0, math.nan, math.inf, None, "1"])
+def test_missing_or_garbled_seconds_fail(seconds):
+    with pytest.raises(ValueError):
+        false_loss.estimate(geometric(1 / 16, 10 ** 4, 7), seconds, [640])
+
+
+def test_no_counted_run_fails():
+    with pytest.raises(ValueError):
+        false_loss.estimate([0, 0, 0], 1.0, [640])
+
+
+def test_missing_parameters_fail():
+    with pytest.raises(ValueError):
+        false_loss.false_loss(None, 27.0)
+    with pytest.raises(FileNotFoundError):
+        parameters.load("tests/cases/model/no_such_params.json")
+
+
+def test_test_lengths_run_from_the_reset_value_to_the_highest_accepted():
+    lengths = false_loss.test_lengths()
+    assert lengths[0] == 16 * ctrl.LOSS_RUN_DEFAULT == 640
+    assert lengths[-1] == 16 * ctrl.LOSS_RUN_HIGH
+    assert lengths == sorted(lengths)
+
+
+def test_synthesised_increments_have_the_density_of_the_model():
+    params = parameters.load(TT)
+    block = 8192
+    x = false_loss.noise_block(params, 64, block, np.random.default_rng(2))
+    f = np.arange(1, block // 2 + 1) / (block * T_REF)
+    level = false_loss.noise_density(params, f)
+    # the last bin is real, so it counts half
+    expected = (np.sum(level[:-1]) + level[-1] / 2) / (block * T_REF)
+    assert np.var(x) == pytest.approx(expected, rel=0.03)
+
+
+def run_lengths(early):
+    counts = np.zeros(1, dtype=np.int64)
+    for lane in early.T:
+        change = np.nonzero(lane[1:] != lane[:-1])[0] + 1
+        found = false_loss.reached(np.diff(np.append(change, lane.size)))
+        if found.size > counts.size:
+            counts = np.pad(counts, (0, found.size - counts.size))
+        counts[:found.size] += found
+    return counts
+
+
+def test_held_loop_runs_as_the_plant_and_tracking_filter_do():
+    params = parameters.load(TT)
+    lanes, cycles, settle = 32, 8192, false_loss.SETTLE
+    plant, control = run.tracking_start(params, 27.0, lanes, *run.GEAR2, seed=5)
+    trace = loop.close(plant, control, settle + cycles, 27.0)
+    expected = run_lengths(trace.early[settle:])
+    found = false_loss.held_lock(params, [27.0], lanes=lanes, cycles=cycles, seed=5)[0]
+    # twice or half the noise moves the runs reaching 8 by 13 to 17% and those reaching 12 by 45 to 75%
+    for length, within in ((1, 0.02), (2, 0.02), (4, 0.04), (8, 0.09), (12, 0.3)):
+        assert found[length] == pytest.approx(expected[length], rel=within)
+
+
+def test_held_loop_counts_alike_at_each_temperature_it_holds():
+    params = parameters.load(TT)
+    together = false_loss.held_lock(params, [27.0, -40.0], lanes=16, cycles=8192, seed=3)
+    alone = false_loss.held_lock(params, [-40.0], lanes=16, cycles=8192, seed=3)[0]
+    assert np.array_equal(together[1], alone)
