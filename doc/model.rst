@@ -169,6 +169,11 @@ Figures
        ``locked`` is asserted, over the ramps and the cold starts after their
        first lock, and the lock detector's one-sided test (640 equal
        decisions by default, ``loss_run_cycles``) over it.
+   * - ``false_loss_years``, ``false_loss_longest_run``, ``false_loss_half_test``
+     - a 95% lower bound on the mean time between falls of ``locked`` on a
+       locked loop at fixed temperature, and the longest run of equal
+       decisions in the same held lock against half the one-sided test's
+       length at its reset value (see False loss of lock).
 
 ``doc/phase_noise_plot.py`` draws the single-sideband phase noise of the
 1.28 GHz output from 10 kHz to 40 MHz, in total and for each group of
@@ -194,6 +199,72 @@ of the whole sign-off of commit e2d7338 with the core extracted: 0.97 to
 1.46 MHz, 1.67 to 2.31 dB of peaking and 0.610 ps at ff. The table in
 ``doc/gear2_gains.txt`` is that run's. The jitter is an estimate from
 simulated sensitivities and device noise.
+
+False loss of lock
+------------------
+
+The lock detector loses lock when the detector gives 16 × LOSS_RUN equal
+decisions in a row, 640 at the reset value. On a locked loop such a run is a
+rare random event, so the figure is a 95% lower bound on the mean time
+between runs of that length, from the tail of the run lengths extrapolated
+to the test's length.
+
+The noisy gear-2 loop is held in lock at the corner's temperature and at −40
+and 125 °C, 512 lanes a temperature over 782,336 reference cycles after
+4,096 cycles of settling from the start of ``jitter_time_domain``, which is
+5.0 s of lock a temperature with a fixed seed. Because a lock of that length
+costs too much in ``model/plant.py``, the held loop (``model/false_loss.py``)
+steps a form of the plant that holds only a locked loop. Each feedback edge
+leaves the DCO when its phase crosses the edge's level, on the slope of the
+cycle's frequency, and the detector compares it with the reference edge at
+its decision point. The DCO's phase noise, the reference's and the white
+jitter of the feedback path, ``ref_buffer`` and the detector's aperture are
+drawn as one Gaussian sequence of phase increments a lane, in blocks of
+65,536 cycles as the plant draws them. Gear 2 is the tracking filter's
+arithmetic with its sigma-delta, and the decision reaches it after the same
+delay. Run beside ``model/plant.py`` and the tracking filter on the same
+parameters, the held loop gives the same counts of runs reaching 1 to 12
+cycles within their counting error. The temperatures share the noise draws,
+since the model holds one DCO noise a corner. A lane whose phase error
+leaves ±100 ps has lost lock, and the run then stops with an error.
+
+A run is counted from the first cycle after a sign change, once at every
+length that it reaches, and the run under way when counting begins is not
+counted. The fit takes every length from the first that at most 10,000 runs
+reached to the longest run. The runs that ended at each length are Poisson
+counts with the mean that the rate of runs reaching each length gives, and
+the log of that rate is fitted by maximum likelihood as a quadratic in
+length, whose square term is the tail's curvature, and as a straight line.
+Each fit's covariance comes from its expected information, scaled up by the
+counts' dispersion about the fit where that exceeds one. At each length that
+the register accepts (LOSS_RUN from its reset value of 40 to 48, 640 to 768
+cycles), the bound on the rate is the fitted log-rate plus 1.645 of its
+standard deviation. Two rules keep the bound conservative:
+
+- Past the longest run, the quadratic goes on along its tangent there, so
+  the tail falls at the rate that its curvature has brought it to by the end
+  of the data, with that slope's error. Where the quadratic turns up within
+  the data, it is held level from that length, because a run that reaches a
+  longer length has reached every shorter one.
+- The larger of that bound and the straight line's is taken, so a tail that
+  steepens with length is extrapolated no steeper than its straight line.
+
+The mean time between falls is the inverse of the bounded rate, and
+``false_loss_years`` is the shortest over the accepted lengths and the
+temperatures. A bound above 10¹² years is printed as 10¹². The bench writes
+the counts at every 32 cycles, the fit's range, the fall in rate a 32 cycles
+at both ends of that range, the curvature with its standard deviation and
+the bound at each accepted length to ``false_loss_report.txt``.
+
+The bound assumes that runs are independent apart from that dispersion, and
+that past the longest run the tail falls at least as fast as at its end. A
+tail that keeps growing heavier beyond the data, or a mechanism that appears
+only in runs longer than any simulated, is not seen, and over 10 to 15 steps
+of 32 cycles either would dominate. The held loop has no temperature ramp,
+and like the plant it draws no noise below 1.2 kHz, which gear 2 suppresses.
+So the row also needs a tail made steep by design, which
+``false_loss_longest_run`` against ``false_loss_half_test`` (320 cycles)
+shows.
 
 Step response
 -------------

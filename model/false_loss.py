@@ -180,12 +180,12 @@ def checked_counts(counts):
     return counts
 
 
-def bins(counts, first, width):
-    """Grid lengths from first in steps of width up to the longest run, and
-    the runs that ended in each bin, the last bin holding every run that
-    reached its length."""
+def bins(counts, first):
+    """Every length from first to the longest run, the runs that reached it
+    and the runs that ended there, the last length holding every run that
+    reached it."""
     longest = int(np.nonzero(counts)[0][-1])
-    lengths = np.arange(first, longest + 1, width)
+    lengths = np.arange(first, longest + 1)
     reach = counts[lengths]
     ended = reach - np.append(reach[1:], 0)
     return lengths, reach, ended
@@ -222,23 +222,33 @@ def fit_tail(lengths, ended, seconds, curved=True):
     slope = math.log(last / total) / max(u[-1], 1)
     start[0] = math.log(total / seconds)
     start[1] = min(slope, -1e-3)
-    found = optimize.minimize(cost, start, method="Nelder-Mead",
-                              options={"xatol": 1e-9, "fatol": 1e-9, "maxiter": 20000, "maxfev": 40000})
-    found = optimize.minimize(cost, found.x, method="BFGS")
-    beta = found.x
+    simplex = optimize.minimize(cost, start, method="Nelder-Mead",
+                                options={"xatol": 1e-9, "fatol": 1e-9, "maxiter": 20000, "maxfev": 40000})
+    polished = optimize.minimize(cost, simplex.x, method="BFGS")
+    beta = min((simplex.x, polished.x), key=cost)
     if not np.isfinite(cost(beta)):
         raise RuntimeError("the fit of the run-length tail did not converge")
     mu, rate, nxt = expected(beta)
     gradient = seconds * (rate[:, None] * powers - (nxt[:, None] * after))
     information = gradient.T @ (gradient / mu[:, None])
     covariance = np.linalg.inv(information)
+
+    # a Newton step from the optimum must stay within a hundredth of a sigma
+    newton = covariance @ (gradient.T @ (ended / mu - 1))
+    if np.any(np.abs(newton) > 0.01 * np.sqrt(np.diag(covariance))):
+        raise RuntimeError("the fit of the run-length tail did not converge")
     spread = np.sum((ended - mu) ** 2 / mu) / max(lengths.size - order, 1)
     return beta, covariance * max(1.0, spread), spread
 
 
-def log_bound(beta, covariance, u, z):
-    """Upper bound of g at u, z sigma of the fit above the fitted value."""
-    powers = np.array([u ** n for n in range(beta.size)])
+def log_bound(beta, covariance, u, z, end=math.inf):
+    """Upper bound of g at u, z sigma of the fit above the fitted value. Past
+    end, g goes on along its tangent at end."""
+    if u <= end:
+        powers = np.array([u ** n for n in range(beta.size)])
+    else:
+        # the tangent's coefficients: g(end) + g'(end) (u - end)
+        powers = np.array([1.0, u, 2 * end * u - end ** 2][:beta.size])
     return float(powers @ beta + z * math.sqrt(max(powers @ covariance @ powers, 0.0)))
 
 
@@ -247,7 +257,8 @@ def estimate(counts, seconds, tests, fit_top=FIT_TOP, confidence=CONFIDENCE):
     test length, from counts[L], the runs that reached L over seconds of
     lock. The worst of the test lengths is the figure."""
     counts = checked_counts(counts)
-    if not (isinstance(seconds, (int, float, np.floating)) and math.isfinite(seconds) and seconds > 0):
+    if (isinstance(seconds, bool) or not isinstance(seconds, (int, float, np.floating))
+            or not math.isfinite(seconds) or not seconds > 0):
         raise ValueError(f"the seconds of lock must be positive, got {seconds!r}")
     tests = [int(t) for t in tests]
     if not tests or min(tests) < 1:
@@ -255,7 +266,7 @@ def estimate(counts, seconds, tests, fit_top=FIT_TOP, confidence=CONFIDENCE):
     if not counts[1:].any():
         raise ValueError("no run was counted")
     first = int(np.argmax(counts[1:] <= fit_top)) + 1 if counts[-1] <= fit_top else counts.size - 1
-    lengths, reach, ended = bins(counts, first, 1)
+    lengths, reach, ended = bins(counts, first)
     if lengths.size < 3:
         raise ValueError(f"the tail is too short to fit: runs reach only {lengths.size} lengths from {first}")
 
@@ -263,17 +274,16 @@ def estimate(counts, seconds, tests, fit_top=FIT_TOP, confidence=CONFIDENCE):
     curved, curved_cov, spread = fit_tail(lengths, ended, seconds)
     straight, straight_cov, _ = fit_tail(lengths, ended, seconds, curved=False)
 
-    # a tail that steepens is taken no further than its straight line, and
-    # one that grows heavier is held at the length where its fit turns up
-    turn = -curved[1] / (2 * curved[2]) if curved[2] > 0 else math.inf
+    # Past the longest run the curved fit goes on along its tangent, level from where it turns
+    # up. A tail that steepens is taken no further than its straight line.
+    last = (lengths[-1] - lengths[0]) / STEP
+    end = min(last, -curved[1] / (2 * curved[2])) if curved[2] > 0 else last
     bounds = {}
     for test in tests:
         u = (test - lengths[0]) / STEP
-        bounds[test] = max(log_bound(straight, straight_cov, u, z),
-                           log_bound(curved, curved_cov, min(u, turn), z))
+        bounds[test] = max(log_bound(straight, straight_cov, u, z), log_bound(curved, curved_cov, u, z, end))
     worst = max(tests, key=lambda t: (bounds[t], -t))
     years = {t: min(math.exp(min(-b, 700.0)) / SECONDS_A_YEAR, YEARS_CAP) for t, b in bounds.items()}
-    last = (lengths[-1] - lengths[0]) / STEP
     return {
         "years": years[worst],
         "test_length": worst,

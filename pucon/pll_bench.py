@@ -392,6 +392,14 @@ def model_bench(corner, folder):
         "model_cpu_seconds": result["cpu_s"],
         "seconds": time.monotonic() - began,
     })
+
+    # runs of equal decisions in a held lock, and the mean time between falls of locked
+    from model import false_loss
+    held = false_loss.false_loss(params, corner.temp)
+    (folder / "false_loss_report.txt").write_text("\n".join(false_loss.report(held)) + "\n")
+    figures.update({"false_loss_years": held["years"], "false_loss_longest_run": held["longest_run"],
+                    "false_loss_half_test": held["half_test"], "false_loss_cpu_seconds": held["cpu_s"],
+                    "seconds": time.monotonic() - began})
     return figures
 
 

@@ -66,20 +66,27 @@ def test_a_tail_that_steepens_is_taken_no_further_than_its_straight_line():
     found = false_loss.estimate(counts, 1.0, [200])
     assert found["curvature"] < 0
     first, last = found["fit_lengths"]
-    bins = false_loss.bins(counts, first, 1)
+    bins = false_loss.bins(counts, first)
     straight, covariance, _ = false_loss.fit_tail(bins[0], bins[2], 1.0, curved=False)
     bound = false_loss.log_bound(straight, covariance, (200 - first) / false_loss.STEP, 1.6448536)
     assert found["years"] == pytest.approx(math.exp(-bound) / false_loss.SECONDS_A_YEAR, rel=1e-6)
 
 
-def test_a_tail_that_grows_heavier_is_held_where_its_fit_turns_up():
+def test_a_tail_that_grows_heavier_goes_on_along_its_slope_at_the_longest_run():
     lengths = np.arange(0, 70)
     counts = np.rint(1e6 * np.exp(-0.3 * lengths + 0.002 * lengths ** 2)).astype(np.int64)
-    found = false_loss.estimate(counts, 1.0, [640, 700, 768])
+    counts = counts[:np.nonzero(counts)[0][-1] + 1]
+    found = false_loss.estimate(counts, 1.0, [400, 500, 640])
     assert found["curvature"] > 0
     years = found["years_by_length"]
-    assert years[700] == pytest.approx(years[768], rel=1e-9)
-    assert years[640] == pytest.approx(years[768], rel=1e-9)
+    assert years[400] < years[500] < years[640]
+    # the slope at the longest run falls less than the straight line's
+    first, last = found["fit_lengths"]
+    bins = false_loss.bins(counts, first)
+    straight, covariance, _ = false_loss.fit_tail(bins[0], bins[2], 1.0, curved=False)
+    bound = false_loss.log_bound(straight, covariance, (640 - first) / false_loss.STEP, 1.6448536)
+    assert years[640] < math.exp(-bound) / false_loss.SECONDS_A_YEAR
+    assert found["fall_last"] < found["fall_first"]
 
 
 def test_a_tail_too_short_to_fit_fails():
@@ -95,7 +102,7 @@ def test_missing_or_garbled_counts_fail(counts):
         false_loss.estimate(counts, 1.0, [640])
 
 
-@pytest.mark.parametrize("seconds", [0.0, -1.0, math.nan, math.inf, None, "1"])
+@pytest.mark.parametrize("seconds", [0.0, -1.0, math.nan, math.inf, None, "1", True])
 def test_missing_or_garbled_seconds_fail(seconds):
     with pytest.raises(ValueError):
         false_loss.estimate(geometric(1 / 16, 10 ** 4, 7), seconds, [640])
