@@ -224,7 +224,11 @@ drawn as one Gaussian sequence of phase increments a lane, in blocks of
 arithmetic with its sigma-delta, and the decision reaches it after the same
 delay. Run beside ``model/plant.py`` and the tracking filter on the same
 parameters, the held loop gives the same counts of runs reaching 1 to 12
-cycles within their counting error. The temperatures share the noise draws,
+cycles within their counting error. On the parameter file of the ff block
+benches at commit ea3e323 (``dco_core`` extracted, made outside CI), it gave
+1,875, 123, 12 and 1 runs reaching 192, 256, 320 and 384 cycles at −40 °C in
+5.0 s of lock, where the plant and tracking filter gave 2,012, 119, 18 and 2
+in 5.1 s (design review, R41). The temperatures share the noise draws,
 since the model holds one DCO noise a corner. A lane whose phase error
 leaves ±100 ps has lost lock, and the run then stops with an error.
 

@@ -25,6 +25,7 @@ CYCLES = 12 * BLOCK - SETTLE
 RECORD = 2048
 SEED = 29
 LANE_CHUNK = 128
+# a run under way when counting begins stays below zero to its end
 START = -(1 << 30)
 # a lane whose phase error leaves this has lost lock
 HOLD_LIMIT = 100e-12
