@@ -230,7 +230,8 @@ benches at commit ea3e323 (``dco_core`` extracted, made outside CI), it gave
 5.0 s of lock, where the plant and tracking filter gave 2,012, 119, 18 and 2
 in 5.1 s (design review, R41). The temperatures share the noise draws,
 since the model holds one DCO noise a corner. A lane whose phase error
-leaves ±100 ps has lost lock, and the run then stops with an error.
+lies outside ±100 ps at any check, one every 2,048 cycles, has lost lock, and
+the run then stops with an error.
 
 A run is counted from the first cycle after a sign change, once at every
 length that it reaches, and the run under way when counting begins is not
