@@ -271,6 +271,16 @@ So the row also needs a tail made steep by design, which
 ``false_loss_longest_run`` against ``false_loss_half_test`` (320 cycles)
 shows.
 
+In the model bench at tt on commit 79585b6, the bound was 8.9 × 10⁻⁸ years
+at 27 °C. There the fall in rate a 32 cycles slowed from 24 at 64 cycles to
+1.8 at 210 cycles (curvature 0.29 ± 0.04 a 32² cycles), and the longest run
+was 223 cycles. On the ff parameter file above, the bound was
+5.6 × 10⁻⁶ years at 125 °C, with the fall slowing from 4.3 to 2.3 (curvature
+0.036 ± 0.009) and a longest run of 444 cycles, past half the test. Both are
+the model's figures, and ss was not run. The tails at both corners grow
+heavier with length by several standard deviations, so 5 s of lock cannot
+bound the test's length near 10 years with today's loop.
+
 Step response
 -------------
 
