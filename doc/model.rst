@@ -253,6 +253,10 @@ standard deviation. Two rules keep the bound conservative:
   longer length has reached every shorter one.
 - The larger of that bound and the straight line's is taken, so a tail that
   steepens with length is extrapolated no steeper than its straight line.
+- Past the longest run, the bound at a length is the least of the bounds at
+  the lengths from the longest run up to it, for the same reason. Where the
+  slope's error outgrows the slope, the bound would otherwise rise with
+  length.
 
 The mean time between falls is the inverse of the bounded rate, and
 ``false_loss_years`` is the shortest over the accepted lengths and the
@@ -276,10 +280,15 @@ at 27 °C. There the fall in rate a 32 cycles slowed from 24 at 64 cycles to
 1.8 at 210 cycles (curvature 0.29 ± 0.04 a 32² cycles), and the longest run
 was 223 cycles. On the ff parameter file above, the bound was
 5.6 × 10⁻⁶ years at 125 °C, with the fall slowing from 4.3 to 2.3 (curvature
-0.036 ± 0.009) and a longest run of 444 cycles, past half the test. Both are
-the model's figures, and ss was not run. The tails at both corners grow
-heavier with length by several standard deviations, so 5 s of lock cannot
-bound the test's length near 10 years with today's loop.
+0.036 ± 0.009) and a longest run of 444 cycles, past half the test. In the
+model bench at ss on commit d1f449b, whose bound could still rise past the
+longest run, the longest run was 48 cycles, and on that bench's parameter
+file with the least-bound rule the bound is 1.8 × 10⁻⁸ years at 125 °C. There
+the 30 cycles of tail give a curvature of 9.5 ± 0.9, whose slope at the
+longest run is nearly flat, so the bound is the rate of runs reaching the
+longest run itself. All are the model's figures. The tails grow heavier with
+length by several standard deviations at every corner, so 5 s of lock
+cannot bound the test's length near 10 years with today's loop.
 
 Step response
 -------------

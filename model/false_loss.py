@@ -223,9 +223,11 @@ def fit_tail(lengths, ended, seconds, curved=True):
     slope = math.log(last / total) / max(u[-1], 1)
     start[0] = math.log(total / seconds)
     start[1] = min(slope, -1e-3)
-    simplex = optimize.minimize(cost, start, method="Nelder-Mead",
-                                options={"xatol": 1e-9, "fatol": 1e-9, "maxiter": 20000, "maxfev": 40000})
-    polished = optimize.minimize(cost, simplex.x, method="BFGS")
+    # the search may try rates that overflow, and its result is checked below
+    with np.errstate(all="ignore"):
+        simplex = optimize.minimize(cost, start, method="Nelder-Mead",
+                                    options={"xatol": 1e-9, "fatol": 1e-9, "maxiter": 20000, "maxfev": 40000})
+        polished = optimize.minimize(cost, simplex.x, method="BFGS")
     beta = min((simplex.x, polished.x), key=cost)
     if not np.isfinite(cost(beta)):
         raise RuntimeError("the fit of the run-length tail did not converge")
@@ -279,10 +281,15 @@ def estimate(counts, seconds, tests, fit_top=FIT_TOP, confidence=CONFIDENCE):
     # up. A tail that steepens is taken no further than its straight line.
     last = (lengths[-1] - lengths[0]) / STEP
     end = min(last, -curved[1] / (2 * curved[2])) if curved[2] > 0 else last
-    bounds = {}
-    for test in tests:
-        u = (test - lengths[0]) / STEP
-        bounds[test] = max(log_bound(straight, straight_cov, u, z), log_bound(curved, curved_cov, u, z, end))
+    def bound(length):
+        u = (length - lengths[0]) / STEP
+        return max(log_bound(straight, straight_cov, u, z), log_bound(curved, curved_cov, u, z, end))
+
+    # A run that reaches a length has reached every shorter one, so past the longest run the
+    # bound is the least of the bounds at the lengths from there.
+    reach_bounds = np.array([bound(length) for length in range(lengths[-1], max(tests) + 1)])
+    least = np.minimum.accumulate(reach_bounds)
+    bounds = {test: bound(test) if test < lengths[-1] else float(least[test - lengths[-1]]) for test in tests}
     worst = max(tests, key=lambda t: (bounds[t], -t))
     years = {t: min(math.exp(min(-b, 700.0)) / SECONDS_A_YEAR, YEARS_CAP) for t, b in bounds.items()}
     return {

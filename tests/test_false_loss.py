@@ -89,6 +89,18 @@ def test_a_tail_that_grows_heavier_goes_on_along_its_slope_at_the_longest_run():
     assert found["fall_last"] < found["fall_first"]
 
 
+def test_a_bound_that_grows_past_the_longest_run_is_held_at_its_least():
+    # one run far past the rest leaves the tail's end slope flat and uncertain
+    lengths = np.append(np.random.default_rng(8).geometric(0.5, 10 ** 5), 40)
+    counts = false_loss.reached(lengths)
+    found = false_loss.estimate(counts, 1.0, [640, 768])
+    years = found["years_by_length"]
+    assert years[768] >= years[640]
+    # never shorter than the bound at the longest run itself
+    at_end = false_loss.estimate(counts, 1.0, [40])["years"]
+    assert years[640] >= at_end
+
+
 def test_a_tail_too_short_to_fit_fails():
     counts = false_loss.reached([1] * 100 + [2] * 50)
     with pytest.raises(ValueError, match="too short"):
