@@ -53,17 +53,21 @@ def close(plant, controller, cycles, temp, shift=None, record=True, watch=None):
     edges = np.zeros(plant.lanes, dtype=np.int64)
     pvt, acq, trk = (np.asarray(c) for c in controller.codes())
     shift = shift or {}
-    kept = {name: [] for name in ("error", "output", "pvt", "acq", "trk", "early", "count")}
+    names = ("error", "output", "pvt", "acq", "trk", "early", "count")
+    kept = None
     last = 0
 
     for k in range(cycles):
         if k in shift:
             plant.shift_reference(shift[k])
         cycle = plant.step(pvt, acq, trk, temp(k))
+        values = (cycle.error, cycle.output, pvt, acq, trk, cycle.early, cycle.count)
         if record:
-            for name, value in (("error", cycle.error), ("output", cycle.output), ("pvt", pvt), ("acq", acq),
-                                ("trk", trk), ("early", cycle.early), ("count", cycle.count)):
-                kept[name].append(np.broadcast_to(value, (plant.lanes,)).copy())
+            # rows filled in place, each array of the type of its first row
+            if kept is None:
+                kept = [np.empty((cycles, plant.lanes), dtype=np.asarray(value).dtype) for value in values]
+            for array, value in zip(kept, values):
+                array[k] = value
         half = edges + np.sum(cycle.times < HALF_PERIOD, axis=1)
         edges = edges + cycle.count
         samples.append(cycle.early)
@@ -72,7 +76,10 @@ def close(plant, controller, cycles, temp, shift=None, record=True, watch=None):
         if watch is not None and watch(k, cycle, controller):
             break
 
-    trace = Trace(*(np.array(kept[name]) for name in ("error", "output", "pvt", "acq", "trk", "early", "count")))
+    if kept is None:
+        trace = Trace(*(np.array([]) for _ in names))
+    else:
+        trace = Trace(*(array[:last] for array in kept))
     trace.extra["cycles"] = last
     trace.extra["seconds"] = last * T_REF
     return trace

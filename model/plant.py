@@ -8,6 +8,7 @@ from model.params import F_DCO, RATIO, T_REF
 
 # candidate feedback edges looked at in one cycle, enough for a DCO 50% fast
 CANDIDATES = 3
+LEVELS = RATIO * np.arange(CANDIDATES)[None, :]
 BLOCK = 65536
 HALF = RATIO // 2
 
@@ -45,6 +46,7 @@ class Plant:
     def __init__(self, params, lanes=1, phase=0.0, offset=0.0, noise_on=False, seed=1):
         self.params = params
         self.lanes = int(lanes)
+        self.indices = np.arange(self.lanes)
         self.noise_on = bool(noise_on)
         self.rng = np.random.default_rng(seed)
         self.delay = params.feedback_delay()
@@ -58,6 +60,7 @@ class Plant:
         self.shift = 0.0
         self.started = False
         self._tables()
+        self._grids = None
         self._block_start = None
 
     # frequency
@@ -72,11 +75,25 @@ class Plant:
 
     def frequency(self, pvt, acq, trk, temp):
         """Noiseless DCO frequency (Hz) of codes at temp, offset included."""
-        values = []
-        for pvt_table, acq_table, trk_table, frequency_map in self.maps:
-            values.append(frequency_map(pvt_table[pvt] + acq_table[acq] + trk_table[trk]))
+        if self._grids is None:
+            self._grids = [self._grid(*tables) for tables in self.maps]
+        values = [grid[pvt, acq, trk] for grid in self._grids]
+        if np.isnan(values[0]).any() or np.isnan(values[1]).any():
+            raise ValueError("capacitance lies outside the frequency map")
         w = (np.asarray(temp, dtype=float) - self.cold_temp) / self.span
         return (1 - w) * values[0] + w * values[1] + self.offset
+
+    @staticmethod
+    def _grid(pvt_table, acq_table, trk_table, frequency_map):
+        """The map's frequency of every code triple, NaN where the map
+        refuses the capacitance. Each entry takes the same operations as
+        the map on its own code, so a look-up equals a call exactly."""
+        capacitance = pvt_table[:, None, None] + acq_table[None, :, None] + trk_table[None, None, :]
+        y = np.polyval(frequency_map.coefficients, (capacitance - frequency_map.reference) * 1e15)
+        grid = np.full(capacitance.shape, np.nan)
+        inside = y > 0
+        grid[inside] = frequency_map.scale * F_DCO / np.sqrt(y[inside])
+        return grid
 
     # noise
 
@@ -167,7 +184,7 @@ class Plant:
 
         # feedback crossings of the next candidate edges, on this cycle's slope
         # or, for a level already passed at the grid point, on the last one
-        levels = RATIO * np.arange(CANDIDATES)[None, :]
+        levels = LEVELS
         theta = self.theta[:, None]
         here = (levels - theta) / effective[:, None]
         before = -T_REF + (levels - self.theta_prev[:, None]) / self.f_prev[:, None]
@@ -175,12 +192,12 @@ class Plant:
         jitter = self._noise_at("_jitter").copy()
         jitter[:, 0] = self.pending
         arrival = crossing + self.delay + jitter
-        accepted = np.cumprod(arrival < end[:, None], axis=1).astype(bool)
+        accepted = np.logical_and.accumulate(arrival < end[:, None], axis=1)
         count = accepted.sum(axis=1)
         if np.any(count == CANDIDATES):
             raise RuntimeError("more feedback edges in one cycle than the plant follows")
 
-        lanes = np.arange(self.lanes)
+        lanes = self.indices
         times = np.where(accepted, np.maximum(arrival - self.r[:, None], 0.0), np.nan)
         upcoming = arrival[lanes, count]
         last = np.where(count > 0, arrival[lanes, np.maximum(count - 1, 0)], self.last)
@@ -218,6 +235,8 @@ class SinglePlant(Plant):
         for pvt, acq, trk, frequency_map in self.maps:
             self.scalar_maps.append((pvt.tolist(), acq.tolist(), trk.tolist(), frequency_map.reference,
                                      list(frequency_map.coefficients), frequency_map.scale))
+        # each code triple's two map frequencies, since a long run revisits few codes
+        self.known = {}
 
     def _new_block(self):
         super()._new_block()
@@ -225,6 +244,15 @@ class SinglePlant(Plant):
                        self._jitter[:, 0, :].tolist(), self._aperture[:, 0].tolist())
 
     def frequency_single(self, pvt, acq, trk, temp):
+        key = (pvt, acq, trk)
+        values = self.known.get(key)
+        if values is None:
+            values = self.known[key] = self.map_frequencies(pvt, acq, trk)
+        w = (temp - self.cold_temp) / self.span
+        return (1 - w) * values[0] + w * values[1] + self.offset_single
+
+    def map_frequencies(self, pvt, acq, trk):
+        """The frequency of codes in each temperature's map, without offset."""
         values = []
         for pvt_table, acq_table, trk_table, reference, coefficients, scale in self.scalar_maps:
             x = (pvt_table[pvt] + acq_table[acq] + trk_table[trk] - reference) * 1e15
@@ -234,8 +262,7 @@ class SinglePlant(Plant):
             if y <= 0:
                 raise ValueError("capacitance lies outside the frequency map")
             values.append(scale * F_DCO / math.sqrt(y))
-        w = (temp - self.cold_temp) / self.span
-        return (1 - w) * values[0] + w * values[1] + self.offset_single
+        return values
 
     def shift_reference(self, seconds):
         self.shift += float(seconds)

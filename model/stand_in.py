@@ -34,14 +34,14 @@ class TrackingFilter:
     def edge(self, early, count=None):
         sign = np.where(self.held, 1, -1)
         self.held = np.broadcast_to(np.asarray(early, dtype=bool), (self.lanes,)).copy()
-        self.integral = np.clip(self.integral + sign * self.ki, 0, INTEGRAL_TOP)
+        self.integral = np.minimum(np.maximum(self.integral + sign * self.ki, 0), INTEGRAL_TOP)
         output = self.integral + sign * self.kp
         whole = output >> FRACTION_BITS
         if self.dither:
             self.residue = self.residue + (output & (ONE - 1))
             whole = whole + (self.residue >> FRACTION_BITS)
             self.residue &= ONE - 1
-        self.trk = np.clip(whole, 0, CODE_TOP)
+        self.trk = np.minimum(np.maximum(whole, 0), CODE_TOP)
         return self.pvt, self.acq, self.trk
 
     def codes(self):

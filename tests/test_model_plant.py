@@ -103,3 +103,35 @@ def test_noise_is_seeded(typical):
         runs.append([plant.step(*CODES, 27.0).error[0] for _ in range(50)])
     assert runs[0] == runs[1]
     assert np.std(runs[0]) > 0
+
+
+# frequency look-ups
+
+def test_code_grid_equals_the_maps(typical):
+    plant = Plant(typical, 3, offset=[0.0, 1e3, -2e3])
+    single = SinglePlant(typical, offset=1e3)
+    pvt, acq, trk = np.array([0, 40, 79]), np.array([64, 32, 0]), np.array([5, 32, 64])
+    for temp in (-40.0, 27.0, 125.0):
+        w = (temp + 40.0) / 165.0
+        expected = [(1 - w) * typical.dco.cold.frequency(pvt, acq, trk) + w * typical.dco.hot.frequency(pvt, acq, trk)
+                    + offset for offset in (0.0, 1e3, -2e3)]
+        assert np.array_equal(plant.frequency(pvt, acq, trk, temp), np.diag(expected))
+        for lane in range(3):
+            value = single.frequency_single(int(pvt[lane]), int(acq[lane]), int(trk[lane]), temp)
+            assert value == pytest.approx(expected[1][lane], rel=1e-14)
+    # a second look-up of the same codes gives the same value at another temperature
+    assert single.frequency_single(40, 32, 32, 0.0) == pytest.approx(
+        float(typical.dco.frequency(40, 32, 32, 0.0)) + 1e3, rel=1e-14)
+
+
+def test_code_outside_the_map_fails(typical):
+    cold = typical.dco.cold
+    # a map whose polynomial turns negative above the reference, so the highest codes fall outside it
+    bent = replace(cold.map, coefficients=(-1.0, 1.0))
+    params = replace(typical, dco=replace(typical.dco, cold=replace(cold, map=bent)))
+    plant = Plant(params, 1)
+    single = SinglePlant(params)
+    with pytest.raises(ValueError, match="outside the frequency map"):
+        plant.frequency(np.array([79]), np.array([64]), np.array([64]), 27.0)
+    with pytest.raises(ValueError, match="outside the frequency map"):
+        single.frequency_single(79, 64, 64, 27.0)
