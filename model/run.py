@@ -37,8 +37,8 @@ LOSS_RUN_CYCLES = 16 * ctrl.LOSS_RUN_DEFAULT
 RAMP_CYCLES = 800000
 RAMP_START_LIMIT = 30000
 RAMP_ERROR = 0.10
-# worker processes for the six ramps, which are most of the model's run time
-RAMP_WORKERS = 4
+# worker processes for the cold starts, the ramps and the loop figures, one a core
+RAMP_WORKERS = 2
 # the settling sequence's lock window, as the loop bench judges it
 STEP_WINDOW = 64
 STEP_LIMIT = 10e-12
@@ -652,6 +652,21 @@ def choose_gains(corners, limits=BANDWIDTH_LIMITS, peaking_max=PEAKING_MAX, slew
 
 # everything at one corner
 
+def loop_figures(params, temp, gains=GEAR2):
+    """The figures at temp beside the cold starts and the ramps: gear 2's
+    linear analysis, jitter transfer, time-domain jitter, noiseless error
+    and spur, and the step response of the settling sequence."""
+    kp, ki = gains
+    linear = linear_analysis(params, temp, kp, ki)
+    tones, transfer = measured_transfer(params, temp, kp, ki)
+    simulated_jitter = jitter_time_domain(params, temp, kp, ki)
+    error, output = noiseless_error(params, temp, kp, ki)
+    spur_dbc = spur(params, temp, kp, ki, output=output)
+    # the loop bench holds the sequence to its 1,280 cycles, and the model reports it however long
+    response = step_response(params, temp, gains=gains, limit=4 * STEP_CYCLES)
+    return linear, tones, transfer, simulated_jitter, error, spur_dbc, response
+
+
 def run(params, corner, gains=GEAR2, ramp_cycles=RAMP_CYCLES, out=sys.stdout):
     """Every model figure at one corner. Noise figures are estimates from
     simulated sensitivities and device noise."""
@@ -661,20 +676,15 @@ def run(params, corner, gains=GEAR2, ramp_cycles=RAMP_CYCLES, out=sys.stdout):
     kp, ki = gains
     began = cpu_seconds()
 
-    # the cold starts and the ramps, most of the model's time, in worker processes beside the rest
+    # every part in worker processes, the cold starts and the ramps being most of the time
     with ProcessPoolExecutor(max_workers=RAMP_WORKERS) as pool:
         lock_jobs = [pool.submit(lock_time, params, start, shift=shift, seed=SEED + 1000 * n)
                      for n, (start, shift) in enumerate(cold_start_temperatures(temp))]
-        linear = linear_analysis(params, temp, kp, ki)
-        tones, transfer = measured_transfer(params, temp, kp, ki)
-        measured = noise.corner(tones, transfer)
-        simulated_jitter = jitter_time_domain(params, temp, kp, ki)
-        error, output = noiseless_error(params, temp, kp, ki)
-        spur_dbc = spur(params, temp, kp, ki, output=output)
-        # the loop bench holds the sequence to its 1,280 cycles, and the model reports it however long
-        response = step_response(params, temp, gains=gains, limit=4 * STEP_CYCLES)
+        figures_job = pool.submit(loop_figures, params, temp, gains)
         ramp_runs = ramps(params, ramp_cycles, pool=pool)
         locks = [lane for job in lock_jobs for lane in job.result()]
+        linear, tones, transfer, simulated_jitter, error, spur_dbc, response = figures_job.result()
+    measured = noise.corner(tones, transfer)
     worst_lock = worst_of(locks, key=lambda lane: lane["lock_us"])
     worst_slips = worst_of(ramp_runs, key=lambda r: r["slips"])
     worst_peak = worst_of(ramp_runs, key=lambda r: r["peak_ps"])

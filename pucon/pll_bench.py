@@ -304,9 +304,9 @@ def corner_from_env():
 
 def dco_at(corner, folder, temp):
     """The DCO at one end of the temperature range. The model takes every
-    step from the map and leaves the tracking-group transient unread."""
+    step from the map, so the tracking-group transient is not run."""
     setup = dco.Setup(corner.header, corner.netlist, corner.vdd, temp)
-    found = dco.characterise(setup, folder / f"dco_{temp:g}")
+    found = dco.characterise(setup, folder / f"dco_{temp:g}", tracking_group=False)
     return parameters.DcoAtTemperature.from_characterised(temp, raised(found))
 
 
@@ -323,19 +323,19 @@ def raised(found, floor=1e-12):
                 map=replace(frequency_map, reference=frequency_map.reference + lift))
 
 
-# The block benches are independent ngspice runs in their own folders, and all five
-# start at once, so that the bench lasts as long as its longest chain, the DCO noise
-# estimate, rather than as the tuning runs and the block runs one after the other.
-# Each ngspice keeps one thread.
-PARAMETER_WORKERS = 5
+# Two ngspice at a time, each with one thread. With four or more on two cores each run took
+# about 40% more processor time than with two, so more side by side only shortens the wall time.
+PARAMETER_WORKERS = 2
 
 
 def model_parameters(corner, folder, timeout=TIMEOUT, workers=PARAMETER_WORKERS):
-    """Every parameter of the model from this corner's own runs, side by side."""
+    """Every parameter of the model from this corner's own runs, workers of
+    them side by side. Each job runs one ngspice at a time."""
     folder = Path(folder)
     setup = dco.Setup(corner.header, corner.netlist, corner.vdd, corner.temp)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        # longest first, so that the shorter ones fill in beside it
+        # longest first, so that the shorter ones fill in beside it, and the detector's
+        # sweep ahead of the blocks, whose last one waits for it
         noise_job = pool.submit(dco_noise.estimate, setup, folder / "dco_noise")
         dco_jobs = [pool.submit(dco_at, corner, folder, temp) for temp in parameters.TEMPERATURES]
         # The model counts the detector's delay from the latch edge, half a cycle
