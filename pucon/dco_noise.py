@@ -1,6 +1,5 @@
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,17 +11,15 @@ from pucon import dco, measure, spice
 # has no periodic noise analysis and its devices are silent in transient
 
 OFFSET = 1e6
-KICKS = 32
+KICKS = 24
 SPACING = 2
 WARM = 2
 KICK_CHARGE = 20e-15
 START = 3.5e-9
 PRERUN = dco.SETTLE + dco.WINDOW + 4 * dco.STEP
-BIAS_POINTS = 32
+BIAS_POINTS = 16
 FORCING = 1.0
 TIMEOUT = 900
-# the sign injections run in this many ngspice side by side, each over a share of the bias points
-INJECTION_PARTS = 2
 GRID = 1024
 
 # a device whose noise at the tank at OFFSET (flicker and thermal) stays below this share of the
@@ -604,18 +601,6 @@ def source_levels(phases, isf_per_coulomb, bias_phases, white, flicker, signs, l
     return totals
 
 
-def injection_parts(count, parts=None):
-    """Bias points split into contiguous ranges (first, last), one a part
-    of the sign injections, the first ones one point longer."""
-    parts = INJECTION_PARTS if parts is None else parts
-    if count < 1 or parts < 1:
-        raise ValueError(f"{count} bias points can't be split into {parts} parts")
-    parts = min(parts, count)
-    sizes = [count // parts + (k < count % parts) for k in range(parts)]
-    bounds = np.concatenate([[0], np.cumsum(sizes)])
-    return [(int(a), int(b)) for a, b in zip(bounds[:-1], bounds[1:])]
-
-
 def device_densities(points_noise, points):
     """Per-device densities referred to a current across the tank, from the
     noise at the oscillation frequency and at offset of each bias
@@ -687,24 +672,19 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
     # iterations.
     point_cards = cards + [".options noopiter"] if stepped else cards
 
-    # The noise run is short beside the two kicked runs, and the sign injections, which need its
-    # densities, follow it in parts while the kicked runs go on. Each ngspice keeps one thread.
-    with ThreadPoolExecutor(max_workers=2 + INJECTION_PARTS) as pool:
-        plus = pool.submit(kicked_run, cards, folder / "plus", times, KICK_CHARGE, stop)
-        minus = pool.submit(kicked_run, cards, folder / "minus", times, -KICK_CHARGE, stop)
-        points_noise = noise_run(point_cards, folder / "noise", bias, [dco.F_AC, OFFSET])
-        white, flicker, low_white = device_densities(points_noise, points)
-        chosen, terminals = sign_devices(white, flicker, low_white, cells, top)
-        signs = {}
-        if chosen:
-            unique, columns, directions = shared_injections(terminals)
-            parts = [pool.submit(injection_run, point_cards, folder / "injection" / f"part_{k}", bias[first:last],
-                                 unique)
-                     for k, (first, last) in enumerate(injection_parts(len(bias)))]
-            transfer = np.vstack([part.result() for part in parts])
-            signs = {device: direction * np.sign(transfer[:, column])
-                     for device, column, direction in zip(chosen, columns, directions)}
-        (t_plus, v_plus), (t_minus, v_minus) = plus.result(), minus.result()
+    # One session at a time: an ngspice that shares its core with another costs more processor
+    # time than the same run alone, and the bench that calls this runs beside others.
+    t_plus, v_plus = kicked_run(cards, folder / "plus", times, KICK_CHARGE, stop)
+    t_minus, v_minus = kicked_run(cards, folder / "minus", times, -KICK_CHARGE, stop)
+    points_noise = noise_run(point_cards, folder / "noise", bias, [dco.F_AC, OFFSET])
+    white, flicker, low_white = device_densities(points_noise, points)
+    chosen, terminals = sign_devices(white, flicker, low_white, cells, top)
+    signs = {}
+    if chosen:
+        unique, columns, directions = shared_injections(terminals)
+        transfer = injection_run(point_cards, folder / "injection", bias, unique)
+        signs = {device: direction * np.sign(transfer[:, column])
+                 for device, column, direction in zip(chosen, columns, directions)}
 
     phases, per_coulomb = isf_from_runs(t_plus, v_plus, t_minus, v_minus, times, KICK_CHARGE, period, end)
     amplitude = peak_amplitude(t_plus, v_plus, times[WARM], end)

@@ -483,13 +483,3 @@ def test_shared_injections_keep_order_and_fold_direction():
     assert columns == [0, 1, 0, 0, 1, 2]
     assert directions == [1, 1, 1, -1, -1, 1]
     assert dco_noise.shared_injections([]) == ([], [], [])
-
-
-def test_injection_parts_cover_every_bias_point_once_in_order():
-    assert dco_noise.injection_parts(32, 2) == [(0, 16), (16, 32)]
-    assert dco_noise.injection_parts(5, 2) == [(0, 3), (3, 5)]
-    assert dco_noise.injection_parts(3, 4) == [(0, 1), (1, 2), (2, 3)]
-    assert dco_noise.injection_parts(7, 1) == [(0, 7)]
-    for count, parts in ((0, 2), (4, 0)):
-        with pytest.raises(ValueError):
-            dco_noise.injection_parts(count, parts)
