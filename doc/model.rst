@@ -49,11 +49,11 @@ measured drift and each bank's own temperature coefficient.
 DCO noise
 ---------
 
-Thirty-two small differential charge kicks of 20 fC, two periods apart, give
+Twenty-four small differential charge kicks of 20 fC, two periods apart, give
 the impulse sensitivity function Γ(φ) of the tank. Two transients are kicked
 with opposite charges, and Γ comes from half the difference of their
 zero-crossing times. The
-noise current of every device into the tank comes from ``.noise`` at 32
+noise current of every device into the tank comes from ``.noise`` at 16
 operating points along one cycle, with the tank nodes held at each point of
 the swing. Each group of devices then contributes
 
@@ -70,6 +70,15 @@ device's transfer, which a small injection across the device gives, so that
 flicker reaching the tail current through the bias mirror is converted as the
 pushing of the tail current converts it. Without a sign the mean of |Γ|
 bounds it.
+
+The spacing of the kicks limits the estimate more than their count, because
+part of a kick's amplitude disturbance turns into phase only after the next
+kick and is counted there. Kicked transients were rerun on the deck of the
+model bench at tt of commit 070c96b (extracted core), with that run's own
+noise analyses: 32 kicks four periods apart raised the linearised jitter by
+3.0% (0.377 to 0.388 ps), and one period apart lowered it by 6.5%. With 24
+kicks and 16 operating points in place of 32 and 32, the model bench at tt of
+commit 59af855 gave 0.369 ps, 2.0% lower.
 
 The density at the oscillation frequency stands for the noise near every
 harmonic. Near dc it does not for devices behind a filter: the bias mirror's
@@ -169,6 +178,14 @@ Figures
        ``locked`` is asserted, over the ramps and the cold starts after their
        first lock, and the lock detector's one-sided test (640 equal
        decisions by default, ``loss_run_cycles``) over it.
+
+The noisy runs hold a fixed seed, so a change of any noise source gives them
+another noise sequence. On the parameter file of the model bench at tt of
+commit 070c96b, seeds 11 (the bench's) to 15 gave a bandwidth of 1.31 to
+1.49 MHz with 1.80 to 2.31 dB of peaking, a time-domain jitter of 0.377 to
+0.389 ps, a cold-start lock of 50.5 to 55.3 µs, a peak phase error through the
+ramps of 9.1 to 17.1 ps and a longest run of 206 to 312 decisions. A move of
+these figures within such a spread says nothing about the design.
 
 ``doc/phase_noise_plot.py`` draws the single-sideband phase noise of the
 1.28 GHz output from 10 kHz to 40 MHz, in total and for each group of
