@@ -49,11 +49,11 @@ measured drift and each bank's own temperature coefficient.
 DCO noise
 ---------
 
-Twenty-four small differential charge kicks of 20 fC, two periods apart, give
+Thirty-two small differential charge kicks of 20 fC, two periods apart, give
 the impulse sensitivity function Γ(φ) of the tank. Two transients are kicked
 with opposite charges, and Γ comes from half the difference of their
 zero-crossing times. The
-noise current of every device into the tank comes from ``.noise`` at 16
+noise current of every device into the tank comes from ``.noise`` at 32
 operating points along one cycle, with the tank nodes held at each point of
 the swing. Each group of devices then contributes
 
@@ -71,14 +71,15 @@ flicker reaching the tail current through the bias mirror is converted as the
 pushing of the tail current converts it. Without a sign the mean of |Γ|
 bounds it.
 
-The spacing of the kicks limits the estimate more than their count, because
-part of a kick's amplitude disturbance turns into phase only after the next
-kick and is counted there. Kicked transients were rerun on the deck of the
-model bench at tt of commit 070c96b (extracted core), with that run's own
-noise analyses: 32 kicks four periods apart raised the linearised jitter by
-3.0% (0.377 to 0.388 ps), and one period apart lowered it by 6.5%. With 24
-kicks and 16 operating points in place of 32 and 32, the model bench at tt of
-commit 59af855 gave 0.369 ps, 2.0% lower.
+The estimate depends on the spacing of the kicks, because part of a kick's
+amplitude disturbance turns into phase only after the next kick and is
+counted there. Kicked transients were rerun on the deck of the model bench at
+tt of commit 070c96b (extracted core), with that run's own noise analyses:
+kicks four periods apart raised the linearised jitter by 3.0% (0.377 to
+0.388 ps), and one period apart lowered it by 6.5%. Fewer kicks and operating
+points lower it too. With 24 kicks and 16 operating points it fell by 2.0% at
+tt and by 5.6% at ff (0.648 to 0.612 ps, on the ff deck of commit 59af855),
+so both counts stay at 32.
 
 The density at the oscillation frequency stands for the noise near every
 harmonic. Near dc it does not for devices behind a filter: the bias mirror's

@@ -11,13 +11,13 @@ from pucon import dco, measure, spice
 # has no periodic noise analysis and its devices are silent in transient
 
 OFFSET = 1e6
-KICKS = 24
+KICKS = 32
 SPACING = 2
 WARM = 2
 KICK_CHARGE = 20e-15
 START = 3.5e-9
 PRERUN = dco.SETTLE + dco.WINDOW + 4 * dco.STEP
-BIAS_POINTS = 16
+BIAS_POINTS = 32
 FORCING = 1.0
 TIMEOUT = 900
 GRID = 1024
