@@ -71,6 +71,16 @@ flicker reaching the tail current through the bias mirror is converted as the
 pushing of the tail current converts it. Without a sign the mean of |Γ|
 bounds it.
 
+The estimate depends on the spacing of the kicks, because part of a kick's
+amplitude disturbance turns into phase only after the next kick and is
+counted there. Kicked transients were rerun on the deck of the model bench at
+tt of commit 070c96b (extracted core), with that run's own noise analyses:
+kicks four periods apart raised the linearised jitter by 3.0% (0.377 to
+0.388 ps), and one period apart lowered it by 6.5%. Fewer kicks and operating
+points lower it too. With 24 kicks and 16 operating points it fell by 2.0% at
+tt and by 5.6% at ff (0.648 to 0.612 ps, on the ff deck of commit 59af855),
+so both counts stay at 32.
+
 The density at the oscillation frequency stands for the noise near every
 harmonic. Near dc it does not for devices behind a filter: the bias mirror's
 gate filter keeps almost all of its noise from the tank at 2.56 GHz but passes
@@ -174,6 +184,14 @@ Figures
        locked loop at fixed temperature, and the longest run of equal
        decisions in the same held lock against half the one-sided test's
        length at its reset value (see False loss of lock).
+
+The noisy runs hold a fixed seed, so a change of any noise source gives them
+another noise sequence. On the parameter file of the model bench at tt of
+commit 070c96b, seeds 11 (the bench's) to 15 gave a bandwidth of 1.31 to
+1.49 MHz with 1.80 to 2.31 dB of peaking, a time-domain jitter of 0.377 to
+0.389 ps, a cold-start lock of 50.5 to 55.3 µs, a peak phase error through the
+ramps of 9.1 to 17.1 ps and a longest run of 206 to 312 decisions. A move of
+these figures within such a spread says nothing about the design.
 
 ``doc/phase_noise_plot.py`` draws the single-sideband phase noise of the
 1.28 GHz output from 10 kHz to 40 MHz, in total and for each group of
