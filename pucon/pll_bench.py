@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import ctrl
+from model import ctrl, false_loss
 from model import params as parameters
 from model import run as model_run
 from model.loop import falling_edge_count
@@ -394,7 +394,6 @@ def model_bench(corner, folder):
     })
 
     # runs of equal decisions in a held lock, and the mean time between falls of locked
-    from model import false_loss
     held = false_loss.false_loss(params, corner.temp)
     (folder / "false_loss_report.txt").write_text("\n".join(false_loss.report(held)) + "\n")
     figures.update({"false_loss_years": held["years"], "false_loss_longest_run": held["longest_run"],
