@@ -25,10 +25,12 @@ cwhalf clk_half 0 {wire*6f}
 cwfb fb_clk 0 {wire*10f}
 cpd fb_clk 0 5f $ bbpd d pin with its own wire
 
-* 2 ps steps, 195 a tank cycle: against 0.5 ps the duty moved by at most 0.005% at tt, ss and ff
-* (sample 1 at each, sample 7 at tt), for a quarter of the processor time
+* 4 ps steps, 98 a tank cycle, take about half the processor time of 2 ps, and moved the 48
+* duties of tt, ss and ff by at most 0.0073 points against it
+* the fifth rise after 4 ns comes by 7.91 ns at the latest (4 ns, one period and four more of
+* clk_out), so the run ends at 8.2 ns
 .options method=trap
-.tran 2p 10n
+.tran 4p 8.2n
 
 .control
 run
