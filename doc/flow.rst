@@ -117,9 +117,19 @@ against the estimates that the repairs work on, about 0.6 ns on the worst
 path at the slow corner. Detailed routing takes one access point a pin,
 the core has a margin of 3 µm to the die's edge so that the pins stay clear
 of the power grid's last stripe, and antennas are repaired on the global
-routes with a margin of 50% on the ratio. The flow runs on 4 threads with
-a fixed seed. Its figures were the same on 2 and on 4 threads, to the last
-printed digit.
+routes with a margin of 50% on the ratio. The core is 40% utilised, and
+the cells are placed at a density of 0.50.
+
+The flow has a fixed seed. The detailed router runs on 2 threads and every
+other step on one, because the layout does not depend on the thread count
+and the idle threads of the other steps cost processor time. On one thread
+and on four, the placement and the clock tree gave identical databases,
+the global-route stage wrote the same DEF, and the detailed router counted
+the same violations after each of the ten passes compared. The global-route
+stage took 449 s of processor on four threads and 265 s on one, and the
+clock tree 84 s and 43 s. The stock flow's metric reports between the
+steps are skipped (``SKIP_REPORT_METRICS``), since the bench reads only
+those of the final report, which still runs them.
 
 Figures
 -------
@@ -148,50 +158,65 @@ follows), which counts every register group as running; it is no row.
 Results
 -------
 
-The flow bench of the whole sign-off of 7d94104, on 4 threads, sharing the
-machine with every other bench of the spec check (bench time 1,752 s,
-2,966 s of processor).
-Figures from the routed layout with its extracted parasitics:
+Two runs of the flow bench, both with figures from the routed layout with
+its extracted parasitics. The first is that of the whole sign-off of
+7d94104, at a placement density of 0.60 on 4 threads, sharing the machine
+with every other bench of the spec check (bench time 1,752 s, 2,966 s of
+processor). The second is the configuration as committed, run alone on two
+cores by ``signoff sim signoff/pucon.toml flow`` (bench time 888 s,
+1,092 s of processor).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - Value
+     - 7d94104, density 0.60
+     - density 0.50
    * - ``setup_slack_slow_ns``
      - ≥ 0
      - 0.545
+     - 0.592
    * - ``hold_slack_slow_ns``
      - ≥ 0
      - 0.290
+     - 0.258
    * - ``setup_slack_fast_ns``
      - ≥ 0
      - 4.474
+     - 4.476
    * - ``hold_slack_fast_ns``
      - ≥ 0
      - 0.099
+     - 0.083
    * - ``route_violations`` (router and antenna)
      - 0
+     - 0 and 0
      - 0 and 0
    * - ``power_mw``, in lock (sequential, combinational, clock)
      - ≤ 5
      - 3.43 (0.95, 0.84, 1.65)
+     - 3.33 (0.94, 0.77, 1.62)
    * - ``power_vectorless_mw``
      -
      - 5.10
+     - 4.90
    * - cell area without fill and tap cells (µm²)
      -
      - 84,325
+     - 80,875
    * - instances, fill and taps included
      -
      - 14,467
+     - 13,760
    * - die area (µm²)
      -
+     - 171,901
      - 171,901
    * - nets annotated by the simulation
      -
      - 12,046 of 12,048
+     - 11,416 of 11,418
 
 The flow's total instance area leaves the fill cells out, so the cell area
 is the sum of every instance class but the fill and tap cells. The figure
@@ -199,11 +224,67 @@ printed before 8966803 subtracted the fill a second time and understated
 the area about fourfold (17,912 µm² at e3cc7fe, where the classes give about
 77,900 µm²).
 
+Processor time
+--------------
+
+Each step's processor time from the flow's own logs, in seconds, for two
+runs of ``signoff sim signoff/pucon.toml flow`` alone on two cores: the
+configuration of 070c96b (density 0.60, 4 threads in every step) and the
+configuration as committed. The bench's ``processor_s`` adds the flow's
+make, the activity simulation and the power step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 070c96b
+     - committed
+   * - synthesis
+     - 25
+     - 20
+   * - floorplan
+     - 11
+     - 7
+   * - placement
+     - 66
+     - 37
+   * - clock tree and its repair
+     - 84
+     - 32
+   * - global routes and their repair
+     - 449
+     - 230
+   * - detailed routing, with the reroute after its antenna repair
+     - 1,005
+     - 696
+   * - fill and final report
+     - 29
+     - 25
+   * - ``processor_s`` of the bench
+     - 1,720
+     - 1,092
+   * - bench time
+     - 1,009
+     - 888
+
+Detailed routing is most of what is left. Its first four passes took
+434 s of processor, and the stock antenna check after it found 10 nets,
+whose diodes and reroute, with pin access found again, took 136 s. The
+repair on the global routes ran 1,200 passes in 118 s, and left a worst
+slack of +0.238 ns on the global routes' estimates.
+
+The rest follows from the size of the controller. Mapped by Yosys's
+generic synthesis onto the tt Liberty, with its hierarchy kept and the
+clock gates left as logic, ``pucon_ctrl`` has about 6,700 cells and 810
+flip-flops. Its top module holds 5,933 of the cells and 699 of the
+flip-flops, the monitor 340 cells, the lock detector 231 and the feedback
+counter 113.
+
 Attempts
 --------
 
-Each run below is one whole run of ``python3 flow/run.py`` on 2 threads
-with the RTL as it then stood. The controller's RTL was restructured for the slow
+Each run below is one whole run of ``python3 flow/run.py`` with the RTL as
+it then stood, on 2 threads where the row names no other count. The controller's RTL was restructured for the slow
 corner first (``doc/failures/ctrl-next-state-depth.rst``).
 
 .. list-table::
@@ -246,7 +327,25 @@ corner first (``doc/failures/ctrl-next-state-depth.rst``).
      - +0.135
      - 0
      - every row met, with 0.135 ns to spare
-   * - repair after global routing, setup margin 0.8 ns (as committed)
+   * - repair after global routing, setup margin 0.8 ns
      - +0.783
      - 0
      - every row met
+   * - the same on the RTL of 070c96b, 4 threads
+     - +0.545
+     - 0
+     - every row met; 1,720 s of processor alone on two cores
+   * - antenna repair on the global routes with a margin of 80%, rerun
+       from the clock tree of the row above
+     - not reached
+     - global router stopped (GRT-0183 on ``clk_ref_regs``) after 1,324
+       diodes for 486 nets
+     - tool failure
+   * - placement density 0.50, 1 thread
+     - +0.592
+     - 0
+     - every row met; 1,207 s of processor, sharing its core
+   * - the same with detailed routing on 2 threads (as committed)
+     - +0.592
+     - 0
+     - the same figures; 1,092 s of processor alone on two cores

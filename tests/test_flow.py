@@ -271,3 +271,29 @@ def test_the_stock_flow_runs_without_the_flags_of_a_calling_make(flow, tmp_path)
     assert env["PATH"] == "/usr/bin" and env["FLOW_HOME"] == "/opt/orfs/flow"
     assert env["TMPDIR"] == "/tmp" and env["WORK_HOME"] == str(tmp_path)
     assert calling["MAKELEVEL"] == "1"
+
+
+# configuration
+
+def configured(tmp_path, goal):
+    """NUM_CORES and SKIP_REPORT_METRICS as the stock flow's make sees them for one step's goal."""
+    import subprocess
+
+    config = Path(__file__).resolve().parents[1] / "flow" / "config.mk"
+    probe = tmp_path / "probe.mk"
+    probe.write_text(f"include {config}\ndo-%:\n\t@echo $(NUM_CORES) $(SKIP_REPORT_METRICS)\n")
+    done = subprocess.run(["make", "--no-print-directory", "-f", str(probe), goal], capture_output=True, text=True,
+                          check=True, env={"PATH": "/usr/bin:/bin:/usr/local/bin"})
+    return done.stdout.split()
+
+
+def test_only_the_detailed_router_takes_threads(tmp_path):
+    assert configured(tmp_path, "do-5_2_route")[0] == "2"
+    for goal in ("do-3_3_place_gp", "do-4_1_cts", "do-5_1_grt", "do-6_report"):
+        assert configured(tmp_path, goal)[0] == "1"
+
+
+def test_metrics_are_reported_at_the_final_step_alone(tmp_path):
+    assert configured(tmp_path, "do-6_report")[1] == "0"
+    for goal in ("do-4_1_cts", "do-5_1_grt", "do-5_2_route"):
+        assert configured(tmp_path, goal)[1] == "1"
