@@ -46,16 +46,21 @@ ALIGN_CYCLE = 5
 HOLD_BEFORE_STEP = 1024
 HOLD_AFTER_STEP = 1024
 
-# The settling run's largest step. 20 ps halves its cost against 10 ps, and at tt both gave
-# the same recovery (145 cycles) and decision points 1.3 ps apart, each measured in its own run.
-# It needs every PWL on one time grid (spice.pwl), or a reference edge and the manual release
-# meant as one instant become two breakpoints a few 1e-21 s apart.
-SETTLE_STEP = 20e-12
+# The settling run's largest step. The edges at the detector take their own steps under the
+# truncation error control, so the largest step only paces the flat stretches between them.
+# Over the first 150 cycles of the settling deck at tt, the reference edges of 100 ps and 20 ps
+# runs both lay 0.37 ps from those of a 5 ps run, spread by 0.07 and 0.05 ps rms, and the
+# 100 ps run cost a third of the 20 ps run. 200 ps moved a feedback edge by 1.5 ps.
+# Every PWL must sit on one time grid (spice.pwl), or a reference edge and a release meant
+# as one instant become two breakpoints 1e-21 s apart.
+SETTLE_STEP = 100e-12
 # the lock window, the test that the model's plan of the settling run uses as well
 WINDOW = model_run.STEP_WINDOW
 TRANSISTOR_CYCLES = 10
 
 START_ERROR = 20e-12
+# bits of the tracking code's count that the settling wrapper drives
+COUNT_BITS = 7
 REFERENCE_STEP = 20e-12
 LOCK_LIMIT = model_run.STEP_LIMIT
 MIN_SIGN_CHANGES = model_run.STEP_CHANGES
@@ -137,15 +142,30 @@ def logic_outputs():
     return [f"{name}{i}" for name in ("pvt", "acq", "trk") for i in reversed(range(CELLS[name]))]
 
 
-def bridge_cards(vdd, vvp, delay, manual_release, reset_release=RESET_RELEASE):
-    """Bridge models, the d_cosim model, reset and manual mode."""
+def count_nodes():
+    """Bits of the tracking code's count in the order the settling wrapper lists them, most significant first."""
+    return [f"count{i}" for i in reversed(range(COUNT_BITS))]
+
+
+def bridge_models(vdd, vvp, delay):
     half = vdd / 2
     return [
         f".model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=1e-12 fall_delay=1e-12)",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half} "
         f"input_load={LOGIC_LOAD} t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
         f'.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay}',
-        spice.pwl("vrst", "rst_n 0", [(0, 0), (reset_release, 0), (reset_release + 100e-12, vdd)]),
+    ]
+
+
+def reset_card(vdd, reset_release):
+    return spice.pwl("vrst", "rst_n 0", [(0, 0), (reset_release, 0), (reset_release + 100e-12, vdd)])
+
+
+def bridge_cards(vdd, vvp, delay, manual_release, reset_release=RESET_RELEASE):
+    """Bridge models, the d_cosim model, reset and manual mode."""
+    return [
+        *bridge_models(vdd, vvp, delay),
+        reset_card(vdd, reset_release),
         spice.pwl("vmanual", "manual 0", [(0, vdd), (manual_release, vdd), (manual_release + 100e-12, 0)]),
     ]
 
@@ -172,6 +192,36 @@ def logic_cards(vvp, vdd, manual_release, reset_release=RESET_RELEASE, analog=No
         spice.wrap([f"d_{name}" for name in bridged] + ["]", "["] + bridged + ["]", "logic_out"], "abridge_out ["),
     ]
     return "\n".join(cards)
+
+
+def count_cards(vvp, vdd, reset_release):
+    """Reset and the settling run's controller, whose wrapper gives the
+    tracking code as a binary count in place of the 64 bank pins.
+
+    The bits ramp together over one dac edge, so the code that the oscillator
+    reads moves from one value to the next along the same straight line as
+    the sum of the pins would, through 7 bridges in place of 64.
+    """
+    digital = [f"d_{name}" for name in count_nodes()]
+    return "\n".join([
+        "* controller through d_cosim, the tracking code as a count",
+        *bridge_models(vdd, vvp, LOGIC_DELAY),
+        reset_card(vdd, reset_release),
+        "abridge_in [fb_clk early rst_n ref_clk] [d_fb d_early d_rst d_clk] logic_in",
+        spice.wrap(digital + ["]", "loop_logic"], "actrl [d_fb d_early d_rst d_clk] ["),
+        spice.wrap(digital + ["]", "["] + count_nodes() + ["]", "logic_out"], "abridge_out ["),
+    ])
+
+
+def pin_code(vdd):
+    """The tracking code as the sum of the bank pins."""
+    return spice.wrap(["(" + "+".join(f"v(trk{i})" for i in range(CELLS["trk"])) + f")/{vdd}"], "bcode code 0 v =")
+
+
+def count_code(vdd):
+    """The tracking code from the bits of its count."""
+    terms = "+".join(f"{1 << i}*v(count{i})" for i in range(COUNT_BITS))
+    return f"bcode code 0 v = ({terms})/{vdd}"
 
 
 # reference
@@ -208,17 +258,17 @@ def reference_cards(vdd, rising, falling):
 
 # behavioural oscillator and dividers
 
-def behavioural_dco_cards(vdd, f_start, gain, preset_trk, phase_cycles, edge_gain=60):
+def behavioural_dco_cards(vdd, f_start, gain, preset_trk, phase_cycles, edge_gain=60, code=None):
     """DCO and divide-by-32 as a phase integrator, fitted at the corner.
 
-    f = f_start - gain * (code - preset_trk), code read from the tracking pins.
+    f = f_start - gain * (code - preset_trk), code read from the tracking pins
+    unless code gives another card for node code.
     The excess phase is integrated in DCO cycles on a 1 F node, relative to
     the nominal 2.56 GHz, so that the node stays small and integrates exactly.
     """
-    code_terms = "+".join(f"v(trk{i})" for i in range(64))
     return "\n".join([
         "* behavioural oscillator and dividers",
-        spice.wrap([f"({code_terms})/{vdd}"], "bcode code 0 v ="),
+        pin_code(vdd) if code is None else code,
         f"bphase 0 excess i = {f_start - F_NOM:.6e} - {gain:.6e}*(v(code)-{preset_trk})",
         "cphase excess 0 1",
         "rphase excess 0 1e15",
@@ -249,19 +299,25 @@ def deck_head(title, corner):
     ])
 
 
-def settling_deck(corner, vvp, rising, falling, fit, manual_release, stop, max_step, out,
-                  reset_release=RESET_RELEASE):
-    saved = written(out, ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(code)"])
+SETTLE_VECTORS = ("v(ref_clk)", "v(fb_clk)", "v(early)", "v(code)")
+ALIGN_VECTORS = ("v(ref_clk)", "v(fb_clk)")
+
+
+def settling_deck(corner, vvp, rising, falling, fit, reset_release, stop, max_step, out, vectors=SETTLE_VECTORS):
+    """The controller leaves reset at reset_release and starts from its own
+    reset values. Its wrapper gives the tracking code as a 7-bit count, which
+    is all that the behavioural oscillator reads. At 20 ps steps the 64
+    bridges of the tracking pins took a third of the run's time."""
+    saved = written(out, vectors)
     cards = [
         deck_head("pucon settling run, behavioural oscillator and dividers", corner),
         reference_cards(corner.vdd, rising, falling),
         "xref ref_in ref_clk vdd vss ref_buffer",
         "xbbpd fb_clk ref_clk early vdd vss bbpd",
         "cwref ref_clk vss {wire*10f}",
-        behavioural_dco_cards(corner.vdd, fit["f_start"], fit["gain"], fit["preset_trk"], fit["phase"]),
-        # The behavioural oscillator reads the tracking pins alone. The 72 bridges of the PVT
-        # and acquisition pins, which nothing would read, took half the run's time.
-        logic_cards(vvp, corner.vdd, manual_release, reset_release, analog=bits("trk", CELLS["trk"])),
+        behavioural_dco_cards(corner.vdd, fit["f_start"], fit["gain"], fit["preset_trk"], fit["phase"],
+                              code=count_code(corner.vdd)),
+        count_cards(vvp, corner.vdd, reset_release),
         ".ic v(excess)=0",
         ".options method=trap",
         ".control",
@@ -280,7 +336,6 @@ def settling_deck(corner, vvp, rising, falling, fit, manual_release, stop, max_s
 
 def transistor_deck(corner, vvp, rising, falling, manual_release, stop, max_step, out, dco_nodes):
     outp, outn = dco_nodes
-    code_terms = "+".join(f"v(trk{i})" for i in range(64))
     half = corner.vdd / 2
     saved = written(out, ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(code)", f"v({outp})", f"v({outn})", "i(vdd)"])
     cards = [
@@ -295,7 +350,7 @@ def transistor_deck(corner, vvp, rising, falling, manual_release, stop, max_step
         f"vibias1 ibias1 0 {corner.vdd}",
         f"ven en 0 {corner.vdd}",
         logic_cards(vvp, corner.vdd, manual_release),
-        spice.wrap([f"({code_terms})/{corner.vdd}"], "bcode code 0 v ="),
+        pin_code(corner.vdd),
         f".ic v({outp})={half + 0.2} v({outn})={half - 0.2}",
         ".options method=trap",
         "* KLU: a fifth less time on the whole deck than the default solver, with the same tank",
@@ -673,14 +728,15 @@ def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_st
 
     The feedback is START_ERROR late at the first judged reference edge
     (cycle ALIGN_CYCLE), and the reference steps by REFERENCE_STEP at the
-    edge that ends the hold-th cycle after it. With logic(folder), which
-    returns the name of a compiled controller, that controller is held in
-    reset until the first judged edge has passed and starts from its own
-    reset values. Otherwise the cosim wrapper of top is built with the
-    presets and leaves manual mode there.
+    edge that ends the hold-th cycle after it. logic(folder) returns the
+    name of a compiled controller that gives the tracking code as a count,
+    which is held in reset until the first judged edge has passed and starts
+    from its own reset values. The settling deck needs it.
 
     deck(vvp, rising, falling, fit, release, stop, max_step) may replace the
-    settling deck, as the all-behavioural loop does.
+    settling deck, as the all-behavioural loop does. Without logic, the cosim
+    wrapper of top is then built with the presets and leaves manual mode at
+    the first judged edge.
 
     In the result, cycles[k], decisions[k] and codes[k] belong to the k-th
     cycle after the first judged edge, as the model counts them: the code
@@ -688,10 +744,17 @@ def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_st
     that ends it.
     """
     vdd = corner.vdd
+    align_deck = deck
     if deck is None:
-        def deck(vvp, rising, falling, fit, release, stop, step):
-            reset = release if logic is not None else RESET_RELEASE
-            return settling_deck(corner, vvp, rising, falling, fit, release, stop, step, "@OUT@", reset)
+        if logic is None:
+            raise ValueError("the settling deck needs a controller that gives the tracking code as a count")
+
+        def deck(vvp, rising, falling, fit, release, stop, step, vectors=SETTLE_VECTORS):
+            return settling_deck(corner, vvp, rising, falling, fit, release, stop, step, "@OUT@", vectors)
+
+        # the alignment reads only the two clocks
+        def align_deck(*arguments):
+            return deck(*arguments, vectors=ALIGN_VECTORS)
     if logic is None:
         vvp = build_logic(folder, "logic_settle", presets, top=top)
     else:
@@ -700,7 +763,8 @@ def settling_run(corner, folder, presets, f_start, gain, offset, timeout, max_st
 
     rising, falling = reference_edges(ALIGN_CYCLE + 2)
     stop = FIRST_EDGE + (ALIGN_CYCLE + 1) * T_REF
-    pre = simulate(deck(vvp, rising, falling, fit, stop + 1e-9, stop, max_step), folder, "settle_align", timeout)
+    pre = simulate(align_deck(vvp, rising, falling, fit, stop + 1e-9, stop, max_step), folder, "settle_align",
+                   timeout)
     delay = reference_delay(pre["time"], pre["v(ref_clk)"], rising, vdd)
     shift = alignment_shift(rising_times(pre["time"], pre["v(fb_clk)"], vdd / 2), delay, offset, ALIGN_CYCLE)
 

@@ -183,18 +183,24 @@ def settle_resets(presets, gains=model_run.GEAR2):
 
 
 def wrapper_source(resets, name="pucon_ctrl_settle"):
-    """d_cosim wrapper around pucon_ctrl with every reset value given, ports
-    as in pucon_ctrl_cosim."""
+    """d_cosim wrapper around pucon_ctrl with every reset value given. It
+    takes {fb_clk, early, rst_n, clk_ref} and gives the number of tracking
+    cells that are on, which is all that the settling oscillator reads."""
     words = "\n".join(f"      .{key}(32'h{value:08x})," for key, value in resets.items() if key != "BIAS_CYCLES")
     return f"""`timescale 1ps/1ps
 module {name} (
-    input  wire [5:0]  in,
-    output wire [7:0]  pvt,
-    output wire [31:0] acq_high,
-    output wire [31:0] acq_low,
-    output wire [31:0] trk_high,
-    output wire [31:0] trk_low
+    input  wire [3:0] in,
+    output reg  [{loop.COUNT_BITS - 1}:0] count
 );
+
+  wire [63:0] trk;
+  integer i;
+
+  always @* begin
+    count = 0;
+    for (i = 0; i < 64; i = i + 1)
+      count = count + trk[i];
+  end
 
   pucon_ctrl #(
 {words}
@@ -202,7 +208,7 @@ module {name} (
   ) ctrl (
       .clk_ref (in[0]),
       .rst_n   (in[1]),
-      .fb_clk  (in[5]),
+      .fb_clk  (in[3]),
       .early   (in[2]),
       .psel    (1'b0),
       .penable (1'b0),
@@ -212,9 +218,9 @@ module {name} (
       .prdata  (),
       .pready  (),
       .pslverr (),
-      .pvt     (pvt),
-      .acq     ({{acq_high, acq_low}}),
-      .trk     ({{trk_high, trk_low}}),
+      .pvt     (),
+      .acq     (),
+      .trk     (trk),
       .ibias   (),
       .dco_en  (),
       .locked  (),

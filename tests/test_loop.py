@@ -324,6 +324,10 @@ def test_every_loop_deck_saves_only_the_vectors_it_writes(tmp_path):
     assert saved[-3:] == ["v(xana.outp)", "v(xana.outn)", "i(vdd)"]
     saved, written = _saves_and_writes(loop.bbpd_offset_deck(corner, [0.0], 1e-10, extra=["v(xbbpd.x)"])[0])
     assert saved == written == ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(xbbpd.x)"]
+    # the alignment run reads the two clocks
+    align = loop.settling_deck(corner, "x.vvp", rising, falling, fit, 1e-6, 1e-7, 2e-11, "@OUT@",
+                               vectors=loop.ALIGN_VECTORS)
+    assert _saves_and_writes(align) == (["v(ref_clk)", "v(fb_clk)"],) * 2
 
 
 def _bridged_pins(deck):
@@ -332,14 +336,56 @@ def _bridged_pins(deck):
     return card.split("[")[2].split("]")[0].split()
 
 
-def test_the_settling_deck_bridges_only_the_tracking_pins_that_its_oscillator_reads(tmp_path):
+def _code_at(deck, voltages):
+    """Value of the deck's code node for the given node voltages."""
+    lines = deck.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith("bcode code 0 v ="))
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    expression = "".join(line.lstrip("+") for line in lines[start:end])[len("bcode code 0 v ="):]
+    for name in sorted(voltages, key=len, reverse=True):
+        expression = expression.replace(f"v({name})", repr(voltages[name]))
+    return eval(expression)
+
+
+def test_the_settling_deck_bridges_only_the_count_that_its_oscillator_reads(tmp_path):
     corner = loop.Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice")
     rising, falling = loop.reference_edges(8)
     fit = {"f_start": 2.56e9, "gain": 2e5, "preset_trk": 32, "phase": 0.0}
     settle = loop.settling_deck(corner, "x.vvp", rising, falling, fit, falling[5], 1e-7, 2e-11, "@OUT@")
-    assert sorted(_bridged_pins(settle)) == sorted(f"trk{i}" for i in range(64))
+    assert _bridged_pins(settle) == [f"count{i}" for i in range(6, -1, -1)]
+    text = " ".join(line.lstrip("+") for line in settle.splitlines())
+    assert "actrl [d_fb d_early d_rst d_clk] [ d_count6 d_count5" in text
+    assert "abridge_in [fb_clk early rst_n ref_clk]" in text
+    # the manual and start pins of the transistor run's wrapper are not there
+    assert "vmanual" not in text and "vstart" not in text
     transistor = loop.transistor_deck(corner, "x.vvp", rising, falling, falling[5], 1e-7, 8e-12, "@OUT@",
                                       ("xana.outp", "xana.outn"))
     assert _bridged_pins(transistor) == loop.logic_outputs()
     with pytest.raises(ValueError):
         loop.logic_cards("x.vvp", VDD, 1e-8, analog=["trk0", "nopin"])
+
+
+def test_the_code_node_reads_the_count_and_the_pins_alike(tmp_path):
+    corner = loop.Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice")
+    rising, falling = loop.reference_edges(8)
+    fit = {"f_start": 2.56e9, "gain": 2e5, "preset_trk": 32, "phase": 0.0}
+    settle = loop.settling_deck(corner, "x.vvp", rising, falling, fit, falling[5], 1e-7, 2e-11, "@OUT@")
+    transistor = loop.transistor_deck(corner, "x.vvp", rising, falling, falling[5], 1e-7, 8e-12, "@OUT@",
+                                      ("xana.outp", "xana.outn"))
+    for code in (0, 1, 37, 26, 64):
+        count = {f"count{i}": VDD * ((code >> i) & 1) for i in range(loop.COUNT_BITS)}
+        pins = {f"trk{i}": VDD * (i < code) for i in range(64)}
+        assert _code_at(settle, count) == pytest.approx(code, abs=1e-12)
+        assert _code_at(transistor, pins) == pytest.approx(code, abs=1e-12)
+    # halfway along a dac edge from 31 to 32, every bit halfway, the code is halfway too
+    halfway = {f"count{i}": VDD / 2 for i in range(loop.COUNT_BITS - 1)}
+    halfway["count6"] = 0.0
+    assert _code_at(settle, halfway) == pytest.approx(31.5, abs=1e-12)
+
+
+def test_the_settling_deck_needs_a_controller_that_gives_the_count(tmp_path):
+    corner = loop.Corner("tt", VDD, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice")
+    with pytest.raises(ValueError):
+        loop.settling_run(corner, tmp_path, loop.Presets(40, 32, 32), 2.56e9, 60e3, 0.0, 10)

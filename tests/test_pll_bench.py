@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -164,6 +165,33 @@ def test_settle_wrapper_compiles_with_its_reset_values(tmp_path):
     text = (tmp_path / "pucon_ctrl_settle.v").read_text()
     assert f".PRESET_RESET(32'h{resets['PRESET_RESET']:08x})" in text
     assert ".BIAS_CYCLES(1)" in text
+
+
+@pytest.mark.parametrize("trk", [0, 20, 45, 64])
+def test_settle_wrapper_gives_the_tracking_code_as_its_count(tmp_path, trk):
+    # held in reset, the controller drives its preset tracking code
+    resets = pll_bench.settle_resets(loop.Presets(41, 30, trk))
+    pll_bench.build_settle_logic(tmp_path, resets)
+    bench = tmp_path / "count_bench.v"
+    bench.write_text("""`timescale 1ps/1ps
+module count_bench;
+  reg [3:0] in;
+  wire [6:0] count;
+  pucon_ctrl_settle wrapper (.in(in), .count(count));
+  initial begin
+    in = 4'b0010;
+    #10 in = 4'b0000;
+    #1000 $display("count %0d", count);
+    $finish;
+  end
+endmodule
+""")
+    sources = sorted(str(p) for p in (loop.ROOT / "rtl").glob("*.sv"))
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), "-s", "count_bench", *sources,
+                            str(tmp_path / "pucon_ctrl_settle.v"), str(bench)], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, cwd=tmp_path)
+    assert f"count {trk}\n" in run.stdout
 
 
 def test_wrapper_twin_corrects_a_late_start_downward_after_the_warm_start():
