@@ -40,8 +40,12 @@ LOGIC_DELAY = 200e-12
 FIRST_EDGE = 2e-9
 RESET_RELEASE = 0.5e-9
 # the controller holds the presets from the third reference edge on
-START_RELEASE = FIRST_EDGE + 3.5 * T_REF
+START_RELEASE = FIRST_EDGE + 2.5 * T_REF
 ALIGN_CYCLE = 5
+# The transistor run's first judged edge, in cycles after the first reference edge. In the
+# transistor runs of 070c96b at tt, the tank frequency over the half cycle before cycle 3 lay
+# 8 and 16 kHz under its mean over cycles 3 to 5, under a third of a tracking step.
+TRANSISTOR_LEAD = 3
 # holds before and after the step of the all-behavioural loop, which has no plan from the model
 HOLD_BEFORE_STEP = 1024
 HOLD_AFTER_STEP = 1024
@@ -334,10 +338,14 @@ def settling_deck(corner, vvp, rising, falling, fit, reset_release, stop, max_st
     return "\n".join(cards) + "\n"
 
 
-def transistor_deck(corner, vvp, rising, falling, manual_release, stop, max_step, out, dco_nodes):
+def transistor_deck(corner, vvp, rising, falling, manual_release, stop, max_step, out, dco_nodes, vectors=None):
+    """vectors are the ones that the run writes, by default every one that
+    the judged run reads."""
     outp, outn = dco_nodes
     half = corner.vdd / 2
-    saved = written(out, ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(code)", f"v({outp})", f"v({outn})", "i(vdd)"])
+    if vectors is None:
+        vectors = ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(code)", f"v({outp})", f"v({outn})", "i(vdd)"]
+    saved = written(out, vectors)
     cards = [
         deck_head("pucon whole loop on transistors", corner),
         *[f".include {parent}" for parent in PARENTS],
@@ -596,6 +604,17 @@ def alignment_shift(fb_edges, delay, offset, cycle, error=START_ERROR):
     return float(usable[0])
 
 
+def extended_edges(edges, period, until):
+    """edges, followed by edges one period apart after the last one up to until."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise RuntimeError("no edge to extend")
+    if not period > 0:
+        raise ValueError(f"period {period!r} is not positive")
+    count = max(0, int(math.floor((until - edges[-1]) / period)))
+    return np.concatenate([edges, edges[-1] + period * np.arange(1, count + 1)])
+
+
 def tank_frequency(t, outp, outn, start, stop):
     differential = np.asarray(outp) - np.asarray(outn)
     keep = (t >= start) & (t <= stop)
@@ -648,21 +667,26 @@ def centre_codes(presets, f_measured, gain, acq_gain=None):
     return Presets(presets.pvt, acq, trk), f_centred
 
 
-def transistor_runs(corner, folder, presets, gain, acq_gain, offset, timeout):
-    """Whole deck on transistors: an alignment run, then ten cycles started in lock."""
+def transistor_runs(corner, folder, presets, gain, acq_gain, offset, timeout, lead=TRANSISTOR_LEAD):
+    """Whole deck on transistors: an alignment run, then ten cycles started in
+    lock, the first judged edge lead cycles after the first reference edge."""
     vdd = corner.vdd
     max_step = 1.0 / F_NOM / 50
     dco_nodes = ("xana.outp", "xana.outn")
+    tank = [f"v({node})" for node in dco_nodes]
+    judged = FIRST_EDGE + lead * T_REF
+    loaded = judged - T_REF / 2
 
+    # The alignment run ends just past the nominal first judged edge. Its last feedback
+    # edges are carried on at the centred frequency, rather than simulated for one more cycle.
     vvp = build_logic(folder, "logic_align", presets)
-    rising, falling = reference_edges(ALIGN_CYCLE + 2)
-    stop = FIRST_EDGE + (ALIGN_CYCLE + 1) * T_REF
-    deck = transistor_deck(corner, vvp, rising, falling, stop + 1e-9, stop, max_step, "@OUT@", dco_nodes)
+    rising, falling = reference_edges(lead + 2)
+    stop = judged + T_REF / 8
+    deck = transistor_deck(corner, vvp, rising, falling, stop + 1e-9, stop, max_step, "@OUT@", dco_nodes,
+                           vectors=[*ALIGN_VECTORS, *tank])
     align = simulate(deck, folder, "transistor_align", timeout)
     t = align["time"]
-    loaded = FIRST_EDGE + 3 * T_REF
-    f_align = tank_frequency(t, align[f"v({dco_nodes[0]})"], align[f"v({dco_nodes[1]})"],
-                             loaded, FIRST_EDGE + ALIGN_CYCLE * T_REF)
+    f_align = tank_frequency(t, align[tank[0]], align[tank[1]], loaded, judged)
     delay = reference_delay(t, align["v(ref_clk)"], rising, vdd)
 
     # centre the codes on the frequency this deck runs at
@@ -670,26 +694,26 @@ def transistor_runs(corner, folder, presets, gain, acq_gain, offset, timeout):
     fb_edges = rising_times(t, align["v(fb_clk)"], vdd / 2)
     # the codes differ from time zero on, since the bench holds the presets from the start
     fb_edges = fb_edges - (f_centred - f_align) / f_align * fb_edges
-    shift = alignment_shift(fb_edges, delay, offset, ALIGN_CYCLE)
+    fb_edges = extended_edges(fb_edges, RATIO / f_centred, judged + T_REF)
+    shift = alignment_shift(fb_edges, delay, offset, lead)
 
     vvp = build_logic(folder, "logic_lock", centred)
-    rising, falling = reference_edges(ALIGN_CYCLE + TRANSISTOR_CYCLES + 2, shift_from=ALIGN_CYCLE, shift=shift)
-    release = falling[ALIGN_CYCLE]
-    stop = rising[ALIGN_CYCLE + TRANSISTOR_CYCLES] + T_REF / 2
+    rising, falling = reference_edges(lead + TRANSISTOR_CYCLES + 2, shift_from=lead, shift=shift)
+    release = falling[lead]
+    stop = rising[lead + TRANSISTOR_CYCLES] + T_REF / 4
     deck = transistor_deck(corner, vvp, rising, falling, release, stop, max_step, "@OUT@", dco_nodes)
     lock = simulate(deck, folder, "transistor_lock", timeout)
     t = lock["time"]
 
     ref_edges = rising_times(t, lock["v(ref_clk)"], vdd / 2)
-    first = int(np.argmin(np.abs(ref_edges - rising[ALIGN_CYCLE] - delay)))
+    first = int(np.argmin(np.abs(ref_edges - rising[lead] - delay)))
     window = ref_edges[first:first + TRANSISTOR_CYCLES]
     if len(window) < TRANSISTOR_CYCLES:
         raise RuntimeError("the transistor run ended before ten reference cycles")
     figures = window_figures(t, lock, vdd, window, offset)
     codes = np.interp(window + 0.9 * T_REF, t, lock["v(code)"])
     bounds = np.append(window, window[-1] + T_REF)
-    dco = [tank_frequency(t, lock[f"v({dco_nodes[0]})"], lock[f"v({dco_nodes[1]})"], a, b)
-           for a, b in zip(bounds[:-1], bounds[1:])]
+    dco = [tank_frequency(t, lock[tank[0]], lock[tank[1]], a, b) for a, b in zip(bounds[:-1], bounds[1:])]
     errors = figures["errors"]
     direction = 1 if errors[0] > 0 else -1
     moved = np.flatnonzero(np.abs(codes - centred.trk) > 0.5)
@@ -716,8 +740,7 @@ def transistor_runs(corner, folder, presets, gain, acq_gain, offset, timeout):
         "power_w": power,
         "seconds_per_cycle": transient_seconds(lock.log) / (stop / T_REF),
         "centred": centred,
-        "f_centred": tank_frequency(t, lock[f"v({dco_nodes[0]})"], lock[f"v({dco_nodes[1]})"],
-                                    loaded, rising[ALIGN_CYCLE]),
+        "f_centred": tank_frequency(t, lock[tank[0]], lock[tank[1]], loaded, rising[lead]),
         "seconds": align.seconds + lock.seconds,
     }
 

@@ -112,6 +112,32 @@ def test_alignment_without_a_usable_edge_fails():
         loop.alignment_shift(np.array([0.0]), 0.0, 0.0, 5)
 
 
+def test_edges_are_carried_on_by_whole_periods_up_to_the_limit():
+    edges = np.array([1.0e-9, 13.4e-9])
+    extended = loop.extended_edges(edges, 12.4e-9, 40e-9)
+    assert extended == pytest.approx([1.0e-9, 13.4e-9, 25.8e-9, 38.2e-9], abs=1e-18)
+    # nothing is added where the last edge already reaches the limit
+    assert loop.extended_edges(edges, 12.4e-9, 20e-9) == pytest.approx(edges, abs=1e-18)
+
+
+def test_carried_edges_align_the_reference_as_the_simulated_edge_would():
+    cycle, delay, offset = 3, 120e-12, 19e-12
+    period = loop.T_REF * (1 + 2e-6)
+    simulated = loop.FIRST_EDGE + 1.1e-9 + period * np.arange(cycle + 2)
+    cut = simulated[simulated < loop.FIRST_EDGE + (cycle + 0.125) * T]
+    assert cut.size < simulated.size
+    carried = loop.extended_edges(cut, period, loop.FIRST_EDGE + (cycle + 1) * T)
+    assert loop.alignment_shift(carried, delay, offset, cycle) == pytest.approx(
+        loop.alignment_shift(simulated, delay, offset, cycle), abs=1e-18)
+
+
+def test_carrying_edges_without_an_edge_or_period_fails():
+    with pytest.raises(RuntimeError):
+        loop.extended_edges(np.array([]), T, 1e-6)
+    with pytest.raises(ValueError):
+        loop.extended_edges(np.array([1e-9]), 0.0, 1e-6)
+
+
 def test_tank_frequency_reads_a_differential_sine():
     t = np.arange(0, 20e-9, 1.0 / loop.F_NOM / 200)
     f = 2.5612e9
@@ -324,10 +350,13 @@ def test_every_loop_deck_saves_only_the_vectors_it_writes(tmp_path):
     assert saved[-3:] == ["v(xana.outp)", "v(xana.outn)", "i(vdd)"]
     saved, written = _saves_and_writes(loop.bbpd_offset_deck(corner, [0.0], 1e-10, extra=["v(xbbpd.x)"])[0])
     assert saved == written == ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(xbbpd.x)"]
-    # the alignment run reads the two clocks
+    # the alignment runs read the clocks, and the tank in the transistor run
     align = loop.settling_deck(corner, "x.vvp", rising, falling, fit, 1e-6, 1e-7, 2e-11, "@OUT@",
                                vectors=loop.ALIGN_VECTORS)
     assert _saves_and_writes(align) == (["v(ref_clk)", "v(fb_clk)"],) * 2
+    align = loop.transistor_deck(corner, "x.vvp", rising, falling, 1e-6, 1e-7, 8e-12, "@OUT@",
+                                 ("xana.outp", "xana.outn"), vectors=["v(ref_clk)", "v(fb_clk)", "v(xana.outp)"])
+    assert _saves_and_writes(align) == (["v(ref_clk)", "v(fb_clk)", "v(xana.outp)"],) * 2
 
 
 def _bridged_pins(deck):
