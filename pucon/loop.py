@@ -481,13 +481,17 @@ def decisions(t, early, ref_edges, vdd):
 def bbpd_offset(corner, folder, timeout):
     """Skew (fb edge less ref_clk edge) at which the detector's decision flips.
 
-    Returns the skew and the ref_buffer delay. Each stage sweeps 25 skews and
-    narrows the sweep around the flip.
+    Returns the skew and the ref_buffer delay. The first stage reads the
+    delay at the first three reference edges, and each later stage sweeps 25
+    skews and narrows the sweep around the flip.
     """
     rough_delay = 0.0
     centre, span, bias = 0.0, 60e-12, 0.0
     for stage in range(OFFSET_STAGES):
         offsets = centre + bias + np.linspace(-span, span, 25)
+        if stage == 0:
+            # the first two skews of the full sweep, so that its first three edges are alike
+            offsets = offsets[:2]
         deck, rising = bbpd_offset_deck(corner, offsets, rough_delay)
         run = simulate(deck, folder, f"bbpd_offset_{stage}", timeout)
         t = run["time"]
