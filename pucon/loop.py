@@ -41,11 +41,10 @@ FIRST_EDGE = 2e-9
 RESET_RELEASE = 0.5e-9
 # the controller holds the presets from the third reference edge on
 START_RELEASE = FIRST_EDGE + 2.5 * T_REF
-ALIGN_CYCLE = 5
-# The transistor run's first judged edge, in cycles after the first reference edge. In the
+# The first judged edge of both runs, in cycles after the first reference edge. In the
 # transistor runs of 070c96b at tt, the tank frequency over the half cycle before cycle 3 lay
 # 8 and 16 kHz under its mean over cycles 3 to 5, under a third of a tracking step.
-TRANSISTOR_LEAD = 3
+ALIGN_CYCLE = 3
 # holds before and after the step of the all-behavioural loop, which has no plan from the model
 HOLD_BEFORE_STEP = 1024
 HOLD_AFTER_STEP = 1024
@@ -671,7 +670,7 @@ def centre_codes(presets, f_measured, gain, acq_gain=None):
     return Presets(presets.pvt, acq, trk), f_centred
 
 
-def transistor_runs(corner, folder, presets, gain, acq_gain, offset, timeout, lead=TRANSISTOR_LEAD):
+def transistor_runs(corner, folder, presets, gain, acq_gain, offset, timeout, lead=ALIGN_CYCLE):
     """Whole deck on transistors: an alignment run, then ten cycles started in
     lock, the first judged edge lead cycles after the first reference edge."""
     vdd = corner.vdd

@@ -251,7 +251,7 @@ def build_settle_logic(folder, resets, name="pucon_ctrl_settle"):
 
 
 def wrapper_twin_codes(params, temp, presets, start_error, offset, cycles=TRANSISTOR_CYCLES,
-                       align=loop.TRANSISTOR_LEAD):
+                       align=loop.ALIGN_CYCLE):
     """Tracking codes of the controller's twin over the transistor run's
     judged cycles, driven as pucon_ctrl_cosim drives the RTL: manual mode up
     to the first judged edge, then the warm-start write. The plant starts at
