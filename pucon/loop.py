@@ -40,11 +40,12 @@ LOGIC_DELAY = 200e-12
 FIRST_EDGE = 2e-9
 RESET_RELEASE = 0.5e-9
 # the controller holds the presets from the third reference edge on
-START_RELEASE = FIRST_EDGE + 2.5 * T_REF
-# The first judged edge of both runs, in cycles after the first reference edge. In the
-# transistor runs of 070c96b at tt, the tank frequency over the half cycle before cycle 3 lay
-# 8 and 16 kHz under its mean over cycles 3 to 5, under a third of a tracking step.
-ALIGN_CYCLE = 3
+START_RELEASE = FIRST_EDGE + 3.5 * T_REF
+# The first judged edge of both runs, in cycles after the first reference edge. The transistor
+# run needs the five: at ss the tank frequency fell by 130 kHz, over two tracking steps, from
+# cycle 2.5 to cycle 4.5 after the start and stayed within 16 kHz after that. Judged from
+# cycle 3, the centred codes ran 1.5 steps slow and drifted by 30 kHz a cycle at first.
+ALIGN_CYCLE = 5
 # holds before and after the step of the all-behavioural loop, which has no plan from the model
 HOLD_BEFORE_STEP = 1024
 HOLD_AFTER_STEP = 1024
@@ -678,7 +679,7 @@ def transistor_runs(corner, folder, presets, gain, acq_gain, offset, timeout, le
     dco_nodes = ("xana.outp", "xana.outn")
     tank = [f"v({node})" for node in dco_nodes]
     judged = FIRST_EDGE + lead * T_REF
-    loaded = judged - T_REF / 2
+    loaded = judged - T_REF
 
     # The alignment run ends just past the nominal first judged edge. Its last feedback
     # edges are carried on at the centred frequency, rather than simulated for one more cycle.
