@@ -349,3 +349,13 @@ corner first (``doc/failures/ctrl-next-state-depth.rst``).
      - +0.592
      - 0
      - the same figures; 1,092 s of processor alone on two cores
+   * - placement density 0.45, 1 thread
+     - +0.103
+     - 0
+     - every row met, with less setup slack; 1,202 s of processor
+   * - density 0.50 with the worst path alone repaired
+       (``TNS_END_PERCENT = 0``), 1 thread
+     - +0.551
+     - 0
+     - every row met; 1,088 s of processor, no gain on the row above for
+       0.04 ns less slack
