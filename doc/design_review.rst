@@ -504,3 +504,101 @@ marked not built yet belong to later work, each with its row or part in
        alone (24 to 48), the other fields are later work.
      - The logic bench's ``registers`` and the unit testbench, at 23, 24,
        48 and 49.
+
+Review of the sign-off of e6f9cbc
+---------------------------------
+
+Findings R38 to R41 come from the review of the whole ``.ci/run`` of
+e6f9cbc and of the changed controller, and R42 to R46 from a reading of the
+plan with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R38
+     - A store of ngspice sessions let one bench read another bench's runs
+       (the model bench the dco bench's tables, the loop bench the dco
+       bench's preset sweep, the faulted model runs the clean run's block
+       sessions), so a bench run alone paid what the sign-off did not.
+     - CI, and every row whose bench read a stored run
+     - The store and ``pucon/reuse.py`` are gone. Each bench simulates what
+       it reads in its own run folder, and the time is cut in the benches:
+       the dco bench runs at the other temperature only the centre and the
+       acquisition ends that it reads, the model bench's DCO tables leave
+       out the tracking-group transient that the model never read, the
+       preset search runs no settling transient.
+     - The whole ``.ci/run`` on a clean clone restricted to two cores.
+   * - R39
+     - Calibration from an acquisition rail with floor(I) of 36 or more at
+       the top (22 or less at the bottom) moved I by the ratio into its own
+       rail, and ``locked`` fell with about 1.5 ns of phase error.
+     - ``lock_drops``, a false loss of lock
+     - Calibration steps only in a direction in which I, moved by the
+       ratio, stays within 0 to 64, and at a rail keeps 4 codes inside that
+       range, since the ratio register may still hold its reset value
+       (``doc/failures/ctrl-calibration-rail-integral-clamp.rst``). Where
+       neither fits, calibration waits in gear 2, locked, with re-centring
+       live.
+     - The logic bench's ``calibration_rail``: code 64 with I of 32.5 to
+       55.5 and code 0 with I of 8.5 to 31.5, each failing on a fall of
+       ``locked`` or a calibration that never ends.
+   * - R40
+     - The lock detector's one-sided comparison wrapped at the run
+       counter's saturation (1,023), and LOCK_CHANGES 0 was accepted.
+     - a stuck detector held ``locked``
+     - The comparison keeps its carry, and a LOCKCFG write with LOCK_CHANGES
+       0 is refused with ``pslverr``
+       (``doc/failures/ctrl-lock-detect-saturated-run.rst``).
+     - A replay of a run past 1,023 cycles, RTL against the twin, which
+       fails on the old detector, and the register cases.
+   * - R41
+     - The locked loop's runs of equal decisions at ff reach 640 about
+       daily, so ``locked`` falls on a locked loop.
+     - new row ``false_loss``
+     - The model bench prints ``false_loss_years`` and the held lock's
+       longest run against half the test's length (``doc/model.rst``, False
+       loss of lock). LOSS_RUN is refused below its reset value. The tail is
+       made steep by the faster gear and the quieter DCO, later work, so the
+       row stays pending with its figure.
+     - ``model.false_loss_years`` at every corner.
+   * - R42
+     - Stepping only inside the lock window would block calibration for
+       floor(I) of 29 to 35, about a quarter of cold starts.
+     - ``calibration``
+     - Each step goes where I stays within 0 to 64, which one direction
+       always allows while the ratio is at most 32.
+     - The logic bench's ``calibration_middle``, floor(I) of 28 to 36 at
+       code 32.
+   * - R43
+     - A frequency less dependent on the tail current would take away the
+       drift compensation.
+     - ``drift_cover``
+     - The DCO's noise is cut at its sources, later work.
+     - The dco bench's ``drift_cover`` and the crossings, with that work.
+   * - R44
+     - A false-loss rule from the two longest ten-run counts reports years
+       where the tail's curvature leaves a month.
+     - ``false_loss``
+     - The bound carries each count's error and the fitted curvature, and
+       the longest run of the held lock is printed against half the test.
+     - ``tests/test_false_loss.py`` and ``model.false_loss_years``.
+   * - R45
+     - A detector stuck just before a re-centring was not in the stuck
+       cases.
+     - a late fall of ``locked``
+     - The one-sided count stays live in RECENTRE, as built.
+     - The logic bench's ``stuck_detector``, whose ninth lane sticks within
+       1/16 code of an upward re-centring.
+   * - R46
+     - The processor budget left out jobs of CI.
+     - CI
+     - Every job counted, 142 processor-minutes in all, and ``signoff``'s
+       runs follow ``nproc``.
+     - The whole ``.ci/run`` restricted to two cores (README, Processor
+       time).
