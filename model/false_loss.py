@@ -60,8 +60,10 @@ def noise_block(params, lanes, block, rng):
 def held_lock(params, temperatures, lanes=LANES, cycles=CYCLES, settle=SETTLE, block=BLOCK, seed=SEED):
     """Runs of equal decisions of the noisy gear-2 loop held in lock at each
     temperature: counts[t][L] is the number of runs that reached L cycles.
-    The temperatures share the noise draws, which the model holds at one
-    temperature a corner."""
+    held[t] is (lanes that lost lock, lane-cycles counted in lock). A lane
+    that loses lock is counted up to the check that finds it and then left
+    out. The temperatures share the noise draws, which the model holds at
+    one temperature a corner."""
     temperatures = [float(t) for t in temperatures]
     kp, ki = model_run.GEAR2
     lead = T_REF + params.bbpd.decision_point - params.feedback_delay()
@@ -96,20 +98,20 @@ def held_lock(params, temperatures, lanes=LANES, cycles=CYCLES, settle=SETTLE, b
     run = np.full(shape, START, dtype=np.int64)
     record = np.zeros((RECORD,) + shape, dtype=np.int64)
     counts = [np.zeros(1, dtype=np.int64) for _ in temperatures]
+    alive = np.ones(shape, dtype=bool)
+    held_cycles = np.zeros(len(temperatures), dtype=np.int64)
     rng = np.random.default_rng(seed)
 
     def flush(rows):
         for t, kept in enumerate(np.moveaxis(record[:rows], 1, 0)):
             # the run that was under way when counting began is negative
-            found = np.bincount(np.maximum(kept, 0).ravel(), minlength=1)
+            found = np.bincount(np.maximum(kept[:, alive[t]], 0).ravel(), minlength=1)
             found[0] = 0
             if found.size > counts[t].size:
                 counts[t] = np.pad(counts[t], (0, found.size - counts[t].size))
             counts[t][:found.size] += found
-        lost = np.abs(x).max(axis=1) > limit
-        if np.any(lost):
-            where = ", ".join(f"{temp:g} C" for temp, gone in zip(temperatures, lost) if gone)
-            raise RuntimeError(f"the held loop lost lock at {where}")
+        held_cycles[:] += rows * alive.sum(axis=1)
+        alive[np.abs(x) > limit] = False
 
     row = 0
     for k in range(settle + cycles):
@@ -140,7 +142,8 @@ def held_lock(params, temperatures, lanes=LANES, cycles=CYCLES, settle=SETTLE, b
         theta += increments[k % block]
 
         # Gear 2 on the decision the loop delay before, with its sigma-delta as a running sum. The
-        # integral is not clipped, because it reaches a rail only once lock is lost, which raises.
+        # integral is not clipped, because it reaches a rail only once lock is lost, and a lane
+        # that has lost lock is no longer counted.
         held = decisions[0].view(np.int8)
         ki_pair.take(held, out=step, mode="clip")
         integral += step
@@ -155,7 +158,19 @@ def held_lock(params, temperatures, lanes=LANES, cycles=CYCLES, settle=SETTLE, b
         lead_table.take(code, out=reach, mode="clip")
         advance_table.take(code, out=advance, mode="clip")
     flush(row)
-    return counts
+    return counts, [(int(lanes - alive[t].sum()), int(held_cycles[t])) for t in range(len(temperatures))]
+
+
+def loss_bound_years(lost, seconds, confidence=CONFIDENCE):
+    """95% lower bound on the mean time (years) between losses of lock, from
+    lost lanes over seconds of lane time in lock (Poisson, one-sided)."""
+    if isinstance(lost, bool) or not isinstance(lost, (int, np.integer)) or lost < 1:
+        raise ValueError(f"the lost lanes must be a positive count, got {lost!r}")
+    if (isinstance(seconds, bool) or not isinstance(seconds, (int, float, np.floating))
+            or not math.isfinite(seconds) or not seconds > 0):
+        raise ValueError(f"the seconds of lock must be positive, got {seconds!r}")
+    rate = stats.chi2.ppf(confidence, 2 * int(lost) + 2) / (2 * seconds)
+    return 1 / rate / SECONDS_A_YEAR
 
 
 # tail of the run lengths
@@ -329,10 +344,27 @@ def false_loss(params, temp, lanes=LANES, cycles=CYCLES, seed=SEED):
         raise ValueError("no model parameters")
     began = time.process_time()
     temperatures = list(dict.fromkeys([float(temp), *TEMPERATURES]))
-    counts = held_lock(params, temperatures, lanes, cycles, seed=seed)
+    counts, held = held_lock(params, temperatures, lanes, cycles, seed=seed)
     seconds = lanes * cycles * T_REF
     tests = test_lengths()
-    estimates = {t: estimate(c, seconds, tests) for t, c in zip(temperatures, counts)}
+    estimates = {}
+    for t, c, (lost, held_cycles) in zip(temperatures, counts, held):
+        if lost == 0:
+            estimates[t] = estimate(c, seconds, tests)
+            estimates[t]["lost_lanes"] = 0
+            continue
+
+        # A lane that lost lock is a fall of locked however the tail extrapolates, so the bound
+        # from the lost lanes caps the tail's, which may be too short to fit.
+        losses = loss_bound_years(lost, held_cycles * T_REF)
+        try:
+            found = estimate(c, held_cycles * T_REF, tests)
+        except ValueError:
+            found = {"years": losses, "test_length": tests[0], "longest_run": int(np.flatnonzero(c)[-1]) if c.any()
+                     else 0, "counts": {int(L): int(c[L]) for L in range(STEP, c.size, STEP)}}
+        found["years"] = min(found["years"], losses)
+        found["lost_lanes"] = lost
+        estimates[t] = found
     worst, found = worst_temperature(estimates)
     return {
         "years": found["years"],
@@ -353,6 +385,11 @@ def report(result):
              f"{result['seconds']:.2f} s of lock a temperature, cpu {result['cpu_s']:.1f} s"]
     for temp, e in result["estimates"].items():
         counts = ", ".join(f"{length} {count}" for length, count in e["counts"].items() if count)
+        if e["lost_lanes"]:
+            lines.append(f"  {temp:g} C: {e['lost_lanes']} lanes lost lock; {e['years']:.3g} years")
+        if "fit_lengths" not in e:
+            lines.append(f"  {temp:g} C: runs reaching {counts}; the tail was too short to fit")
+            continue
         lines.append(f"  {temp:g} C: runs reaching {counts}; fit over {e['fit_lengths'][0]} to "
                      f"{e['fit_lengths'][1]} cycles, fall a 32 cycles {e['fall_first']:.2f} to "
                      f"{e['fall_last']:.2f}, curvature {e['curvature']:.4f} +- {e['curvature_sigma']:.4f}, "

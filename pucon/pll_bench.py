@@ -31,7 +31,7 @@ TRANSISTOR_CYCLES = loop.TRANSISTOR_CYCLES
 # A figure that is not finite is printed as this, which fails every max row.
 NOT_FINITE = 1e9
 # rows with a min limit only, which a large number would pass
-MIN_ONLY = ("locked",)
+MIN_ONLY = ("locked", "false_loss_years")
 
 # The behavioural oscillator has no bias to settle, so the controller leaves
 # SETTLE after one cycle. Gear 2 then starts from the 20 ps error itself,

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -167,7 +168,9 @@ def test_held_loop_runs_as_the_plant_and_tracking_filter_do():
     plant, control = run.tracking_start(params, 27.0, lanes, *run.GEAR2, seed=5)
     trace = loop.close(plant, control, settle + cycles, 27.0)
     expected = run_lengths(trace.early[settle:])
-    found = false_loss.held_lock(params, [27.0], lanes=lanes, cycles=cycles, seed=5)[0]
+    counts, held = false_loss.held_lock(params, [27.0], lanes=lanes, cycles=cycles, seed=5)
+    found = counts[0]
+    assert held == [(0, lanes * cycles)]
     # twice or half the noise moves the runs reaching 8 by 13 to 17% and those reaching 12 by 45 to 75%
     for length, within in ((1, 0.02), (2, 0.02), (4, 0.04), (8, 0.09), (12, 0.3)):
         assert found[length] == pytest.approx(expected[length], rel=within)
@@ -175,6 +178,37 @@ def test_held_loop_runs_as_the_plant_and_tracking_filter_do():
 
 def test_held_loop_counts_alike_at_each_temperature_it_holds():
     params = parameters.load(TT)
-    together = false_loss.held_lock(params, [27.0, -40.0], lanes=16, cycles=8192, seed=3)
-    alone = false_loss.held_lock(params, [-40.0], lanes=16, cycles=8192, seed=3)[0]
-    assert np.array_equal(together[1], alone)
+    together, _ = false_loss.held_lock(params, [27.0, -40.0], lanes=16, cycles=8192, seed=3)
+    alone, _ = false_loss.held_lock(params, [-40.0], lanes=16, cycles=8192, seed=3)
+    assert np.array_equal(together[1], alone[0])
+
+
+def test_loss_bound_is_the_poisson_upper_rate_of_the_lost_lanes():
+    year = false_loss.SECONDS_A_YEAR
+    # chi-square at 95% with 4 and 6 degrees of freedom: 9.4877 and 12.5916
+    assert false_loss.loss_bound_years(1, year) == pytest.approx(2 / 9.4877, rel=1e-4)
+    assert false_loss.loss_bound_years(2, 3 * year) == pytest.approx(6 / 12.5916, rel=1e-4)
+
+
+@pytest.mark.parametrize("lost, seconds", [(0, 1.0), (-1, 1.0), (True, 1.0), (1.5, 1.0), (1, 0.0),
+                                           (1, math.nan), (1, "1")])
+def test_loss_bound_refuses_garbled_input(lost, seconds):
+    with pytest.raises(ValueError):
+        false_loss.loss_bound_years(lost, seconds)
+
+
+def reversed_tracking(params):
+    # the tracking bank's capacitance reversed, so that the loop pushes the phase away
+    cold, hot = params.dco.cold, params.dco.hot
+    turned = [replace(d, cap_map=replace(d.cap_map, trk=tuple(reversed(d.cap_map.trk)))) for d in (cold, hot)]
+    return replace(params, dco=parameters.Dco(*turned))
+
+
+def test_a_loop_that_cannot_hold_lock_gives_a_short_time_rather_than_failing():
+    params = reversed_tracking(parameters.load(TT))
+    counts, held = false_loss.held_lock(params, [27.0], lanes=8, cycles=4096, seed=3)
+    assert held[0][0] == 8
+    assert held[0][1] < 8 * 4096
+    result = false_loss.false_loss(params, 27.0, lanes=8, cycles=4096, seed=3)
+    assert result["years"] < 1e-9
+    assert all(e["lost_lanes"] == 8 for e in result["estimates"].values())
