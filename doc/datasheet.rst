@@ -209,17 +209,20 @@ integral moves back by the calibrated ratio, so temperature is followed
 without a slip. A warm start loads preset codes and enters tracking directly,
 and manual mode holds the preset codes with the loop open.
 
-Once asserted, ``locked`` stays up through ratio calibration, re-centring
-and the specified temperature drift (no fall in 192 cold starts and six
-ramps at each corner in the model of the whole sign-off of 7d94104), and
-falls only on a real loss: 640
-decisions of the detector in a row with one sign (a detector stuck high or
-low, within 8.0 µs), a tracking code at a rail outside calibration, or a
-monitor flag. The monitor counts the feedback against the reference on the
+In the model's 192 cold starts and six ramps at each corner (whole
+sign-off of b1368df), ``locked`` stayed up once asserted through ratio
+calibration, re-centring and the specified temperature drift. It falls on
+640 decisions of the detector in a row with one sign (a detector stuck high
+or low, within 8.0 µs), a tracking code at a rail outside calibration, or a
+monitor flag. A locked loop can also make such a run on noise alone: held in
+lock in the model, the longest runs were 446 decisions at ff, 223 at tt and
+48 at ss, and the estimated mean time between such falls at ff is far under
+the 10 years that the specification asks (row ``false_loss``, not met). The
+monitor counts the feedback against the reference on the
 reference's falling edge, half a period from the lock point, and flags a
 slip of one count, so a frequency error that the loop can't follow lowers
 ``locked`` within 10 µs down to 0.1% (6.3 µs at 0.1% and 1.3 µs at 0.5% in
-the logic bench of the whole sign-off of 7d94104, RTL against the model's
+the logic bench of the whole sign-off of b1368df, RTL against the model's
 typical plant). A loss returns to the acquisition gear from the current
 codes, and a second loss without a lock between restarts the band search. At power-up without a reference the reset
 is never released, because it is released on the reference clock, so the
@@ -249,7 +252,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole sign-off, ``.ci/run`` on a clean
-clone of commit 7d94104 with an empty HOME. The Source column says whether a figure comes
+clone of commit b1368df with an empty HOME, held to two cores. The Source column says whether a figure comes
 from benches that simulate the extracted ``dco_core`` (extracted), from
 schematics only (schematic), from the phase-domain model (model), from RTL
 simulation against the model's plant (RTL) or from the routed logic
@@ -327,9 +330,9 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Model against the settling run (``loop``)
      - ≤ 20
      - extracted, model
-     - 1.37
-     - 5.98
-     - 2.50
+     - 2.49
+     - 1.65
+     - 2.00
      - %
    * - Analog power in lock, ``clk_out`` into 250 fF (``loop``)
      - ≤ 45 at tt
@@ -349,9 +352,9 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
        below (``model``)
      - ≤ 2.0 (stretch 1.5)
      - model
-     - 0.387
+     - 0.388
      - 0.260
-     - 0.760
+     - 0.773
      - ps rms
    * - Integrated jitter of the loop linearised about its bang-bang gain,
        estimate (``model``)
@@ -365,9 +368,9 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
        edges, estimate (``model``)
      -
      - model
-     - 0.387
+     - 0.388
      - 0.259
-     - 0.760
+     - 0.773
      - ps rms
    * - Reference spur, estimate (``model``)
      - ≤ −40
@@ -379,24 +382,24 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Loop bandwidth in gear 2, estimate (``model``)
      - 0.5 to 2.0
      - model
-     - 1.31
+     - 1.32
      - 1.36
      - 0.82
      - MHz
    * - Jitter peaking in gear 2, estimate (``model``)
      -
      - model
-     - 2.13
+     - 2.14
      - 2.08
-     - 2.19
+     - 2.29
      - dB
    * - Cold-start lock time, band search included, 192 lanes at the corner's
        temperature and at −40 and 125 °C (``model``)
      - ≤ 100
      - model
-     - 51.3
-     - 45.7
-     - 60.9
+     - 49.7
+     - 44.9
+     - 60.1
      - µs
    * - Cold-start lanes in which ``locked`` falls once asserted, through
        calibration and 2,048 cycles after (``model``)
@@ -416,9 +419,9 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Peak phase error through the ramp (``model``)
      - ≤ 100
      - model
-     - 17.1
-     - 30.8
-     - 15.6
+     - 7.3
+     - 19.7
+     - 9.8
      - ps
    * - Falls of ``locked`` over the six ramps (``model``)
      - 0
@@ -431,9 +434,25 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
        (``model``)
      -
      - model
-     - 312
+     - 247
      - 229
-     - 322
+     - 372
+     - decisions
+   * - Mean time between falls of ``locked`` on a held lock, 95% lower
+       bound, estimate (``model``, not met)
+     - ≥ 10
+     - model
+     - 8.5e-8
+     - 1.8e-8
+     - 2.0e-5
+     - years
+   * - Longest run of equal decisions in 5.0 s of held lock at the corner's
+       temperature and both ends (``model``)
+     -
+     - model
+     - 223
+     - 48
+     - 446
      - decisions
 
 .. list-table:: Logic part
@@ -452,11 +471,11 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
      - ≤ 10 µs
      - RTL
      - 1.28 µs
-   * - Time from a stuck detector to the fall of ``locked``, 8 lanes in gear 2
-       and in calibration (``logic``)
+   * - Time from a stuck detector to the fall of ``locked``, 9 lanes in gear 2,
+       in calibration and before a re-centring (``logic``)
      -
      - RTL
-     - 8.03 µs
+     - 8.04 µs
    * - Time from a sudden frequency error of 0.1, 0.2 and 0.3% to the fall of
        ``locked`` (``logic``)
      -
@@ -473,19 +492,19 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Worst setup slack, ``ss_100C_1v60``, 5% derate (``flow``)
      - ≥ 0
      - routed
-     - 0.545 ns
+     - 0.786 ns
    * - Worst hold slack, ``ss_100C_1v60``, 5% derate (``flow``)
      - ≥ 0
      - routed
-     - 0.290 ns
+     - 0.276 ns
    * - Worst setup slack, ``ff_n40C_1v95``, 5% derate (``flow``)
      - ≥ 0
      - routed
-     - 4.474 ns
+     - 4.467 ns
    * - Worst hold slack, ``ff_n40C_1v95``, 5% derate (``flow``)
      - ≥ 0
      - routed
-     - 0.099 ns
+     - 0.090 ns
    * - Router and antenna violations (``flow``)
      - 0
      - routed
@@ -493,30 +512,29 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Logic power in lock, ``tt_025C_1v80``, simulated activity (``flow``)
      - ≤ 5 mW
      - routed
-     - 3.43 mW
+     - 3.32 mW
    * - Logic power under OpenSTA's default activity (``flow``, no row)
      -
      - routed
-     - 5.10 mW
+     - 6.55 mW
    * - Logic cell area without fill and tap cells (``flow``)
      -
      - routed
-     - 84,325 µm²
+     - 82,691 µm²
    * - Logic die area, and its instances with fill and taps (``flow``)
      -
      - routed
-     - 171,901 µm², 14,467 instances
+     - 176,845 µm², 14,519 instances
 
-The analog power and the logic power add to 11.47 mW at the
+The analog power and the logic power add to 11.36 mW at the
 typical corner, against the 50 mW of the specification. The jitter, spur,
 bandwidth and peaking are estimates of the model from simulated
 sensitivities and device noise. The jitter row takes the larger of the
 linearised loop and the noisy time-domain loop with the output's own edges,
-which at ff is the time-domain figure, 18% above the linearised one. At tt
-the largest shares of the linearised jitter are the DCO tail (0.26 ps), the
-bias mirror's noise near dc through its gate filter (0.15 ps), the
-sigma-delta (0.10 ps), the limit cycle (0.10 ps) and the reference
-(0.09 ps).
+which at ff is the time-domain figure, 19% above the linearised one. At tt
+the largest shares of the linearised jitter are the DCO tail (0.28 ps), the
+bias mirror's noise near dc through its gate filter (0.16 ps), the limit
+cycle (0.10 ps), the sigma-delta (0.10 ps) and the reference (0.09 ps).
 
 Plots
 -----

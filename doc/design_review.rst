@@ -397,22 +397,15 @@ marked not built yet belong to later work, each with its row or part in
      - The settling run is cut to the shipping sequence, the model bench
        runs the detector's offset sweep once where it ran it twice, and the
        noise estimate runs fewer operating points for the same figures.
-       A session that the build has simulated is not simulated again
-       (``pucon/reuse.py``, keyed by the deck as ngspice reads it): the
-       model bench's DCO sessions are the dco bench's, the loop bench's
-       preset sweep is the dco bench's at ss and ff, the detector's sweep is
-       shared, the dco bench reads the other temperature's centre from that
-       temperature's own sweep, and under the planted DCO fault the block
-       sessions are the clean run's. The duty deck steps 2 ps where it
-       stepped 0.5 ps (duties moved by at most 0.013%). Each bench prints
-       its processor time (``processor_s``), and ``.ci/run`` prints its own
-       beside its wall time. The aim of 150 processor-minutes is not met
-       (pending ``ci-processor-time``).
+       The duty deck steps 2 ps where it stepped 0.5 ps (duties moved by at
+       most 0.013%). Each bench prints its processor time
+       (``processor_s``), and ``.ci/run`` prints its own beside its wall
+       time. A store of simulated sessions shared between benches cut the
+       time further, and was taken out again (R38).
      - ``.ci/run`` on clean clones on this machine: 350.2 processor-minutes
        for 7b92668 (timed by ``/usr/bin/time``), 383.3 for 8966803 and
        286.3 for a29aa75 and 277.2 for 7d94104 (39.8 minutes of wall
-       time); ``tests/test_reuse.py``
-       for the session keys.
+       time, with the store).
    * - R26
      - The README followed its results with the history of runs against
        earlier commits.
@@ -454,9 +447,8 @@ marked not built yet belong to later work, each with its row or part in
    * - R31
      - Moved to the core's row, the capacitor fault would move no model row.
      - the specification's faults
-     - The fault stays on ``bandwidth``. Its three model runs simulate the
-       faulted DCO and read the clean run's block and detector sessions,
-       which do not instantiate the DCO (``pucon/reuse.py``).
+     - The fault stays on ``bandwidth``. Its three model runs simulate every
+       block of the faulted tree themselves (R38).
      - The faults check of ``signoff/pucon.toml`` (0.26, 0.56 and 0.08 MHz
        at tt, ss and ff in the whole sign-offs of a29aa75 and 7d94104).
    * - R32
@@ -501,9 +493,11 @@ marked not built yet belong to later work, each with its row or part in
      - Register values that the bus accepts stop the loop.
      - a misprogrammed IP fails silently
      - Each field refused outside its working range. Built for LOSS_RUN
-       alone (24 to 48), the other fields are later work.
-     - The logic bench's ``registers`` and the unit testbench, at 23, 24,
-       48 and 49.
+       (40 to 48, no shorter than its reset value while ``false_loss`` is
+       not met) and LOCK_CHANGES (0 refused), the other fields are later
+       work.
+     - The logic bench's ``registers`` and the unit testbench, at LOSS_RUN
+       24, 39, 48 and 49 and LOCK_CHANGES 0.
 
 Review of the sign-off of e6f9cbc
 ---------------------------------

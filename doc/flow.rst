@@ -158,13 +158,16 @@ follows), which counts every register group as running; it is no row.
 Results
 -------
 
-Two runs of the flow bench, both with figures from the routed layout with
+Three runs of the flow bench, each with figures from the routed layout with
 its extracted parasitics. The first is that of the whole sign-off of
 7d94104, at a placement density of 0.60 on 4 threads, sharing the machine
 with every other bench of the spec check (bench time 1,752 s, 2,966 s of
-processor). The second is the configuration as committed, run alone on two
-cores by ``signoff sim signoff/pucon.toml flow`` (bench time 888 s,
-1,092 s of processor).
+processor). The second is the configuration as committed on the controller
+of 070c96b, run alone on two cores by ``signoff sim signoff/pucon.toml
+flow`` (bench time 888 s, 1,092 s of processor). The third is that of the
+whole sign-off of b1368df held to two cores, on the controller with
+calibration at a rail and the lock detector's carry (bench time 885 s,
+1,230 s of processor).
 
 .. list-table::
    :header-rows: 1
@@ -173,50 +176,62 @@ cores by ``signoff sim signoff/pucon.toml flow`` (bench time 888 s,
      - Limit
      - 7d94104, density 0.60
      - density 0.50
+     - b1368df, density 0.50
    * - ``setup_slack_slow_ns``
      - ≥ 0
      - 0.545
      - 0.592
+     - 0.786
    * - ``hold_slack_slow_ns``
      - ≥ 0
      - 0.290
      - 0.258
+     - 0.276
    * - ``setup_slack_fast_ns``
      - ≥ 0
      - 4.474
      - 4.476
+     - 4.467
    * - ``hold_slack_fast_ns``
      - ≥ 0
      - 0.099
      - 0.083
+     - 0.090
    * - ``route_violations`` (router and antenna)
      - 0
+     - 0 and 0
      - 0 and 0
      - 0 and 0
    * - ``power_mw``, in lock (sequential, combinational, clock)
      - ≤ 5
      - 3.43 (0.95, 0.84, 1.65)
      - 3.33 (0.94, 0.77, 1.62)
+     - 3.32 (0.95, 0.82, 1.55)
    * - ``power_vectorless_mw``
      -
      - 5.10
      - 4.90
+     - 6.55
    * - cell area without fill and tap cells (µm²)
      -
      - 84,325
      - 80,875
+     - 82,691
    * - instances, fill and taps included
      -
      - 14,467
      - 13,760
+     - 14,519
    * - die area (µm²)
      -
      - 171,901
      - 171,901
+     - 176,845
    * - nets annotated by the simulation
      -
      - 12,046 of 12,048
      - 11,416 of 11,418
+     - 12,102 of 12,104
 
 The flow's total instance area leaves the fill cells out, so the cell area
 is the sum of every instance class but the fill and tap cells. The figure

@@ -248,8 +248,16 @@ benches at commit ea3e323 (``dco_core`` extracted, made outside CI), it gave
 5.0 s of lock, where the plant and tracking filter gave 2,012, 119, 18 and 2
 in 5.1 s (design review, R41). The temperatures share the noise draws,
 since the model holds one DCO noise a corner. A lane whose phase error
-lies outside ±100 ps at any check, one every 2,048 cycles, has lost lock, and
-the run then stops with an error.
+lies outside ±100 ps at any check, one every 2,048 cycles, has lost lock. Its
+runs are counted up to that check and not after it, and the lost lanes give
+a bound of their own: with k lanes lost over T seconds of lane time in
+lock, the 95% lower bound on the mean time between losses is
+2T / χ²(0.95, 2k + 2), and the figure at that temperature is the lesser of
+this and the tail's bound (the tail's alone where it is too short to fit).
+A locked loop at any corner loses no lane. Under the planted capacitor fault
+at ff, whose loop bandwidth falls to about 0.08 MHz, 23 and 36 of the 512
+lanes lost lock at −40 and 125 °C, and the figure fell to about
+2 × 10⁻¹² years, where the bench had stopped with an error before.
 
 A run is counted from the first cycle after a sign change, once at every
 length that it reaches, and the run under way when counting begins is not

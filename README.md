@@ -33,7 +33,8 @@ the range is −40 to 125 °C.
 ## Results
 
 Every figure below was made by one whole sign-off, `.ci/run` on a clean clone
-of commit 7d94104 with an empty HOME, on this machine, in which `dco_core` is
+of commit b1368df with an empty HOME, held to two cores of this machine
+(`taskset -c 0,1`) as a 2-core machine of this kind would run it, in which `dco_core` is
 Magic's capacitance-only extraction of its drawing and every other block is its
 schematic. "Extracted" in the table marks the rows whose benches hold the
 drawn core, "schematic" those that hold none of it, and "model" the
@@ -50,7 +51,7 @@ transistors.
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | Loop locks on transistors (`loop.locked`) | 1 | extracted | 1 | 1 | 1 |
-| Model against transistors (`loop.model_error_pct`) | ≤ 20% | extracted and model | 1.37% | 5.98% | 2.50% |
+| Model against transistors (`loop.model_error_pct`) | ≤ 20% | extracted and model | 2.49% | 1.65% | 2.00% |
 | Analog power in lock (`loop.power_mw`) | ≤ 45 mW | extracted | 8.04 mW | 6.20 mW | 10.47 mW |
 | DCO lowest frequency, −40 / 125 °C (GHz) | ≤ 2.50 | extracted | 2.3010 / 2.2803 | 2.1800 / 2.1518 | 2.4110 / 2.4022 |
 | DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | extracted | 2.9378 / 2.9070 | 2.8672 / 2.8244 | 3.0047 / 2.9893 |
@@ -59,18 +60,20 @@ transistors.
 | Tracking span in acquisition steps, −40 / 125 °C | ≥ 2 | extracted | 2.42 / 2.23 | 2.40 / 2.23 | 2.45 / 2.34 |
 | Acquisition half range over the drift (`dco.drift_cover`) | ≥ 1.25 | extracted | 2.05 | 1.49 | 4.18 |
 | Centre drift, −40 to 125 °C (no row) | | extracted | −22.5 MHz | −34.1 MHz | −10.3 MHz |
-| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz, the larger of the two below (`model.jitter_ps`) | ≤ 2.0 ps (stretch 1.5) | model | 0.387 ps | 0.260 ps | 0.760 ps |
+| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz, the larger of the two below (`model.jitter_ps`) | ≤ 2.0 ps (stretch 1.5) | model | 0.388 ps | 0.260 ps | 0.773 ps |
 | Integrated jitter of the loop linearised about its bang-bang gain (no row) | | model | 0.377 ps | 0.260 ps | 0.648 ps |
-| Integrated jitter of the noisy time-domain loop, output edges added (no row) | | model | 0.387 ps | 0.259 ps | 0.760 ps |
+| Integrated jitter of the noisy time-domain loop, output edges added (no row) | | model | 0.388 ps | 0.259 ps | 0.773 ps |
 | Reference spur | ≤ −40 dBc | model | −147.2 dBc | −148.2 dBc | −150.5 dBc |
-| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.31 MHz (2.13 dB) | 1.36 MHz (2.08 dB) | 0.82 MHz (2.19 dB) |
-| Cold-start lock, band search included, 192 lanes at the corner and both ends | ≤ 100 µs | model | 51.3 µs | 45.7 µs | 60.9 µs |
+| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.32 MHz (2.14 dB) | 1.36 MHz (2.08 dB) | 0.82 MHz (2.29 dB) |
+| Cold-start lock, band search included, 192 lanes at the corner and both ends | ≤ 100 µs | model | 49.7 µs | 44.9 µs | 60.1 µs |
 | Cold-start lanes in which `locked` falls once asserted (`model.lock_drops`) | 0 | model | 0 | 0 | 0 |
 | Cycle slips through the ramp | 0 | model | 0 | 0 | 0 |
-| Peak phase error through the ramp | ≤ 100 ps | model | 17.1 ps | 30.8 ps | 15.6 ps |
+| Peak phase error through the ramp | ≤ 100 ps | model | 7.3 ps | 19.7 ps | 9.8 ps |
 | Falls of `locked` over the six ramps (`model.ramp_lock_drops`) | 0 | model | 0 | 0 | 0 |
-| Longest run of equal decisions while locked, and the loss test's 640 over it (no row) | | model | 312 (2.05) | 229 (2.79) | 322 (1.99) |
-| Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.35% | 49.62 to 51.81% | 48.69 to 49.71% |
+| Longest run of equal decisions in the cold starts and ramps, and the loss test's 640 over it (no row) | | model | 247 (2.59) | 229 (2.79) | 372 (1.72) |
+| Mean time between falls of `locked` on a held lock, 95% lower bound (`model.false_loss_years`) | ≥ 10 years | model | 8.5 × 10⁻⁸ years | 1.8 × 10⁻⁸ years | 2.0 × 10⁻⁵ years |
+| Longest run of the held lock, against half the test's 640 (no row) | | model | 223 | 48 | 446 |
+| Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.34% | 49.62 to 51.81% | 48.68 to 49.70% |
 
 The logic rows come from the logic bench (`benches/logic.py`, no corner),
 which steps `pucon_ctrl` in Verilator against the model's typical plant, and
@@ -86,28 +89,39 @@ at `tt_025C_1v80` under the activity of the routed netlist simulated in lock.
 | Monitor flags a 0.5% frequency error (`logic.monitor_detect_us`) | ≤ 10 µs | RTL | 1.28 µs |
 | Monitor flags on a locked loop (`logic.monitor_false_flags`) | 0 | RTL | 0 |
 | Outputs unknown after reset (`logic.reset_unknowns`) | 0 | RTL | 0 |
-| A stuck detector to the fall of `locked`, 8 lanes (`logic.stuck_detect_us`, no row) | | RTL | 8.03 µs |
+| A stuck detector to the fall of `locked`, 9 lanes (`logic.stuck_detect_us`, no row) | | RTL | 8.04 µs |
 | A sudden frequency error of 0.1 / 0.2 / 0.3% to the fall of `locked` (`logic.loss_us_*`, no row) | | RTL | 6.30 / 3.16 / 2.13 µs |
-| Setup slack at the slow corner (`flow.setup_slack_slow_ns`) | ≥ 0 | routed | 0.545 ns |
-| Hold slack at the slow corner (`flow.hold_slack_slow_ns`) | ≥ 0 | routed | 0.290 ns |
-| Setup slack at the fast corner (`flow.setup_slack_fast_ns`) | ≥ 0 | routed | 4.474 ns |
-| Hold slack at the fast corner (`flow.hold_slack_fast_ns`) | ≥ 0 | routed | 0.099 ns |
+| Setup slack at the slow corner (`flow.setup_slack_slow_ns`) | ≥ 0 | routed | 0.786 ns |
+| Hold slack at the slow corner (`flow.hold_slack_slow_ns`) | ≥ 0 | routed | 0.276 ns |
+| Setup slack at the fast corner (`flow.setup_slack_fast_ns`) | ≥ 0 | routed | 4.467 ns |
+| Hold slack at the fast corner (`flow.hold_slack_fast_ns`) | ≥ 0 | routed | 0.090 ns |
 | Router and antenna violations (`flow.route_violations`) | 0 | routed | 0 |
-| Logic power in lock at tt (`flow.power_mw`) | ≤ 5 mW | routed | 3.43 mW (5.10 mW under OpenSTA's default activity, no row) |
+| Logic power in lock at tt (`flow.power_mw`) | ≤ 5 mW | routed | 3.32 mW (6.55 mW under OpenSTA's default activity, no row) |
 
 The stretch rows are printed with their figures: the integrated jitter of
-0.760 ps at ff meets `jitter_stretch` (1.5 ps) and misses `jitter_goal`
+0.773 ps at ff meets `jitter_stretch` (1.5 ps) and misses `jitter_goal`
 (0.5 ps), which gates nothing.
 
-`locked` stays asserted through ratio calibration, re-centring and the
-specified temperature ramp at every corner, and falls only on a real loss.
-The lock detector loses lock on 640 equal decisions of the detector in a
-row, 1.99 times the longest run that a locked loop made in the model at ff
-and more at tt and ss, so a stuck detector deasserts `locked` within
-8.03 µs. The monitor takes the feedback count on the reference's falling
-edge and flags a slip of one count, which catches a frequency error that
-the loop can't follow: in the logic bench a sudden error of 0.1% lowered
-`locked` within 6.30 µs, and one of 0.5% raised the flag within 1.28 µs.
+In the model's cold starts (192 lanes a corner) and its six ramps,
+`locked` stayed asserted through ratio calibration, re-centring and the
+specified temperature ramp at every corner. The lock detector loses lock on
+640 equal decisions of the detector in a row. The longest run in those cold
+starts and ramps was 372 at ff, 1.72 times under the test, and a stuck
+detector deasserts `locked` within 8.04 µs in the logic bench. Held in lock
+for 5.0 s at the corner's temperature and at both ends of the range, the
+model's gear-2 loop made runs of up to 446 decisions at ff, 223 at tt and 48
+at ss, and the 95% lower bound on the mean time between falls of `locked` on
+a locked loop is far under the 10 years of row `false_loss` at every corner
+(`doc/model.rst`, False loss of lock). So `locked` can fall on a locked loop,
+most of all at ff, and the row stays pending until the faster gear and a
+quieter DCO make the tail of the runs steep. At ss the held lock's tail is
+too short to fit a slope past its longest run, so its figure is the method's
+floor rather than a property of the loop. The register refuses a LOSS_RUN
+below its reset value. The monitor takes the feedback count on the
+reference's falling edge and flags a slip of one count, which catches a
+frequency error that the loop can't follow: in the logic bench a sudden
+error of 0.1% lowered `locked` within 6.30 µs, and one of 0.5% raised the
+flag within 1.28 µs.
 
 The largest shares of the linearised jitter at tt are the DCO tail (0.28 ps), the bias
 mirror's noise near dc through its gate filter (0.16 ps), the limit cycle
@@ -191,18 +205,18 @@ The logic through the kit's stock OpenROAD flow, in `build/flow`
     make logic-ramp
 
 The tests and the whole sign-off, as CI runs them. It runs the tests beside
-`signoff run -j 24 signoff/dco_core.toml` and `signoff run -j 24
-signoff/pucon.toml`, prints the output of each once it ends, and each
-sign-off prints its own verdict:
+`signoff run signoff/dco_core.toml` and `signoff run signoff/pucon.toml`,
+each with as many bench runs at a time as `nproc` gives cores, prints the
+output of each once it ends, and each sign-off prints its own verdict:
 
     make check
 
 ## The loop bench
 
-The whole transistor deck, with the extracted core and on KLU, costs 12.1,
-11.3 and 13.2 s of ngspice's transient analysis time a reference cycle at
+The whole transistor deck, with the extracted core and on KLU, costs 14.2,
+15.3 and 14.3 s of ngspice's transient analysis time a reference cycle at
 tt, ss and ff (the loop bench's `seconds_per_cycle` in the run of the
-results above, with the other benches sharing the machine), so the loop bench uses the
+results above, with the other benches sharing the two cores), so the loop bench uses the
 two-run form that the specification allows, and each of its figures names
 its run. Both runs start
 from the preset codes that the bench finds from its own DCO runs at the
@@ -246,59 +260,44 @@ function and device noise, and the delay and jitter of the buffers, dividers
 and detector, writes them into the run folder as the model's parameter file,
 and runs the model (`doc/model.rst`).
 
-Wall and processor times in that whole sign-off, on this machine's 8
-cores. The whole `.ci/run` took 39.8 minutes (2,385 s) from its start and
-277.2 minutes (16,634 s) of processor time, summed over every process that
-it started and waited for, as it prints on its last line: about a minute to
-install and build, the sign-off's spec check 1,794 s and its faults check
-544 s. The tests ran beside the sign-off (pytest 791 s, sharing the cores).
-Each bench prints its own processor time (`processor_s`). The `.ci/run` of
-7b92668, run on a clean clone on this machine with nothing else running
-and timed by `/usr/bin/time`, took 49.3 minutes and 350.2 minutes of
-processor time, with every bench and fault run (it ended in a failed lock
-check, since the locked limits changed after it); the 244 minutes quoted for
-it in the architecture's section on the settling run came from another
-machine. That of 8966803 took 383.3 minutes here, and that of a29aa75, which
-made the same figures as this one, 286.3. The cut comes from sessions
-that the build now simulates once (`pucon/reuse.py`): an ngspice session
-whose deck, as ngspice reads it (includes expanded, comments and the title
-left out, the last `.temp`, only the subcircuits that it instantiates), and
-whose simulator and start-up file equal an earlier one's, gets that run's
-files and log. The model bench's DCO sessions at −40 and 125 °C are the dco
-bench's own, the loop bench's preset sweep is the dco bench's at ss and ff,
-the detector's offset sweep is shared by the model and loop benches, the
-dco bench takes the other temperature's centre from that temperature's own
-sweep, and under the planted DCO fault the block sessions, which do not
-instantiate the DCO, are the clean run's. The duty deck steps 2 ps, 195 a
-tank cycle, where it stepped 0.5 ps (the 48 duties moved by at most
-0.013%). Every figure of this run equals that of 8966803 except those 48
-duties and `drift_cover` at 125 °C (2.04666 to 2.04661 at tt). The aim of
-150 minutes is not reached: on a machine of this kind with 2 cores the same
-processor time needs more than CI's 120 minutes, so it stays open
-(`ci-processor-time` in `signoff/pending`, finding R25 of
-`doc/design_review.rst`). Every run of the spec check shares the cores with
-all the others, so a bench's wall time here is two to five times its time
-alone, and a bench's processor time under that load about one and a half
-times its time alone (the model bench at tt took 606 s of processor alone in `signoff sim
-signoff/pucon.toml model --corner tt` on the tree of a29aa75, with the DCO
-sessions stored, and 950 s here).
+## Processor time
 
-| Bench | Wall time | Processor time | Share of its `minutes` | What dominates |
+The whole `.ci/run` of the results above, held to two cores, took
+RUN_WALL minutes from its start and RUN_CPU processor-minutes, summed over every
+process that it started and waited for, as it prints on its last line. No
+bench reads another bench's runs or a stored result, so every bench
+simulates its own DCO tables. The budget is 150 processor-minutes on this
+machine, the most that a 2-core machine of this kind turns into a sign-off
+of about 75 minutes.
+
+| Job | Runs | Processor time | Budget | Wall time of one run |
 |---|---|---|---|---|
-| `loop` (`seconds`), tt / ss / ff | 1,416 / 1,398 / 1,544 s | 1,127 / 927 / 1,058 s | 26% of 100 | the DCO runs for the preset codes, beside the detector's, then the settling run's 1,044 / 1,113 / 1,185 cycles (369 / 344 / 356 s) beside the transistor run's ten cycles (635 / 529 / 595 s) |
-| `model` (`seconds`), tt / ss / ff | 917 / 933 / 905 s | 950 / 958 / 1,114 s | 26% of 60 | the noise estimate's kicked transients of the extracted core, the model itself (229 to 235 s of processor), and the wait for the dco bench's sessions at both temperatures where they are still running |
-| `dco`, one temperature (`seconds`) | 980 to 982 s | 294 to 402 s | 36% of 45 | the anchoring transients and the AC sweep at its temperature, and waiting for the run at the other temperature, whose sessions it reads |
-| `flow` (`bench time`) | 1,752 s | 2,966 s | 32% of 90 | detailed routing on 4 threads and the timing repair on the global routes |
-| `logic` (`bench time`) | 697 s | 520 s | 39% of 30 | the Verilator builds (598 s summed over the steps), the temperature ramp and the 64-lane cold start |
-| the three planted faults of `signoff/pucon.toml`, after the benches | 544 s | | | the model bench again at three corners (519 to 532 s, 1,085 to 1,226 s of processor each), beside the faulted logic bench (526 s) |
+| `model`, tt / ss / ff | 3 | 599 / 577 / 611 s | 27 min | 565 / 618 / 525 s |
+| `model` under `dco_series_cap_units`, tt / ss / ff | 3 | FAULT_MODEL | 27 min | FAULT_MODEL_WALL |
+| `loop`, tt / ss / ff | 3 | 457 / 441 / 502 s | 42 min | 545 / 466 / 465 s |
+| `dco`, three corners at −40 and 125 °C | 6 | 132 to 165 s each | 9 min | 132 to 234 s |
+| `flow` | 1 | 1,230 s | 15 min | 885 s |
+| `logic` and its planted fault | 2 | LOGIC s | 8 min | |
+| `duty` and its planted fault | 96 | about 1.3 s each | 6 min | |
+| the tests (pytest, the RTL testbenches, lint and synthesis) | | PYTEST | 5 min | |
+| `signoff/dco_core.toml` (DRC, LVS, extraction, its row and fault) | 1 | | 2 min | 54 s |
 
-The dco bench took 36% of its allowance and the logic bench 39%, more than
-the third that leaves room for a machine twice as slow under the same load.
-A Verilator build of the controller in the settling run's d_cosim was tried
-outside CI on 100 cycles at tt: 32 s of processor against Icarus's 35 s,
-though its codes did not follow the Icarus run's and that was not pursued.
-The transistor reference buffer and detector set the time step, so the
-settling run keeps Icarus.
+The bench figures are each bench's own `processor_s`, with the other
+benches sharing the two cores. The model bench takes 95 to 116 s of its
+time in the model itself and about 40 s in the held lock of the false-loss
+estimate, and the rest in its ngspice runs, of which the DCO's kicked noise
+transients and its two tuning tables are the largest. The loop bench's
+transistor run costs 14 to 15 s a reference cycle, and its settling run
+0.035 s a cycle with the tracking code passed to the behavioural oscillator
+as a 7-bit count. The flow spends most of its time in detailed routing on
+two threads. The dco bench runs 65 ns of transient at 200 fixed points a
+tank cycle (its own temperature's anchors, the worst overlap and both
+temperatures' centres and acquisition ends), which sets its time. A shorter
+growth or read window moved the anchors by 6 to 500 ppm and was not taken
+(`pucon/dco.py`). The dco bench and the flow stay over their shares of the
+budget, and the model bench at its share. Run alone on two cores, the dco
+bench at tt −40 °C took 141 to 170 s, the model bench at tt 511 s before
+the false-loss estimate was added, and the flow 988 s.
 
 ## Repository
 
@@ -338,7 +337,10 @@ Its plots are drawn by `doc/tuning_plot.py`, `doc/plots.py`,
 ## Open items
 
 Everything not met or not built yet is listed, with its reason, in
-`signoff/pending`, which CI prints. Every row of the specification is met;
-the list holds the work that follows it: the supply-step row, the 640 MHz
-output (`div4` and its duty and skew rows), loss of reference, and the drawn
-acquisition and PVT banks with their own configurations.
+`signoff/pending`, which CI prints. Every row of the specification is met.
+The list holds the work that follows it: the false-loss row, whose figure
+is printed at every corner and misses 10 years by orders of magnitude until
+the faster gear and a quieter DCO steepen the tail of the runs, the
+supply-step row, the DCO's phase-noise row, the 640 MHz output (`div4` and
+its duty and skew rows), loss of reference, and the drawn acquisition and
+PVT banks with their own configurations.
