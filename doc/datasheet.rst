@@ -549,7 +549,7 @@ sign-off run named in its caption.
    over the PVT codes, over the acquisition codes and over the tracking
    codes, each with the other banks at fixed codes, and with every bank off
    and on. ``dco_core`` extracted, the other blocks their schematics. Drawn
-   by ``doc/tuning_plot.py`` from the ``dco`` runs of the whole sign-off of 7d94104.
+   by ``doc/tuning_plot.py`` from the ``dco`` runs of the whole sign-off of b1368df.
 
 .. figure:: lock_transient.png
    :width: 100%
@@ -561,7 +561,7 @@ sign-off run named in its caption.
    noiseless run of the same sequence.
    Right: the whole transistor deck in tracking gear 1 over ten reference
    cycles, started 20 ps late, its skew at the detector's pins and the DCO's
-   offset. Drawn by ``doc/plots.py`` from the ``loop`` run of the whole sign-off of 7d94104.
+   offset. Drawn by ``doc/plots.py`` from the ``loop`` run of the whole sign-off of b1368df.
 
 .. figure:: phase_noise.png
    :width: 100%
@@ -569,7 +569,7 @@ sign-off run named in its caption.
    Output phase noise at 1.28 GHz by source at the typical corner, an
    estimate of the model from simulated sensitivities and device noise.
    Drawn by ``doc/phase_noise_plot.py`` from the model parameters that the
-   ``model`` bench of the whole sign-off of 7d94104 wrote.
+   ``model`` bench of the whole sign-off of b1368df wrote.
 
 .. figure:: dco_core_layout.png
    :width: 70%

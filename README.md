@@ -263,8 +263,14 @@ and runs the model (`doc/model.rst`).
 ## Processor time
 
 The whole `.ci/run` of the results above, held to two cores, took
-RUN_WALL minutes from its start and RUN_CPU processor-minutes, summed over every
-process that it started and waited for, as it prints on its last line. No
+71.8 minutes from its start and 133.3 processor-minutes, summed over every
+process that it started and waited for, as it prints on its last line. Its
+faults check failed on one item: under the planted capacitor fault the model
+bench at ff stopped when its held lock lost lock, before it printed the
+bandwidth, so that run's processor time lacks the rest of that one bench.
+The held lock now counts a lane that loses lock (`doc/model.rst`), and the
+fault's false-loss figure at ff on that run's parameter file came out at
+about 2 × 10⁻¹² years instead of the stop. No
 bench reads another bench's runs or a stored result, so every bench
 simulates its own DCO tables. The budget is 150 processor-minutes on this
 machine, the most that a 2-core machine of this kind turns into a sign-off
@@ -273,13 +279,13 @@ of about 75 minutes.
 | Job | Runs | Processor time | Budget | Wall time of one run |
 |---|---|---|---|---|
 | `model`, tt / ss / ff | 3 | 599 / 577 / 611 s | 27 min | 565 / 618 / 525 s |
-| `model` under `dco_series_cap_units`, tt / ss / ff | 3 | FAULT_MODEL | 27 min | FAULT_MODEL_WALL |
+| `model` under `dco_series_cap_units`, tt / ss / ff | 3 | 647 / 617 s / stopped at ff | 27 min | 356 / 345 s |
 | `loop`, tt / ss / ff | 3 | 457 / 441 / 502 s | 42 min | 545 / 466 / 465 s |
 | `dco`, three corners at −40 and 125 °C | 6 | 132 to 165 s each | 9 min | 132 to 234 s |
 | `flow` | 1 | 1,230 s | 15 min | 885 s |
-| `logic` and its planted fault | 2 | LOGIC s | 8 min | |
+| `logic` and its planted fault | 2 | 179 / 156 s | 8 min | 146 s |
 | `duty` and its planted fault | 96 | about 1.3 s each | 6 min | |
-| the tests (pytest, the RTL testbenches, lint and synthesis) | | PYTEST | 5 min | |
+| the tests (pytest, the RTL testbenches, lint and synthesis) | | | 5 min | 247 s for pytest |
 | `signoff/dco_core.toml` (DRC, LVS, extraction, its row and fault) | 1 | | 2 min | 54 s |
 
 The bench figures are each bench's own `processor_s`, with the other
@@ -320,9 +326,9 @@ the false-loss estimate was added, and the flow 988 s.
 
 | Fault | Patch | Caught by | In the run above |
 |---|---|---|---|
-| proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` | 288 failed checks |
+| proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` | 301 failed checks |
 | the NMOS of the second out_buffer stage entered as 28.5 µm for 2.85 µm | `tests/faults/duty_out_buffer.patch` | `duty` | 60.3 to 78.5% |
-| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.26 / 0.56 / 0.08 MHz at tt / ss / ff |
+| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.26 / 0.56 MHz at tt / ss; at ff the bench stopped in its held lock before the bandwidth (see Processor time) |
 | the via from `trk21` to its switch gate left out of the drawing | `tests/faults/layout_switch_via.patch` | LVS of `signoff/dco_core.toml` | `trk21` lacks one nfet_01v8 gate |
 
 ## Datasheet
