@@ -210,7 +210,7 @@ without a slip. A warm start loads preset codes and enters tracking directly,
 and manual mode holds the preset codes with the loop open.
 
 In the model's 192 cold starts and six ramps at each corner (whole
-sign-off of b1368df), ``locked`` stayed up once asserted through ratio
+sign-off of dab2a8e), ``locked`` stayed up once asserted through ratio
 calibration, re-centring and the specified temperature drift. It falls on
 640 decisions of the detector in a row with one sign (a detector stuck high
 or low, within 8.0 µs), a tracking code at a rail outside calibration, or a
@@ -222,7 +222,7 @@ monitor counts the feedback against the reference on the
 reference's falling edge, half a period from the lock point, and flags a
 slip of one count, so a frequency error that the loop can't follow lowers
 ``locked`` within 10 µs down to 0.1% (6.3 µs at 0.1% and 1.3 µs at 0.5% in
-the logic bench of the whole sign-off of b1368df, RTL against the model's
+the logic bench of the whole sign-off of dab2a8e, RTL against the model's
 typical plant). A loss returns to the acquisition gear from the current
 codes, and a second loss without a lock between restarts the band search. At power-up without a reference the reset
 is never released, because it is released on the reference clock, so the
@@ -252,7 +252,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole sign-off, ``.ci/run`` on a clean
-clone of commit b1368df with an empty HOME, held to two cores. The Source column says whether a figure comes
+clone of commit dab2a8e with an empty HOME, held to two cores (the same figures as the run of b1368df that drew the plots). The Source column says whether a figure comes
 from benches that simulate the extracted ``dco_core`` (extracted), from
 schematics only (schematic), from the phase-domain model (model), from RTL
 simulation against the model's plant (RTL) or from the routed logic

@@ -33,7 +33,7 @@ the range is −40 to 125 °C.
 ## Results
 
 Every figure below was made by one whole sign-off, `.ci/run` on a clean clone
-of commit b1368df with an empty HOME, held to two cores of this machine
+of commit dab2a8e with an empty HOME, held to two cores of this machine
 (`taskset -c 0,1`) as a 2-core machine of this kind would run it, in which `dco_core` is
 Magic's capacitance-only extraction of its drawing and every other block is its
 schematic. "Extracted" in the table marks the rows whose benches hold the
@@ -263,14 +263,12 @@ and runs the model (`doc/model.rst`).
 ## Processor time
 
 The whole `.ci/run` of the results above, held to two cores, took
-71.8 minutes from its start and 133.3 processor-minutes, summed over every
-process that it started and waited for, as it prints on its last line. Its
-faults check failed on one item: under the planted capacitor fault the model
-bench at ff stopped when its held lock lost lock, before it printed the
-bandwidth, so that run's processor time lacks the rest of that one bench.
-The held lock now counts a lane that loses lock (`doc/model.rst`), and the
-fault's false-loss figure at ff on that run's parameter file came out at
-about 2 × 10⁻¹² years instead of the stop. No
+73.9 minutes from its start and 137.6 processor-minutes, summed over every
+process that it started and waited for, as it prints on its last line. An
+earlier run of b1368df, whose figures are the same, took 71.8 and 133.3 and
+failed one planted fault: under the capacitor fault the model bench at ff
+stopped when its held lock lost lock, before it printed the bandwidth. The
+held lock now counts a lane that loses lock (`doc/model.rst`). No
 bench reads another bench's runs or a stored result, so every bench
 simulates its own DCO tables. The budget is 150 processor-minutes on this
 machine, the most that a 2-core machine of this kind turns into a sign-off
@@ -278,18 +276,20 @@ of about 75 minutes.
 
 | Job | Runs | Processor time | Budget | Wall time of one run |
 |---|---|---|---|---|
-| `model`, tt / ss / ff | 3 | 599 / 577 / 611 s | 27 min | 565 / 618 / 525 s |
-| `model` under `dco_series_cap_units`, tt / ss / ff | 3 | 647 / 617 s / stopped at ff | 27 min | 356 / 345 s |
-| `loop`, tt / ss / ff | 3 | 457 / 441 / 502 s | 42 min | 545 / 466 / 465 s |
-| `dco`, three corners at −40 and 125 °C | 6 | 132 to 165 s each | 9 min | 132 to 234 s |
-| `flow` | 1 | 1,230 s | 15 min | 885 s |
-| `logic` and its planted fault | 2 | 179 / 156 s | 8 min | 146 s |
+| `model`, tt / ss / ff | 3 | 765 / 732 / 675 s | 27 min | 755 / 739 / 558 s |
+| `model` under `dco_series_cap_units`, tt / ss / ff | 3 | 502 / 431 / 549 s | 27 min | 286 / 248 / 305 s |
+| `loop`, tt / ss / ff | 3 | 436 / 461 / 548 s | 42 min | 555 / 449 / 561 s |
+| `dco`, three corners at −40 and 125 °C | 6 | 224 to 284 s each | 9 min | 224 to 377 s |
+| `flow` | 1 | 1,006 s | 15 min | 711 s |
+| `logic` and its planted fault | 2 | 161 / 130 s | 8 min | 144 s |
 | `duty` and its planted fault | 96 | about 1.3 s each | 6 min | |
-| the tests (pytest, the RTL testbenches, lint and synthesis) | | | 5 min | 247 s for pytest |
+| the tests (pytest, the RTL testbenches, lint and synthesis) | | | 5 min | 348 s for pytest |
 | `signoff/dco_core.toml` (DRC, LVS, extraction, its row and fault) | 1 | | 2 min | 54 s |
 
 The bench figures are each bench's own `processor_s`, with the other
-benches sharing the two cores. The model bench takes 95 to 116 s of its
+benches sharing the two cores. The same benches took up to 40% less in the run of
+b1368df (the dco bench 132 to 165 s, the model bench 577 to 611 s), so a
+bench's processor time on this machine varies with more than its own work. The model bench takes 95 to 116 s of its
 time in the model itself and about 40 s in the held lock of the false-loss
 estimate, and the rest in its ngspice runs, of which the DCO's kicked noise
 transients and its two tuning tables are the largest. The loop bench's
@@ -301,7 +301,8 @@ tank cycle (its own temperature's anchors, the worst overlap and both
 temperatures' centres and acquisition ends), which sets its time. A shorter
 growth or read window moved the anchors by 6 to 500 ppm and was not taken
 (`pucon/dco.py`). The dco bench and the flow stay over their shares of the
-budget, and the model bench at its share. Run alone on two cores, the dco
+budget, and the model bench reached its share in one run and passed it in
+the other. Run alone on two cores, the dco
 bench at tt −40 °C took 141 to 170 s, the model bench at tt 511 s before
 the false-loss estimate was added, and the flow 988 s.
 
@@ -328,7 +329,7 @@ the false-loss estimate was added, and the flow 988 s.
 |---|---|---|---|
 | proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` | 301 failed checks |
 | the NMOS of the second out_buffer stage entered as 28.5 µm for 2.85 µm | `tests/faults/duty_out_buffer.patch` | `duty` | 60.3 to 78.5% |
-| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.26 / 0.56 MHz at tt / ss; at ff the bench stopped in its held lock before the bandwidth (see Processor time) |
+| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.26 / 0.56 / 0.08 MHz at tt / ss / ff |
 | the via from `trk21` to its switch gate left out of the drawing | `tests/faults/layout_switch_via.patch` | LVS of `signoff/dco_core.toml` | `trk21` lacks one nfet_01v8 gate |
 
 ## Datasheet
