@@ -349,16 +349,17 @@ def false_loss(params, temp, lanes=LANES, cycles=CYCLES, seed=SEED):
     tests = test_lengths()
     estimates = {}
     for t, c, (lost, held_cycles) in zip(temperatures, counts, held):
+        held_seconds = held_cycles * T_REF
         if lost == 0:
-            estimates[t] = estimate(c, seconds, tests)
+            estimates[t] = estimate(c, held_seconds, tests)
             estimates[t]["lost_lanes"] = 0
             continue
 
         # A lane that lost lock is a fall of locked however the tail extrapolates, so the bound
         # from the lost lanes caps the tail's, which may be too short to fit.
-        losses = loss_bound_years(lost, held_cycles * T_REF)
+        losses = loss_bound_years(lost, held_seconds)
         try:
-            found = estimate(c, held_cycles * T_REF, tests)
+            found = estimate(c, held_seconds, tests)
         except ValueError:
             found = {"years": losses, "test_length": tests[0], "longest_run": int(np.flatnonzero(c)[-1]) if c.any()
                      else 0, "counts": {int(L): int(c[L]) for L in range(STEP, c.size, STEP)}}
