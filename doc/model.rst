@@ -29,8 +29,9 @@ Parameters
        frequency as a function of capacitance, at −40 and 125 °C
    * - DCO noise
      - ``pucon/dco_noise.py``
-     - phase noise of each group of devices as a 1/f² level at 1 MHz and a
-       1/f³ corner
+     - phase noise of each group of devices as a 1/f² level at 1 MHz with a
+       1/f³ corner, and its phase noise read at 13 offsets from 1 kHz to
+       1 MHz
    * - Clock path
      - ``pucon/blocks.py``
      - delay and white jitter of ``tank_buffer``, ``div2``, ``div16`` and
@@ -90,6 +91,25 @@ transfer at 1 MHz has a sign from the injection, the band near dc,
 of that at the oscillation frequency, the sign of the transfer being taken
 alike at both.
 
+The band that the loop sees below 1 MHz is read, not extended. A second
+``.noise`` sweep at each of the 32 operating points gives every device's
+flicker and thermal density at the tank at four points a decade from 1 kHz
+to 1 MHz, and each group's phase noise at offset f is the part upconverted
+from the harmonics, kept as a 1/f² level, plus the part near dc read at f,
+
+.. math::
+
+   \mathcal{L}_\mathrm{dc}(f) = \frac{\overline{\Gamma\,s\,\sqrt{i_{1/f}^2(f)}}^{\,2}
+   + \overline{\Gamma\,s\,\sqrt{i_\mathrm{th}^2(f)}}^{\,2}}{2\,(2\pi f)^2}
+
+with s the sign of each device's transfer. A device behind a filter keeps the
+filter's shape: the bias mirror's flicker, which the gate filter takes down
+by about 28 dB at 1 MHz, reaches the tail current whole below the filter's
+pole, where a 1/f³ extension from 1 MHz would put it 20 dB or more too low.
+The model reads each group's band by interpolation in log frequency, takes
+the 1/f² level and corner above 1 MHz, where the two meet, and goes on as
+1/f³ below 1 kHz, under the lowest offset of the plant's noise.
+
 Loop
 ----
 
@@ -121,7 +141,8 @@ Figures
    * - ``jitter_linear_ps``
      - the loop linearised about its bang-bang gain
        :math:`K_{bb} = \sqrt{2/\pi}/\sigma`, with σ the rms phase error at
-       the detector, found by iteration. Reference, buffer, divider and
+       the detector, found by iteration, or by bisection where the
+       iteration has not settled after 300 steps. Reference, buffer, divider and
        detector noise reach the output through H(f), DCO noise through
        1 − H(f), and the detector's quantisation and the sigma-delta's are
        added. The transfers are evaluated from the loop's polynomials in

@@ -165,21 +165,58 @@ class NoiseSource:
     name: str
     level_dbc: float
     corner_hz: float
+    band_dbc: tuple = ()
 
     @classmethod
     def from_dict(cls, data):
         name = _section(data, "name", "dco_noise source")
         if not isinstance(name, str) or not name:
             raise ParameterError("a dco_noise source needs a name")
+        band = data.get("band_dbc", [])
+        if not isinstance(band, (list, tuple)):
+            raise ParameterError(f"{name}.band_dbc must be a list")
         return cls(name, _number(_section(data, "level_dbc", name), f"{name}.level_dbc"),
-                   _number(_section(data, "corner_hz", name), f"{name}.corner_hz", nonnegative=True))
+                   _number(_section(data, "corner_hz", name), f"{name}.corner_hz", nonnegative=True),
+                   _values(band, f"{name}.band_dbc", len(band)))
+
+    def formula(self, offsets, offset_hz):
+        """The 1/f^2 level at offset_hz with its 1/f^3 corner."""
+        f = np.asarray(offsets, dtype=float)
+        return 10 ** (self.level_dbc / 10) * (offset_hz / f) ** 2 * (1 + self.corner_hz / f)
+
+
+# a band's value at its top offset must meet the source's level and corner within this
+BAND_MATCH_DB = 0.01
 
 
 @dataclass(frozen=True)
 class DcoNoise:
+    """Phase noise of each group of DCO devices. Above the band, or with no
+    band, a source is its 1/f^2 level at offset_hz with a 1/f^3 corner.
+    Inside the band (band_hz, ending at offset_hz) it is read from its
+    band_dbc, interpolated in log frequency, so that noise behind a filter
+    keeps its shape, and below the band it goes on as 1/f^3."""
     sources: tuple
     offset_hz: float = 1e6
     frequency: float = F_DCO
+    band_hz: tuple = ()
+
+    def __post_init__(self):
+        band = tuple(_number(f, "dco_noise.band_hz", positive=True) for f in self.band_hz)
+        object.__setattr__(self, "band_hz", band)
+        if band:
+            if len(band) < 2 or any(b <= a for a, b in zip(band, band[1:])):
+                raise ParameterError("dco_noise.band_hz must hold at least two rising offsets")
+            if not math.isclose(band[-1], self.offset_hz, rel_tol=1e-9):
+                raise ParameterError(f"dco_noise.band_hz ends at {band[-1]:g} Hz, not at offset_hz {self.offset_hz:g}")
+        for s in self.sources:
+            if len(s.band_dbc) != len(band):
+                raise ParameterError(f"{s.name} holds {len(s.band_dbc)} band values for {len(band)} band offsets")
+            if band:
+                top = 10 * math.log10(float(s.formula(self.offset_hz, self.offset_hz)))
+                if abs(s.band_dbc[-1] - top) > BAND_MATCH_DB:
+                    raise ParameterError(f"{s.name}: the band ends at {s.band_dbc[-1]:.3f} dBc/Hz where its level and "
+                                         f"corner give {top:.3f}")
 
     @classmethod
     def from_dict(cls, data):
@@ -189,19 +226,35 @@ class DcoNoise:
         parsed = tuple(NoiseSource.from_dict(s) for s in sources)
         if len({s.name for s in parsed}) != len(parsed):
             raise ParameterError("dco_noise source names must differ")
+        band = data.get("band_hz", [])
+        if not isinstance(band, (list, tuple)):
+            raise ParameterError("dco_noise.band_hz must be a list")
         return cls(parsed, _number(_section(data, "offset_hz", "dco_noise"), "dco_noise.offset_hz", positive=True),
-                   _number(_section(data, "frequency", "dco_noise"), "dco_noise.frequency", positive=True))
+                   _number(_section(data, "frequency", "dco_noise"), "dco_noise.frequency", positive=True),
+                   tuple(band))
 
     @classmethod
     def from_estimate(cls, estimate):
-        """From the dict of the DCO noise bench (pucon.dco_noise.estimate)."""
+        """From the dict of the DCO noise bench (pucon.dco_noise.estimate),
+        which must hold the band."""
         sources = _section(estimate, "sources", "dco noise estimate")
         if not isinstance(sources, dict) or not sources:
             raise ParameterError("the DCO noise estimate holds no source")
-        return cls(tuple(NoiseSource(name, _number(_section(s, "l1m_dbc", name), f"{name}.l1m_dbc"),
-                                     _number(_section(s, "corner_hz", name), f"{name}.corner_hz", nonnegative=True))
-                         for name, s in sources.items()),
-                   1e6, _number(_section(estimate, "frequency_hz", "dco noise estimate"), "frequency_hz", positive=True))
+        band = _section(estimate, "band_hz", "dco noise estimate")
+        if not isinstance(band, (list, tuple)) or not band:
+            raise ParameterError("the DCO noise estimate holds no band")
+
+        def source(name, s):
+            values = _section(s, "band_dbc", name)
+            if not isinstance(values, (list, tuple)):
+                raise ParameterError(f"{name}.band_dbc must be a list")
+            return NoiseSource(name, _number(_section(s, "l1m_dbc", name), f"{name}.l1m_dbc"),
+                               _number(_section(s, "corner_hz", name), f"{name}.corner_hz", nonnegative=True),
+                               _values(values, f"{name}.band_dbc", len(values)))
+
+        return cls(tuple(source(name, s) for name, s in sources.items()), 1e6,
+                   _number(_section(estimate, "frequency_hz", "dco noise estimate"), "frequency_hz", positive=True),
+                   tuple(band))
 
     def ssb(self, offsets, source=None):
         """L(f) in linear units (1/Hz) of one source or of the sum."""
@@ -211,8 +264,19 @@ class DcoNoise:
             raise KeyError(source)
         total = np.zeros_like(f)
         for s in chosen:
-            total = total + 10 ** (s.level_dbc / 10) * (self.offset_hz / f) ** 2 * (1 + s.corner_hz / f)
+            total = total + self._source(s, f)
         return total
+
+    def _source(self, s, f):
+        values = s.formula(f, self.offset_hz)
+        if not self.band_hz:
+            return values
+        band = np.log(self.band_hz)
+        level = np.log(10 ** (np.asarray(s.band_dbc) / 10))
+        x = np.log(np.maximum(f, 1e-300))
+        inside = np.exp(np.interp(x, band, level))
+        below = np.exp(level[0]) * (self.band_hz[0] / f) ** 3
+        return np.where(f >= self.band_hz[-1], values, np.where(f >= self.band_hz[0], inside, below))
 
 
 @dataclass(frozen=True)
@@ -322,7 +386,8 @@ class Params:
             "corner": self.corner,
             "dco": [dco(self.dco.cold), dco(self.dco.hot)],
             "dco_noise": {"frequency": self.dco_noise.frequency, "offset_hz": self.dco_noise.offset_hz,
-                          "sources": [asdict(s) for s in self.dco_noise.sources]},
+                          "band_hz": list(self.dco_noise.band_hz),
+                          "sources": [dict(asdict(s), band_dbc=list(s.band_dbc)) for s in self.dco_noise.sources]},
             "blocks": {name: asdict(block) for name, block in self.blocks.items()},
             "bbpd": asdict(self.bbpd),
             "reference": asdict(self.reference),

@@ -9,6 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
 from model import ctrl, loop, noise, stand_in
 from model import params as parameters
@@ -64,6 +65,8 @@ NOISE_SEGMENT = 8192
 SPUR_CYCLES = 4096
 SPUR_SUBSTEPS = 32
 SEED = 11
+# damped iterations of the detector's jitter before the fixed point is bisected
+ITERATIONS = 300
 GROUPS = ("dco", "reference", "buffers_dividers", "bbpd", "limit_cycle", "sigma_delta")
 
 
@@ -159,9 +162,7 @@ def linear_analysis(params, temp, kp_log2, ki_log2, points=1500):
               for s in p.dco_noise.sources}
     inside["sigma_delta"] = white(g / math.sqrt(12))
 
-    # the geometric mean damps the iteration, which can swing for a lightly damped loop
-    sigma = math.sqrt(p.bbpd.aperture ** 2 + p.blocks["ref_buffer"].jitter ** 2 + p.feedback_jitter() ** 2)
-    for _ in range(300):
+    def detector_jitter(sigma):
         gain = noise.bang_bang_gain(sigma)
         if not noise.stable(gain * g, kp, ki, delay):
             raise Unstable(f"gear 2 with kp 2^{kp_log2:.3g} ki 2^-{ki_log2} is unstable at {temp:g} C")
@@ -169,12 +170,20 @@ def linear_analysis(params, temp, kp_log2, ki_log2, points=1500):
         h2, e2 = np.abs(closed) ** 2, np.abs(error) ** 2
         quantisation = white(math.sqrt(math.pi / 2 - 1) * sigma)
         at_detector = (sum(detector.values()) + sum(inside.values())) * e2 + quantisation * h2
-        updated = noise.integrate(f, at_detector, band=(f[0], f[-1]))
+        return noise.integrate(f, at_detector, band=(f[0], f[-1])), (gain, closed, h2, e2, quantisation)
+
+    # The rms jitter at the detector sets the gain that sets it. The geometric mean damps the
+    # iteration, which can swing for a lightly damped loop, and where the DCO's slow noise keeps the
+    # slope of the map near one the iteration crawls, so the fixed point is then found by bisection.
+    sigma = math.sqrt(p.bbpd.aperture ** 2 + p.blocks["ref_buffer"].jitter ** 2 + p.feedback_jitter() ** 2)
+    for _ in range(ITERATIONS):
+        updated, _ = detector_jitter(sigma)
         if abs(updated / sigma - 1) < 1e-9:
             break
         sigma = math.sqrt(sigma * updated)
     else:
-        raise Unstable(f"the detector's jitter did not converge with kp 2^{kp_log2:.3g} ki 2^-{ki_log2} at {temp:g} C")
+        sigma = fixed_point(lambda value: detector_jitter(value)[0], sigma)
+    _, (gain, closed, h2, e2, quantisation) = detector_jitter(sigma)
 
     # output time deviation of each source
     spectra = {name: psd * h2 for name, psd in detector.items()}
@@ -189,6 +198,30 @@ def linear_analysis(params, temp, kp_log2, ki_log2, points=1500):
     magnitude = np.abs(closed)
     return Linear(sigma, gain, f, closed, shares, math.sqrt(sum(v ** 2 for v in shares.values())),
                   noise.corner(f, magnitude), float(20 * np.log10(magnitude.max())), spectra)
+
+
+def fixed_point(update, start, factor=2.0, steps=60):
+    """The fixed point of update (a positive map of a positive value) found
+    from start, by stepping by factor towards it until update - value changes
+    sign and then bisecting in log scale."""
+    def gap(x):
+        return math.log(update(math.exp(x))) - x
+
+    low = math.log(start)
+    at_low = gap(low)
+    if at_low == 0:
+        return start
+    step = math.log(factor) * (1 if at_low > 0 else -1)
+    high = low
+    for _ in range(steps):
+        high += step
+        at_high = gap(high)
+        if (at_high > 0) != (at_low > 0) or at_high == 0:
+            break
+        low, at_low = high, at_high
+    else:
+        raise Unstable(f"no fixed point within a factor {factor ** steps:.3g} of {start:.3g}")
+    return math.exp(brentq(gap, min(low, high), max(low, high), xtol=1e-12, rtol=1e-12))
 
 
 def share_group(name):

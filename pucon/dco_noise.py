@@ -11,6 +11,9 @@ from pucon import dco, measure, spice
 # has no periodic noise analysis and its devices are silent in transient
 
 OFFSET = 1e6
+# the band below OFFSET that the loop sees, four points a decade, where the noise of a device behind
+# a filter (the bias mirror's gate filter) is read rather than extended from OFFSET
+BAND = tuple(float(f) for f in np.geomspace(1e3, OFFSET, 13))
 KICKS = 32
 SPACING = 2
 WARM = 2
@@ -467,22 +470,27 @@ def forcing_cards(inductance=FORCING):
     ]
 
 
-def noise_run(cards, folder, bias, frequencies):
+def noise_run(cards, folder, bias, frequencies, band=None):
     """Device noise at each bias point (vp, vn) and frequency, with the
-    tank's own probe source (iprobe) as the input. Returns
-    result[point][frequency index] as from noise_densities."""
+    tank's own probe source (iprobe) as the input, and at each frequency of
+    band (optional) from a second, logarithmic sweep. Returns
+    result[point][frequency index] as from noise_densities, the band's
+    frequencies after the others."""
     folder = Path(folder)
-    sweep = sweep_card(frequencies)
+    sweeps = [("noise", frequencies, sweep_card(frequencies))]
+    if band is not None:
+        sweeps.append(("band", band, band_card(band)))
     lines = []
     for index, (vp, vn) in enumerate(bias):
-        name = f"noise_{index}.txt"
-        (folder / name).unlink(missing_ok=True)
-        lines += [f"alter vforcep dc = {vp:.6f}", f"alter vforcen dc = {vn:.6f}",
-                  f"noise v(outp,outn) iprobe {sweep} 1", "setplot noise1", f"wrdata {name} all", "destroy all"]
+        lines += [f"alter vforcep dc = {vp:.6f}", f"alter vforcen dc = {vn:.6f}"]
+        for stem, _, card in sweeps:
+            name = f"{stem}_{index}.txt"
+            (folder / name).unlink(missing_ok=True)
+            lines += [f"noise v(outp,outn) iprobe {card} 1", "setplot noise1", f"wrdata {name} all", "destroy all"]
     # the default solver, since KLU breaks the noise analysis
     spice.run("\n".join(cards + [""] + forcing_cards() + [""] + _control(lines)), folder, timeout_s=TIMEOUT)
     return [[noise_densities(values, f"bias point {index}")
-             for values in noise_table(folder / f"noise_{index}.txt", frequencies)]
+             for stem, wanted, _ in sweeps for values in noise_table(folder / f"{stem}_{index}.txt", wanted)]
             for index in range(len(bias))]
 
 
@@ -495,6 +503,19 @@ def sweep_card(frequencies):
     if ordered.size > 2 and not np.allclose(np.diff(ordered), ordered[1] - ordered[0], rtol=1e-9, atol=0):
         raise ValueError(f"noise frequencies must be evenly spaced, got {frequencies}")
     return f"lin {ordered.size} {ordered[0]:.6e} {ordered[-1]:.6e}"
+
+
+def band_card(frequencies):
+    """A sweep by decades through frequencies, which must rise by a whole
+    number of points a decade."""
+    ordered = np.asarray(frequencies, dtype=float)
+    if ordered.size < 2 or not ordered[0] > 0 or np.any(np.diff(ordered) <= 0):
+        raise ValueError(f"band frequencies must rise from a positive one, got {frequencies}")
+    per_decade = (ordered.size - 1) / math.log10(ordered[-1] / ordered[0])
+    steps = np.log10(ordered[1:] / ordered[:-1])
+    if abs(per_decade - round(per_decade)) > 1e-6 or not np.allclose(steps, 1 / per_decade, rtol=1e-9, atol=0):
+        raise ValueError(f"band frequencies must take a whole number of even steps a decade, got {frequencies}")
+    return f"dec {round(per_decade)} {ordered[0]:.6e} {ordered[-1]:.6e}"
 
 
 def shared_injections(terminals):
@@ -622,6 +643,73 @@ def device_densities(points_noise, points):
     return white, flicker, low_white
 
 
+def band_densities(points_band, points):
+    """Flicker and thermal densities referred to a current across the tank
+    at each frequency of a band, from the band's rows of each bias point
+    (points_band[point][frequency index]), each an array [frequency,
+    point], and the band's frequencies."""
+    frequencies = [row[0] for row in points_band[0]]
+    flicker, low_white = {}, {}
+    for index, rows in enumerate(points_band):
+        if [row[0] for row in rows] != frequencies:
+            raise ValueError(f"bias point {index} holds other band frequencies")
+        for column, (_, out, referred, devices) in enumerate(rows):
+            gain = (referred / out) ** 2
+            for device, (total, flick) in devices.items():
+                flicker.setdefault(device, np.zeros((len(frequencies), points)))[column, index] = flick ** 2 * gain
+                low_white.setdefault(device, np.zeros((len(frequencies), points)))[column, index] = (
+                    max(total ** 2 - flick ** 2, 0.0) * gain)
+    return np.asarray(frequencies, dtype=float), flicker, low_white
+
+
+def source_spectra(phases, isf_per_coulomb, bias_phases, white, band, signs, roles=None, offset=OFFSET):
+    """L(f) (1/Hz) of each source at each frequency of band = (frequencies,
+    flicker, low_white), whose densities are arrays [frequency, point] and
+    whose last frequency is offset, the other arguments as in
+    source_levels.
+
+    The part upconverted from the harmonics stays a 1/f^2 level from the
+    density at the oscillation frequency. The part near dc is read at each
+    frequency, (mean(isf * sign * sqrt(flicker)))^2 + (mean(isf * sign *
+    sqrt(thermal)))^2 over 2 (2 pi f)^2, so that noise behind a filter keeps
+    the filter's shape. A device without a sign takes the bound
+    mean(|isf| * sqrt(flicker)) for its flicker and keeps its thermal
+    noise near dc at the density of the oscillation frequency, as in
+    source_levels, whose levels at offset these spectra meet."""
+    frequencies, flicker, low_white = band
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or np.any(np.diff(frequencies) <= 0) or not frequencies[0] > 0:
+        raise ValueError("the band's frequencies must rise from a positive one")
+    if not math.isclose(frequencies[-1], offset, rel_tol=1e-9):
+        raise ValueError(f"the band ends at {frequencies[-1]:g} Hz, not at the offset {offset:g} Hz")
+    gamma = smooth_periodic(phases, isf_per_coulomb)
+    scale = 2 * (2 * math.pi * offset) ** 2
+    scales = 2 * (2 * math.pi * frequencies) ** 2
+    roles = roles or {}
+
+    def mean_of(values, sign):
+        return np.array([np.mean(gamma * periodic(bias_phases, np.sqrt(np.asarray(row, dtype=float)) * sign))
+                         for row in np.atleast_2d(values)])
+
+    spectra = {}
+    for device, density in white.items():
+        if device not in flicker or device not in low_white:
+            raise ValueError(f"{device} has no noise in the band")
+        name = roles.get(device) or source_of(device)
+        harmonics = float(np.mean(gamma ** 2 * periodic(bias_phases, density))) / scale
+        sign = signs.get(device)
+        if sign is None:
+            near_dc = np.array([np.mean(np.abs(gamma) * periodic(bias_phases, np.sqrt(np.asarray(row, dtype=float))))
+                                for row in flicker[device]]) ** 2
+        else:
+            sign = np.asarray(sign, dtype=float)
+            harmonics -= float(mean_of(density, sign)[0]) ** 2 / scale
+            near_dc = mean_of(flicker[device], sign) ** 2 + mean_of(low_white[device], sign) ** 2
+        spectrum = harmonics * (offset / frequencies) ** 2 + near_dc / scales
+        spectra[name] = spectra.get(name, 0.0) + spectrum
+    return spectra
+
+
 def sign_devices(white, flicker, low_white, cells, top):
     """The devices whose noise at offset matters, for which the sign of the
     transfer is injected, and the terminals of each. top holds the deck's
@@ -676,8 +764,9 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
     # time than the same run alone, and the bench that calls this runs beside others.
     t_plus, v_plus = kicked_run(cards, folder / "plus", times, KICK_CHARGE, stop)
     t_minus, v_minus = kicked_run(cards, folder / "minus", times, -KICK_CHARGE, stop)
-    points_noise = noise_run(point_cards, folder / "noise", bias, [dco.F_AC, OFFSET])
-    white, flicker, low_white = device_densities(points_noise, points)
+    points_noise = noise_run(point_cards, folder / "noise", bias, [dco.F_AC], band=BAND)
+    white, flicker, low_white = device_densities([(rows[0], rows[-1]) for rows in points_noise], points)
+    band = band_densities([rows[1:] for rows in points_noise], points)
     chosen, terminals = sign_devices(white, flicker, low_white, cells, top)
     signs = {}
     if chosen:
@@ -697,7 +786,9 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
     silent = [name for name, (level, flick) in totals.items() if not level > 0 and flick > 0]
     if silent:
         raise ValueError(f"{', '.join(silent)} show flicker noise but no white noise")
-    sources = {name: {"l1m_dbc": _dbc(level), "corner_hz": OFFSET * flick / level}
+    spectra = source_spectra(phases, per_coulomb, bias_phases, white, band, signs, roles)
+    sources = {name: {"l1m_dbc": _dbc(level), "corner_hz": OFFSET * flick / level,
+                      "band_dbc": [_dbc(value) for value in spectra[name]]}
                for name, (level, flick) in totals.items() if level > 0}
     white_sum = sum(level for level, _ in totals.values())
     flicker_sum = sum(flick for _, flick in totals.values())
@@ -705,6 +796,9 @@ def phase_noise(cards, folder, cells, kicks=KICKS, points=BIAS_POINTS):
         "sources": sources,
         "total_l1m_dbc": _dbc(white_sum),
         "total_corner_hz": OFFSET * flicker_sum / white_sum,
+        "band_hz": [float(f) for f in band[0]],
+        "total_band_dbc": [_dbc(sum(spectrum[column] for name, spectrum in spectra.items() if name in sources))
+                           for column in range(len(band[0]))],
         "isf_rms": isf_rms,
         "isf_dc": isf_dc,
         "isf": [float(value) for value in isf[np.argsort(phases)]],

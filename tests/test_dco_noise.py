@@ -210,6 +210,86 @@ def test_source_levels_without_sign_is_a_bound():
     assert bound["coil"][1] == pytest.approx(weight ** 2 / (2 * (2 * math.pi * 1e6) ** 2), rel=0.02)
 
 
+def band_of(shape, frequencies=dco_noise.BAND):
+    """Band densities of TAIL whose flicker at 1 MHz is 1e-20 A^2/Hz and
+    whose density at f is 1e-20 * shape(f), with no thermal noise in the band."""
+    frequencies = np.asarray(frequencies)
+    flicker = 1e-20 * np.outer(shape(frequencies), np.ones(32))
+    return frequencies, {TAIL: flicker}, {TAIL: np.zeros_like(flicker)}
+
+
+def test_source_spectra_meet_the_levels_at_the_offset():
+    phases, per_coulomb, bias, white, flicker, signs = rotated_tail(1e-20)
+    level, flick = dco_noise.source_levels(phases, per_coulomb, bias, white, flicker, signs,
+                                           {TAIL: np.zeros(32)})["tail"]
+    spectra = dco_noise.source_spectra(phases, per_coulomb, bias, white, band_of(lambda f: 1e6 / f), signs)
+    assert spectra["tail"][-1] == pytest.approx(level + flick, rel=1e-9)
+
+    # a 1/f density gives the level and corner of source_levels at every offset of the band
+    f = np.asarray(dco_noise.BAND)
+    assert spectra["tail"] == pytest.approx(level * (1e6 / f) ** 2 + flick * (1e6 / f) ** 3, rel=1e-9)
+
+
+def test_source_spectra_keep_a_filtered_shape():
+    phases, per_coulomb, bias, white, flicker, signs = rotated_tail(1e-20)
+    pole = 40e3
+
+    def filtered(f):
+        return (1e6 / f) * (1 + (1e6 / pole) ** 2) / (1 + (f / pole) ** 2)
+
+    open_band = dco_noise.source_spectra(phases, per_coulomb, bias, white, band_of(lambda f: 1e6 / f), signs)
+    behind = dco_noise.source_spectra(phases, per_coulomb, bias, white, band_of(filtered), signs)
+    f = np.asarray(dco_noise.BAND)
+    # the same at 1 MHz, and (1 + (1 MHz / pole)^2) / (1 + (f / pole)^2) times the flicker part below it
+    assert behind["tail"][-1] == pytest.approx(open_band["tail"][-1], rel=1e-9)
+    level = dco_noise.source_levels(phases, per_coulomb, bias, white, flicker, signs, {TAIL: np.zeros(32)})["tail"][0]
+    near_dc_open = open_band["tail"] - level * (1e6 / f) ** 2
+    near_dc_behind = behind["tail"] - level * (1e6 / f) ** 2
+    assert near_dc_behind == pytest.approx(near_dc_open * filtered(f) / (1e6 / f), rel=1e-9)
+    # at 10 kHz the filtered source is (1 + 25^2) / (1 + 0.25^2) = 589 times its 1/f extension from 1 MHz
+    assert near_dc_behind[4] / near_dc_open[4] == pytest.approx(589.2, rel=1e-3)
+
+
+def test_source_spectra_without_sign_take_the_bound():
+    phases = np.arange(64) * 2 * math.pi / 64
+    bias = np.arange(32) * 2 * math.pi / 32
+    per_coulomb = -np.sin(phases) / 2e-12
+    white = {COIL: np.full(32, 1e-22)}
+    frequencies = np.asarray(dco_noise.BAND)
+    flicker = {COIL: 1e-20 * np.outer(1e6 / frequencies, np.ones(32))}
+    band = (frequencies, flicker, {COIL: np.zeros_like(flicker[COIL])})
+    bound = dco_noise.source_spectra(phases, per_coulomb, bias, white, band, {})["coil"]
+    signed = dco_noise.source_spectra(phases, per_coulomb, bias, white, band, {COIL: np.ones(32)})["coil"]
+    level, flick = dco_noise.source_levels(phases, per_coulomb, bias, white, {COIL: np.full(32, 1e-20)}, {})["coil"]
+    assert bound == pytest.approx(level * (1e6 / frequencies) ** 2 + flick * (1e6 / frequencies) ** 3, rel=1e-9)
+    assert np.all(signed < bound)
+
+
+def test_source_spectra_need_a_band_that_ends_at_the_offset():
+    phases, per_coulomb, bias, white, flicker, signs = rotated_tail(1e-20)
+    for frequencies in (dco_noise.BAND[:-1], dco_noise.BAND[::-1], [0.0, 1e6]):
+        with pytest.raises(ValueError):
+            dco_noise.source_spectra(phases, per_coulomb, bias, white,
+                                     band_of(lambda f: 1e6 / f, frequencies), signs)
+    with pytest.raises(ValueError):
+        dco_noise.source_spectra(phases, per_coulomb, bias, {COIL: np.full(32, 1e-22)},
+                                 band_of(lambda f: 1e6 / f), signs)
+
+
+def test_band_densities_follow_each_frequency():
+    def row(frequency, total, flick):
+        return frequency, 2.0, 1.0, {TAIL: (total, flick)}
+
+    points = [[row(1e3, 5.0, 4.0), row(1e6, 1.0, 0.6)], [row(1e3, 10.0, 8.0), row(1e6, 2.0, 1.2)]]
+    frequencies, flicker, low_white = dco_noise.band_densities(points, 2)
+    assert list(frequencies) == [1e3, 1e6]
+    # referred to the tank by (1 / 2)^2
+    assert flicker[TAIL] == pytest.approx(np.array([[16.0, 64.0], [0.36, 1.44]]) / 4)
+    assert low_white[TAIL] == pytest.approx(np.array([[9.0, 36.0], [0.64, 2.56]]) / 4)
+    with pytest.raises(ValueError):
+        dco_noise.band_densities([points[0], points[1][::-1]], 2)
+
+
 def test_source_grouping():
     assert dco_noise.source_of("xdco.xcore.xpairn2.msky130_fd_pr__nfet_01v8_lvt") == "pair_nmos"
     assert dco_noise.source_of("xdco.xcore.xpairp1.msky130_fd_pr__pfet_01v8_lvt") == "pair_pmos"
@@ -271,6 +351,14 @@ def test_noise_without_a_total_fails(name):
     del values[name]
     with pytest.raises(ValueError):
         dco_noise.noise_densities(values)
+
+
+def test_band_card_sweeps_by_decades():
+    assert dco_noise.band_card(dco_noise.BAND) == "dec 4 1.000000e+03 1.000000e+06"
+    assert dco_noise.band_card([1e3, 1e4]) == "dec 1 1.000000e+03 1.000000e+04"
+    for frequencies in ([1e6], [1e3, 3e3], [1e3, 1e4, 2e4, 1e5], [1e4, 1e3], [0.0, 1e3]):
+        with pytest.raises(ValueError):
+            dco_noise.band_card(frequencies)
 
 
 def test_sweep_card_covers_the_frequencies_in_one_sweep():
@@ -396,6 +484,14 @@ def test_kit_device_noise_and_terminals(with_kit_device, tmp_path):
     (sweep,) = dco_noise.noise_run(with_kit_device, tmp_path / "sweep", bias, [2.56e9, 1e6])
     assert [point[0] for point in sweep] == pytest.approx([2.56e9, 1e6])
     _same_noise(sweep[1], alone[0])
+
+    # the band's own sweep reads 1 MHz as the others do, after the frequencies asked first
+    (band,) = dco_noise.noise_run(with_kit_device, tmp_path / "band", bias, [2.56e9], band=[1e5, 1e6])
+    assert [point[0] for point in band] == pytest.approx([2.56e9, 1e5, 1e6])
+    # each analysis solves its own operating point, which the solver ends within its tolerance
+    _same_noise(band[2], alone[0], rel=1e-5)
+    _same_noise(band[0], sweep[0], rel=1e-5)
+    assert band[1][3][SOURCE][1] == pytest.approx(band[2][3][SOURCE][1] * math.sqrt(10), rel=0.05)
 
     # plain newton converges here, so source stepping ends at another point within its tolerance
     (direct,) = dco_noise.noise_run(with_kit_device + [".options noopiter"], tmp_path / "direct", bias,

@@ -77,6 +77,31 @@ def test_linear_gear2_meets_the_plan(typical):
     assert wider.peaking_db > linear.peaking_db + 2
 
 
+@pytest.mark.parametrize("start", [1e-13, 1e-10])
+def test_fixed_point_from_either_side(start):
+    # a map whose slope is 0.99 at its fixed point of 2 ps, where damped iteration crawls
+    assert run.fixed_point(lambda x: 2e-12 ** 0.01 * x ** 0.99, start) == pytest.approx(2e-12, rel=1e-9)
+    assert run.fixed_point(lambda x: 2e-12 ** 0.5 * x ** 0.5, start) == pytest.approx(2e-12, rel=1e-9)
+
+
+def test_fixed_point_that_is_not_there_fails():
+    with pytest.raises(run.Unstable):
+        run.fixed_point(lambda x: 2 * x, 1e-12)
+
+
+def test_linear_detector_jitter_is_its_own_fixed_point(typical):
+    # the bisection stands in once the damped iteration runs out, and meets the same point
+    linear = run.linear_analysis(typical, 27.0, -3, 8)
+    original = run.ITERATIONS
+    try:
+        run.ITERATIONS = 3
+        bisected = run.linear_analysis(typical, 27.0, -3, 8)
+    finally:
+        run.ITERATIONS = original
+    assert bisected.sigma == pytest.approx(linear.sigma, rel=1e-6)
+    assert bisected.total == pytest.approx(linear.total, rel=1e-5)
+
+
 def test_time_domain_transfer_follows_the_linear_loop(typical):
     tones = np.array([0.3e6, 1.0e6, 3.0e6])
     tones = np.rint(tones * 16384 / 80e6) * 80e6 / 16384

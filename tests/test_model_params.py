@@ -57,11 +57,50 @@ def test_round_trip(typical, tmp_path):
 
 
 def test_converters_from_the_benches():
-    noise = parameters.DcoNoise.from_estimate({"sources": {"tail": {"l1m_dbc": -120.0, "corner_hz": 2e5}},
-                                               "frequency_hz": 2.56e9})
+    top = 10 * math.log10(1e-12 * 1.2)
+    noise = parameters.DcoNoise.from_estimate({"sources": {"tail": {"l1m_dbc": -120.0, "corner_hz": 2e5,
+                                                                    "band_dbc": [-80.0, -100.0, top]}},
+                                               "band_hz": [1e4, 1e5, 1e6], "frequency_hz": 2.56e9})
     assert noise.ssb(1e6) == pytest.approx(1e-12 * 1.2)
     block = parameters.Block.from_measured({"delay_s": 40e-12, "jitter_s": 20e-15}, "div2")
     assert (block.delay, block.jitter) == (40e-12, 20e-15)
+    for estimate in ({"sources": {"tail": {"l1m_dbc": -120.0, "corner_hz": 2e5}}, "frequency_hz": 2.56e9},
+                     {"sources": {"tail": {"l1m_dbc": -120.0, "corner_hz": 2e5}}, "band_hz": [1e4, 1e6],
+                      "frequency_hz": 2.56e9}):
+        with pytest.raises(parameters.ParameterError):
+            parameters.DcoNoise.from_estimate(estimate)
+
+
+def banded(values, band=(1e4, 1e5, 1e6)):
+    return parameters.DcoNoise((parameters.NoiseSource("bias", -120.0, 2e5, tuple(values)),), 1e6, 2.56e9, band)
+
+
+def test_band_is_read_inside_and_extended_below():
+    top = 10 * math.log10(1e-12 * 1.2)
+    noise = banded([-80.0, -100.0, top])
+    assert 10 * math.log10(noise.ssb(1e5)) == pytest.approx(-100.0, abs=1e-9)
+    assert 10 * math.log10(noise.ssb(1e4)) == pytest.approx(-80.0, abs=1e-9)
+    # log-log between the points, 1/f^3 below the band, level and corner above it
+    assert 10 * math.log10(noise.ssb(10 ** 4.5)) == pytest.approx(-90.0, abs=1e-9)
+    assert 10 * math.log10(noise.ssb(1e3)) == pytest.approx(-50.0, abs=1e-9)
+    assert noise.ssb(4e6) == pytest.approx(1e-12 * (1 / 16) * (1 + 0.05), rel=1e-9)
+    assert noise.ssb([1e4, 1e6]) == pytest.approx([1e-8, 1.2e-12], rel=1e-9)
+
+    # a source behind a filter is 20 dB over its 1/f^3 extension at 10 kHz, and the band keeps it
+    plain = parameters.DcoNoise((parameters.NoiseSource("bias", -120.0, 2e5),), 1e6, 2.56e9)
+    assert noise.ssb(1e4) / plain.ssb(1e4) == pytest.approx(1e-8 / (1e-12 * 1e4 * 21), rel=1e-9)
+
+
+@pytest.mark.parametrize("values, band", [
+    ([-80.0, -100.0], (1e4, 1e5, 1e6)),
+    ([-80.0, -100.0, -118.0], (1e4, 1e5, 1e6)),
+    ([-80.0, -100.0, -119.2082], (1e4, 1e5, 2e6)),
+    ([-80.0, -100.0, -119.2082], (1e5, 1e4, 1e6)),
+    ([-80.0, -100.0, -119.2082], (0.0, 1e5, 1e6)),
+])
+def test_wrong_band_fails(values, band):
+    with pytest.raises(parameters.ParameterError):
+        banded(values, band)
 
 
 def test_missing_file_fails(tmp_path):
@@ -92,6 +131,9 @@ def edited(tmp_path, change):
     lambda d: d["dco"].pop(),
     lambda d: d["dco_noise"]["sources"][0].update(level_dbc=None),
     lambda d: d["dco_noise"].update(sources=[]),
+    lambda d: d["dco_noise"].update(band_hz=[1e5, 1e6]),
+    lambda d: d["dco_noise"].update(band_hz="1e6"),
+    lambda d: d["dco_noise"]["sources"][0].update(band_dbc=[-100.0]),
     lambda d: d["loop"].update(delay_cycles=1.5),
     lambda d: d["blocks"]["div2"].update(jitter=-1e-15),
 ])
