@@ -596,3 +596,9 @@ plan with their fixes.
        runs follow ``nproc``.
      - The whole ``.ci/run`` restricted to two cores (README, Processor
        time).
+   * - R47
+     - The DCO noise estimate extended the bias mirror's filtered flicker
+       below 1 MHz as 1/f³, 9 to 12 dB low at ff, hiding lost lock.
+     - jitter, lock_time, ramp_phase
+     - Band read from ``.noise``; stacked diode; 800 kΩ, 40 pF filter.
+     - Model bench at ff.

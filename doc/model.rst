@@ -297,7 +297,11 @@ standard deviation. Two rules keep the bound conservative:
   the tail falls at the rate that its curvature has brought it to by the end
   of the data, with that slope's error. Where the quadratic turns up within
   the data, it is held level from that length, because a run that reaches a
-  longer length has reached every shorter one.
+  longer length has reached every shorter one. Where the best quadratic
+  would turn up before the longest run, the likelihood has no optimum
+  inside the lengths where the rate falls, so the quadratic is fitted with
+  its turn pinned at the longest run, b₀ + b₁ (u − u²/2u_last), and is level
+  past it.
 - The larger of that bound and the straight line's is taken, so a tail that
   steepens with length is extrapolated no steeper than its straight line.
 - Past the longest run, the bound at a length is the least of the bounds at

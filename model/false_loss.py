@@ -1,10 +1,15 @@
+import argparse
+import json
 import math
+import sys
 import time
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize, stats
 
 from model import ctrl, noise, stand_in
+from model import params as params_module
 from model import run as model_run
 from model.params import F_DCO, RATIO, T_REF
 from model.plant import BLOCK
@@ -212,13 +217,46 @@ def fit_tail(lengths, ended, seconds, curved=True):
     second, g quadratic in L (or straight when curved is False), to the runs
     that ended in each bin. Returns the coefficients of g in (L - lengths[0])
     / 32 and their covariance from the expected information, scaled up by
-    the dispersion of the bins when that exceeds one."""
+    the dispersion of the bins when that exceeds one.
+
+    A tail that grows heavier can put the quadratic's turn inside the
+    counted lengths, where the rate would rise again and the fit ends on
+    that edge rather than at an optimum. g is then fitted with its turn
+    pinned at the longest run, b0 + b1 (u - u^2 / (2 u_last)), so past it the
+    tail goes on level."""
     u = (lengths - lengths[0]) / STEP
     order = 3 if curved else 2
     powers = np.vstack([u ** n for n in range(order)]).T
+
+    # a straight line through the first and last bins to start from
+    start = np.zeros(order)
+    total = max(ended.sum(), 1)
+    last = max(ended[-1], 0.5)
+    slope = math.log(last / total) / max(u[-1], 1)
+    start[0] = math.log(total / seconds)
+    start[1] = min(slope, -1e-3)
+    try:
+        return poisson_fit(powers, ended, seconds, start)
+    except RuntimeError:
+        if not curved or not u[-1] > 0:
+            raise
+        beta = poisson_fit(powers, ended, seconds, start, checked=False)[0]
+        if not (beta[2] > 0 and -beta[1] / (2 * beta[2]) <= u[-1]):
+            raise
+    pinned = np.vstack([np.ones_like(u), u - u ** 2 / (2 * u[-1])]).T
+    beta, covariance, spread = poisson_fit(pinned, ended, seconds, start[:2])
+    mapping = np.array([[1.0, 0.0], [0.0, 1.0], [0.0, -1 / (2 * u[-1])]])
+    return mapping @ beta, mapping @ covariance @ mapping.T, spread
+
+
+def poisson_fit(powers, ended, seconds, start, checked=True):
+    """Coefficients, covariance and dispersion of the Poisson fit of g =
+    powers @ beta to the runs that ended in each bin (fit_tail). Unless
+    checked is False, a fit that is not at an optimum raises."""
+    order = powers.shape[1]
     # g is not evaluated past the last bin, whose count is open-ended
     after = np.vstack([powers[1:], np.zeros(order)])
-    closed = np.arange(lengths.size) < lengths.size - 1
+    closed = np.arange(powers.shape[0]) < powers.shape[0] - 1
 
     def expected(beta):
         rate = np.exp(powers @ beta)
@@ -231,13 +269,6 @@ def fit_tail(lengths, ended, seconds, curved=True):
             return np.inf
         return float(np.sum(mu - ended * np.log(mu)))
 
-    # a straight line through the first and last bins to start from
-    start = np.zeros(order)
-    total = max(ended.sum(), 1)
-    last = max(ended[-1], 0.5)
-    slope = math.log(last / total) / max(u[-1], 1)
-    start[0] = math.log(total / seconds)
-    start[1] = min(slope, -1e-3)
     # the search may try rates that overflow, and its result is checked below
     with np.errstate(all="ignore"):
         simplex = optimize.minimize(cost, start, method="Nelder-Mead",
@@ -253,9 +284,9 @@ def fit_tail(lengths, ended, seconds, curved=True):
 
     # a Newton step from the optimum must stay within a hundredth of a sigma
     newton = covariance @ (gradient.T @ (ended / mu - 1))
-    if np.any(np.abs(newton) > 0.01 * np.sqrt(np.diag(covariance))):
+    if checked and np.any(np.abs(newton) > 0.01 * np.sqrt(np.diag(covariance))):
         raise RuntimeError("the fit of the run-length tail did not converge")
-    spread = np.sum((ended - mu) ** 2 / mu) / max(lengths.size - order, 1)
+    spread = np.sum((ended - mu) ** 2 / mu) / max(powers.shape[0] - order, 1)
     return beta, covariance * max(1.0, spread), spread
 
 
@@ -398,3 +429,24 @@ def report(result):
         lines.append("    years by test length: " + ", ".join(f"{length} {years:.3g}"
                                                            for length, years in e["years_by_length"].items()))
     return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.false_loss",
+                                     description="runs of equal decisions of the held lock at one temperature")
+    parser.add_argument("params", help="parameter file of the model")
+    parser.add_argument("--temp", type=float, required=True)
+    parser.add_argument("--counts", required=True, help="write the runs reaching each length here, as JSON")
+    args = parser.parse_args(argv)
+    counts, held = held_lock(params_module.load(args.params), [args.temp])
+    lost, cycles = held[0]
+    note = (f"written by python3 -m model.false_loss {args.params} --temp {args.temp:g} --counts {args.counts}: "
+            f"runs of equal decisions reaching each length (the index) in the held gear-2 lock, {LANES} lanes, "
+            f"{lost} lost")
+    Path(args.counts).write_text(json.dumps({"note": note, "seconds": cycles * T_REF,
+                                             "counts": [int(count) for count in counts[0]]}) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,10 +8,11 @@ CELL = "dco_core"
 TRACKING_CODES = dco.BANK_CELLS + 1
 SUPPLY_NET = dco.SUPPLY_NET
 
-# tail bias as in dco_bias: its 150 uA reference at trim code 2 into the 15/0.3 um diode,
-# which sets 2.94 mA in the tail at tt and 27 C
+# tail bias as in dco_bias: its 150 uA reference at trim code 2 into the stack of eight 0.28 um
+# diode channels, which sets about 2.9 mA in the tail at tt and 27 C
 BIAS_REFERENCE = 150e-6
-BIAS_DIODE = "sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 m=2 ad=2.175 as=2.175 pd=15.58 ps=15.58"
+BIAS_DIODE = "sky130_fd_pr__nfet_01v8 w=10.11 l=0.28 m=16 ad=2.932 as=2.932 pd=20.8 ps=20.8"
+BIAS_STACK = ("tail_gate",) + tuple(f"stack{index}" for index in range(1, 8)) + ("0",)
 
 # 1 H shorts the tank at dc, so the pair sits at its balanced point, and adds under 0.01 aF at 2.56 GHz
 CHOKE = 1.0
@@ -47,7 +48,8 @@ def deck_cards(setup, title, pins):
         "",
         "* tail mirror",
         f"ibias {SUPPLY_NET} tail_gate dc {BIAS_REFERENCE}",
-        f"xdiode tail_gate tail_gate 0 0 {BIAS_DIODE}",
+        *(f"xdiode{index} {drain} tail_gate {source} 0 {BIAS_DIODE}"
+          for index, (drain, source) in enumerate(zip(BIAS_STACK, BIAS_STACK[1:]))),
         "",
         "* core, choke and ac drive across the tank",
         spice.wrap(core_nodes(ports) + [CELL], "xcore"),

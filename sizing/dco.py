@@ -202,21 +202,31 @@ def main():
     nominal = across / reference
     row("reference current", reference * 1e6, "uA", f"{1.8 * reference * 1e3:.2f} mW")
 
-    # the diode is 0.3 um long against the tail's 0.5 um for the temperature slope, so its width
-    # comes from an operating-point run of the tail current and not from the width ratio
-    row("diode width", 15.0, "um", "l = 0.3, 2.94 mA in the tail at tt and 27 C")
+    # the diode channels are 0.28 um long against the tail's 0.5 um for the temperature slope, so
+    # the width comes from an operating-point run of the tail current and not from the width ratio.
+    # Eight in series and sixteen in parallel keep the strength of one 15/0.3 um pair with 82 times
+    # its gate area, since the mirror's gain of 20 carries the diode's flicker into the tail.
+    diode_area = 8 * 16 * 10.11 * 0.28
+    row("diode channels", 10.11, "um", f"l = 0.28, 8 in series by 16, {diode_area:.0f} um2 of gate")
+    row("diode gate area", diode_area / (2 * 7.5 * 0.3), "x", "a 15/0.3 um pair, flicker current down by its root")
     for name, share, width in (("main, 0.8 of code 2", 0.8, 1.41), ("ibias1 leg, 0.2", 0.2, 0.35),
                                ("ibias0 leg, 0.1", 0.1, 0.35)):
         resistance = nominal / share
         row(name, resistance / 1e3, "kohm", f"l = {poly_length(resistance, width):.1f} um at w = {width}")
 
-    # gate filter, with about 2 pF of tail gate beside the mim
-    filter_resistance = 200e3
-    filter_capacitance = mim_side(20e-12)
-    pole = 1 / (2 * math.pi * filter_resistance * (20e-12 + 2e-12))
+    # Gate filter, with about 2 pF of tail gate beside the mim. The resistor's thermal noise reaches
+    # the gate whole below the pole and as 4kT / (R (2 pi f C)^2) above it, so at the loop's band
+    # a large R and C both lower it.
+    filter_resistance = 800e3
+    filter_capacitance = 40e-12
+    kt = 1.380649e-23 * (273.15 - 40)
+    pole = 1 / (2 * math.pi * filter_resistance * (filter_capacitance + 2e-12))
     row("filter resistor", filter_resistance / 1e3, "kohm", f"l = {poly_length(filter_resistance, 0.35):.0f} um at w = 0.35")
-    row("filter capacitor", 20, "pF", f"side {filter_capacitance:.0f} um")
-    row("filter pole", pole / 1e3, "kHz", "mirror noise at 1 MHz down by about 28 dB")
+    row("filter capacitor", filter_capacitance * 1e12, "pF", f"side {mim_side(filter_capacitance):.0f} um")
+    row("filter pole", pole / 1e3, "kHz", "under the loop's noise band")
+    for frequency in (10e3, 100e3, 1e6):
+        density = 4 * kt * filter_resistance / (1 + (frequency / pole) ** 2)
+        row(f"resistor noise at {frequency / 1e3:g} kHz", math.sqrt(density) * 1e9, "nV/rtHz", "at the tail gate, -40 C")
 
     # centring capacitance left after the banks and devices at the middle codes
     print("\ncentring")

@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 from dataclasses import replace
 
 import numpy as np
@@ -9,6 +11,7 @@ from model import params as parameters
 from model.params import T_REF
 
 TT = "tests/cases/model/params_tt.json"
+HELD_FF = Path(__file__).parent / "cases" / "model" / "held_lock_counts_ff.json"
 
 
 def geometric(p, runs, seed):
@@ -88,6 +91,30 @@ def test_a_tail_that_grows_heavier_goes_on_along_its_slope_at_the_longest_run():
     bound = false_loss.log_bound(straight, covariance, (640 - first) / false_loss.STEP, 1.6448536)
     assert years[640] < math.exp(-bound) / false_loss.SECONDS_A_YEAR
     assert found["fall_last"] < found["fall_first"]
+
+
+def test_a_tail_that_turns_inside_its_lengths_is_pinned_at_the_longest_run():
+    # held lock at ff whose runs fall fourfold a 32 cycles to about 200 and under twofold after,
+    # where the free quadratic ends on the edge at which the rate would rise again
+    case = json.loads(HELD_FF.read_text())
+    counts, seconds = np.array(case["counts"]), case["seconds"]
+    first = int(np.argmax(counts[1:] <= false_loss.FIT_TOP)) + 1
+    lengths, _, ended = false_loss.bins(counts, first)
+    u = (lengths - lengths[0]) / false_loss.STEP
+    beta, covariance, _ = false_loss.fit_tail(lengths, ended, seconds)
+    assert beta[2] > 0
+    assert -beta[1] / (2 * beta[2]) == pytest.approx(u[-1], rel=1e-9)
+    assert covariance.shape == (3, 3)
+
+    found = false_loss.estimate(counts, seconds, false_loss.test_lengths())
+    assert found["longest_run"] == 604
+    assert found["fall_last"] == pytest.approx(1.0, abs=1e-9)
+    # level past the longest run, and under the straight line's bound
+    years = found["years_by_length"]
+    assert years[768] == pytest.approx(years[640], rel=1e-9)
+    straight, straight_cov, _ = false_loss.fit_tail(lengths, ended, seconds, curved=False)
+    bound = false_loss.log_bound(straight, straight_cov, (640 - first) / false_loss.STEP, 1.6448536)
+    assert years[640] < math.exp(-bound) / false_loss.SECONDS_A_YEAR
 
 
 def test_a_bound_that_grows_past_the_longest_run_is_held_at_its_least():
@@ -212,3 +239,9 @@ def test_a_loop_that_cannot_hold_lock_gives_a_short_time_rather_than_failing():
     result = false_loss.false_loss(params, 27.0, lanes=8, cycles=4096, seed=3)
     assert result["years"] < 1e-9
     assert all(e["lost_lanes"] == 8 for e in result["estimates"].values())
+
+
+def test_counts_writer_needs_its_parameter_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        false_loss.main([str(tmp_path / "none.json"), "--temp", "-40", "--counts", str(tmp_path / "counts.json")])
+    assert not (tmp_path / "counts.json").exists()
