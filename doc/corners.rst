@@ -54,7 +54,7 @@ DCO
 Made by ``python3 benches/crossings.py``, which runs the dco bench's own code
 at each crossing and holds the range ends with 1% of margin (``fmin`` at most
 2.475 GHz and ``fmax`` at least 2.646 GHz). The last two crossings were run at
-their worse temperature for the range. The runs are those of commit e2d7338.
+their worse temperature for the range. The runs are those of commit dcf7c94.
 
 .. list-table::
    :header-rows: 1
@@ -68,37 +68,37 @@ their worse temperature for the range. The runs are those of commit e2d7338.
      - Result
    * - slow and cold
      - −40 °C
-     - 2.1800
-     - 2.8672
+     - 2.1802
+     - 2.8690
      - −34.1
-     - 1.49
+     - 1.50
      - met
    * - fast and hot at low supply
      - 125 °C
-     - 2.4118
-     - 3.0046
-     - −17.6
-     - 2.48
+     - 2.4123
+     - 3.0051
+     - −15.0
+     - 2.91
      - met
    * - slow transistors, low passives
      - −40 °C
-     - 2.4642
-     - 3.0712
-     - −33.5
-     - 1.27
+     - 2.4660
+     - 3.0738
+     - −33.4
+     - 1.28
      - met
    * - fast transistors, high passives
      - 125 °C
-     - 2.1353
-     - 2.7977
-     - −17.2
-     - 2.89
+     - 2.1355
+     - 2.7985
+     - −14.9
+     - 3.32
      - met
 
 Every crossing kept 59 or 60 codes of acquisition overlap, a largest tracking
 step of 56 to 75 kHz and a tracking span of 2.16 to 2.55 acquisition steps.
 The slow-transistor, low-passive crossing keeps the least margin: ``fmin``
-10.8 MHz below the 2.475 GHz bound and ``drift_cover`` 1.27 against 1.25.
+9.0 MHz below the 2.475 GHz bound and ``drift_cover`` 1.28 against 1.25.
 With the centring capacitor at 20.06 µm the same crossing reached only
 2.4767 GHz, which is why it is now 20.35 µm
 (``doc/failures/dco_core-extracted-tracking-span.rst``). On the schematic,
@@ -109,8 +109,12 @@ With the first bias, whose tail current was flat over temperature, the same
 crossing drifted by −51.1 MHz and ``drift_cover`` was 0.97, because the bank
 steps follow the MIM corner and the drift comes from the core transistors. A
 mirror diode shorter than the tail now makes the tail current fall by about
-16% from −40 to 125 °C, which brought the drift there to −34.6 MHz
-(``doc/failures/dco-bias-drift-flicker.rst``).
+18% from −40 to 125 °C at tt and 10% at this crossing
+(``doc/failures/dco-bias-drift-flicker.rst``). Its channels are 0.28 µm
+rather than 0.29 µm because the 40 pF gate filter of the quieter bias halves
+the start-up kick that the bench's transients see in the cold, which with
+0.29 µm left this crossing at 1.217
+(``doc/failures/dco_bias-flicker-below-filter-pole.rst``).
 
 Clock path
 ----------
