@@ -109,7 +109,7 @@ The analog part is the subcircuit ``pucon_analog`` and the logic part is
      - tracking bank cells, thermometric
    * - ``ibias0``, ``ibias1``
      - ``ibias[1:0]``
-     - DCO bias trim
+     - DCO bias trim, from ``CTRL.IBIAS``. Write only while ENABLE is 0.
    * - ``en``
      - ``dco_en``
      - bias and DCO enable
@@ -149,7 +149,7 @@ register map of the controller logic document.
      - CTRL
      - RW
      - enable, start mode (cold, warm, manual), calibration and re-centring
-       enables, bias trim, restart
+       enables, bias trim (write only while ENABLE is 0), restart
    * - 0x04
      - GAINS
      - RW

@@ -443,7 +443,7 @@ shipping gains.
      - ``[7:6]`` IBIAS
      - 2
      - RW
-     - drives ``ibias[1:0]``
+     - drives ``ibias[1:0]``. Write only while ENABLE is 0.
    * -
      -
      - ``[8]`` RESTART
