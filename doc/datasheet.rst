@@ -210,19 +210,19 @@ without a slip. A warm start loads preset codes and enters tracking directly,
 and manual mode holds the preset codes with the loop open.
 
 In the model's 192 cold starts and six ramps at each corner (whole
-sign-off of dab2a8e), ``locked`` stayed up once asserted through ratio
+sign-off of e65e9ab), ``locked`` stayed up once asserted through ratio
 calibration, re-centring and the specified temperature drift. It falls on
 640 decisions of the detector in a row with one sign (a detector stuck high
 or low, within 8.0 µs), a tracking code at a rail outside calibration, or a
 monitor flag. A locked loop can also make such a run on noise alone: held in
-lock in the model, the longest runs were 446 decisions at ff, 223 at tt and
-48 at ss, and the estimated mean time between such falls at ff is far under
+lock in the model, the longest runs were 634 decisions at ff, 368 at tt and
+45 at ss, and the estimated mean time between such falls at ff is far under
 the 10 years that the specification asks (row ``false_loss``, not met). The
 monitor counts the feedback against the reference on the
 reference's falling edge, half a period from the lock point, and flags a
 slip of one count, so a frequency error that the loop can't follow lowers
 ``locked`` within 10 µs down to 0.1% (6.3 µs at 0.1% and 1.3 µs at 0.5% in
-the logic bench of the whole sign-off of dab2a8e, RTL against the model's
+the logic bench of the whole sign-off of e65e9ab, RTL against the model's
 typical plant). A loss returns to the acquisition gear from the current
 codes, and a second loss without a lock between restarts the band search. At power-up without a reference the reset
 is never released, because it is released on the reference clock, so the
@@ -252,7 +252,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole sign-off, ``.ci/run`` on a clean
-clone of commit dab2a8e with an empty HOME, held to two cores (the same figures as the run of b1368df that drew the plots). The Source column says whether a figure comes
+clone of commit e65e9ab with an empty HOME, held to two cores, which also drew the plots. The Source column says whether a figure comes
 from benches that simulate the extracted ``dco_core`` (extracted), from
 schematics only (schematic), from the phase-domain model (model), from RTL
 simulation against the model's plant (RTL) or from the routed logic
@@ -274,23 +274,23 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - DCO lowest frequency, −40 / 125 °C (``dco``)
      - ≤ 2.50
      - extracted
-     - 2.301 / 2.280
+     - 2.301 / 2.281
      - 2.180 / 2.152
-     - 2.411 / 2.402
+     - 2.410 / 2.403
      - GHz
    * - DCO highest frequency, −40 / 125 °C (``dco``)
      - ≥ 2.62
      - extracted
-     - 2.938 / 2.907
-     - 2.867 / 2.824
-     - 3.005 / 2.989
+     - 2.938 / 2.909
+     - 2.869 / 2.828
+     - 3.002 / 2.990
      - GHz
    * - DCO frequency at the middle codes, −40 / 125 °C (``dco``)
      -
      - extracted
-     - 2.562 / 2.540
-     - 2.462 / 2.428
-     - 2.658 / 2.647
+     - 2.562 / 2.541
+     - 2.463 / 2.429
+     - 2.656 / 2.648
      - GHz
    * - Acquisition overlap across a PVT step, −40 / 125 °C (``dco``)
      - ≥ 1
@@ -302,23 +302,23 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Largest tracking step, −40 / 125 °C (``dco``)
      - 10 to 100
      - extracted
-     - 66.9 / 60.3
-     - 71.7 / 63.7
-     - 63.2 / 59.4
+     - 66.8 / 60.6
+     - 72.3 / 65.2
+     - 63.5 / 59.6
      - kHz
    * - Tracking span, −40 / 125 °C (``dco``)
      - ≥ 2
      - extracted
-     - 2.42 / 2.23
-     - 2.40 / 2.23
-     - 2.45 / 2.34
+     - 2.42 / 2.24
+     - 2.41 / 2.27
+     - 2.47 / 2.34
      - acquisition steps
    * - Acquisition half range over the drift from −40 to 125 °C (``dco``)
      - ≥ 1.25
      - extracted
-     - 2.05
-     - 1.49
-     - 4.18
+     - 2.18
+     - 1.50
+     - 5.10
      -
    * - Loop locks on transistors (``loop``)
      - 1
@@ -330,75 +330,75 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Model against the settling run (``loop``)
      - ≤ 20
      - extracted, model
-     - 2.49
-     - 1.65
-     - 2.00
+     - 1.72
+     - 2.04
+     - 3.43
      - %
    * - Analog power in lock, ``clk_out`` into 250 fF (``loop``)
      - ≤ 45 at tt
      - extracted
-     - 8.04
-     - 6.20
-     - 10.47
+     - 8.01
+     - 6.06
+     - 10.52
      - mW
    * - Output duty cycle, 16 mismatch samples (``duty``)
      - 45 to 55
      - schematic
-     - 48.90 to 50.35
+     - 48.89 to 50.34
      - 49.62 to 51.81
-     - 48.69 to 49.71
+     - 48.68 to 49.70
      - %
    * - Integrated jitter, 10 kHz to 40 MHz, estimate, the larger of the two
        below (``model``)
      - ≤ 2.0 (stretch 1.5)
      - model
-     - 0.388
-     - 0.260
-     - 0.773
+     - 0.340
+     - 0.259
+     - 0.563
      - ps rms
    * - Integrated jitter of the loop linearised about its bang-bang gain,
        estimate (``model``)
      -
      - model
-     - 0.377
-     - 0.260
-     - 0.648
+     - 0.333
+     - 0.259
+     - 0.495
      - ps rms
    * - Integrated jitter of the noisy time-domain loop with the output's own
        edges, estimate (``model``)
      -
      - model
-     - 0.388
+     - 0.340
      - 0.259
-     - 0.773
+     - 0.563
      - ps rms
    * - Reference spur, estimate (``model``)
      - ≤ −40
      - model
      - −147.2
-     - −148.2
-     - −150.5
+     - −148.1
+     - −145.5
      - dBc
    * - Loop bandwidth in gear 2, estimate (``model``)
      - 0.5 to 2.0
      - model
-     - 1.32
-     - 1.36
-     - 0.82
+     - 1.54
+     - 1.35
+     - 0.93
      - MHz
    * - Jitter peaking in gear 2, estimate (``model``)
      -
      - model
-     - 2.14
-     - 2.08
-     - 2.29
+     - 1.99
+     - 2.06
+     - 1.94
      - dB
    * - Cold-start lock time, band search included, 192 lanes at the corner's
        temperature and at −40 and 125 °C (``model``)
      - ≤ 100
      - model
-     - 49.7
-     - 44.9
+     - 51.3
+     - 47.3
      - 60.1
      - µs
    * - Cold-start lanes in which ``locked`` falls once asserted, through
@@ -419,9 +419,9 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
    * - Peak phase error through the ramp (``model``)
      - ≤ 100
      - model
-     - 7.3
-     - 19.7
-     - 9.8
+     - 8.5
+     - 27.1
+     - 14.0
      - ps
    * - Falls of ``locked`` over the six ramps (``model``)
      - 0
@@ -434,25 +434,25 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
        (``model``)
      -
      - model
-     - 247
-     - 229
-     - 372
+     - 201
+     - 220
+     - 333
      - decisions
    * - Mean time between falls of ``locked`` on a held lock, 95% lower
        bound, estimate (``model``, not met)
      - ≥ 10
      - model
-     - 8.5e-8
-     - 1.8e-8
-     - 2.0e-5
+     - 4.9e-7
+     - 9.7e-9
+     - 8.0e-8
      - years
    * - Longest run of equal decisions in 5.0 s of held lock at the corner's
        temperature and both ends (``model``)
      -
      - model
-     - 223
-     - 48
-     - 446
+     - 368
+     - 45
+     - 634
      - decisions
 
 .. list-table:: Logic part
@@ -526,15 +526,20 @@ capacitors), and the DCO rows hold at −40 and 125 °C of each corner.
      - routed
      - 176,845 µm², 14,519 instances
 
-The analog power and the logic power add to 11.36 mW at the
+The analog power and the logic power add to 11.32 mW at the
 typical corner, against the 50 mW of the specification. The jitter, spur,
 bandwidth and peaking are estimates of the model from simulated
 sensitivities and device noise. The jitter row takes the larger of the
 linearised loop and the noisy time-domain loop with the output's own edges,
-which at ff is the time-domain figure, 19% above the linearised one. At tt
-the largest shares of the linearised jitter are the DCO tail (0.28 ps), the
-bias mirror's noise near dc through its gate filter (0.16 ps), the limit
-cycle (0.10 ps), the sigma-delta (0.10 ps) and the reference (0.09 ps).
+which at ff is the time-domain figure, 14% above the linearised one. At tt
+the largest shares of the linearised jitter are the DCO tail (0.26 ps), the
+limit cycle (0.10 ps), the sigma-delta (0.10 ps), the reference (0.10 ps)
+and the bias mirror's noise near dc through its gate filter (0.07 ps). The
+model's estimate of the free-running DCO's phase noise is −46.4, −81.0 and
+−110.5 dBc/Hz at 10 kHz, 100 kHz and 1 MHz from the carrier at ff, −49.8,
+−84.3 and −113.1 at tt, and −68.2, −98.6 and −119.3 at ss. At ff the bias
+group alone gives −47.2, −85.9 and −125.9, and the tail −54.3, −82.7 and
+−110.8.
 
 Plots
 -----
@@ -549,7 +554,7 @@ sign-off run named in its caption.
    over the PVT codes, over the acquisition codes and over the tracking
    codes, each with the other banks at fixed codes, and with every bank off
    and on. ``dco_core`` extracted, the other blocks their schematics. Drawn
-   by ``doc/tuning_plot.py`` from the ``dco`` runs of the whole sign-off of b1368df.
+   by ``doc/tuning_plot.py`` from the ``dco`` runs of the whole sign-off of e65e9ab.
 
 .. figure:: lock_transient.png
    :width: 100%
@@ -557,11 +562,11 @@ sign-off run named in its caption.
    Loop bench at the typical corner. Left: the settling run (transistor
    reference buffer and detector, behavioural oscillator and dividers, the
    RTL through d_cosim), started 20 ps late in tracking gear 1, in gear 2
-   from its window test, and stepped by 20 ps at cycle 404, with the model's
+   from its window test, and stepped by 20 ps at cycle 473, with the model's
    noiseless run of the same sequence.
    Right: the whole transistor deck in tracking gear 1 over ten reference
    cycles, started 20 ps late, its skew at the detector's pins and the DCO's
-   offset. Drawn by ``doc/plots.py`` from the ``loop`` run of the whole sign-off of b1368df.
+   offset. Drawn by ``doc/plots.py`` from the ``loop`` run of the whole sign-off of e65e9ab.
 
 .. figure:: phase_noise.png
    :width: 100%
@@ -569,7 +574,7 @@ sign-off run named in its caption.
    Output phase noise at 1.28 GHz by source at the typical corner, an
    estimate of the model from simulated sensitivities and device noise.
    Drawn by ``doc/phase_noise_plot.py`` from the model parameters that the
-   ``model`` bench of the whole sign-off of b1368df wrote.
+   ``model`` bench of the whole sign-off of e65e9ab wrote.
 
 .. figure:: dco_core_layout.png
    :width: 70%
@@ -627,11 +632,12 @@ simulation, and the following is not verified:
   detector with a behavioural oscillator and dividers.
 - The DCO follows its supply, mostly through the bias: at the typical
   corner about −97 MHz/V at −40 °C and −59 MHz/V at 125 °C (the dco bench at
-  1.71, 1.80 and 1.89 V, run outside the sign-off). The model holds no supply
+  1.71, 1.80 and 1.89 V, run outside the sign-off on the bias before its
+  diode was stacked and its gate filter enlarged, and not run again since). The model holds no supply
   path, so a supply step while locked is not covered by any row of this
   sheet.
-- The one-sided loss test's margin over the runs of a locked loop (1.99 at
-  ff) comes from the model's noise estimates, 192 cold starts and six ramps
+- The one-sided loss test's margin over the runs of a locked loop (1.92 at
+  ff in the cold starts and ramps) comes from the model's noise estimates, 192 cold starts and six ramps
   a corner. A supply step is not in those runs, and the runs that it makes
   are not known (see the bullet on the supply).
 - The logic is timed after routing at two library corners with a 5% derate,

@@ -110,6 +110,16 @@ The model reads each group's band by interpolation in log frequency, takes
 the 1/f² level and corner above 1 MHz, where the two meet, and goes on as
 1/f³ below 1 kHz, under the lowest offset of the plant's noise.
 
+In the model bench at ff of the whole sign-off of e65e9ab, the bias group
+reads −47.2 and −85.9 dBc/Hz at 10 and 100 kHz, where the 1/f³ extension of
+its own 1 MHz level and corner gives −85.6 and −105.8, because the gate
+filter's pole is now near 5 kHz. The tail group reads −54.3 and −82.7 (−51.2
+and −81.1 by extension), and the whole DCO −46.4, −81.0 and −110.5 dBc/Hz at
+10 kHz, 100 kHz and 1 MHz. Read at 1 MHz and extended, the bias mirror of
+the sign-off before had given a DCO noise 9 to 12 dB under its reading from
+1 kHz to 100 kHz at ff, which hid lost lock in the noisy runs
+(``doc/failures/dco_bias-flicker-below-filter-pole.rst``).
+
 Loop
 ----
 

@@ -269,8 +269,7 @@ def test_source_spectra_need_a_band_that_ends_at_the_offset():
     phases, per_coulomb, bias, white, flicker, signs = rotated_tail(1e-20)
     for frequencies in (dco_noise.BAND[:-1], dco_noise.BAND[::-1], [0.0, 1e6]):
         with pytest.raises(ValueError):
-            dco_noise.source_spectra(phases, per_coulomb, bias, white,
-                                     band_of(lambda f: 1e6 / f, frequencies), signs)
+            dco_noise.source_spectra(phases, per_coulomb, bias, white, band_of(np.ones_like, frequencies), signs)
     with pytest.raises(ValueError):
         dco_noise.source_spectra(phases, per_coulomb, bias, {COIL: np.full(32, 1e-22)},
                                  band_of(lambda f: 1e6 / f), signs)

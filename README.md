@@ -33,7 +33,7 @@ the range is −40 to 125 °C.
 ## Results
 
 Every figure below was made by one whole sign-off, `.ci/run` on a clean clone
-of commit dab2a8e with an empty HOME, held to two cores of this machine
+of commit e65e9ab with an empty HOME, held to two cores of this machine
 (`taskset -c 0,1`) as a 2-core machine of this kind would run it, in which `dco_core` is
 Magic's capacitance-only extraction of its drawing and every other block is its
 schematic. "Extracted" in the table marks the rows whose benches hold the
@@ -51,28 +51,28 @@ transistors.
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | Loop locks on transistors (`loop.locked`) | 1 | extracted | 1 | 1 | 1 |
-| Model against transistors (`loop.model_error_pct`) | ≤ 20% | extracted and model | 2.49% | 1.65% | 2.00% |
-| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | extracted | 8.04 mW | 6.20 mW | 10.47 mW |
-| DCO lowest frequency, −40 / 125 °C (GHz) | ≤ 2.50 | extracted | 2.3010 / 2.2803 | 2.1800 / 2.1518 | 2.4110 / 2.4022 |
-| DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | extracted | 2.9378 / 2.9070 | 2.8672 / 2.8244 | 3.0047 / 2.9893 |
+| Model against transistors (`loop.model_error_pct`) | ≤ 20% | extracted and model | 1.72% | 2.04% | 3.43% |
+| Analog power in lock (`loop.power_mw`) | ≤ 45 mW | extracted | 8.01 mW | 6.06 mW | 10.52 mW |
+| DCO lowest frequency, −40 / 125 °C (GHz) | ≤ 2.50 | extracted | 2.3012 / 2.2811 | 2.1802 / 2.1520 | 2.4101 / 2.4025 |
+| DCO highest frequency, −40 / 125 °C (GHz) | ≥ 2.62 | extracted | 2.9376 / 2.9089 | 2.8690 / 2.8276 | 3.0022 / 2.9895 |
 | Acquisition overlap across a PVT step, −40 / 125 °C | ≥ 1 code | extracted | 60 / 59 | 60 / 60 | 59 / 59 |
-| Largest tracking step, −40 / 125 °C (kHz) | 10 to 100 | extracted | 66.9 / 60.3 | 71.7 / 63.7 | 63.2 / 59.4 |
-| Tracking span in acquisition steps, −40 / 125 °C | ≥ 2 | extracted | 2.42 / 2.23 | 2.40 / 2.23 | 2.45 / 2.34 |
-| Acquisition half range over the drift (`dco.drift_cover`) | ≥ 1.25 | extracted | 2.05 | 1.49 | 4.18 |
-| Centre drift, −40 to 125 °C (no row) | | extracted | −22.5 MHz | −34.1 MHz | −10.3 MHz |
-| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz, the larger of the two below (`model.jitter_ps`) | ≤ 2.0 ps (stretch 1.5) | model | 0.388 ps | 0.260 ps | 0.773 ps |
-| Integrated jitter of the loop linearised about its bang-bang gain (no row) | | model | 0.377 ps | 0.260 ps | 0.648 ps |
-| Integrated jitter of the noisy time-domain loop, output edges added (no row) | | model | 0.388 ps | 0.259 ps | 0.773 ps |
-| Reference spur | ≤ −40 dBc | model | −147.2 dBc | −148.2 dBc | −150.5 dBc |
-| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.32 MHz (2.14 dB) | 1.36 MHz (2.08 dB) | 0.82 MHz (2.29 dB) |
-| Cold-start lock, band search included, 192 lanes at the corner and both ends | ≤ 100 µs | model | 49.7 µs | 44.9 µs | 60.1 µs |
+| Largest tracking step, −40 / 125 °C (kHz) | 10 to 100 | extracted | 66.8 / 60.6 | 72.3 / 65.2 | 63.5 / 59.6 |
+| Tracking span in acquisition steps, −40 / 125 °C | ≥ 2 | extracted | 2.42 / 2.24 | 2.41 / 2.27 | 2.47 / 2.34 |
+| Acquisition half range over the drift (`dco.drift_cover`) | ≥ 1.25 | extracted | 2.18 | 1.50 | 5.10 |
+| Centre drift, −40 to 125 °C (no row) | | extracted | −21.2 MHz | −34.1 MHz | −8.5 MHz |
+| Integrated jitter, 10 kHz to 40 MHz at 1.28 GHz, the larger of the two below (`model.jitter_ps`) | ≤ 2.0 ps (stretch 1.5) | model | 0.340 ps | 0.259 ps | 0.563 ps |
+| Integrated jitter of the loop linearised about its bang-bang gain (no row) | | model | 0.333 ps | 0.259 ps | 0.495 ps |
+| Integrated jitter of the noisy time-domain loop, output edges added (no row) | | model | 0.340 ps | 0.259 ps | 0.563 ps |
+| Reference spur | ≤ −40 dBc | model | −147.2 dBc | −148.1 dBc | −145.5 dBc |
+| Loop bandwidth in gear 2 (peaking) | 0.5 to 2.0 MHz | model | 1.54 MHz (1.99 dB) | 1.35 MHz (2.06 dB) | 0.93 MHz (1.94 dB) |
+| Cold-start lock, band search included, 192 lanes at the corner and both ends | ≤ 100 µs | model | 51.3 µs | 47.3 µs | 60.1 µs |
 | Cold-start lanes in which `locked` falls once asserted (`model.lock_drops`) | 0 | model | 0 | 0 | 0 |
 | Cycle slips through the ramp | 0 | model | 0 | 0 | 0 |
-| Peak phase error through the ramp | ≤ 100 ps | model | 7.3 ps | 19.7 ps | 9.8 ps |
+| Peak phase error through the ramp | ≤ 100 ps | model | 8.5 ps | 27.1 ps | 14.0 ps |
 | Falls of `locked` over the six ramps (`model.ramp_lock_drops`) | 0 | model | 0 | 0 | 0 |
-| Longest run of equal decisions in the cold starts and ramps, and the loss test's 640 over it (no row) | | model | 247 (2.59) | 229 (2.79) | 372 (1.72) |
-| Mean time between falls of `locked` on a held lock, 95% lower bound (`model.false_loss_years`) | ≥ 10 years | model | 8.5 × 10⁻⁸ years | 1.8 × 10⁻⁸ years | 2.0 × 10⁻⁵ years |
-| Longest run of the held lock, against half the test's 640 (no row) | | model | 223 | 48 | 446 |
+| Longest run of equal decisions in the cold starts and ramps, and the loss test's 640 over it (no row) | | model | 201 (3.18) | 220 (2.91) | 333 (1.92) |
+| Mean time between falls of `locked` on a held lock, 95% lower bound (`model.false_loss_years`) | ≥ 10 years | model | 4.9 × 10⁻⁷ years | 9.7 × 10⁻⁹ years | 8.0 × 10⁻⁸ years |
+| Longest run of the held lock, against half the test's 640 (no row) | | model | 368 | 45 | 634 |
 | Output duty cycle, 16 mismatch samples | 45 to 55% | schematic | 48.90 to 50.34% | 49.62 to 51.81% | 48.68 to 49.70% |
 
 The logic rows come from the logic bench (`benches/logic.py`, no corner),
@@ -99,22 +99,23 @@ at `tt_025C_1v80` under the activity of the routed netlist simulated in lock.
 | Logic power in lock at tt (`flow.power_mw`) | ≤ 5 mW | routed | 3.32 mW (6.55 mW under OpenSTA's default activity, no row) |
 
 The stretch rows are printed with their figures: the integrated jitter of
-0.773 ps at ff meets `jitter_stretch` (1.5 ps) and misses `jitter_goal`
+0.563 ps at ff meets `jitter_stretch` (1.5 ps) and misses `jitter_goal`
 (0.5 ps), which gates nothing.
 
 In the model's cold starts (192 lanes a corner) and its six ramps,
 `locked` stayed asserted through ratio calibration, re-centring and the
 specified temperature ramp at every corner. The lock detector loses lock on
 640 equal decisions of the detector in a row. The longest run in those cold
-starts and ramps was 372 at ff, 1.72 times under the test, and a stuck
+starts and ramps was 333 at ff, 1.92 times under the test, and a stuck
 detector deasserts `locked` within 8.04 µs in the logic bench. Held in lock
 for 5.0 s at the corner's temperature and at both ends of the range, the
-model's gear-2 loop made runs of up to 446 decisions at ff, 223 at tt and 48
+model's gear-2 loop made runs of up to 634 decisions at ff, 368 at tt and 45
 at ss, and the 95% lower bound on the mean time between falls of `locked` on
 a locked loop is far under the 10 years of row `false_loss` at every corner
 (`doc/model.rst`, False loss of lock). So `locked` can fall on a locked loop,
-most of all at ff, and the row stays pending until the faster gear and a
-quieter DCO make the tail of the runs steep. At ss the held lock's tail is
+most of all at ff, where a run of 634 came within 6 of the test in 5 s of
+lock, and the row stays pending until the faster gear and a DCO quieter at
+low frequency make the tail of the runs steep. At ss the held lock's tail is
 too short to fit a slope past its longest run, so its figure is the method's
 floor rather than a property of the loop. The register refuses a LOSS_RUN
 below its reset value. The monitor takes the feedback count on the
@@ -123,10 +124,13 @@ frequency error that the loop can't follow: in the logic bench a sudden
 error of 0.1% lowered `locked` within 6.30 µs, and one of 0.5% raised the
 flag within 1.28 µs.
 
-The largest shares of the linearised jitter at tt are the DCO tail (0.28 ps), the bias
-mirror's noise near dc through its gate filter (0.16 ps), the limit cycle
-(0.10 ps), the sigma-delta (0.10 ps) and the reference (0.09 ps). At ff the
-tail (0.53 ps) and the bias mirror (0.32 ps) lead. The spur figure covers the pattern of code updates
+The largest shares of the linearised jitter at tt are the DCO tail (0.26 ps), the limit
+cycle (0.10 ps), the sigma-delta (0.10 ps), the reference (0.10 ps) and the
+bias mirror's noise near dc through its gate filter (0.07 ps). At ff the
+tail (0.44 ps) and the bias mirror (0.14 ps) lead. The model reads every
+device's noise from 1 kHz to 1 MHz from `.noise`, so the bias mirror's
+noise keeps its gate filter's shape there
+(`doc/failures/dco_bias-flicker-below-filter-pole.rst`). The spur figure covers the pattern of code updates
 alone, because the model holds no supply or substrate coupling. The gains of
 tracking gear 2 (KP 1.25 · 2^−3, KI 2^−8) are the model's choice over the
 three corners, listed in `doc/gear2_gains.txt`. Once the bias noise near dc
@@ -170,7 +174,7 @@ row reads:
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| Largest tracking step at the tank, −40 / 125 °C (`core.fine_step_af`) | 15 to 150 aF | extracted | 123.1 / 112.5 aF | 143.2 / 116.6 aF | 97.9 / 94.1 aF |
+| Largest tracking step at the tank, −40 / 125 °C (`core.fine_step_af`) | 15 to 150 aF | extracted | 123.1 / 112.5 aF | 143.3 / 116.7 aF | 97.9 / 94.2 aF |
 
 ## Set-up
 
@@ -213,8 +217,8 @@ output of each once it ends, and each sign-off prints its own verdict:
 
 ## The loop bench
 
-The whole transistor deck, with the extracted core and on KLU, costs 14.2,
-15.3 and 14.3 s of ngspice's transient analysis time a reference cycle at
+The whole transistor deck, with the extracted core and on KLU, costs 15.2,
+16.3 and 16.2 s of ngspice's transient analysis time a reference cycle at
 tt, ss and ff (the loop bench's `seconds_per_cycle` in the run of the
 results above, with the other benches sharing the two cores), so the loop bench uses the
 two-run form that the specification allows, and each of its figures names
@@ -263,48 +267,47 @@ and runs the model (`doc/model.rst`).
 ## Processor time
 
 The whole `.ci/run` of the results above, held to two cores, took
-73.9 minutes from its start and 137.6 processor-minutes, summed over every
-process that it started and waited for, as it prints on its last line. An
-earlier run of b1368df, whose figures are the same, took 71.8 and 133.3 and
-failed one planted fault: under the capacitor fault the model bench at ff
-stopped when its held lock lost lock, before it printed the bandwidth. The
-held lock now counts a lane that loses lock (`doc/model.rst`). No
-bench reads another bench's runs or a stored result, so every bench
-simulates its own DCO tables. The budget is 150 processor-minutes on this
-machine, the most that a 2-core machine of this kind turns into a sign-off
-of about 75 minutes.
+77.5 minutes from its start and 144.4 processor-minutes, summed over every
+process that it started and waited for, as it prints on its last line. The
+run before it, of dab2a8e, took 73.9 and 137.6. No bench reads another
+bench's runs or a stored result, so every bench simulates its own DCO
+tables. The budget is 150 processor-minutes on this machine, the most that
+a 2-core machine of this kind turns into a sign-off of about 75 minutes, and
+this run is 4% under it. A machine twice as slow with two cores would take
+about 155 minutes, past CI's 120.
 
 | Job | Runs | Processor time | Budget | Wall time of one run |
 |---|---|---|---|---|
-| `model`, tt / ss / ff | 3 | 765 / 732 / 675 s | 27 min | 755 / 739 / 558 s |
-| `model` under `dco_series_cap_units`, tt / ss / ff | 3 | 502 / 431 / 549 s | 27 min | 286 / 248 / 305 s |
-| `loop`, tt / ss / ff | 3 | 436 / 461 / 548 s | 42 min | 555 / 449 / 561 s |
-| `dco`, three corners at −40 and 125 °C | 6 | 224 to 284 s each | 9 min | 224 to 377 s |
-| `flow` | 1 | 1,006 s | 15 min | 711 s |
-| `logic` and its planted fault | 2 | 161 / 130 s | 8 min | 144 s |
+| `model`, tt / ss / ff | 3 | 835 / 781 / 831 s | 27 min | 813 / 800 / 673 s |
+| `model` under `dco_series_cap_units`, tt / ss / ff | 3 | 499 / 533 / 595 s | 27 min | |
+| `loop`, tt / ss / ff | 3 | 554 / 453 / 565 s | 42 min | 716 / 476 / 544 s |
+| `dco`, three corners at −40 and 125 °C | 6 | 186 to 258 s each | 9 min | 196 to 332 s |
+| `flow` | 1 | 1,028 s | 15 min | about 740 s |
+| `logic` and its planted fault | 2 | 182 / 136 s | 8 min | about 160 s |
 | `duty` and its planted fault | 96 | about 1.3 s each | 6 min | |
-| the tests (pytest, the RTL testbenches, lint and synthesis) | | | 5 min | 348 s for pytest |
-| `signoff/dco_core.toml` (DRC, LVS, extraction, its row and fault) | 1 | | 2 min | 54 s |
+| the tests (pytest, the RTL testbenches, lint and synthesis) | | | 5 min | 346 s for pytest |
+| `signoff/dco_core.toml` (DRC, LVS, extraction, its row and fault) | 1 | | 2 min | about 63 s |
 
 The bench figures are each bench's own `processor_s`, with the other
-benches sharing the two cores. The same benches took up to 40% less in the run of
-b1368df (the dco bench 132 to 165 s, the model bench 577 to 611 s), so a
-bench's processor time on this machine varies with more than its own work. The model bench takes 95 to 116 s of its
-time in the model itself and about 40 s in the held lock of the false-loss
+benches sharing the two cores, and the wall times of the flow, the logic
+bench and `signoff/dco_core.toml` are read from their files' times and
+the check times that signoff prints. A bench's processor time on this
+machine varies with more than its own work: in the run of b1368df the same
+dco bench took up to 40% less. The model bench takes 122 to 125 s of its
+time in the model itself and 62 to 77 s in the held lock of the false-loss
 estimate, and the rest in its ngspice runs, of which the DCO's kicked noise
-transients and its two tuning tables are the largest. The loop bench's
-transistor run costs 14 to 15 s a reference cycle, and its settling run
-0.035 s a cycle with the tracking code passed to the behavioural oscillator
-as a 7-bit count. The flow spends most of its time in detailed routing on
-two threads. The dco bench runs 65 ns of transient at 200 fixed points a
-tank cycle (its own temperature's anchors, the worst overlap and both
-temperatures' centres and acquisition ends), which sets its time. A shorter
-growth or read window moved the anchors by 6 to 500 ppm and was not taken
-(`pucon/dco.py`). The dco bench and the flow stay over their shares of the
-budget, and the model bench reached its share in one run and passed it in
-the other. Run alone on two cores, the dco
-bench at tt −40 °C took 141 to 170 s, the model bench at tt 511 s before
-the false-loss estimate was added, and the flow 988 s.
+transients, its noise analyses at 32 operating points (now a second sweep
+from 1 kHz to 1 MHz at each) and its two tuning tables are the largest. The
+loop bench's transistor run costs 15 to 16 s a reference cycle, and its
+settling run about 0.09 s a cycle with the tracking code passed to the
+behavioural oscillator as a 7-bit count. The flow spends most of its time
+in detailed routing on two threads. The dco bench runs 65 ns of transient at
+200 fixed points a tank cycle (its own temperature's anchors, the worst
+overlap and both temperatures' centres and acquisition ends), which sets its
+time. A shorter growth or read window moved the anchors by 6 to 500 ppm and
+was not taken (`pucon/dco.py`). The model bench, the dco bench and the flow
+are over their shares of the budget, and the total is under it because the
+loop bench and the tests are under theirs.
 
 ## Repository
 
@@ -329,7 +332,7 @@ the false-loss estimate was added, and the flow 988 s.
 |---|---|---|---|
 | proportional path's sign flipped in the RTL | `tests/faults/logic_kp_sign.patch` | `logic_bench` | 301 failed checks |
 | the NMOS of the second out_buffer stage entered as 28.5 µm for 2.85 µm | `tests/faults/duty_out_buffer.patch` | `duty` | 60.3 to 78.5% |
-| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.26 / 0.56 / 0.08 MHz at tt / ss / ff |
+| tracking divider series capacitors entered as 5.5 µm for 11.0 µm, in the schematic and the drawing | `tests/faults/dco_series_cap_units.patch` | `bandwidth` | 0.29 / 0.56 / 0.06 MHz at tt / ss / ff |
 | the via from `trk21` to its switch gate left out of the drawing | `tests/faults/layout_switch_via.patch` | LVS of `signoff/dco_core.toml` | `trk21` lacks one nfet_01v8 gate |
 
 ## Datasheet
