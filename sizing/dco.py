@@ -204,7 +204,7 @@ def main():
 
     # the diode channels are 0.28 um long against the tail's 0.5 um for the temperature slope, so
     # the width comes from an operating-point run of the tail current and not from the width ratio.
-    # Eight in series and sixteen in parallel keep the strength of one 15/0.3 um pair with 82 times
+    # Eight in series and sixteen in parallel keep the strength of one 15/0.3 um pair with 80 times
     # its gate area, since the mirror's gain of 20 carries the diode's flicker into the tail.
     diode_area = 8 * 16 * 10.11 * 0.28
     row("diode channels", 10.11, "um", f"l = 0.28, 8 in series by 16, {diode_area:.0f} um2 of gate")
