@@ -63,7 +63,7 @@ The analog part is the subcircuit ``pucon_analog`` and the logic part is
    * - ``rst_n``
      - in
      - logic reset, asserted asynchronously and released through two flops
-       on the reference clock
+       on the reference clock; released only once ``vdda`` has settled
    * - ``psel``, ``penable``, ``pwrite``, ``paddr[5:0]``, ``pwdata[31:0]``
      - in
      - APB3 requester signals, on the reference clock
@@ -198,8 +198,10 @@ Operation
 ---------
 
 After ``rst_n`` is released the controller waits 2 µs for the bias and then,
-by default, makes a cold start. It counts the feedback against the
-reference to choose the PVT code, pulls the frequency in on the acquisition
+by default, makes a cold start. Release ``rst_n`` only once ``vdda`` has
+settled within its operating range. The bias's gate filter follows a later
+change of ``vdda`` with a time constant of about 32 µs, which the 2 µs wait
+does not cover. It counts the feedback against the reference to choose the PVT code, pulls the frequency in on the acquisition
 bank, hands over to tracking gear 1 and then to gear 2, the gear that
 ships, and asserts ``locked`` after four good windows of 64 reference
 cycles. It then calibrates the ratio of the two banks once, in gear 1, with
