@@ -201,15 +201,16 @@ After ``rst_n`` is released the controller waits 2 µs for the bias and then,
 by default, makes a cold start. Release ``rst_n`` only once ``vdda`` has
 settled within its operating range. The bias's gate filter follows a later
 change of ``vdda`` with a time constant of about 32 µs, which the 2 µs wait
-does not cover. It counts the feedback against the reference to choose the PVT code, pulls the frequency in on the acquisition
-bank, hands over to tracking gear 1 and then to gear 2, the gear that
-ships, and asserts ``locked`` after four good windows of 64 reference
-cycles. It then calibrates the ratio of the two banks once, in gear 1, with
-``locked`` held. In lock the tracking integral stays near code 32, and when it
-leaves a window around it the acquisition code moves one step and the
-integral moves back by the calibrated ratio, so temperature is followed
-without a slip. A warm start loads preset codes and enters tracking directly,
-and manual mode holds the preset codes with the loop open.
+does not cover. It counts the feedback against the reference to choose the
+PVT code, pulls the frequency in on the acquisition bank, hands over to
+tracking gear 1 and then to gear 2, the gear that ships, and asserts
+``locked`` after four good windows of 64 reference cycles. It then
+calibrates the ratio of the two banks once, in gear 1, with ``locked`` held.
+In lock the tracking integral stays near code 32, and when it leaves a
+window around it the acquisition code moves one step and the integral moves
+back by the calibrated ratio, so temperature is followed without a slip. A
+warm start loads preset codes and enters tracking directly, and manual mode
+holds the preset codes with the loop open.
 
 In the model's 192 cold starts and six ramps at each corner (whole
 sign-off of e65e9ab), ``locked`` stayed up once asserted through ratio
